@@ -1,0 +1,33 @@
+CXX ?= g++
+CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
+BUILD := build
+CORNER ?= tt
+FOUT ?= 6.0e9
+X ?= 1
+
+measure_sources := tools/measure/wave.cpp tools/measure/measure.cpp
+measure_headers := tools/measure/wave.hpp tools/measure/measure.hpp
+
+.PHONY: all tools test loop bands pfd cp divider clean
+
+all: tools
+
+tools: $(BUILD)/bin/vmeas $(BUILD)/bin/measure_test
+
+$(BUILD)/bin/vmeas: tools/measure/vmeas.cpp $(measure_sources) $(measure_headers)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ tools/measure/vmeas.cpp $(measure_sources)
+
+$(BUILD)/bin/measure_test: tests/measure_test.cpp $(measure_sources) $(measure_headers)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Itools/measure -o $@ tests/measure_test.cpp $(measure_sources)
+
+test: tools
+	$(BUILD)/bin/measure_test
+	bash tests/vmeas_cli.sh $(BUILD)/bin/vmeas tests/cases
+
+loop bands pfd cp divider: tools
+	CORNER=$(CORNER) FOUT=$(FOUT) X=$(X) bash benches/$@.sh
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,67 @@
+# sourced by every bench script; sets up the run folder and ngspice
+set -euo pipefail
+
+ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+VMEAS=${VMEAS:-$ROOT/build/bin/vmeas}
+[ -x "$VMEAS" ] || { echo "error: $VMEAS is not built (make tools)" >&2; exit 1; }
+
+# by hand: the corner comes from the project's limits, the cells are every circuit but the top
+if [ -z "${SIGNOFF_HEADER:-}" ]; then
+    CORNER=${CORNER:-tt}
+    SIGNOFF_CORNER=$CORNER
+    SIGNOFF_DIR=$ROOT/build/runs/$BENCH/$CORNER
+    rm -rf "$SIGNOFF_DIR"
+    mkdir -p "$SIGNOFF_DIR"
+    eval "$(awk -v want="$CORNER" '
+        /^\[\[corner\]\]/ { block = 1; next }
+        /^\[/ { block = 0 }
+        block && $1 == "name" { gsub(/"/, "", $3); here = ($3 == want) }
+        block && here && $1 == "process" { gsub(/"/, "", $3); print "SIGNOFF_PROCESS=" $3 }
+        block && here && $1 == "vdd" { print "SIGNOFF_VDD=" $3 }
+        block && here && $1 == "temp" { print "SIGNOFF_TEMP=" $3 }
+        block && here && $1 == "params" {
+            line = $0; sub(/.*\{/, "", line); sub(/\}.*/, "", line)
+            n = split(line, parts, ",")
+            for (i = 1; i <= n; i++) { split(parts[i], kv, "="); gsub(/ /, "", kv[1]); gsub(/ /, "", kv[2]); print "SIGNOFF_" toupper(kv[1]) "=" kv[2] }
+        }' "$ROOT/signoff/vesband.limits.toml")"
+    [ -n "${SIGNOFF_VDD:-}" ] || { echo "error: corner $CORNER is not in signoff/vesband.limits.toml" >&2; exit 1; }
+    SIGNOFF_WIRE_SCALE=${X:-1}
+    models=$PDK_ROOT/asap7/models/ngspice/7nm_$(echo "$SIGNOFF_PROCESS" | tr a-z A-Z).pm
+    SIGNOFF_HEADER=$SIGNOFF_DIR/header.spice
+    cat > "$SIGNOFF_HEADER" <<HEADER
+* $CORNER, by hand
+.include $models
+.option seed=1
+.temp $SIGNOFF_TEMP
+.param vdd=$SIGNOFF_VDD
+.param res_scale=$SIGNOFF_RES_SCALE
+.param cap_scale=$SIGNOFF_CAP_SCALE
+.param wire_scale=$SIGNOFF_WIRE_SCALE
+HEADER
+    SIGNOFF_NETLIST=$SIGNOFF_DIR/cells.spice
+    for cell in $CELLS; do cat "$ROOT/circuits/$cell.sp"; echo; done > "$SIGNOFF_NETLIST"
+    export SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP
+fi
+
+cd "$SIGNOFF_DIR"
+cat > .spiceinit <<INIT
+set num_threads=1
+set ng_nomodcheck
+osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
+INIT
+
+# run one deck; a run that stops short of its end time is a failure
+spice() {
+    local deck=$1
+    local log=${deck%.sp}.log
+    if ! ngspice -b "$deck" > "$log" 2>&1; then
+        echo "error: ngspice failed on $deck, see $SIGNOFF_DIR/$log" >&2
+        tail -n 20 "$log" >&2
+        exit 1
+    fi
+    if grep -qiE "^error|timestep too small|singular matrix|aborted" "$log"; then
+        echo "error: ngspice reported a failure in $deck, see $SIGNOFF_DIR/$log" >&2
+        grep -iE "^error|timestep too small|singular matrix|aborted" "$log" | head -n 5 >&2
+        exit 1
+    fi
+}

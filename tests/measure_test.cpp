@@ -1,0 +1,278 @@
+#include "measure.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <string>
+
+using namespace vesband;
+
+namespace {
+
+int passed = 0, failed = 0;
+
+void check(bool ok, const std::string& name)
+{
+    if (ok) {
+        ++passed;
+    } else {
+        ++failed;
+        std::printf("FAIL %s\n", name.c_str());
+    }
+}
+
+void near(double got, double want, double tolerance, const std::string& name)
+{
+    bool ok = std::fabs(got - want) <= tolerance;
+    if (!ok)
+        std::printf("  %s: got %.12g, want %.12g\n", name.c_str(), got, want);
+    check(ok, name);
+}
+
+void throws(const std::function<void()>& body, const std::string& name)
+{
+    bool thrown = false;
+    try {
+        body();
+    } catch (const MeasureError&) {
+        thrown = true;
+    }
+    check(thrown, name);
+}
+
+struct Signal {
+    std::vector<double> time, value;
+};
+
+// trapezoidal clock: period, high share, 10 ps edges, starting low at the given delay
+Signal clock(double period, double high_share, double delay, int periods, double low = 0, double high = 0.7)
+{
+    Signal s;
+    double edge = 10e-12;
+    s.time.push_back(0);
+    s.value.push_back(low);
+    for (int k = 0; k < periods; ++k) {
+        double start = delay + k * period;
+        for (auto [t, v] : {std::pair{start, low}, {start + edge, high}, {start + high_share * period, high},
+                            {start + high_share * period + edge, low}}) {
+            s.time.push_back(t);
+            s.value.push_back(v);
+        }
+    }
+    s.time.push_back(delay + periods * period);
+    s.value.push_back(low);
+    return s;
+}
+
+std::vector<double> rising(const Signal& s, std::optional<double> level = std::nullopt)
+{
+    return edges(s.time, s.value, Edge::rising, level);
+}
+
+std::vector<double> falling(const Signal& s)
+{
+    return edges(s.time, s.value, Edge::falling);
+}
+
+void test_edges()
+{
+    Signal s = clock(200e-12, 0.4, 1e-9, 20);
+    auto up = rising(s);
+    auto down = falling(s);
+    check(up.size() == 20 && down.size() == 20, "edges: one of each per period");
+    near(up.at(0), 1e-9 + 5e-12, 1e-15, "edges: rising edge at mid-swing");
+    near(down.at(0), 1e-9 + 80e-12 + 5e-12, 1e-15, "edges: falling edge after the high time");
+    near(frequency(up), 5e9, 1, "freq: 5 GHz");
+    near(duty_percent(up, down), 40.0, 1e-6, "duty: 40 percent");
+    near(duty_percent(rising(clock(200e-12, 0.6, 1e-9, 20)), falling(clock(200e-12, 0.6, 1e-9, 20))), 60.0, 1e-6,
+         "duty: 60 percent");
+
+    auto low_level = rising(s, 0.1);
+    near(low_level.at(0), 1e-9 + 10e-12 / 7, 1e-15, "edges: explicit level");
+
+    Signal ringing;
+    for (auto [t, v] : {std::pair{0.0, 0.0}, {1e-10, 0.0}, {1.1e-10, 0.36}, {1.2e-10, 0.34}, {1.3e-10, 0.37},
+                        {1.4e-10, 0.7}, {3e-10, 0.7}, {3.1e-10, 0.0}, {4e-10, 0.0}}) {
+        ringing.time.push_back(t);
+        ringing.value.push_back(v);
+    }
+    auto once = rising(ringing);
+    check(once.size() == 1, "edges: a wiggle inside the band is one edge");
+    near(once.at(0), 1.2e-10 + 1e-11 / 3, 1e-16, "edges: the last crossing before the band is cleared");
+
+    Window late{2e-9, 3e-9};
+    auto windowed = edges(s.time, s.value, Edge::rising, std::nullopt, late);
+    check(windowed.size() == 5, "edges: window keeps its own edges");
+    throws([] { frequency({1e-9, 2e-9}); }, "freq: one period is not enough");
+    Signal flat{{0, 1e-9}, {0.3, 0.3}};
+    throws([&] { rising(flat); }, "edges: a flat signal fails");
+}
+
+void test_counts_and_pulses()
+{
+    Signal ck = clock(1.0 / 6e9, 0.5, 0.1e-9, 24 * 6);
+    Signal div = clock(24.0 / 6e9, 0.25, 0.1e-9 + 3e-12, 6);
+    auto n = counts(rising(ck), rising(div));
+    check(n.size() == 5, "count: one per output period");
+    bool all = true;
+    for (int c : n)
+        all = all && c == 24;
+    check(all, "count: 24 clocks per period");
+
+    Signal div13 = clock(13.0 / 6e9, 0.25, 0.1e-9 + 3e-12, 6);
+    check(counts(rising(ck), rising(div13)).at(0) == 13, "count: 13 clocks per period");
+
+    auto widths = pulse_widths(rising(ck), falling(ck));
+    near(widths.at(0), 0.5 / 6e9, 1e-16, "pulse: half a period");
+    Signal narrow = clock(1e-9, 0.1, 0, 3);
+    near(pulse_widths(rising(narrow), falling(narrow)).at(1), 100e-12, 1e-16, "pulse: 100 ps");
+
+    Signal a = clock(1e-9, 0.5, 1e-9, 3);
+    Signal b = clock(1e-9, 0.5, 1.03e-9, 3);
+    near(delay(rising(a), rising(b), 0), 30e-12, 1e-16, "delay: b 30 ps after a");
+    near(delay(rising(b), rising(a), 0), 970e-12, 1e-16, "delay: a after b is the next edge");
+    near(delay(rising(a), falling(a), 0), 500e-12, 1e-16, "delay: rising to falling");
+    throws([&] { delay(rising(a), rising(b), 10e-9); }, "delay: no edge after the start fails");
+}
+
+void test_average_and_flatness()
+{
+    std::vector<double> t = {0, 1e-9, 2e-9, 4e-9};
+    std::vector<double> i = {-1e-3, -1e-3, -3e-3, -3e-3};
+    near(average(t, i, {0, 1e-9}), -1e-3, 1e-15, "average: constant part");
+    near(average(t, i, {0, 4e-9}), -2.25e-3, 1e-15, "average: trapezoids");
+    near(average(t, i, {0.5e-9, 1.5e-9}), -1.25e-3, 1e-15, "average: interpolated ends");
+    throws([&] { average(t, i, {0, 5e-9}); }, "average: window past the data fails");
+
+    std::vector<double> x = {0.1, 0.2, 0.3, 0.35, 0.4, 0.5, 0.6};
+    std::vector<double> low_worse = {0.0, 0.9, 0.98, 1.0, 1.01, 1.04, 2.0};
+    std::vector<double> high_worse = {2.0, 0.96, 0.99, 1.0, 1.02, 1.10, 0.0};
+    near(flatness_percent(x, low_worse, 0.2, 0.5, 0.35), 10.0, 1e-9, "flat: worst at the low end");
+    near(flatness_percent(x, high_worse, 0.2, 0.5, 0.35), 10.0, 1e-9, "flat: worst at the high end");
+    std::vector<double> scaled = {0.0, 1.8, 1.96, 2.0, 2.02, 2.08, 4.0};
+    near(flatness_percent(x, scaled, 0.2, 0.5, 0.35), 10.0, 1e-9, "flat: relative to its own middle");
+    throws([&] { flatness_percent(x, low_worse, 0.05, 0.5, 0.35); }, "flat: range past the data fails");
+}
+
+void test_phase()
+{
+    double tref = 4e-9;
+    Signal ref = clock(tref, 0.5, 1e-9, 60);
+    Signal osc = clock(tref / 24, 0.5, 1e-9 + 27e-12, 60 * 24);
+    Signal div = clock(tref, 0.25, 1e-9 + 30e-12, 60);
+    Phase p = phase(rising(ref), rising(div), rising(osc), 50, 24);
+    near(p.mean_ps, 30, 1e-6, "phase: div 30 ps late");
+    near(p.wander_ps, 0, 1e-6, "phase: no wander");
+    near(p.frequency_error_ppm, 0, 1e-3, "phase: no frequency error");
+    check(p.count_errors == 0, "phase: right count");
+
+    Signal early = clock(tref, 0.25, 1e-9 - 20e-12, 60);
+    near(phase(rising(ref), rising(early), rising(osc), 50, 24).mean_ps, -20, 1e-6, "phase: div 20 ps early");
+
+    Signal fast = clock(tref / 24 / (1 + 100e-6), 0.5, 1e-9 + 27e-12, 60 * 24);
+    near(phase(rising(ref), rising(div), rising(fast), 50, 24).frequency_error_ppm, 100, 0.5,
+         "phase: oscillator 100 ppm fast");
+    Signal slow = clock(tref / 24 / (1 - 200e-6), 0.5, 1e-9 + 27e-12, 60 * 24);
+    near(phase(rising(ref), rising(div), rising(slow), 50, 24).frequency_error_ppm, -200, 0.5,
+         "phase: oscillator 200 ppm slow");
+
+    auto d = rising(div);
+    std::vector<double> moved;
+    for (size_t k = 0; k < d.size(); ++k)
+        moved.push_back(d[k] + (k % 2 ? 4e-12 : -3e-12));
+    near(phase(rising(ref), moved, rising(osc), 50, 24).wander_ps, 7, 1e-6, "phase: 7 ps peak to peak");
+
+    Signal osc25 = clock(tref / 25, 0.5, 1e-9 + 27e-12, 60 * 25);
+    check(phase(rising(ref), rising(div), rising(osc25), 50, 24).count_errors == 50, "phase: wrong count found");
+    throws([&] { phase(rising(ref), rising(div), rising(osc), 80, 24); }, "phase: too few cycles fails");
+    Signal stopped = clock(tref, 0.25, 1e-9 + 30e-12, 30);
+    throws([&] { phase(rising(ref), rising(stopped), rising(osc), 50, 24); }, "phase: a stopped divider fails");
+}
+
+std::string table(double step, int swap_code = -1)
+{
+    std::string text;
+    for (int code = 0; code <= 31; ++code)
+        for (double v : {0.2, 0.35, 0.5, 0.7}) {
+            int used = code == swap_code ? code + 1 : code == swap_code + 1 && swap_code >= 0 ? code - 1 : code;
+            double f = 8.0e9 / (1 + step * used) * (1 + 0.6 * (v - 0.35));
+            text += std::to_string(code) + " " + std::to_string(v) + " " + std::to_string(f) + "\n";
+        }
+    return text;
+}
+
+void test_bands()
+{
+    auto points = parse_bands(table(0.085), "table");
+    Bands b = bands(points, 0.7);
+    near(b.f0_half_ghz, 8.0, 1e-6, "bands: code 0 at VDD/2");
+    near(b.f31_half_ghz, 8.0 / (1 + 0.085 * 31), 1e-6, "bands: code 31 at VDD/2");
+    near(b.f0_top_ghz, 8.0 * (1 + 0.6 * 0.35), 1e-6, "bands: code 0 at VDD");
+    near(b.high_edge_ghz, 8.0 * 1.09, 1e-6, "bands: high edge at 0.5 V");
+    near(b.low_edge_ghz, 8.0 / (1 + 0.085 * 31) * 0.91, 1e-6, "bands: low edge at 0.2 V");
+    check(b.monotonic_violations == 0, "bands: monotonic");
+
+    // with f = f0 / (1 + s n) the overlap of n and n + 1 is 1 - s / 0.18 of the narrower band
+    double overlap = 100 * (1.09 / (1 + 0.085 * 9) - 0.91 / (1 + 0.085 * 8)) / (0.18 / (1 + 0.085 * 9));
+    bool found = false;
+    for (int code = 0; code < 31; ++code) {
+        double hi = 8.0 / (1 + 0.085 * code) * 1.09, lo1 = 8.0 / (1 + 0.085 * (code + 1)) * 0.91;
+        double lo = 8.0 / (1 + 0.085 * code) * 0.91, hi1 = 8.0 / (1 + 0.085 * (code + 1)) * 1.09;
+        if (hi >= 3 && lo <= 6 && hi1 >= 3 && lo1 <= 6) {
+            double o = 100 * (hi1 - lo) / (hi1 - lo1);
+            if (!found || o < overlap)
+                overlap = o;
+            found = true;
+        }
+    }
+    near(b.overlap_min_pct, overlap, 1e-3, "bands: least overlap");
+
+    Bands swapped = bands(parse_bands(table(0.085, 10), "table"), 0.7);
+    check(swapped.monotonic_violations == 4, "bands: a swapped pair breaks order at every voltage");
+
+    Bands gap = bands(parse_bands(table(0.3), "table"), 0.7);
+    check(gap.low_edge_ghz > 7.0, "bands: a gap ends the contiguous set");
+    check(gap.overlap_min_pct < 0, "bands: a gap is a negative overlap");
+
+    throws([] { parse_bands("0 0.35 8e9\n1 0.35 x\n", "garbled"); }, "bands: a garbled line fails");
+    throws([] { parse_bands("", "empty"); }, "bands: no data fails");
+    throws([] { bands(parse_bands("0 0.2 8e9\n0 0.5 9e9\n", "short"), 0.7); }, "bands: missing codes fail");
+
+    Pick chosen = pick(points, 0.7, 6.0e9);
+    int want = 0;
+    for (int code = 0; code <= 31; ++code)
+        if (8.0e9 / (1 + 0.085 * code) > 6.0e9)
+            want = code;
+    check(chosen.code == want, "pick: highest code above the target at VDD/2");
+    double f_half = 8.0e9 / (1 + 0.085 * want);
+    double v_want = 0.35 + (6.0e9 / f_half - 1) / 0.6;
+    near(chosen.vctrl, v_want, 1e-6, "pick: control voltage for the target");
+    check(chosen.vctrl < 0.35, "pick: the loop pulls down from VDD/2");
+    throws([&] { pick(points, 0.7, 9.5e9); }, "pick: a target above the bank fails");
+}
+
+void test_wave()
+{
+    Wave w = parse_wave("time v(a) v(b)\n0 0 1\n1e-9 0.7 0.5\n", "text");
+    check(w.column("v(b)").at(1) == 0.5, "wave: columns by name");
+    throws([&] { w.column("v(c)"); }, "wave: a missing column fails");
+    throws([] { parse_wave("time v(a)\n0 0\n1e-9 zz\n", "text"); }, "wave: a garbled number fails");
+    throws([] { parse_wave("time v(a)\n0 0\n1e-9\n", "text"); }, "wave: a short row fails");
+    throws([] { parse_wave("time v(a)\n", "text"); }, "wave: no rows fails");
+    throws([] { parse_wave("time v(a)\n1e-9 0\n0 0\n", "text"); }, "wave: a scale going back fails");
+    throws([] { read_wave("/nonexistent/wave.txt"); }, "wave: a missing file fails");
+}
+
+}
+
+int main()
+{
+    test_wave();
+    test_edges();
+    test_counts_and_pulses();
+    test_average_and_flatness();
+    test_phase();
+    test_bands();
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed ? 1 : 0;
+}

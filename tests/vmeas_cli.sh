@@ -1,0 +1,48 @@
+#!/usr/bin/env bash
+# command-line cases of vmeas on hand-written tables
+set -u
+vmeas=$1
+cases=$2
+passed=0
+failed=0
+
+expect() {
+    local name=$1 want=$2 tolerance=$3
+    shift 3
+    local got
+    got=$("$@" 2>/dev/null | awk -F' = ' 'NR == 1 { print $2 }')
+    if [ -n "$got" ] && awk -v g="$got" -v w="$want" -v t="$tolerance" 'BEGIN { d = g - w; exit !(d <= t && -d <= t) }'; then
+        passed=$((passed + 1))
+    else
+        failed=$((failed + 1))
+        echo "FAIL $name: got '$got', want $want"
+    fi
+}
+
+refuse() {
+    local name=$1
+    shift
+    if "$@" > /dev/null 2>&1; then
+        failed=$((failed + 1))
+        echo "FAIL $name: accepted"
+    else
+        passed=$((passed + 1))
+    fi
+}
+
+expect "freq of a 1 GHz clock" 1e9 1 "$vmeas" freq "$cases/clock.txt" 'v(ck)'
+expect "duty of a 31% clock" 31 1e-6 "$vmeas" duty "$cases/clock.txt" 'v(ck)'
+expect "delay rising to falling" 3.1e-10 1e-15 "$vmeas" delay "$cases/clock.txt" 'v(ck)' 'v(ck)' --to-falling
+expect "power at 0.7 V" 1.134e-3 1e-12 "$vmeas" power "$cases/clock.txt" 'i(vdd)' --vdd 0.7 --from 1.1e-9 --to 2.1e-9
+expect "average current" -1.62e-3 1e-12 "$vmeas" average "$cases/clock.txt" 'i(vdd)' --from 1.1e-9 --to 2.1e-9
+refuse "a run short of its end" "$vmeas" until "$cases/clock.txt" 4e-9
+refuse "a missing column" "$vmeas" freq "$cases/clock.txt" 'v(div)'
+refuse "a missing file" "$vmeas" freq "$cases/none.txt" 'v(ck)'
+refuse "a garbled table" "$vmeas" freq "$cases/garbled.txt" 'v(ck)'
+refuse "too few edges" "$vmeas" freq "$cases/clock.txt" 'v(ck)' --from 1.5e-9
+refuse "an unknown option" "$vmeas" freq "$cases/clock.txt" 'v(ck)' --form 1e-9
+refuse "bands without every code" "$vmeas" bands "$cases/bands_short.txt" --vdd 0.7
+if "$vmeas" until "$cases/clock.txt" 3e-9 > /dev/null 2>&1; then passed=$((passed + 1)); else failed=$((failed + 1)); echo "FAIL a run that reached its end"; fi
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]

@@ -1,0 +1,337 @@
+#include "measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+#include <sstream>
+
+namespace vesband {
+
+namespace {
+
+double crossing(double t0, double v0, double t1, double v1, double level)
+{
+    if (v1 == v0)
+        return t1;
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0);
+}
+
+}
+
+std::vector<double> edges(const std::vector<double>& time, const std::vector<double>& value, Edge edge,
+                          std::optional<double> level, Window window)
+{
+    if (time.size() != value.size() || time.size() < 2)
+        throw MeasureError("edges: too few samples");
+
+    double low = 1e300, high = -1e300;
+    for (size_t i = 0; i < time.size(); ++i)
+        if (time[i] >= window.from && time[i] <= window.to) {
+            low = std::min(low, value[i]);
+            high = std::max(high, value[i]);
+        }
+    if (low > high)
+        throw MeasureError("edges: no samples in the window");
+    double swing = high - low;
+    double threshold = level ? *level : 0.5 * (low + high);
+    if (!level && swing <= 0)
+        throw MeasureError("edges: the signal does not move");
+    double band = 0.1 * swing;
+
+    // a rising edge is the last upward crossing of the threshold before the signal clears the band
+    double sign = edge == Edge::rising ? 1.0 : -1.0;
+    std::vector<double> found;
+    bool armed = false;
+    bool pending = false;
+    double candidate = 0;
+    for (size_t i = 0; i < time.size(); ++i) {
+        double v = sign * (value[i] - threshold);
+        if (v < -band) {
+            armed = true;
+            pending = false;
+        }
+        if (i > 0 && armed) {
+            double previous = sign * (value[i - 1] - threshold);
+            if (previous < 0 && v >= 0) {
+                candidate = crossing(time[i - 1], previous, time[i], v, 0.0);
+                pending = true;
+            }
+        }
+        if (pending && v > band) {
+            if (candidate >= window.from && candidate <= window.to)
+                found.push_back(candidate);
+            pending = false;
+            armed = false;
+        }
+    }
+    return found;
+}
+
+double frequency(const std::vector<double>& rising)
+{
+    if (rising.size() < 3)
+        throw MeasureError("frequency: fewer than two whole periods");
+    return (rising.size() - 1) / (rising.back() - rising.front());
+}
+
+double duty_percent(const std::vector<double>& rising, const std::vector<double>& falling)
+{
+    double high = 0, period = 0;
+    size_t next = 0;
+    for (size_t i = 0; i + 1 < rising.size(); ++i) {
+        while (next < falling.size() && falling[next] <= rising[i])
+            ++next;
+        if (next == falling.size() || falling[next] >= rising[i + 1])
+            throw MeasureError("duty: a period without a falling edge");
+        high += falling[next] - rising[i];
+        period += rising[i + 1] - rising[i];
+    }
+    if (period <= 0)
+        throw MeasureError("duty: fewer than one whole period");
+    return 100.0 * high / period;
+}
+
+std::vector<int> counts(const std::vector<double>& clock_rising, const std::vector<double>& out_rising)
+{
+    if (out_rising.size() < 2)
+        throw MeasureError("count: fewer than two output edges");
+    std::vector<int> result;
+    for (size_t i = 0; i + 1 < out_rising.size(); ++i) {
+        auto first = std::upper_bound(clock_rising.begin(), clock_rising.end(), out_rising[i]);
+        auto last = std::upper_bound(clock_rising.begin(), clock_rising.end(), out_rising[i + 1]);
+        result.push_back(static_cast<int>(last - first));
+    }
+    return result;
+}
+
+std::vector<double> pulse_widths(const std::vector<double>& rising, const std::vector<double>& falling)
+{
+    std::vector<double> widths;
+    for (double start : rising) {
+        auto end = std::upper_bound(falling.begin(), falling.end(), start);
+        if (end == falling.end())
+            break;
+        widths.push_back(*end - start);
+    }
+    if (widths.empty())
+        throw MeasureError("pulse: no complete pulse");
+    return widths;
+}
+
+double delay(const std::vector<double>& from_edges, const std::vector<double>& to_edges, double after)
+{
+    auto start = std::lower_bound(from_edges.begin(), from_edges.end(), after);
+    if (start == from_edges.end())
+        throw MeasureError("delay: no starting edge");
+    auto end = std::upper_bound(to_edges.begin(), to_edges.end(), *start);
+    if (end == to_edges.end())
+        throw MeasureError("delay: no ending edge");
+    return *end - *start;
+}
+
+double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at)
+{
+    if (x.size() != y.size() || x.empty())
+        throw MeasureError("interpolate: no data");
+    if (at < x.front() || at > x.back())
+        throw MeasureError("interpolate: outside the data");
+    auto upper = std::lower_bound(x.begin(), x.end(), at);
+    size_t i = upper - x.begin();
+    if (i == 0)
+        return y[0];
+    double span = x[i] - x[i - 1];
+    if (span <= 0)
+        return y[i];
+    return y[i - 1] + (y[i] - y[i - 1]) * (at - x[i - 1]) / span;
+}
+
+double average(const std::vector<double>& time, const std::vector<double>& value, Window window)
+{
+    if (window.from < time.front() || window.to > time.back() || window.to <= window.from)
+        throw MeasureError("average: the window is not inside the data");
+    double area = 0;
+    double t0 = window.from;
+    double v0 = interpolate(time, value, t0);
+    auto i = std::upper_bound(time.begin(), time.end(), t0) - time.begin();
+    for (; i < static_cast<long>(time.size()) && time[i] < window.to; ++i) {
+        area += 0.5 * (v0 + value[i]) * (time[i] - t0);
+        t0 = time[i];
+        v0 = value[i];
+    }
+    double v1 = interpolate(time, value, window.to);
+    area += 0.5 * (v0 + v1) * (window.to - t0);
+    return area / (window.to - window.from);
+}
+
+double flatness_percent(const std::vector<double>& x, const std::vector<double>& y, double from, double to,
+                        double at)
+{
+    double reference = interpolate(x, y, at);
+    if (reference == 0)
+        throw MeasureError("flat: zero at the reference point");
+    interpolate(x, y, from);
+    interpolate(x, y, to);
+    double worst = 0;
+    for (double edge : {from, to})
+        worst = std::max(worst, std::fabs(interpolate(x, y, edge) / reference - 1));
+    for (size_t i = 0; i < x.size(); ++i)
+        if (x[i] >= from && x[i] <= to)
+            worst = std::max(worst, std::fabs(y[i] / reference - 1));
+    return 100.0 * worst;
+}
+
+Phase phase(const std::vector<double>& ref_rising, const std::vector<double>& div_rising,
+            const std::vector<double>& osc_rising, int cycles, int ratio)
+{
+    if (cycles < 2 || static_cast<int>(ref_rising.size()) < cycles + 1)
+        throw MeasureError("phase: fewer reference edges than cycles");
+    std::vector<double> refs(ref_rising.end() - (cycles + 1), ref_rising.end());
+    double ref_period = (refs.back() - refs.front()) / cycles;
+
+    std::vector<double> divs, errors;
+    for (double r : refs) {
+        auto near = std::lower_bound(div_rising.begin(), div_rising.end(), r);
+        double best = 1e300;
+        if (near != div_rising.end())
+            best = *near;
+        if (near != div_rising.begin() && std::fabs(*(near - 1) - r) < std::fabs(best - r))
+            best = *(near - 1);
+        if (!(std::fabs(best - r) < 0.5 * ref_period))
+            throw MeasureError("phase: a reference edge without a divider edge within half a period");
+        divs.push_back(best);
+        errors.push_back(best - r);
+    }
+
+    Phase result{};
+    auto [low, high] = std::minmax_element(errors.begin(), errors.end());
+    result.wander_ps = (*high - *low) * 1e12;
+    double sum = 0;
+    for (double e : errors)
+        sum += e;
+    result.mean_ps = sum / errors.size() * 1e12;
+
+    auto first = std::lower_bound(osc_rising.begin(), osc_rising.end(), divs.front());
+    auto last = std::upper_bound(osc_rising.begin(), osc_rising.end(), divs.back());
+    if (last - first < 3)
+        throw MeasureError("phase: too few oscillator edges");
+    double osc = (last - first - 1) / (*(last - 1) - *first);
+    result.frequency_error_ppm = (osc * ref_period / ratio - 1) * 1e6;
+
+    for (int count : counts(osc_rising, divs))
+        if (count != ratio)
+            ++result.count_errors;
+    return result;
+}
+
+std::vector<BandPoint> parse_bands(const std::string& text, const std::string& origin)
+{
+    std::istringstream lines(text);
+    std::string line;
+    std::vector<BandPoint> points;
+    int number = 0;
+    while (std::getline(lines, line)) {
+        ++number;
+        if (line.find_first_not_of(" \t\r") == std::string::npos)
+            continue;
+        std::istringstream fields(line);
+        BandPoint point{};
+        std::string extra;
+        if (!(fields >> point.code >> point.vctrl >> point.freq) || (fields >> extra) || point.freq <= 0 ||
+            point.code < 0)
+            throw MeasureError(origin + ":" + std::to_string(number) + ": expected 'code vctrl freq'");
+        points.push_back(point);
+    }
+    if (points.empty())
+        throw MeasureError(origin + ": no data");
+    return points;
+}
+
+namespace {
+
+double lookup(const std::vector<BandPoint>& points, int code, double vctrl)
+{
+    for (const auto& point : points)
+        if (point.code == code && std::fabs(point.vctrl - vctrl) < 1e-3)
+            return point.freq;
+    std::ostringstream message;
+    message << "bands: no point at code " << code << " and " << vctrl << " V";
+    throw MeasureError(message.str());
+}
+
+}
+
+Bands bands(const std::vector<BandPoint>& points, double vdd, double window_low, double window_high,
+            double target_low, double target_high)
+{
+    int top = 0;
+    for (const auto& point : points)
+        top = std::max(top, point.code);
+    if (top < 31)
+        throw MeasureError("bands: codes 0 to 31 are needed");
+
+    std::vector<double> low(top + 1), high(top + 1);
+    for (int code = 0; code <= top; ++code) {
+        double a = lookup(points, code, window_low), b = lookup(points, code, window_high);
+        low[code] = std::min(a, b);
+        high[code] = std::max(a, b);
+    }
+
+    Bands result{};
+    int end = 0;
+    while (end < top && high[end + 1] >= low[end])
+        ++end;
+    result.high_edge_ghz = high[0] * 1e-9;
+    result.low_edge_ghz = *std::min_element(low.begin(), low.begin() + end + 1) * 1e-9;
+
+    auto reaches = [&](int code) { return high[code] >= target_low && low[code] <= target_high; };
+    double overlap = 1e300;
+    for (int code = 0; code < top; ++code) {
+        if (!reaches(code) || !reaches(code + 1))
+            continue;
+        double shared = std::min(high[code], high[code + 1]) - std::max(low[code], low[code + 1]);
+        double narrower = std::min(high[code] - low[code], high[code + 1] - low[code + 1]);
+        overlap = std::min(overlap, 100.0 * shared / narrower);
+    }
+    if (overlap == 1e300)
+        throw MeasureError("bands: no adjacent bands reach the target range");
+    result.overlap_min_pct = overlap;
+
+    std::vector<double> levels;
+    for (const auto& point : points)
+        if (std::find_if(levels.begin(), levels.end(), [&](double v) { return std::fabs(v - point.vctrl) < 1e-3; }) ==
+            levels.end())
+            levels.push_back(point.vctrl);
+    for (double vctrl : levels)
+        for (int code = 0; code < top; ++code)
+            if (lookup(points, code + 1, vctrl) >= lookup(points, code, vctrl))
+                ++result.monotonic_violations;
+
+    result.f0_half_ghz = lookup(points, 0, vdd / 2) * 1e-9;
+    result.f31_half_ghz = lookup(points, 31, vdd / 2) * 1e-9;
+    result.f0_top_ghz = lookup(points, 0, vdd) * 1e-9;
+    return result;
+}
+
+Pick pick(const std::vector<BandPoint>& points, double vdd, double target)
+{
+    int chosen = -1;
+    for (const auto& point : points)
+        if (std::fabs(point.vctrl - vdd / 2) < 1e-3 && point.freq > target)
+            chosen = std::max(chosen, point.code);
+    if (chosen < 0)
+        throw MeasureError("pick: no code reaches the target at VDD/2");
+
+    std::vector<BandPoint> curve;
+    for (const auto& point : points)
+        if (point.code == chosen)
+            curve.push_back(point);
+    std::sort(curve.begin(), curve.end(), [](const BandPoint& a, const BandPoint& b) { return a.vctrl < b.vctrl; });
+    for (size_t i = 0; i + 1 < curve.size(); ++i) {
+        double f0 = curve[i].freq, f1 = curve[i + 1].freq;
+        if ((f0 - target) * (f1 - target) <= 0 && f0 != f1)
+            return {chosen, curve[i].vctrl + (target - f0) * (curve[i + 1].vctrl - curve[i].vctrl) / (f1 - f0)};
+    }
+    throw MeasureError("pick: the chosen code does not cross the target on its measured curve");
+}
+
+}

@@ -1,0 +1,70 @@
+#pragma once
+
+#include "wave.hpp"
+
+#include <optional>
+#include <vector>
+
+namespace vesband {
+
+struct Window {
+    double from = -1e300;
+    double to = 1e300;
+};
+
+enum class Edge { rising, falling };
+
+// threshold crossings with a hysteresis band of a tenth of the swing
+std::vector<double> edges(const std::vector<double>& time, const std::vector<double>& value, Edge edge,
+                          std::optional<double> level = std::nullopt, Window window = {});
+
+double frequency(const std::vector<double>& rising);
+double duty_percent(const std::vector<double>& rising, const std::vector<double>& falling);
+std::vector<int> counts(const std::vector<double>& clock_rising, const std::vector<double>& out_rising);
+std::vector<double> pulse_widths(const std::vector<double>& rising, const std::vector<double>& falling);
+double delay(const std::vector<double>& from_edges, const std::vector<double>& to_edges, double after);
+double average(const std::vector<double>& time, const std::vector<double>& value, Window window);
+double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at);
+double flatness_percent(const std::vector<double>& x, const std::vector<double>& y, double from, double to,
+                        double at);
+
+struct Phase {
+    double wander_ps;
+    double mean_ps;
+    double frequency_error_ppm;
+    int count_errors;
+};
+
+// reference-to-divider phase over the last cycles, and the oscillator against ratio times the reference
+Phase phase(const std::vector<double>& ref_rising, const std::vector<double>& div_rising,
+            const std::vector<double>& osc_rising, int cycles, int ratio);
+
+struct BandPoint {
+    int code;
+    double vctrl;
+    double freq;
+};
+
+struct Bands {
+    double low_edge_ghz;
+    double high_edge_ghz;
+    double overlap_min_pct;
+    double f0_half_ghz;
+    double f31_half_ghz;
+    double f0_top_ghz;
+    int monotonic_violations;
+};
+
+std::vector<BandPoint> parse_bands(const std::string& text, const std::string& origin);
+Bands bands(const std::vector<BandPoint>& points, double vdd, double window_low = 0.2,
+            double window_high = 0.5, double target_low = 3.0e9, double target_high = 6.0e9);
+
+struct Pick {
+    int code;
+    double vctrl;
+};
+
+// the band a search at VDD/2 would pick, and the control voltage that gives the target in it
+Pick pick(const std::vector<BandPoint>& points, double vdd, double target);
+
+}

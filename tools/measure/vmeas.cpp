@@ -1,0 +1,236 @@
+#include "measure.hpp"
+
+#include <algorithm>
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <sstream>
+
+using namespace vesband;
+
+namespace {
+
+const char* usage =
+    "usage: vmeas COMMAND FILE [SIGNAL ...] [options]\n"
+    "  freq FILE SIG            Hz over whole periods\n"
+    "  duty FILE SIG            high time in % over whole periods\n"
+    "  edges FILE SIG           edge times, one a line (--falling)\n"
+    "  count FILE CLOCK OUT     clock rising edges in each output period, one a line\n"
+    "  pulse FILE SIG           high pulse widths in s, one a line\n"
+    "  delay FILE A B           first A edge from --from to the next B edge, s (--from-falling, --to-falling)\n"
+    "  average FILE SIG         time average over --from .. --to\n"
+    "  power FILE CURRENT       mean of -current * --vdd over --from .. --to, W\n"
+    "  phase FILE REF DIV OSC   --cycles N --ratio N: wander, mean phase, frequency error, count errors\n"
+    "  flat FILE SIG            largest |y / y(--at) - 1| in % over the scale from --from to --to\n"
+    "  until FILE T             fails unless the data reach time T\n"
+    "  bands TABLE              --vdd V: band figures from 'code vctrl freq' lines\n"
+    "  pick TABLE               --vdd V --target HZ: the code a search picks and the control voltage\n"
+    "options: --from S --to S --level V --falling --vdd V --cycles N --ratio N --at X --target HZ\n";
+
+struct Options {
+    std::vector<std::string> words;
+    std::map<std::string, double> values;
+    std::map<std::string, bool> flags;
+
+    double value(const std::string& name) const
+    {
+        auto found = values.find(name);
+        if (found == values.end())
+            throw MeasureError("missing option --" + name);
+        return found->second;
+    }
+    double value(const std::string& name, double otherwise) const
+    {
+        auto found = values.find(name);
+        return found == values.end() ? otherwise : found->second;
+    }
+    bool flag(const std::string& name) const { return flags.count(name) > 0; }
+};
+
+Options parse(int argc, char** argv)
+{
+    static const std::vector<std::string> valued = {"from", "to", "level", "vdd", "cycles", "ratio", "at", "target"};
+    static const std::vector<std::string> flags = {"falling", "from-falling", "to-falling"};
+    Options options;
+    for (int i = 1; i < argc; ++i) {
+        std::string word = argv[i];
+        if (word.rfind("--", 0) != 0) {
+            options.words.push_back(word);
+            continue;
+        }
+        std::string name = word.substr(2);
+        if (std::find(flags.begin(), flags.end(), name) != flags.end()) {
+            options.flags[name] = true;
+            continue;
+        }
+        if (std::find(valued.begin(), valued.end(), name) == valued.end() || i + 1 >= argc)
+            throw MeasureError("unknown or incomplete option " + word);
+        std::string text = argv[++i];
+        size_t used = 0;
+        double number = 0;
+        try {
+            number = std::stod(text, &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (used != text.size())
+            throw MeasureError("not a number for " + word + ": " + text);
+        options.values[name] = number;
+    }
+    return options;
+}
+
+std::string read_text(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasureError("cannot read " + path);
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+void need(const Options& options, size_t words)
+{
+    if (options.words.size() != words)
+        throw MeasureError(std::string("wrong number of arguments\n") + usage);
+}
+
+std::vector<double> find_edges(const Wave& wave, const std::string& signal, const Options& options, bool falling,
+                               bool windowed = true)
+{
+    std::optional<double> level;
+    if (options.values.count("level"))
+        level = options.value("level");
+    Window window;
+    if (windowed) {
+        window.from = options.value("from", window.from);
+        window.to = options.value("to", window.to);
+    }
+    return edges(wave.scale(), wave.column(signal), falling ? Edge::falling : Edge::rising, level, window);
+}
+
+void print(const char* name, double value)
+{
+    std::printf("%s = %.9g\n", name, value);
+}
+
+int run(const Options& options)
+{
+    if (options.words.empty())
+        throw MeasureError(usage);
+    const std::string& command = options.words[0];
+
+    if (command == "bands" || command == "pick") {
+        need(options, 2);
+        auto points = parse_bands(read_text(options.words[1]), options.words[1]);
+        if (command == "pick") {
+            Pick chosen = pick(points, options.value("vdd"), options.value("target"));
+            std::printf("code = %d\n", chosen.code);
+            print("vctrl", chosen.vctrl);
+            return 0;
+        }
+        Bands result = bands(points, options.value("vdd"));
+        print("low_edge_ghz", result.low_edge_ghz);
+        print("high_edge_ghz", result.high_edge_ghz);
+        print("overlap_min_pct", result.overlap_min_pct);
+        print("f0_half_ghz", result.f0_half_ghz);
+        print("f31_half_ghz", result.f31_half_ghz);
+        print("f0_top_ghz", result.f0_top_ghz);
+        print("monotonic_violations", result.monotonic_violations);
+        return 0;
+    }
+
+    if (options.words.size() < 2)
+        throw MeasureError(usage);
+    Wave wave = read_wave(options.words[1]);
+
+    if (command == "until") {
+        need(options, 3);
+        double stop = std::stod(options.words[2]);
+        if (wave.scale().back() < stop * (1 - 1e-9))
+            throw MeasureError("the run stopped at " + std::to_string(wave.scale().back()) + " s, short of " +
+                               options.words[2]);
+        return 0;
+    }
+    if (command == "freq") {
+        need(options, 3);
+        print("freq", frequency(find_edges(wave, options.words[2], options, false)));
+        return 0;
+    }
+    if (command == "duty") {
+        need(options, 3);
+        print("duty", duty_percent(find_edges(wave, options.words[2], options, false),
+                                   find_edges(wave, options.words[2], options, true)));
+        return 0;
+    }
+    if (command == "edges") {
+        need(options, 3);
+        for (double t : find_edges(wave, options.words[2], options, options.flag("falling")))
+            std::printf("%.12g\n", t);
+        return 0;
+    }
+    if (command == "count") {
+        need(options, 4);
+        for (int n : counts(find_edges(wave, options.words[2], options, false),
+                            find_edges(wave, options.words[3], options, false)))
+            std::printf("%d\n", n);
+        return 0;
+    }
+    if (command == "pulse") {
+        need(options, 3);
+        for (double w : pulse_widths(find_edges(wave, options.words[2], options, false),
+                                     find_edges(wave, options.words[2], options, true)))
+            std::printf("%.12g\n", w);
+        return 0;
+    }
+    if (command == "delay") {
+        need(options, 4);
+        auto from = find_edges(wave, options.words[2], options, options.flag("from-falling"), false);
+        auto to = find_edges(wave, options.words[3], options, options.flag("to-falling"), false);
+        print("delay", delay(from, to, options.value("from", -1e300)));
+        return 0;
+    }
+    if (command == "average" || command == "power") {
+        need(options, 3);
+        Window window{options.value("from"), options.value("to")};
+        double mean = average(wave.scale(), wave.column(options.words[2]), window);
+        if (command == "power")
+            print("power", -mean * options.value("vdd"));
+        else
+            print("average", mean);
+        return 0;
+    }
+    if (command == "flat") {
+        need(options, 3);
+        print("flatness", flatness_percent(wave.scale(), wave.column(options.words[2]), options.value("from"),
+                                           options.value("to"), options.value("at")));
+        return 0;
+    }
+    if (command == "phase") {
+        need(options, 5);
+        Phase result = phase(find_edges(wave, options.words[2], options, false),
+                             find_edges(wave, options.words[3], options, false),
+                             find_edges(wave, options.words[4], options, false),
+                             static_cast<int>(options.value("cycles")), static_cast<int>(options.value("ratio")));
+        print("phase_wander_ps", result.wander_ps);
+        print("phase_mean_ps", result.mean_ps);
+        print("frequency_error_ppm", result.frequency_error_ppm);
+        print("count_errors", result.count_errors);
+        return 0;
+    }
+    throw MeasureError("unknown command " + command + "\n" + usage);
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    try {
+        return run(parse(argc, argv));
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "vmeas: %s\n", error.what());
+        return 1;
+    }
+}
