@@ -8,7 +8,7 @@ X ?= 1
 measure_sources := tools/measure/wave.cpp tools/measure/measure.cpp
 measure_headers := tools/measure/wave.hpp tools/measure/measure.hpp
 
-.PHONY: all tools test loop bands pfd cp divider clean
+.PHONY: all tools test loop bands pfd cp divider bias dcc comparator pump-table loop-behavioural clean
 
 all: tools
 
@@ -26,8 +26,20 @@ test: tools
 	$(BUILD)/bin/measure_test
 	bash tests/vmeas_cli.sh $(BUILD)/bin/vmeas tests/cases
 
-loop bands pfd cp divider: tools
+loop bands pfd cp divider bias: tools
 	CORNER=$(CORNER) FOUT=$(FOUT) X=$(X) bash benches/$@.sh
+
+dcc comparator: tools
+	CORNER=$(CORNER) X=$(X) bash benches/$@_tt.sh
+
+# the per-band pump table comes from the typical bands run
+pump-table: tools
+	CORNER=tt bash benches/bands.sh > /dev/null
+	awk -v vdd=0.7 -f tools/pump_table.awk $(BUILD)/runs/bands/tt/bands.txt > benches/pump_table.txt
+
+loop-behavioural:
+	mkdir -p $(BUILD)/runs/loop_behavioural
+	cd $(BUILD)/runs/loop_behavioural && ngspice -b $(CURDIR)/benches/loop_behavioural.sp
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,110 @@
+#!/usr/bin/env bash
+BENCH=bands
+CELLS="vco"
+source "$(dirname "$0")/lib.sh"
+
+vdd=$SIGNOFF_VDD
+half=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
+levels="0.2 $half 0.5 $vdd"
+
+# The step is 1/50 of the fastest period expected at each code (code 0 at VDD, fast corner) and
+# the run holds eight periods of the slowest. Runs last at least 2.5 ns because the floating
+# unit nodes behind open switches take about 2 ns to settle and code 0 runs up to 1% fast until
+# they do; the frequency is taken from the last 55% of each run.
+fast_ghz=12
+fast_share=0.085
+slow_ghz=5.2
+slow_share=0.07
+step_of() { awk -v c="$1" -v f="$fast_ghz" -v u="$fast_share" 'BEGIN { printf "%.4g", (1 + u * c) / (50 * f * 1e9) }'; }
+stop_of() {
+    awk -v c="$1" -v f="$slow_ghz" -v u="$slow_share" 'BEGIN { t = 8 * (1 + u * c) / (f * 1e9); if (t < 2.5e-9) t = 2.5e-9; printf "%.4g", t }'
+}
+settle_of() { awk -v s="$(stop_of "$1")" 'BEGIN { printf "%.4g", 0.45 * s }'; }
+
+# one deck, every code and control voltage
+{
+    cat <<DECK
+vco bands at every code and control voltage
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.param mm_sigma=0
+.option method=trap
+
+* the loads have their own supply, so i(vdd) is the oscillator alone
+vdd vdd 0 {vdd}
+vload vload 0 {vdd}
+vctrl vctrl 0 {vdd/2}
+iring vdd ibias 10u
+
+* band bits from static sources through 1 kOhm
+$(for bit in 4 3 2 1 0; do echo "vband$bit band${bit}_source 0 0"; done)
+$(for bit in 4 3 2 1 0; do echo "Rband$bit band${bit}_source band$bit 1k"; done)
+
+xdut vctrl band4 band3 band2 band1 band0 ck ckb ibias vdd 0 vco
+
+* divider first cell and dcc input on ck, one inverter on ckb
+* Each load output carries 2 fF for the gates behind it. A bare output is far faster than the
+* step, and trap then stops with a timestep too small at the fast corner.
+.subckt bench_inv a y supply fins=2
+Nn y a 0 0 nmos_lvt l=20n nfin={fins}
+Np y a supply supply pmos_lvt l=20n nfin={fins}
+Cy y 0 2f
+.ends
+xdivider ck divider_in vload bench_inv fins=2
+xdcc ck dcc_in vload bench_inv fins=4
+xckb ckb ckb_load vload bench_inv fins=2
+
+* kick the ring out of its metastable point
+.ic v(xdut.ring0)=0 v(xdut.ring1)={vdd} v(xdut.ring2)=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+DECK
+    for code in $(seq 0 31); do
+        echo "* code $code"
+        for bit in 4 3 2 1 0; do
+            bit_level=0
+            [ $(( (code >> bit) & 1 )) -eq 1 ] && bit_level=$vdd
+            echo "alter vband$bit dc=$bit_level"
+        done
+        index=0
+        for level in $levels; do
+            echo "alter vctrl dc=$level"
+            echo "tran $(step_of "$code") $(stop_of "$code") 0 $(step_of "$code")"
+            echo "wrdata wave_${code}_$index.txt v(ck) i(vdd)"
+            echo "destroy all"
+            index=$((index + 1))
+        done
+    done
+    echo ".endc"
+    echo ".end"
+} > bands.sp
+
+start=$(date +%s.%N)
+spice bands.sp
+echo "bands: ngspice took $(awk -v s="$start" -v e="$(date +%s.%N)" 'BEGIN { printf "%.0f", e - s }') s" >&2
+
+# frequency of every point
+: > bands.txt
+for code in $(seq 0 31); do
+    stop=$(stop_of "$code")
+    settle=$(settle_of "$code")
+    index=0
+    for level in $levels; do
+        wave=wave_${code}_$index.txt
+        "$VMEAS" until "$wave" "$stop"
+        freq=$("$VMEAS" freq "$wave" 'v(ck)' --from "$settle" | awk '$1 == "freq" { print $3 }')
+        [ -n "$freq" ] || { echo "error: no frequency from $wave" >&2; exit 1; }
+        echo "$code $level $freq" >> bands.txt
+        index=$((index + 1))
+    done
+done
+
+"$VMEAS" bands bands.txt --vdd "$vdd"
+
+# supply power in the band nearest 6 GHz at VDD/2
+near=$(awk -v h="$half" '$2 == h { d = $3 - 6e9; if (d < 0) d = -d; if (best == "" || d < best) { best = d; code = $1 } } END { print code }' bands.txt)
+stop=$(stop_of "$near")
+"$VMEAS" power "wave_${near}_1.txt" 'i(vdd)' --vdd "$vdd" --from "$(settle_of "$near")" --to "$stop" |
+    awk '{ printf "power_6ghz_mw = %.4g\n", $3 * 1e3 }'

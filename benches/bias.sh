@@ -1,0 +1,129 @@
+BENCH=bias
+CELLS="bias"
+source "$(dirname "$0")/lib.sh"
+
+vdd=$SIGNOFF_VDD
+enable_at=20e-9
+stop=400e-9
+settled_from=300e-9
+cycle=4e-9
+
+cat > bias.sp <<DECK
+* bias currents, half-supply reference and start-up
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.param mm_sigma=0
+
+Vsupply vdd 0 {vdd}
+Vdrivers drive 0 {vdd}
+
+* reference through two inverters, on their own supply
+Vclock clock_source 0 PULSE(0 {vdd} 1n 15p 15p 1.985n 4n)
+Nclock1n clock_mid clock_source 0 0 nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
+Nclock1p clock_mid clock_source drive drive pmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
+Nclock2n ref clock_mid 0 0 nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
+Nclock2p ref clock_mid drive drive pmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
+
+* enable rises once, through 1 kOhm
+Venable enable_source 0 PULSE(0 {vdd} $enable_at 15p 15p 1 2)
+Renable enable_source enable 1k
+
+Xbias enable ref ibias_cp ibias_vco ibias_cmp ibias_dcc vref vdd 0 bias
+
+* receiving diodes
+Vmeter_cp ibias_cp load_cp 0
+Vmeter_vco ibias_vco load_vco 0
+Vmeter_cmp ibias_cmp load_cmp 0
+Vmeter_dcc ibias_dcc load_dcc 0
+Nload_cp load_cp load_cp 0 0 nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
+Nload_vco load_vco load_vco 0 0 nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
+Nload_cmp load_cmp load_cmp 0 0 nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
+Nload_dcc load_dcc load_dcc 0 0 nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
+
+* vref feeds the hold switch and the filter's large capacitor
+Rhold vref hold_node 1k
+Chold hold_node 0 {21p*cap_scale}
+
+* The pump current times R is read against a 10 kOhm resistor of the same kind, because only the
+* deck knows the corner's res_scale. Its source current is -1 V over R.
+Vruler ruler 0 1
+Rruler ruler 0 {10k*res_scale}
+
+.tran 100p $stop 0 20p
+
+.control
+run
+let cmp_squared = i(vmeter_cmp) * i(vmeter_cmp)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt i(vmeter_cp) i(vmeter_vco) i(vmeter_cmp) i(vmeter_dcc) cmp_squared v(vref) v(enable) i(vsupply) i(vruler)
+linearize i(vmeter_cp) i(vmeter_vco) i(vmeter_cmp) i(vmeter_dcc)
+wrdata cycles.txt i(vmeter_cp) i(vmeter_vco) i(vmeter_cmp) i(vmeter_dcc)
+.endc
+.end
+DECK
+
+spice bias.sp
+$VMEAS until wave.txt "$stop"
+$VMEAS until cycles.txt "$stop"
+
+# vmeas average, bare number; an empty answer is a failure
+average() {
+    local value
+    value=$($VMEAS average "$@" | awk '$1 == "average" { print $3 }')
+    [ -n "$value" ] || { echo "error: no average of $2 in $1" >&2; return 1; }
+    echo "$value"
+}
+
+# settled values
+enabled=$($VMEAS edges wave.txt 'v(enable)')
+enabled=${enabled%%$'\n'*}
+[ -n "$enabled" ] || { echo "error: enable never rises" >&2; exit 1; }
+ruler=$(average wave.txt 'i(vruler)' --from "$settled_from" --to "$stop")
+declare -A final off
+for name in cp vco cmp dcc; do
+    final[$name]=$(average wave.txt "i(vmeter_$name)" --from "$settled_from" --to "$stop")
+    off[$name]=$(average wave.txt "i(vmeter_$name)" --from 5e-9 --to 19e-9)
+done
+cmp_squared=$(average wave.txt cmp_squared --from "$settled_from" --to "$stop")
+vref=$(average wave.txt 'v(vref)' --from "$settled_from" --to "$stop")
+power=$($VMEAS power wave.txt 'i(vsupply)' --vdd "$vdd" --from "$settled_from" --to "$stop" | awk '{ print $3 }')
+off_power=$($VMEAS power wave.txt 'i(vsupply)' --vdd "$vdd" --from 5e-9 --to 19e-9 | awk '{ print $3 }')
+
+# start-up: the last reference cycle whose mean current is more than 2% off, scanned from the end
+startup=0
+for name in cp vco cmp dcc; do
+    k=$(awk -v a="$enabled" -v b="$settled_from" -v c="$cycle" 'BEGIN { print int((b - a) / c) - 1 }')
+    while [ "$k" -ge 0 ]; do
+        from=$(awk -v a="$enabled" -v c="$cycle" -v k="$k" 'BEGIN { print a + k * c }')
+        to=$(awk -v a="$enabled" -v c="$cycle" -v k="$k" 'BEGIN { print a + (k + 1) * c }')
+        mean=$(average cycles.txt "i(vmeter_$name)" --from "$from" --to "$to")
+        if awk -v m="$mean" -v f="${final[$name]}" 'BEGIN { exit !(m < 0.98 * f || m > 1.02 * f) }'; then
+            break
+        fi
+        k=$((k - 1))
+    done
+    startup=$(awk -v s="$startup" -v c="$cycle" -v k="$k" 'BEGIN { t = (k + 1) * c; print (t > s) ? t : s }')
+done
+
+# The ripple is the rms deviation over the settled window, since vmeas has no peak-to-peak reading.
+awk -v cp="${final[cp]}" -v vco="${final[vco]}" -v cmp="${final[cmp]}" -v dcc="${final[dcc]}" -v sq="$cmp_squared" \
+    -v vref="$vref" -v ruler="$ruler" -v startup="$startup" -v power="$power" -v off_power="$off_power" \
+    -v off_cp="${off[cp]}" -v off_vco="${off[vco]}" -v off_cmp="${off[cmp]}" -v off_dcc="${off[dcc]}" 'BEGIN {
+    printf "ibias_cp_ua = %.4f\n", 1e6 * cp
+    printf "ibias_vco_ua = %.4f\n", 1e6 * vco
+    printf "ibias_cmp_ua = %.4f\n", 1e6 * cmp
+    printf "ibias_dcc_ua = %.4f\n", 1e6 * dcc
+    printf "vref_v = %.5f\n", vref
+    printf "icp_times_r_v = %.5f\n", -cp / ruler
+    variance = sq - cmp * cmp
+    printf "cmp_ripple_pct = %.3f\n", 100 * sqrt(variance > 0 ? variance : 0) / cmp
+    printf "startup_ns = %.1f\n", 1e9 * startup
+    printf "power_uw = %.1f\n", 1e6 * power
+    off = off_cp
+    if (off_vco > off) off = off_vco
+    if (off_cmp > off) off = off_cmp
+    if (off_dcc > off) off = off_dcc
+    printf "off_current_na = %.3f\n", 1e9 * off
+    printf "off_power_uw = %.1f\n", 1e6 * off_power
+}'

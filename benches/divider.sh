@@ -1,0 +1,132 @@
+#!/usr/bin/env bash
+BENCH=divider
+CELLS="divider"
+source "$(dirname "$0")/lib.sh"
+
+FCK=6e9
+SWEEP_START=12
+SWEEP_STEP=2
+SWEEP_POINTS=9
+SWEEP_RATIOS="12 23 24"
+vdd=$SIGNOFF_VDD
+
+# restart released 6.3 clock periods in, then three output edges
+run_ratio() {
+    local freq=$1 ratio=$2 name=$3
+    local period high release stop step
+    period=$(awk -v f="$freq" 'BEGIN { printf "%.6g", 1 / f }')
+    high=$(awk -v f="$freq" 'BEGIN { printf "%.6g", 0.5 / f - 10e-12 }')
+    release=$(awk -v f="$freq" 'BEGIN { printf "%.6g", 6.3 / f }')
+    stop=$(awk -v f="$freq" -v n="$ratio" 'BEGIN { printf "%.6g", (18.3 + 2 * n) / f }')
+    step=$(awk -v f="$freq" 'BEGIN { s = 1 / (50 * f); if (s > 2e-12) s = 2e-12; printf "%.4g", s }')
+    cat > "$name.sp" <<DECK
+divider at $freq Hz, ratio $ratio
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.param mm_sigma=0
+.option method=trap
+
+vdd vdd 0 {vdd}
+vdiv vdiv 0 {vdd}
+vhigh 1level 0 {vdd}
+vlow 0level 0 0
+
+.subckt bench_inv a y supply fins=2
+Nn y a 0 0 nmos_lvt l=20n nfin={fins}
+Np y a supply supply pmos_lvt l=20n nfin={fins}
+.ends
+
+* oscillator buffer
+vck ck_source 0 pulse(0 {vdd} 0 10p 10p $high $period)
+xck1 ck_source ck_mid vdd bench_inv fins=2
+xck2 ck_mid ck vdd bench_inv fins=4
+
+* restart from the logic, released between clock edges
+vrestart restart_source 0 pwl(0 {vdd} $release {vdd} $(awk -v r="$release" 'BEGIN { print r + 15e-12 }') 0)
+xrs1 restart_source restart_mid vdd bench_inv fins=1
+xrs2 restart_mid restart vdd bench_inv fins=1
+
+$(for bit in 4 3 2 1 0; do echo "Rn$bit n$bit $(( (ratio >> bit) & 1 ? 1 : 0 ))level 1k"; done)
+
+xdut ck n4 n3 n2 n1 n0 restart div divb vdiv 0 divider
+
+* phase detector and comparator clocks on div, an inverter on divb
+xload1 div load1 vdd bench_inv fins=2
+xload2 div load2 vdd bench_inv fins=2
+xload3 divb load3 vdd bench_inv fins=1
+
+* The operating point is skipped because the dynamic nodes make it unsolvable at the fast corner.
+* Restart sets the state instead.
+.tran $step $stop 0 $step uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata $name.txt v(ck) v(div) v(divb) v(restart) i(vdiv)
+.endc
+.end
+DECK
+    spice "$name.sp"
+    "$VMEAS" until "$name.txt" "$stop"
+}
+
+# wrong periods in one run, where two periods of the ratio are expected
+count_errors() {
+    local name=$1 ratio=$2 release
+    release=$("$VMEAS" edges "$name.txt" 'v(restart)' --falling | head -n 1)
+    "$VMEAS" count "$name.txt" 'v(ck)' 'v(div)' --from "$release" |
+        awk -v n="$ratio" '{ seen++; if ($1 != n) bad++ } END { if (seen < 2) bad += 2 - seen; print bad + 0 }'
+}
+
+# every ratio at the loop's top frequency
+errors=0
+ratios=0
+latencies=""
+for ratio in $(seq 12 24); do
+    name=ratio$ratio
+    run_ratio "$FCK" "$ratio" "$name"
+    bad=$(count_errors "$name" "$ratio")
+    [ "$bad" -eq 0 ] || echo "ratio $ratio: $bad wrong periods" >&2
+    errors=$((errors + bad))
+    ratios=$((ratios + 1))
+    release=$("$VMEAS" edges "$name.txt" 'v(restart)' --falling | head -n 1)
+    first=$("$VMEAS" edges "$name.txt" 'v(div)' --from "$release" | head -n 1)
+    latency=$("$VMEAS" edges "$name.txt" 'v(ck)' --from "$release" --to "$first" | wc -l)
+    latencies+="$latency "
+done
+
+# power over two whole output periods at the largest ratio
+release=$("$VMEAS" edges ratio24.txt 'v(restart)' --falling | head -n 1)
+edges=$("$VMEAS" edges ratio24.txt 'v(div)' --from "$release")
+from=$(echo "$edges" | sed -n 1p)
+to=$(echo "$edges" | sed -n 3p)
+[ -n "$to" ] || { echo "error: fewer than three div edges at ratio 24" >&2; exit 1; }
+power=$("$VMEAS" power ratio24.txt 'i(vdiv)' --vdd "$vdd" --from "$from" --to "$to" | awk '{ print $3 * 1e6 }')
+
+# highest clock at which the end ratios and an odd one still count, in fixed steps upwards
+# 12 and 24 leave the first cell's swallow idle, so 23 is counted as well.
+max_ghz=0
+for ((point = 0; point < SWEEP_POINTS; point++)); do
+    ghz=$(awk -v s=$SWEEP_START -v d=$SWEEP_STEP -v k=$point 'BEGIN { print s + k * d }')
+    bad=0
+    for ratio in $SWEEP_RATIOS; do
+        name=speed${ghz}_$ratio
+        run_ratio "${ghz}e9" "$ratio" "$name"
+        bad=$((bad + $(count_errors "$name" "$ratio")))
+    done
+    if [ "$bad" -ne 0 ]; then
+        echo "first miscount at $ghz GHz" >&2
+        break
+    fi
+    max_ghz=$ghz
+done
+[ "$point" -lt "$SWEEP_POINTS" ] || echo "every sweep point counted right, so max_ghz is a lower bound" >&2
+
+latency_low=$(echo $latencies | tr ' ' '\n' | sort -n | head -n 1)
+latency_high=$(echo $latencies | tr ' ' '\n' | sort -n | tail -n 1)
+echo "count_errors = $errors"
+echo "ratios = $ratios"
+echo "max_ghz = $max_ghz"
+echo "restart_latency_ck = $latency_high"
+echo "restart_latency_spread_ck = $((latency_high - latency_low))"
+echo "power_uw = $power"
