@@ -12,15 +12,17 @@ Cw_n1 n1 vss {0.15f*wire_scale}
 .ends pfd_edge
 
 * positive-edge tspc flip-flop, inverting
+* The window clock stays high for half a reference period while x floats low, so the clocked pull-up
+* of x is a single rvt fin. With four lvt fins, leakage at ss and 125 C raised x until y discharged.
 .subckt pfd_sample clk d qb vdd vss
 Npx1 p1 d vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: only rearms x after the sample
-Npx2 x clk p1 vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins: sharp sampling instant on the window edge
+Npx2 x clk p1 vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin rvt: low leakage while x floats low
 Nnx1 x d vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: the rising data edge needs only one gate
-Npy1 y clk vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins: clock load, as npx2
+Npy1 y clk vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins: fast precharge of y
 Nny1 y x n1 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: drives one stage
-Nny2 n1 clk vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins: clock load, as npx2
+Nny2 n1 clk vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins: sharp sampling instant on the window edge
 Npq1 qb y vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: drives one inverter
-Nnq1 qb clk n2 vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins: clock load, as npx2
+Nnq1 qb clk n2 vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins: as nny2
 Nnq2 n2 y vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: drives one inverter
 Cw_p1 p1 vss {0.15f*wire_scale}
 Cw_x x vss {0.15f*wire_scale}
