@@ -25,7 +25,6 @@ if [ -z "${SIGNOFF_HEADER:-}" ]; then
             for (i = 1; i <= n; i++) { split(parts[i], kv, "="); gsub(/ /, "", kv[1]); gsub(/ /, "", kv[2]); print "SIGNOFF_" toupper(kv[1]) "=" kv[2] }
         }' "$ROOT/signoff/vesband.limits.toml")"
     [ -n "${SIGNOFF_VDD:-}" ] || { echo "error: corner $CORNER is not in signoff/vesband.limits.toml" >&2; exit 1; }
-    SIGNOFF_WIRE_SCALE=${X:-1}
     models=$PDK_ROOT/asap7/models/ngspice/7nm_$(echo "$SIGNOFF_PROCESS" | tr a-z A-Z).pm
     SIGNOFF_HEADER=$SIGNOFF_DIR/header.spice
     cat > "$SIGNOFF_HEADER" <<HEADER
@@ -36,7 +35,6 @@ if [ -z "${SIGNOFF_HEADER:-}" ]; then
 .param vdd=$SIGNOFF_VDD
 .param res_scale=$SIGNOFF_RES_SCALE
 .param cap_scale=$SIGNOFF_CAP_SCALE
-.param wire_scale=$SIGNOFF_WIRE_SCALE
 HEADER
     SIGNOFF_NETLIST=$SIGNOFF_DIR/cells.spice
     for cell in $CELLS; do cat "$ROOT/circuits/$cell.sp"; echo; done > "$SIGNOFF_NETLIST"
@@ -44,6 +42,13 @@ HEADER
 fi
 
 cd "$SIGNOFF_DIR"
+
+# wire loads are the project's own parameter: 1, or 2 for make wireload X=2
+cat > bench_header.spice <<HEADER
+.include $SIGNOFF_HEADER
+.param wire_scale=${X:-1}
+HEADER
+SIGNOFF_HEADER=$SIGNOFF_DIR/bench_header.spice
 cat > .spiceinit <<INIT
 set num_threads=1
 set ng_nomodcheck
