@@ -87,8 +87,8 @@ wide_state() {
     start=$(awk -v t0=$first_edge -v p=$period -v k=$k 'BEGIN { print t0 + k * p + 1.1e-9 }')
     middle=$(awk -v t0=$first_edge -v p=$period -v k=$k 'BEGIN { print t0 + k * p + 2.5e-9 }')
     finish=$(awk -v t0=$first_edge -v p=$period -v k=$k 'BEGIN { print t0 + k * p + 3.9e-9 }')
-    first=$($VMEAS average wave.txt 'v(wide)' --from "$start" --to "$middle")
-    second=$($VMEAS average wave.txt 'v(wide)' --from "$middle" --to "$finish")
+    first=$($VMEAS average wave.txt 'v(wide)' --from "$start" --to "$middle" | awk '{ print $3 }')
+    second=$($VMEAS average wave.txt 'v(wide)' --from "$middle" --to "$finish" | awk '{ print $3 }')
     awk -v a="$first" -v b="$second" -v v="$vdd" 'BEGIN {
         sa = (a > v / 2); sb = (b > v / 2)
         print (sa != sb) ? 2 : sa
@@ -112,7 +112,7 @@ pulse_width() {
 errors=$(seq -100 10 100)
 run_deck sweep.sp $errors
 $VMEAS until wave.txt "$stop"
-vdd=$($VMEAS average wave.txt 'v(vdd)')
+vdd=$SIGNOFF_VDD
 
 in_window=0
 missed=0
