@@ -1,4 +1,3 @@
-# sourced by every bench script; sets up the run folder and ngspice
 set -euo pipefail
 
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)

@@ -162,7 +162,8 @@ seconds=$(( $(date +%s) - start ))
 window_from=$(awk -v s="$STOP" -v n="$CYCLES" 'BEGIN { print s - n * 4e-9 - 1e-9 }')
 window_to=$(awk -v s="$STOP" 'BEGIN { print s - 1e-9 }')
 "$VMEAS" phase loop.txt 'v(ref)' 'v(xdut.div)' 'v(xdut.ck)' --cycles "$CYCLES" --ratio "$ratio" > phase.txt
-cat phase.txt
+# the row holds the size of the error; its sign is printed apart
+awk '$1 == "frequency_error_ppm" { v = $3; print "frequency_offset_ppm = " v; if (v < 0) v = -v; print "frequency_error_ppm = " v; next } { print }' phase.txt
 initial=$(paste <("$VMEAS" edges loop.txt 'v(ref)' | head -n 1) <("$VMEAS" edges loop.txt 'v(xdut.div)' --from "$first_ref" | head -n 1) | awk '{ printf "%.2f", ($2 - $1) * 1e12 }')
 echo "initial_phase_error_ps = $initial"
 power=$("$VMEAS" power loop.txt 'i(vdd)' --vdd "$vdd" --from "$window_from" --to "$window_to" | awk '{ print $3 }')

@@ -131,3 +131,11 @@ taken and the test or run that covers it. A finding whose part is not built yet 
        timeout decides. The VDD/2 reference is a divider of two like resistors, which has no offset.
        The model will include a hold-voltage error.
      - Not built yet: logic bench case and the model's control-window rows at ss.
+   * - DR-16
+     - Swapping the integrator outputs between the two runs cannot cancel the integrator's offset at
+       the readout, because the latch sees the summing-node difference at the strobe.
+     - moderate
+     - The swap exchanges the inputs into the two window chains and the pump nodes at the integrator
+       inputs. The latch inputs are AC-coupled through 40 fF and set to VDD/2 during reset, so the
+       offset is stored there.
+     - Not built yet: the ``comparator`` bench's decision bias at a ratio of 1.00 over 20 seeds.

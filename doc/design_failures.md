@@ -55,3 +55,26 @@ Each entry is a failure met while building the design, with its cause and the fi
 | longer channels and self-biased cascodes did not raise the pump's output resistance | in the kit's models 40, 80 and 160 nm all gave about 2% per 40 mV, and the cascodes ran out of headroom behind the switches | dropped; the integrator holds the pump nodes instead |
 | no DC operating point | the window latches are bistable | the bench starts with `uic` and a supply ramp |
 | ff transients abort with "timestep too small" when the latch fires | not found | gear integration, a node shunt and a slower strobe in the bench; one ff case still aborts |
+
+## Closed loop
+
+| failure | cause | fix |
+|---|---|---|
+| the whole deck found no operating point (singular matrix at the internal drain nodes of the ring's MOS capacitors, then "timestep too small" at the bias block's VDD/2 node) | floating dynamic and bank nodes and the bias block's high-impedance stack; gmin, source and transient stepping all fail with every block present | the deck powers up from zero (`uic`) with the ring kicked and the control voltage preset, and the divider is held in restart for 25 ns while the biases settle |
+| the oscillator ran 2% slow for tens of nanoseconds after a power-up start | 10 uA charges the ring's large starving gates slowly | the band and control voltage are measured on the oscillator alone, from its operating point, and the loop deck waits 25 ns before the restart |
+| the control voltage fell from 0.339 to about 0.32 V before the first reference edge | the pump's nodes start from zero and disturb the filter at power-up | not fixed; the loop pulls the error in within about 150 ns, before the last 50 cycles that are measured |
+| at ff the loop deck stops 11 ns into the power-up with "timestep too small" at the bias block's VDD/2 node | not found; a node shunt of 1 TOhm and gear integration did not help | open, listed in `signoff/pending` |
+
+## Phase detector
+
+| failure | cause | fix |
+|---|---|---|
+| a window of about 37 ps at ff and 73 ps at ss | an rvt inverter chain alone spreads too far between corners | the delay is mostly resistor into gate capacitance, which spreads about 1.3 times between ss and ff |
+| +21 ps of window at tt with doubled wire loads | two 60 kOhm resistors drove 2-fin gates | 12-fin gates with smaller resistors, about +5 ps |
+| about 15 ps of window lost | sampling NAND(ref, div) put the decision through two series pmos | sample AND(ref, div), whose rising edge goes through one nmos |
+| `wide` rose at zero error with mismatch at ss and 125 C | leakage through a 4-fin lvt clocked pull-up discharged the sampler's inner node | a 1-fin rvt device there |
+| the window pushed past 80 ps | a keeper pmos on that node let late data undo the sample | keeper removed |
+| upb led up by 4.8 ps | 2-fin lvt pass gates | 1-fin rvt pass gates and 3-fin output inverters, under 2 ps |
+| no operating point | dynamic nodes float at DC | the bench starts from zero with `uic` and leaves out the first cycle |
+| "timestep too small" at ff and -40 C | traced, with the gate-current model switched off in a private copy of the model file for diagnosis only, to the kit's gate-current model | the bench reruns such a deck at a finer step |
+| the transistor loop at tt rings slowly within about 110 ps (1 ps at 146 ns, -94 ps at 242 ns, +112 ps at 386 ns) where the phase-domain check settles within 150 ns; at ss it swings to -684 ps | most likely a dead zone: the detector's 3-fin outputs drive the pump's 40-fin steering gates, and the pump's own bench with this detector showed a lopsided charge for 20 ps errors | open, listed in `signoff/pending` (pfd_cp_drive); the next step is a stronger output stage on the detector |
