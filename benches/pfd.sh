@@ -43,7 +43,7 @@ Xref2 ref_mid ref vdd vss bench_inverter fins=4
 Xdiv1 div_source div_mid vdd vss bench_inverter fins=2
 Xdiv2 div_mid div vdd vss bench_inverter fins=4
 
-Xpfd ref div up upb dn dnb wide vdd vss pfd
+Xpfd ref div vdd up upb dn dnb wide vdd vss pfd
 
 * pump steering gates and the logic input
 Xup up up_load vdd vss bench_inverter fins=2

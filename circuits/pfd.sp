@@ -31,7 +31,7 @@ Cw_n1 n1 vss {0.15f*wire_scale}
 Cw_n2 n2 vss {0.15f*wire_scale}
 .ends pfd_sample
 
-.subckt pfd ref div up upb dn dnb wide vdd vss
+.subckt pfd ref div enable up upb dn dnb wide vdd vss
 Xref ref rst upn vdd vss pfd_edge
 Xdiv div rst dnn vdd vss pfd_edge
 
@@ -52,8 +52,11 @@ Npr1 clearb up vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} 
 Npr2 clearb dn vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as npr1
 Nnr1 clearb up r1 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: light load on up, adds delay
 Nnr2 r1 dn vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as nnr1
+* enable low holds both edge stages in reset, so the pump stays idle
 Npr3 rst clearb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: drives both reset inputs
-Nnr3 rst clearb vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: as npr3
+Npr4 rst enable vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: static hold only
+Nnr3 rst clearb r2 vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins: stacked, keeps the 2-fin inverter's falling edge
+Nnr4 r2 enable vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins: as nnr3
 
 * window clock from the earlier edge
 * Most of the delay is resistor into gate capacitance. The resistors spread less over the corners than
@@ -96,6 +99,7 @@ Cw_dnb dnb vss {0.15f*wire_scale}
 Cw_clearb clearb vss {0.15f*wire_scale}
 Cw_r1 r1 vss {0.15f*wire_scale}
 Cw_rst rst vss {0.15f*wire_scale}
+Cw_r2 r2 vss {0.15f*wire_scale}
 Cw_f1 f1 vss {0.15f*wire_scale}
 Cw_firstb firstb vss {0.15f*wire_scale}
 Cw_w1 w1 vss {0.15f*wire_scale}
