@@ -189,6 +189,57 @@ void test_phase()
     throws([&] { phase(rising(ref), rising(stopped), rising(osc), 50, 24); }, "phase: a stopped divider fails");
 }
 
+// a filter charge that steps once a cycle, 1 ns after each reference edge, by the given amounts
+Signal staircase(double period, double first, const std::vector<double>& steps)
+{
+    Signal s;
+    double level = 0;
+    s.time.push_back(0);
+    s.value.push_back(0);
+    for (size_t k = 0; k < steps.size(); ++k) {
+        double at = first + k * period + 1e-9;
+        s.time.push_back(at);
+        s.value.push_back(level);
+        level += steps[k];
+        s.time.push_back(at + 10e-12);
+        s.value.push_back(level);
+    }
+    s.time.push_back(first + steps.size() * period + 1e-9);
+    s.value.push_back(level);
+    return s;
+}
+
+void test_correction()
+{
+    double period = 4e-9, first = 10e-9;
+    std::vector<double> errors = {20e-12, -15e-12, 8e-12, 1e-12, -30e-12};
+    std::vector<double> refs, divs;
+    for (size_t k = 0; k <= errors.size(); ++k) {
+        refs.push_back(first + k * period);
+        divs.push_back(refs.back() + (k < errors.size() ? errors[k] : 0.0));
+    }
+    // right signs: a rise after a late divider, a fall after an early one, unequal sizes
+    Signal right = staircase(period, first, {2e-15, -1.5e-15, 0.8e-15, -0.3e-15, -3e-15});
+    Correction c = correction(refs, divs, right.time, right.value, 1, 2e-12);
+    check(c.checked == 4, "correction: the 1 ps cycle is left out");
+    check(c.sign_errors == 0, "correction: right signs");
+    check(correction(refs, divs, right.time, right.value, -1, 2e-12).sign_errors == 4,
+          "correction: a falling gain turns every sign");
+
+    Signal swapped = staircase(period, first, {2e-15, 1.5e-15, 0.8e-15, -0.3e-15, -3e-15});
+    check(correction(refs, divs, swapped.time, swapped.value, 1, 2e-12).sign_errors == 1,
+          "correction: one wrong step found");
+    check(correction(refs, divs, swapped.time, swapped.value, 1, 0).checked == 5,
+          "correction: no threshold checks every cycle");
+
+    std::vector<double> missing(divs.begin(), divs.begin() + 2);
+    throws([&] { correction(refs, missing, right.time, right.value, 1, 2e-12); },
+           "correction: a missing divider edge fails");
+    throws([&] { correction(refs, divs, right.time, right.value, 0, 2e-12); }, "correction: a zero gain sign fails");
+    throws([&] { correction({first}, divs, right.time, right.value, 1, 2e-12); },
+           "correction: one reference edge fails");
+}
+
 std::string table(double step, int swap_code = -1)
 {
     std::string text;
@@ -272,6 +323,7 @@ int main()
     test_counts_and_pulses();
     test_average_and_flatness();
     test_phase();
+    test_correction();
     test_bands();
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;

@@ -223,6 +223,38 @@ Phase phase(const std::vector<double>& ref_rising, const std::vector<double>& di
     return result;
 }
 
+Correction correction(const std::vector<double>& ref_rising, const std::vector<double>& div_rising,
+                      const std::vector<double>& time, const std::vector<double>& charge, int gain_sign,
+                      double min_error)
+{
+    if (gain_sign != 1 && gain_sign != -1)
+        throw MeasureError("correction: the gain sign must be 1 or -1");
+    if (ref_rising.size() < 2)
+        throw MeasureError("correction: fewer than two reference edges");
+    double period = (ref_rising.back() - ref_rising.front()) / (ref_rising.size() - 1);
+
+    // the charge is read just before each reference edge, once the pulses of the cycle have ended
+    auto settled = [&](double edge) {
+        return average(time, charge, Window{edge - 0.25 * period, edge - 0.05 * period});
+    };
+
+    Correction result{};
+    for (size_t k = 0; k + 1 < ref_rising.size(); ++k) {
+        double r = ref_rising[k];
+        auto near = std::lower_bound(div_rising.begin(), div_rising.end(), r - 0.5 * period);
+        if (near == div_rising.end() || *near > r + 0.5 * period)
+            throw MeasureError("correction: a reference edge without a divider edge within half a period");
+        double error = *near - r;
+        if (std::fabs(error) < min_error)
+            continue;
+        double change = settled(ref_rising[k + 1]) - settled(r);
+        ++result.checked;
+        if ((change * gain_sign > 0) != (error > 0))
+            ++result.sign_errors;
+    }
+    return result;
+}
+
 std::vector<BandPoint> parse_bands(const std::string& text, const std::string& origin)
 {
     std::istringstream lines(text);

@@ -39,6 +39,17 @@ struct Phase {
 Phase phase(const std::vector<double>& ref_rising, const std::vector<double>& div_rising,
             const std::vector<double>& osc_rising, int cycles, int ratio);
 
+struct Correction {
+    int checked;
+    int sign_errors;
+};
+
+// for each reference cycle, the change of the filter's charge against the phase error at its start:
+// a late divider needs a rise when the oscillator speeds up with the control voltage (gain_sign +1)
+Correction correction(const std::vector<double>& ref_rising, const std::vector<double>& div_rising,
+                      const std::vector<double>& time, const std::vector<double>& charge, int gain_sign,
+                      double min_error);
+
 struct BandPoint {
     int code;
     double vctrl;

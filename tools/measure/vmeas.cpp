@@ -22,11 +22,13 @@ const char* usage =
     "  average FILE SIG         time average over --from .. --to\n"
     "  power FILE CURRENT       mean of -current * --vdd over --from .. --to, W\n"
     "  phase FILE REF DIV OSC   --cycles N --ratio N: wander, mean phase, frequency error, count errors\n"
+    "  correction FILE REF DIV Q  --gain-sign S --min-error S: reference cycles checked, wrong-sign charge steps\n"
     "  flat FILE SIG            largest |y / y(--at) - 1| in % over the scale from --from to --to\n"
     "  until FILE T             fails unless the data reach time T\n"
     "  bands TABLE              --vdd V: band figures from 'code vctrl freq' lines\n"
     "  pick TABLE               --vdd V --target HZ: the code a search picks and the control voltage\n"
-    "options: --from S --to S --level V --falling --vdd V --cycles N --ratio N --at X --target HZ\n";
+    "options: --from S --to S --level V --falling --vdd V --cycles N --ratio N --at X --target HZ\n"
+    "         --gain-sign S --min-error S\n";
 
 struct Options {
     std::vector<std::string> words;
@@ -50,7 +52,8 @@ struct Options {
 
 Options parse(int argc, char** argv)
 {
-    static const std::vector<std::string> valued = {"from", "to", "level", "vdd", "cycles", "ratio", "at", "target"};
+    static const std::vector<std::string> valued = {"from", "to", "level", "vdd", "cycles", "ratio", "at", "target", "gain-sign",
+                                                 "min-error"};
     static const std::vector<std::string> flags = {"falling", "from-falling", "to-falling"};
     Options options;
     for (int i = 1; i < argc; ++i) {
@@ -218,6 +221,16 @@ int run(const Options& options)
         print("phase_mean_ps", result.mean_ps);
         print("frequency_error_ppm", result.frequency_error_ppm);
         print("count_errors", result.count_errors);
+        return 0;
+    }
+    if (command == "correction") {
+        need(options, 5);
+        Correction result = correction(find_edges(wave, options.words[2], options, false),
+                                       find_edges(wave, options.words[3], options, false), wave.scale(),
+                                       wave.column(options.words[4]),
+                                       static_cast<int>(options.value("gain-sign")), options.value("min-error"));
+        print("correction_checked", result.checked);
+        print("correction_sign_errors", result.sign_errors);
         return 0;
     }
     throw MeasureError("unknown command " + command + "\n" + usage);
