@@ -63,10 +63,6 @@ wrdata cycles.txt i(vmeter_cp) i(vmeter_vco) i(vmeter_cmp) i(vmeter_dcc)
 .end
 DECK
 
-spice bias.sp
-$VMEAS until wave.txt "$stop"
-$VMEAS until cycles.txt "$stop"
-
 # vmeas average, bare number; an empty answer is a failure
 average() {
     local value
@@ -74,6 +70,84 @@ average() {
     [ -n "$value" ] || { echo "error: no average of $2 in $1" >&2; return 1; }
     echo "$value"
 }
+
+spice bias.sp
+$VMEAS until wave.txt "$stop"
+$VMEAS until cycles.txt "$stop"
+
+# power-up from zero: supply ramped, enable already high, every output on its real receiver
+ramp=1e-9
+powerup_stop=150e-9
+powerup_final_from=120e-9
+cat > powerup.sp <<DECK
+* bias power-up from zero with the supply ramped
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.param mm_sigma=0
+
+Vsupply vdd 0 PWL(0 0 $ramp {vdd})
+Vdrivers drive 0 {vdd}
+
+* reference through two inverters, running from the end of the ramp
+* An inverter node without a wire load stops ngspice at ff and -40 C where it overshoots the rail.
+Vclock clock_source 0 PULSE(0 {vdd} $ramp 15p 15p 1.985n 4n)
+Nclock1n clock_mid clock_source 0 0 nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
+Nclock1p clock_mid clock_source drive drive pmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
+Nclock2n ref clock_mid 0 0 nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
+Nclock2p ref clock_mid drive drive pmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
+Cclock_mid clock_mid 0 {0.15f*wire_scale}
+Cref ref 0 {0.15f*wire_scale}
+
+Renable vdd enable 1k
+
+Xbias enable ref ibias_cp ibias_vco ibias_cmp ibias_dcc vref vdd 0 bias
+
+* receiving diodes of the pump, ring, comparator and corrector
+Vmeter_cp ibias_cp load_cp 0
+Vmeter_vco ibias_vco load_vco 0
+Vmeter_cmp ibias_cmp load_cmp 0
+Vmeter_dcc ibias_dcc load_dcc 0
+Nload_cp load_cp load_cp 0 0 nmos_lvt l=40n nfin=35 delvtrand={agauss(0, mm_sigma, 1)}
+Nload_vco load_vco load_vco 0 0 nmos_lvt l=40n nfin=1 delvtrand={agauss(0, mm_sigma, 1)}
+Nload_cmp load_cmp load_cmp 0 0 nmos_lvt l=40n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
+Nload_dcc load_dcc load_dcc 0 0 nmos_lvt l=40n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
+
+* The filter's capacitor starts at vdd/2, as the loop benches preset it, so vref shows the block and not 21 pF.
+Rhold vref hold_node 1k
+Chold hold_node 0 {21p*cap_scale}
+.ic v(hold_node)={vdd/2}
+
+* the loop decks' step: 50 points of a 6 GHz cycle
+.tran 10p $powerup_stop 0 3.333p uic
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata powerup.txt i(vmeter_cp) i(vmeter_vco) i(vmeter_cmp) i(vmeter_dcc) v(vref)
+.endc
+.end
+DECK
+
+spice powerup.sp
+$VMEAS until powerup.txt "$powerup_stop"
+
+# settling after the ramp: the last sample farther than the tolerance from the final average
+declare -A powerup_final settle
+columns=(cp vco cmp dcc vref)
+for k in "${!columns[@]}"; do
+    name=${columns[$k]}
+    if [ "$name" = vref ]; then signal='v(vref)'; else signal="i(vmeter_$name)"; fi
+    powerup_final[$name]=$(average powerup.txt "$signal" --from "$powerup_final_from" --to "$powerup_stop")
+    settle[$name]=$(awk -v column=$((k + 2)) -v final="${powerup_final[$name]}" -v ramp="$ramp" -v name="$name" '
+        NR == 1 { next }
+        {
+            tolerance = (name == "vref") ? 5e-3 : 0.01 * (final < 0 ? -final : final)
+            error = $column - final
+            if (error > tolerance || error < -tolerance) last = $1
+        }
+        END { t = last - ramp; print (t > 0) ? t : 0 }' powerup.txt)
+done
 
 # settled values
 enabled=$($VMEAS edges wave.txt 'v(enable)')
@@ -118,7 +192,7 @@ awk -v cp="${final[cp]}" -v vco="${final[vco]}" -v cmp="${final[cmp]}" -v dcc="$
     printf "icp_times_r_v = %.5f\n", -cp / ruler
     variance = sq - cmp * cmp
     printf "cmp_ripple_pct = %.3f\n", 100 * sqrt(variance > 0 ? variance : 0) / cmp
-    printf "startup_ns = %.1f\n", 1e9 * startup
+    printf "enable_startup_ns = %.1f\n", 1e9 * startup
     printf "power_uw = %.1f\n", 1e6 * power
     off = off_cp
     if (off_vco > off) off = off_vco
@@ -127,3 +201,17 @@ awk -v cp="${final[cp]}" -v vco="${final[vco]}" -v cmp="${final[cmp]}" -v dcc="$
     printf "off_current_na = %.3f\n", 1e9 * off
     printf "off_power_uw = %.1f\n", 1e6 * off_power
 }'
+awk -v cp="${settle[cp]}" -v vco="${settle[vco]}" -v vref="${settle[vref]}" -v cmp="${settle[cmp]}" -v dcc="${settle[dcc]}" 'BEGIN {
+    startup = cp
+    if (vco > startup) startup = vco
+    if (vref > startup) startup = vref
+    printf "startup_ns = %.1f\n", 1e9 * startup
+    printf "startup_cp_ns = %.1f\n", 1e9 * cp
+    printf "startup_vco_ns = %.1f\n", 1e9 * vco
+    printf "startup_vref_ns = %.1f\n", 1e9 * vref
+    printf "startup_cmp_ns = %.1f\n", 1e9 * cmp
+    printf "startup_dcc_ns = %.1f\n", 1e9 * dcc
+}'
+# the ngspice runs are this shell's children
+times > times.txt
+awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "cpu_s = %.1f\n", 60 * u[1] + u[2] + 60 * s[1] + s[2] }' times.txt

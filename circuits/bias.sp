@@ -24,7 +24,7 @@ Ncp_src cp_node cp_gate vdd vdd pmos_lvt l=40n nfin=4 delvtrand={agauss(0, mm_si
 Ncp_out ibias_cp cp_gate vdd vdd pmos_lvt l=40n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; copy of the source
 Ncp_off cp_gate enable vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; holds the pump current off when disabled
 Rcp cp_node vss {35k*res_scale} ; 35 kOhm: 10 uA at vdd/2
-Ccp cp_gate vdd {0.3p*cap_scale} ; 0.3 pF: dominant pole of the pump-current loop
+Ccp cp_gate vdd {0.15p*cap_scale} ; 0.15 pF: dominant pole, slews down from vdd at power-up in under 20 ns at ss
 
 * comparator current, switched capacitor clocked by ref
 Ncmp_tail cmp_tail tail_bias vss vss nmos_lvt l=40n nfin=5 delvtrand={agauss(0, mm_sigma, 1)} ; 5 fins: about 11 uA, so the load density tracks the source
