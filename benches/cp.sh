@@ -169,3 +169,5 @@ echo "dn_ua = $dn"
 echo "flatness_pct = $flatness"
 awk -v u="$up" -v d="$dn" 'BEGIN { m = u - d; if (m < 0) m = -m; printf "mismatch_pct = %.4g\n", 100 * m / ((u + d) / 2) }'
 awk -v a="$settle_high" -v b="$settle_low" 'BEGIN { printf "hold_settle_ns = %.4g\n", (a > b) ? a : b }'
+times > times.txt
+echo "cpu_s = $(awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "%.0f", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' times.txt)"

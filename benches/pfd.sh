@@ -1,5 +1,5 @@
 BENCH=pfd
-CELLS="pfd"
+CELLS="pfd cp"
 source "$(dirname "$0")/lib.sh"
 
 period=4e-9
@@ -18,7 +18,7 @@ write_deck() {
     div_points=$(echo "$errors" | awk -v t0=$first_edge -v p=$period -v hi=$div_high -v e=$edge '{
         for (k = 1; k <= NF; k++) {
             t = t0 + (k - 1) * p + $k * 1e-12
-            printf " %.5e 0 %.5e {vdd} %.5e {vdd} %.5e 0", t - e / 2, t + e / 2, t + hi - e / 2, t + hi + e / 2
+            printf " %.9e 0 %.9e {vdd} %.9e {vdd} %.9e 0", t - e / 2, t + e / 2, t + hi - e / 2, t + hi + e / 2
         }
     }')
     cat > "$deck" <<DECK
@@ -45,11 +45,11 @@ Xdiv2 div_mid div vdd vss bench_inverter fins=4
 
 Xpfd ref div vdd up upb dn dnb wide vdd vss pfd
 
-* pump steering gates and the logic input
-Xup up up_load vdd vss bench_inverter fins=2
-Xupb upb upb_load vdd vss bench_inverter fins=2
-Xdn dn dn_load vdd vss bench_inverter fins=2
-Xdnb dnb dnb_load vdd vss bench_inverter fins=2
+* the pump is the load, at code 31 in gear into a held control voltage, and the logic input
+Ibias vdd ibias 10u
+Vforce force 0 {vdd/2}
+Vmeter vctrl force 0
+Xcp up upb dn dnb vdd vdd vdd vdd vdd vdd vctrl ibias vdd vss cp
 Xwide wide wide_load vdd vss bench_inverter fins=1
 
 * The dynamic nodes float at dc and the operating point does not converge, so the run starts from
@@ -59,7 +59,7 @@ Xwide wide wide_load vdd vss bench_inverter fins=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(ref) v(div) v(up) v(dn) v(wide) v(vdd)
+wrdata wave.txt v(ref) v(div) v(up) v(upb) v(dn) v(dnb) v(wide) v(vdd)
 .endc
 .end
 DECK
@@ -108,6 +108,44 @@ pulse_width() {
     awk -v r="$rise" -v f="$fall" 'BEGIN { print f - r }'
 }
 
+# 50% crossing of an output in cycle k, s
+crossing() {
+    local k=$1 signal=$2 direction=$3
+    local from to
+    from=$(awk -v t0=$first_edge -v p=$period -v k=$k 'BEGIN { print t0 + k * p - 0.2e-9 }')
+    to=$(awk -v t0=$first_edge -v p=$period -v k=$k 'BEGIN { print t0 + k * p + 1.0e-9 }')
+    $VMEAS edges wave.txt "$signal" $direction --level "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" --from "$from" --to "$to" | head -n 1
+}
+
+# true against complement at the pump's gates, up against dn, and how near each comes to its rail
+outputs() {
+    local k=$1
+    local up_rise up_fall upb_rise upb_fall dn_rise dn_fall dnb_rise dnb_fall from to
+    up_rise=$(crossing $k 'v(up)' "")
+    up_fall=$(crossing $k 'v(up)' --falling)
+    upb_rise=$(crossing $k 'v(upb)' "")
+    upb_fall=$(crossing $k 'v(upb)' --falling)
+    dn_rise=$(crossing $k 'v(dn)' "")
+    dn_fall=$(crossing $k 'v(dn)' --falling)
+    dnb_rise=$(crossing $k 'v(dnb)' "")
+    dnb_fall=$(crossing $k 'v(dnb)' --falling)
+    awk -v a="$up_rise" -v b="$upb_fall" -v c="$up_fall" -v d="$upb_rise" \
+        -v e="$dn_rise" -v f="$dnb_fall" -v g="$dn_fall" -v h="$dnb_rise" 'function abs(x) { return x < 0 ? -x : x }
+    BEGIN {
+        s = abs(a - b); if (abs(c - d) > s) s = abs(c - d); if (abs(e - f) > s) s = abs(e - f); if (abs(g - h) > s) s = abs(g - h)
+        printf "output_skew_ps = %.2f\n", 1e12 * s
+        printf "up_dn_delay_ps = %.2f\n", 1e12 * abs(a - e)
+    }'
+    from=$(awk -v t0=$first_edge -v p=$period -v k=$k 'BEGIN { print t0 + k * p - 0.2e-9 }')
+    to=$(awk -v t0=$first_edge -v p=$period -v k=$k 'BEGIN { print t0 + k * p + 1.0e-9 }')
+    awk -v from="$from" -v to="$to" -v v="$vdd" 'NR > 1 && $1 >= from && $1 <= to {
+        if ($4 > up) up = $4; if (n == 0 || $5 < upb) upb = $5; if ($6 > dn) dn = $6; if (n++ == 0 || $7 < dnb) dnb = $7
+    } END {
+        m = v - up; if (upb > m) m = upb; if (v - dn > m) m = v - dn; if (dnb > m) m = dnb
+        printf "rail_miss_mv = %.1f\n", 1e3 * m
+    }' wave.txt
+}
+
 # sweep
 errors=$(seq -100 10 100)
 run_deck sweep.sp $errors
@@ -131,6 +169,7 @@ for error in $errors; do
     if [ "$error" = 0 ]; then
         up_width=$(pulse_width $k 'v(up)')
         dn_width=$(pulse_width $k 'v(dn)')
+        outputs $k > outputs.txt
     fi
 done
 if [ -z "$late" ] || [ -z "$early" ]; then
@@ -151,3 +190,6 @@ echo "window_late_ps = $late"
 echo "window_early_ps = $early"
 echo "wide_in_window = $in_window"
 echo "wide_missed = $missed"
+cat outputs.txt
+times > times.txt
+echo "cpu_s = $(awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "%.0f", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' times.txt)"

@@ -18,13 +18,13 @@ Ncode0 dac_sum icp0 leg0 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma
 * sum diode and gear
 * Gear switches out three quarters of the sum diode, so every copy below carries four times the current.
 Nsum_unit dac_sum dac_sum vdd vdd pmos_lvt l=40n nfin=15 delvtrand={agauss(0, mm_sigma, 1)} ; 15 fins: one unit, 16 less the compression at four times the density
-Nsum_gear gear_split dac_sum vdd vdd pmos_lvt l=40n nfin=49 delvtrand={agauss(0, mm_sigma, 1)} ; 49 fins: brings the normal width to 64, a quarter per copy unit
+Nsum_gear gear_split dac_sum vdd vdd pmos_lvt l=40n nfin=49 delvtrand={agauss(0, mm_sigma, 1)} ; 49 fins: brings the normal width to 64
 Ngear_switch dac_sum gear gear_split vdd pmos_lvt l=20n nfin=32 delvtrand={agauss(0, mm_sigma, 1)} ; 32 fins: small drop, so the split holds over corners
-Ncopy sink_gate dac_sum vdd vdd pmos_lvt l=40n nfin=16 delvtrand={agauss(0, mm_sigma, 1)} ; 16 fins: a quarter of the code current, all of it in gear
+Ncopy sink_gate dac_sum vdd vdd pmos_lvt l=40n nfin=32 delvtrand={agauss(0, mm_sigma, 1)} ; 32 fins: half the code current, twice it in gear, charges the sink gates within 10 ns
 
 * down sink and its diode
-Ndiode_upper sink_gate sink_gate diode_mid vss nmos_lvt l=40n nfin=200 delvtrand={agauss(0, mm_sigma, 1)} ; 200 fins: a quarter of the sink
-Ndiode_lower diode_mid sink_gate vss vss nmos_lvt l=40n nfin=200 delvtrand={agauss(0, mm_sigma, 1)} ; 200 fins: stacked like the sink
+Ndiode_upper sink_gate sink_gate diode_mid vss nmos_lvt l=40n nfin=400 delvtrand={agauss(0, mm_sigma, 1)} ; 400 fins: half of the sink
+Ndiode_lower diode_mid sink_gate vss vss nmos_lvt l=40n nfin=400 delvtrand={agauss(0, mm_sigma, 1)} ; 400 fins: stacked like the sink
 Nsink_upper sink sink_gate sink_mid vss nmos_lvt l=40n nfin=800 delvtrand={agauss(0, mm_sigma, 1)} ; 800 fins: 200 uA stays saturated at 0.2 V less the switch drop
 Nsink_lower sink_mid sink_gate vss vss nmos_lvt l=40n nfin=800 delvtrand={agauss(0, mm_sigma, 1)} ; 800 fins: stacked, keeps the current within 5% over the window
 
@@ -38,34 +38,72 @@ Ndown_replica replica dnb sink vss nmos_lvt l=20n nfin=40 delvtrand={agauss(0, m
 Nup_out vctrl upb source vdd pmos_lvt l=20n nfin=40 delvtrand={agauss(0, mm_sigma, 1)} ; 40 fins: 50 to 70 mV at 200 uA, the regulator makes up for it
 Nup_replica replica up source vdd pmos_lvt l=20n nfin=40 delvtrand={agauss(0, mm_sigma, 1)} ; 40 fins: as ndown_replica
 
-* replica branch
-Nreplica_source_upper replica_source_mid source_gate vdd vdd pmos_lvt l=30n nfin=100 delvtrand={agauss(0, mm_sigma, 1)} ; 100 fins: an eighth of the source
-Nreplica_source_lower replica_source source_gate replica_source_mid vdd pmos_lvt l=30n nfin=100 delvtrand={agauss(0, mm_sigma, 1)} ; 100 fins: an eighth
-Nreplica_up_switch sense vss replica_source vdd pmos_lvt l=20n nfin=5 delvtrand={agauss(0, mm_sigma, 1)} ; 5 fins: an eighth of the steering switch, always on
-Nreplica_down_switch sense vdd replica_sink vss nmos_lvt l=20n nfin=5 delvtrand={agauss(0, mm_sigma, 1)} ; 5 fins: as nreplica_up_switch
-Nreplica_sink_upper replica_sink sink_gate replica_sink_mid vss nmos_lvt l=40n nfin=100 delvtrand={agauss(0, mm_sigma, 1)} ; 100 fins: an eighth of the sink
-Nreplica_sink_lower replica_sink_mid sink_gate vss vss nmos_lvt l=40n nfin=100 delvtrand={agauss(0, mm_sigma, 1)} ; 100 fins: an eighth
+* sense branch, an eighth of the pump
+Nsense_source_upper sense_source_mid source_gate vdd vdd pmos_lvt l=30n nfin=100 delvtrand={agauss(0, mm_sigma, 1)} ; 100 fins: an eighth of the source
+Nsense_source_lower sense_source source_gate sense_source_mid vdd pmos_lvt l=30n nfin=100 delvtrand={agauss(0, mm_sigma, 1)} ; 100 fins: an eighth
+Nsense_up_switch sense vss sense_source vdd pmos_lvt l=20n nfin=5 delvtrand={agauss(0, mm_sigma, 1)} ; 5 fins: an eighth of the steering switch, always on
+Nsense_down_switch sense vdd sense_sink vss nmos_lvt l=20n nfin=5 delvtrand={agauss(0, mm_sigma, 1)} ; 5 fins: as nsense_up_switch
+Nsense_sink_upper sense_sink sink_gate sense_sink_mid vss nmos_lvt l=40n nfin=100 delvtrand={agauss(0, mm_sigma, 1)} ; 100 fins: an eighth of the sink
+Nsense_sink_lower sense_sink_mid sink_gate vss vss nmos_lvt l=40n nfin=100 delvtrand={agauss(0, mm_sigma, 1)} ; 100 fins: an eighth
 
 * source gate regulation
 * A diode sets the source gate near its value and the amplifier trims it until the sense node sits at
-* vctrl. The gate must cover 10 to 200 uA, more than an amplifier output swings with its inputs at 0.2
-* to 0.5 V, so the amplifier only steers current into the diode and the diode carries the range.
-Nsource_gate_diode source_gate source_gate vdd vdd pmos_lvt l=40n nfin=70 delvtrand={agauss(0, mm_sigma, 1)} ; 70 fins: matches the replica source at its current
-Nsource_gate_set source_gate sink_gate vss vss nmos_lvt l=40n nfin=42 delvtrand={agauss(0, mm_sigma, 1)} ; 42 fins: sinks what the diode needs at balance, so the regulator trims little
-Nregulator_tail regulator_tail sink_gate vss vss nmos_lvt l=40n nfin=50 delvtrand={agauss(0, mm_sigma, 1)} ; 50 fins: tracks the pump current, so loop gain holds over codes
+* vctrl. The diode carries half the pump current, so the gate node is fast beside the sense node,
+* which sets the loop's only slow pole; from power-up the loop settles within about 20 ns at code 0.
+Nsource_gate_diode source_gate source_gate vdd vdd pmos_lvt l=40n nfin=270 delvtrand={agauss(0, mm_sigma, 1)} ; 270 fins: matches the sense source's density at half the pump current
+Nsource_gate_set source_gate sink_gate vss vss nmos_lvt l=40n nfin=200 delvtrand={agauss(0, mm_sigma, 1)} ; 200 fins: half the pump current, so the regulator trims little
+Nregulator_tail regulator_tail sink_gate vss vss nmos_lvt l=40n nfin=200 delvtrand={agauss(0, mm_sigma, 1)} ; 200 fins: half the pump current, so the loop tracks the code
 Nregulator_sense regulator_mirror sense regulator_tail vss nmos_slvt l=20n nfin=48 delvtrand={agauss(0, mm_sigma, 1)} ; 48 fins slvt: weak inversion, works down to 0.2 V when cold
 Nregulator_control source_gate vctrl regulator_tail vss nmos_slvt l=20n nfin=48 delvtrand={agauss(0, mm_sigma, 1)} ; 48 fins slvt: as nregulator_sense
-Nregulator_mirror regulator_mirror regulator_mirror vdd vdd pmos_lvt l=40n nfin=8 delvtrand={agauss(0, mm_sigma, 1)} ; 8 fins: load
-Nregulator_output source_gate regulator_mirror vdd vdd pmos_lvt l=40n nfin=8 delvtrand={agauss(0, mm_sigma, 1)} ; 8 fins: load
-Csense sense vss {1p*cap_scale} ; 1 pF: dominant pole of the regulation loop, no overshoot at any code
+Nregulator_mirror regulator_mirror regulator_mirror vdd vdd pmos_lvt l=40n nfin=64 delvtrand={agauss(0, mm_sigma, 1)} ; 64 fins: low density, so the sense input keeps its drain headroom at 0.5 V and ss
+Nregulator_output source_gate regulator_mirror vdd vdd pmos_lvt l=40n nfin=64 delvtrand={agauss(0, mm_sigma, 1)} ; 64 fins: as nregulator_mirror
+Csense sense vss {40f*cap_scale} ; 40 fF: dominant pole of the regulation loop, its crossover a third of the gate node's pole
 
 * replica node buffer
-Nbuffer_tail buffer_tail sink_gate vss vss nmos_lvt l=40n nfin=200 delvtrand={agauss(0, mm_sigma, 1)} ; 200 fins: about the pump current, so it can absorb one side
-Nbuffer_in buffer_mirror vctrl buffer_tail vss nmos_slvt l=20n nfin=64 delvtrand={agauss(0, mm_sigma, 1)} ; 64 fins slvt: works down to 0.2 V
-Nbuffer_out replica replica buffer_tail vss nmos_slvt l=20n nfin=64 delvtrand={agauss(0, mm_sigma, 1)} ; 64 fins slvt: as nbuffer_in
-Nbuffer_mirror buffer_mirror buffer_mirror vdd vdd pmos_lvt l=40n nfin=32 delvtrand={agauss(0, mm_sigma, 1)} ; 32 fins: load
-Nbuffer_load replica buffer_mirror vdd vdd pmos_lvt l=40n nfin=32 delvtrand={agauss(0, mm_sigma, 1)} ; 32 fins: load
-Creplica replica vss {1p*cap_scale} ; 1 pF: holds the replica node through one-sided pulses
+* The input pair is sixteen 4-fin devices a side, so its offset averages over sixteen draws. The tail
+* comes from ibias and not from the code, so the buffer is as fast at code 0 as in gear.
+Nbuffer_tail buffer_tail ibias vss vss nmos_lvt l=40n nfin=175 delvtrand={agauss(0, mm_sigma, 1)} ; 175 fins: 50 uA, five times ibias
+Nbuffer_in1 buffer_mirror vctrl buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: one of sixteen, works down to 0.2 V
+Nbuffer_in2 buffer_mirror vctrl buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: one of sixteen, works down to 0.2 V
+Nbuffer_in3 buffer_mirror vctrl buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: one of sixteen, works down to 0.2 V
+Nbuffer_in4 buffer_mirror vctrl buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: one of sixteen, works down to 0.2 V
+Nbuffer_in5 buffer_mirror vctrl buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: one of sixteen, works down to 0.2 V
+Nbuffer_in6 buffer_mirror vctrl buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: one of sixteen, works down to 0.2 V
+Nbuffer_in7 buffer_mirror vctrl buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: one of sixteen, works down to 0.2 V
+Nbuffer_in8 buffer_mirror vctrl buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: one of sixteen, works down to 0.2 V
+Nbuffer_in9 buffer_mirror vctrl buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: one of sixteen, works down to 0.2 V
+Nbuffer_in10 buffer_mirror vctrl buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: one of sixteen, works down to 0.2 V
+Nbuffer_in11 buffer_mirror vctrl buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: one of sixteen, works down to 0.2 V
+Nbuffer_in12 buffer_mirror vctrl buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: one of sixteen, works down to 0.2 V
+Nbuffer_in13 buffer_mirror vctrl buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: one of sixteen, works down to 0.2 V
+Nbuffer_in14 buffer_mirror vctrl buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: one of sixteen, works down to 0.2 V
+Nbuffer_in15 buffer_mirror vctrl buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: one of sixteen, works down to 0.2 V
+Nbuffer_in16 buffer_mirror vctrl buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: one of sixteen, works down to 0.2 V
+Nbuffer_out1 replica replica buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: as nbuffer_in
+Nbuffer_out2 replica replica buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: as nbuffer_in
+Nbuffer_out3 replica replica buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: as nbuffer_in
+Nbuffer_out4 replica replica buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: as nbuffer_in
+Nbuffer_out5 replica replica buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: as nbuffer_in
+Nbuffer_out6 replica replica buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: as nbuffer_in
+Nbuffer_out7 replica replica buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: as nbuffer_in
+Nbuffer_out8 replica replica buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: as nbuffer_in
+Nbuffer_out9 replica replica buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: as nbuffer_in
+Nbuffer_out10 replica replica buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: as nbuffer_in
+Nbuffer_out11 replica replica buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: as nbuffer_in
+Nbuffer_out12 replica replica buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: as nbuffer_in
+Nbuffer_out13 replica replica buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: as nbuffer_in
+Nbuffer_out14 replica replica buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: as nbuffer_in
+Nbuffer_out15 replica replica buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: as nbuffer_in
+Nbuffer_out16 replica replica buffer_tail vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins slvt: as nbuffer_in
+Nbuffer_mirror1 buffer_mirror buffer_mirror vdd vdd pmos_lvt l=40n nfin=8 delvtrand={agauss(0, mm_sigma, 1)} ; 8 fins: one of four, load
+Nbuffer_mirror2 buffer_mirror buffer_mirror vdd vdd pmos_lvt l=40n nfin=8 delvtrand={agauss(0, mm_sigma, 1)} ; 8 fins: one of four, load
+Nbuffer_mirror3 buffer_mirror buffer_mirror vdd vdd pmos_lvt l=40n nfin=8 delvtrand={agauss(0, mm_sigma, 1)} ; 8 fins: one of four, load
+Nbuffer_mirror4 buffer_mirror buffer_mirror vdd vdd pmos_lvt l=40n nfin=8 delvtrand={agauss(0, mm_sigma, 1)} ; 8 fins: one of four, load
+Nbuffer_load1 replica buffer_mirror vdd vdd pmos_lvt l=40n nfin=8 delvtrand={agauss(0, mm_sigma, 1)} ; 8 fins: one of four, load
+Nbuffer_load2 replica buffer_mirror vdd vdd pmos_lvt l=40n nfin=8 delvtrand={agauss(0, mm_sigma, 1)} ; 8 fins: one of four, load
+Nbuffer_load3 replica buffer_mirror vdd vdd pmos_lvt l=40n nfin=8 delvtrand={agauss(0, mm_sigma, 1)} ; 8 fins: one of four, load
+Nbuffer_load4 replica buffer_mirror vdd vdd pmos_lvt l=40n nfin=8 delvtrand={agauss(0, mm_sigma, 1)} ; 8 fins: one of four, load
+Creplica replica vss {0.5p*cap_scale} ; 0.5 pF: holds the replica node through one-sided pulses
 
 * wire loads
 Cw_base base vss {0.15f*wire_scale}
@@ -84,11 +122,11 @@ Cw_source source vss {0.15f*wire_scale}
 Cw_source_mid source_mid vss {0.15f*wire_scale}
 Cw_source_gate source_gate vss {0.15f*wire_scale}
 Cw_replica replica vss {0.15f*wire_scale}
-Cw_replica_source replica_source vss {0.15f*wire_scale}
-Cw_replica_source_mid replica_source_mid vss {0.15f*wire_scale}
+Cw_sense_source sense_source vss {0.15f*wire_scale}
+Cw_sense_source_mid sense_source_mid vss {0.15f*wire_scale}
 Cw_sense sense vss {0.15f*wire_scale}
-Cw_replica_sink replica_sink vss {0.15f*wire_scale}
-Cw_replica_sink_mid replica_sink_mid vss {0.15f*wire_scale}
+Cw_sense_sink sense_sink vss {0.15f*wire_scale}
+Cw_sense_sink_mid sense_sink_mid vss {0.15f*wire_scale}
 Cw_regulator_tail regulator_tail vss {0.15f*wire_scale}
 Cw_regulator_mirror regulator_mirror vss {0.15f*wire_scale}
 Cw_buffer_tail buffer_tail vss {0.15f*wire_scale}

@@ -36,16 +36,51 @@ Xref ref rst upn vdd vss pfd_edge
 Xdiv div rst dnn vdd vss pfd_edge
 
 * outputs
-* The pass gates stand in for an inverter delay, so that upb and dnb switch with up and dn at the
-* pump's steering pairs. Their size was set for less than 2 ps skew at either edge.
-Npu1 up upn vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0, mm_sigma, 1)} ; 3 fins: steering gate plus reset gate
-Nnu1 up upn vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0, mm_sigma, 1)} ; 3 fins: as npu1
-Nnu2 upb vdd upn vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin rvt: slow enough to match npu1
-Npu2 upb vss upn vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin rvt: as nnu2
-Npd1 dn dnn vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0, mm_sigma, 1)} ; 3 fins: as npu1
-Nnd1 dn dnn vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0, mm_sigma, 1)} ; 3 fins: as npu1
-Nnd2 dnb vdd dnn vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin rvt: as nnu2
-Npd2 dnb vss dnn vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin rvt: as nnu2
+* Each output splits into an inverter and an always-on transmission gate of the same delay, and two
+* equal tapered inverters follow on each side, so true and complement reach the pump's 40-fin
+* steering gates together. Weak cross-coupled pairs pull the last two crossings into line.
+* up buffers
+Nup_split_p up_first upn vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: light load on the edge stage
+Nup_split_n up_first upn vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: as nup_split_p
+Nup_pass_n upb_first vdd upn vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: matches the split inverter's delay
+Nup_pass_p upb_first vss upn vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: as nup_pass_n
+Nup_middle_p up_second up_first vdd vdd pmos_lvt l=20n nfin=5 delvtrand={agauss(0, mm_sigma, 1)} ; 5 fins: fan-out of three
+Nup_middle_n up_second up_first vss vss nmos_lvt l=20n nfin=5 delvtrand={agauss(0, mm_sigma, 1)} ; 5 fins: as nup_middle_p
+Nupb_middle_p upb_second upb_first vdd vdd pmos_lvt l=20n nfin=5 delvtrand={agauss(0, mm_sigma, 1)} ; 5 fins: as the true side
+Nupb_middle_n upb_second upb_first vss vss nmos_lvt l=20n nfin=5 delvtrand={agauss(0, mm_sigma, 1)} ; 5 fins: as nupb_middle_p
+Nup_drive_p up up_second vdd vdd pmos_lvt l=20n nfin=15 delvtrand={agauss(0, mm_sigma, 1)} ; 15 fins: drives the 40-fin steering gate
+Nup_drive_n up up_second vss vss nmos_lvt l=20n nfin=15 delvtrand={agauss(0, mm_sigma, 1)} ; 15 fins: as nup_drive_p
+Nupb_drive_p upb upb_second vdd vdd pmos_lvt l=20n nfin=15 delvtrand={agauss(0, mm_sigma, 1)} ; 15 fins: as the true side
+Nupb_drive_n upb upb_second vss vss nmos_lvt l=20n nfin=15 delvtrand={agauss(0, mm_sigma, 1)} ; 15 fins: as nupb_drive_p
+Nup_align_second_p upb_second up_second vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: weak, aligns the middle crossings
+Nup_align_second_n upb_second up_second vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as nup_align_second_p
+Nupb_align_second_p up_second upb_second vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as the true side
+Nupb_align_second_n up_second upb_second vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as nupb_align_second_p
+Nup_align_p upb up vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0, mm_sigma, 1)} ; 3 fins: a fifth of the driver, aligns the output crossings
+Nup_align_n upb up vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0, mm_sigma, 1)} ; 3 fins: as nup_align_p
+Nupb_align_p up upb vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0, mm_sigma, 1)} ; 3 fins: as the true side
+Nupb_align_n up upb vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0, mm_sigma, 1)} ; 3 fins: as nupb_align_p
+* dn buffers
+Ndn_split_p dn_first dnn vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: light load on the edge stage
+Ndn_split_n dn_first dnn vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: as ndn_split_p
+Ndn_pass_n dnb_first vdd dnn vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: matches the split inverter's delay
+Ndn_pass_p dnb_first vss dnn vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: as ndn_pass_n
+Ndn_middle_p dn_second dn_first vdd vdd pmos_lvt l=20n nfin=5 delvtrand={agauss(0, mm_sigma, 1)} ; 5 fins: fan-out of three
+Ndn_middle_n dn_second dn_first vss vss nmos_lvt l=20n nfin=5 delvtrand={agauss(0, mm_sigma, 1)} ; 5 fins: as ndn_middle_p
+Ndnb_middle_p dnb_second dnb_first vdd vdd pmos_lvt l=20n nfin=5 delvtrand={agauss(0, mm_sigma, 1)} ; 5 fins: as the true side
+Ndnb_middle_n dnb_second dnb_first vss vss nmos_lvt l=20n nfin=5 delvtrand={agauss(0, mm_sigma, 1)} ; 5 fins: as ndnb_middle_p
+Ndn_drive_p dn dn_second vdd vdd pmos_lvt l=20n nfin=15 delvtrand={agauss(0, mm_sigma, 1)} ; 15 fins: drives the 40-fin steering gate
+Ndn_drive_n dn dn_second vss vss nmos_lvt l=20n nfin=15 delvtrand={agauss(0, mm_sigma, 1)} ; 15 fins: as ndn_drive_p
+Ndnb_drive_p dnb dnb_second vdd vdd pmos_lvt l=20n nfin=15 delvtrand={agauss(0, mm_sigma, 1)} ; 15 fins: as the true side
+Ndnb_drive_n dnb dnb_second vss vss nmos_lvt l=20n nfin=15 delvtrand={agauss(0, mm_sigma, 1)} ; 15 fins: as ndnb_drive_p
+Ndn_align_second_p dnb_second dn_second vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: weak, aligns the middle crossings
+Ndn_align_second_n dnb_second dn_second vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as ndn_align_second_p
+Ndnb_align_second_p dn_second dnb_second vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as the true side
+Ndnb_align_second_n dn_second dnb_second vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as ndnb_align_second_p
+Ndn_align_p dnb dn vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0, mm_sigma, 1)} ; 3 fins: a fifth of the driver, aligns the output crossings
+Ndn_align_n dnb dn vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0, mm_sigma, 1)} ; 3 fins: as ndn_align_p
+Ndnb_align_p dn dnb vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0, mm_sigma, 1)} ; 3 fins: as the true side
+Ndnb_align_n dn dnb vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0, mm_sigma, 1)} ; 3 fins: as ndnb_align_p
 
 * reset
 Npr1 clearb up vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: only ends the reset
@@ -96,6 +131,14 @@ Cw_up up vss {0.15f*wire_scale}
 Cw_upb upb vss {0.15f*wire_scale}
 Cw_dn dn vss {0.15f*wire_scale}
 Cw_dnb dnb vss {0.15f*wire_scale}
+Cw_up_first up_first vss {0.15f*wire_scale}
+Cw_upb_first upb_first vss {0.15f*wire_scale}
+Cw_up_second up_second vss {0.15f*wire_scale}
+Cw_upb_second upb_second vss {0.15f*wire_scale}
+Cw_dn_first dn_first vss {0.15f*wire_scale}
+Cw_dnb_first dnb_first vss {0.15f*wire_scale}
+Cw_dn_second dn_second vss {0.15f*wire_scale}
+Cw_dnb_second dnb_second vss {0.15f*wire_scale}
 Cw_clearb clearb vss {0.15f*wire_scale}
 Cw_r1 r1 vss {0.15f*wire_scale}
 Cw_rst rst vss {0.15f*wire_scale}

@@ -1,0 +1,251 @@
+BENCH=pfdcp
+CELLS="pfd cp"
+source "$(dirname "$0")/lib.sh"
+
+vdd=$SIGNOFF_VDD
+period=4e-9
+enable_time=30e-9
+first_edge=32e-9
+div_high=330e-12
+edge=15e-12
+long_error=1800
+
+# One deck runs every case in turn after a single power-up: code 2 (the pump table's code for
+# 6 GHz) first, then 0, 31 and 31 in gear. Each case starts with zero-error cycles, the first with a
+# longer stretch for the settling figure, then the errors, then a long up and a long dn pulse whose
+# middles give the dc currents. The code changes in the quiet part after the long dn pulse.
+cases="2_0 0_0 31_0 31_1"
+first_zeros=6
+later_zeros=3
+sweep=$(for magnitude in 5 10 20 30 40 50 60 70 80 90 100; do printf -- '-%s %s ' $magnitude $magnitude; done)
+schedule=$(
+    index=0
+    for case in $cases; do
+        zeros=$later_zeros
+        [ $index -eq 0 ] && zeros=$first_zeros
+        for k in $(seq $zeros); do echo "$case 0"; done
+        for error in $sweep $long_error -$long_error; do echo "$case $error"; done
+        index=$((index + 1))
+    done
+)
+count=$(echo "$schedule" | wc -l)
+errors=$(echo "$schedule" | awk '{ printf "%s ", $2 }')
+stop=$(awk -v t0=$first_edge -v p=$period -v n=$count 'BEGIN { printf "%.4e", t0 + n * p - 1e-9 }')
+
+# code bits and gear as piecewise-linear levels: each case's values from the quiet time before its first cycle
+bit_source() {
+    local bit=$1
+    echo "$schedule" | awk -v bit="$bit" -v v="$vdd" -v t0=$first_edge -v p=$period -v e=$edge '
+        function level(c,   code, gear) {
+            split(c, part, "_"); code = part[1]; gear = part[2]
+            if (bit == "gear") return gear * v
+            return (int(code / 2 ^ bit) % 2) * v
+        }
+        { k = NR; if ($1 != last) { start[++n] = k; name[n] = $1; last = $1 } }
+        END {
+            printf "pwl(0 %s", level(name[1])
+            for (i = 2; i <= n; i++) {
+                t = t0 + (start[i] - 1) * p - 2.5e-9
+                printf " %.9e %s %.9e %s", t, level(name[i - 1]), t + e, level(name[i])
+            }
+            printf ")"
+        }'
+}
+
+write_deck() {
+    local deck=$1 step=$2
+    local div_points
+    div_points=$(echo "$errors" | awk -v t0=$first_edge -v p=$period -v hi=$div_high -v e=$edge '{
+        for (k = 1; k <= NF; k++) {
+            t = t0 + (k - 1) * p + $k * 1e-12
+            printf " %.9e 0 %.9e {vdd} %.9e {vdd} %.9e 0", t - e / 2, t + e / 2, t + hi - e / 2, t + hi + e / 2
+        }
+    }')
+    cat > "$deck" <<DECK
+* pfd driving the pump into a held control voltage, every case in turn
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.param mm_sigma=0
+
+.subckt bench_inverter in out vdd vss fins=1
+Np out in vdd vdd pmos_lvt l=20n nfin={fins} delvtrand={agauss(0, mm_sigma, 1)}
+Nn out in vss vss nmos_lvt l=20n nfin={fins} delvtrand={agauss(0, mm_sigma, 1)}
+.ends bench_inverter
+
+* supply ramp over 1 ns, every node from zero
+Vsupply vdd 0 pwl(0 0 1n {vdd})
+Vground vss 0 0
+
+* 10 uA from a pmos source on vdd, its gate filtered as in the bias block
+Ireference bias_diode 0 pwl(0 0 1n 10u)
+Nbias_diode bias_diode bias_diode vdd vdd pmos_lvt l=40n nfin=4 delvtrand={agauss(0, mm_sigma, 1)}
+Nbias_source ibias bias_diode vdd vdd pmos_lvt l=40n nfin=4 delvtrand={agauss(0, mm_sigma, 1)}
+Cbias_diode bias_diode vdd 0.3p
+
+* clocks through two inverters
+Vref ref_source 0 pulse(0 {vdd} $(awk -v t=$first_edge -v e=$edge 'BEGIN { printf "%.9e", t - e / 2 }') $edge $edge $(awk -v p=$period -v e=$edge 'BEGIN { printf "%.9e", p / 2 - e }') $period)
+Vdiv div_source 0 pwl(0 0$div_points)
+Xref1 ref_source ref_mid vdd vss bench_inverter fins=2
+Xref2 ref_mid ref vdd vss bench_inverter fins=4
+Xdiv1 div_source div_mid vdd vss bench_inverter fins=2
+Xdiv2 div_mid div vdd vss bench_inverter fins=4
+
+* static bits through 1 kOhm, enable rises at $enable_time
+Venable enable_source 0 pwl(0 0 $enable_time 0 $(awk -v t=$enable_time 'BEGIN { print t + 15e-12 }') {vdd})
+Renable enable_source enable 1k
+Vcode4 icp4_source 0 $(bit_source 4)
+Vcode3 icp3_source 0 $(bit_source 3)
+Vcode2 icp2_source 0 $(bit_source 2)
+Vcode1 icp1_source 0 $(bit_source 1)
+Vcode0 icp0_source 0 $(bit_source 0)
+Vgear gear_source 0 $(bit_source gear)
+Rcode4 icp4_source icp4 1k
+Rcode3 icp3_source icp3 1k
+Rcode2 icp2_source icp2 1k
+Rcode1 icp1_source icp1 1k
+Rcode0 icp0_source icp0 1k
+Rgear gear_source gear 1k
+
+* control voltage held at VDD/2 through the meter
+Vforce force 0 pwl(0 0 1n {vdd/2})
+Vmeter vctrl force 0
+
+Xpfd ref div enable up upb dn dnb wide vdd vss pfd
+Xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 gear vctrl ibias vdd vss cp
+Xwide wide wide_load vdd vss bench_inverter fins=1
+
+* The pfd's dynamic nodes float at dc, so the deck starts from zero with uic; the pump finds its own
+* operating point during the supply ramp and the 30 ns before the enable.
+.tran $step $stop 0 $step uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt i(Vmeter) v(xcp.replica) v(vctrl)
+.endc
+.end
+DECK
+}
+
+# The kit's gate-current model stops the solver on a too-small step where a drain-source voltage
+# changes sign; here the pfd's sampler stops it at a 3 to 5 ps step. At 2 ps the charges of single
+# cycles scatter by about 0.01 fC, 7% of a 10 ps step at code 0, so the deck runs at 1 ps and,
+# if it stops short there, again finer.
+run_deck() {
+    local step
+    for step in 1p 0.8p; do
+        write_deck pfdcp.sp $step
+        if (spice pfdcp.sp); then
+            echo "maximum step $step" >&2
+            return 0
+        fi
+        echo "pfdcp.sp stopped short at a maximum step of $step" >&2
+    done
+    return 1
+}
+
+# per cycle: case, error, charge in fC, replica offset in mV 0.5 ns before the reference edge, edge time
+# The charge window of a cycle runs from 2.5 ns before its reference edge to 1.5 ns after it.
+cycles() {
+    awk -v list="$errors" -v t0=$first_edge -v p=$period 'BEGIN {
+        n = split(list, error, " ")
+        for (k = 1; k <= n; k++) { edge[k] = t0 + (k - 1) * p; bound[k] = edge[k] - 2.5e-9; quiet[k] = edge[k] - 0.5e-9 }
+        bound[n + 1] = t0 + n * p - 2.5e-9
+        b = 1; q = 1
+    }
+    NR == 1 { next }
+    {
+        t = $1; i = $2; off = $3 - $4
+        if (NR > 2) {
+            while (b <= n + 1 && bound[b] <= t) {
+                at[b] = charge + (bound[b] - tp) * (ip + (i - ip) * (bound[b] - tp) / (2 * (t - tp)))
+                b++
+            }
+            while (q <= n && quiet[q] <= t) { offset[q] = offp + (off - offp) * (quiet[q] - tp) / (t - tp); q++ }
+            charge += (t - tp) * (i + ip) / 2
+        }
+        tp = t; ip = i; offp = off
+    }
+    END {
+        for (k = 1; k <= n; k++) printf "%s %.6f %.4f %.6e\n", error[k], 1e15 * (at[k + 1] - at[k]), 1e3 * offset[k], edge[k]
+    }' wave.txt | paste -d ' ' <(echo "$schedule" | awk '{ print $1 }') -
+}
+
+# average meter current in uA over a window
+mean_current() {
+    awk -v from="$1" -v to="$2" 'NR > 1 && $1 >= from && $1 <= to {
+        if (n++) { sum += ($1 - tp) * ($2 + ip) / 2; span += $1 - tp }
+        tp = $1; ip = $2
+    } END { printf "%.6g", 1e6 * sum / span }' wave.txt
+}
+
+# figures of one case from its rows of the cycle table
+judge() {
+    local case=$1 up=$2 dn=$3 first=$4
+    awk -v want="$case" -v up="$up" -v dn="$dn" -v first="$first" -v enable="$enable_time" '
+    $1 != want { next }
+    { n++; error[n] = $2; q[n] = $3; offset[n] = $4; edge[n] = $5; if ($2 == 0) zeros = n }
+    END {
+        final = q[zeros]
+        if (first) {
+            settled = 1
+            for (k = zeros; k >= 1; k--) {
+                d = q[k] - final; if (d < 0) d = -d
+                if (d > 0.1) { settled = k + 1; break }
+            }
+            settle = 1e9 * (edge[settled] - 2.5e-9 - enable)
+            if (settle < 0) settle = 0
+            printf "settle_ns %.3f\n", settle
+        }
+        point[0] = final
+        for (k = zeros + 1; k <= n; k++) if (error[k] > -1000 && error[k] < 1000) point[error[k]] = q[k]
+        spe = final / ((up + dn) / 2) * 1e3; if (spe < 0) spe = -spe
+        printf "static_phase_error_ps %.4f\n", spe
+        lo = 1e9; hi = -1e9; bad = 0; count = 0
+        for (e in point) sorted[count++] = e + 0
+        for (i = 0; i < count; i++) for (j = i + 1; j < count; j++) if (sorted[j] < sorted[i]) { x = sorted[i]; sorted[i] = sorted[j]; sorted[j] = x }
+        for (i = 1; i < count; i++) {
+            a = sorted[i - 1]; b = sorted[i]
+            if (point[b] <= point[a]) bad++
+            ratio = (point[b] - point[a]) / ((b - a) * ((b > 0) ? up : dn) * 1e-3)
+            if (ratio < lo) lo = ratio
+            if (ratio > hi) hi = ratio
+            printf "  %4d to %4d ps: %.3f\n", a, b, ratio > "/dev/stderr"
+        }
+        printf "slope_min_ratio %.4f\nslope_max_ratio %.4f\nnonmonotonic_steps %d\n", lo, hi, bad
+        worst = 0
+        for (k = 2; k <= n; k++) {
+            if (error[k] < -1000 || error[k] > 1000 || error[k - 1] < -1000 || error[k - 1] > 1000) continue
+            o = offset[k]; if (o < 0) o = -o; if (o > worst) worst = o
+        }
+        printf "replica_offset_mv %.3f\n", worst
+    }' cycles.txt
+}
+
+run_deck
+$VMEAS until wave.txt "$stop"
+cycles > cycles.txt
+
+first=1
+for case in $cases; do
+    up_edge=$(awk -v c="$case" -v e="$long_error" '$1 == c && $2 == e { print $5 }' cycles.txt)
+    dn_edge=$(awk -v c="$case" -v e="-$long_error" '$1 == c && $2 == e { print $5 }' cycles.txt)
+    up=$(mean_current "$(awk -v t="$up_edge" 'BEGIN { print t + 0.5e-9 }')" "$(awk -v t="$up_edge" 'BEGIN { print t + 1.5e-9 }')")
+    dn=$(mean_current "$(awk -v t="$dn_edge" 'BEGIN { print t - 1.5e-9 }')" "$(awk -v t="$dn_edge" 'BEGIN { print t - 0.5e-9 }')" | awk '{ print -$1 }')
+    echo "code ${case%_*} gear ${case#*_}: up $up uA, dn $dn uA, slope over current:" >&2
+    judge "$case" "$up" "$dn" $first > figures_$case.txt
+    sed "s/^/  /" figures_$case.txt >&2
+    first=0
+done
+
+# worst over the cases
+cat figures_*.txt | awk '
+    $1 == "settle_ns" || $1 == "static_phase_error_ps" || $1 == "slope_max_ratio" || $1 == "replica_offset_mv" { if (!($1 in v) || $2 > v[$1]) v[$1] = $2 }
+    $1 == "slope_min_ratio" { if (!($1 in v) || $2 < v[$1]) v[$1] = $2 }
+    $1 == "nonmonotonic_steps" { v[$1] += $2 }
+    END {
+        split("slope_min_ratio slope_max_ratio nonmonotonic_steps settle_ns static_phase_error_ps replica_offset_mv", order, " ")
+        for (i = 1; i <= 6; i++) print order[i] " = " v[order[i]]
+    }'
+times > times.txt
+echo "cpu_s = $(awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "%.0f", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' times.txt)"

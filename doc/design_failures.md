@@ -14,6 +14,10 @@ Each entry is a failure met while building the design, with its cause and the fi
 | +4.0% at 0.5 V and code 0 at ff, 125 C, 0.665 V | drain-induced leakage of a 20 nm up source put the regulator at its limit | 30 nm source |
 | Pump current moved 6% between corners in gear | an 8-fin gear switch dropped 55 to 76 mV | 32 fins |
 | Operating points failed with singular-matrix warnings at a device's thermal node (ss) | the DC solver stepped into the node without gmin stepping | `.option noopiter gminsteps=20` in the DC deck |
+| driven by the pfd, the charge per cycle was about twice the current times the error on the up side and a third on the dn side, and the zero-error charge drifted by 4 fC over 150 ns | the replica node stood 0.1 to 0.3 V from vctrl for hundreds of nanoseconds: the regulator's sense node carried 1 pF and its amplifier a few microamps, and the replica buffer's tail followed the code, a few microamps at code 0 into 1 pF | 40 fF on the sense node with the source-gate diode at half the pump current, so the gate node is the fast pole; a 50 uA buffer tail from ibias into 0.5 pF; the buffer input pair is sixteen 4-fin devices a side |
+| the sink gates took over 10 ns to settle at code 0 after power-up | the copy carried a quarter of the code current into about 160 fF of sink gates | the copy carries half the code current into a 400-fin diode stack |
+| up flatness 9.2% at ss, code 31 in gear, near 0.5 V | a 16-fin regulator load at 50 uA a side held the sense input's drain below its gate when vctrl was at 0.5 V | 64-fin load |
+| the sense node took 25 ns to reach vctrl at code 0 | with 80 fF and a quarter-current diode the node slews on the sense branch's 1.25 uA | back to 40 fF and a half-current diode: 17 ns at tt, 22 ns at ss |
 
 ## Bias
 
@@ -24,6 +28,8 @@ Each entry is a failure met while building the design, with its cause and the fi
 | -1.5% on the comparator current at 125 C | pull-up leakage on the filtered gate | the pull-up moved to the amplifier side |
 | the amplifier's balance point 8 mV off at ss | load current density did not follow the source's | tail raised to 5 fins |
 | +1.5% on the comparator current | switch parasitics on the capacitor top plates | capacitors trimmed from 57.15 to 56.3 fF |
+| pump current settled 32 ns after a 1 ns supply ramp at ss | the ramp leaves the dominant-pole capacitor's node at vdd, and the amplifier's 5 uA tail slews it down 0.32 V through 0.36 pF | 0.15 pF: 16 ns at ss; the pump-current loop's closed-loop bandwidth is 120 to 570 MHz over the corners with no peaking |
+| the loop deck stops with "timestep too small" at `mid` at ff | not in this block: ngspice names the first unconverged node in netlist order, and at the final 4e-24 s step every node fails; with this block's lines reordered it names `half_foot`, with the corrector instanced first `xdcc.ck_b`. The bench's two-inverter reference driver alone, unloaded, stops the same way at ff and -40 C where its output overshoots vdd | none in the block, which powers up alone at every corner at the loop decks' 3.3 ps step; the driver passes with 0.15 fF on its nodes or with the gate-current model off |
 
 ## Duty-cycle corrector
 
@@ -78,3 +84,6 @@ Each entry is a failure met while building the design, with its cause and the fi
 | no operating point | dynamic nodes float at DC | the bench starts from zero with `uic` and leaves out the first cycle |
 | "timestep too small" at ff and -40 C | traced, with the gate-current model switched off in a private copy of the model file for diagnosis only, to the kit's gate-current model | the bench reruns such a deck at a finer step |
 | the transistor loop at tt rings slowly within about 110 ps (1 ps at 146 ns, -94 ps at 242 ns, +112 ps at 386 ns) where the phase-domain check settles within 150 ns; at ss it swings to -684 ps | most likely a dead zone: the detector's 3-fin outputs drive the pump's 40-fin steering gates, and the pump's own bench with this detector showed a lopsided charge for 20 ps errors | open, listed in `signoff/pending` (pfd_cp_drive); the next step is a stronger output stage on the detector |
+| upb fell only to 0.11 V inside the 37 ps zero-error pulse, and up and dn reached the pump unequally | a 1-fin rvt pass gate and a 3-fin inverter drove the pump's 40-fin steering gates | per output a 2-fin inverter and an always-on 2-fin transmission gate, then two equal inverters of 5 and 15 fins on each side, with weak cross-coupled pairs on the last two nodes: under 1 ps between true and complement, 0.1 ps between up and dn, full swing inside the 49 ps pulse at tt |
+| the pfd and pump deck stops with "timestep too small" at any maximum step of 3 ps or more | the wide sampler's precharged node floats high while the window clock is high, and the clock edge lifts it 47 mV above vdd, so its precharge pmos's drain-source voltage changes sign under the kit's gate-current model; without the sampler the deck runs at 5 ps | the bench runs at 1 ps, which costs about ten CPU-minutes a corner; open: a sampler with no floating precharged node |
+| at a 2 ps maximum step the slope between adjacent errors scattered by 7% | the single-cycle charges scatter by about 0.01 fC, which at code 0 is 7% of a 10 ps step | 1 ps |
