@@ -147,79 +147,35 @@ run_deck() {
 # per cycle: case, error, charge in fC, replica offset in mV 0.5 ns before the reference edge, edge time
 # The charge window of a cycle runs from 2.5 ns before its reference edge to 1.5 ns after it.
 cycles() {
-    awk -v list="$errors" -v t0=$first_edge -v p=$period 'BEGIN {
-        n = split(list, error, " ")
-        for (k = 1; k <= n; k++) { edge[k] = t0 + (k - 1) * p; bound[k] = edge[k] - 2.5e-9; quiet[k] = edge[k] - 0.5e-9 }
-        bound[n + 1] = t0 + n * p - 2.5e-9
-        b = 1; q = 1
-    }
-    NR == 1 { next }
-    {
-        t = $1; i = $2; off = $3 - $4
-        if (NR > 2) {
-            while (b <= n + 1 && bound[b] <= t) {
-                at[b] = charge + (bound[b] - tp) * (ip + (i - ip) * (bound[b] - tp) / (2 * (t - tp)))
-                b++
-            }
-            while (q <= n && quiet[q] <= t) { offset[q] = offp + (off - offp) * (quiet[q] - tp) / (t - tp); q++ }
-            charge += (t - tp) * (i + ip) / 2
-        }
-        tp = t; ip = i; offp = off
-    }
-    END {
-        for (k = 1; k <= n; k++) printf "%s %.6f %.4f %.6e\n", error[k], 1e15 * (at[k + 1] - at[k]), 1e3 * offset[k], edge[k]
-    }' wave.txt | paste -d ' ' <(echo "$schedule" | awk '{ print $1 }') -
+    $VMEAS cycles wave.txt 'i(Vmeter)' 'v(xcp.replica)' 'v(vctrl)' --first $first_edge --period $period \
+        --count "$count" --open 2.5e-9 --quiet 0.5e-9 |
+        paste -d ' ' <(echo "$schedule") - | awk '{ print $1, $2, $4, $5, $3 }'
 }
 
 # average meter current in uA over a window
 mean_current() {
-    awk -v from="$1" -v to="$2" 'NR > 1 && $1 >= from && $1 <= to {
-        if (n++) { sum += ($1 - tp) * ($2 + ip) / 2; span += $1 - tp }
-        tp = $1; ip = $2
-    } END { printf "%.6g", 1e6 * sum / span }' wave.txt
+    $VMEAS average wave.txt 'i(Vmeter)' --from "$1" --to "$2" | awk '{ printf "%.6g", 1e6 * $3 }'
 }
 
 # figures of one case from its rows of the cycle table
 judge() {
     local case=$1 up=$2 dn=$3 first=$4
-    awk -v want="$case" -v up="$up" -v dn="$dn" -v first="$first" -v enable="$enable_time" '
-    $1 != want { next }
-    { n++; error[n] = $2; q[n] = $3; offset[n] = $4; edge[n] = $5; if ($2 == 0) zeros = n }
-    END {
-        final = q[zeros]
-        if (first) {
-            settled = 1
-            for (k = zeros; k >= 1; k--) {
-                d = q[k] - final; if (d < 0) d = -d
-                if (d > 0.1) { settled = k + 1; break }
-            }
-            settle = 1e9 * (edge[settled] - 2.5e-9 - enable)
-            if (settle < 0) settle = 0
-            printf "settle_ns %.3f\n", settle
-        }
-        point[0] = final
-        for (k = zeros + 1; k <= n; k++) if (error[k] > -1000 && error[k] < 1000) point[error[k]] = q[k]
-        spe = final / ((up + dn) / 2) * 1e3; if (spe < 0) spe = -spe
-        printf "static_phase_error_ps %.4f\n", spe
-        lo = 1e9; hi = -1e9; bad = 0; count = 0
-        for (e in point) sorted[count++] = e + 0
-        for (i = 0; i < count; i++) for (j = i + 1; j < count; j++) if (sorted[j] < sorted[i]) { x = sorted[i]; sorted[i] = sorted[j]; sorted[j] = x }
-        for (i = 1; i < count; i++) {
-            a = sorted[i - 1]; b = sorted[i]
-            if (point[b] <= point[a]) bad++
-            ratio = (point[b] - point[a]) / ((b - a) * ((b > 0) ? up : dn) * 1e-3)
-            if (ratio < lo) lo = ratio
-            if (ratio > hi) hi = ratio
-            printf "  %4d to %4d ps: %.3f\n", a, b, ratio > "/dev/stderr"
-        }
-        printf "slope_min_ratio %.4f\nslope_max_ratio %.4f\nnonmonotonic_steps %d\n", lo, hi, bad
-        worst = 0
-        for (k = 2; k <= n; k++) {
-            if (error[k] < -1000 || error[k] > 1000 || error[k - 1] < -1000 || error[k - 1] > 1000) continue
-            o = offset[k]; if (o < 0) o = -o; if (o > worst) worst = o
-        }
-        printf "replica_offset_mv %.3f\n", worst
-    }' cycles.txt
+    awk -v want="$case" '$1 == want' cycles.txt > case_$case.txt
+
+    # the zero-error cycles come first, and the last of them is the zero point of the sweep
+    awk '$2 == 0 { print $5, $3 }' case_$case.txt > zeros_$case.txt
+    if [ "$first" = 1 ]; then
+        $VMEAS settle zeros_$case.txt --tolerance 0.1 |
+            awk -v enable="$enable_time" '{ t = 1e9 * ($3 - 2.5e-9 - enable); printf "settle_ns %.3f\n", t < 0 ? 0 : t }'
+    fi
+    { tail -n 1 zeros_$case.txt | awk '{ print 0, $2 }'
+      awk -v long="$long_error" '$2 != 0 && $2 != long && $2 != -long { print $2, $3 }' case_$case.txt; } > points_$case.txt
+    $VMEAS slopes points_$case.txt --up "$up" --dn "$dn" | awk '{ print $1, $3 }'
+
+    # the replica is read where neither this cycle nor the one before carried a long pulse
+    awk -v long="$long_error" '{ this = ($2 == long || $2 == -long) }
+        NR > 1 && !this && !before { print $4 } { before = this }' case_$case.txt > offsets_$case.txt
+    $VMEAS largest offsets_$case.txt | awk '{ printf "replica_offset_mv %.3f\n", $3 }'
 }
 
 run_deck
@@ -232,7 +188,7 @@ for case in $cases; do
     dn_edge=$(awk -v c="$case" -v e="-$long_error" '$1 == c && $2 == e { print $5 }' cycles.txt)
     up=$(mean_current "$(awk -v t="$up_edge" 'BEGIN { print t + 0.5e-9 }')" "$(awk -v t="$up_edge" 'BEGIN { print t + 1.5e-9 }')")
     dn=$(mean_current "$(awk -v t="$dn_edge" 'BEGIN { print t - 1.5e-9 }')" "$(awk -v t="$dn_edge" 'BEGIN { print t - 0.5e-9 }')" | awk '{ print -$1 }')
-    echo "code ${case%_*} gear ${case#*_}: up $up uA, dn $dn uA, slope over current:" >&2
+    echo "code ${case%_*} gear ${case#*_}: up $up uA, dn $dn uA" >&2
     judge "$case" "$up" "$dn" $first > figures_$case.txt
     sed "s/^/  /" figures_$case.txt >&2
     first=0

@@ -240,6 +240,67 @@ void test_correction()
            "correction: one reference edge fails");
 }
 
+void test_cycle_charges()
+{
+    // 10 uA for 20 ps after the edge of cycle 1 and 5 uA for 40 ps after the edge of cycle 2
+    std::vector<double> time = {0, 4e-9, 4.001e-9, 4.021e-9, 4.022e-9, 8e-9, 8.001e-9, 8.041e-9, 8.042e-9, 16e-9};
+    std::vector<double> current = {0, 0, 10e-6, 10e-6, 0, 0, 5e-6, 5e-6, 0, 0};
+    std::vector<double> plus, minus(time.size(), 0.35);
+    for (double t : time)
+        plus.push_back(0.35 + t * 1e6);
+    auto c = cycle_charges(time, current, plus, minus, 4e-9, 4e-9, 2, 2.5e-9, 0.5e-9);
+    check(c.size() == 2, "cycles: one entry a cycle");
+    near(c[0].charge_fc, 0.21, 1e-9, "cycles: 10 uA for 21 ps");
+    near(c[1].charge_fc, 0.205, 1e-9, "cycles: 5 uA for 41 ps");
+    near(c[0].edge, 4e-9, 1e-18, "cycles: edge times");
+    near(c[0].offset_mv, 3.5, 1e-6, "cycles: offset 0.5 ns before the first edge");
+    near(c[1].offset_mv, 7.5, 1e-6, "cycles: offset 0.5 ns before the second edge");
+    throws([&] { cycle_charges(time, current, plus, minus, 4e-9, 4e-9, 4, 2.5e-9, 0.5e-9); },
+           "cycles: a window past the data fails");
+}
+
+void test_slopes()
+{
+    // 10 uA up and 20 uA down, charge in fC against error in ps, 1 fC offset at zero
+    std::vector<std::pair<double, double>> points = {{-20, 1 - 0.4}, {-10, 1 - 0.2}, {0, 1}, {10, 1.1}, {20, 1.2}};
+    Slopes s = slopes(points, 10, 20);
+    near(s.min_ratio, 1, 1e-9, "slopes: ideal pump");
+    near(s.max_ratio, 1, 1e-9, "slopes: ideal pump, greatest");
+    check(s.nonmonotonic_steps == 0, "slopes: monotonic");
+    near(s.static_phase_error_ps, 1 / 15.0 * 1e3, 1e-9, "slopes: 1 fC at 15 uA is 66.7 ps");
+
+    std::vector<std::pair<double, double>> doubled = {{10, 1.2}, {-10, 0.8}, {0, 1}, {20, 1.4}};
+    Slopes d = slopes(doubled, 10, 20);
+    near(d.max_ratio, 2, 1e-9, "slopes: twice the up current found, unsorted input");
+    near(d.min_ratio, 1, 1e-9, "slopes: down side as it should be");
+    std::vector<std::pair<double, double>> swapped = {{-10, 1.2}, {0, 1}, {10, 1.1}};
+    Slopes w = slopes(swapped, 10, 20);
+    check(w.nonmonotonic_steps == 1, "slopes: a swapped sign is non-monotonic");
+    near(w.min_ratio, -1, 1e-9, "slopes: a swapped sign gives a negative ratio");
+
+    throws([] { slopes({{-10, 0}, {10, 1}, {20, 2}}, 10, 10); }, "slopes: no zero point fails");
+    throws([] { slopes({{0, 0}, {10, 1}, {10, 2}}, 10, 10); }, "slopes: a repeated error fails");
+    throws([] { slopes({{0, 0}, {10, 1}, {20, 2}}, 0, 10); }, "slopes: a zero current fails");
+}
+
+void test_settle_and_largest()
+{
+    check(settled_from({5, 3, 1.05, 0.98, 1.0}, 0.1) == 2, "settle: from the third value");
+    check(settled_from({1.0, 1.0, 1.0}, 0.1) == 0, "settle: settled from the start");
+    check(settled_from({1.0, 1.3, 1.0}, 0.1) == 2, "settle: a late excursion counts");
+    throws([] { settled_from({}, 0.1); }, "settle: no values fails");
+    near(largest_magnitude({2, -3, 1}), 3, 0, "largest: a negative worst");
+    near(largest_magnitude({-1, 3, -2}), 3, 0, "largest: a positive worst");
+    throws([] { largest_magnitude({}); }, "largest: no values fails");
+
+    auto rows = parse_table("1 2\n\n3 4\n", "text", 2);
+    check(rows.size() == 2 && rows[1][1] == 4, "table: rows and blank lines");
+    throws([] { parse_table("1 2\n3\n", "text", 2); }, "table: a short row fails");
+    throws([] { parse_table("1 2 3\n", "text", 2); }, "table: a long row fails");
+    throws([] { parse_table("1 O.5\n", "text", 2); }, "table: a garbled number fails");
+    throws([] { parse_table("\n", "text", 2); }, "table: no rows fails");
+}
+
 std::string table(double step, int swap_code = -1)
 {
     std::string text;
@@ -324,6 +385,9 @@ int main()
     test_average_and_flatness();
     test_phase();
     test_correction();
+    test_cycle_charges();
+    test_slopes();
+    test_settle_and_largest();
     test_bands();
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;

@@ -255,6 +255,100 @@ Correction correction(const std::vector<double>& ref_rising, const std::vector<d
     return result;
 }
 
+std::vector<CycleCharge> cycle_charges(const std::vector<double>& time, const std::vector<double>& current,
+                                       const std::vector<double>& plus, const std::vector<double>& minus,
+                                       double first_edge, double period, int count, double open_before,
+                                       double quiet_before)
+{
+    if (count < 1 || period <= 0)
+        throw MeasureError("cycles: no cycles asked for");
+    std::vector<CycleCharge> result;
+    for (int k = 0; k < count; ++k) {
+        double edge = first_edge + k * period;
+        Window window{edge - open_before, edge - open_before + period};
+        double charge = average(time, current, window) * period;
+        double offset = interpolate(time, plus, edge - quiet_before) - interpolate(time, minus, edge - quiet_before);
+        result.push_back({edge, charge * 1e15, offset * 1e3});
+    }
+    return result;
+}
+
+Slopes slopes(std::vector<std::pair<double, double>> points, double up_ua, double dn_ua)
+{
+    if (points.size() < 3)
+        throw MeasureError("slopes: fewer than three points");
+    if (up_ua <= 0 || dn_ua <= 0)
+        throw MeasureError("slopes: the pump currents must be positive");
+    std::sort(points.begin(), points.end());
+    Slopes result{1e300, -1e300, 0, -1};
+    for (size_t i = 0; i < points.size(); ++i) {
+        auto [error, charge] = points[i];
+        if (error == 0)
+            result.static_phase_error_ps = std::fabs(charge) / (0.5 * (up_ua + dn_ua)) * 1e3;
+        if (i == 0)
+            continue;
+        auto [before, before_charge] = points[i - 1];
+        if (error == before)
+            throw MeasureError("slopes: two points at one phase error");
+        if (charge <= before_charge)
+            ++result.nonmonotonic_steps;
+        double current = error > 0 ? up_ua : dn_ua;
+        double ratio = (charge - before_charge) / ((error - before) * current * 1e-3);
+        result.min_ratio = std::min(result.min_ratio, ratio);
+        result.max_ratio = std::max(result.max_ratio, ratio);
+    }
+    if (result.static_phase_error_ps < 0)
+        throw MeasureError("slopes: no point at zero error");
+    return result;
+}
+
+size_t settled_from(const std::vector<double>& values, double tolerance)
+{
+    if (values.empty())
+        throw MeasureError("settle: no values");
+    size_t from = values.size() - 1;
+    while (from > 0 && std::fabs(values[from - 1] - values.back()) <= tolerance)
+        --from;
+    return from;
+}
+
+double largest_magnitude(const std::vector<double>& values)
+{
+    if (values.empty())
+        throw MeasureError("largest: no values");
+    double worst = 0;
+    for (double v : values)
+        worst = std::max(worst, std::fabs(v));
+    return worst;
+}
+
+std::vector<std::vector<double>> parse_table(const std::string& text, const std::string& origin, size_t columns)
+{
+    std::istringstream lines(text);
+    std::string line;
+    std::vector<std::vector<double>> rows;
+    int number = 0;
+    while (std::getline(lines, line)) {
+        ++number;
+        if (line.find_first_not_of(" \t\r") == std::string::npos)
+            continue;
+        std::istringstream fields(line);
+        std::vector<double> row(columns);
+        std::string extra;
+        for (double& value : row)
+            if (!(fields >> value))
+                throw MeasureError(origin + ":" + std::to_string(number) + ": expected " +
+                                   std::to_string(columns) + " numbers");
+        if (fields >> extra)
+            throw MeasureError(origin + ":" + std::to_string(number) + ": more than " + std::to_string(columns) +
+                               " numbers");
+        rows.push_back(row);
+    }
+    if (rows.empty())
+        throw MeasureError(origin + ": no data");
+    return rows;
+}
+
 std::vector<BandPoint> parse_bands(const std::string& text, const std::string& origin)
 {
     std::istringstream lines(text);

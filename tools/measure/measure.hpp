@@ -50,6 +50,38 @@ Correction correction(const std::vector<double>& ref_rising, const std::vector<d
                       const std::vector<double>& time, const std::vector<double>& charge, int gain_sign,
                       double min_error);
 
+struct CycleCharge {
+    double edge;
+    double charge_fc;
+    double offset_mv;
+};
+
+// charge of a current over each reference cycle, its window opening a fixed time before each edge,
+// and the difference of two voltages sampled a fixed time before each edge
+std::vector<CycleCharge> cycle_charges(const std::vector<double>& time, const std::vector<double>& current,
+                                       const std::vector<double>& plus, const std::vector<double>& minus,
+                                       double first_edge, double period, int count, double open_before,
+                                       double quiet_before);
+
+struct Slopes {
+    double min_ratio;
+    double max_ratio;
+    int nonmonotonic_steps;
+    double static_phase_error_ps;
+};
+
+// charge per cycle (fC) against phase error (ps), one point at zero among them: the slope between
+// neighbouring points over the side's current (uA), and the zero-error charge as a phase error
+Slopes slopes(std::vector<std::pair<double, double>> points, double up_ua, double dn_ua);
+
+// the first index from which every value stays within the tolerance of the last one
+size_t settled_from(const std::vector<double>& values, double tolerance);
+
+double largest_magnitude(const std::vector<double>& values);
+
+// whitespace-separated numbers, exactly the given count a line; blank lines are skipped
+std::vector<std::vector<double>> parse_table(const std::string& text, const std::string& origin, size_t columns);
+
 struct BandPoint {
     int code;
     double vctrl;

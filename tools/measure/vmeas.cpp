@@ -23,12 +23,18 @@ const char* usage =
     "  power FILE CURRENT       mean of -current * --vdd over --from .. --to, W\n"
     "  phase FILE REF DIV OSC   --cycles N --ratio N: wander, mean phase, frequency error, count errors\n"
     "  correction FILE REF DIV Q  --gain-sign S --min-error S: reference cycles checked, wrong-sign charge steps\n"
+    "  cycles FILE I A B        --first T --period S --count N --open S --quiet S: per reference cycle the\n"
+    "                           edge, the charge of I in fC and A - B in mV\n"
+    "  slopes TABLE             --up UA --dn UA: slope figures from 'error_ps charge_fc' lines\n"
+    "  settle TABLE             --tolerance X: first time from which 'time value' lines stay at the last value\n"
+    "  largest TABLE            largest magnitude of one-number lines\n"
     "  flat FILE SIG            largest |y / y(--at) - 1| in % over the scale from --from to --to\n"
     "  until FILE T             fails unless the data reach time T\n"
     "  bands TABLE              --vdd V: band figures from 'code vctrl freq' lines\n"
     "  pick TABLE               --vdd V --target HZ: the code a search picks and the control voltage\n"
     "options: --from S --to S --level V --falling --vdd V --cycles N --ratio N --at X --target HZ\n"
-    "         --gain-sign S --min-error S\n";
+    "         --gain-sign S --min-error S --first T --period S --count N --open S --quiet S --up UA --dn UA\n"
+    "         --tolerance X\n";
 
 struct Options {
     std::vector<std::string> words;
@@ -53,7 +59,8 @@ struct Options {
 Options parse(int argc, char** argv)
 {
     static const std::vector<std::string> valued = {"from", "to", "level", "vdd", "cycles", "ratio", "at", "target", "gain-sign",
-                                                 "min-error"};
+                                                 "min-error", "first", "period", "count", "open", "quiet",
+                                                 "up", "dn", "tolerance"};
     static const std::vector<std::string> flags = {"falling", "from-falling", "to-falling"};
     Options options;
     for (int i = 1; i < argc; ++i) {
@@ -145,6 +152,33 @@ int run(const Options& options)
         return 0;
     }
 
+    if (command == "slopes" || command == "settle" || command == "largest") {
+        need(options, 2);
+        std::string text = read_text(options.words[1]);
+        if (command == "slopes") {
+            std::vector<std::pair<double, double>> points;
+            for (const auto& row : parse_table(text, options.words[1], 2))
+                points.emplace_back(row[0], row[1]);
+            Slopes result = slopes(points, options.value("up"), options.value("dn"));
+            print("slope_min_ratio", result.min_ratio);
+            print("slope_max_ratio", result.max_ratio);
+            print("nonmonotonic_steps", result.nonmonotonic_steps);
+            print("static_phase_error_ps", result.static_phase_error_ps);
+        } else if (command == "settle") {
+            auto rows = parse_table(text, options.words[1], 2);
+            std::vector<double> values;
+            for (const auto& row : rows)
+                values.push_back(row[1]);
+            print("settle_time", rows[settled_from(values, options.value("tolerance"))][0]);
+        } else {
+            std::vector<double> values;
+            for (const auto& row : parse_table(text, options.words[1], 1))
+                values.push_back(row[0]);
+            print("largest", largest_magnitude(values));
+        }
+        return 0;
+    }
+
     if (options.words.size() < 2)
         throw MeasureError(usage);
     Wave wave = read_wave(options.words[1]);
@@ -221,6 +255,16 @@ int run(const Options& options)
         print("phase_mean_ps", result.mean_ps);
         print("frequency_error_ppm", result.frequency_error_ppm);
         print("count_errors", result.count_errors);
+        return 0;
+    }
+    if (command == "cycles") {
+        need(options, 5);
+        for (const auto& cycle : cycle_charges(wave.scale(), wave.column(options.words[2]),
+                                               wave.column(options.words[3]), wave.column(options.words[4]),
+                                               options.value("first"), options.value("period"),
+                                               static_cast<int>(options.value("count")), options.value("open"),
+                                               options.value("quiet")))
+            std::printf("%.12g %.6f %.4f\n", cycle.edge, cycle.charge_fc, cycle.offset_mv);
         return 0;
     }
     if (command == "correction") {
