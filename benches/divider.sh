@@ -4,9 +4,7 @@ CELLS="divider"
 source "$(dirname "$0")/lib.sh"
 
 FCK=6e9
-SWEEP_START=12
-SWEEP_STEP=2
-SWEEP_POINTS=9
+SWEEP_GHZ="12 12.8 14 16 18 20 22 24 26 28"
 SWEEP_RATIOS="12 23 24"
 vdd=$SIGNOFF_VDD
 
@@ -54,6 +52,11 @@ xdut ck n4 n3 n2 n1 n0 restart div divb vdiv 0 divider
 xload1 div load1 vdd bench_inv fins=2
 xload2 div load2 vdd bench_inv fins=2
 xload3 divb load3 vdd bench_inv fins=1
+* Each load output carries 2 fF for the gates behind it. A bare output switched far faster than the
+* step and stopped trap with a timestep too small at the fast corner.
+Cload1 load1 0 2f
+Cload2 load2 0 2f
+Cload3 load3 0 2f
 
 * The operating point is skipped because the dynamic nodes make it unsolvable at the fast corner.
 * Restart sets the state instead.
@@ -103,24 +106,26 @@ to=$(echo "$edges" | sed -n 3p)
 [ -n "$to" ] || { echo "error: fewer than three div edges at ratio 24" >&2; exit 1; }
 power=$("$VMEAS" power ratio24.txt 'i(vdiv)' --vdd "$vdd" --from "$from" --to "$to" | awk '{ print $3 * 1e6 }')
 
-# highest clock at which the end ratios and an odd one still count, in fixed steps upwards
+# highest clock at which the end ratios and an odd one still count, upwards through the points
 # 12 and 24 leave the first cell's swallow idle, so 23 is counted as well.
 max_ghz=0
-for ((point = 0; point < SWEEP_POINTS; point++)); do
-    ghz=$(awk -v s=$SWEEP_START -v d=$SWEEP_STEP -v k=$point 'BEGIN { print s + k * d }')
+miscount=0
+for ghz in $SWEEP_GHZ; do
     bad=0
     for ratio in $SWEEP_RATIOS; do
         name=speed${ghz}_$ratio
         run_ratio "${ghz}e9" "$ratio" "$name"
         bad=$((bad + $(count_errors "$name" "$ratio")))
+        [ "$bad" -eq 0 ] || break
     done
     if [ "$bad" -ne 0 ]; then
         echo "first miscount at $ghz GHz" >&2
+        miscount=1
         break
     fi
     max_ghz=$ghz
 done
-[ "$point" -lt "$SWEEP_POINTS" ] || echo "every sweep point counted right, so max_ghz is a lower bound" >&2
+[ "$miscount" -eq 1 ] || echo "every sweep point counted right, so max_ghz is a lower bound" >&2
 
 latency_low=$(echo $latencies | tr ' ' '\n' | sort -n | head -n 1)
 latency_high=$(echo $latencies | tr ' ' '\n' | sort -n | tail -n 1)
@@ -130,3 +135,5 @@ echo "max_ghz = $max_ghz"
 echo "restart_latency_ck = $latency_high"
 echo "restart_latency_spread_ck = $((latency_high - latency_low))"
 echo "power_uw = $power"
+times > times.txt
+echo "cpu_s = $(awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "%.0f", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' times.txt)"

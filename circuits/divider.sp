@@ -1,9 +1,9 @@
-* rising-edge tspc tail for the first cell
+* rising-edge tspc tail for the first cell and the second cell's modulus
 .subckt divider_tail_fast a clk b q vdd vss
 Npre b clk vdd vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: precharge inside half a 20 GHz cycle
 Neval b a mid vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: stacked discharge
 Nevck mid clk vss vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: stacked discharge
-Nup q b vdd vdd pmos_slvt l=20n nfin=3 delvtrand={agauss(0, mm_sigma, 1)} ; 3 fins: drives the second cell's clock
+Nup q b vdd vdd pmos_slvt l=20n nfin=3 delvtrand={agauss(0, mm_sigma, 1)} ; 3 fins: drives the second cell's clock or the div inverters
 Ndnck q clk low vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: stacked pull-down
 Ndn low b vss vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: stacked pull-down
 Cw_b b vss {0.15f*wire_scale}
@@ -56,14 +56,16 @@ Xa0 a0 ck b0 qb0 vdd vss divider_tail_fast
 * first cell swallow
 * a0 stands in for q0 because the two differ only on a swallow edge, when div has already fallen.
 * restart enters here, so this flip-flop also resynchronises the release to ck.
+* A swallow ends one input period after it starts, so within that period the fall of div must pass qb0,
+* the second cell's modulus flip-flop, div_local and the pull-up of s0. That path sets the top speed.
 Ns0clk s0 ck s0top vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: series pull-up at the full clock rate
-Ns0p1 s0top div s0up vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: matches the clock device
+Ns0p1 s0top div_local s0up vdd pmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins: the fall of div arrives last
 Ns0p2 s0top a0 s0up vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: matches the clock device
 Ns0p3 s0top n0 s0up vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: matches the clock device
-Ns0p4 s0up restart vdd vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: third device of the pull-up stack
+Ns0p4 s0up restart vdd vdd pmos_slvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins: in series with the div device
 Ns0n1 s0 n0 s0m1 vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: three-high stack
 Ns0n2 s0m1 a0 s0m2 vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: three-high stack
-Ns0n3 s0m2 div vss vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: three-high stack
+Ns0n3 s0m2 div_local vss vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: three-high stack
 Ns0rst s0 restart vss vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: static level
 Xs0 s0 ck bs0 sb0 vdd vss divider_tail_fast
 
@@ -87,12 +89,14 @@ Ns1p1 s1top m2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} 
 Ns1p2 s1top q1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: minimum
 Ns1n1 s1 m2 s1mid vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: minimum
 Ns1n2 s1mid q1 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: minimum
-Xs1 s1 qb0 bs1 divb vdd vss divider_tail_rise
+Xs1 s1 qb0 bs1 divb vdd vss divider_tail_fast
 Ns1rst bs1 restart vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: no contention with the clock high
 
 * output
 Ndivp div divb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: two flip-flop clocks outside and the first cell
-Ndivn div divb vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: two flip-flop clocks outside and the first cell
+Ndivn div divb vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: two flip-flop clocks outside and the second cell
+Ndivlocalp div_local divb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: the swallow gates alone, without the outside load
+Ndivlocaln div_local divb vss vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: the swallow gates alone, without the outside load
 
 * third cell toggle, on the fall of q1
 Na2p1 a2 qb2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: quarter-rate clock
@@ -162,6 +166,7 @@ Cw_s1top s1top vss {0.15f*wire_scale}
 Cw_s1 s1 vss {0.15f*wire_scale}
 Cw_s1mid s1mid vss {0.15f*wire_scale}
 Cw_div div vss {0.15f*wire_scale}
+Cw_div_local div_local vss {0.15f*wire_scale}
 Cw_a2 a2 vss {0.15f*wire_scale}
 Cw_a2up a2up vss {0.15f*wire_scale}
 Cw_a2m1 a2m1 vss {0.15f*wire_scale}
@@ -179,4 +184,20 @@ Cw_a3mid a3mid vss {0.15f*wire_scale}
 Cw_s3top s3top vss {0.15f*wire_scale}
 Cw_s3 s3 vss {0.15f*wire_scale}
 Cw_m3 m3 vss {0.15f*wire_scale}
+Cw_qb0 qb0 vss {0.15f*wire_scale}
+Cw_sb0 sb0 vss {0.15f*wire_scale}
+Cw_b0 b0 vss {0.15f*wire_scale}
+Cw_bs0 bs0 vss {0.15f*wire_scale}
+Cw_q1 q1 vss {0.15f*wire_scale}
+Cw_b1 b1 vss {0.15f*wire_scale}
+Cw_m2 m2 vss {0.15f*wire_scale}
+Cw_bs1 bs1 vss {0.15f*wire_scale}
+Cw_qb2 qb2 vss {0.15f*wire_scale}
+Cw_b2 b2 vss {0.15f*wire_scale}
+Cw_mb3 mb3 vss {0.15f*wire_scale}
+Cw_bs2 bs2 vss {0.15f*wire_scale}
+Cw_q3 q3 vss {0.15f*wire_scale}
+Cw_b3 b3 vss {0.15f*wire_scale}
+Cw_bs3 bs3 vss {0.15f*wire_scale}
+Cw_divb divb vss {0.15f*wire_scale}
 .ends divider

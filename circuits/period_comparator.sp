@@ -284,4 +284,6 @@ Cw_outp outp vss {0.15f*wire_scale}
 Cw_outm outm vss {0.15f*wire_scale}
 Cw_dummy dummy vss {0.15f*wire_scale}
 Cw_faster faster vss {0.15f*wire_scale}
+Cw_first first vss {0.15f*wire_scale}
+Cw_other other vss {0.15f*wire_scale}
 .ends period_comparator

@@ -50,6 +50,9 @@ Each entry is a failure met while building the design, with its cause and the fi
 | no operating point at ff and -40 C | floating dynamic nodes | the bench starts with `uic` and restart sets the state |
 | "timestep too small" with an 8 ps step at 2.5 GHz and once with 3.3 ps at 6 GHz | steps too coarse for the TSPC edges | step capped at 2 ps |
 | odd ratios miscount at 22 GHz at tt while 12 and 24 pass 27 GHz | the speed sweep on ratios 12 and 24 never used the first cell's swallow | ratio 23 added to the sweep |
+| ratio 23 counted 24 above 13.0 GHz at ss once the inter-cell nets carried their wire loads | a swallow must end within one input period, and the fall of `div` came through the second cell's 1-fin lvt modulus flip-flop (33 ps at ss), the `div` inverter with the outside load and a 2-fin three-high pull-up of `s0` | the modulus flip-flop on the fast tail, a separate `div_local` inverter for the swallow gates, 4-fin `div_local` and restart devices in that pull-up; 23 counts to 20.0 GHz at ss with no fin added on `ck` |
+| the bench read 12 GHz at ss while the divider counted to 13.0 GHz | the sweep stepped 12, 14, 16 GHz | 12.8 GHz added to the sweep |
+| "timestep too small" at ff in 6 and 12 GHz runs once the modulus flip-flop was faster, reported at `ck_mid` | the bench's bare load inverter on `divb` switched far faster than the step | 2 fF on each load output; 0.15 fF on `ck_mid` or `chgtol=1e-16` cleared only some of the runs |
 
 ## Period comparator
 
