@@ -8,7 +8,7 @@ X ?= 1
 measure_sources := tools/measure/wave.cpp tools/measure/measure.cpp
 measure_headers := tools/measure/wave.hpp tools/measure/measure.hpp
 
-.PHONY: all tools test loop bands pfd cp divider bias dcc comparator pump-table loop-behavioural clean
+.PHONY: all tools test loop loop-runs bands pfd cp pfdcp divider bias dcc comparator pump-table loop-behavioural clean
 
 all: tools
 
@@ -26,8 +26,15 @@ test: tools
 	$(BUILD)/bin/measure_test
 	bash tests/vmeas_cli.sh $(BUILD)/bin/vmeas tests/cases
 
-loop bands pfd cp divider bias: tools
+bands pfd cp pfdcp divider bias: tools
 	CORNER=$(CORNER) FOUT=$(FOUT) X=$(X) bash benches/$@.sh
+
+# the whole transistor loop, by hand; sign-off runs the settling run and the ten locked cycles instead
+loop: tools
+	CORNER=$(CORNER) FOUT=$(FOUT) X=$(X) bash benches/loop_whole.sh
+
+loop-runs: tools
+	CORNER=$(CORNER) FOUT=$(FOUT) X=$(X) bash benches/loop.sh
 
 dcc comparator: tools
 	CORNER=$(CORNER) X=$(X) bash benches/$@_tt.sh

@@ -2,142 +2,96 @@
 BENCH=loop
 CELLS="bias pfd cp loop_filter vco divider period_comparator dcc"
 source "$(dirname "$0")/lib.sh"
+source "$ROOT/benches/loop_common.sh"
 
-FOUT=${FOUT:-6.0e9}
-FREF=250e6
-STOP=${LOOP_STOP:-450e-9}
-CYCLES=${LOOP_CYCLES:-50}
-PHASE_ERROR=30e-12
-RELEASE=25e-9
-DUTY_CODE=64
+SETTLE_CYCLES=150
+LOCK_CYCLES=10
+LOCK_ERROR=20e-12
+CYCLES=50
+started=$(date +%s)
 
-ratio=$(awk -v f="$FOUT" -v r="$FREF" 'BEGIN { n = f / r; if (n != int(n) || n < 12 || n > 24) exit 1; print n }') ||
-    { echo "error: FOUT must be 12 to 24 times $FREF" >&2; exit 1; }
-step=$(awk -v f="$FOUT" 'BEGIN { printf "%.4g", 1 / (50 * f) }')
-vdd=$SIGNOFF_VDD
+search_band
 
-bits() {
-    local value=$1 width=$2 prefix=$3 out="" bit
-    for ((bit = width - 1; bit >= 0; bit--)); do
-        out+="R$prefix$bit $prefix$bit $(( (value >> bit) & 1 ? 1 : 0 ))level 1k"$'\n'
-    done
-    printf '%s' "$out"
-}
-
-common() {
+# divider restart at the corner: the first output edge after the release, in oscillator cycles
+{
+    echo "divider restart at $FOUT Hz"
+    common
     cat <<DECK
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.param mm_sigma=0
-.option method=trap
-
 vdd vdd 0 {vdd}
-vdrv vdrv 0 {vdd}
-vhigh 1level 0 {vdd}
-vlow 0level 0 0
-
-.subckt bench_inv a y supply fins=2
-Nn y a 0 0 nmos_lvt l=20n nfin={fins}
-Np y a supply supply pmos_lvt l=20n nfin={fins}
-.ends
-.subckt bench_driver a y supply
-x1 a m supply bench_inv fins=2
-x2 m y supply bench_inv fins=4
-.ends
-DECK
-}
-
-# oscillator at the corner, on the bench's 10 uA and its next stages' inputs
-oscillator() {
-    local code=$1 vctrl=$2 name=$3
-    {
-        echo "oscillator at code $code, vctrl $vctrl"
-        common
-        cat <<DECK
-vctrl vctrl 0 $vctrl
-ibias vdd ibias 10u
-xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias vdd 0 vco
-xdivider_in ck divider_in vdrv bench_inv fins=2
-xdcc_in ck dcc_in vdrv bench_inv fins=4
-xckb_in ckb ckb_in vdrv bench_inv fins=2
-Cdivider_in divider_in 0 2f
-Cdcc_in dcc_in 0 2f
-Cckb_in ckb_in 0 2f
-$(bits "$code" 5 band)
-.ic v(xvco.ring0)=0 v(xvco.ring1)={vdd} v(xvco.ring2)=0
-.tran $step 4n 0 $step
+vck ck_source 0 pulse(0 {vdd} 0 10p 10p $(awk -v f="$FOUT" 'BEGIN { printf "%.6g", 0.5 / f - 10e-12 }') $(awk -v f="$FOUT" 'BEGIN { printf "%.6g", 1 / f }'))
+xck ck_source ck vdrv bench_driver
+$(step_input restart 1 2e-9)
+$(bits "$ratio" 5 n)
+xdivider ck n4 n3 n2 n1 n0 restart div divb vdd 0 divider
+xpfd_in div pfd_in vdrv bench_inv fins=2
+xcmp_in div cmp_in vdrv bench_inv fins=2
+* the divider's own bench found 3.3 ps too coarse for its edges
+.tran 2p 10n 0 2p uic
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata $name.txt v(ck)
+wrdata restart.txt v(restart_source) v(div)
 .endc
 .end
 DECK
-    } > "$name.sp"
-    spice "$name.sp"
-    "$VMEAS" until "$name.txt" 4e-9
-    "$VMEAS" freq "$name.txt" 'v(ck)' --from 1.8e-9 | awk '{ print $3 }'
-}
+} > restart.sp
+spice restart.sp
+"$VMEAS" until restart.txt 10e-9
+first=$("$VMEAS" edges restart.txt 'v(div)' --from 2e-9 | head -n 1)
+[ -n "$first" ] || { echo "error: no divider edge after the restart" >&2; exit 1; }
+latency=$(awk -v t="$first" -v f="$FOUT" 'BEGIN { printf "%.6g", (t - 2e-9 - 7.5e-12) * f }')
+echo "divider: first edge $latency cycles after the restart" >&2
 
-# band search as the logic runs it, at VDD/2
-half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
-code=0
-: > curve.txt
-for bit in 4 3 2 1 0; do
-    trial=$((code | (1 << bit)))
-    f=$(oscillator "$trial" "$half" "search$bit")
-    echo "$trial $half $f" >> curve.txt
-    if awk -v f="$f" -v t="$FOUT" 'BEGIN { exit !(f > t) }'; then code=$trial; fi
-done
-for vctrl in 0.15 0.2 0.25 0.3 $half 0.4 0.45 0.5 0.55; do
-    f=$(oscillator "$code" "$vctrl" "curve_$vctrl")
-    echo "$code $vctrl $f" >> curve.txt
-done
-chosen=$("$VMEAS" pick curve.txt --vdd "$vdd" --target "$FOUT")
-band=$(echo "$chosen" | awk '$1 == "code" { print $3 }')
-vstart=$(echo "$chosen" | awk '$1 == "vctrl" { print $3 }')
-[ "$band" = "$code" ] || { echo "error: the search chose $code but the curve gives $band" >&2; exit 1; }
-pump=$(awk -v b="$band" '$1 == b { print $2 }' "$ROOT/benches/pump_table.txt")
-[ -n "$pump" ] || { echo "error: no pump code for band $band" >&2; exit 1; }
-echo "band $band, vctrl $vstart V, pump code $pump" >&2
+# the ring's load on the control node, from its current while the control voltage ramps by 50 mV
+ring_deck "$band" "pwl(0 $vstart 2n $vstart 4n $(add "$vstart" 0.05))" varactor 'i(vctrl) v(ck)'
+varactor=$("$VMEAS" capacitance varactor.txt 'i(vctrl)' 'v(ck)' --from 1e-9 --to 2e-9 --at 2.4e-9 --until 3.6e-9 \
+    --slope 2.5e7 | awk '$3 > 0 { printf "%.4g", $3 }')
+[ -n "$varactor" ] || { echo "error: no capacitance from the ring's control node" >&2; exit 1; }
+echo "ring load on vctrl: $varactor F" >&2
 
-# whole transistor deck from that band
-loop_deck() {
-    local first_ref=$1 stop=$2 name=$3
+# settling run: transistor pfd, pump, filter and bias around the fitted oscillator and divider
+curve=$(awk -v b="$band" '$1 == b && NR > 5 { printf "%s, %s, ", $2, $3 }' curve.txt | sed 's/, $//')
+settle_deck() {
+    local ref_at=$1 enable_at=$2 stop=$3 name=$4
     {
-        echo "closed loop at $FOUT Hz"
+        echo "settling run at $FOUT Hz, band $band"
         common
         cat <<DECK
-xdut ref n4 n3 n2 n1 n0 restart band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 gear hold
-+ bias_enable swap run cmp_reset strobe enable d6 d5 d4 d3 d2 d1 d0 spine wide faster duty_high vdd 0 vesband
-.include $ROOT/circuits/vesband.sp
-Cspine spine 0 50f
-vref_source ref_source 0 pulse(0 {vdd} $first_ref 15p 15p 1.985n 4n)
+vdd vdd 0 pwl(0 0 $RAMP {vdd})
+xbias bias_enable ref ibias_cp ibias_vco ibias_cmp ibias_dcc vref vdd 0 bias
+xpfd ref div pfd_enable up upb dn dnb wide vdd 0 pfd
+xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 gear vctrl ibias_cp vdd 0 cp
+xfilter vctrl hold gear vref vdd 0 loop_filter
+
+* the other bias outputs into their blocks' input devices
+Nvco_in ibias_vco ibias_vco 0 0 nmos_lvt l=40n nfin=1
+Ncmp_in ibias_cmp ibias_cmp 0 0 nmos_lvt l=40n nfin=2
+Ndcc_in ibias_dcc ibias_dcc 0 0 nmos_lvt l=40n nfin=2
+
+* oscillator and divider fitted at the corner
+* The oscillator's phase in cycles is its frequency integrated on 1 F, counted from the release.
+Bosc 0 count i = (time > $RELEASE) * pwl(v(vctrl), $curve)
+Ccount count 0 1
+Bdiv div_raw 0 v = {vdd} / 2 * (1 + tanh(20 * sin(2 * pi * (v(count) - $latency) / $ratio)))
+xdiv div_raw div vdrv bench_driver
+Bck ck 0 v = {vdd} / 2 * (1 + tanh(20 * sin(2 * pi * v(count))))
+Cvaractor vctrl 0 $varactor
+
+vref_source ref_source 0 pulse(0 {vdd} $ref_at 15p 15p 1.985n 4n)
 xref ref_source ref vdrv bench_driver
-vrestart restart_source 0 pwl(0 {vdd} $RELEASE {vdd} $(awk -v t=$RELEASE 'BEGIN { print t + 15e-12 }') 0)
-xrestart restart_source restart vdrv bench_driver
-$(bits "$band" 5 band)
-$(bits "$ratio" 5 n)
+$(step_input pfd_enable 0 "$enable_at")
 $(bits "$pump" 5 icp)
-$(bits "$DUTY_CODE" 7 d)
 Rgear gear 0level 1k
 Rhold hold 0level 1k
 Rbias_enable bias_enable 1level 1k
-Rswap swap 0level 1k
-Rrun run 0level 1k
-Rcmp_reset cmp_reset 1level 1k
-Rstrobe strobe 0level 1k
-Renable enable 1level 1k
-.ic v(xdut.vctrl)=$vstart v(xdut.xfilter.$FILTER_NODE)=$vstart
-+ v(xdut.xvco.ring0)=0 v(xdut.xvco.ring1)={vdd} v(xdut.xvco.ring2)=0
-.save v(ref) v(xdut.div) v(xdut.ck) v(xdut.vctrl) v(spine) i(vdd) v(restart_source) v(restart)
+.ic v(vctrl)=$vstart v(xfilter.c1_node)=$vstart v(count)=0
 .tran $step $stop 0 $step uic
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata $name.txt v(ref) v(xdut.div) v(xdut.ck) v(xdut.vctrl) v(spine) i(vdd) v(restart_source) v(restart)
+wrdata $name.txt v(ref_source) v(ref) v(div) v(ck) v(vctrl) v(xfilter.c1_node)
 .endc
 .end
 DECK
@@ -146,32 +100,39 @@ DECK
     "$VMEAS" until "$name.txt" "$stop"
 }
 
-# the first divider edge sets where the reference must start for the phase error
-FILTER_NODE=c1_node
-loop_deck 1 $(awk -v t=$RELEASE 'BEGIN { print t + 10e-9 }') start
-first_div=$("$VMEAS" edges start.txt 'v(xdut.div)' --from "$RELEASE" | head -n 1)
-[ -n "$first_div" ] || { echo "error: no divider edge after the restart" >&2; exit 1; }
-# the reference source is placed early by its driver's delay, which the restart driver shows
-driver=$("$VMEAS" delay start.txt 'v(restart_source)' 'v(restart)' --from-falling --to-falling --from "$(awk -v t=$RELEASE 'BEGIN { print t - 1e-9 }')" | awk '{ print $3 }')
-first_ref=$(awk -v d="$first_div" -v e="$PHASE_ERROR" -v w="$driver" 'BEGIN { printf "%.6g", d - e - w }')
+settle_deck 2e-9 1 "$(add "$RELEASE" 12e-9)" settle_start
+read -r ref_at first_ref < <(place_reference settle_start.txt "$PHASE_ERROR" 'v(div)')
+stop=$(awk -v f="$first_ref" -v n="$SETTLE_CYCLES" 'BEGIN { printf "%.9g", f + n * 4e-9 + 0.5e-9 }')
+settle_deck "$ref_at" "$(add "$first_ref" -1e-9)" "$stop" settle
 
-start=$(date +%s)
-loop_deck "$first_ref" "$STOP" loop
-seconds=$(( $(date +%s) - start ))
+window_from=$(awk -v s="$stop" -v n="$CYCLES" 'BEGIN { printf "%.9g", s - n * 4e-9 - 1e-9 }')
+"$VMEAS" phase settle.txt 'v(ref)' 'v(div)' 'v(ck)' --cycles "$CYCLES" --ratio "$ratio" > settle_phase.txt
+awk '$1 == "frequency_error_ppm" { v = $3; print "frequency_offset_ppm = " v; if (v < 0) v = -v; print "frequency_error_ppm = " v }
+     $1 == "phase_wander_ps" || $1 == "phase_mean_ps" { print }' settle_phase.txt
+paste <("$VMEAS" edges settle.txt 'v(ref)' --from "$(add "$first_ref" -1e-10)") \
+      <("$VMEAS" edges settle.txt 'v(div)' --from "$(add "$first_ref" -2e-9)") |
+    awk 'NF == 2 { printf "%.4f %.3f\n", $1 * 1e9, ($2 - $1) * 1e12 }' > settle_error.txt
+awk 'NR == 1 { printf "settle_initial_error_ps = %.2f\n", $2 }' settle_error.txt
+vend=$("$VMEAS" average settle.txt 'v(vctrl)' --from "$window_from" --to "$(add "$stop" -1e-9)" | awk '{ print $3 }')
+echo "vctrl_locked_v = $vend"
 
-window_from=$(awk -v s="$STOP" -v n="$CYCLES" 'BEGIN { print s - n * 4e-9 - 1e-9 }')
-window_to=$(awk -v s="$STOP" 'BEGIN { print s - 1e-9 }')
-"$VMEAS" phase loop.txt 'v(ref)' 'v(xdut.div)' 'v(xdut.ck)' --cycles "$CYCLES" --ratio "$ratio" > phase.txt
-# the row holds the size of the error; its sign is printed apart
-awk '$1 == "frequency_error_ppm" { v = $3; print "frequency_offset_ppm = " v; if (v < 0) v = -v; print "frequency_error_ppm = " v; next } { print }' phase.txt
-initial=$(paste <("$VMEAS" edges loop.txt 'v(ref)' | head -n 1) <("$VMEAS" edges loop.txt 'v(xdut.div)' --from "$first_ref" | head -n 1) | awk '{ printf "%.2f", ($2 - $1) * 1e12 }')
-echo "initial_phase_error_ps = $initial"
-power=$("$VMEAS" power loop.txt 'i(vdd)' --vdd "$vdd" --from "$window_from" --to "$window_to" | awk '{ print $3 }')
-vend=$("$VMEAS" average loop.txt 'v(xdut.vctrl)' --from "$window_from" --to "$window_to" | awk '{ print $3 }')
+# ten reference cycles of the whole transistor deck, started in lock
+lock_deck 2e-9 1 "$(add "$RELEASE" 6e-9)" lock_start
+read -r ref_at first_ref < <(place_reference lock_start.txt "$LOCK_ERROR" 'v(xdut.div)')
+stop=$(awk -v f="$first_ref" -v n="$LOCK_CYCLES" 'BEGIN { printf "%.9g", f + n * 4e-9 + 0.5e-9 }')
+lock_deck "$ref_at" "$(add "$first_ref" -1e-9)" "$stop" lock
+
+"$VMEAS" phase lock.txt 'v(ref)' 'v(xdut.div)' 'v(xdut.ck)' --cycles "$((LOCK_CYCLES - 1))" --ratio "$ratio" |
+    awk '$1 == "count_errors" { print }'
+"$VMEAS" correction lock.txt 'v(ref)' 'v(xdut.div)' 'v(charge)' --gain-sign "$gain_sign" --min-error 2e-12 \
+    --from "$(add "$first_ref" -1e-10)"
+paste <("$VMEAS" edges lock.txt 'v(ref)' --from "$(add "$first_ref" -1e-10)") \
+      <("$VMEAS" edges lock.txt 'v(xdut.div)' --from "$(add "$first_ref" -2e-9)") |
+    awk 'NR == 1 && NF == 2 { printf "lock_initial_error_ps = %.2f\n", ($2 - $1) * 1e12 }'
+power=$("$VMEAS" power lock.txt 'i(vdd)' --vdd "$vdd" --from "$first_ref" --to "$(add "$stop" -0.5e-9)" | awk '{ print $3 }')
 awk -v p="$power" 'BEGIN { printf "power_mw = %.4f\n", p * 1e3 }'
+
 echo "band_code = $band"
 echo "pump_code = $pump"
 echo "vctrl_start_v = $vstart"
-echo "vctrl_locked_v = $vend"
-echo "first_div_ns = $(awk -v d="$first_div" 'BEGIN { print d * 1e9 }')"
-echo "cpu_s = $seconds"
+echo "cpu_s = $(( $(date +%s) - started ))"

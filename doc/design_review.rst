@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, and a second reading of the plan and the
-specification followed. Each finding below names the failing case, its severity, the fix that was
+specification followed. The first transistor loop, the revised plan and the junction areas were
+reviewed in turn (DR-17 onwards). Each finding below names the failing case, its severity, the fix that was
 taken and the test or run that covers it. A finding whose part is not built yet says what will cover it.
 
 .. list-table::
@@ -120,8 +121,8 @@ taken and the test or run that covers it. A finding whose part is not built yet 
      - serious
      - A transistor divider bench counts input cycles per output for N = 12 to 24 after a restart and
        finds its highest input frequency.
-     - ``divider`` rows ``divider_count`` and ``divider_ratios`` at every corner, the goal
-       ``divider_speed_margin``, and ``loop_count`` in the closed loop.
+     - ``divider`` rows ``divider_count``, ``divider_ratios`` and ``divider_speed`` at every corner,
+       and ``loop_count`` in the ten locked cycles of the ``loop`` bench.
    * - DR-15
      - At ss code 0 may give just 6.06 GHz at VDD/2. A VDD/2 offset of 11 mV makes the output truly
        slow at code 0, so calibration fails although the loop would lock a few millivolts above the
@@ -139,3 +140,110 @@ taken and the test or run that covers it. A finding whose part is not built yet 
        inputs. The latch inputs are AC-coupled through 40 fF and set to VDD/2 during reset, so the
        offset is stored there.
      - Not built yet: the ``comparator`` bench's decision bias at a ratio of 1.00 over 20 seeds.
+   * - DR-17
+     - Driven by the detector, the pump's charge per reference cycle was not its current times the
+       phase error: about twice on the up side, a third on the down side, not monotonic between -40 and
+       -60 ps, and the zero-error charge drifted by 4 fC a cycle. The loop rang within 110 ps at tt and
+       684 ps at ss.
+     - serious
+     - The detector's outputs drive the steering gates through tapered buffers, true and complement
+       within 2 ps. The replica node is held at vctrl by a fast buffer, and the current regulator
+       settles in nanoseconds.
+     - ``pfdcp`` bench: slope of charge against error on either side, monotonic steps, settling and
+       static phase error at codes 0, 2, 31 and 31 in gear.
+   * - DR-18
+     - The detector's own bench loaded it with 2-fin inverters, not with the 40-fin steering gates it
+       drives in the loop.
+     - serious
+     - The ``pfd`` bench loads the detector with the pump.
+     - ``pfd`` rows ``pfd_wide_in_window`` and ``pfd_wide_missed`` with the pump as load.
+   * - DR-19
+     - The pump's internal nodes settled over hundreds of nanoseconds, so the loop's last 50 cycles saw
+       a pump still drifting.
+     - serious
+     - Internal nodes settle within 20 ns of the supply ramp. The loop decks ramp the supply with the
+       detector disabled and wait 30 ns.
+     - ``pfdcp`` figure ``settle_ns`` and the ``loop`` settling run.
+   * - DR-20
+     - The 450 ns whole transistor loop took 66 CPU-minutes at tt and CI 75 minutes, on a path past its
+       120-minute limit.
+     - serious
+     - In CI the ``loop`` bench runs the two runs that the specification allows: a 600 ns settling run
+       of the transistor detector, pump, filter and bias around an oscillator and divider fitted at the
+       corner, and ten reference cycles of the whole transistor deck started in lock. The whole
+       transistor loop is ``make loop``, run by hand.
+     - ``loop`` rows at every corner from the two runs, ``cpu_s`` of every bench and the wall time
+       printed by ``.ci/run``.
+   * - DR-21
+     - At ff the whole deck stopped at power-up with "timestep too small", reported at the bias block's
+       VDD/2 node.
+     - serious
+     - The reported node is only the first in netlist order, and the bias block powers up alone at
+       every corner. The bench drivers and the divider's inter-cell nets now carry wire loads, and the
+       pump-current loop is faster (16 ns at ss).
+     - ``bias`` bench figure ``startup_ns`` at every corner and the ``loop`` rows at ff.
+   * - DR-22
+     - An absolute rule on the charge fails near zero error: at ss a 95 ps zero-error pulse with up and
+       down 10% apart reads as a 9.5 ps error.
+     - serious
+     - The slope of charge against error is judged on either side, and the zero-error charge is its own
+       figure, the static phase error.
+     - ``pfdcp`` figures ``slope_min_ratio``, ``slope_max_ratio`` and ``nonmonotonic_steps``, and the
+       stretch row ``static_phase_error``.
+   * - DR-23
+     - The loop runs measured during power-up, and a supply ramp moves the ten-cycle run's first
+       divider edge by about 1 ns.
+     - serious
+     - Both runs ramp the supply with the detector disabled and C1 and C2 preset, wait 30 ns and
+       release the divider. The reference is placed from a short run of the same deck, and the detector
+       is enabled 1 ns before the first compared edge.
+     - ``loop`` prints the error at the first compared edge of both runs (``settle_initial_error_ps``,
+       ``lock_initial_error_ps``).
+   * - DR-24
+     - The duty loop's delay of 4 to 5 cycles and the detector's start from a held-low spine use up the
+       2% duty budget.
+     - serious
+     - One decision every 8 cycles, and the code frozen for 40 ns after ``dcc_enable`` rises.
+     - Not built yet: the logic bench's duty cases and the ``duty`` bench.
+   * - DR-25
+     - The bench table summed to 238 to 310 CPU-minutes.
+     - serious
+     - The duty bench searches each seed's flip code in one transient, the comparator decides 40 times
+       a corner, and the benches add up to at most 200 CPU-minutes.
+     - Every bench prints ``cpu_s``. The comparator and duty benches are not built yet.
+   * - DR-26
+     - A leftover extra trial at code 0 could refuse a valid 6.0 GHz request at ss.
+     - serious
+     - Removed. The 2 us lock timeout is the only failure test.
+     - Not built yet: the logic bench case at 6.0 GHz on the slow corner's fit.
+   * - DR-27
+     - No circuit gives its transistors junction areas, and the bank's off state relied on that. With
+       junctions code 0 falls from 8.39 to 4.67 GHz at tt.
+     - serious
+     - One junction rule for every instance, and a bank whose floating node carries only a switch's
+       junction.
+     - Not built yet: every bench rerun with junction areas.
+   * - DR-28
+     - Every bank topology leaves a switch junction on the ring, which eats the 5% margin of code 0 at
+       ss.
+     - serious
+     - Ring and bank sized with junctions counted.
+     - Not built yet: ``band_code0_half_supply`` and ``band_high_edge`` at ss with junction areas.
+   * - DR-29
+     - A series nmos bank switch loses code 31 at ff, and ideal bank capacitors bring back the passive
+       spread.
+     - serious
+     - MOS units with their diffusion on ground behind a series slvt transmission gate.
+     - Not built yet: ``band_code31_half_supply`` at ff with junction areas.
+   * - DR-30
+     - Extra load slows the divider's first cell. At ss it read 14 GHz against the 12.8 GHz row, and 12
+       GHz once its inter-cell nets carried their wire loads.
+     - serious
+     - First cell sped up for at least 20% margin at ss, and 12.8 GHz added to the sweep.
+     - ``divider_speed`` at every corner.
+   * - DR-31
+     - The varactors' diffusion on the control node adds about 0.145 pF to C2 and costs about 2 degrees
+       of phase margin.
+     - serious
+     - The varactors' junction is counted in C2, and C2 is drawn smaller by as much.
+     - Not built yet: the model's ``phase_margin`` at every corner.

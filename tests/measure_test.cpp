@@ -259,6 +259,28 @@ void test_cycle_charges()
            "cycles: a window past the data fails");
 }
 
+void test_ramp_capacitance()
+{
+    // 1 mA of ripple at 3 times a 6.1 GHz clock, and 5 uA drawn while the ramp runs from 2 ns
+    double period = 1 / 6.1e9;
+    std::vector<double> time, current, clock;
+    for (int i = 0; i <= 40000; ++i) {
+        double t = i * 0.1e-12;
+        time.push_back(t);
+        current.push_back(1e-3 * std::sin(2 * M_PI * 3 * t / period) + 1e-7 - (t > 2e-9 ? 5e-6 : 0));
+    }
+    for (double t = 0.1 * period; t < 4e-9; t += period)
+        clock.push_back(t);
+    near(ramp_capacitance(time, current, clock, Window{1e-9, 2e-9}, Window{2.4e-9, 3.6e-9}, 2.5e7), 0.2e-12, 0.002e-12,
+         "capacitance: 5 uA at 25 mV/ns is 0.2 pF under 1 mA of ripple");
+    near(ramp_capacitance(time, current, clock, Window{2.4e-9, 3.6e-9}, Window{1e-9, 2e-9}, 2.5e7), -0.2e-12, 0.002e-12,
+         "capacitance: windows swapped turn the sign");
+    throws([&] { ramp_capacitance(time, current, clock, Window{1e-9, 1.1e-9}, Window{2.4e-9, 3.6e-9}, 2.5e7); },
+           "capacitance: a window shorter than a period fails");
+    throws([&] { ramp_capacitance(time, current, clock, Window{1e-9, 2e-9}, Window{2.4e-9, 3.6e-9}, 0); },
+           "capacitance: a zero slope fails");
+}
+
 void test_slopes()
 {
     // 10 uA up and 20 uA down, charge in fC against error in ps, 1 fC offset at zero
@@ -386,6 +408,7 @@ int main()
     test_phase();
     test_correction();
     test_cycle_charges();
+    test_ramp_capacitance();
     test_slopes();
     test_settle_and_largest();
     test_bands();

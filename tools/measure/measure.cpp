@@ -322,6 +322,22 @@ double largest_magnitude(const std::vector<double>& values)
     return worst;
 }
 
+double ramp_capacitance(const std::vector<double>& time, const std::vector<double>& current,
+                        const std::vector<double>& clock_rising, Window still, Window moving, double slope)
+{
+    if (slope == 0)
+        throw MeasureError("capacitance: the ramp has no slope");
+    auto whole = [&](Window window) {
+        auto first = std::lower_bound(clock_rising.begin(), clock_rising.end(), window.from);
+        auto last = std::upper_bound(clock_rising.begin(), clock_rising.end(), window.to);
+        if (last - first < 2)
+            throw MeasureError("capacitance: no whole clock period in a window");
+        return average(time, current, Window{*first, *(last - 1)});
+    };
+    // the source's current flows out of the node it charges, so it falls while the ramp rises
+    return (whole(still) - whole(moving)) / slope;
+}
+
 std::vector<std::vector<double>> parse_table(const std::string& text, const std::string& origin, size_t columns)
 {
     std::istringstream lines(text);

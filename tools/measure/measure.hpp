@@ -79,6 +79,11 @@ size_t settled_from(const std::vector<double>& values, double tolerance);
 
 double largest_magnitude(const std::vector<double>& values);
 
+// capacitance on a node driven by a source whose voltage ramps at the given slope in the second window
+// and holds in the first: the change of the source's current, each mean over whole clock periods
+double ramp_capacitance(const std::vector<double>& time, const std::vector<double>& current,
+                        const std::vector<double>& clock_rising, Window still, Window moving, double slope);
+
 // whitespace-separated numbers, exactly the given count a line; blank lines are skipped
 std::vector<std::vector<double>> parse_table(const std::string& text, const std::string& origin, size_t columns);
 

@@ -25,6 +25,7 @@ const char* usage =
     "  correction FILE REF DIV Q  --gain-sign S --min-error S: reference cycles checked, wrong-sign charge steps\n"
     "  cycles FILE I A B        --first T --period S --count N --open S --quiet S: per reference cycle the\n"
     "                           edge, the charge of I in fC and A - B in mV\n"
+    "  capacitance FILE I CK    --from A --to B --at C --until D --slope V/S: ramp load, still A..B, moving C..D\n"
     "  slopes TABLE             --up UA --dn UA: slope figures from 'error_ps charge_fc' lines\n"
     "  settle TABLE             --tolerance X: first time from which 'time value' lines stay at the last value\n"
     "  largest TABLE            largest magnitude of one-number lines\n"
@@ -34,7 +35,7 @@ const char* usage =
     "  pick TABLE               --vdd V --target HZ: the code a search picks and the control voltage\n"
     "options: --from S --to S --level V --falling --vdd V --cycles N --ratio N --at X --target HZ\n"
     "         --gain-sign S --min-error S --first T --period S --count N --open S --quiet S --up UA --dn UA\n"
-    "         --tolerance X\n";
+    "         --tolerance X --until S --slope X\n";
 
 struct Options {
     std::vector<std::string> words;
@@ -60,7 +61,7 @@ Options parse(int argc, char** argv)
 {
     static const std::vector<std::string> valued = {"from", "to", "level", "vdd", "cycles", "ratio", "at", "target", "gain-sign",
                                                  "min-error", "first", "period", "count", "open", "quiet",
-                                                 "up", "dn", "tolerance"};
+                                                 "up", "dn", "tolerance", "until", "slope"};
     static const std::vector<std::string> flags = {"falling", "from-falling", "to-falling"};
     Options options;
     for (int i = 1; i < argc; ++i) {
@@ -255,6 +256,15 @@ int run(const Options& options)
         print("phase_mean_ps", result.mean_ps);
         print("frequency_error_ppm", result.frequency_error_ppm);
         print("count_errors", result.count_errors);
+        return 0;
+    }
+    if (command == "capacitance") {
+        need(options, 4);
+        Window still{options.value("from"), options.value("to")};
+        Window moving{options.value("at"), options.value("until")};
+        print("capacitance", ramp_capacitance(wave.scale(), wave.column(options.words[2]),
+                                              find_edges(wave, options.words[3], options, false, false), still,
+                                              moving, options.value("slope")));
         return 0;
     }
     if (command == "cycles") {

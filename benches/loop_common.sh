@@ -1,0 +1,188 @@
+# shared by the loop benches: the target, the oscillator measured at the corner and the band search
+
+FOUT=${FOUT:-6.0e9}
+FREF=250e6
+PHASE_ERROR=${PHASE_ERROR:-30e-12}
+RAMP=1e-9
+RELEASE=31e-9
+DUTY_CODE=64
+
+ratio=$(awk -v f="$FOUT" -v r="$FREF" 'BEGIN { n = f / r; if (n != int(n) || n < 12 || n > 24) exit 1; print n }') ||
+    { echo "error: FOUT must be 12 to 24 times $FREF" >&2; exit 1; }
+step=$(awk -v f="$FOUT" 'BEGIN { printf "%.4g", 1 / (50 * f) }')
+vdd=$SIGNOFF_VDD
+half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+
+# seconds as a number for awk
+add() { awk -v a="$1" -v b="$2" 'BEGIN { printf "%.9g", a + b }'; }
+
+bits() {
+    local value=$1 width=$2 prefix=$3 out="" bit
+    for ((bit = width - 1; bit >= 0; bit--)); do
+        out+="R$prefix$bit $prefix$bit $(( (value >> bit) & 1 ? 1 : 0 ))level 1k"$'\n'
+    done
+    printf '%s' "$out"
+}
+
+common() {
+    cat <<DECK
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.param mm_sigma=0
+.option method=trap
+
+vdrv vdrv 0 {vdd}
+vhigh 1level 0 {vdd}
+vlow 0level 0 0
+
+.subckt bench_inv a y supply fins=2
+Nn y a 0 0 nmos_lvt l=20n nfin={fins}
+Np y a supply supply pmos_lvt l=20n nfin={fins}
+.ends
+.subckt bench_driver a y supply
+x1 a m supply bench_inv fins=2
+x2 m y supply bench_inv fins=4
+Cw_m m 0 {0.15f*wire_scale}
+Cw_y y 0 {0.15f*wire_scale}
+.ends
+DECK
+}
+
+# a logic level that rises or falls once at the given time, through the bench driver
+step_input() {
+    local name=$1 from=$2 at=$3
+    local to=$((1 - from))
+    echo "v${name}_source ${name}_source 0 pwl(0 {$from*vdd} $at {$from*vdd} $(add "$at" 15e-12) {$to*vdd})"
+    echo "x$name ${name}_source $name vdrv bench_driver"
+}
+
+# the ring alone on the bench's 10 uA and its next stages' inputs, with the given control source
+ring_deck() {
+    local code=$1 control=$2 name=$3 saved=$4
+    {
+        echo "oscillator at code $code"
+        common
+        cat <<DECK
+vdd vdd 0 {vdd}
+vctrl vctrl 0 $control
+ibias vdd ibias 10u
+xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias vdd 0 vco
+xdivider_in ck divider_in vdrv bench_inv fins=2
+xdcc_in ck dcc_in vdrv bench_inv fins=4
+xckb_in ckb ckb_in vdrv bench_inv fins=2
+Cdivider_in divider_in 0 2f
+Cdcc_in dcc_in 0 2f
+Cckb_in ckb_in 0 2f
+$(bits "$code" 5 band)
+* The first Newton passes of an operating point can meet a singular matrix at a device's thermal node
+* (seen at tt with the control at 0.339 V), so it goes straight to gmin stepping.
+.option noopiter gminsteps=20
+.ic v(xvco.ring0)=0 v(xvco.ring1)={vdd} v(xvco.ring2)=0
+.tran $step 4n 0 $step
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata $name.txt $saved
+.endc
+.end
+DECK
+    } > "$name.sp"
+    spice "$name.sp"
+    "$VMEAS" until "$name.txt" 4e-9
+}
+
+# oscillator frequency at the corner
+oscillator() {
+    local code=$1 vctrl=$2 name=$3
+    ring_deck "$code" "$vctrl" "$name" 'v(ck)'
+    "$VMEAS" freq "$name.txt" 'v(ck)' --from 1.8e-9 | awk '{ print $3 }'
+}
+
+# band search as the logic runs it, at VDD/2, then the chosen band's curve
+search_band() {
+    local bit trial f vctrl chosen
+    code=0
+    : > curve.txt
+    for bit in 4 3 2 1 0; do
+        trial=$((code | (1 << bit)))
+        f=$(oscillator "$trial" "$half" "search$bit")
+        echo "$trial $half $f" >> curve.txt
+        if awk -v f="$f" -v t="$FOUT" 'BEGIN { exit !(f > t) }'; then code=$trial; fi
+    done
+    for vctrl in 0.15 0.2 0.25 0.3 $half 0.4 0.45 0.5 0.55; do
+        f=$(oscillator "$code" "$vctrl" "curve_$vctrl")
+        echo "$code $vctrl $f" >> curve.txt
+    done
+    chosen=$("$VMEAS" pick curve.txt --vdd "$vdd" --target "$FOUT")
+    band=$(echo "$chosen" | awk '$1 == "code" { print $3 }')
+    vstart=$(echo "$chosen" | awk '$1 == "vctrl" { print $3 }')
+    [ "$band" = "$code" ] || { echo "error: the search chose $code but the curve gives $band" >&2; exit 1; }
+    pump=$(awk -v b="$band" '$1 == b { print $2 }' "$ROOT/benches/pump_table.txt")
+    [ -n "$pump" ] || { echo "error: no pump code for band $band" >&2; exit 1; }
+
+    # the oscillator speeds up with the control voltage where the curve rises
+    gain_sign=$(awk -v b="$band" -v h="$half" '$1 == b && $2 == 0.25 { low = $3 } $1 == b && $2 == 0.45 { high = $3 }
+        END { if (!low || !high || low == high) exit 1; print (high > low) ? 1 : -1 }' curve.txt) ||
+        { echo "error: no gain sign from the band's curve" >&2; exit 1; }
+    echo "band $band, vctrl $vstart V, pump code $pump, gain sign $gain_sign" >&2
+}
+
+# a short run finds the first divider edge and the reference driver's delay
+place_reference() {
+    local file=$1 want_error=$2 div=$3
+    local first_div driver
+    first_div=$("$VMEAS" edges "$file" "$div" --from "$RELEASE" | head -n 1)
+    [ -n "$first_div" ] || { echo "error: no divider edge after the release in $file" >&2; exit 1; }
+    driver=$("$VMEAS" delay "$file" 'v(ref_source)' 'v(ref)' --from "$(add "$RELEASE" -4e-9)" | awk '{ print $3 }')
+    # the reference runs from the start; one of its edges lands the wanted error ahead of the divider
+    # (the source's own midpoint is half its 15 ps edge after the pulse delay)
+    awk -v d="$first_div" -v e="$want_error" -v w="$driver" 'BEGIN {
+        t = d - e - w - 7.5e-12; while (t > 4e-9) t -= 4e-9; printf "%.9g %.9g\n", t, d - e }'
+}
+
+# the whole transistor deck, from the supply ramp
+lock_deck() {
+    local ref_at=$1 enable_at=$2 stop=$3 name=$4
+    {
+        echo "whole transistor loop at $FOUT Hz, band $band"
+        common
+        cat <<DECK
+vdd vdd 0 pwl(0 0 $RAMP {vdd})
+xdut ref n4 n3 n2 n1 n0 restart band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 gear hold
++ bias_enable pfd_enable swap run cmp_reset strobe dcc_enable d6 d5 d4 d3 d2 d1 d0 spine wide faster duty_high vdd 0 vesband
+.include $ROOT/circuits/vesband.sp
+Cspine spine 0 50f
+vref_source ref_source 0 pulse(0 {vdd} $ref_at 15p 15p 1.985n 4n)
+xref ref_source ref vdrv bench_driver
+$(step_input restart 1 "$RELEASE")
+$(step_input pfd_enable 0 "$enable_at")
+$(bits "$band" 5 band)
+$(bits "$ratio" 5 n)
+$(bits "$pump" 5 icp)
+$(bits "$DUTY_CODE" 7 d)
+Rgear gear 0level 1k
+Rhold hold 0level 1k
+Rbias_enable bias_enable 1level 1k
+Rswap swap 0level 1k
+Rrun run 0level 1k
+Rcmp_reset cmp_reset 1level 1k
+Rstrobe strobe 0level 1k
+Rdcc_enable dcc_enable 1level 1k
+.ic v(xdut.vctrl)=$vstart v(xdut.xfilter.c1_node)=$vstart
++ v(xdut.xvco.ring0)=0 v(xdut.xvco.ring1)={vdd} v(xdut.xvco.ring2)=0
+* charge on the filter's two capacitors in pC, the loop filter's values
+Bcharge charge 0 v = 1e12 * (21e-12 * cap_scale * v(xdut.xfilter.c1_node) + 0.87e-12 * cap_scale * v(xdut.vctrl))
+.tran $step $stop 0 $step uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata $name.txt v(ref_source) v(ref) v(xdut.div) v(xdut.ck) v(charge) i(vdd)
+.endc
+.end
+DECK
+    } > "$name.sp"
+    spice "$name.sp"
+    "$VMEAS" until "$name.txt" "$stop"
+}
