@@ -128,9 +128,11 @@ DECK
 }
 
 # The kit's gate-current model stops the solver on a too-small step where a drain-source voltage
-# changes sign; here the pfd's sampler stops it at a 3 to 5 ps step. At 2 ps the charges of single
-# cycles scatter by about 0.01 fC, 7% of a 10 ps step at code 0, so the deck runs at 1 ps and,
-# if it stops short there, again finer.
+# changes sign; at ff it still stops this deck at 1 ps. At tt the deck runs to its end at 5 ps, but
+# the charges of single cycles then move by up to 0.06 fC, and at 2 ps by up to 0.014 fC, which moves
+# the slope over a 5 ps error step by 13%. At 1.25 ps tt and ss agree with 1 ps within 2%, but at ff
+# the largest slope reads 1.23 against 1.12 at 0.8 ps. So the deck runs at 1 ps and, if it stops short
+# there, again finer.
 run_deck() {
     local step
     for step in 1p 0.8p; do

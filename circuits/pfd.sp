@@ -11,24 +11,51 @@ Cw_a a vss {0.15f*wire_scale}
 Cw_n1 n1 vss {0.15f*wire_scale}
 .ends pfd_edge
 
-* positive-edge tspc flip-flop, inverting
-* The window clock stays high for half a reference period while x floats low, so the clocked pull-up
-* of x is a single rvt fin. With four lvt fins, leakage at ss and 125 C raised x until y discharged.
+* positive-edge flip-flop of six static nand gates, inverting
+* A precharged node that floats high while the window clock is high is lifted past vdd by the clock
+* edge, and the kit's gate-current model then stalls the solver; static gates leave no such node.
 .subckt pfd_sample clk d qb vdd vss
-Npx1 p1 d vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: only rearms x after the sample
-Npx2 x clk p1 vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin rvt: low leakage while x floats low
-Nnx1 x d vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: the rising data edge needs only one gate
-Npy1 y clk vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins: fast precharge of y
-Nny1 y x n1 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: drives one stage
-Nny2 n1 clk vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins: sharp sampling instant on the window edge
-Npq1 qb y vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: drives one inverter
-Nnq1 qb clk n2 vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins: as nny2
-Nnq2 n2 y vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: drives one inverter
-Cw_p1 p1 vss {0.15f*wire_scale}
-Cw_x x vss {0.15f*wire_scale}
-Cw_y y vss {0.15f*wire_scale}
+* data into the sampling gates
+Npdb1 datab lowb vdd vdd pmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: the data edge passes two gates before the window edge
+Npdb2 datab d vdd vdd pmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as npdb1
+Nndb1 datab lowb n1 vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as npdb1
+Nndb2 n1 d vss vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as npdb1
+Npd1 data datab vdd vdd pmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as npdb1
+Npd2 data highb vdd vdd pmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as npdb1
+Nnd1 data datab n2 vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as npdb1
+Nnd2 n2 highb vss vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as npdb1
+* sampling gates, one falls on the window edge
+Nph1 highb data vdd vdd pmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: one gate after the window edge
+Nph2 highb clk vdd vdd pmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as nph1
+Nnh1 highb data n3 vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as nph1
+Nnh2 n3 clk vss vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as nph1
+Npl1 lowb highb vdd vdd pmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as nph1
+Npl2 lowb clk vdd vdd pmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as nph1
+Npl3 lowb datab vdd vdd pmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as nph1
+Nnl1 lowb highb n4 vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as nph1
+Nnl2 n4 clk n5 vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as nph1
+Nnl3 n5 datab vss vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as nph1
+* output latch
+Npq1 q highb vdd vdd pmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: holds for the rest of the cycle
+Npq2 q qb vdd vdd pmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as npq1
+Nnq1 q highb n6 vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as npq1
+Nnq2 n6 qb vss vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as npq1
+Npqb1 qb lowb vdd vdd pmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: one logic input, no timing
+Npqb2 qb q vdd vdd pmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as npqb1
+Nnqb1 qb lowb n7 vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as npqb1
+Nnqb2 n7 q vss vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as npqb1
+Cw_datab datab vss {0.15f*wire_scale}
+Cw_data data vss {0.15f*wire_scale}
+Cw_highb highb vss {0.15f*wire_scale}
+Cw_lowb lowb vss {0.15f*wire_scale}
+Cw_q q vss {0.15f*wire_scale}
 Cw_n1 n1 vss {0.15f*wire_scale}
 Cw_n2 n2 vss {0.15f*wire_scale}
+Cw_n3 n3 vss {0.15f*wire_scale}
+Cw_n4 n4 vss {0.15f*wire_scale}
+Cw_n5 n5 vss {0.15f*wire_scale}
+Cw_n6 n6 vss {0.15f*wire_scale}
+Cw_n7 n7 vss {0.15f*wire_scale}
 .ends pfd_sample
 
 .subckt pfd ref div enable up upb dn dnb wide vdd vss
@@ -103,10 +130,10 @@ Nnf1 firstb ref vss vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)
 Nnf2 firstb div vss vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: as nnf1
 Npw1 w1 firstb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: low resistance beside rw1
 Nnw1 w1 firstb vss vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: as npw1
-Rw1 w1 w1r {19k*res_scale}
+Rw1 w1 w1r {21k*res_scale}
 Npw2 w2 w1r vdd vdd pmos_slvt l=20n nfin=12 delvtrand={agauss(0, mm_sigma, 1)} ; 12 fins: gate is the first delay capacitor
 Nnw2 w2 w1r vss vss nmos_slvt l=20n nfin=12 delvtrand={agauss(0, mm_sigma, 1)} ; 12 fins: as npw2
-Rw2 w2 w2r {19k*res_scale}
+Rw2 w2 w2r {21k*res_scale}
 Npw3 window w2r vdd vdd pmos_slvt l=20n nfin=12 delvtrand={agauss(0, mm_sigma, 1)} ; 12 fins: gate is the second delay capacitor
 Nnw3 window w2r vss vss nmos_slvt l=20n nfin=12 delvtrand={agauss(0, mm_sigma, 1)} ; 12 fins: as npw3
 
@@ -119,11 +146,7 @@ Nps3 both bothb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)
 Nns3 both bothb vss vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: only the idle edge
 
 * sample and hold wide
-Xsample window both held vdd vss pfd_sample
-Npo1 wideb held vdd vdd pmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: keeps the dynamic node lightly loaded
-Nno1 wideb held vss vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as npo1
-Npo2 wide wideb vdd vdd pmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: one logic input, no timing
-Nno2 wide wideb vss vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: as npo2
+Xsample window both wide vdd vss pfd_sample
 
 Cw_upn upn vss {0.15f*wire_scale}
 Cw_dnn dnn vss {0.15f*wire_scale}
@@ -153,7 +176,5 @@ Cw_window window vss {0.15f*wire_scale}
 Cw_bothb bothb vss {0.15f*wire_scale}
 Cw_s1 s1 vss {0.15f*wire_scale}
 Cw_both both vss {0.15f*wire_scale}
-Cw_held held vss {0.15f*wire_scale}
-Cw_wideb wideb vss {0.15f*wire_scale}
 Cw_wide wide vss {0.15f*wire_scale}
 .ends pfd

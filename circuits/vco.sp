@@ -98,4 +98,6 @@ Nkeepp ckb ck vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ;
 Cw_ckbuf ckbuf vss {0.15f*wire_scale}
 Cw_ck ck vss {0.15f*wire_scale}
 Cw_ckb ckb vss {0.15f*wire_scale}
+* ckb has no gate load of its own and sits between its driver and the keeper
+Cw_ckb_route ckb vss {1f*wire_scale} ; 1 fF: the ckb route, without which the node is almost bare
 .ends vco

@@ -71,8 +71,9 @@ Each entry is a failure met while building the design, with its cause and the fi
 |---|---|---|
 | the whole deck found no operating point (singular matrix at the internal drain nodes of the ring's MOS capacitors, then "timestep too small" at the bias block's VDD/2 node) | floating dynamic and bank nodes and the bias block's high-impedance stack; gmin, source and transient stepping all fail with every block present | the deck powers up from zero (`uic`) with the ring kicked and the control voltage preset, and the divider is held in restart for 25 ns while the biases settle |
 | the oscillator ran 2% slow for tens of nanoseconds after a power-up start | 10 uA charges the ring's large starving gates slowly | the band and control voltage are measured on the oscillator alone, from its operating point, and the loop deck waits 25 ns before the restart |
-| the control voltage fell from 0.339 to about 0.32 V before the first reference edge | the pump's nodes start from zero and disturb the filter at power-up | not fixed; the loop pulls the error in within about 150 ns, before the last 50 cycles that are measured |
-| at ff the loop deck stops 11 ns into the power-up with "timestep too small" at the bias block's VDD/2 node | not found; a node shunt of 1 TOhm and gear integration did not help | open, listed in `signoff/pending` |
+| the control voltage fell from 0.339 to about 0.32 V before the first reference edge | the pump's nodes start from zero and disturb the filter at power-up | the supply ramps with the detector disabled, and the pump settles in the 30 ns before the divider's release; in the settling run at tt the control voltage then stays within 1 mV of its preset |
+| at ff the loop deck stops 11 ns into the power-up with "timestep too small" at the bias block's VDD/2 node | not at that node, which ngspice names only because it comes first in the netlist; the cause is in the row below | see the row below |
+| at ff the whole deck stopped 6 to 28 ns into the power-up with "timestep too small", always named at `xbias.mid` | nodes with almost no capacitance in two places, stopping at ref or ck edges: the duty latch's tail, source and vote nodes (wire loads only, since no instance carries junction geometry) regenerated in under a picosecond and were kicked up to 80 mV past vdd, and `ckb`, held between its driver and the keeper with no gate load, once ran to 14 V and on to 26 V in a run that did reach its end with the gate-current model off. With the latch unclocked and `ckb` loaded, the deck ran to its end | 1 fF of diffusion on each of the duty latch's five shared nodes and 1 fF of route on `ckb`; 37 ns at ff with no solver message, also with doubled wire loads, `abstol=1e-10` and the reference moved by 1.3 ps, and at tt |
 
 ## Phase detector
 
@@ -86,7 +87,9 @@ Each entry is a failure met while building the design, with its cause and the fi
 | upb led up by 4.8 ps | 2-fin lvt pass gates | 1-fin rvt pass gates and 3-fin output inverters, under 2 ps |
 | no operating point | dynamic nodes float at DC | the bench starts from zero with `uic` and leaves out the first cycle |
 | "timestep too small" at ff and -40 C | traced, with the gate-current model switched off in a private copy of the model file for diagnosis only, to the kit's gate-current model | the bench reruns such a deck at a finer step |
-| the transistor loop at tt rings slowly within about 110 ps (1 ps at 146 ns, -94 ps at 242 ns, +112 ps at 386 ns) where the phase-domain check settles within 150 ns; at ss it swings to -684 ps | most likely a dead zone: the detector's 3-fin outputs drive the pump's 40-fin steering gates, and the pump's own bench with this detector showed a lopsided charge for 20 ps errors | open, listed in `signoff/pending` (pfd_cp_drive); the next step is a stronger output stage on the detector |
+| the transistor loop at tt rings slowly within about 110 ps (1 ps at 146 ns, -94 ps at 242 ns, +112 ps at 386 ns) where the phase-domain check settles within 150 ns; at ss it swings to -684 ps | weak drive of the pump's 40-fin steering gates by the detector, and the pump's replica node and current regulator settling over hundreds of nanoseconds | tapered output buffers on the detector and a pump whose internal loops settle in nanoseconds (rows below and in the pump's table); the settling run then settles to 0.8 ps of wander at tt |
 | upb fell only to 0.11 V inside the 37 ps zero-error pulse, and up and dn reached the pump unequally | a 1-fin rvt pass gate and a 3-fin inverter drove the pump's 40-fin steering gates | per output a 2-fin inverter and an always-on 2-fin transmission gate, then two equal inverters of 5 and 15 fins on each side, with weak cross-coupled pairs on the last two nodes: under 1 ps between true and complement, 0.1 ps between up and dn, full swing inside the 49 ps pulse at tt |
-| the pfd and pump deck stops with "timestep too small" at any maximum step of 3 ps or more | the wide sampler's precharged node floats high while the window clock is high, and the clock edge lifts it 47 mV above vdd, so its precharge pmos's drain-source voltage changes sign under the kit's gate-current model; without the sampler the deck runs at 5 ps | the bench runs at 1 ps, which costs about ten CPU-minutes a corner; open: a sampler with no floating precharged node |
-| at a 2 ps maximum step the slope between adjacent errors scattered by 7% | the single-cycle charges scatter by about 0.01 fC, which at code 0 is 7% of a 10 ps step | 1 ps |
+| the pfd and pump deck stops with "timestep too small" at any maximum step of 3 ps or more | the wide sampler's precharged node floats high while the window clock is high, and the clock edge lifts it 47 mV above vdd, so its precharge pmos's drain-source voltage changes sign under the kit's gate-current model; without the sampler the deck runs at 5 ps | the sampler is a flip-flop of six static nand gates with no floating node, and the deck runs to its end at 5 ps; the step is now set by the accuracy of the charge (below) |
+| a sampler of two transmission-gate latches, master and slave, still stopped the deck at a 5 ps step (tt, 212 ns, an error of -60 ps at the window's edge) | most likely its feedback transmission gate, whose drain-source voltage changed sign as the latch resolved a sample taken on the data edge | six static nand gates, no pass gates |
+| the window fell by 5 to 10 ps with the static sampler (55, 65, 50 ps at tt, ss, ff) | its data passes two gates before the window edge, against one in the tspc stage | 21 kOhm in place of 19 kOhm in the window delay: 60, 70, 55 ps |
+| at a 2 ps maximum step the slope between adjacent errors scattered by 7%, 13% with the static sampler | the single-cycle charges move by up to 0.014 fC at 2 ps and 0.06 fC at 5 ps, against 0.05 fC for a 5 ps error step at code 0 | 1 ps (0.8 ps at ff, where 1 ps still stops short): at 1.25 ps tt and ss agree with 1 ps within 2%, but the largest slope at ff reads 1.23 against 1.12; open: about 550 CPU-seconds at tt and ss and 900 at ff, against 240 |
