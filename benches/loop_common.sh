@@ -56,7 +56,9 @@ step_input() {
     echo "x$name ${name}_source $name vdrv bench_driver"
 }
 
-# the ring alone on the bench's 10 uA and its next stages' inputs, with the given control source
+# the ring on the bias block's current, its next stages' inputs and the given control source
+# The bias block's ring current differs from an ideal 10 uA enough to move the ring by 0.5% at tt,
+# which the loop would otherwise have to pull in after its release.
 ring_deck() {
     local code=$1 control=$2 name=$3 saved=$4
     {
@@ -65,8 +67,14 @@ ring_deck() {
         cat <<DECK
 vdd vdd 0 {vdd}
 vctrl vctrl 0 $control
-ibias vdd ibias 10u
-xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias vdd 0 vco
+vref_source ref_source 0 pulse(0 {vdd} 0.5n 15p 15p 1.985n 4n)
+xref ref_source ref vdrv bench_driver
+Rbias_enable bias_enable 1level 1k
+xbias bias_enable ref ibias_cp ibias_vco ibias_cmp ibias_dcc vref vdd 0 bias
+Ncp_in ibias_cp ibias_cp 0 0 nmos_lvt l=40n nfin=35
+Ncmp_in ibias_cmp ibias_cmp 0 0 nmos_lvt l=40n nfin=2
+Ndcc_in ibias_dcc ibias_dcc 0 0 nmos_lvt l=40n nfin=2
+xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias_vco vdd 0 vco
 xdivider_in ck divider_in vdrv bench_inv fins=2
 xdcc_in ck dcc_in vdrv bench_inv fins=4
 xckb_in ckb ckb_in vdrv bench_inv fins=2

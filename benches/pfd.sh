@@ -72,11 +72,13 @@ run_deck() {
     shift
     for step in 1p 0.8p 0.6p; do
         write_deck "$deck" $step "$@"
-        if (spice "$deck"); then
+        # a step that a finer one replaces is no failure, so its messages stay in the attempt log
+        if (spice "$deck") 2> attempt.log; then
             return 0
         fi
         echo "$deck stopped short at a maximum step of $step" >&2
     done
+    cat attempt.log >&2
     return 1
 }
 

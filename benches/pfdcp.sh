@@ -137,12 +137,14 @@ run_deck() {
     local step
     for step in 1p 0.8p; do
         write_deck pfdcp.sp $step
-        if (spice pfdcp.sp); then
+        # a step that a finer one replaces is no failure, so its messages stay in the attempt log
+        if (spice pfdcp.sp) 2> attempt.log; then
             echo "maximum step $step" >&2
             return 0
         fi
         echo "pfdcp.sp stopped short at a maximum step of $step" >&2
     done
+    cat attempt.log >&2
     return 1
 }
 

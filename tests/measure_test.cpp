@@ -189,23 +189,24 @@ void test_phase()
     throws([&] { phase(rising(ref), rising(stopped), rising(osc), 50, 24); }, "phase: a stopped divider fails");
 }
 
-// a filter charge that steps once a cycle, 1 ns after each reference edge, by the given amounts
-Signal staircase(double period, double first, const std::vector<double>& steps)
+// a filter charge that steps once a cycle, 1 ns after each reference edge, by the given amounts, on a
+// steady drift of its own
+Signal staircase(double period, double first, const std::vector<double>& steps, double drift = 0)
 {
     Signal s;
     double level = 0;
-    s.time.push_back(0);
-    s.value.push_back(0);
+    auto add = [&](double t) {
+        s.time.push_back(t);
+        s.value.push_back(level + drift * t / period);
+    };
+    add(0);
     for (size_t k = 0; k < steps.size(); ++k) {
         double at = first + k * period + 1e-9;
-        s.time.push_back(at);
-        s.value.push_back(level);
+        add(at);
         level += steps[k];
-        s.time.push_back(at + 10e-12);
-        s.value.push_back(level);
+        add(at + 10e-12);
     }
-    s.time.push_back(first + steps.size() * period + 1e-9);
-    s.value.push_back(level);
+    add(first + steps.size() * period + 1e-9);
     return s;
 }
 
@@ -219,7 +220,8 @@ void test_correction()
         divs.push_back(refs.back() + (k < errors.size() ? errors[k] : 0.0));
     }
     // right signs: a rise after a late divider, a fall after an early one, unequal sizes
-    Signal right = staircase(period, first, {2e-15, -1.5e-15, 0.8e-15, -0.3e-15, -3e-15});
+    std::vector<double> steps = {2e-15, -1.5e-15, 0.8e-15, -0.3e-15, -3e-15};
+    Signal right = staircase(period, first, steps);
     Correction c = correction(refs, divs, right.time, right.value, 1, 2e-12);
     check(c.checked == 4, "correction: the 1 ps cycle is left out");
     check(c.sign_errors == 0, "correction: right signs");
@@ -232,12 +234,25 @@ void test_correction()
     check(correction(refs, divs, swapped.time, swapped.value, 1, 0).checked == 5,
           "correction: no threshold checks every cycle");
 
+    // a drift of -1 fC a cycle, larger than the 0.8 fC step, is taken off, in either direction
+    Signal falling = staircase(period, first, steps, -1e-15);
+    check(correction(refs, divs, falling.time, falling.value, 1, 2e-12).sign_errors == 0,
+          "correction: a falling drift is taken off");
+    Signal rising = staircase(period, first, steps, 1e-15);
+    check(correction(refs, divs, rising.time, rising.value, 1, 2e-12).sign_errors == 0,
+          "correction: a rising drift is taken off");
+    Signal drifting_swap = staircase(period, first, {2e-15, 1.5e-15, 0.8e-15, -0.3e-15, -3e-15}, -1e-15);
+    check(correction(refs, divs, drifting_swap.time, drifting_swap.value, 1, 2e-12).sign_errors == 1,
+          "correction: a wrong step found on a drift");
+
     std::vector<double> missing(divs.begin(), divs.begin() + 2);
     throws([&] { correction(refs, missing, right.time, right.value, 1, 2e-12); },
            "correction: a missing divider edge fails");
     throws([&] { correction(refs, divs, right.time, right.value, 0, 2e-12); }, "correction: a zero gain sign fails");
     throws([&] { correction({first}, divs, right.time, right.value, 1, 2e-12); },
            "correction: one reference edge fails");
+    throws([&] { correction({1e-9, 5e-9}, divs, right.time, right.value, 1, 2e-12); },
+           "correction: no idle cycle before the first edge fails");
 }
 
 void test_cycle_charges()

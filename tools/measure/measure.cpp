@@ -238,6 +238,8 @@ Correction correction(const std::vector<double>& ref_rising, const std::vector<d
         return average(time, charge, Window{edge - 0.25 * period, edge - 0.05 * period});
     };
 
+    double drift = settled(ref_rising.front()) - settled(ref_rising.front() - period);
+
     Correction result{};
     for (size_t k = 0; k + 1 < ref_rising.size(); ++k) {
         double r = ref_rising[k];
@@ -247,7 +249,7 @@ Correction correction(const std::vector<double>& ref_rising, const std::vector<d
         double error = *near - r;
         if (std::fabs(error) < min_error)
             continue;
-        double change = settled(ref_rising[k + 1]) - settled(r);
+        double change = settled(ref_rising[k + 1]) - settled(r) - drift;
         ++result.checked;
         if ((change * gain_sign > 0) != (error > 0))
             ++result.sign_errors;

@@ -45,7 +45,9 @@ struct Correction {
 };
 
 // for each reference cycle, the change of the filter's charge against the phase error at its start:
-// a late divider needs a rise when the oscillator speeds up with the control voltage (gain_sign +1)
+// a late divider needs a rise when the oscillator speeds up with the control voltage (gain_sign +1).
+// The change over the cycle before the first edge, when the detector is still idle, is the deck's own
+// drift, and is taken off every cycle's change.
 Correction correction(const std::vector<double>& ref_rising, const std::vector<double>& div_rising,
                       const std::vector<double>& time, const std::vector<double>& charge, int gain_sign,
                       double min_error);
