@@ -117,10 +117,11 @@ vend=$("$VMEAS" average settle.txt 'v(vctrl)' --from "$window_from" --to "$(add 
 echo "vctrl_locked_v = $vend"
 
 # ten reference cycles of the whole transistor deck, started in lock
-lock_deck 2e-9 1 "$(add "$RELEASE" 6e-9)" lock_start
+lock_deck 2e-9 1 "$(add "$RELEASE" 6e-9)" lock_start "$vstart"
+preset=$(compensated_preset lock_start.txt)
 read -r ref_at first_ref < <(place_reference lock_start.txt "$LOCK_ERROR" 'v(xdut.div)')
 stop=$(awk -v f="$first_ref" -v n="$LOCK_CYCLES" 'BEGIN { printf "%.9g", f + n * 4e-9 + 0.5e-9 }')
-lock_deck "$ref_at" "$(add "$first_ref" -1e-9)" "$stop" lock
+lock_deck "$ref_at" "$(add "$first_ref" -1e-9)" "$stop" lock "$preset"
 
 "$VMEAS" phase lock.txt 'v(ref)' 'v(xdut.div)' 'v(xdut.ck)' --cycles "$((LOCK_CYCLES - 1))" --ratio "$ratio" |
     awk '$1 == "count_errors" { print }'
@@ -135,4 +136,5 @@ awk -v p="$power" 'BEGIN { printf "power_mw = %.4f\n", p * 1e3 }'
 echo "band_code = $band"
 echo "pump_code = $pump"
 echo "vctrl_start_v = $vstart"
+echo "vctrl_preset_v = $preset"
 echo "cpu_s = $(( $(date +%s) - started ))"

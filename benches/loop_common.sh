@@ -56,9 +56,35 @@ step_input() {
     echo "x$name ${name}_source $name vdrv bench_driver"
 }
 
-# the ring on the bias block's current, its next stages' inputs and the given control source
-# The bias block's ring current differs from an ideal 10 uA enough to move the ring by 0.5% at tt,
-# which the loop would otherwise have to pull in after its release.
+# the bias block's ring current at the corner, into the ring's own input device
+# It differs from an ideal 10 uA enough to move the ring by 0.5% at tt, which the loop would otherwise
+# have to pull in after its release.
+ring_current() {
+    {
+        echo "bias block ring current"
+        common
+        cat <<DECK
+vdd vdd 0 {vdd}
+Rbias_enable bias_enable 1level 1k
+xbias bias_enable 0level ibias_cp ibias_vco ibias_cmp ibias_dcc vref vdd 0 bias
+Ncp_in ibias_cp ibias_cp 0 0 nmos_lvt l=40n nfin=35
+Ncmp_in ibias_cmp ibias_cmp 0 0 nmos_lvt l=40n nfin=2
+Ndcc_in ibias_dcc ibias_dcc 0 0 nmos_lvt l=40n nfin=2
+vmeter ibias_vco vco_in 0
+Nvco_in vco_in vco_in 0 0 nmos_lvt l=40n nfin=1
+.control
+op
+print i(vmeter)
+.endc
+.end
+DECK
+    } > ring_current.sp
+    spice ring_current.sp
+    awk '$1 == "i(vmeter)" && $2 == "=" && $3 > 0 { found = $3 } END { if (!found) exit 1; print found }' ring_current.log ||
+        { echo "error: no ring current from ring_current.log" >&2; exit 1; }
+}
+
+# the ring alone on that current, its next stages' inputs and the given control source
 ring_deck() {
     local code=$1 control=$2 name=$3 saved=$4
     {
@@ -67,14 +93,8 @@ ring_deck() {
         cat <<DECK
 vdd vdd 0 {vdd}
 vctrl vctrl 0 $control
-vref_source ref_source 0 pulse(0 {vdd} 0.5n 15p 15p 1.985n 4n)
-xref ref_source ref vdrv bench_driver
-Rbias_enable bias_enable 1level 1k
-xbias bias_enable ref ibias_cp ibias_vco ibias_cmp ibias_dcc vref vdd 0 bias
-Ncp_in ibias_cp ibias_cp 0 0 nmos_lvt l=40n nfin=35
-Ncmp_in ibias_cmp ibias_cmp 0 0 nmos_lvt l=40n nfin=2
-Ndcc_in ibias_dcc ibias_dcc 0 0 nmos_lvt l=40n nfin=2
-xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias_vco vdd 0 vco
+ibias vdd ibias $ring_bias
+xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias vdd 0 vco
 xdivider_in ck divider_in vdrv bench_inv fins=2
 xdcc_in ck dcc_in vdrv bench_inv fins=4
 xckb_in ckb ckb_in vdrv bench_inv fins=2
@@ -110,6 +130,8 @@ oscillator() {
 # band search as the logic runs it, at VDD/2, then the chosen band's curve
 search_band() {
     local bit trial f vctrl chosen
+    ring_bias=$(ring_current)
+    echo "ring current from the bias block: $ring_bias A" >&2
     code=0
     : > curve.txt
     for bit in 4 3 2 1 0; do
@@ -149,9 +171,9 @@ place_reference() {
         t = d - e - w - 7.5e-12; while (t > 4e-9) t -= 4e-9; printf "%.9g %.9g\n", t, d - e }'
 }
 
-# the whole transistor deck, from the supply ramp
+# the whole transistor deck, from the supply ramp, with the filter preset to the given voltage
 lock_deck() {
-    local ref_at=$1 enable_at=$2 stop=$3 name=$4
+    local ref_at=$1 enable_at=$2 stop=$3 name=$4 preset=$5
     {
         echo "whole transistor loop at $FOUT Hz, band $band"
         common
@@ -177,7 +199,7 @@ Rrun run 0level 1k
 Rcmp_reset cmp_reset 1level 1k
 Rstrobe strobe 0level 1k
 Rdcc_enable dcc_enable 1level 1k
-.ic v(xdut.vctrl)=$vstart v(xdut.xfilter.c1_node)=$vstart
+.ic v(xdut.vctrl)=$preset v(xdut.xfilter.c1_node)=$preset
 + v(xdut.xvco.ring0)=0 v(xdut.xvco.ring1)={vdd} v(xdut.xvco.ring2)=0
 * charge on the filter's two capacitors in pC, the loop filter's values
 Bcharge charge 0 v = 1e12 * (21e-12 * cap_scale * v(xdut.xfilter.c1_node) + 0.87e-12 * cap_scale * v(xdut.vctrl))
@@ -186,11 +208,20 @@ Bcharge charge 0 v = 1e12 * (21e-12 * cap_scale * v(xdut.xfilter.c1_node) + 0.87
 run
 set wr_singlescale
 set wr_vecnames
-wrdata $name.txt v(ref_source) v(ref) v(xdut.div) v(xdut.ck) v(charge) i(vdd)
+wrdata $name.txt v(ref_source) v(ref) v(xdut.div) v(xdut.ck) v(charge) i(vdd) v(xdut.xfilter.c1_node)
 .endc
 .end
 DECK
     } > "$name.sp"
     spice "$name.sp"
     "$VMEAS" until "$name.txt" "$stop"
+}
+
+# The ring's varactors take their charge from the control node as the ring starts, which pulls the
+# filter a few millivolts below its preset before the release. The short run shows by how much, and
+# the preset of the next run is raised by as much.
+compensated_preset() {
+    local file=$1
+    "$VMEAS" average "$file" 'v(xdut.xfilter.c1_node)' --from "$(add "$RELEASE" -2e-9)" --to "$(add "$RELEASE" -0.5e-9)" |
+        awk -v want="$vstart" '{ printf "%.9g", 2 * want - $3 }'
 }

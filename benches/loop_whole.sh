@@ -11,10 +11,11 @@ started=$(date +%s)
 
 search_band
 
-lock_deck 2e-9 1 "$(add "$RELEASE" 6e-9)" start
+lock_deck 2e-9 1 "$(add "$RELEASE" 6e-9)" start "$vstart"
+preset=$(compensated_preset start.txt)
 read -r ref_at first_ref < <(place_reference start.txt "$PHASE_ERROR" 'v(xdut.div)')
 stop=$(awk -v f="$first_ref" -v n="$SETTLE_CYCLES" 'BEGIN { printf "%.9g", f + n * 4e-9 + 0.5e-9 }')
-lock_deck "$ref_at" "$(add "$first_ref" -1e-9)" "$stop" loop
+lock_deck "$ref_at" "$(add "$first_ref" -1e-9)" "$stop" loop "$preset"
 
 window_from=$(awk -v s="$stop" -v n="$CYCLES" 'BEGIN { printf "%.9g", s - n * 4e-9 - 1e-9 }')
 window_to=$(add "$stop" -0.5e-9)
@@ -29,4 +30,5 @@ awk -v p="$power" 'BEGIN { printf "power_mw = %.4f\n", p * 1e3 }'
 echo "band_code = $band"
 echo "pump_code = $pump"
 echo "vctrl_start_v = $vstart"
+echo "vctrl_preset_v = $preset"
 echo "cpu_s = $(( $(date +%s) - started ))"
