@@ -117,9 +117,7 @@ vend=$("$VMEAS" average settle.txt 'v(vctrl)' --from "$window_from" --to "$(add 
 echo "vctrl_locked_v = $vend"
 
 # ten reference cycles of the whole transistor deck, started in lock
-lock_deck 2e-9 1 "$(add "$RELEASE" 6e-9)" lock_start "$vstart"
-preset=$(compensated_preset lock_start.txt)
-read -r ref_at first_ref < <(place_reference lock_start.txt "$LOCK_ERROR" 'v(xdut.div)')
+start_in_lock lock "$LOCK_ERROR"
 stop=$(awk -v f="$first_ref" -v n="$LOCK_CYCLES" 'BEGIN { printf "%.9g", f + n * 4e-9 + 0.5e-9 }')
 lock_deck "$ref_at" "$(add "$first_ref" -1e-9)" "$stop" lock "$preset"
 

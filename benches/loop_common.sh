@@ -4,7 +4,10 @@ FOUT=${FOUT:-6.0e9}
 FREF=250e6
 PHASE_ERROR=${PHASE_ERROR:-30e-12}
 RAMP=1e-9
-RELEASE=31e-9
+# The whole deck settles within 0.01% only about 60 ns after a cold power-up (the varactors take their
+# charge from the control node as the ring starts, through the filter's own pole), so both loop runs
+# release the divider at 61 ns.
+RELEASE=61e-9
 DUTY_CODE=64
 
 ratio=$(awk -v f="$FOUT" -v r="$FREF" 'BEGIN { n = f / r; if (n != int(n) || n < 12 || n > 24) exit 1; print n }') ||
@@ -224,4 +227,14 @@ compensated_preset() {
     local file=$1
     "$VMEAS" average "$file" 'v(xdut.xfilter.c1_node)' --from "$(add "$RELEASE" -2e-9)" --to "$(add "$RELEASE" -0.5e-9)" |
         awk -v want="$vstart" '{ printf "%.9g", 2 * want - $3 }'
+}
+
+# a first short run of the whole deck finds the filter's preset, a second the first divider edge with
+# that preset; sets preset, ref_at and first_ref for a run with the given error at the first edge
+start_in_lock() {
+    local name=$1 error=$2
+    lock_deck 2e-9 1 "$(add "$RELEASE" 6e-9)" "${name}_start" "$vstart"
+    preset=$(compensated_preset "${name}_start.txt")
+    lock_deck 2e-9 1 "$(add "$RELEASE" 6e-9)" "${name}_preset" "$preset"
+    read -r ref_at first_ref < <(place_reference "${name}_preset.txt" "$error" 'v(xdut.div)')
 }

@@ -4,16 +4,14 @@ CELLS="bias pfd cp loop_filter vco divider period_comparator dcc"
 source "$(dirname "$0")/lib.sh"
 source "$ROOT/benches/loop_common.sh"
 
-# about 400 ns in all: release at 31 ns, then 90 reference cycles
-SETTLE_CYCLES=${SETTLE_CYCLES:-90}
+# about 400 ns in all: release at 61 ns, then 84 reference cycles
+SETTLE_CYCLES=${SETTLE_CYCLES:-84}
 CYCLES=50
 started=$(date +%s)
 
 search_band
 
-lock_deck 2e-9 1 "$(add "$RELEASE" 6e-9)" start "$vstart"
-preset=$(compensated_preset start.txt)
-read -r ref_at first_ref < <(place_reference start.txt "$PHASE_ERROR" 'v(xdut.div)')
+start_in_lock loop "$PHASE_ERROR"
 stop=$(awk -v f="$first_ref" -v n="$SETTLE_CYCLES" 'BEGIN { printf "%.9g", f + n * 4e-9 + 0.5e-9 }')
 lock_deck "$ref_at" "$(add "$first_ref" -1e-9)" "$stop" loop "$preset"
 
