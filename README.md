@@ -21,60 +21,113 @@ drives the 50 fF clock spine.
 
 ## Results
 
-Every figure below comes from the transistor schematics in ngspice (no layout exists), at the corner named,
-from the run given in the last column. Limits are the specification's. The closed-loop figures come from the
-`loop` bench, which picks the band and control voltage on the oscillator at the corner, then powers up the
-whole transistor deck, releases the divider at 25 ns with a phase error of about 18 ps at the first edge,
-and runs to 450 ns. The transistor loop does not settle yet: it rings slowly within about 110 ps at tt.
+Every figure below comes from the transistor schematics in ngspice 45 (no layout exists), at the corner
+named. Limits are the specification's. The figures of the sign-off rows come from `signoff run
+signoff/vesband.toml` in a local run of `.ci/run` on a clean clone of commit fe9fd62, whose benches are
+those of this commit; the whole transistor loop comes from `make loop`, run by hand.
 
-All figures come from `signoff run signoff/vesband.toml` in the local run of `.ci/run` on commit 48fe826
-(schematic, ngspice 45). The frequency error was printed with its sign there (-953 ppm at tt, -3561 ppm at ss); the bench now prints its size. A blank corner is not run at that corner by the row.
+The `loop` bench runs the two runs that the specification allows in place of the whole transistor loop
+in CI. Both ramp the supply over 1 ns with the detector disabled and the filter preset, release the
+divider at 61 ns and enable the detector 1 ns before the first compared reference edge.
 
-| row | figure | limit | tt | ss | ff | source | status |
+- The settling run has the transistor pfd, cp, loop_filter and bias around an oscillator and a divider
+  fitted at the corner: the chosen band's frequency against control voltage, measured on the ring with
+  the bias block's current, the ring's load on the control node, and the divider's first edge after a
+  restart. It starts 30 ps from lock and runs 150 reference cycles. Its figures are taken over the last 50.
+- The locked run is ten reference cycles of the whole transistor deck, started 20 ps from lock. It counts
+  oscillator cycles per divider period, checks that the filter's charge moves with the phase error in
+  every cycle with 2 ps or more (less the drift that the deck shows in the cycle before the detector is
+  enabled), and gives the power.
+
+| row | figure | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|---|
-| lock_typical_frequency | oscillator against 24 x reference, last 50 cycles | at most 100 ppm | 953 ppm | | | schematic, `loop` | not met, pending |
-| lock_typical_wander | reference-to-divider phase, peak to peak, last 50 cycles | at most 10 ps | 203 ps | | | schematic, `loop` | not met, pending |
-| power | every analog block, locked at 6 GHz | at most 16 mW | 2.53 mW | | | schematic, `loop` | met |
-| lock_frequency | as lock_typical_frequency | at most 100 ppm | 953 ppm | 3561 ppm | no figure | schematic, `loop` | not met, pending; the ff deck stops at power-up |
-| lock_wander | as lock_typical_wander | at most 10 ps | 203 ps | 714 ps | no figure | schematic, `loop` | not met, pending; the ff deck stops at power-up |
-| band_low_edge | lowest frequency of the contiguous bands | at most 3.0 GHz | 2.221 | 1.802 | 2.581 | schematic, `bands` | met |
-| band_high_edge | highest frequency of the contiguous bands | at least 6.0 GHz | 9.085 | 6.864 | 11.450 | schematic, `bands` | met |
-| band_overlap | least overlap of adjacent bands in 3 to 6 GHz | at least 30% | 64.0 | 62.0 | 67.5 | schematic, `bands` | met |
-| band_code0_half_supply | code 0 at VDD/2 | at least 6.06 GHz | 8.383 | 6.361 | 10.496 | schematic, `bands` | met |
-| band_code31_half_supply | code 31 at VDD/2 | at most 2.97 GHz | 2.323 | 1.871 | 2.725 | schematic, `bands` | met |
-| band_order | codes out of order | 0 | 0 | 0 | 0 | schematic, `bands` | met |
-| pump_flatness | pump current over 0.2 to 0.5 V | at most 5% | 3.07 | 3.99 | 3.05 | schematic, `cp` | met |
-| hold_settling | R-C1 node within 5 mV of VDD/2 from a rail | at most 100 ns | 47.2 | 69.7 | 29.7 | schematic, `cp` | met |
-| pfd_wide_in_window | wide set within 40 ps of zero error | 0 | 0 | 0 | 0 | schematic, `pfd` | met |
-| pfd_wide_missed | wide clear 80 ps or more from zero error | 0 | 0 | 0 | 0 | schematic, `pfd` | met |
-| divider_count | wrong counts, N = 12 to 24 | 0 | 0 | 0 | 0 | schematic, `divider` | met |
-| divider_speed | highest input at which ratios 12, 23 and 24 count right | at least 12.8 GHz | 20 | 14 | 26 | schematic, `divider` | met in that run's figures; the row replaced a goal that the tool could not evaluate |
-| loop_count | oscillator cycles per divider period other than 24 | 0 | 0 | 0 | no figure | schematic, `loop` | pending at ff |
+| lock_typical_frequency | oscillator against 24 x reference, last 50 cycles | at most 100 ppm | 9.1 ppm | | | settling run | met |
+| lock_typical_wander | reference-to-divider phase, peak to peak, last 50 cycles | at most 10 ps | 1.15 ps | | | settling run | met |
+| lock_frequency | as lock_typical_frequency | at most 100 ppm | 9.1 ppm | 2.1 ppm | no figure | settling run | met at tt and ss; pending at ff, where the bench stops in a short run of the whole deck |
+| lock_wander | as lock_typical_wander | at most 10 ps | 1.15 ps | 0.28 ps | no figure | settling run | as lock_frequency |
+| power | every analog block, locked at 6 GHz | at most 16 mW | 2.58 mW | | | locked run | met |
+| loop_count | oscillator cycles per divider period other than 24 | 0 | 0 | 0 | no figure | locked run | met at tt and ss; pending at ff |
+| loop_correction_sign | cycles whose charge moved against the error | 0 | 0 | 0 | no figure | locked run | met at tt and ss; pending at ff |
+| loop_correction_cycles | cycles judged | at least 5 | 10 | 10 | no figure | locked run | met at tt and ss; pending at ff |
+| band_low_edge | lowest frequency of the contiguous bands | at most 3.0 GHz | 2.221 | 1.802 | 2.581 | `bands` | met |
+| band_high_edge | highest frequency of the contiguous bands | at least 6.0 GHz | 9.086 | 6.864 | 11.450 | `bands` | met |
+| band_overlap | least overlap of adjacent bands in 3 to 6 GHz | at least 30% | 64.0 | 62.0 | 67.5 | `bands` | met |
+| band_code0_half_supply | code 0 at VDD/2 | at least 6.06 GHz | 8.384 | 6.361 | 10.496 | `bands` | met |
+| band_code31_half_supply | code 31 at VDD/2 | at most 2.97 GHz | 2.323 | 1.871 | 2.725 | `bands` | met |
+| band_order | codes out of order | 0 | 0 | 0 | 0 | `bands` | met |
+| pump_flatness | pump current over 0.2 to 0.5 V | at most 5% | 2.96 | 3.80 | 3.08 | `cp` | met |
+| hold_settling | R-C1 node within 5 mV of VDD/2 from a rail | at most 100 ns | 47.2 | 69.7 | 29.7 | `cp` | met |
+| pfd_wide_in_window | wide set within 40 ps of zero error, pump as load | 0 | 0 | 0 | 0 | `pfd` | met |
+| pfd_wide_missed | wide clear 80 ps or more from zero error | 0 | 0 | 0 | 0 | `pfd` | met |
+| pfdcp_slope_low | least slope of charge against error over the pump current | at least 0.85 | 0.936 | 0.948 | 0.925 | `pfdcp` | met |
+| pfdcp_slope_high | greatest slope over the pump current | at most 1.15 | 1.092 | 1.091 | 1.125 | `pfdcp` | met |
+| pfdcp_monotonic | non-monotonic steps | 0 | 0 | 0 | 0 | `pfdcp` | met |
+| pfdcp_settling | zero-error charge settled after the enable | at most 20 ns | 0 | 0 | 0 | `pfdcp` | met |
+| static_phase_error (stretch) | zero-error charge over the pump current | at most 15 ps | 10.9 | 12.2 | 12.4 | `pfdcp` | met |
+| divider_count | wrong counts, N = 12 to 24 | 0 | 0 | 0 | 0 | `divider` | met |
+| divider_ratios | ratios counted | at least 13 | 13 | 13 | 13 | `divider` | met |
+| divider_speed | highest input at which ratios 12, 23 and 24 count right | at least 12.8 GHz | 26 | 20 | 28 | `divider` | met |
 
-Other figures printed by the same run, which no row holds: the zero-error pulse width of the phase
-detector is 32.5 ps at tt, 43.7 ps at ss and 25.1 ps at ff, and its lock window is 60, 75 and 55 ps on
-either side. The oscillator draws 1.85 mW at 6 GHz at tt. The divider counts up to 20, 14 and 26 GHz.
-The comparator, lock time, bandwidth, phase margin, jitter, duty and logic rows have no bench yet.
+The settling run settles with a static phase error of -8.9, -20.8 and -7.0 ps (divider early) at tt, ss
+and ff, and the detector's zero-error pulse is 49, 66 and 39 ps wide. The model, comparator, duty, jitter,
+logic and flow rows and the reference spur have no bench yet. Rows that are not met, and parts of the
+specification that are not built yet, are listed in `signoff/pending`, which CI prints.
 
+### Whole transistor loop
 
-Rows that are not met, and parts of the specification that are not built yet, are listed in
-`signoff/pending`, which CI prints.
+`make loop CORNER=tt FOUT=6.0e9` runs every block on transistors: the same start as the locked run, a
+30 ps error at the first compared edge, and 84 reference cycles after the release, about 400 ns in all.
+It ran at tt only. The script stopped after the simulation, because it had been edited while it ran, so
+the figures below were measured by hand with `vmeas` on that run's waveforms, and its CPU time was not
+recorded.
+
+| figure | tt |
+|---|---|
+| error at the first compared edge | 30.3 ps |
+| phase error, largest, at about 140 ns | 70.8 ps |
+| phase error at 398 ns | 26.7 ps |
+| frequency error, last 50 cycles | 188 ppm |
+| wander, last 50 cycles | 37.3 ps |
+| cycles per divider period other than 24 | 0 |
+| power, last 50 cycles | 2.58 mW |
+
+The loop pulls in, but it has not settled by 400 ns, so it does not meet the lock rows' limits there.
+After the release the whole deck runs about 0.07% slow for some tens of nanoseconds, most likely because
+its control node is still about 1 mV off, and the loop corrects a frequency offset slowly, through the
+zero of R and C1 (about 180 ns). The settling run starts with no such offset.
+
+### CPU time
+
+Each bench prints `cpu_s`. The figures below are those of the same CI run, with eight benches at a
+time on eight cores. The spec step of that run took 1358 s.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| `loop` | 1233 | 1181 | stopped |
+| `pfdcp` | 676 | 733 | 1192 |
+| `divider` | 228 | 179 | 236 |
+| `pfd` | 171 | 174 | 160 |
+| `bands` | 104 | 97 | 115 |
+| `cp` | 8 | 8 | 9 |
 
 ## Blocks
 
 | block | file | transistors | job |
 |---|---|---|---|
-| `pfd` | `circuits/pfd.sp` | 55 | tristate TSPC phase-frequency detector with the `wide` lock-window flag |
-| `cp` | `circuits/cp.sp` | 45 | current-steering pump, 10 to 50 uA in 32 steps, four times in the acquisition gear |
+| `pfd` | `circuits/pfd.sp` | 102 | tristate TSPC phase-frequency detector with `enable`, tapered drivers for the pump's steering gates and the `wide` lock-window flag |
+| `cp` | `circuits/cp.sp` | 81 | current-steering pump, 10 to 50 uA in 32 steps, four times in the acquisition gear, replica node held at vctrl |
 | `loop_filter` | `circuits/loop_filter.sp` | 8 | 10 kOhm, 21 pF and 0.87 pF, hold switch to VDD/2 and gear switch |
 | `vco` | `circuits/vco.sp` | 59 | three-stage starved ring, varactors, 5-bit bank, ck and ckb buffers |
-| `divider` | `circuits/divider.sp` | 112 | four 2/3 cells with range extension (8 to 31), TSPC first cell, synchronous restart |
+| `divider` | `circuits/divider.sp` | 114 | four 2/3 cells with range extension (8 to 31), TSPC first cell, synchronous restart |
 | `period_comparator` | `circuits/period_comparator.sp` | 217 | halving flip-flops, gated windows, steered pump, differential integrator, StrongARM latch |
 | `bias` | `circuits/bias.sp` | 30 | pump current from VDD over a filter-kind resistor, switched-capacitor comparator current, VDD/2 |
 | `dcc` | `circuits/dcc.sp` | 116 | code-controlled edge adjuster, spine buffer, RC duty detector with latch, glitch-free gate |
 
-`circuits/vesband.sp` wires the blocks as in the diagram. The duty corrector has one port beyond the plan's
-list, `ref`, which clocks its duty latch, so that `duty_high` is latched on the rising edge of the reference.
+`circuits/vesband.sp` wires the blocks as in the diagram, with `pfd_enable` to the detector and
+`dcc_enable` to the corrector. The duty corrector has one port beyond the plan's list, `ref`, which clocks
+its duty latch, so that `duty_high` is latched on the rising edge of the reference. No instance carries
+junction areas yet, so no junction capacitance is simulated; five 1 fF capacitors on the duty latch's
+shared nodes stand in for their diffusion until the junction rule is applied.
 
 ## Tools
 
@@ -98,11 +151,14 @@ make test
 Benches by hand, each in its own folder under `build/runs`:
 
 ```
-make loop CORNER=tt FOUT=6.0e9
+make loop CORNER=tt FOUT=6.0e9       # the whole transistor loop, about 400 ns
+make loop-runs CORNER=tt FOUT=6.0e9  # the settling run and the ten locked cycles that sign-off runs
 make bands CORNER=ff
 make pfd CORNER=ss
+make pfdcp CORNER=tt
 make cp CORNER=tt
 make divider CORNER=tt
+make bias CORNER=ff
 ```
 
 `.ci/run` installs what it uses, builds, runs the test command and then `signoff run` on every configuration in
