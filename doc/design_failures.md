@@ -74,6 +74,16 @@ Each entry is a failure met while building the design, with its cause and the fi
 | the control voltage fell from 0.339 to about 0.32 V before the first reference edge | the pump's nodes start from zero and disturb the filter at power-up | the supply ramps with the detector disabled, and the pump settles in the 30 ns before the divider's release; in the settling run at tt the control voltage then stays within 1 mV of its preset |
 | at ff the loop deck stops 11 ns into the power-up with "timestep too small" at the bias block's VDD/2 node | not at that node, which ngspice names only because it comes first in the netlist; the cause is in the row below | see the row below |
 | at ff the whole deck stopped 6 to 28 ns into the power-up with "timestep too small", always named at `xbias.mid` | nodes with almost no capacitance in two places, stopping at ref or ck edges: the duty latch's tail, source and vote nodes (wire loads only, since no instance carries junction geometry) regenerated in under a picosecond and were kicked up to 80 mV past vdd, and `ckb`, held between its driver and the keeper with no gate load, once ran to 14 V and on to 26 V in a run that did reach its end with the gate-current model off. With the latch unclocked and `ckb` loaded, the deck ran to its end | 1 fF of diffusion on each of the duty latch's five shared nodes and 1 fF of route on `ckb`; 37 ns at ff with no solver message, also with doubled wire loads, `abstol=1e-10` and the reference moved by 1.3 ps, and at tt |
+| the ring's load on the control node read negative at ff | the ring injects about 1 mA onto the control node at three times its frequency, and 1 ns averages that were not whole periods left tens of microamps against a 5 uA signal | the averages span whole oscillator periods and the ramp is 50 mV in 2 ns (`vmeas capacitance`) |
+| the oscillator benches' runs stopped with "timestep too small" at tt once their unloaded inverter outputs lost the 2 fF loads | a bare output is far faster than the step | the 2 fF loads restored |
+| with the divider's and corrector's real gate fins on ck, the bands deck stopped on a singular matrix at a thermal node at tt and ff | not found; at ss the figures moved by under 0.1% | the benches keep their 4- and 8-fin loads, listed in `signoff/pending` |
+| the whole deck's ring ran 0.5% below the frequency that the ring bench measured at the same control voltage | the bench fed the ring an ideal 10 uA, and the bias block delivers 9.42 uA into the ring's input device at tt | the loop benches measure the bias block's ring current at the corner and feed the ring bench with it |
+| the whole deck's filter fell 3.5 mV below its preset before the release | the ring's varactors take their charge from the control node as the ring starts | a first short run measures the fall and the next runs preset the filter higher by as much |
+| with the release at 31 ns the whole loop swung to 347 ps and had not settled by 400 ns | the ring and its varactors' charge on the control node were still settling, through the filter's own pole, for about 60 ns after a cold power-up | both loop runs release the divider at 61 ns |
+| the correction check of the ten locked cycles counted 1 to 3 wrong signs at tt and ss | the filter's charge drifted by about -0.45 fC a cycle with the detector still idle, as much as a 20 ps error's pump charge | the drift over the cycle before the detector's enable is taken off every cycle's change |
+| the first compared edge of the locked run landed 46 ps from its aim | the short run that placed the reference had the old preset, and the ring's phase at the release moved with it | a second short run with the compensated preset places the reference |
+| at ff the locked run's second short run stops with "timestep too small" at 61.05 ns, on the divider's release | not found; the same deck with a 2 or 2.5 ps step or `abstol=1e-10` stopped at 6 to 35 ns | open, listed in `signoff/pending` |
+| the whole transistor loop at tt had not settled after 400 ns (26.7 ps at 398 ns, 188 ppm over the last 50 cycles) | after the release the whole deck runs about 0.07% slow for some tens of nanoseconds, and the loop corrects a frequency offset through the zero of R and C1 (about 180 ns) | open |
 
 ## Phase detector
 
