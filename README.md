@@ -23,8 +23,8 @@ drives the 50 fF clock spine.
 
 Every figure below comes from the transistor schematics in ngspice 45 (no layout exists), at the corner
 named. Limits are the specification's. The figures of the sign-off rows come from `signoff run
-signoff/vesband.toml` in a local run of `.ci/run` on a clean clone of commit fe9fd62, whose benches are
-those of this commit; the whole transistor loop comes from `make loop`, run by hand.
+signoff/vesband.toml` in a local run of `.ci/run` on a clean clone with an empty HOME, on commit 2385f13,
+whose circuits and benches are those of this commit (SIGNOFF OPEN, 1319 s in all); the whole transistor loop comes from `make loop`, run by hand.
 
 The `loop` bench runs the two runs that the specification allows in place of the whole transistor loop
 in CI. Both ramp the supply over 1 ns with the detector disabled and the filter preset, release the
@@ -99,16 +99,16 @@ zero of R and C1 (about 180 ns). The settling run starts with no such offset.
 ### CPU time
 
 Each bench prints `cpu_s`. The figures below are those of the same CI run, with eight benches at a
-time on eight cores. The spec step of that run took 1358 s.
+time on eight cores. Its spec step took 1312 s, and the benches add up to about 125 CPU-minutes.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 1233 | 1181 | stopped |
-| `pfdcp` | 676 | 733 | 1192 |
-| `divider` | 228 | 179 | 236 |
-| `pfd` | 171 | 174 | 160 |
-| `bands` | 104 | 97 | 115 |
-| `cp` | 8 | 8 | 9 |
+| `loop` | 1205 | 1144 | stopped |
+| `pfdcp` | 651 | 710 | 1155 |
+| `divider` | 222 | 184 | 244 |
+| `pfd` | 153 | 156 | 146 |
+| `bands` | 100 | 92 | 108 |
+| `cp` | 8 | 8 | 8 |
 
 ## Blocks
 
