@@ -75,26 +75,29 @@ specification that are not built yet, are listed in `signoff/pending`, which CI 
 
 ### Whole transistor loop
 
-`make loop CORNER=tt FOUT=6.0e9` runs every block on transistors: the same start as the locked run, a
-30 ps error at the first compared edge, and 84 reference cycles after the release, about 400 ns in all.
-It ran at tt only. The script stopped after the simulation, because it had been edited while it ran, so
-the figures below were measured by hand with `vmeas` on that run's waveforms, and its CPU time was not
-recorded.
+`make loop CORNER=tt FOUT=6.0e9` runs every block on transistors: the same start as the locked run and a
+30 ps error at the first compared edge. It ran at tt only, twice: with 84 reference cycles after the
+release (about 400 ns in all, the default) and with `SETTLE_CYCLES=175` (about 760 ns, 2832 CPU-seconds).
+The script of the first run stopped after its simulation, because it had been edited while it ran, so its
+figures were measured by hand with `vmeas` on that run's waveforms.
 
-| figure | tt |
-|---|---|
-| error at the first compared edge | 30.3 ps |
-| phase error, largest, at about 140 ns | 70.8 ps |
-| phase error at 398 ns | 26.7 ps |
-| frequency error, last 50 cycles | 188 ppm |
-| wander, last 50 cycles | 37.3 ps |
-| cycles per divider period other than 24 | 0 |
-| power, last 50 cycles | 2.58 mW |
+| figure | 400 ns run | 760 ns run |
+|---|---|---|
+| error at the first compared edge | 30.3 ps | 30.3 ps |
+| phase error, largest, at about 140 ns | 70.8 ps | 70.8 ps |
+| frequency error, last 50 cycles | 188 ppm | 0.25 ppm |
+| wander, last 50 cycles | 37.3 ps | 0.08 ps |
+| mean phase error, last 50 cycles (divider late) | 43.2 ps | 26.7 ps |
+| cycles per divider period other than 24 | 0 | 0 |
+| power, last 50 cycles | 2.58 mW | 2.58 mW |
 
-The loop pulls in, but it has not settled by 400 ns, so it does not meet the lock rows' limits there.
-After the release the whole deck runs about 0.07% slow for some tens of nanoseconds, most likely because
-its control node is still about 1 mV off, and the loop corrects a frequency offset slowly, through the
-zero of R and C1 (about 180 ns). The settling run starts with no such offset.
+The whole transistor loop locks. The phase error rises to 70.8 ps and settles to a static 26.7 ps by
+about 450 ns, so the 400 ns run ends while it is still settling and misses the lock limits there. After
+the release the whole deck runs about 0.07% slow for some tens of nanoseconds, most likely because its
+control node is still about 1 mV off, and the loop corrects a frequency offset slowly, through the zero
+of R and C1 (about 180 ns). The static 26.7 ps is larger than the settling run's 8.9 ps. With the
+detector idle the whole deck's filter loses about 50 nA, which the loop holds with about 16 ps of extra
+error.
 
 ### CPU time
 

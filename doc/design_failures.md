@@ -83,7 +83,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 | the correction check of the ten locked cycles counted 1 to 3 wrong signs at tt and ss | the filter's charge drifted by about -0.45 fC a cycle with the detector still idle, as much as a 20 ps error's pump charge | the drift over the cycle before the detector's enable is taken off every cycle's change |
 | the first compared edge of the locked run landed 46 ps from its aim | the short run that placed the reference had the old preset, and the ring's phase at the release moved with it | a second short run with the compensated preset places the reference |
 | at ff the locked run's second short run stops with "timestep too small" at 61.05 ns, on the divider's release | not found; the same deck with a 2 or 2.5 ps step or `abstol=1e-10` stopped at 6 to 35 ns | open, listed in `signoff/pending` |
-| the whole transistor loop at tt had not settled after 400 ns (26.7 ps at 398 ns, 188 ppm over the last 50 cycles) | after the release the whole deck runs about 0.07% slow for some tens of nanoseconds, and the loop corrects a frequency offset through the zero of R and C1 (about 180 ns) | open |
+| the whole transistor loop at tt had not settled after 400 ns (188 ppm and 37 ps of wander over the last 50 cycles) | after the release the whole deck runs about 0.07% slow for some tens of nanoseconds, and the loop corrects a frequency offset through the zero of R and C1 (about 180 ns) | open; a 760 ns run locks (0.25 ppm, 0.08 ps over the last 50 cycles) with a static 26.7 ps |
 
 ## Phase detector
 
