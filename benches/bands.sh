@@ -81,6 +81,7 @@ DECK
     echo ".end"
 } > bands.sp
 
+started=$(date +%s)
 start=$(date +%s.%N)
 spice bands.sp
 echo "bands: ngspice took $(awk -v s="$start" -v e="$(date +%s.%N)" 'BEGIN { printf "%.0f", e - s }') s" >&2
@@ -108,3 +109,4 @@ near=$(awk -v h="$half" '$2 == h { d = $3 - 6e9; if (d < 0) d = -d; if (best == 
 stop=$(stop_of "$near")
 "$VMEAS" power "wave_${near}_1.txt" 'i(vdd)' --vdd "$vdd" --from "$(settle_of "$near")" --to "$stop" |
     awk '{ printf "power_6ghz_mw = %.4g\n", $3 * 1e3 }'
+echo "cpu_s = $(( $(date +%s) - started ))"

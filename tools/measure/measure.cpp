@@ -369,24 +369,14 @@ std::vector<std::vector<double>> parse_table(const std::string& text, const std:
 
 std::vector<BandPoint> parse_bands(const std::string& text, const std::string& origin)
 {
-    std::istringstream lines(text);
-    std::string line;
     std::vector<BandPoint> points;
-    int number = 0;
-    while (std::getline(lines, line)) {
-        ++number;
-        if (line.find_first_not_of(" \t\r") == std::string::npos)
-            continue;
-        std::istringstream fields(line);
-        BandPoint point{};
-        std::string extra;
-        if (!(fields >> point.code >> point.vctrl >> point.freq) || (fields >> extra) || point.freq <= 0 ||
-            point.code < 0)
-            throw MeasureError(origin + ":" + std::to_string(number) + ": expected 'code vctrl freq'");
+    for (const auto& row : parse_table(text, origin, 3)) {
+        BandPoint point{static_cast<int>(row[0]), row[1], row[2]};
+        if (point.code != row[0] || point.code < 0 || point.freq <= 0)
+            throw MeasureError(origin + ": expected 'code vctrl freq' with a whole code and a frequency, got " +
+                               std::to_string(row[0]) + " " + std::to_string(row[2]));
         points.push_back(point);
     }
-    if (points.empty())
-        throw MeasureError(origin + ": no data");
     return points;
 }
 
