@@ -46,8 +46,8 @@ xdut vctrl band4 band3 band2 band1 band0 ck ckb ibias vdd 0 vco
 * Each load output carries 2 fF for the gates behind it. A bare output is far faster than the
 * step, and trap then stops with a timestep too small at the fast corner.
 .subckt bench_inv a y supply fins=2
-Nn y a 0 0 nmos_lvt l=20n nfin={fins}
-Np y a supply supply pmos_lvt l=20n nfin={fins}
+Nn y a 0 0 nmos_lvt l=20n nfin={fins} asej={fins*fin_area} adej={fins*fin_area} psej={fins*fin_edge} pdej={fins*fin_edge}
+Np y a supply supply pmos_lvt l=20n nfin={fins} asej={fins*fin_area} adej={fins*fin_area} psej={fins*fin_edge} pdej={fins*fin_edge}
 Cy y 0 2f
 .ends
 xdivider ck divider_in vload bench_inv fins=2

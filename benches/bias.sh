@@ -19,10 +19,10 @@ Vdrivers drive 0 {vdd}
 
 * reference through two inverters, on their own supply
 Vclock clock_source 0 PULSE(0 {vdd} 1n 15p 15p 1.985n 4n)
-Nclock1n clock_mid clock_source 0 0 nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
-Nclock1p clock_mid clock_source drive drive pmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
-Nclock2n ref clock_mid 0 0 nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
-Nclock2p ref clock_mid drive drive pmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
+Nclock1n clock_mid clock_source 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
+Nclock1p clock_mid clock_source drive drive pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
+Nclock2n ref clock_mid 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
+Nclock2p ref clock_mid drive drive pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
 
 * enable rises once, through 1 kOhm
 Venable enable_source 0 PULSE(0 {vdd} $enable_at 15p 15p 1 2)
@@ -35,10 +35,10 @@ Vmeter_cp ibias_cp load_cp 0
 Vmeter_vco ibias_vco load_vco 0
 Vmeter_cmp ibias_cmp load_cmp 0
 Vmeter_dcc ibias_dcc load_dcc 0
-Nload_cp load_cp load_cp 0 0 nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
-Nload_vco load_vco load_vco 0 0 nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
-Nload_cmp load_cmp load_cmp 0 0 nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
-Nload_dcc load_dcc load_dcc 0 0 nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
+Nload_cp load_cp load_cp 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
+Nload_vco load_vco load_vco 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
+Nload_cmp load_cmp load_cmp 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
+Nload_dcc load_dcc load_dcc 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
 
 * vref feeds the hold switch and the filter's large capacitor
 Rhold vref hold_node 1k
@@ -91,10 +91,10 @@ Vdrivers drive 0 {vdd}
 * reference through two inverters, running from the end of the ramp
 * An inverter node without a wire load stops ngspice at ff and -40 C where it overshoots the rail.
 Vclock clock_source 0 PULSE(0 {vdd} $ramp 15p 15p 1.985n 4n)
-Nclock1n clock_mid clock_source 0 0 nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
-Nclock1p clock_mid clock_source drive drive pmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
-Nclock2n ref clock_mid 0 0 nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
-Nclock2p ref clock_mid drive drive pmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
+Nclock1n clock_mid clock_source 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
+Nclock1p clock_mid clock_source drive drive pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
+Nclock2n ref clock_mid 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
+Nclock2p ref clock_mid drive drive pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
 Cclock_mid clock_mid 0 {0.15f*wire_scale}
 Cref ref 0 {0.15f*wire_scale}
 
@@ -107,10 +107,10 @@ Vmeter_cp ibias_cp load_cp 0
 Vmeter_vco ibias_vco load_vco 0
 Vmeter_cmp ibias_cmp load_cmp 0
 Vmeter_dcc ibias_dcc load_dcc 0
-Nload_cp load_cp load_cp 0 0 nmos_lvt l=40n nfin=35 delvtrand={agauss(0, mm_sigma, 1)}
-Nload_vco load_vco load_vco 0 0 nmos_lvt l=40n nfin=1 delvtrand={agauss(0, mm_sigma, 1)}
-Nload_cmp load_cmp load_cmp 0 0 nmos_lvt l=40n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
-Nload_dcc load_dcc load_dcc 0 0 nmos_lvt l=40n nfin=2 delvtrand={agauss(0, mm_sigma, 1)}
+Nload_cp load_cp load_cp 0 0 nmos_lvt l=40n nfin=35 asej={35*fin_area} adej={35*fin_area} psej={35*fin_edge} pdej={35*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
+Nload_vco load_vco load_vco 0 0 nmos_lvt l=40n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
+Nload_cmp load_cmp load_cmp 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
+Nload_dcc load_dcc load_dcc 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
 
 * The filter's capacitor starts at vdd/2, as the loop benches preset it, so vref shows the block and not 21 pF.
 Rhold vref hold_node 1k

@@ -45,8 +45,8 @@ write_deck() {
 .param mm_sigma=0
 
 .subckt bench_inverter in out vdd vss fins=1
-Np out in vdd vdd pmos_lvt l=20n nfin={fins} delvtrand={agauss(0, mm_sigma, 1)}
-Nn out in vss vss nmos_lvt l=20n nfin={fins} delvtrand={agauss(0, mm_sigma, 1)}
+Np out in vdd vdd pmos_lvt l=20n nfin={fins} asej={fins*fin_area} adej={fins*fin_area} psej={fins*fin_edge} pdej={fins*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
+Nn out in vss vss nmos_lvt l=20n nfin={fins} asej={fins*fin_area} adej={fins*fin_area} psej={fins*fin_edge} pdej={fins*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
 Cw_out out vss 0.3f
 .ends bench_inverter
 

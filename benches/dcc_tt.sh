@@ -26,15 +26,15 @@ Ibias vdd ibias 10u
 
 * clock and reference through kit inverters
 Vck ck_source 0 pulse(0 {vdd} 20p 15p 15p $width $period)
-Nck1p ck_mid ck_source vdd vdd pmos_lvt l=20n nfin=2
-Nck1n ck_mid ck_source 0 0 nmos_lvt l=20n nfin=2
-Nck2p ck ck_mid vdd vdd pmos_lvt l=20n nfin=4
-Nck2n ck ck_mid 0 0 nmos_lvt l=20n nfin=4
+Nck1p ck_mid ck_source vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
+Nck1n ck_mid ck_source 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
+Nck2p ck ck_mid vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge} pdej={4*fin_edge}
+Nck2n ck ck_mid 0 0 nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge} pdej={4*fin_edge}
 Vref ref_source 0 pulse(0 {vdd} 1n 15p 15p 1.985n $ref_period)
-Nref1p ref_mid ref_source vdd vdd pmos_lvt l=20n nfin=2
-Nref1n ref_mid ref_source 0 0 nmos_lvt l=20n nfin=2
-Nref2p ref ref_mid vdd vdd pmos_lvt l=20n nfin=4
-Nref2n ref ref_mid 0 0 nmos_lvt l=20n nfin=4
+Nref1p ref_mid ref_source vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
+Nref1n ref_mid ref_source 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
+Nref2p ref ref_mid vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge} pdej={4*fin_edge}
+Nref2n ref ref_mid 0 0 nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge} pdej={4*fin_edge}
 
 * control bits
 Venable enable_source 0 $enable_source
@@ -45,8 +45,8 @@ Xdcc ck enable d6 d5 d4 d3 d2 d1 d0 ref spine duty_high ibias vdd 0 dcc
 
 * loads: spine and a logic input on the decision
 Cspine spine 0 50f
-Nload_p duty_load duty_high vdd vdd pmos_lvt l=20n nfin=2
-Nload_n duty_load duty_high 0 0 nmos_lvt l=20n nfin=2
+Nload_p duty_load duty_high vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
+Nload_n duty_load duty_high 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
 
 $ic_line
 

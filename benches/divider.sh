@@ -30,8 +30,8 @@ vhigh 1level 0 {vdd}
 vlow 0level 0 0
 
 .subckt bench_inv a y supply fins=2
-Nn y a 0 0 nmos_lvt l=20n nfin={fins}
-Np y a supply supply pmos_lvt l=20n nfin={fins}
+Nn y a 0 0 nmos_lvt l=20n nfin={fins} asej={fins*fin_area} adej={fins*fin_area} psej={fins*fin_edge} pdej={fins*fin_edge}
+Np y a supply supply pmos_lvt l=20n nfin={fins} asej={fins*fin_area} adej={fins*fin_area} psej={fins*fin_edge} pdej={fins*fin_edge}
 .ends
 
 * oscillator buffer

@@ -8,7 +8,7 @@ VMEAS=${VMEAS:-$ROOT/build/bin/vmeas}
 if [ -z "${SIGNOFF_HEADER:-}" ]; then
     CORNER=${CORNER:-tt}
     SIGNOFF_CORNER=$CORNER
-    SIGNOFF_DIR=$ROOT/build/runs/$BENCH/$CORNER
+    SIGNOFF_DIR=${RUNS:-$ROOT/build/runs}/$BENCH/$CORNER
     rm -rf "$SIGNOFF_DIR"
     mkdir -p "$SIGNOFF_DIR"
     eval "$(awk -v want="$CORNER" '
@@ -43,9 +43,12 @@ fi
 cd "$SIGNOFF_DIR"
 
 # wire loads are the project's own parameter: 1, or 2 for make wireload X=2
+# junctions per fin and side: 17 nm of diffusion (half of the 54 nm gate pitch less the 20 nm
+# gate) across the 27 nm fin pitch, and the two 17 nm edges along the fin
 cat > bench_header.spice <<HEADER
 .include $SIGNOFF_HEADER
 .param wire_scale=${X:-1}
+.param fin_area=459e-18 fin_edge=34e-9
 HEADER
 SIGNOFF_HEADER=$SIGNOFF_DIR/bench_header.spice
 cat > .spiceinit <<INIT

@@ -65,9 +65,9 @@ xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 gear vctrl ibias_cp vdd 0 cp
 xfilter vctrl hold gear vref vdd 0 loop_filter
 
 * the other bias outputs into their blocks' input devices
-Nvco_in ibias_vco ibias_vco 0 0 nmos_lvt l=40n nfin=1
-Ncmp_in ibias_cmp ibias_cmp 0 0 nmos_lvt l=40n nfin=2
-Ndcc_in ibias_dcc ibias_dcc 0 0 nmos_lvt l=40n nfin=2
+Nvco_in ibias_vco ibias_vco 0 0 nmos_lvt l=40n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge}
+Ncmp_in ibias_cmp ibias_cmp 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
+Ndcc_in ibias_dcc ibias_dcc 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
 
 * oscillator and divider fitted at the corner
 * The oscillator's phase in cycles is its frequency integrated on 1 F, counted from the release.

@@ -39,8 +39,8 @@ vhigh 1level 0 {vdd}
 vlow 0level 0 0
 
 .subckt bench_inv a y supply fins=2
-Nn y a 0 0 nmos_lvt l=20n nfin={fins}
-Np y a supply supply pmos_lvt l=20n nfin={fins}
+Nn y a 0 0 nmos_lvt l=20n nfin={fins} asej={fins*fin_area} adej={fins*fin_area} psej={fins*fin_edge} pdej={fins*fin_edge}
+Np y a supply supply pmos_lvt l=20n nfin={fins} asej={fins*fin_area} adej={fins*fin_area} psej={fins*fin_edge} pdej={fins*fin_edge}
 .ends
 .subckt bench_driver a y supply
 x1 a m supply bench_inv fins=2
@@ -70,11 +70,11 @@ ring_current() {
 vdd vdd 0 {vdd}
 Rbias_enable bias_enable 1level 1k
 xbias bias_enable 0level ibias_cp ibias_vco ibias_cmp ibias_dcc vref vdd 0 bias
-Ncp_in ibias_cp ibias_cp 0 0 nmos_lvt l=40n nfin=35
-Ncmp_in ibias_cmp ibias_cmp 0 0 nmos_lvt l=40n nfin=2
-Ndcc_in ibias_dcc ibias_dcc 0 0 nmos_lvt l=40n nfin=2
+Ncp_in ibias_cp ibias_cp 0 0 nmos_lvt l=40n nfin=35 asej={35*fin_area} adej={35*fin_area} psej={35*fin_edge} pdej={35*fin_edge}
+Ncmp_in ibias_cmp ibias_cmp 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
+Ndcc_in ibias_dcc ibias_dcc 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
 vmeter ibias_vco vco_in 0
-Nvco_in vco_in vco_in 0 0 nmos_lvt l=40n nfin=1
+Nvco_in vco_in vco_in 0 0 nmos_lvt l=40n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge}
 .control
 op
 print i(vmeter)

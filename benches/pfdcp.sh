@@ -68,8 +68,8 @@ write_deck() {
 .param mm_sigma=0
 
 .subckt bench_inverter in out vdd vss fins=1
-Np out in vdd vdd pmos_lvt l=20n nfin={fins} delvtrand={agauss(0, mm_sigma, 1)}
-Nn out in vss vss nmos_lvt l=20n nfin={fins} delvtrand={agauss(0, mm_sigma, 1)}
+Np out in vdd vdd pmos_lvt l=20n nfin={fins} asej={fins*fin_area} adej={fins*fin_area} psej={fins*fin_edge} pdej={fins*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
+Nn out in vss vss nmos_lvt l=20n nfin={fins} asej={fins*fin_area} adej={fins*fin_area} psej={fins*fin_edge} pdej={fins*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
 .ends bench_inverter
 
 * supply ramp over 1 ns, every node from zero
@@ -78,8 +78,8 @@ Vground vss 0 0
 
 * 10 uA from a pmos source on vdd, its gate filtered as in the bias block
 Ireference bias_diode 0 pwl(0 0 1n 10u)
-Nbias_diode bias_diode bias_diode vdd vdd pmos_lvt l=40n nfin=4 delvtrand={agauss(0, mm_sigma, 1)}
-Nbias_source ibias bias_diode vdd vdd pmos_lvt l=40n nfin=4 delvtrand={agauss(0, mm_sigma, 1)}
+Nbias_diode bias_diode bias_diode vdd vdd pmos_lvt l=40n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge} pdej={4*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
+Nbias_source ibias bias_diode vdd vdd pmos_lvt l=40n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge} pdej={4*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
 Cbias_diode bias_diode vdd 0.3p
 
 * clocks through two inverters

@@ -1,10 +1,10 @@
 .subckt dcc ck enable d6 d5 d4 d3 d2 d1 d0 ref spine duty_high ibias vdd vss
 
 * input buffer
-Nin_p ck_b ck vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: light load on the ring output
-Nin_n ck_b ck vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: light load on the ring output
-Nbuf_p ck_buf ck_b vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins: small beside the 2.2k ramp resistor
-Nbuf_n ck_buf ck_b vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins: small beside the 2.2k ramp resistor
+Nin_p ck_b ck vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: light load on the ring output
+Nin_n ck_b ck vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: light load on the ring output
+Nbuf_p ck_buf ck_b vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge} pdej={4*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins: small beside the 2.2k ramp resistor
+Nbuf_n ck_buf ck_b vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge} pdej={4*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins: small beside the 2.2k ramp resistor
 
 * ramp and code ladder
 * The ramp is ac coupled, so its dc level comes only from the code ladder and the divider. A skewed input duty then
@@ -33,47 +33,47 @@ Rleg0 d0 ladder0 {224k*res_scale}
 Rterm ladder0 vss {224k*res_scale}
 
 * squaring chain
-Nsq_p clock_n ramp vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: threshold near vdd/2 on the slow ramp
-Nsq_n clock_n ramp vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: threshold near vdd/2 on the slow ramp
-Nck_p clock_p clock_n vdd vdd pmos_lvt l=20n nfin=6 delvtrand={agauss(0, mm_sigma, 1)} ; 6 fins: gate, flip-flop clocks and tap
-Nck_n clock_p clock_n vss vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0, mm_sigma, 1)} ; 6 fins: gate, flip-flop clocks and tap
-Ntap_p clock_late_n clock_p vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: flip-flop clock only
-Ntap_n clock_late_n clock_p vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: flip-flop clock only
+Nsq_p clock_n ramp vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: threshold near vdd/2 on the slow ramp
+Nsq_n clock_n ramp vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: threshold near vdd/2 on the slow ramp
+Nck_p clock_p clock_n vdd vdd pmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge} pdej={6*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 6 fins: gate, flip-flop clocks and tap
+Nck_n clock_p clock_n vss vss nmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge} pdej={6*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 6 fins: gate, flip-flop clocks and tap
+Ntap_p clock_late_n clock_p vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: flip-flop clock only
+Ntap_n clock_late_n clock_p vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: flip-flop clock only
 
 * enable flip-flop, master open while clock_p is high
 * The slave opens only while clock_p is low, so enable_sync moves early in the low phase and never under a high pulse.
-Nms_pd master_p enable vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: slow control input
-Nms_pc enable_n clock_late_n master_p vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: clocked stack
-Nms_nc enable_n clock_p master_n vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: clocked stack
-Nms_nd master_n enable vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: slow control input
-Nmi_p enable_held enable_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: feedback only
-Nmi_n enable_held enable_n vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: feedback only
-Nmf_pd master_hold_p enable_held vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: holds enable_n while closed
-Nmf_pc enable_n clock_p master_hold_p vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: holds enable_n while closed
-Nmf_nc enable_n clock_late_n master_hold_n vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: holds enable_n while closed
-Nmf_nd master_hold_n enable_held vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: holds enable_n while closed
-Nsl_pd slave_p enable_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: drives only the gate input
-Nsl_pc enable_sync clock_p slave_p vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: drives only the gate input
-Nsl_nc enable_sync clock_late_n slave_n vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: drives only the gate input
-Nsl_nd slave_n enable_n vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: drives only the gate input
-Nsi_p enable_sync_b enable_sync vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: feedback only
-Nsi_n enable_sync_b enable_sync vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: feedback only
-Nsf_pd slave_hold_p enable_sync_b vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: holds enable_sync while closed
-Nsf_pc enable_sync clock_late_n slave_hold_p vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: holds enable_sync while closed
-Nsf_nc enable_sync clock_p slave_hold_n vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: holds enable_sync while closed
-Nsf_nd slave_hold_n enable_sync_b vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: holds enable_sync while closed
+Nms_pd master_p enable vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: slow control input
+Nms_pc enable_n clock_late_n master_p vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: clocked stack
+Nms_nc enable_n clock_p master_n vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: clocked stack
+Nms_nd master_n enable vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: slow control input
+Nmi_p enable_held enable_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: feedback only
+Nmi_n enable_held enable_n vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: feedback only
+Nmf_pd master_hold_p enable_held vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: holds enable_n while closed
+Nmf_pc enable_n clock_p master_hold_p vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: holds enable_n while closed
+Nmf_nc enable_n clock_late_n master_hold_n vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: holds enable_n while closed
+Nmf_nd master_hold_n enable_held vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: holds enable_n while closed
+Nsl_pd slave_p enable_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: drives only the gate input
+Nsl_pc enable_sync clock_p slave_p vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: drives only the gate input
+Nsl_nc enable_sync clock_late_n slave_n vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: drives only the gate input
+Nsl_nd slave_n enable_n vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: drives only the gate input
+Nsi_p enable_sync_b enable_sync vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: feedback only
+Nsi_n enable_sync_b enable_sync vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: feedback only
+Nsf_pd slave_hold_p enable_sync_b vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: holds enable_sync while closed
+Nsf_pc enable_sync clock_late_n slave_hold_p vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: holds enable_sync while closed
+Nsf_nc enable_sync clock_p slave_hold_n vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: holds enable_sync while closed
+Nsf_nd slave_hold_n enable_sync_b vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: holds enable_sync while closed
 
 * gate and spine driver
-Ngate_pc spine_n clock_p vdd vdd pmos_lvt l=20n nfin=12 delvtrand={agauss(0, mm_sigma, 1)} ; 12 fins: drives the 120-fin spine stage
-Ngate_pe spine_n enable_sync vdd vdd pmos_lvt l=20n nfin=12 delvtrand={agauss(0, mm_sigma, 1)} ; 12 fins: drives the 120-fin spine stage
-Ngate_nc spine_n clock_p gate_stack vss nmos_lvt l=20n nfin=18 delvtrand={agauss(0, mm_sigma, 1)} ; 18 fins: series pair matches the pull-up
-Ngate_ne gate_stack enable_sync vss vss nmos_lvt l=20n nfin=18 delvtrand={agauss(0, mm_sigma, 1)} ; 18 fins: series pair matches the pull-up
-Nspine_p spine spine_n vdd vdd pmos_lvt l=20n nfin=64 delvtrand={agauss(0, mm_sigma, 1)} ; 64 fins: 50 fF spine edges near 14 ps
-Nspine_n spine spine_n vss vss nmos_lvt l=20n nfin=56 delvtrand={agauss(0, mm_sigma, 1)} ; 56 fins: 50 fF spine edges near 13 ps
+Ngate_pc spine_n clock_p vdd vdd pmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_edge} pdej={12*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 12 fins: drives the 120-fin spine stage
+Ngate_pe spine_n enable_sync vdd vdd pmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_edge} pdej={12*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 12 fins: drives the 120-fin spine stage
+Ngate_nc spine_n clock_p gate_stack vss nmos_lvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_edge} pdej={18*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 18 fins: series pair matches the pull-up
+Ngate_ne gate_stack enable_sync vss vss nmos_lvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_edge} pdej={18*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 18 fins: series pair matches the pull-up
+Nspine_p spine spine_n vdd vdd pmos_lvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_edge} pdej={64*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 64 fins: 50 fF spine edges near 14 ps
+Nspine_n spine spine_n vss vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge} pdej={56*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 56 fins: 50 fF spine edges near 13 ps
 
 * duty detector
-Ncomp_p spine_b spine vdd vdd pmos_lvt l=20n nfin=6 delvtrand={agauss(0, mm_sigma, 1)} ; 6 fins: equal rise and fall delay against the 4-fin pull-down
-Ncomp_n spine_b spine vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins: holds its levels against the 50k detector load
+Ncomp_p spine_b spine vdd vdd pmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge} pdej={6*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 6 fins: equal rise and fall delay against the 4-fin pull-down
+Ncomp_n spine_b spine vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge} pdej={4*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 4 fins: holds its levels against the 50k detector load
 * 50k and 100k with 10 fF: about 2 ns settling, 6 GHz ripple under 1 mV
 Rhigh1 spine average_high1 {50k*res_scale}
 Chigh1 average_high1 vss {10f*cap_scale}
@@ -85,92 +85,92 @@ Rlow2 average_low1 average_low {100k*res_scale}
 Clow2 average_low vss {10f*cap_scale}
 
 * duty latch, evaluates while ref is high
-Ntail latch_tail ref vss vss nmos_lvt l=20n nfin=8 delvtrand={agauss(0, mm_sigma, 1)} ; 8 fins: tail for 32 input fins
-Nprech_a vote_high_n ref vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: reset within half a ref period
-Nprech_b vote_low_n ref vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: reset within half a ref period
-Nprech_sa source_high ref vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: clears the source node memory
-Nprech_sb source_low ref vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: clears the source node memory
+Ntail latch_tail ref vss vss nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge} pdej={8*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 8 fins: tail for 32 input fins
+Nprech_a vote_high_n ref vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: reset within half a ref period
+Nprech_b vote_low_n ref vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: reset within half a ref period
+Nprech_sa source_high ref vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: clears the source node memory
+Nprech_sb source_low ref vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: clears the source node memory
 * input pair, 16 instances a side: each instance draws its own offset, so the pair sigma falls as 1/sqrt(16)
-Nin_a01 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_a02 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_a03 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_a04 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_a05 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_a06 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_a07 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_a08 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_a09 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_a10 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_a11 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_a12 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_a13 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_a14 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_a15 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_a16 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_b01 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_b02 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_b03 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_b04 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_b05 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_b06 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_b07 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_b08 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_b09 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_b10 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_b11 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_b12 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_b13 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_b14 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_b15 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
-Nin_b16 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_a01 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_a02 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_a03 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_a04 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_a05 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_a06 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_a07 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_a08 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_a09 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_a10 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_a11 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_a12 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_a13 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_a14 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_a15 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_a16 source_high average_high latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_b01 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_b02 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_b03 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_b04 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_b05 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_b06 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_b07 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_b08 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_b09 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_b10 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_b11 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_b12 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_b13 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_b14 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_b15 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
+Nin_b16 source_low average_low latch_tail vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; slvt: inputs sit near vdd/2
 
 * cross-coupled pair, 8 instances a device
-Nxn_a1 vote_high_n vote_low_n source_high vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxn_a2 vote_high_n vote_low_n source_high vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxn_a3 vote_high_n vote_low_n source_high vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxn_a4 vote_high_n vote_low_n source_high vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxn_a5 vote_high_n vote_low_n source_high vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxn_a6 vote_high_n vote_low_n source_high vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxn_a7 vote_high_n vote_low_n source_high vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxn_a8 vote_high_n vote_low_n source_high vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxn_b1 vote_low_n vote_high_n source_low vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxn_b2 vote_low_n vote_high_n source_low vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxn_b3 vote_low_n vote_high_n source_low vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxn_b4 vote_low_n vote_high_n source_low vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxn_b5 vote_low_n vote_high_n source_low vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxn_b6 vote_low_n vote_high_n source_low vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxn_b7 vote_low_n vote_high_n source_low vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxn_b8 vote_low_n vote_high_n source_low vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxp_a1 vote_high_n vote_low_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxp_a2 vote_high_n vote_low_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxp_a3 vote_high_n vote_low_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxp_a4 vote_high_n vote_low_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxp_a5 vote_high_n vote_low_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxp_a6 vote_high_n vote_low_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxp_a7 vote_high_n vote_low_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxp_a8 vote_high_n vote_low_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxp_b1 vote_low_n vote_high_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxp_b2 vote_low_n vote_high_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxp_b3 vote_low_n vote_high_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxp_b4 vote_low_n vote_high_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxp_b5 vote_low_n vote_high_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxp_b6 vote_low_n vote_high_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxp_b7 vote_low_n vote_high_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
-Nxp_b8 vote_low_n vote_high_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxn_a1 vote_high_n vote_low_n source_high vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxn_a2 vote_high_n vote_low_n source_high vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxn_a3 vote_high_n vote_low_n source_high vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxn_a4 vote_high_n vote_low_n source_high vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxn_a5 vote_high_n vote_low_n source_high vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxn_a6 vote_high_n vote_low_n source_high vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxn_a7 vote_high_n vote_low_n source_high vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxn_a8 vote_high_n vote_low_n source_high vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxn_b1 vote_low_n vote_high_n source_low vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxn_b2 vote_low_n vote_high_n source_low vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxn_b3 vote_low_n vote_high_n source_low vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxn_b4 vote_low_n vote_high_n source_low vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxn_b5 vote_low_n vote_high_n source_low vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxn_b6 vote_low_n vote_high_n source_low vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxn_b7 vote_low_n vote_high_n source_low vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxn_b8 vote_low_n vote_high_n source_low vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxp_a1 vote_high_n vote_low_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxp_a2 vote_high_n vote_low_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxp_a3 vote_high_n vote_low_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxp_a4 vote_high_n vote_low_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxp_a5 vote_high_n vote_low_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxp_a6 vote_high_n vote_low_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxp_a7 vote_high_n vote_low_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxp_a8 vote_high_n vote_low_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxp_b1 vote_low_n vote_high_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxp_b2 vote_low_n vote_high_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxp_b3 vote_low_n vote_high_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxp_b4 vote_low_n vote_high_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxp_b5 vote_low_n vote_high_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxp_b6 vote_low_n vote_high_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxp_b7 vote_low_n vote_high_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
+Nxp_b8 vote_low_n vote_high_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: regeneration, repeated for matching
 
 * hold the decision through the reset phase
-Nsr_pa duty_high vote_high_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: logic input load
-Nsr_pb duty_high duty_low vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: logic input load
-Nsr_na duty_high vote_high_n sr_high vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: series pair
-Nsr_nb sr_high duty_low vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: series pair
-Nsr_pc duty_low vote_low_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: matches the other half
-Nsr_pd duty_low duty_high vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: matches the other half
-Nsr_nc duty_low vote_low_n sr_low vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: series pair
-Nsr_nd sr_low duty_high vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: series pair
+Nsr_pa duty_high vote_high_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: logic input load
+Nsr_pb duty_high duty_low vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: logic input load
+Nsr_na duty_high vote_high_n sr_high vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: series pair
+Nsr_nb sr_high duty_low vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: series pair
+Nsr_pc duty_low vote_low_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: matches the other half
+Nsr_pd duty_low duty_high vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: matches the other half
+Nsr_nc duty_low vote_low_n sr_low vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: series pair
+Nsr_nd sr_low duty_high vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: series pair
 
 * bias termination
 * No stage here runs on a mirrored current, so the diode only gives the bias line its usual load.
-Nbias ibias ibias vss vss nmos_lvt l=40n nfin=2 delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins, 40n: 10 uA at a modest gate drive
+Nbias ibias ibias vss vss nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins, 40n: 10 uA at a modest gate drive
 
 * wire loads
 Cw_ck_b ck_b vss {0.15f*wire_scale}
