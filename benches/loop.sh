@@ -12,35 +12,7 @@ started=$(date +%s)
 
 search_band
 
-# divider restart at the corner: the first output edge after the release, in oscillator cycles
-{
-    echo "divider restart at $FOUT Hz"
-    common
-    cat <<DECK
-vdd vdd 0 {vdd}
-vck ck_source 0 pulse(0 {vdd} 0 10p 10p $(awk -v f="$FOUT" 'BEGIN { printf "%.6g", 0.5 / f - 10e-12 }') $(awk -v f="$FOUT" 'BEGIN { printf "%.6g", 1 / f }'))
-xck ck_source ck vdrv bench_driver
-$(step_input restart 1 2e-9)
-$(bits "$ratio" 5 n)
-xdivider ck n4 n3 n2 n1 n0 restart div divb vdd 0 divider
-xpfd_in div pfd_in vdrv bench_inv fins=2
-xcmp_in div cmp_in vdrv bench_inv fins=2
-* the divider's own bench found 3.3 ps too coarse for its edges
-.tran 2p 10n 0 2p uic
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata restart.txt v(restart_source) v(div)
-.endc
-.end
-DECK
-} > restart.sp
-spice restart.sp
-"$VMEAS" until restart.txt 10e-9
-first=$("$VMEAS" edges restart.txt 'v(div)' --from 2e-9 | head -n 1)
-[ -n "$first" ] || { echo "error: no divider edge after the restart" >&2; exit 1; }
-latency=$(awk -v t="$first" -v f="$FOUT" 'BEGIN { printf "%.6g", (t - 2e-9 - 7.5e-12) * f }')
+latency=$(restart_latency)
 echo "divider: first edge $latency cycles after the restart" >&2
 
 # the ring's load on the control node, from its current while the control voltage ramps by 50 mV

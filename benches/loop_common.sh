@@ -130,19 +130,66 @@ oscillator() {
     "$VMEAS" freq "$name.txt" 'v(ck)' --from 1.8e-9 | awk '{ print $3 }'
 }
 
-# band search as the logic runs it, at VDD/2, then the chosen band's curve
-search_band() {
-    local bit trial f vctrl chosen
+# band search as the logic runs it, at VDD/2; code_half is the chosen code's frequency there
+search_code() {
+    local bit trial f
     ring_bias=$(ring_current)
     echo "ring current from the bias block: $ring_bias A" >&2
     code=0
+    code_half=""
     : > curve.txt
     for bit in 4 3 2 1 0; do
         trial=$((code | (1 << bit)))
         f=$(oscillator "$trial" "$half" "search$bit")
         echo "$trial $half $f" >> curve.txt
-        if awk -v f="$f" -v t="$FOUT" 'BEGIN { exit !(f > t) }'; then code=$trial; fi
+        if awk -v f="$f" -v t="$FOUT" 'BEGIN { exit !(f > t) }'; then
+            code=$trial
+            code_half=$f
+        fi
     done
+    if [ -z "$code_half" ]; then
+        code_half=$(oscillator 0 "$half" search_code0)
+        echo "0 $half $code_half" >> curve.txt
+    fi
+}
+
+# divider restart at the corner: the first output edge after the release, in oscillator cycles
+restart_latency() {
+    local first
+    {
+        echo "divider restart at $FOUT Hz"
+        common
+        cat <<DECK
+vdd vdd 0 {vdd}
+vck ck_source 0 pulse(0 {vdd} 0 10p 10p $(awk -v f="$FOUT" 'BEGIN { printf "%.6g", 0.5 / f - 10e-12 }') $(awk -v f="$FOUT" 'BEGIN { printf "%.6g", 1 / f }'))
+xck ck_source ck vdrv bench_driver
+$(step_input restart 1 2e-9)
+$(bits "$ratio" 5 n)
+xdivider ck n4 n3 n2 n1 n0 restart div divb vdd 0 divider
+xpfd_in div pfd_in vdrv bench_inv fins=2
+xcmp_in div cmp_in vdrv bench_inv fins=2
+* the divider's own bench found 3.3 ps too coarse for its edges
+.tran 2p 10n 0 2p uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata restart.txt v(restart_source) v(div)
+.endc
+.end
+DECK
+    } > restart.sp
+    spice restart.sp
+    "$VMEAS" until restart.txt 10e-9
+    first=$("$VMEAS" edges restart.txt 'v(div)' --from 2e-9 | head -n 1)
+    [ -n "$first" ] || { echo "error: no divider edge after the restart" >&2; exit 1; }
+    awk -v t="$first" -v f="$FOUT" 'BEGIN { printf "%.6g", (t - 2e-9 - 7.5e-12) * f }'
+}
+
+# band search, then the chosen band's curve
+search_band() {
+    local vctrl f chosen
+    search_code
     for vctrl in 0.15 0.2 0.25 0.3 $half 0.4 0.45 0.5 0.55; do
         f=$(oscillator "$code" "$vctrl" "curve_$vctrl")
         echo "$code $vctrl $f" >> curve.txt

@@ -152,6 +152,16 @@ void test_average_and_flatness()
     std::vector<double> scaled = {0.0, 1.8, 1.96, 2.0, 2.02, 2.08, 4.0};
     near(flatness_percent(x, scaled, 0.2, 0.5, 0.35), 10.0, 1e-9, "flat: relative to its own middle");
     throws([&] { flatness_percent(x, low_worse, 0.05, 0.5, 0.35); }, "flat: range past the data fails");
+
+    std::vector<double> supply = {0.7, 0.7, 0.7, 0.7};
+    std::vector<double> low_first = {0.33, 0.352, 0.346, 0.35};
+    std::vector<double> high_first = {0.37, 0.348, 0.354, 0.35};
+    near(largest_distance(t, low_first, supply, 0.5, {1e-9, 4e-9}), 0.004, 1e-12, "distance: below half the supply");
+    near(largest_distance(t, high_first, supply, 0.5, {1e-9, 4e-9}), 0.004, 1e-12, "distance: above half the supply");
+    near(largest_distance(t, low_first, supply, 0.5, {0, 4e-9}), 0.02, 1e-12, "distance: window start counts");
+    near(largest_distance(t, low_first, supply, 0.5, {0.5e-9, 4e-9}), 0.009, 1e-12, "distance: interpolated end");
+    near(largest_distance(t, low_first, supply, 1.0, {1e-9, 4e-9}), 0.354, 1e-12, "distance: whole of b");
+    throws([&] { largest_distance(t, low_first, supply, 0.5, {0, 5e-9}); }, "distance: window past the data fails");
 }
 
 void test_phase()

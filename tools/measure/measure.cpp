@@ -163,6 +163,19 @@ double average(const std::vector<double>& time, const std::vector<double>& value
     return area / (window.to - window.from);
 }
 
+double largest_distance(const std::vector<double>& time, const std::vector<double>& a, const std::vector<double>& b,
+                        double share, Window window)
+{
+    if (window.from < time.front() || window.to > time.back() || window.to <= window.from)
+        throw MeasureError("distance: the window is not inside the data");
+    auto gap = [&](double t) { return std::abs(interpolate(time, a, t) - share * interpolate(time, b, t)); };
+    double worst = std::max(gap(window.from), gap(window.to));
+    for (size_t i = 0; i < time.size(); ++i)
+        if (time[i] > window.from && time[i] < window.to)
+            worst = std::max(worst, std::abs(a[i] - share * b[i]));
+    return worst;
+}
+
 double flatness_percent(const std::vector<double>& x, const std::vector<double>& y, double from, double to,
                         double at)
 {

@@ -20,6 +20,7 @@ const char* usage =
     "  pulse FILE SIG           high pulse widths in s, one a line\n"
     "  delay FILE A B           first A edge from --from to the next B edge, s (--from-falling, --to-falling)\n"
     "  average FILE SIG         time average over --from .. --to\n"
+    "  distance FILE A B        largest |A - --share * B| over --from .. --to\n"
     "  power FILE CURRENT       mean of -current * --vdd over --from .. --to, W\n"
     "  phase FILE REF DIV OSC   --cycles N --ratio N: wander, mean phase, frequency error, count errors\n"
     "  correction FILE REF DIV Q  --gain-sign S --min-error S: reference cycles checked, wrong-sign charge steps\n"
@@ -35,7 +36,7 @@ const char* usage =
     "  pick TABLE               --vdd V --target HZ: the code a search picks and the control voltage\n"
     "options: --from S --to S --level V --falling --vdd V --cycles N --ratio N --at X --target HZ\n"
     "         --gain-sign S --min-error S --first T --period S --count N --open S --quiet S --up UA --dn UA\n"
-    "         --tolerance X --until S --slope X\n";
+    "         --tolerance X --until S --slope X --share X\n";
 
 struct Options {
     std::vector<std::string> words;
@@ -61,7 +62,7 @@ Options parse(int argc, char** argv)
 {
     static const std::vector<std::string> valued = {"from", "to", "level", "vdd", "cycles", "ratio", "at", "target", "gain-sign",
                                                  "min-error", "first", "period", "count", "open", "quiet",
-                                                 "up", "dn", "tolerance", "until", "slope"};
+                                                 "up", "dn", "tolerance", "until", "slope", "share"};
     static const std::vector<std::string> flags = {"falling", "from-falling", "to-falling"};
     Options options;
     for (int i = 1; i < argc; ++i) {
@@ -238,6 +239,13 @@ int run(const Options& options)
             print("power", -mean * options.value("vdd"));
         else
             print("average", mean);
+        return 0;
+    }
+    if (command == "distance") {
+        need(options, 4);
+        Window window{options.value("from"), options.value("to")};
+        print("distance", largest_distance(wave.scale(), wave.column(options.words[2]), wave.column(options.words[3]),
+                                           options.value("share", 1.0), window));
         return 0;
     }
     if (command == "flat") {

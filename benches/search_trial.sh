@@ -1,0 +1,122 @@
+#!/usr/bin/env bash
+BENCH=search_trial
+CELLS="bias pfd cp loop_filter vco divider period_comparator"
+source "$(dirname "$0")/lib.sh"
+source "$ROOT/benches/loop_common.sh"
+
+# reference edge k of the source at 2 ns + k periods; the logic switches 0.1 ns after an edge
+PERIOD=4e-9
+FIRST=8
+LEAD_DEGREES=67.5
+started=$(date +%s)
+
+at_edge() {
+    awk -v k="$1" -v p=$PERIOD 'BEGIN { printf "%.6g", 2e-9 + k * p + 0.1e-9 }'
+}
+
+# a bench level through the bench driver, switching at each of the given times
+levels() {
+    local name=$1 from=$2 times=$3 level=$2 wave t
+    wave="pwl(0 {$from*vdd}"
+    for t in $times; do
+        wave+=" $t {$level*vdd} $(add "$t" 15e-12) {$((1 - level))*vdd}"
+        level=$((1 - level))
+    done
+    echo "v${name}_source ${name}_source 0 $wave)"
+    echo "x$name ${name}_source $name vdrv bench_driver"
+}
+
+search_code
+band=$code
+pump=$(awk -v b="$band" '$1 == b { print $2 }' "$ROOT/benches/pump_table.txt")
+[ -n "$pump" ] || { echo "error: no pump code for band $band" >&2; exit 1; }
+latency=$(restart_latency)
+
+# the trial the logic runs: reset until edge 2, runs from edge 2 to 7 and 8 to 13, swap in the gap,
+# strobe at edge 13; the restart is released so that the divider's third edge leads edge 3 by the lead
+reset_end=$(at_edge $((FIRST + 2)))
+run1_end=$(at_edge $((FIRST + 7)))
+run2_start=$(at_edge $((FIRST + 8)))
+strobe_at=$(at_edge $((FIRST + 13)))
+stop=$(at_edge $((FIRST + 14)))
+release=$(awk -v t="$(at_edge $((FIRST + 3)))" -v f="$code_half" -v n="$ratio" -v l="$latency" -v a=$LEAD_DEGREES \
+    'BEGIN { d = n / f; printf "%.6g", t - 0.1e-9 - a / 360 * 2 * d - 2 * d - l / f }')
+echo "band $band at $code_half Hz at VDD/2, restart released at $release s" >&2
+
+{
+    echo "band-search trial at $FOUT Hz, band $band"
+    common
+    cat <<DECK
+vdd vdd 0 pwl(0 0 $RAMP {vdd})
+xbias bias_enable ref ibias_cp ibias_vco ibias_cmp ibias_dcc vref vdd 0 bias
+xpfd ref div pfd_enable up upb dn dnb wide vdd 0 pfd
+xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 gear vctrl ibias_cp vdd 0 cp
+xfilter vctrl hold gear vref vdd 0 loop_filter
+xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias_vco vdd 0 vco
+xdivider ck n4 n3 n2 n1 n0 restart div divb vdd 0 divider
+xcomparator ref div swap run cmp_reset strobe faster ibias_cmp vref vdd 0 period_comparator
+
+* the duty corrector's inputs, which it would otherwise present
+Ndcc_in ibias_dcc ibias_dcc 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
+xdcc_ck ck dcc_ck vdrv bench_inv fins=1
+Cfaster faster 0 0.3f
+
+vref_source ref_source 0 pulse(0 {vdd} 2n 15p 15p 1.985n 4n)
+xref ref_source ref vdrv bench_driver
+$(levels restart 1 "$release")
+$(levels cmp_reset 1 "$reset_end")
+$(levels run 0 "$reset_end $run1_end $run2_start $strobe_at")
+$(levels swap 0 "$run1_end")
+$(levels strobe 0 "$strobe_at")
+$(bits "$band" 5 band)
+$(bits "$ratio" 5 n)
+$(bits "$pump" 5 icp)
+Rpfd_enable pfd_enable 0level 1k
+Rgear gear 0level 1k
+Rhold hold 1level 1k
+Rbias_enable bias_enable 1level 1k
+.ic v(vctrl)={vdd/2} v(xfilter.c1_node)={vdd/2}
++ v(xvco.ring0)=0 v(xvco.ring1)={vdd} v(xvco.ring2)=0
+.tran $step $stop 0 $step uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata trial.txt v(ref) v(div) v(ck) v(vctrl) v(vdd) v(faster) v(restart)
+.endc
+.end
+DECK
+} > trial.sp
+spice trial.sp
+"$VMEAS" until trial.txt "$stop"
+
+# the lead of the divider's edge before reference edge 3, in degrees of the halved period
+first_div=$("$VMEAS" edges trial.txt 'v(div)' --from "$release" | sed -n 3p)
+ref3=$("$VMEAS" edges trial.txt 'v(ref)' --from "$(add "$(at_edge $((FIRST + 3)))" -1e-9)" | head -n 1)
+[ -n "$first_div" ] && [ -n "$ref3" ] || { echo "error: no divider or reference edge for the lead" >&2; exit 1; }
+period_ratio=$(awk -v f="$code_half" -v n="$ratio" -v r="$FREF" 'BEGIN { printf "%.5f", r * n / f }')
+awk -v d="$first_div" -v r="$ref3" -v f="$code_half" -v n="$ratio" \
+    'BEGIN { printf "lead_deg = %.1f\n", (r - d) / (2 * n / f) * 360 }'
+echo "period_ratio = $period_ratio"
+
+# a divided period shorter than the reference must read faster
+faster=$("$VMEAS" average trial.txt 'v(faster)' --from "$(add "$stop" -0.5e-9)" --to "$stop" | awk '{ print $3 }')
+awk -v f="$faster" -v v="$SIGNOFF_VDD" -v r="$period_ratio" 'BEGIN {
+    want = (r < 1) ? 1 : 0; got = (f > v / 2) ? 1 : 0
+    printf "faster_expected = %d\nfaster_read = %d\nwrong = %d\n", want, got, (want != got) }'
+# the control voltage's distance from VDD/2, averaged over each reference cycle of the two runs
+# The ring's varactors put a ripple of a few millivolts at three times the oscillator frequency on the
+# control node, which does not move the oscillator's mean frequency, so each cycle is averaged.
+worst=0
+for ((k = FIRST + 2; k < FIRST + 13; k++)); do
+    from=$(at_edge "$k")
+    to=$(at_edge $((k + 1)))
+    mean=$("$VMEAS" average trial.txt 'v(vctrl)' --from "$from" --to "$to" | awk '{ print $3 }')
+    supply=$("$VMEAS" average trial.txt 'v(vdd)' --from "$from" --to "$to" | awk '{ print $3 }')
+    worst=$(awk -v w="$worst" -v m="$mean" -v s="$supply" 'BEGIN { d = m - s / 2; if (d < 0) d = -d; print (d > w) ? d : w }')
+done
+awk -v w="$worst" 'BEGIN { printf "vctrl_mv = %.3f\n", w * 1e3 }'
+"$VMEAS" distance trial.txt 'v(vctrl)' 'v(vdd)' --share 0.5 --from "$reset_end" --to "$strobe_at" |
+    awk '{ printf "vctrl_peak_mv = %.3f\n", $3 * 1e3 }'
+echo "band_code = $band"
+echo "cpu_s = $(( $(date +%s) - started ))"

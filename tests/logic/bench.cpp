@@ -1,0 +1,479 @@
+#include "loop.hpp"
+
+#include "Vvesband_ctrl.h"
+#include "verilated.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <memory>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+using vesband::ClosedLoop;
+using vesband::Fit;
+
+namespace {
+
+const uint32_t ctrl_address = 0x00;
+const uint32_t ratio_address = 0x04;
+const uint32_t status_address = 0x08;
+const uint32_t duty_address = 0x10;
+const uint32_t unknown_address = 0x14;
+
+const double reference_hz = 250e6;
+const double lock_budget = 1.5e-6;
+const double lock_timeout = 2e-6;
+const double window_low = 0.20;
+const double window_high = 0.50;
+const int dither_cycles = 64;
+
+struct Failure : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+void require(bool condition, const std::string& what)
+{
+    if (!condition)
+        throw Failure(what);
+}
+
+std::string format(const char* pattern, double a = 0, double b = 0, double c = 0)
+{
+    char text[256];
+    std::snprintf(text, sizeof text, pattern, a, b, c);
+    return text;
+}
+
+struct Status {
+    bool locked;
+    bool searching;
+    bool cal_failed;
+    bool ratio_refused;
+    int band;
+    int pump;
+    int lock_count;
+};
+
+Status read_status(ClosedLoop& loop)
+{
+    uint32_t word = loop.apb_read(status_address);
+    return {(word & 1u) != 0, (word & 2u) != 0, (word & 4u) != 0, (word & 8u) != 0,
+            static_cast<int>((word >> 8) & 31u), static_cast<int>((word >> 16) & 31u),
+            static_cast<int>((word >> 24) & 255u)};
+}
+
+// the per-band pump table the logic was generated from
+std::vector<int> pump_table()
+{
+    const std::string path = "benches/pump_table.txt";
+    std::ifstream in(path);
+    if (!in)
+        throw Failure("cannot read " + path);
+    std::vector<int> table(32, -1);
+    std::string line;
+    while (std::getline(in, line)) {
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::istringstream fields(line);
+        int band = -1, code = -1;
+        if (!(fields >> band >> code) || band < 0 || band > 31 || code < 0 || code > 31)
+            throw Failure("garbled line in " + path + ": " + line);
+        table[band] = code;
+    }
+    for (int code : table)
+        if (code < 0)
+            throw Failure(path + " does not cover every band");
+    return table;
+}
+
+Fit scaled(Fit fit, double factor)
+{
+    for (auto& band : fit.bands)
+        for (double& f : band)
+            f *= factor;
+    return fit;
+}
+
+// runs cycles until the condition holds; the cycle count, or -1 past the limit
+int run_until(ClosedLoop& loop, const std::function<bool()>& condition, int limit,
+              const std::function<void()>& every = nullptr)
+{
+    for (int k = 0; k < limit; k++) {
+        if (condition())
+            return k;
+        loop.cycle();
+        if (every)
+            every();
+    }
+    return condition() ? limit : -1;
+}
+
+int cycles_of(double seconds)
+{
+    return static_cast<int>(std::ceil(seconds * reference_hz));
+}
+
+// lock from reset with the ratio already set, checked against the budget and the band plan
+double lock_from_reset(ClosedLoop& loop, const Fit& fit, int ratio, std::string& report)
+{
+    auto& logic = loop.ctrl();
+    int waited = run_until(loop, [&] { return logic.locked != 0; }, cycles_of(lock_budget + lock_timeout));
+    require(waited >= 0, "no lock");
+    double lock_time = loop.time() - loop.release_time();
+    double target = ratio * reference_hz;
+    int expected = vesband::search_band(fit, target);
+
+    report += format("lock %.3f us, band %.0f, vctrl %.3f V", lock_time * 1e6, logic.band, loop.vctrl());
+    require(lock_time <= lock_budget, format("lock took %.3f us", lock_time * 1e6));
+    require(logic.band == expected, format("band %.0f where the search at VDD/2 gives %.0f", logic.band, expected));
+    require(loop.vctrl() >= window_low && loop.vctrl() <= window_high,
+            format("locked control voltage %.3f V outside the window", loop.vctrl()));
+    require(logic.n == ratio, format("divider ratio %.0f", logic.n));
+    require(logic.icp_code == pump_table()[logic.band], format("pump code %.0f for band %.0f", logic.icp_code, logic.band));
+    require(logic.dcc_enable && !logic.cal_failed && !logic.hold && logic.pfd_enable && !logic.gear,
+            "controls after lock");
+    return lock_time;
+}
+
+std::unique_ptr<ClosedLoop> locked_loop(const Fit& fit, int ratio, std::string& report, double input_duty = 0.5)
+{
+    auto loop = std::make_unique<ClosedLoop>(fit, input_duty);
+    if (ratio != 24)
+        require(!loop->apb_write(ratio_address, ratio), "a valid ratio answered pslverr");
+    lock_from_reset(*loop, fit, ratio, report);
+    return loop;
+}
+
+// lock holds, with the phase error inside the window at the end
+void hold_lock(ClosedLoop& loop, int cycles)
+{
+    auto& logic = loop.ctrl();
+    bool dropped = false;
+    loop.cycles(1);
+    for (int k = 0; k < cycles; k++) {
+        loop.cycle();
+        dropped = dropped || !logic.locked || !logic.dcc_enable;
+    }
+    require(!dropped, "lock dropped");
+    require(std::fabs(loop.phase_error()) < 60e-12, format("phase error %.1f ps", loop.phase_error() * 1e12));
+}
+
+// cases
+
+std::string lock_at(double ghz)
+{
+    std::string report;
+    int ratio = static_cast<int>(std::lround(ghz * 1e9 / reference_hz));
+    auto loop = locked_loop(vesband::typical_fit(), ratio, report);
+    hold_lock(*loop, 200);
+    auto status = read_status(*loop);
+    require(status.locked && !status.searching && !status.cal_failed && status.lock_count == 1, "status after lock");
+    require(status.band == loop->ctrl().band && status.pump == loop->ctrl().icp_code, "status band and pump");
+    return report;
+}
+
+std::string ratio_change()
+{
+    std::string report;
+    Fit fit = vesband::typical_fit();
+    auto loop = locked_loop(fit, 24, report);
+    auto& logic = loop->ctrl();
+    hold_lock(*loop, 50);
+
+    double written = loop->time();
+    require(!loop->apb_write(ratio_address, 20), "ratio 20 answered pslverr");
+    require(logic.n == 24, "the divider took the new ratio with the loop closed");
+    int opened = run_until(*loop, [&] { return !logic.locked && !logic.dcc_enable && logic.hold; }, 4,
+                           [&] { require(logic.n == 24 || logic.hold, "the divider took the new ratio with the loop closed"); });
+    require(opened >= 0, "lock or spine still on 4 cycles after the write");
+    bool spine = false;
+    int waited = run_until(*loop, [&] { return logic.locked != 0; }, cycles_of(lock_budget + lock_timeout),
+                           [&] { spine = spine || (logic.dcc_enable && !logic.locked); });
+    require(waited >= 0, "no relock");
+    double relock = loop->time() - written;
+    report += format("; relock %.3f us, band %.0f, vctrl %.3f V", relock * 1e6, logic.band, loop->vctrl());
+    require(!spine, "spine enabled before the relock");
+    require(relock <= lock_budget, "relock over budget");
+    require(logic.n == 20 && logic.band == vesband::search_band(fit, 5e9), "ratio or band after the relock");
+    require(loop->vctrl() >= window_low && loop->vctrl() <= window_high, "control voltage after the relock");
+    hold_lock(*loop, 100);
+    require(read_status(*loop).lock_count == 2, "lock count");
+    return report;
+}
+
+std::string loss_and_relock()
+{
+    std::string report;
+    Fit fit = vesband::typical_fit();
+    auto loop = locked_loop(fit, 24, report);
+    auto& logic = loop->ctrl();
+    int band = logic.band;
+    hold_lock(*loop, 100);
+
+    // a small push stays in lock
+    loop->disturb_phase(30e-12);
+    hold_lock(*loop, 200);
+    require(read_status(*loop).lock_count == 1, "lock lost on a 30 ps push");
+
+    loop->disturb_phase(1e-9);
+    double pushed = loop->time();
+    int lost = run_until(*loop, [&] { return logic.locked == 0; }, 100);
+    require(lost >= 0, "lock held through a 1 ns push");
+    require(!logic.dcc_enable, "spine on after the loss of lock");
+    report += format("; lost %.0f cycles after a 1 ns push", lost);
+    int searching = run_until(*loop, [&] { return logic.cmp_reset == 0; }, cycles_of(200e-9));
+    require(searching >= 0, "no search after the loss of lock");
+    bool spine = false;
+    int waited = run_until(*loop, [&] { return logic.locked != 0; }, cycles_of(lock_budget + lock_timeout),
+                           [&] { spine = spine || (logic.dcc_enable && !logic.locked); });
+    require(waited >= 0, "no relock");
+    double relock = loop->time() - pushed;
+    report += format(", relock %.3f us, band %.0f", relock * 1e6, logic.band);
+    require(!spine, "spine enabled before the relock");
+    require(relock <= lock_budget + 0.1e-6, "relock over budget");
+    require(logic.band == band, "relocked on another band");
+    hold_lock(*loop, 100);
+    require(read_status(*loop).lock_count == 2, "lock count");
+    return report;
+}
+
+// a target that no band reaches fails after the timeout, with the spine and the lock flag held low
+std::string unreachable(double factor, int ratio, int band)
+{
+    std::string report;
+    Fit fit = scaled(vesband::typical_fit(), factor);
+    ClosedLoop loop(fit);
+    auto& logic = loop.ctrl();
+    if (ratio != 24)
+        require(!loop.apb_write(ratio_address, ratio), "a valid ratio answered pslverr");
+
+    bool spine = false;
+    double closed = -1;
+    auto watch = [&] {
+        spine = spine || logic.dcc_enable || logic.locked;
+        if (closed < 0 && logic.pfd_enable)
+            closed = loop.time();
+    };
+    int waited = run_until(loop, [&] { return logic.cal_failed != 0; }, cycles_of(lock_budget + 2 * lock_timeout), watch);
+    require(waited >= 0, "cal_failed never set");
+    require(closed > 0, "the loop never closed");
+    double failed_after = loop.time() - closed;
+    report += format("band %.0f, cal_failed %.3f us after closing, vctrl %.3f V", logic.band, failed_after * 1e6,
+                     loop.vctrl());
+    require(logic.band == band, format("search ended on band %.0f", logic.band));
+    require(std::fabs(failed_after - lock_timeout) < 20e-9, "timeout is not 2 us");
+
+    for (int k = 0; k < 200; k++) {
+        loop.cycle();
+        watch();
+    }
+    require(!spine, "spine or lock flag raised");
+    require(logic.cal_failed && logic.hold && !logic.pfd_enable && !logic.gear && !logic.dcc_enable,
+            "loop not held open at VDD/2");
+    require(std::fabs(loop.vctrl() - fit.vdd / 2) < 5e-3, format("vctrl %.3f V while held", loop.vctrl()));
+    auto status = read_status(loop);
+    require(status.cal_failed && !status.locked && status.lock_count == 0, "status after the failure");
+    return report;
+}
+
+std::string slow_code0()
+{
+    std::string report;
+    Fit fit = vesband::slow_fit();
+    require(vesband::search_band(fit, 6e9) == 0, "slow fit does not put 6.0 GHz on code 0");
+    auto loop = locked_loop(fit, 24, report);
+    require(loop->ctrl().band == 0, "not on code 0");
+    hold_lock(*loop, 200);
+    return report;
+}
+
+std::string reset_mid_search()
+{
+    std::string report;
+    Fit fit = vesband::typical_fit();
+    ClosedLoop loop(fit);
+    auto& logic = loop.ctrl();
+    loop.cycles(4);
+    require(!loop.apb_write(ratio_address, 16), "ratio 16 answered pslverr");
+
+    // into the second trial
+    int strobes = 0;
+    bool strobe = false;
+    int waited = run_until(loop, [&] { return strobes >= 2 && logic.run; }, cycles_of(lock_budget), [&] {
+        if (logic.strobe && !strobe)
+            strobes++;
+        strobe = logic.strobe;
+    });
+    require(waited >= 0, "the search never reached its second trial");
+    report += format("reset at %.0f ns", loop.time() * 1e9);
+
+    logic.rst_n = 0;
+    logic.eval();
+    require(!logic.run && !logic.strobe && logic.cmp_reset && logic.restart && !logic.swap, "comparator controls in reset");
+    require(!logic.bias_enable && logic.hold && !logic.pfd_enable && !logic.gear && !logic.dcc_enable,
+            "loop controls in reset");
+    require(!logic.locked && !logic.cal_failed && logic.duty_code == 64 && logic.n == 24, "status in reset");
+    loop.cycles(3);
+    logic.rst_n = 1;
+    logic.eval();
+    double released = loop.time();
+
+    int locked = run_until(loop, [&] { return logic.locked != 0; }, cycles_of(lock_budget + lock_timeout));
+    require(locked >= 0, "no lock after the reset");
+    double lock_time = loop.time() - released;
+    report += format(", lock %.3f us after the release, band %.0f", lock_time * 1e6, logic.band);
+    require(lock_time <= lock_budget, "lock over budget");
+    require(logic.n == 24 && logic.band == vesband::search_band(fit, 6e9), "ratio or band after the reset");
+    return report;
+}
+
+// duty loop: the walk, then the code's range over the last 64 cycles and the spine duty
+struct DutyWalk {
+    int low;
+    int high;
+    int before_first_step;
+    double duty;
+};
+
+DutyWalk walk_duty(ClosedLoop& loop, int cycles)
+{
+    auto& logic = loop.ctrl();
+    int start = logic.duty_code;
+    int first_step = -1;
+    std::vector<int> codes;
+    for (int k = 0; k < cycles; k++) {
+        loop.cycle();
+        require(logic.dcc_enable, "spine disabled during the duty walk");
+        codes.push_back(logic.duty_code);
+        if (first_step < 0 && logic.duty_code != start)
+            first_step = k;
+    }
+    auto tail = codes.end() - dither_cycles;
+    double duty = 0;
+    for (int k = 0; k < dither_cycles; k++) {
+        loop.cycle();
+        duty += loop.spine_duty();
+    }
+    return {*std::min_element(tail, codes.end()), *std::max_element(tail, codes.end()), first_step,
+            duty / dither_cycles};
+}
+
+std::string duty_from(double input)
+{
+    std::string report;
+    auto loop = locked_loop(vesband::typical_fit(), 24, report, input);
+    auto walk = walk_duty(*loop, 800);
+    uint32_t register_code = loop->apb_read(duty_address);
+    report += format("; codes %.0f to %.0f over the last 64 cycles, spine duty %.2f %%", walk.low, walk.high,
+                     walk.duty * 100);
+    report += format(", first step %.0f cycles after the enable", walk.before_first_step + 1);
+    require(walk.high - walk.low <= 1, "dither wider than one step");
+    require(std::fabs(walk.duty - 0.5) <= 0.02, "spine duty outside 50 +-2 %");
+    require(walk.before_first_step + 1 >= 10, "code moved within 40 ns of the enable");
+    require(static_cast<int>(register_code) == loop->ctrl().duty_code, "DUTY register");
+    return report;
+}
+
+std::string duty_after_relock()
+{
+    std::string report;
+    auto loop = locked_loop(vesband::typical_fit(), 24, report, 0.4);
+    auto& logic = loop->ctrl();
+    auto settled = walk_duty(*loop, 800);
+
+    require(!loop->apb_write(ctrl_address, 0x3), "relock answered pslverr");
+    int dropped = run_until(*loop, [&] { return logic.dcc_enable == 0; }, 4);
+    require(dropped >= 0, "spine still on 4 cycles after the relock");
+    int code = logic.duty_code;
+    int waited = run_until(*loop, [&] { return logic.dcc_enable != 0; }, cycles_of(lock_budget + lock_timeout),
+                           [&] { require(logic.duty_code == code || logic.dcc_enable, "code moved with the spine off"); });
+    require(waited >= 0, "no relock");
+    int low = logic.duty_code, high = logic.duty_code;
+    for (int k = 0; k < 200; k++) {
+        loop->cycle();
+        low = std::min<int>(low, logic.duty_code);
+        high = std::max<int>(high, logic.duty_code);
+    }
+    auto walk = walk_duty(*loop, 400);
+    report += format("; after the relock codes %.0f to %.0f, dither %.0f", low, high, walk.high - walk.low);
+    report += format(", spine duty %.2f %%", walk.duty * 100);
+    require(low >= settled.low - 1 && high <= settled.high + 1, "code moved away after the relock");
+    require(walk.high - walk.low <= 1, "dither wider than one step");
+    require(std::fabs(walk.duty - 0.5) <= 0.02, "spine duty outside 50 +-2 %");
+    return report;
+}
+
+// a refused write answers pslverr and leaves the running loop alone
+std::string refused_write(uint32_t address, uint32_t data)
+{
+    std::string report;
+    auto loop = locked_loop(vesband::typical_fit(), 24, report);
+    auto& logic = loop->ctrl();
+    hold_lock(*loop, 50);
+    int band = logic.band;
+
+    require(loop->apb_write(address, data), "no pslverr");
+    require(!loop->apb_write(ctrl_address, 0x1), "a CTRL write after it answered pslverr");
+    hold_lock(*loop, 300);
+    auto status = read_status(*loop);
+    require(status.lock_count == 1 && logic.band == band && logic.n == 24, "the loop moved");
+    require(loop->apb_read(ratio_address) == 24, "RATIO reads back changed");
+    if (address == ratio_address)
+        require(status.ratio_refused, "ratio_refused not set");
+    else
+        require(!status.ratio_refused, "ratio_refused set by another address");
+    report += "; pslverr, lock held 300 cycles";
+    return report;
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    Verilated::commandArgs(argc, argv);
+
+    struct Case {
+        std::string name;
+        std::function<std::string()> run;
+    };
+    const std::vector<Case> cases = {
+        {"lock_3g0", [] { return lock_at(3.0); }},
+        {"lock_6g0", [] { return lock_at(6.0); }},
+        {"ratio_change_locked", ratio_change},
+        {"loss_and_relock", loss_and_relock},
+        {"target_above_bank", [] { return unreachable(0.6, 24, 0); }},
+        {"target_below_bank", [] { return unreachable(1.8, 12, 31); }},
+        {"slow_6g0_code0", slow_code0},
+        {"reset_mid_search", reset_mid_search},
+        {"duty_from_40", [] { return duty_from(0.40); }},
+        {"duty_from_60", [] { return duty_from(0.60); }},
+        {"duty_after_relock", duty_after_relock},
+        {"ratio_11_refused", [] { return refused_write(ratio_address, 11); }},
+        {"ratio_25_refused", [] { return refused_write(ratio_address, 25); }},
+        {"unknown_address", [] { return refused_write(unknown_address, 1); }},
+    };
+
+    int failures = 0;
+    for (const auto& test : cases) {
+        std::string result;
+        bool passed = false;
+        try {
+            result = test.run();
+            passed = true;
+        } catch (const std::exception& error) {
+            result = error.what();
+        }
+        failures += passed ? 0 : 1;
+        std::printf("%-22s %s: %s\n", test.name.c_str(), passed ? "pass" : "FAIL", result.c_str());
+        std::fflush(stdout);
+    }
+
+    std::printf("failures = %d\n", failures);
+    std::printf("cases = %zu\n", cases.size());
+    return 0;
+}

@@ -1,0 +1,379 @@
+#include "fit.hpp"
+#include "linear.hpp"
+#include "plant.hpp"
+#include "step.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <stdexcept>
+#include <string>
+
+using namespace vesband;
+
+namespace {
+
+int passed = 0, failed = 0;
+const double pi = 3.14159265358979323846;
+
+void check(bool ok, const std::string& name)
+{
+    if (ok) {
+        ++passed;
+    } else {
+        ++failed;
+        std::printf("FAIL %s\n", name.c_str());
+    }
+}
+
+void near(double got, double want, double tolerance, const std::string& name)
+{
+    bool ok = std::fabs(got - want) <= tolerance;
+    if (!ok)
+        std::printf("  %s: got %.12g, want %.12g\n", name.c_str(), got, want);
+    check(ok, name);
+}
+
+// must throw a runtime_error whose message holds the given text
+void throws(const std::function<void()>& body, const std::string& text, const std::string& name)
+{
+    std::string message;
+    try {
+        body();
+    } catch (const std::runtime_error& error) {
+        message = error.what();
+    }
+    if (message.find(text) == std::string::npos)
+        std::printf("  %s: message '%s' lacks '%s'\n", name.c_str(), message.c_str(), text.c_str());
+    check(message.find(text) != std::string::npos, name);
+}
+
+// a fit with a flat 6 GHz band 5 and no leakage, so that charges and edges have exact answers
+Fit flat_fit()
+{
+    Fit fit = typical_fit();
+    fit.leakage = 0.0;
+    fit.hold_error = 0.0;
+    fit.bands[5] = std::vector<double>(fit.levels.size(), 6e9);
+    return fit;
+}
+
+Controls running(int band, int ratio, bool pfd)
+{
+    Controls c;
+    c.bias_enable = true;
+    c.hold = false;
+    c.pfd_enable = pfd;
+    c.band = band;
+    c.icp_code = 31;
+    c.ratio = ratio;
+    c.restart = false;
+    return c;
+}
+
+void test_filter()
+{
+    Fit fit = flat_fit();
+    double c2 = fit.filter_c2();
+
+    // charge is conserved with hold open, and the resistor's drop settles to I R C1 / (C1 + C2)
+    Filter filter(fit);
+    filter.set(0.3, 0.3);
+    filter.drive(20e-6, false, false);
+    filter.advance(400e-9);
+    near(fit.c1 * filter.c1_node() + c2 * filter.vctrl(), (fit.c1 + c2) * 0.3 + 20e-6 * 400e-9, 1e-20,
+         "filter charge");
+    near(filter.vctrl() - filter.c1_node(), 20e-6 * fit.resistance * fit.c1 / (fit.c1 + c2), 1e-7,
+         "filter resistor drop");
+
+    // gear halves the drop
+    filter.set(0.3, 0.3);
+    filter.drive(20e-6, false, true);
+    filter.advance(400e-9);
+    near(filter.vctrl() - filter.c1_node(), 10e-6 * fit.resistance * fit.c1 / (fit.c1 + c2), 1e-7,
+         "gear resistor drop");
+
+    // hold settles both nodes on VDD/2 from the rail
+    filter.set(0.7, 0.0);
+    filter.drive(0.0, true, false);
+    filter.advance(2e-6);
+    near(filter.vctrl(), 0.35, 1e-9, "hold vctrl");
+    near(filter.c1_node(), 0.35, 1e-9, "hold c1 node");
+
+    // against a fine Euler walk, hold closed and a pump current
+    double v = 0.1, u = 0.5, dt = 1e-14;
+    filter.set(v, u);
+    filter.drive(-30e-6, true, false);
+    for (int k = 0; k < 500000; k++) {
+        double through = (v - u) / fit.resistance;
+        double dv = (-30e-6 - through) / c2;
+        double du = (through - (u - 0.35) / fit.hold_resistance) / fit.c1;
+        v += dv * dt;
+        u += du * dt;
+    }
+    near(filter.peek(5e-9), v, 1e-6, "filter against Euler, vctrl");
+    filter.advance(5e-9);
+    near(filter.c1_node(), u, 1e-6, "filter against Euler, c1 node");
+}
+
+void test_divider()
+{
+    Fit fit = flat_fit();
+    Plant plant(fit);
+    plant.preset(0.3, 0.3);
+    Controls c = running(5, 24, false);
+    c.restart = true;
+    plant.apply(c);
+    plant.advance(1.03e-9);
+
+    // release at 6.18 cycles: counting starts from the edge at 7
+    c.restart = false;
+    plant.apply(c);
+    int latency = static_cast<int>(fit.restart_latency(24));
+    double first = (7 + latency - 1) / 6e9 + fit.divider_delay;
+    plant.advance(first - 1e-12);
+    check(plant.divider_edges() == 0, "no divider edge before the restart latency");
+    plant.advance(first + 1e-12);
+    near(plant.last_divider_edge(), first, 1e-15, "first divider edge after restart");
+    plant.advance(first + 4e-9 + 1e-12);
+    near(plant.last_divider_edge() - first, 24 / 6e9, 1e-15, "divider period");
+    check(plant.divider_edges() == 2, "two divider edges");
+}
+
+// filter charge over one compared edge pair with the given error
+double cycle_charge(double error)
+{
+    Fit fit = flat_fit();
+    fit.pump_up[1] = 52e-6;
+    fit.pump_down[1] = 48e-6;
+    Plant plant(fit);
+    plant.preset(0.3, 0.3);
+    plant.apply(running(5, 24, true));
+    plant.place_divider(4e-9 + error);
+    double c2 = fit.filter_c2();
+    double before = fit.c1 * plant.c1_node() + c2 * plant.vctrl();
+    plant.advance(4e-9);
+    plant.reference_edge();
+    plant.advance(5e-9);
+    return fit.c1 * plant.c1_node() + c2 * plant.vctrl() - before;
+}
+
+void test_detector()
+{
+    // up for the error, both for the reset width
+    double overlap = (52e-6 - 48e-6) * typical_fit().reset_width;
+    near(cycle_charge(20e-12), 52e-6 * 20e-12 + overlap, 1e-19, "charge, divider late");
+    near(cycle_charge(-20e-12), -48e-6 * 20e-12 + overlap, 1e-19, "charge, divider early");
+
+    for (double error : {30e-12, -30e-12, 100e-12, -100e-12}) {
+        Fit fit = flat_fit();
+        Plant plant(fit);
+        plant.preset(0.3, 0.3);
+        plant.apply(running(5, 24, true));
+        plant.place_divider(4e-9 + error);
+        plant.advance(4e-9);
+        plant.reference_edge();
+        plant.advance(5e-9);
+        bool want = std::fabs(error) > fit.window;
+        check(plant.wide() == want, "wide at " + std::to_string(error * 1e12) + " ps");
+        near(plant.phase_error(), error, 1e-15, "phase error at " + std::to_string(error * 1e12) + " ps");
+    }
+}
+
+// one comparison of two four-cycle runs at VDD/2, as the search makes it
+bool compare(const Fit& fit, int band, int ratio)
+{
+    Plant plant(fit);
+    plant.preset(fit.vdd / 2, fit.vdd / 2);
+    Controls c = running(band, ratio, false);
+    c.hold = true;
+    c.cmp_reset = true;
+    plant.apply(c);
+    double t = 0.0;
+    auto step = [&](bool run, bool reset, bool strobe) {
+        c.run = run;
+        c.cmp_reset = reset;
+        c.strobe = strobe;
+        t += 4e-9;
+        plant.advance(t);
+        plant.reference_edge();
+        plant.apply(c);
+    };
+    step(false, false, false);
+    step(true, false, false);
+    for (int k = 0; k < 4; k++)
+        step(true, false, false);
+    step(false, false, false);
+    step(true, false, false);
+    for (int k = 0; k < 4; k++)
+        step(true, false, false);
+    step(false, false, false);
+    step(false, false, true);
+    return plant.faster();
+}
+
+void test_comparator()
+{
+    Fit fit = flat_fit();
+    fit.comparator_resolution = 0.001;
+    fit.comparator_offset = 0.0;
+    fit.bands[7] = std::vector<double>(fit.levels.size(), 6e9 * 1.03);
+    fit.bands[8] = std::vector<double>(fit.levels.size(), 6e9 * 0.97);
+    check(compare(fit, 7, 24), "comparator, divider 3% fast");
+    check(!compare(fit, 8, 24), "comparator, divider 3% slow");
+
+    // an offset above the difference turns the answer
+    fit.comparator_offset = 0.04;
+    check(!compare(fit, 7, 24), "comparator offset above a 3% difference");
+    fit.comparator_offset = -0.04;
+    check(compare(fit, 8, 24), "comparator offset below a -3% difference");
+}
+
+void test_duty()
+{
+    Fit fit = flat_fit();
+    Plant plant(fit, 0.4);
+    Controls c;
+    c.dcc_enable = true;
+    c.duty_code = fit.duty_centre;
+    plant.apply(c);
+    for (int k = 1; k <= 20; k++) {
+        plant.advance(k * 4e-9);
+        plant.reference_edge();
+    }
+    near(plant.spine_duty(), 0.4, 1e-12, "spine duty at the centre code");
+    check(!plant.duty_high(), "duty_high low at 40%");
+
+    c.duty_code = fit.duty_centre + 40;
+    plant.apply(c);
+    for (int k = 21; k <= 40; k++) {
+        plant.advance(k * 4e-9);
+        plant.reference_edge();
+    }
+    near(plant.spine_duty(), 0.4 + 40 * 0.003, 1e-12, "spine duty 40 codes up");
+    check(plant.duty_high(), "duty_high at 52%");
+
+    c.dcc_enable = false;
+    plant.apply(c);
+    near(plant.spine_duty(), 0.0, 0.0, "spine held low");
+}
+
+// Hand calculation. With C2 negligible and no sampling the loop is second order:
+// wn^2 = Icp Kvco / (N C1), zeta = R C1 wn / 2, w3dB = wn sqrt(1 + 2 z^2 + sqrt((1 + 2 z^2)^2 + 1)),
+// crossover wc^2 = (K^2 tz^2 + sqrt(K^4 tz^4 + 4 K^2)) / 2 with K = wn^2, and margin atan(wc tz).
+void test_linear()
+{
+    LoopPoint point;
+    point.pump = 12.6e-6;
+    point.resistance = 10e3;
+    point.c1 = 21e-12;
+    point.c2 = 1e-18;
+    point.gain = 3.5e9;
+    point.ratio = 24;
+    point.sampling = false;
+    auto figures = loop_figures(point);
+
+    double k = point.pump * point.gain / (point.ratio * point.c1);
+    double wn = std::sqrt(k);
+    double zeta = point.resistance * point.c1 * wn / 2;
+    double a = 1 + 2 * zeta * zeta;
+    double w3 = wn * std::sqrt(a + std::sqrt(a * a + 1));
+    double tz = point.resistance * point.c1;
+    double wc = std::sqrt((k * k * tz * tz + std::sqrt(k * k * k * k * tz * tz * tz * tz + 4 * k * k)) / 2);
+    near(figures.bandwidth_hz, w3 / (2 * pi), 0.01 * w3 / (2 * pi), "second-order bandwidth");
+    near(figures.crossover_hz, wc / (2 * pi), 0.01 * wc / (2 * pi), "second-order crossover");
+    near(figures.phase_margin_deg, std::atan(wc * tz) * 180 / pi, 0.2, "second-order phase margin");
+
+    // The design point: above the zero the gain is Icp Kvco R C1 / ((C1 + C2) N w), so the crossover
+    // is near 3.8 MHz, the margin atan(wc R C1) - atan(wc R C1 C2 / (C1 + C2)) - wc T / 2 about 64.9
+    // degrees, and the closed loop's -3 dB point near 1.5 times the crossover.
+    point.pump = 50e-6 * 0.16 / 0.5;
+    point.c2 = 0.87e-12;
+    point.gain = 3.5e9;
+    point.sampling = true;
+    figures = loop_figures(point);
+    double total = point.c1 + point.c2;
+    double hand_crossover = point.pump * point.gain * point.resistance * point.c1 / (total * point.ratio);
+    double tp = point.resistance * point.c1 * point.c2 / total;
+    double hand_margin = (std::atan(hand_crossover * tz) - std::atan(hand_crossover * tp) -
+                          hand_crossover * 2e-9) * 180 / pi;
+    near(figures.crossover_hz, hand_crossover / (2 * pi), 0.08 * hand_crossover / (2 * pi), "design crossover");
+    near(figures.phase_margin_deg, hand_margin, 2.0, "design phase margin");
+    double ratio = figures.bandwidth_hz / figures.crossover_hz;
+    check(ratio > 1.3 && ratio < 1.8, "design bandwidth near 1.5 times the crossover");
+
+    // twice the pump current moves both figures well outside those tolerances
+    point.pump *= 2;
+    auto doubled = loop_figures(point);
+    check(doubled.crossover_hz > 1.6 * figures.crossover_hz, "twice the pump, crossover");
+    check(std::fabs(doubled.bandwidth_hz - figures.bandwidth_hz) > 0.3 * figures.bandwidth_hz,
+          "twice the pump, bandwidth");
+}
+
+// Without leakage the event model and the linear sampled loop must agree closely; the comparison at
+// the agreement row's 20% must refuse the same response with the wrong sign or time scale.
+void test_step()
+{
+    Fit fit = typical_fit();
+    fit.leakage = 0.0;
+    auto table = std::vector<int>(band_count, 2);
+    auto setup = step_setup(fit, 6.0e9, table);
+    check(setup.band == search_band(fit, 6.0e9), "step band from the search");
+    near(fit.frequency(setup.band, setup.vctrl), 6.0e9, 1e3, "step starts locked");
+
+    const double error = 30e-12;
+    const int edges = 50;
+    auto model = model_step(fit, setup, error, edges);
+    auto linear = linear_step(loop_point(fit, setup.band, setup.pump_code, setup.ratio, setup.vctrl), error, edges);
+    near(model.front(), error, 1e-15, "step starts at the error");
+    double agreement = step_difference(model, linear, error);
+    if (agreement > 0.05)
+        std::printf("  model against linear: %.3f of the step\n", agreement);
+    check(agreement < 0.05, "event model within 5% of the linear loop");
+
+    std::vector<double> negated, slower, faster;
+    for (int k = 0; k < edges; k++) {
+        negated.push_back(-model[k]);
+        slower.push_back(model[k / 2]);
+        faster.push_back(model[std::min(edges - 1, 2 * k)]);
+    }
+    check(step_difference(negated, linear, error) > 0.2, "wrong sign fails");
+    check(step_difference(slower, linear, error) > 0.2, "twice as slow fails");
+    check(step_difference(faster, linear, error) > 0.2, "twice as fast fails");
+    throws([&] { step_difference(model, std::vector<double>(edges - 1, 0.0), error); }, "same length",
+           "responses of unequal length");
+}
+
+void test_fit_files()
+{
+    Fit fit = read_fit("tests/cases/model_fit.txt");
+    near(fit.frequency(5, 0.35), 6.047e9, 1e3, "fit file band 5 at 0.35 V");
+    near(fit.frequency(5, 0.275), 0.5 * (5.383e9 + 6.047e9), 1e3, "fit file interpolates");
+    near(fit.pump_current(31, true, false), 197.8e-6, 1e-12, "fit file pump");
+    near(fit.restart_latency(18), 8, 0, "fit file restart between two ratios");
+    near(fit.filter_c2(), 0.87e-12 + 2.031e-13, 1e-18, "varactor junction counted in C2");
+
+    throws([] { read_fit("tests/cases/no_such_fit.txt"); }, "cannot be read", "missing fit file");
+    throws([] { read_fit("tests/cases/model_fit_garbled.txt"); }, "is not a number", "garbled fit file");
+    throws([] { read_fit("tests/cases/model_fit_short.txt"); }, "lacks", "fit file without keys");
+    throws([] { read_fit("tests/cases/model_fit_band.txt"); }, "one frequency per level",
+           "band with a missing level");
+    throws([] { read_fit("tests/cases/garbled.txt"); }, "unknown key", "a waveform is not a fit");
+    throws([] { read_pump_table("tests/cases/garbled.txt"); }, "not a 'band code' line", "garbled pump table");
+}
+
+}
+
+int main()
+{
+    test_filter();
+    test_divider();
+    test_detector();
+    test_comparator();
+    test_duty();
+    test_linear();
+    test_step();
+    test_fit_files();
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed ? 1 : 0;
+}
