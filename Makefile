@@ -22,8 +22,9 @@ $(BUILD)/bin/measure_test: tests/measure_test.cpp $(measure_sources) $(measure_h
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Itools/measure -o $@ tests/measure_test.cpp $(measure_sources)
 
-test: tools
+test: tools $(BUILD)/bin/model_test
 	$(BUILD)/bin/measure_test
+	$(BUILD)/bin/model_test
 	bash tests/vmeas_cli.sh $(BUILD)/bin/vmeas tests/cases
 
 bands pfd cp pfdcp divider bias: tools
@@ -47,6 +48,65 @@ pump-table: tools
 loop-behavioural:
 	mkdir -p $(BUILD)/runs/loop_behavioural
 	cd $(BUILD)/runs/loop_behavioural && ngspice -b $(CURDIR)/benches/loop_behavioural.sp
+
+# control logic: lint, synthesis read, reset test and the bench closed around the model
+rtl_sources := rtl/vesband_ctrl.sv rtl/vesband_search.sv rtl/vesband_lock.sv rtl/vesband_regs.sv rtl/vesband_duty.sv
+logic_model_sources := model/loop.cpp model/plant.cpp model/fit.cpp
+
+.PHONY: lint synth-check logic-reset logic-bench
+
+rtl/vesband_pump_table.svh: benches/pump_table.txt tools/pump_table_sv.awk
+	awk -f tools/pump_table_sv.awk benches/pump_table.txt > $@.new
+	mv $@.new $@
+
+lint: rtl/vesband_pump_table.svh
+	verilator --lint-only -Wall -Irtl --top-module vesband_ctrl $(rtl_sources)
+
+synth-check: rtl/vesband_pump_table.svh
+	TMPDIR=/tmp yosys -q -p "read_slang -I rtl $(rtl_sources); hierarchy -check -top vesband_ctrl; synth -top vesband_ctrl; check -assert"
+
+logic-reset: rtl/vesband_pump_table.svh
+	@mkdir -p $(BUILD)/logic
+	iverilog -g2012 -Irtl -o $(BUILD)/logic/reset_tb.vvp tests/logic/reset_tb.sv $(rtl_sources)
+	vvp -n $(BUILD)/logic/reset_tb.vvp > $(BUILD)/logic/reset.log; status=$$?; cat $(BUILD)/logic/reset.log; \
+		[ $$status -eq 0 ] && grep -q '^reset_unknown_bits = [0-9]' $(BUILD)/logic/reset.log
+
+logic-bench: rtl/vesband_pump_table.svh
+	@mkdir -p $(BUILD)/logic
+	verilator --cc --exe --build -j 1 -Irtl --top-module vesband_ctrl --Mdir $(BUILD)/logic/bench \
+		-CFLAGS "-std=c++17 -O2 -I$(CURDIR)/model" -o vesband_logic_bench \
+		$(rtl_sources) $(CURDIR)/tests/logic/bench.cpp $(addprefix $(CURDIR)/,$(logic_model_sources))
+	$(BUILD)/logic/bench/vesband_logic_bench benches/pump_table.txt
+
+# event-driven model around the Verilated logic
+model_core := model/fit.cpp model/plant.cpp model/linear.cpp model/step.cpp
+model_headers := $(wildcard model/*.hpp)
+
+.PHONY: model grid step
+
+model: $(BUILD)/bin/vesband_model
+
+$(BUILD)/bin/model_test: tests/model_test.cpp $(model_core) $(model_headers)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Imodel -o $@ tests/model_test.cpp $(model_core)
+
+$(BUILD)/bin/vesband_model: model/main.cpp model/loop.cpp $(model_core) $(model_headers) $(rtl_sources) rtl/vesband_pump_table.svh
+	@mkdir -p $(@D) $(BUILD)/model
+	verilator --cc --exe --build -j 2 -Irtl --top-module vesband_ctrl --Mdir $(BUILD)/model/verilated \
+		-CFLAGS "-std=c++17 -O2 -I$(CURDIR)/model" -o vesband_model \
+		$(rtl_sources) $(addprefix $(CURDIR)/,model/main.cpp model/loop.cpp $(model_core))
+	cp $(BUILD)/model/verilated/vesband_model $@
+
+# every corner's model bench, then one table from the fits those runs wrote
+grid: tools $(BUILD)/bin/vesband_model
+	for corner in tt ss ff; do CORNER=$$corner bash benches/model.sh || exit 1; done
+	$(BUILD)/bin/vesband_model grid $(foreach corner,tt ss ff,--fit $(BUILD)/runs/model/$(corner)/fit.txt)
+
+# the whole transistor loop by hand, then the model's fit and step at the same corner, side by side
+step: tools $(BUILD)/bin/vesband_model
+	CORNER=$(CORNER) FOUT=$(FOUT) X=$(X) bash benches/loop_whole.sh
+	CORNER=$(CORNER) bash benches/model.sh
+	bash model/step_compare.sh $(BUILD)/runs/loop_whole/$(CORNER)/error.txt $(BUILD)/runs/model/$(CORNER)/fit.txt $(FOUT)
 
 clean:
 	rm -rf $(BUILD)

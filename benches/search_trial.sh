@@ -7,7 +7,6 @@ source "$ROOT/benches/loop_common.sh"
 # reference edge k of the source at 2 ns + k periods; the logic switches 0.1 ns after an edge
 PERIOD=4e-9
 FIRST=8
-LEAD_DEGREES=67.5
 started=$(date +%s)
 
 at_edge() {
@@ -32,16 +31,15 @@ pump=$(awk -v b="$band" '$1 == b { print $2 }' "$ROOT/benches/pump_table.txt")
 [ -n "$pump" ] || { echo "error: no pump code for band $band" >&2; exit 1; }
 latency=$(restart_latency)
 
-# the trial the logic runs: reset until edge 2, runs from edge 2 to 7 and 8 to 13, swap in the gap,
-# strobe at edge 13; the restart is released so that the divider's third edge leads edge 3 by the lead
+# the last trial as the logic runs it: restart in cycle 0, reset in cycles 0 and 1, runs of five cycles
+# from edges 2 and 8 with the swap between them, strobe from edge 13
+release=$(at_edge $((FIRST + 1)))
 reset_end=$(at_edge $((FIRST + 2)))
 run1_end=$(at_edge $((FIRST + 7)))
 run2_start=$(at_edge $((FIRST + 8)))
 strobe_at=$(at_edge $((FIRST + 13)))
 stop=$(at_edge $((FIRST + 14)))
-release=$(awk -v t="$(at_edge $((FIRST + 3)))" -v f="$code_half" -v n="$ratio" -v l="$latency" -v a=$LEAD_DEGREES \
-    'BEGIN { d = n / f; printf "%.6g", t - 0.1e-9 - a / 360 * 2 * d - 2 * d - l / f }')
-echo "band $band at $code_half Hz at VDD/2, restart released at $release s" >&2
+echo "band $band at $code_half Hz at VDD/2, divider restart $latency cycles" >&2
 
 {
     echo "band-search trial at $FOUT Hz, band $band"
@@ -90,10 +88,11 @@ DECK
 spice trial.sp
 "$VMEAS" until trial.txt "$stop"
 
-# the lead of the divider's edge before reference edge 3, in degrees of the halved period
-first_div=$("$VMEAS" edges trial.txt 'v(div)' --from "$release" | sed -n 3p)
+# the lead of the divider's last edge before reference edge 3, in degrees of the halved period
 ref3=$("$VMEAS" edges trial.txt 'v(ref)' --from "$(add "$(at_edge $((FIRST + 3)))" -1e-9)" | head -n 1)
-[ -n "$first_div" ] && [ -n "$ref3" ] || { echo "error: no divider or reference edge for the lead" >&2; exit 1; }
+[ -n "$ref3" ] || { echo "error: no reference edge for the lead" >&2; exit 1; }
+first_div=$("$VMEAS" edges trial.txt 'v(div)' --from "$release" --to "$ref3" | tail -n 1)
+[ -n "$first_div" ] || { echo "error: no divider edge before reference edge 3" >&2; exit 1; }
 period_ratio=$(awk -v f="$code_half" -v n="$ratio" -v r="$FREF" 'BEGIN { printf "%.5f", r * n / f }')
 awk -v d="$first_div" -v r="$ref3" -v f="$code_half" -v n="$ratio" \
     'BEGIN { printf "lead_deg = %.1f\n", (r - d) / (2 * n / f) * 360 }'

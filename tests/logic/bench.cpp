@@ -67,10 +67,12 @@ Status read_status(ClosedLoop& loop)
             static_cast<int>((word >> 24) & 255u)};
 }
 
+std::string table_path = "benches/pump_table.txt";
+
 // the per-band pump table the logic was generated from
 std::vector<int> pump_table()
 {
-    const std::string path = "benches/pump_table.txt";
+    const std::string& path = table_path;
     std::ifstream in(path);
     if (!in)
         throw Failure("cannot read " + path);
@@ -408,6 +410,156 @@ std::string duty_after_relock()
     return report;
 }
 
+// overrides replace the search and the table; a relock with the band override on skips the search
+std::string overrides()
+{
+    std::string report;
+    auto loop = locked_loop(vesband::typical_fit(), 24, report);
+    auto& logic = loop->ctrl();
+    const uint32_t override_address = 0x0C;
+    require(!loop->apb_write(override_address, (7u << 8) | 4u), "OVERRIDE answered pslverr");
+    require(!loop->apb_write(ctrl_address, 0xF), "CTRL answered pslverr");
+
+    bool searched = false;
+    int waited = run_until(*loop, [&] { return logic.dcc_enable == 0; }, 4);
+    require(waited >= 0, "no relock");
+    waited = run_until(*loop, [&] { return logic.locked != 0; }, cycles_of(lock_budget + lock_timeout),
+                       [&] { searched = searched || !logic.cmp_reset; });
+    require(waited >= 0, "no lock on the override");
+    report += format("; locked on band %.0f, pump code %.0f, vctrl %.3f V", logic.band, logic.icp_code, loop->vctrl());
+    require(!searched, "searched with the band override on");
+    require(logic.band == 4 && logic.icp_code == 7, "override not applied");
+    auto status = read_status(*loop);
+    require(status.band == 4 && status.pump == 7, "status band and pump");
+    return report;
+}
+
+std::string disable_and_enable()
+{
+    std::string report;
+    auto loop = locked_loop(vesband::typical_fit(), 24, report);
+    auto& logic = loop->ctrl();
+    require(!loop->apb_write(ctrl_address, 0x0), "CTRL answered pslverr");
+    int off = run_until(*loop, [&] { return !logic.bias_enable && !logic.dcc_enable && !logic.locked && !logic.pfd_enable; }, 4);
+    require(off >= 0, "still running 4 cycles after the disable");
+    loop->cycles(100);
+    require(!logic.bias_enable && !logic.dcc_enable, "turned on while disabled");
+
+    require(!loop->apb_write(ctrl_address, 0x1), "CTRL answered pslverr");
+    double enabled = loop->time();
+    int waited = run_until(*loop, [&] { return logic.locked != 0; }, cycles_of(lock_budget + lock_timeout));
+    require(waited >= 0, "no lock after the enable");
+    double lock_time = loop->time() - enabled;
+    report += format("; lock %.3f us after the enable", lock_time * 1e6);
+    require(lock_time <= lock_budget, "lock over budget");
+    return report;
+}
+
+// Search driven directly, with a comparator whose output is valid only while the strobe is high, as
+// the latch's is. A second pass inverts faster in each cycle that ends with the strobe falling, where
+// a sample would race the latch's precharge; the result must not change.
+struct Trace {
+    std::vector<int> restart, cmp_reset, run, swap, strobe, band, open;
+    int result = -1;
+};
+
+Trace direct_search(int target, const std::vector<int>& racing)
+{
+    Vvesband_ctrl logic;
+    Trace trace;
+    logic.rst_n = 0;
+    logic.clk = 0;
+    logic.psel = logic.penable = logic.pwrite = 0;
+    logic.paddr = 0;
+    logic.pwdata = 0;
+    logic.faster = logic.wide = logic.duty_high = 0;
+    logic.eval();
+    for (int k = 0; k < 4; k++) {
+        logic.clk = 1;
+        logic.eval();
+        logic.clk = 0;
+        logic.eval();
+    }
+    logic.rst_n = 1;
+
+    for (int k = 0; k < 1000 && trace.result < 0; k++) {
+        bool answer = logic.band <= target;
+        bool inverted = std::find(racing.begin(), racing.end(), k) != racing.end();
+        logic.faster = logic.strobe && (inverted ? !answer : answer);
+        logic.clk = 1;
+        logic.eval();
+        logic.clk = 0;
+        logic.eval();
+        trace.restart.push_back(logic.restart);
+        trace.cmp_reset.push_back(logic.cmp_reset);
+        trace.run.push_back(logic.run);
+        trace.swap.push_back(logic.swap);
+        trace.strobe.push_back(logic.strobe);
+        trace.band.push_back(logic.band);
+        trace.open.push_back(logic.hold && !logic.pfd_enable && logic.bias_enable);
+        if (logic.pfd_enable)
+            trace.result = logic.band;
+    }
+    require(trace.result >= 0, "the loop never closed");
+    return trace;
+}
+
+// every trial against its edges: reset in steps 0 and 1, runs [2, 2 + length) and [3 + length,
+// 3 + 2 length), swap from the gap, strobe from 3 + 2 length
+int check_trials(const Trace& trace, std::string& report)
+{
+    const int lengths[5] = {11, 8, 6, 5, 5};
+    // trials start two cycles before the comparator leaves reset
+    std::vector<int> starts;
+    for (size_t k = 2; k < trace.cmp_reset.size(); k++)
+        if (!trace.cmp_reset[k] && trace.cmp_reset[k - 1])
+            starts.push_back(static_cast<int>(k) - 2);
+    require(starts.size() == 5, format("%.0f trials", starts.size()));
+
+    int total = 0;
+    for (int trial = 0; trial < 5; trial++) {
+        int length = lengths[trial];
+        int strobe_step = 3 + 2 * length;
+        int last = strobe_step + 3;
+        int t0 = starts[trial];
+        for (int step = 0; step <= last; step++) {
+            size_t k = static_cast<size_t>(t0 + step);
+            require(k < trace.run.size(), "trace ends inside a trial");
+            bool run = (step >= 2 && step < 2 + length) || (step >= 3 + length && step < strobe_step);
+            bool reset = step < 2 || step > strobe_step + 2;
+            bool strobe = step >= strobe_step && step <= strobe_step + 2;
+            bool swap = step >= 2 + length;
+            bool restart = step == 0;
+            if (trace.run[k] != run || trace.cmp_reset[k] != reset || trace.strobe[k] != strobe ||
+                trace.swap[k] != swap || trace.restart[k] != restart)
+                throw Failure(format("trial %.0f step %.0f: run, reset, strobe, swap or restart wrong", trial, step));
+            require(trace.band[k] == trace.band[static_cast<size_t>(t0)], "band moved inside a trial");
+            require(trace.open[k], "loop not held open with the pump idle during a trial");
+        }
+        require(trace.band[static_cast<size_t>(t0)] != 0, "a trial at code 0");
+        total += last + 1;
+    }
+    report += format("5 trials in %.0f cycles", total);
+    return total;
+}
+
+std::string direct(int target)
+{
+    std::string report;
+    auto clean = direct_search(target, {});
+    check_trials(clean, report);
+
+    std::vector<int> racing;
+    for (size_t k = 1; k < clean.strobe.size(); k++)
+        if (clean.strobe[k - 1] && !clean.strobe[k])
+            racing.push_back(static_cast<int>(k));
+    auto raced = direct_search(target, racing);
+    report += format(", result %.0f, with the racing samples inverted %.0f", clean.result, raced.result);
+    require(clean.result == target, "wrong result");
+    require(raced.result == target, "a racing sample was used");
+    return report;
+}
+
 // a refused write answers pslverr and leaves the running loop alone
 std::string refused_write(uint32_t address, uint32_t data)
 {
@@ -436,12 +588,17 @@ std::string refused_write(uint32_t address, uint32_t data)
 int main(int argc, char** argv)
 {
     Verilated::commandArgs(argc, argv);
+    if (argc > 1 && argv[1][0] != '+')
+        table_path = argv[1];
 
     struct Case {
         std::string name;
         std::function<std::string()> run;
     };
     const std::vector<Case> cases = {
+        {"search_edges_22", [] { return direct(22); }},
+        {"search_result_31", [] { return direct(31); }},
+        {"search_result_0", [] { return direct(0); }},
         {"lock_3g0", [] { return lock_at(3.0); }},
         {"lock_6g0", [] { return lock_at(6.0); }},
         {"ratio_change_locked", ratio_change},
@@ -453,6 +610,8 @@ int main(int argc, char** argv)
         {"duty_from_40", [] { return duty_from(0.40); }},
         {"duty_from_60", [] { return duty_from(0.60); }},
         {"duty_after_relock", duty_after_relock},
+        {"band_and_pump_override", overrides},
+        {"disable_and_enable", disable_and_enable},
         {"ratio_11_refused", [] { return refused_write(ratio_address, 11); }},
         {"ratio_25_refused", [] { return refused_write(ratio_address, 25); }},
         {"unknown_address", [] { return refused_write(unknown_address, 1); }},
