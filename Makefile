@@ -4,11 +4,12 @@ BUILD := build
 CORNER ?= tt
 FOUT ?= 6.0e9
 X ?= 1
+JOBS ?= 4
 
 measure_sources := tools/measure/wave.cpp tools/measure/measure.cpp
 measure_headers := tools/measure/wave.hpp tools/measure/measure.hpp
 
-.PHONY: all tools test loop loop-runs bands pfd cp pfdcp divider bias dcc comparator pump-table loop-behavioural clean
+.PHONY: all tools test loop loop-runs bands pfd cp pfdcp divider bias dcc comparator pump-table loop-behavioural crossings clean
 
 all: tools
 
@@ -38,6 +39,10 @@ loop-runs: tools
 
 dcc comparator: tools
 	CORNER=$(CORNER) X=$(X) bash benches/$@_tt.sh
+
+# each block's shortest bench at the crossings of supply, temperature and passives, outside sign-off
+crossings: tools
+	JOBS=$(JOBS) bash benches/crossings.sh
 
 # the per-band pump table comes from the typical bands run
 pump-table: tools

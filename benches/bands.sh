@@ -25,9 +25,7 @@ settle_of() { awk -v s="$(stop_of "$1")" 'BEGIN { printf "%.4g", 0.45 * s }'; }
 {
     cat <<DECK
 vco bands at every code and control voltage
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.param mm_sigma=0
+$(deck_head)
 .option method=trap
 
 * the loads have their own supply, so i(vdd) is the oscillator alone
@@ -45,14 +43,12 @@ xdut vctrl band4 band3 band2 band1 band0 ck ckb ibias vdd 0 vco
 * divider first cell and dcc input on ck, one inverter on ckb
 * Each load output carries 2 fF for the gates behind it. A bare output is far faster than the
 * step, and trap then stops with a timestep too small at the fast corner.
-.subckt bench_inv a y supply fins=2
-Nn y a 0 0 nmos_lvt l=20n nfin={fins} asej={fins*fin_area} adej={fins*fin_area} psej={fins*fin_edge} pdej={fins*fin_edge}
-Np y a supply supply pmos_lvt l=20n nfin={fins} asej={fins*fin_area} adej={fins*fin_area} psej={fins*fin_edge} pdej={fins*fin_edge}
-Cy y 0 2f
-.ends
 xdivider ck divider_in vload bench_inv fins=2
 xdcc ck dcc_in vload bench_inv fins=4
 xckb ckb ckb_load vload bench_inv fins=2
+Cdivider_in divider_in 0 2f
+Cdcc_in dcc_in 0 2f
+Cckb_load ckb_load 0 2f
 
 * kick the ring out of its metastable point
 .ic v(xdut.ring0)=0 v(xdut.ring1)={vdd} v(xdut.ring2)=0

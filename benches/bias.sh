@@ -10,19 +10,13 @@ cycle=4e-9
 
 cat > bias.sp <<DECK
 * bias currents, half-supply reference and start-up
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.param mm_sigma=0
+$(deck_head)
 
 Vsupply vdd 0 {vdd}
-Vdrivers drive 0 {vdd}
 
-* reference through two inverters, on their own supply
+* reference through the bench driver, on its own supply
 Vclock clock_source 0 PULSE(0 {vdd} 1n 15p 15p 1.985n 4n)
-Nclock1n clock_mid clock_source 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
-Nclock1p clock_mid clock_source drive drive pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
-Nclock2n ref clock_mid 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
-Nclock2p ref clock_mid drive drive pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
+xclock clock_source ref vdrv bench_driver
 
 * enable rises once, through 1 kOhm
 Venable enable_source 0 PULSE(0 {vdd} $enable_at 15p 15p 1 2)
@@ -81,22 +75,13 @@ powerup_stop=150e-9
 powerup_final_from=120e-9
 cat > powerup.sp <<DECK
 * bias power-up from zero with the supply ramped
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.param mm_sigma=0
+$(deck_head)
 
 Vsupply vdd 0 PWL(0 0 $ramp {vdd})
-Vdrivers drive 0 {vdd}
 
-* reference through two inverters, running from the end of the ramp
-* An inverter node without a wire load stops ngspice at ff and -40 C where it overshoots the rail.
+* reference through the bench driver, running from the end of the ramp
 Vclock clock_source 0 PULSE(0 {vdd} $ramp 15p 15p 1.985n 4n)
-Nclock1n clock_mid clock_source 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
-Nclock1p clock_mid clock_source drive drive pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
-Nclock2n ref clock_mid 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
-Nclock2p ref clock_mid drive drive pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
-Cclock_mid clock_mid 0 {0.15f*wire_scale}
-Cref ref 0 {0.15f*wire_scale}
+xclock clock_source ref vdrv bench_driver
 
 Renable vdd enable 1k
 

@@ -40,19 +40,11 @@ write_deck() {
         'BEGIN { printf "pwl(0 0 %.5e 0 %.5e {vdd} %.5e {vdd} %.5e 0 %.5e 0 %.5e {vdd} %.5e {vdd} %.5e 0)", a, a + e, b, b + e, c, c + e, d, d + e }')
     cat > "$deck" <<DECK
 * period comparator, ratio $ratio, lead $lead degrees
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.param mm_sigma=0
-
-.subckt bench_inverter in out vdd vss fins=1
-Np out in vdd vdd pmos_lvt l=20n nfin={fins} asej={fins*fin_area} adej={fins*fin_area} psej={fins*fin_edge} pdej={fins*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
-Nn out in vss vss nmos_lvt l=20n nfin={fins} asej={fins*fin_area} adej={fins*fin_area} psej={fins*fin_edge} pdej={fins*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
-Cw_out out vss 0.3f
-.ends bench_inverter
+$(deck_head)
 
 * The supply ramps from zero and the run starts with uic, because the operating point of the
-* bistable window latches does not converge. Reset covers the first two cycles. The inverters
-* carry 0.3 fF, every node a 1 TOhm shunt, the strobe a 60 ps edge and the method is gear,
+* bistable window latches does not converge. Reset covers the first two cycles. Every node
+* carries a 1 TOhm shunt, the strobe a 60 ps edge and the method is gear,
 * against the time-step aborts seen at ff when the latch fires.
 .option rshunt=1e12 method=gear
 Vsupply vdd 0 pwl(0 0 0.5n {vdd})
@@ -61,10 +53,8 @@ Vground vss 0 0
 * clocks through two inverters
 Vref ref_source 0 pulse(0 {vdd} $(awk -v t=$first_edge -v e=$edge 'BEGIN { printf "%.5e", t - e / 2 }') $edge $edge $(awk -v p=$period -v e=$edge 'BEGIN { printf "%.5e", p / 2 - e }') $period)
 Vdiv div_source 0 pulse(0 {vdd} $div_delay $edge $edge $(awk -v p="$div_period" -v e=$edge 'BEGIN { printf "%.5e", p / 2 - e }') $div_period)
-Xref1 ref_source ref_mid vdd vss bench_inverter fins=2
-Xref2 ref_mid ref vdd vss bench_inverter fins=4
-Xdiv1 div_source div_mid vdd vss bench_inverter fins=2
-Xdiv2 div_mid div vdd vss bench_inverter fins=4
+xref ref_source ref vdrv bench_driver
+xdiv div_source div vdrv bench_driver
 
 * control bits from the logic through 1 kOhm
 Vreset reset_source 0 $(level_after "{vdd}" 0 "$reset_end")
@@ -84,7 +74,7 @@ Rhalf half_source vref 1k
 Xcomparator ref div swap run reset strobe faster ibias vref vdd vss period_comparator
 
 * synchroniser input in the logic
-Xsync faster faster_load vdd vss bench_inverter fins=1
+xsync faster faster_load vdrv bench_inv fins=1
 
 .tran 1p $stop 0 5p uic
 .control

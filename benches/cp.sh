@@ -18,9 +18,7 @@ levels() {
 {
     cat <<DECK
 * pump current over the control window
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.param mm_sigma=0
+$(deck_head)
 
 * The first Newton passes of an operating point can meet a singular matrix at a device's internal
 * thermal node (seen at ss and at ss cold), and any such warning fails the run, so each operating
@@ -113,9 +111,7 @@ for start in high low; do
     if [ $start = high ]; then level=$vdd; else level=0; fi
     cat > hold_$start.sp <<DECK
 * hold switch settling from the $start rail
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.param mm_sigma=0
+$(deck_head)
 
 Vsupply vdd 0 {vdd}
 Vground vss 0 0

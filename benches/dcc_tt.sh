@@ -17,24 +17,16 @@ write_deck() {
     done
     cat > "$name.sp" <<DECK
 dcc $name, input duty $duty %, code $code
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.param mm_sigma=0
+$(deck_head)
 
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
 
-* clock and reference through kit inverters
+* clock and reference through the bench driver
 Vck ck_source 0 pulse(0 {vdd} 20p 15p 15p $width $period)
-Nck1p ck_mid ck_source vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
-Nck1n ck_mid ck_source 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
-Nck2p ck ck_mid vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge} pdej={4*fin_edge}
-Nck2n ck ck_mid 0 0 nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge} pdej={4*fin_edge}
+xck ck_source ck vdrv bench_driver
 Vref ref_source 0 pulse(0 {vdd} 1n 15p 15p 1.985n $ref_period)
-Nref1p ref_mid ref_source vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
-Nref1n ref_mid ref_source 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
-Nref2p ref ref_mid vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge} pdej={4*fin_edge}
-Nref2n ref ref_mid 0 0 nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge} pdej={4*fin_edge}
+xref ref_source ref vdrv bench_driver
 
 * control bits
 Venable enable_source 0 $enable_source
@@ -45,8 +37,7 @@ Xdcc ck enable d6 d5 d4 d3 d2 d1 d0 ref spine duty_high ibias vdd 0 dcc
 
 * loads: spine and a logic input on the decision
 Cspine spine 0 50f
-Nload_p duty_load duty_high vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
-Nload_n duty_load duty_high 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
+xduty_load duty_high duty_load vdrv bench_inv fins=2
 
 $ic_line
 

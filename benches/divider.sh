@@ -19,25 +19,15 @@ run_ratio() {
     step=$(awk -v f="$freq" 'BEGIN { s = 1 / (50 * f); if (s > 2e-12) s = 2e-12; printf "%.4g", s }')
     cat > "$name.sp" <<DECK
 divider at $freq Hz, ratio $ratio
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.param mm_sigma=0
+$(deck_head)
 .option method=trap
 
 vdd vdd 0 {vdd}
 vdiv vdiv 0 {vdd}
-vhigh 1level 0 {vdd}
-vlow 0level 0 0
-
-.subckt bench_inv a y supply fins=2
-Nn y a 0 0 nmos_lvt l=20n nfin={fins} asej={fins*fin_area} adej={fins*fin_area} psej={fins*fin_edge} pdej={fins*fin_edge}
-Np y a supply supply pmos_lvt l=20n nfin={fins} asej={fins*fin_area} adej={fins*fin_area} psej={fins*fin_edge} pdej={fins*fin_edge}
-.ends
 
 * oscillator buffer
 vck ck_source 0 pulse(0 {vdd} 0 10p 10p $high $period)
-xck1 ck_source ck_mid vdd bench_inv fins=2
-xck2 ck_mid ck vdd bench_inv fins=4
+xck ck_source ck vdrv bench_driver
 
 * restart from the logic, released between clock edges
 vrestart restart_source 0 pwl(0 {vdd} $release {vdd} $(awk -v r="$release" 'BEGIN { print r + 15e-12 }') 0)

@@ -8,7 +8,7 @@ VMEAS=${VMEAS:-$ROOT/build/bin/vmeas}
 if [ -z "${SIGNOFF_HEADER:-}" ]; then
     CORNER=${CORNER:-tt}
     SIGNOFF_CORNER=$CORNER
-    SIGNOFF_DIR=${RUNS:-$ROOT/build/runs}/$BENCH/$CORNER
+    SIGNOFF_DIR=${RUNS:-$ROOT/build/runs}/$BENCH/${CROSSING:-$CORNER}
     rm -rf "$SIGNOFF_DIR"
     mkdir -p "$SIGNOFF_DIR"
     eval "$(awk -v want="$CORNER" '
@@ -24,10 +24,16 @@ if [ -z "${SIGNOFF_HEADER:-}" ]; then
             for (i = 1; i <= n; i++) { split(parts[i], kv, "="); gsub(/ /, "", kv[1]); gsub(/ /, "", kv[2]); print "SIGNOFF_" toupper(kv[1]) "=" kv[2] }
         }' "$ROOT/signoff/vesband.limits.toml")"
     [ -n "${SIGNOFF_VDD:-}" ] || { echo "error: corner $CORNER is not in signoff/vesband.limits.toml" >&2; exit 1; }
+
+    # a crossing takes the corner's process with its own supply, temperature or passives
+    SIGNOFF_VDD=${CROSS_VDD:-$SIGNOFF_VDD}
+    SIGNOFF_TEMP=${CROSS_TEMP:-$SIGNOFF_TEMP}
+    SIGNOFF_RES_SCALE=${CROSS_RES_SCALE:-$SIGNOFF_RES_SCALE}
+    SIGNOFF_CAP_SCALE=${CROSS_CAP_SCALE:-$SIGNOFF_CAP_SCALE}
     models=$PDK_ROOT/asap7/models/ngspice/7nm_$(echo "$SIGNOFF_PROCESS" | tr a-z A-Z).pm
     SIGNOFF_HEADER=$SIGNOFF_DIR/header.spice
     cat > "$SIGNOFF_HEADER" <<HEADER
-* $CORNER, by hand
+* ${CROSSING:-$CORNER}, by hand
 .include $models
 .option seed=1
 .temp $SIGNOFF_TEMP
@@ -56,6 +62,16 @@ set num_threads=1
 set ng_nomodcheck
 osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
 INIT
+
+# the first lines of every bench deck: corner, cells, bench cells, nominal devices
+deck_head() {
+    cat <<DECK
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/benches/bench_cells.sp
+.param mm_sigma=0
+DECK
+}
 
 # run one deck; a run that stops short of its end time is a failure
 spice() {

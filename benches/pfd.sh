@@ -23,14 +23,7 @@ write_deck() {
     }')
     cat > "$deck" <<DECK
 * pfd phase sweep
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.param mm_sigma=0
-
-.subckt bench_inverter in out vdd vss fins=1
-Np out in vdd vdd pmos_lvt l=20n nfin={fins} asej={fins*fin_area} adej={fins*fin_area} psej={fins*fin_edge} pdej={fins*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
-Nn out in vss vss nmos_lvt l=20n nfin={fins} asej={fins*fin_area} adej={fins*fin_area} psej={fins*fin_edge} pdej={fins*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
-.ends bench_inverter
+$(deck_head)
 
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
@@ -38,10 +31,8 @@ Vground vss 0 0
 * clocks through two inverters
 Vref ref_source 0 pulse(0 {vdd} $(awk -v t=$first_edge -v e=$edge 'BEGIN { printf "%.5e", t - e / 2 }') $edge $edge $(awk -v p=$period -v e=$edge 'BEGIN { printf "%.5e", p / 2 - e }') $period)
 Vdiv div_source 0 pwl(0 0$div_points)
-Xref1 ref_source ref_mid vdd vss bench_inverter fins=2
-Xref2 ref_mid ref vdd vss bench_inverter fins=4
-Xdiv1 div_source div_mid vdd vss bench_inverter fins=2
-Xdiv2 div_mid div vdd vss bench_inverter fins=4
+xref ref_source ref vdrv bench_driver
+xdiv div_source div vdrv bench_driver
 
 Xpfd ref div vdd up upb dn dnb wide vdd vss pfd
 
@@ -50,7 +41,7 @@ Ibias vdd ibias 10u
 Vforce force 0 {vdd/2}
 Vmeter vctrl force 0
 Xcp up upb dn dnb vdd vdd vdd vdd vdd vdd vctrl ibias vdd vss cp
-Xwide wide wide_load vdd vss bench_inverter fins=1
+xwide wide wide_load vdrv bench_inv fins=1
 
 * The dynamic nodes float at dc and the operating point does not converge, so the run starts from
 * zero with uic and the first cycle is left out.

@@ -63,14 +63,7 @@ write_deck() {
     }')
     cat > "$deck" <<DECK
 * pfd driving the pump into a held control voltage, every case in turn
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.param mm_sigma=0
-
-.subckt bench_inverter in out vdd vss fins=1
-Np out in vdd vdd pmos_lvt l=20n nfin={fins} asej={fins*fin_area} adej={fins*fin_area} psej={fins*fin_edge} pdej={fins*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
-Nn out in vss vss nmos_lvt l=20n nfin={fins} asej={fins*fin_area} adej={fins*fin_area} psej={fins*fin_edge} pdej={fins*fin_edge} delvtrand={agauss(0, mm_sigma, 1)}
-.ends bench_inverter
+$(deck_head)
 
 * supply ramp over 1 ns, every node from zero
 Vsupply vdd 0 pwl(0 0 1n {vdd})
@@ -85,10 +78,8 @@ Cbias_diode bias_diode vdd 0.3p
 * clocks through two inverters
 Vref ref_source 0 pulse(0 {vdd} $(awk -v t=$first_edge -v e=$edge 'BEGIN { printf "%.9e", t - e / 2 }') $edge $edge $(awk -v p=$period -v e=$edge 'BEGIN { printf "%.9e", p / 2 - e }') $period)
 Vdiv div_source 0 pwl(0 0$div_points)
-Xref1 ref_source ref_mid vdd vss bench_inverter fins=2
-Xref2 ref_mid ref vdd vss bench_inverter fins=4
-Xdiv1 div_source div_mid vdd vss bench_inverter fins=2
-Xdiv2 div_mid div vdd vss bench_inverter fins=4
+xref ref_source ref vdrv bench_driver
+xdiv div_source div vdrv bench_driver
 
 * static bits through 1 kOhm, enable rises at $enable_time
 Venable enable_source 0 pwl(0 0 $enable_time 0 $(awk -v t=$enable_time 'BEGIN { print t + 15e-12 }') {vdd})
@@ -112,7 +103,7 @@ Vmeter vctrl force 0
 
 Xpfd ref div enable up upb dn dnb wide vdd vss pfd
 Xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 gear vctrl ibias vdd vss cp
-Xwide wide wide_load vdd vss bench_inverter fins=1
+xwide wide wide_load vdrv bench_inv fins=1
 
 * The pfd's dynamic nodes float at dc, so the deck starts from zero with uic; the pump finds its own
 * operating point during the supply ramp and the 30 ns before the enable.
