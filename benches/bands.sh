@@ -26,7 +26,9 @@ settle_of() { awk -v s="$(stop_of "$1")" 'BEGIN { printf "%.4g", 0.45 * s }'; }
     cat <<DECK
 vco bands at every code and control voltage
 $(deck_head)
-.option method=trap
+* The vco's operating point meets "singular matrix" warnings under the default sparse solver in about
+* half the decks, moving with device order and names; KLU solves the same decks cleanly.
+.option method=trap klu
 
 * the loads have their own supply, so i(vdd) is the oscillator alone
 vdd vdd 0 {vdd}

@@ -91,7 +91,7 @@ wrong=0
 cases=0
 smallest=""
 for ratio in 0.99 1.01; do
-    for lead in 45 90; do
+    for lead in 45 90 120; do
         deck=case_${ratio/./}_$lead.sp
         write_deck "$deck" "$ratio" "$lead"
         spice "$deck"

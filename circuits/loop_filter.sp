@@ -2,8 +2,10 @@
 
 * filter
 Rzero vctrl c1_node {10k*res_scale} ; 10 kOhm: zero at a fifth of the 3.8 MHz crossover with C1
-C1 c1_node vss {21p*cap_scale} ; 21 pF: 24 times C2
-C2 vctrl vss {0.87p*cap_scale} ; 0.87 pF: pole at five times the crossover
+C1 c1_node vss {21p*cap_scale} ; 21 pF: 24 times C2 with the varactor junctions
+* The varactors' drain and source junctions in the vco sit on vctrl, 3 x 2120 fins x 2 sides x 0.0172 fF
+* or 0.219 pF at zero bias, and do not follow cap_scale. C2 is drawn short by that much.
+C2 vctrl vss {0.656p*cap_scale} ; 0.656 pF: 0.875 pF with the junctions, pole at five times the crossover
 
 * acquisition gear halves R
 Rgear vctrl gear_node {10k*res_scale} ; 10 kOhm: equal to Rzero

@@ -204,7 +204,8 @@ taken and the test or run that covers it. A finding whose part is not built yet 
        2% duty budget.
      - serious
      - One decision every 8 cycles, and the code frozen for 40 ns after ``dcc_enable`` rises.
-     - Not built yet: the logic bench's duty cases and the ``duty`` bench.
+     - Logic bench cases ``duty_from_40``, ``duty_from_60`` and ``duty_after_relock`` (final dither of
+       one step). Not built yet: the ``duty`` bench.
    * - DR-25
      - The bench table summed to 238 to 310 CPU-minutes.
      - serious
@@ -215,14 +216,14 @@ taken and the test or run that covers it. A finding whose part is not built yet 
      - A leftover extra trial at code 0 could refuse a valid 6.0 GHz request at ss.
      - serious
      - Removed. The 2 us lock timeout is the only failure test.
-     - Not built yet: the logic bench case at 6.0 GHz on the slow corner's fit.
+     - Logic bench cases ``slow_6g0_code0``, ``target_above_bank`` and ``target_below_bank``.
    * - DR-27
      - No circuit gives its transistors junction areas, and the bank's off state relied on that. With
        junctions code 0 falls from 8.39 to 4.67 GHz at tt.
      - serious
      - One junction rule for every instance, and a bank whose floating node carries only a switch's
        junction.
-     - Not built yet: every bench rerun with junction areas.
+     - Every bench runs with junction areas from the rule in the README's blocks section.
    * - DR-28
      - Every bank topology leaves a switch junction on the ring, which eats the 5% margin of code 0 at
        ss.

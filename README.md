@@ -128,9 +128,17 @@ time on eight cores. Its spec step took 1312 s, and the benches add up to about 
 
 `circuits/vesband.sp` wires the blocks as in the diagram, with `pfd_enable` to the detector and
 `dcc_enable` to the corrector. The duty corrector has one port beyond the plan's list, `ref`, which clocks
-its duty latch, so that `duty_high` is latched on the rising edge of the reference. No instance carries
-junction areas yet, so no junction capacitance is simulated; five 1 fF capacitors on the duty latch's
-shared nodes stand in for their diffusion until the junction rule is applied.
+its duty latch, so that `duty_high` is latched on the rising edge of the reference.
+
+Every transistor instance carries its source and drain junctions, because the kit's model cards give no
+default geometry. One rule serves the whole project. A fin's source or drain is the diffusion between its
+gate and the next one: half of the 54 nm contacted gate pitch less the 20 nm gate, so 17 nm along the fin,
+across the 27 nm fin pitch. Each side of an instance of K fins therefore gets `asej` = `adej` = K x 459e-18 m2
+and `psej` = `pdej` = K x 34 nm, the two 17 nm edges along the fin (the gate edge has its own term in the
+model, and the edges between neighbouring fins merge). With the model's default junction capacitances this
+is about 0.017 fF per fin and side at zero bias. The bench header defines the two figures (`fin_area`,
+`fin_edge`) and every instance line writes its own fin count into them. Shared diffusion between fingers is
+not counted, which errs on the heavy side.
 
 ## Tools
 

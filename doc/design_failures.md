@@ -65,6 +65,16 @@ Each entry is a failure met while building the design, with its cause and the fi
 | no DC operating point | the window latches are bistable | the bench starts with `uic` and a supply ramp |
 | ff transients abort with "timestep too small" when the latch fires | not found | gear integration, a node shunt and a slower strobe in the bench; one ff case still aborts |
 
+## Oscillator
+
+| failure | cause | fix |
+|---|---|---|
+| with junction areas code 0 at VDD/2 fell to 4.67 GHz at tt and 3.43 GHz at ss | each bank unit's own source and drain sat on the node that floats when its switch opens, so an open unit kept about a third of its capacitance | MOS units with their diffusion on ground and their gate behind an slvt transmission gate |
+| the first pass-gate bank reached only 4.69 GHz at ss for code 0 | the fixed load and the switches' ring-side junctions together outweighed the drive | the fixed load removed, the ring's drive raised from 180 to 220 fins |
+| the varactor bridged only 1.32 to 1.46 bank units over the 133 mV below VDD/2 | it was sized against the old, lighter ring | 2120 varactor fins against 182-fin units (ratio 11.65), 1.62 to 1.74 units at ss |
+| an open unit's gate drifted for about 2 ns after each band change | the gate floated behind the open pass gate | a 1-fin lvt clamp grounds the gate of every open unit |
+| about half the bands decks stopped on "singular matrix" warnings in the operating point, moving with device order and names | the default sparse solver meets a singular pivot during gmin stepping on the new bank | the bands deck and the oscillator's short decks use KLU, which solves the same decks with the same frequencies |
+
 ## Closed loop
 
 | failure | cause | fix |
@@ -103,3 +113,13 @@ Each entry is a failure met while building the design, with its cause and the fi
 | a sampler of two transmission-gate latches, master and slave, still stopped the deck at a 5 ps step (tt, 212 ns, an error of -60 ps at the window's edge) | most likely its feedback transmission gate, whose drain-source voltage changed sign as the latch resolved a sample taken on the data edge | six static nand gates, no pass gates |
 | the window fell by 5 to 10 ps with the static sampler (55, 65, 50 ps at tt, ss, ff) | its data passes two gates before the window edge, against one in the tspc stage | 21 kOhm in place of 19 kOhm in the window delay: 60, 70, 55 ps |
 | at a 2 ps maximum step the slope between adjacent errors scattered by 7%, 13% with the static sampler | the single-cycle charges move by up to 0.014 fC at 2 ps and 0.06 fC at 5 ps, against 0.05 fC for a 5 ps error step at code 0 | 1 ps (0.8 ps at ff, where 1 ps still stops short): at 1.25 ps tt and ss agree with 1 ps within 2%, but the largest slope at ff reads 1.23 against 1.12; open: about 550 CPU-seconds at tt and ss and 900 at ff, against 240 |
+
+## Control logic
+
+| failure | cause | fix |
+|---|---|---|
+| the search read the comparator's decision as the strobe fell | `faster` was sampled at the edge where the strobe fell, and the latch output precharges low with the strobe, a hold race through the analog side | the strobe stays high for three cycles and `faster` is sampled one edge before it falls |
+| a new ratio reached the divider three cycles before the loop opened, with the spine still running | `n` followed the register at once | `n` changes only while the loop is open |
+| an APB write in the cycle the internal reset released was acknowledged and lost | `pready` was combinational while the registers were still in reset | `pready` comes from a flip-flop, low in that cycle, and writes are taken only with it |
+| Icarus refused a conditional between two enumeration values | the language asks for an explicit cast there | an if-else |
+| runs of five cycles missed the second halved divider pulse in the first trials | a run must pass two pulses of the halved divider output, four divider periods, and the first trials meet period ratios up to 2.5 at ss | runs of 11, 8, 6, 5 and 5 cycles for the five trials, 105 cycles for the search |
