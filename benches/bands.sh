@@ -26,9 +26,7 @@ settle_of() { awk -v s="$(stop_of "$1")" 'BEGIN { printf "%.4g", 0.45 * s }'; }
     cat <<DECK
 vco bands at every code and control voltage
 $(deck_head)
-* The vco's operating point meets "singular matrix" warnings under the default sparse solver in about
-* half the decks, moving with device order and names; KLU solves the same decks cleanly.
-.option method=trap klu
+.option method=trap
 
 * the loads have their own supply, so i(vdd) is the oscillator alone
 vdd vdd 0 {vdd}
@@ -42,11 +40,11 @@ $(for bit in 4 3 2 1 0; do echo "Rband$bit band${bit}_source band$bit 1k"; done)
 
 xdut vctrl band4 band3 band2 band1 band0 ck ckb ibias vdd 0 vco
 
-* divider first cell and dcc input on ck, one inverter on ckb
+* divider first cell (5 gate fins) and dcc input (4) on ck as 6 and 4 gate fins, one inverter on ckb
 * Each load output carries 2 fF for the gates behind it. A bare output is far faster than the
 * step, and trap then stops with a timestep too small at the fast corner.
-xdivider ck divider_in vload bench_inv fins=2
-xdcc ck dcc_in vload bench_inv fins=4
+xdivider ck divider_in vload bench_inv fins=3
+xdcc ck dcc_in vload bench_inv fins=2
 xckb ckb ckb_load vload bench_inv fins=2
 Cdivider_in divider_in 0 2f
 Cdcc_in dcc_in 0 2f

@@ -70,6 +70,9 @@ deck_head() {
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/bench_cells.sp
 .param mm_sigma=0
+* 1 TOhm from every node to ground: the oscillator's bank and starving nodes otherwise meet "singular
+* matrix" warnings in about half the decks, moving with device order and names
+.option rshunt=1e12
 DECK
 }
 

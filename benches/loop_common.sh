@@ -81,8 +81,8 @@ vdd vdd 0 {vdd}
 vctrl vctrl 0 $control
 ibias vdd ibias $ring_bias
 xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias vdd 0 vco
-xdivider_in ck divider_in vdrv bench_inv fins=2
-xdcc_in ck dcc_in vdrv bench_inv fins=4
+xdivider_in ck divider_in vdrv bench_inv fins=3
+xdcc_in ck dcc_in vdrv bench_inv fins=2
 xckb_in ckb ckb_in vdrv bench_inv fins=2
 Cdivider_in divider_in 0 2f
 Cdcc_in dcc_in 0 2f
@@ -90,7 +90,7 @@ Cckb_in ckb_in 0 2f
 $(bits "$code" 5 band)
 * The first Newton passes of an operating point can meet a singular matrix at a device's thermal node
 * (seen at tt with the control at 0.339 V), so it goes straight to gmin stepping.
-.option noopiter gminsteps=20 klu
+.option noopiter gminsteps=20
 .ic v(xvco.ring0)=0 v(xvco.ring1)={vdd} v(xvco.ring2)=0
 .tran $step 4n 0 $step
 .control

@@ -56,7 +56,7 @@ xcomparator ref div swap run cmp_reset strobe faster ibias_cmp vref vdd 0 period
 
 * the duty corrector's inputs, which it would otherwise present
 Ndcc_in ibias_dcc ibias_dcc 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
-xdcc_ck ck dcc_ck vdrv bench_inv fins=1
+xdcc_ck ck dcc_ck vdrv bench_inv fins=2
 Cfaster faster 0 0.3f
 
 vref_source ref_source 0 pulse(0 {vdd} 2n 15p 15p 1.985n 4n)

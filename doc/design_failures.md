@@ -73,7 +73,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 | the first pass-gate bank reached only 4.69 GHz at ss for code 0 | the fixed load and the switches' ring-side junctions together outweighed the drive | the fixed load removed, the ring's drive raised from 180 to 220 fins |
 | the varactor bridged only 1.32 to 1.46 bank units over the 133 mV below VDD/2 | it was sized against the old, lighter ring | 2120 varactor fins against 182-fin units (ratio 11.65), 1.62 to 1.74 units at ss |
 | an open unit's gate drifted for about 2 ns after each band change | the gate floated behind the open pass gate | a 1-fin lvt clamp grounds the gate of every open unit |
-| about half the bands decks stopped on "singular matrix" warnings in the operating point, moving with device order and names | the default sparse solver meets a singular pivot during gmin stepping on the new bank | the bands deck and the oscillator's short decks use KLU, which solves the same decks with the same frequencies |
+| about half the decks with the new bank stopped on "singular matrix" warnings, in the operating point and in the transient, at the starving foot node or a unit's internal drain node, moving with device order and names; KLU did not cure it at ss | those nodes have no conductance to ground in some states of the bank | every bench deck carries `.option rshunt=1e12`, 1 TOhm from every node to ground |
 
 ## Closed loop
 
