@@ -5,8 +5,9 @@ source "$(dirname "$0")/lib.sh"
 source "$ROOT/benches/loop_common.sh"
 
 # reference edge k of the source at 2 ns + k periods; the logic switches 0.1 ns after an edge
+# The logic's first trial starts after 38 cycles of bias start and hold, and so does this one.
 PERIOD=4e-9
-FIRST=8
+FIRST=38
 started=$(date +%s)
 
 at_edge() {

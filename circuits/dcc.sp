@@ -216,13 +216,4 @@ Cw_duty_low duty_low vss {0.15f*wire_scale}
 Cw_sr_high sr_high vss {0.15f*wire_scale}
 Cw_sr_low sr_low vss {0.15f*wire_scale}
 
-* latch diffusion
-* No instance carries junction geometry, so with wire loads alone these nodes regenerated
-* in under a picosecond, faster than a loop deck's step can follow.
-Cd_latch_tail latch_tail vss {1f*cap_scale} ; 1 fF: diffusion of the tail drain and 32 input sources
-Cd_source_high source_high vss {1f*cap_scale} ; 1 fF: diffusion of 25 drains and sources
-Cd_source_low source_low vss {1f*cap_scale} ; 1 fF: as cd_source_high
-Cd_vote_high_n vote_high_n vss {1f*cap_scale} ; 1 fF: diffusion of 17 drains
-Cd_vote_low_n vote_low_n vss {1f*cap_scale} ; 1 fF: as cd_vote_high_n
-
 .ends dcc
