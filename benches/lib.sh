@@ -91,3 +91,21 @@ spice() {
         exit 1
     fi
 }
+
+# A deck whose operating point meets a "singular matrix" warning at one of the oscillator's internal
+# nodes under one solver set-up usually solves cleanly under another, and which one moves with the corner
+# and the code. The deck carries ".option noopiter gminsteps=20"; it is tried as written, then with the
+# Newton pass first, then with KLU. A replaced attempt's messages stay in its attempt log.
+spice_op() {
+    local deck=$1 variant
+    : > "${deck%.sp}.attempt.log"
+    for variant in "noopiter gminsteps=20" "gminsteps=20" "noopiter gminsteps=20 klu"; do
+        sed -i -E "s/^\.option (noopiter )?gminsteps=20( klu)?$/.option $variant/" "$deck"
+        if (spice "$deck") 2>> "${deck%.sp}.attempt.log"; then
+            return 0
+        fi
+        echo "$deck: no clean run with .option $variant" >&2
+    done
+    cat "${deck%.sp}.attempt.log" >&2
+    exit 1
+}

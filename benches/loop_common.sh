@@ -102,7 +102,7 @@ wrdata $name.txt $saved
 .end
 DECK
     } > "$name.sp"
-    spice "$name.sp"
+    spice_op "$name.sp"
     "$VMEAS" until "$name.txt" 4e-9
 }
 
