@@ -103,15 +103,17 @@ $(BUILD)/bin/vesband_model: model/main.cpp model/loop.cpp $(model_core) $(model_
 	cp $(BUILD)/model/verilated/vesband_model $@
 
 # every corner's model bench, then one table from the fits those runs wrote
+model_runs = $(or $(RUNS),$(CURDIR)/$(BUILD)/runs)
+
 grid: tools $(BUILD)/bin/vesband_model
 	for corner in tt ss ff; do CORNER=$$corner bash benches/model.sh || exit 1; done
-	$(BUILD)/bin/vesband_model grid $(foreach corner,tt ss ff,--fit $(BUILD)/runs/model/$(corner)/fit.txt)
+	$(BUILD)/bin/vesband_model grid $(foreach corner,tt ss ff,--fit $(model_runs)/model/$(corner)/fit.txt)
 
 # the whole transistor loop by hand, then the model's fit and step at the same corner, side by side
 step: tools $(BUILD)/bin/vesband_model
 	CORNER=$(CORNER) FOUT=$(FOUT) X=$(X) bash benches/loop_whole.sh
 	CORNER=$(CORNER) bash benches/model.sh
-	bash model/step_compare.sh $(BUILD)/runs/loop_whole/$(CORNER)/error.txt $(BUILD)/runs/model/$(CORNER)/fit.txt $(FOUT)
+	bash model/step_compare.sh $(model_runs)/loop_whole/$(CORNER)/error.txt $(model_runs)/model/$(CORNER)/fit.txt $(FOUT)
 
 clean:
 	rm -rf $(BUILD)

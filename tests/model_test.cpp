@@ -53,6 +53,7 @@ Fit flat_fit()
 {
     Fit fit = typical_fit();
     fit.leakage = 0.0;
+    fit.static_error = 0.0;
     fit.hold_error = 0.0;
     fit.bands[5] = std::vector<double>(fit.levels.size(), 6e9);
     return fit;
@@ -178,6 +179,23 @@ void test_detector()
         check(plant.wide() == want, "wide at " + std::to_string(error * 1e12) + " ps");
         near(plant.phase_error(), error, 1e-15, "phase error at " + std::to_string(error * 1e12) + " ps");
     }
+}
+
+// with the divider held, every reference edge pumps up, and the control node stops at the supply
+void test_rails()
+{
+    Fit fit = flat_fit();
+    Plant plant(fit);
+    plant.preset(0.3, 0.3);
+    Controls c = running(5, 24, true);
+    c.restart = true;
+    plant.apply(c);
+    for (int k = 1; k <= 200; k++) {
+        plant.advance(k * 4e-9);
+        plant.reference_edge();
+    }
+    near(plant.vctrl(), fit.vdd, 1e-3, "control node held at the supply");
+    check(plant.wide(), "wide with no divider edge");
 }
 
 // one comparison of two four-cycle runs at VDD/2, as the search makes it
@@ -316,6 +334,7 @@ void test_step()
 {
     Fit fit = typical_fit();
     fit.leakage = 0.0;
+    fit.static_error = 0.0;
     auto table = std::vector<int>(band_count, 2);
     auto setup = step_setup(fit, 6.0e9, table);
     check(setup.band == search_band(fit, 6.0e9), "step band from the search");
@@ -324,7 +343,8 @@ void test_step()
     const double error = 30e-12;
     const int edges = 50;
     auto model = model_step(fit, setup, error, edges);
-    auto linear = linear_step(loop_point(fit, setup.band, setup.pump_code, setup.ratio, setup.vctrl), error, edges);
+    auto point = loop_point(fit, setup.band, setup.pump_code, setup.ratio, setup.vctrl);
+    auto linear = linear_step(point, error, edges);
     near(model.front(), error, 1e-15, "step starts at the error");
     double agreement = step_difference(model, linear, error);
     if (agreement > 0.05)
@@ -342,6 +362,16 @@ void test_step()
     check(step_difference(faster, linear, error) > 0.2, "twice as fast fails");
     throws([&] { step_difference(model, std::vector<double>(edges - 1, 0.0), error); }, "same length",
            "responses of unequal length");
+
+    // extra charge at zero error settles the loop with the divider early by as much
+    fit.static_error = 10e-12;
+    near(model_step(fit, setup, error, 500).back(), -10e-12, 0.5e-12, "static error, divider early");
+    fit.static_error = 0.0;
+    fit.leakage = -50e-9;
+    double pump = 0.5 * (fit.pump_current(setup.pump_code, false, true) +
+                         fit.pump_current(setup.pump_code, false, false));
+    near(model_step(fit, setup, error, 500).back(), 50e-9 * 4e-9 / pump, 0.5e-12,
+         "leakage out of vctrl, divider late");
 }
 
 void test_fit_files()
@@ -369,6 +399,7 @@ int main()
     test_filter();
     test_divider();
     test_detector();
+    test_rails();
     test_comparator();
     test_duty();
     test_linear();

@@ -1,0 +1,570 @@
+#!/usr/bin/env bash
+BENCH=model
+CELLS="bias pfd cp loop_filter vco divider period_comparator"
+source "$(dirname "$0")/lib.sh"
+
+MODEL=${MODEL:-$ROOT/build/bin/vesband_model}
+[ -x "$MODEL" ] || { echo "error: $MODEL is not built (make model)" >&2; exit 1; }
+
+vdd=$SIGNOFF_VDD
+half=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
+
+# The detector's zero-error pulse comes from the settling runs at each corner and its window from the
+# pfd bench's 60 ps design value; this bench does not simulate the detector.
+case $SIGNOFF_CORNER in
+    tt) reset_width=49e-12 ;;
+    ss) reset_width=66e-12 ;;
+    ff) reset_width=39e-12 ;;
+    *) echo "error: no detector reset width for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
+esac
+window=60e-12
+
+# oscillator levels, and the codes measured at every level; the others are measured at VDD/2 alone
+levels="0.1 0.2 0.25 0.3 $half 0.4 0.45 0.5 0.6"
+curve_codes="0 2 4 8 12 16 24 31"
+restart_ratios="12 17 24"
+divider_hz=6e9
+
+# the value of an "echo NAME VALUE" line of a log, which must be there
+logged() {
+    local log=$1 name=$2
+    awk -v n="$name" '$1 == n && NF == 2 { value = $2; found = 1 } END { if (!found) exit 1; print value }' "$log" ||
+        { echo "error: no $name in $SIGNOFF_DIR/$log" >&2; exit 1; }
+}
+
+bits_of() {
+    awk -v code="$1" -v width="$2" -v v="$vdd" 'BEGIN {
+        for (k = width - 1; k >= 0; k--) printf "%s ", (int(code / 2 ^ k) % 2) * v
+    }'
+}
+
+common() {
+    cat <<DECK
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.param mm_sigma=0
+
+.subckt bench_inv a y supply fins=2
+Nn y a 0 0 nmos_lvt l=20n nfin={fins} asej={fins*fin_area} adej={fins*fin_area} psej={fins*fin_edge} pdej={fins*fin_edge}
+Np y a supply supply pmos_lvt l=20n nfin={fins} asej={fins*fin_area} adej={fins*fin_area} psej={fins*fin_edge} pdej={fins*fin_edge}
+.ends
+DECK
+}
+
+# Write a deck with each option set in turn until one runs clean. The kit's thermal nodes give singular
+# matrices and too-small steps erratically, at one corner or code and not the next, and one set or
+# another avoids them.
+run_with() {
+    local writer=$1 deck=$2 options
+    shift 2
+    for options in "$@"; do
+        "$writer" "$options" > "$deck"
+        if (spice "$deck") 2> attempt.log; then
+            return 0
+        fi
+        echo "$deck failed with .option $options" >&2
+    done
+    cat attempt.log >&2
+    exit 1
+}
+
+# filter, pump and hold at dc, every current from the bias block
+pump_deck() {
+    echo "filter, pump and hold at the corner"
+    common
+    cat <<DECK
+.option $1
+
+vdd vdd 0 {vdd}
+Rbias_enable bias_enable vdd 1k
+Vref_clock ref 0 0
+xbias bias_enable ref ibias_cp ibias_vco ibias_cmp ibias_dcc vref vdd 0 bias
+Vring ibias_vco ring_in 0
+Nring_in ring_in ring_in 0 0 nmos_lvt l=40n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge}
+Ncmp_in ibias_cmp ibias_cmp 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
+Ndcc_in ibias_dcc ibias_dcc 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
+
+* control bits through 1 kOhm
+$(for name in up upb dn dnb icp4 icp3 icp2 icp1 icp0 gear hold; do echo "V$name ${name}_source 0 0"; echo "R$name ${name}_source $name 1k"; done)
+
+xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 gear vctrl ibias_cp vdd 0 cp
+xfilter vctrl hold gear vref vdd 0 loop_filter
+Vforce force 0 {vdd/2}
+Vmeter vctrl force 0
+
+.control
+let value = @r.xfilter.rzero[resistance]
+echo "resistance $&value"
+let value = @c.xfilter.c1[capacitance]
+echo "c1 $&value"
+let value = @c.xfilter.c2[capacitance]
+echo "c2 $&value"
+alter Vupb $vdd
+alter Vdnb $vdd
+op
+let value = i(Vring)
+echo "ring_current $&value"
+let value = i(Vmeter)
+echo "leakage $&value"
+DECK
+    for direction in up down; do
+        for code in 0 31; do
+            for gear in 0 1; do
+                read -r b4 b3 b2 b1 b0 <<< "$(bits_of "$code" 5)"
+                if [ $direction = up ]; then on="alter Vup $vdd"$'\n'"alter Vupb 0"; sign=1
+                else on="alter Vdn $vdd"$'\n'"alter Vdnb 0"; sign=-1; fi
+                cat <<STEP
+alter Vup 0
+alter Vupb $vdd
+alter Vdn 0
+alter Vdnb $vdd
+$on
+alter Vicp4 $b4
+alter Vicp3 $b3
+alter Vicp2 $b2
+alter Vicp1 $b1
+alter Vicp0 $b0
+alter Vgear $(awk -v g="$gear" -v v="$vdd" 'BEGIN { print g * v }')
+op
+let value = $sign * i(Vmeter)
+echo "pump_${direction}_${code}_$gear \$&value"
+STEP
+            done
+        done
+    done
+    echo ".endc"
+    echo ".end"
+}
+run_with pump_deck pump.sp "rshunt=1e12" "noopiter gminsteps=20"
+
+resistance=$(logged pump.log resistance)
+c1=$(logged pump.log c1)
+c2=$(logged pump.log c2)
+ring_current=$(logged pump.log ring_current)
+leakage=$(logged pump.log leakage)
+pump() { logged pump.log "pump_$1"; }
+echo "filter $resistance Ohm, $c1 F, $c2 F; ring current $ring_current A; idle pump $leakage A into vctrl" >&2
+
+# hold: the R-C1 node with the pump idle, then with 10 uA more into vctrl
+hold_deck() {
+    echo "hold level and resistance"
+    common
+    cat <<DECK
+.option $1
+vdd vdd 0 {vdd}
+Rbias_enable bias_enable vdd 1k
+Vref_clock ref 0 0
+xbias bias_enable ref ibias_cp ibias_vco ibias_cmp ibias_dcc vref vdd 0 bias
+Nring_in ibias_vco ibias_vco 0 0 nmos_lvt l=40n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge}
+Ncmp_in ibias_cmp ibias_cmp 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
+Ndcc_in ibias_dcc ibias_dcc 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
+Rup up 0 1k
+Rdn dn 0 1k
+Rupb upb vdd 1k
+Rdnb dnb vdd 1k
+$(for bit in 4 3 2 1 0; do echo "Ricp$bit icp$bit 0 1k"; done)
+Rgear gear 0 1k
+Rhold hold vdd 1k
+xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 gear vctrl ibias_cp vdd 0 cp
+xfilter vctrl hold gear vref vdd 0 loop_filter
+Itest 0 vctrl 0
+.control
+op
+let value = v(xfilter.c1_node)
+echo "held $&value"
+alter Itest dc=10u
+op
+let value = v(xfilter.c1_node)
+echo "pushed $&value"
+.endc
+.end
+DECK
+}
+run_with hold_deck hold.sp "rshunt=1e12" "noopiter gminsteps=20"
+held=$(logged hold.log held)
+pushed=$(logged hold.log pushed)
+hold_error=$(awk -v h="$held" -v v="$half" 'BEGIN { printf "%.6g", h - v }')
+hold_resistance=$(awk -v h="$held" -v p="$pushed" 'BEGIN { printf "%.6g", (p - h) / 10e-6 }')
+echo "hold at $held V, $hold_resistance Ohm to the reference" >&2
+
+# the pump's charge per cycle at zero phase error, detector driving it at code 2 into VDD/2
+# The pump settles within three cycles of the enable; a first edge at 14 ns stopped the deck on a
+# too-small step at tt and ss, where the bias block is still starting.
+zero_code=2
+zero_enable=24e-9
+zero_first=26e-9
+zero_from=$(awk -v t="$zero_first" 'BEGIN { printf "%.6g", t + 3 * 4e-9 - 1e-9 }')
+zero_to=$(awk -v t="$zero_from" 'BEGIN { printf "%.6g", t + 3 * 4e-9 }')
+zero_stop=$(awk -v t="$zero_to" 'BEGIN { printf "%.6g", t + 0.5e-9 }')
+{
+    echo "pump charge at zero phase error"
+    common
+    cat <<DECK
+.option method=trap
+vdd vdd 0 pwl(0 0 1n {vdd})
+vdrv vdrv 0 {vdd}
+Rbias_enable bias_enable vdd 1k
+xbias bias_enable ref ibias_cp ibias_vco ibias_cmp ibias_dcc vref vdd 0 bias
+Nring_in ibias_vco ibias_vco 0 0 nmos_lvt l=40n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge}
+Ncmp_in ibias_cmp ibias_cmp 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
+Ndcc_in ibias_dcc ibias_dcc 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
+
+* reference and divider from the same edges, each through two inverters; the divider's high time is 330 ps
+vref_source ref_source 0 pulse(0 {vdd} $(awk -v t="$zero_first" 'BEGIN { printf "%.6g", t - 7.5e-12 }') 15p 15p 1.985n 4n)
+vdiv_source div_source 0 pulse(0 {vdd} $(awk -v t="$zero_first" 'BEGIN { printf "%.6g", t - 7.5e-12 }') 15p 15p 315p 4n)
+xref1 ref_source ref_mid vdrv bench_inv fins=2
+xref2 ref_mid ref vdrv bench_inv fins=4
+xdiv1 div_source div_mid vdrv bench_inv fins=2
+xdiv2 div_mid div vdrv bench_inv fins=4
+venable enable_source 0 pwl(0 0 $zero_enable 0 $(awk -v t="$zero_enable" 'BEGIN { print t + 15e-12 }') {vdd})
+Renable enable_source enable 1k
+$(read -r b4 b3 b2 b1 b0 <<< "$(bits_of $zero_code 5)"; for bit in 4 3 2 1 0; do eval "level=\$b$bit"; echo "vicp$bit icp$bit 0 $level"; done)
+Rgear gear 0 1k
+
+xpfd ref div enable up upb dn dnb wide vdd 0 pfd
+xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 gear vctrl ibias_cp vdd 0 cp
+xwide wide wide_load vdrv bench_inv fins=1
+Vforce force 0 pwl(0 0 1n {vdd/2})
+Vmeter vctrl force 0
+
+* The detector's dynamic nodes float at dc, so the deck starts from zero with uic and a supply ramp.
+.tran 1p $zero_stop 0 1p uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata zero.txt i(Vmeter)
+.endc
+.end
+DECK
+} > zero.sp
+spice zero.sp
+"$VMEAS" until zero.txt "$zero_stop" > /dev/null
+zero_current=$("$VMEAS" average zero.txt 'i(Vmeter)' --from "$zero_from" --to "$zero_to" | awk '$1 == "average" { print $3 }')
+[ -n "$zero_current" ] || { echo "error: no zero-error pump current" >&2; exit 1; }
+code_current=$(awk -v c=$zero_code -v a="$(pump up_0_0)" -v b="$(pump up_31_0)" -v d="$(pump down_0_0)" -v e="$(pump down_31_0)" \
+    'BEGIN { print 0.5 * (a + (b - a) * c / 31 + d + (e - d) * c / 31) }')
+static_error=$(awk -v i="$zero_current" -v l="$leakage" -v p="$code_current" 'BEGIN { printf "%.6g", (i - l) * 4e-9 / p }')
+echo "pump at zero error: $(awk -v i="$zero_current" 'BEGIN { printf "%.3f", i * 4e-9 * 1e15 }') fC a cycle, static error $(awk -v s="$static_error" 'BEGIN { printf "%.2f", s * 1e12 }') ps" >&2
+
+# oscillator: the ring on the bias block's current, loaded by the divider's and corrector's inputs
+# The step and run length follow the bands bench: 1/50 of the fastest period expected at the code,
+# eight periods of the slowest and at least 2.5 ns, frequency over the last 55%.
+step_of() { awk -v c="$1" 'BEGIN { printf "%.4g", (1 + 0.085 * c) / (50 * 12e9) }'; }
+stop_of() { awk -v c="$1" 'BEGIN { t = 8 * (1 + 0.07 * c) / 5.2e9; if (t < 2.5e-9) t = 2.5e-9; printf "%.4g", t }'; }
+# One deck a code, so that an option set that fails at one code costs only that code's runs.
+points_of() {
+    local code=$1 level
+    case " $curve_codes " in
+        *" $code "*) for level in $levels; do echo "$code:$level"; done ;;
+        *) echo "$code:$half" ;;
+    esac
+}
+ring_deck() {
+    echo "oscillator at code $ring_code"
+    common
+    cat <<DECK
+.option $1
+vdd vdd 0 {vdd}
+vload vload 0 {vdd}
+vctrl vctrl 0 {vdd/2}
+iring vdd ibias $ring_current
+$(read -r b4 b3 b2 b1 b0 <<< "$(bits_of "$ring_code" 5)"; for bit in 4 3 2 1 0; do eval "level=\$b$bit"; echo "vband$bit band${bit}_source 0 $level"; echo "Rband$bit band${bit}_source band$bit 1k"; done)
+xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias vdd 0 vco
+
+* divider first cell, corrector input and an inverter on ckb, each with 2 fF behind it
+xdivider_in ck divider_in vload bench_inv fins=2
+xdcc_in ck dcc_in vload bench_inv fins=4
+xckb_in ckb ckb_in vload bench_inv fins=2
+Cdivider_in divider_in 0 2f
+Cdcc_in dcc_in 0 2f
+Cckb_in ckb_in 0 2f
+.ic v(xvco.ring0)=0 v(xvco.ring1)={vdd} v(xvco.ring2)=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+DECK
+    for point in $(points_of "$ring_code"); do
+        level=${point#*:}
+        echo "alter vctrl dc=$level"
+        echo "tran $(step_of "$ring_code") $(stop_of "$ring_code") 0 $(step_of "$ring_code")"
+        echo "wrdata ring_${ring_code}_$level.txt v(ck)"
+        echo "destroy all"
+    done
+    echo ".endc"
+    echo ".end"
+}
+points=""
+for ring_code in $(seq 0 31); do
+    run_with ring_deck "ring_$ring_code.sp" "method=trap rshunt=1e12" "method=trap" "method=trap noopiter gminsteps=20"
+    points+="$(points_of "$ring_code" | tr '\n' ' ')"
+done
+: > curves.txt
+for point in $points; do
+    code=${point%%:*}
+    level=${point#*:}
+    wave=ring_${code}_$level.txt
+    stop=$(stop_of "$code")
+    "$VMEAS" until "$wave" "$stop" > /dev/null
+    freq=$("$VMEAS" freq "$wave" 'v(ck)' --from "$(awk -v s="$stop" 'BEGIN { print 0.45 * s }')" |
+        awk '$1 == "freq" { print $3 }')
+    [ -n "$freq" ] || { echo "error: no frequency from $wave" >&2; exit 1; }
+    echo "$code $level $freq" >> curves.txt
+done
+
+# Every code's curve: its own period at VDD/2 plus the period change from VDD/2 at each level, taken
+# between the nearest measured codes. The bank adds capacitance, so the period is close to affine in
+# the code and the varactor's share changes slowly; on the typical, slow and fast bands runs this
+# subset reproduced all 32 codes within 0.09% at 0.2, 0.5 V and VDD.
+band_lines=$(awk -v half="$half" -v levels="$levels" -v measured="$curve_codes" '
+    { f[$1, $2] = $3 }
+    END {
+        nl = split(levels, level, " ")
+        nm = split(measured, code, " ")
+        for (c = 0; c < 32; c++) {
+            line = "band " c
+            for (k = 1; k <= nl; k++) {
+                v = level[k]
+                if (!((c, half) in f)) { print "missing " c " " half; exit 1 }
+                for (m = 1; m < nm && code[m + 1] < c; m++);
+                a = code[m]; b = (c > a && m < nm) ? code[m + 1] : a
+                if (!((a, v) in f) || !((b, v) in f)) { print "missing " a " " b " " v; exit 1 }
+                da = 1 / f[a, v] - 1 / f[a, half]
+                db = 1 / f[b, v] - 1 / f[b, half]
+                shift = (a == b) ? da : da + (db - da) * (c - a) / (b - a)
+                line = line sprintf(" %.6e", 1 / (1 / f[c, half] + shift))
+            }
+            print line
+        }
+    }' curves.txt) || { echo "error: oscillator curves incomplete: $band_lines" >&2; exit 1; }
+
+# the ring's load on vctrl, from its current while the control ramps by 50 mV at code 8 from 0.3 V
+# The ring's dc current into vctrl is a thousandth of the varactors' charge swing a cycle, so it is
+# averaged over the whole cycles from 4 to 12 ns; shorter windows scattered by a factor of two at ff.
+varactor_deck() {
+    echo "ring load on vctrl"
+    common
+    cat <<DECK
+.option $1
+vdd vdd 0 {vdd}
+vload vload 0 {vdd}
+vctrl vctrl 0 pwl(0 0.3 12n 0.3 14n 0.35)
+iring vdd ibias $ring_current
+$(read -r b4 b3 b2 b1 b0 <<< "$(bits_of 8 5)"; for bit in 4 3 2 1 0; do eval "level=\$b$bit"; echo "vband$bit band$bit 0 $level"; done)
+xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias vdd 0 vco
+xdivider_in ck divider_in vload bench_inv fins=2
+xdcc_in ck dcc_in vload bench_inv fins=4
+xckb_in ckb ckb_in vload bench_inv fins=2
+Cdivider_in divider_in 0 2f
+Cdcc_in dcc_in 0 2f
+Cckb_in ckb_in 0 2f
+.ic v(xvco.ring0)=0 v(xvco.ring1)={vdd} v(xvco.ring2)=0
+.tran 2p 14n 0 2p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata varactor.txt i(vctrl) v(ck)
+.endc
+.end
+DECK
+}
+run_with varactor_deck varactor.sp "method=trap noopiter gminsteps=20" "method=trap" "method=trap rshunt=1e12"
+"$VMEAS" until varactor.txt 14e-9 > /dev/null
+varactor=$("$VMEAS" capacitance varactor.txt 'i(vctrl)' 'v(ck)' --from 10.5e-9 --to 12e-9 --at 12.4e-9 --until 13.6e-9 \
+    --slope 2.5e7 | awk '$3 > 0 { printf "%.4g", $3 }')
+[ -n "$varactor" ] || { echo "error: no capacitance from the ring's control node" >&2; exit 1; }
+
+# the ring's own dc current into vctrl, over whole cycles while the control is still
+cycle_edges=$("$VMEAS" edges varactor.txt 'v(ck)' --from 4e-9 --to 12e-9)
+ring_leakage=$("$VMEAS" average varactor.txt 'i(vctrl)' --from "$(echo "$cycle_edges" | head -n 1)" \
+    --to "$(echo "$cycle_edges" | tail -n 1)" | awk '$1 == "average" { print $3 }')
+[ -n "$ring_leakage" ] || { echo "error: no ring current on vctrl" >&2; exit 1; }
+echo "ring load on vctrl: $varactor F and $ring_leakage A" >&2
+
+# divider: ck edges from the restart's release to the first output edge, and the last one's delay
+period=$(awk -v f=$divider_hz 'BEGIN { printf "%.6g", 1 / f }')
+release=$(awk -v f=$divider_hz 'BEGIN { printf "%.6g", 6.3 / f }')
+divider_stop=$(awk -v f=$divider_hz 'BEGIN { printf "%.6g", 24.3 / f }')
+{
+    echo "divider restart"
+    common
+    cat <<DECK
+.option method=trap
+vdd vdd 0 {vdd}
+vdiv vdiv 0 {vdd}
+vck ck_source 0 pulse(0 {vdd} 0 10p 10p $(awk -v p="$period" 'BEGIN { printf "%.6g", p / 2 - 10e-12 }') $period)
+xck1 ck_source ck_mid vdd bench_inv fins=2
+xck2 ck_mid ck vdd bench_inv fins=4
+vrestart restart_source 0 pwl(0 {vdd} $release {vdd} $(awk -v r="$release" 'BEGIN { print r + 15e-12 }') 0)
+xrs1 restart_source restart_mid vdd bench_inv fins=1
+xrs2 restart_mid restart vdd bench_inv fins=1
+$(for bit in 4 3 2 1 0; do echo "Vn$bit n${bit}_source 0 0"; echo "Rn$bit n${bit}_source n$bit 1k"; done)
+xdut ck n4 n3 n2 n1 n0 restart div divb vdiv 0 divider
+xload1 div load1 vdd bench_inv fins=2
+xload2 div load2 vdd bench_inv fins=2
+xload3 divb load3 vdd bench_inv fins=1
+Cload1 load1 0 2f
+Cload2 load2 0 2f
+Cload3 load3 0 2f
+
+.control
+set wr_singlescale
+set wr_vecnames
+DECK
+    for ratio in $restart_ratios; do
+        read -r b4 b3 b2 b1 b0 <<< "$(bits_of "$ratio" 5)"
+        for bit in 4 3 2 1 0; do eval "echo \"alter Vn$bit dc=\$b$bit\""; done
+        # The dynamic nodes make the operating point unsolvable at the fast corner; restart sets the state.
+        echo "tran 2p $divider_stop 0 2p uic"
+        echo "wrdata restart_$ratio.txt v(ck) v(div) v(restart)"
+        echo "destroy all"
+    done
+    echo ".endc"
+    echo ".end"
+} > restart.sp
+spice restart.sp
+restart_pairs=""
+delays=""
+for ratio in $restart_ratios; do
+    wave=restart_$ratio.txt
+    "$VMEAS" until "$wave" "$divider_stop" > /dev/null
+    released=$("$VMEAS" edges "$wave" 'v(restart)' --falling | head -n 1)
+    first=$("$VMEAS" edges "$wave" 'v(div)' --from "$released" | head -n 1)
+    [ -n "$released" ] && [ -n "$first" ] || { echo "error: no divider edge after the restart at ratio $ratio" >&2; exit 1; }
+    edges=$("$VMEAS" edges "$wave" 'v(ck)' --from "$released" --to "$first")
+    count=$(echo "$edges" | grep -c .)
+    last=$(echo "$edges" | tail -n 1)
+    restart_pairs+=" $ratio $count"
+    delays+=" $(awk -v f="$first" -v l="$last" 'BEGIN { printf "%.6g", f - l }')"
+    echo "divider at ratio $ratio: first edge after $count ck edges, $(awk -v f="$first" -v l="$last" 'BEGIN { printf "%.1f", (f - l) * 1e12 }') ps after the last" >&2
+done
+divider_delay=$(echo $delays | awk '{ s = 0; for (k = 1; k <= NF; k++) s += $k; printf "%.6g", s / NF }')
+
+# comparator: latch input before the strobe at period ratios 0.99 and 1.01, 90 degree lead
+cmp_period=4e-9
+cmp_first=1e-9
+cmp_step=0.1e-9
+cmp_edge=15e-12
+at_edge() { awk -v t0=$cmp_first -v p=$cmp_period -v s=$cmp_step -v k="$1" 'BEGIN { printf "%.5e", t0 + k * p + s }'; }
+reset_end=$(at_edge 2)
+run1_end=$(at_edge 7)
+run2_start=$(at_edge 8)
+strobe_time=$(at_edge 13)
+cmp_stop=$(at_edge 14)
+level_after() {
+    awk -v a="$1" -v b="$2" -v t="$3" -v e="${4:-$cmp_edge}" 'BEGIN { printf "pwl(0 %s %.5e %s %.5e %s)", a, t, a, t + e, b }'
+}
+for ratio in 0.99 1.01; do
+    div_period=$(awk -v p=$cmp_period -v r="$ratio" 'BEGIN { printf "%.6e", p * r }')
+    div_delay=$(awk -v t0=$cmp_first -v p=$cmp_period -v d="$div_period" -v e=$cmp_edge \
+        'BEGIN { printf "%.6e", t0 + 3 * p - 90 / 360 * 2 * d - 2 * d - e / 2 }')
+    run_wave=$(awk -v a="$reset_end" -v b="$run1_end" -v c="$run2_start" -v d="$strobe_time" -v e=$cmp_edge \
+        'BEGIN { printf "pwl(0 0 %.5e 0 %.5e {vdd} %.5e {vdd} %.5e 0 %.5e 0 %.5e {vdd} %.5e {vdd} %.5e 0)", a, a + e, b, b + e, c, c + e, d, d + e }')
+    deck=comparator_${ratio/./}.sp
+    {
+        echo "period comparator at a period ratio of $ratio"
+        common
+        cat <<DECK
+* As in the comparator bench: the supply ramps and the run starts with uic because the window latches
+* have no operating point, with a 1 TOhm shunt on every node and gear against the latch's time-step aborts.
+.option rshunt=1e12 method=gear
+Vsupply vdd 0 pwl(0 0 0.5n {vdd})
+Vref ref_source 0 pulse(0 {vdd} $(awk -v t=$cmp_first -v e=$cmp_edge 'BEGIN { printf "%.5e", t - e / 2 }') $cmp_edge $cmp_edge $(awk -v p=$cmp_period -v e=$cmp_edge 'BEGIN { printf "%.5e", p / 2 - e }') $cmp_period)
+Vdiv div_source 0 pulse(0 {vdd} $div_delay $cmp_edge $cmp_edge $(awk -v p="$div_period" -v e=$cmp_edge 'BEGIN { printf "%.5e", p / 2 - e }') $div_period)
+xref1 ref_source ref_mid vdd bench_inv fins=2
+xref2 ref_mid ref vdd bench_inv fins=4
+xdiv1 div_source div_mid vdd bench_inv fins=2
+xdiv2 div_mid div vdd bench_inv fins=4
+Vreset reset_source 0 $(level_after "{vdd}" 0 "$reset_end")
+Vrun run_source 0 $run_wave
+Vswap swap_source 0 $(level_after 0 "{vdd}" "$run1_end")
+Vstrobe strobe_source 0 $(level_after 0 "{vdd}" "$strobe_time" 60e-12)
+Rreset reset_source reset 1k
+Rrun run_source run 1k
+Rswap swap_source swap 1k
+Rstrobe strobe_source strobe 1k
+Ibias vdd ibias 10u
+Vhalf half_source 0 {vdd/2}
+Rhalf half_source vref 1k
+xcomparator ref div swap run reset strobe faster ibias vref vdd 0 period_comparator
+xsync faster faster_load vdd bench_inv fins=1
+.tran 1p $cmp_stop 0 5p uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata ${deck%.sp}.txt v(faster) v(xcomparator.latchp) v(xcomparator.latchm)
+.endc
+.end
+DECK
+    } > "$deck"
+    spice "$deck"
+    wave=${deck%.sp}.txt
+    "$VMEAS" until "$wave" "$cmp_stop" > /dev/null
+    from=$(awk -v t="$strobe_time" 'BEGIN { printf "%.5e", t - 0.3e-9 }')
+    to=$(awk -v t="$strobe_time" 'BEGIN { printf "%.5e", t - 0.05e-9 }')
+    plus=$("$VMEAS" average "$wave" 'v(xcomparator.latchp)' --from "$from" --to "$to" | awk '{ print $3 }')
+    minus=$("$VMEAS" average "$wave" 'v(xcomparator.latchm)' --from "$from" --to "$to" | awk '{ print $3 }')
+    faster=$("$VMEAS" average "$wave" 'v(faster)' --from "$(awk -v t="$cmp_stop" 'BEGIN { print t - 0.5e-9 }')" --to "$cmp_stop" | awk '{ print $3 }')
+    want=$(awk -v r="$ratio" 'BEGIN { print (r < 1) ? 1 : 0 }')
+    got=$(awk -v f="$faster" -v v="$vdd" 'BEGIN { print (f > v / 2) ? 1 : 0 }')
+    [ "$got" = "$want" ] || { echo "error: the comparator reads faster = $got at a period ratio of $ratio" >&2; exit 1; }
+    signal=$(awk -v p="$plus" -v m="$minus" 'BEGIN { printf "%.6g", p - m }')
+    eval "signal_${ratio/./}=\$signal"
+    echo "comparator at a period ratio of $ratio: latch input $(awk -v s="$signal" 'BEGIN { printf "%.2f", s * 1e3 }') mV" >&2
+done
+
+# offset as a frequency difference: the latch input is linear in (f_div - f_ref) / f_ref = 1 / ratio - 1
+comparator_offset=$(awk -v a="$signal_099" -v b="$signal_101" 'BEGIN {
+    xa = 1 / 0.99 - 1; xb = 1 / 1.01 - 1
+    g = (a - b) / (xa - xb)
+    if (g <= 0) exit 1
+    printf "%.6g", xa - a / g
+}') || { echo "error: the comparator's latch input does not rise with the divider's frequency" >&2; exit 1; }
+echo "comparator offset: $(awk -v o="$comparator_offset" 'BEGIN { printf "%.3f", o * 100 }') % of the reference frequency" >&2
+
+# the fit; the comparator's resolution is the 1% that its sign row guarantees under mismatch
+{
+    echo "# model fit at $SIGNOFF_CORNER from the model bench"
+    echo "corner $SIGNOFF_CORNER"
+    echo "vdd $vdd"
+    echo "reference_hz 250e6"
+    echo "resistance $resistance"
+    echo "c1 $c1"
+    echo "c2 $c2"
+    echo "varactor $varactor"
+    echo "hold_resistance $hold_resistance"
+    echo "hold_error $hold_error"
+    echo "leakage $leakage"
+    echo "ring_leakage $ring_leakage"
+    echo "static_error $static_error"
+    echo "pump_up $(pump up_0_0) $(pump up_31_0)"
+    echo "pump_down $(pump down_0_0) $(pump down_31_0)"
+    echo "pump_up_gear $(pump up_0_1) $(pump up_31_1)"
+    echo "pump_down_gear $(pump down_0_1) $(pump down_31_1)"
+    echo "window $window"
+    echo "reset_width $reset_width"
+    echo "divider_delay $divider_delay"
+    echo "restart$restart_pairs"
+    echo "comparator_offset $comparator_offset"
+    echo "comparator_resolution 0.01"
+    echo "duty_step 0.003"
+    echo "duty_centre 64"
+    echo "duty_detector 2e-9"
+    echo "levels $levels"
+    echo "$band_lines"
+} > fit.txt
+
+# FIT_ONLY=1 stops here, for a bench that wants the fit alone
+if [ "${FIT_ONLY:-0}" = 1 ]; then
+    times > times.txt
+    echo "cpu_s = $(awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "%.0f", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' times.txt)"
+    exit 0
+fi
+
+"$MODEL" bench --fit fit.txt --pump-table "$ROOT/benches/pump_table.txt"
+
+times > times.txt
+echo "cpu_s = $(awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "%.0f", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' times.txt)"

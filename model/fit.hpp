@@ -1,0 +1,79 @@
+#pragma once
+
+#include <array>
+#include <string>
+#include <vector>
+
+namespace vesband {
+
+constexpr int band_count = 32;
+
+// Block parameters of one corner, in volts, amperes, ohms, farads and seconds. Pump currents are
+// magnitudes; leakage is the current into vctrl with the pump idle, ring_leakage the ring's own dc
+// current into vctrl, and static_error the pump's charge at zero phase error over its current
+// (positive leaves the divider early).
+struct Fit {
+    std::string corner;
+    double vdd = 0.7;
+    double reference_hz = 250e6;
+
+    // loop filter
+    double resistance = 10e3;
+    double c1 = 21e-12;
+    double c2 = 0.87e-12;
+    double varactor = 0.0;
+    double hold_resistance = 120.0;
+    double hold_error = 0.0;
+    double leakage = 0.0;
+    double ring_leakage = 0.0;
+    double static_error = 0.0;
+
+    // pump at VDD/2, codes 0 and 31, steps linear in between
+    std::array<double, 2> pump_up = {10e-6, 50e-6};
+    std::array<double, 2> pump_down = {10e-6, 50e-6};
+    std::array<double, 2> pump_up_gear = {40e-6, 200e-6};
+    std::array<double, 2> pump_down_gear = {40e-6, 200e-6};
+
+    // phase detector
+    double window = 60e-12;
+    double reset_width = 50e-12;
+
+    // divider
+    double divider_delay = 40e-12;
+    std::vector<int> restart_ratios;
+    std::vector<double> restart_cycles;
+
+    // period comparator, as a share of the reference frequency
+    double comparator_offset = 0.0;
+    double comparator_resolution = 0.01;
+
+    // duty corrector
+    double duty_step = 0.003;
+    int duty_centre = 64;
+    double duty_detector = 2e-9;
+
+    // oscillator: frequency of every band at each control level
+    std::vector<double> levels;
+    std::array<std::vector<double>, band_count> bands;
+
+    double frequency(int band, double vctrl) const;
+    double gain(int band, double vctrl) const;
+    double pump_current(int code, bool gear, bool up) const;
+    double restart_latency(int ratio) const;
+    double filter_c2() const { return c2 + varactor; }
+};
+
+Fit read_fit(const std::string& path);
+void write_fit(const Fit& fit, const std::string& path);
+void check_fit(const Fit& fit, const std::string& where);
+
+Fit typical_fit();
+Fit slow_fit();
+
+// the code a binary search at VDD/2 ends on, with an ideal comparator
+int search_band(const Fit& fit, double target_hz);
+
+// control voltage at which the band runs at the target, on the fitted curve
+double locked_vctrl(const Fit& fit, int band, double target_hz);
+
+}

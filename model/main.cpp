@@ -1,0 +1,267 @@
+#include "Vvesband_ctrl.h"
+#include "fit.hpp"
+#include "linear.hpp"
+#include "loop.hpp"
+#include "step.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstring>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+using namespace vesband;
+
+namespace {
+
+const char* usage =
+    "usage: vesband_model COMMAND --fit FILE [options]\n"
+    "  step     --error S --duration S --frequency HZ: phase error against time after a phase step from\n"
+    "           lock, at the band the search picks and its table pump code (--pump-table FILE);\n"
+    "           --ring-leakage A replaces the ring's dc current into vctrl, 0 for a behavioural ring\n"
+    "  linear   --frequency HZ: crossover, bandwidth and phase margin at the searched band's locked vctrl\n"
+    "  grid     search and lock from reset at 3.0 to 6.0 GHz in 250 MHz steps, one table row each;\n"
+    "           --fit may be given once per corner\n"
+    "  bench    grid, then the figures of the model bench, with the linear loop at 3 and 6 GHz\n";
+
+const uint32_t ratio_address = 0x04;
+const double settle_time = 2e-6;
+const double lock_limit = 5e-6;
+const int window_cycles = 50;
+
+struct Options {
+    std::string command;
+    std::vector<std::string> fits;
+    std::map<std::string, double> values;
+    std::string pump_table = "benches/pump_table.txt";
+
+    double value(const std::string& name, double otherwise) const
+    {
+        auto found = values.find(name);
+        return found == values.end() ? otherwise : found->second;
+    }
+};
+
+Options parse(int argc, char** argv)
+{
+    if (argc < 2)
+        throw std::runtime_error(usage);
+    Options options;
+    options.command = argv[1];
+    for (int k = 2; k < argc; k++) {
+        std::string word = argv[k];
+        if (word.rfind("--", 0) != 0 || k + 1 >= argc)
+            throw std::runtime_error("unexpected argument '" + word + "'\n" + usage);
+        std::string name = word.substr(2);
+        std::string text = argv[++k];
+        if (name == "fit") {
+            options.fits.push_back(text);
+        } else if (name == "pump-table") {
+            options.pump_table = text;
+        } else if (name == "error" || name == "duration" || name == "frequency" || name == "ring-leakage") {
+            char* end = nullptr;
+            double number = std::strtod(text.c_str(), &end);
+            if (end == text.c_str() || *end != '\0' || !std::isfinite(number))
+                throw std::runtime_error("--" + name + " needs a number, not '" + text + "'");
+            options.values[name] = number;
+        } else {
+            throw std::runtime_error("unknown option --" + name + "\n" + usage);
+        }
+    }
+    if (options.fits.empty())
+        throw std::runtime_error("--fit FILE is needed\n" + std::string(usage));
+    return options;
+}
+
+struct GridPoint {
+    double target = 0.0;
+    int band = 0;
+    int pump_code = 0;
+    bool locked = false;
+    bool failed = false;
+    double lock_time = 0.0;
+    double vctrl = 0.0;
+    double wander = 0.0;
+};
+
+// from reset: the ratio written right after the release, then run until lock and 2 us beyond
+GridPoint search_and_lock(const Fit& fit, double target)
+{
+    GridPoint point;
+    point.target = target;
+    int ratio = static_cast<int>(std::lround(target / fit.reference_hz));
+
+    ClosedLoop loop(fit);
+    auto& logic = loop.ctrl();
+    if (ratio != 24 && loop.apb_write(ratio_address, ratio))
+        throw std::runtime_error("the logic refused ratio " + std::to_string(ratio));
+
+    while (!logic.locked && !logic.cal_failed && loop.time() - loop.release_time() < lock_limit)
+        loop.cycle();
+    point.failed = logic.cal_failed;
+    point.locked = logic.locked;
+    point.lock_time = loop.time() - loop.release_time();
+    point.band = logic.band;
+    point.pump_code = logic.icp_code;
+    if (!point.locked)
+        return point;
+
+    int cycles = static_cast<int>(std::lround(settle_time * fit.reference_hz));
+    double sum = 0.0, low = 1.0, high = -1.0;
+    for (int k = 0; k < cycles; k++) {
+        loop.cycle();
+        if (k >= cycles - window_cycles) {
+            sum += loop.vctrl();
+            low = std::min(low, loop.phase_error());
+            high = std::max(high, loop.phase_error());
+        }
+    }
+    point.locked = logic.locked;
+    point.vctrl = sum / window_cycles;
+    point.wander = high - low;
+    return point;
+}
+
+std::vector<GridPoint> grid(const Fit& fit)
+{
+    std::vector<GridPoint> points;
+    for (int step = 0; step <= 12; step++)
+        points.push_back(search_and_lock(fit, 3.0e9 + step * 250e6));
+    return points;
+}
+
+void print_grid(const Fit& fit, const std::vector<GridPoint>& points, FILE* out)
+{
+    for (const auto& p : points) {
+        std::fprintf(out, "%6.3f  %-6s %4d %4d  ", p.target * 1e-9, fit.corner.c_str(), p.band, p.pump_code);
+        if (p.locked)
+            std::fprintf(out, "%7.4f %8.3f %8.2f\n", p.vctrl, p.lock_time * 1e6, p.wander * 1e12);
+        else
+            std::fprintf(out, "%7s %8s %8s  %s\n", "-", "-", "-", p.failed ? "calibration failed" : "no lock");
+    }
+}
+
+const char* grid_header = "# GHz   corner band pump   vctrl_V  lock_us  wander_ps\n";
+
+int run_step(const Options& options)
+{
+    Fit fit = read_fit(options.fits.front());
+    fit.ring_leakage = options.value("ring-leakage", fit.ring_leakage);
+    double error = options.value("error", 30e-12);
+    double duration = options.value("duration", 200e-9);
+    double target = options.value("frequency", 6.0e9);
+    auto setup = step_setup(fit, target, read_pump_table(options.pump_table));
+    int edges = static_cast<int>(std::floor(duration * fit.reference_hz)) + 1;
+    auto errors = model_step(fit, setup, error, edges);
+    std::printf("# model, corner %s, %.4g GHz, band %d, pump code %d, vctrl %.4f V, step %.2f ps\n",
+                fit.corner.c_str(), target * 1e-9, setup.band, setup.pump_code, setup.vctrl, error * 1e12);
+    std::printf("# time_ns error_ps (divider minus reference, from the first compared edge)\n");
+    for (int k = 0; k < edges; k++)
+        std::printf("%.4f %.3f\n", k / fit.reference_hz * 1e9, errors[k] * 1e12);
+    return 0;
+}
+
+int run_linear(const Options& options)
+{
+    Fit fit = read_fit(options.fits.front());
+    double target = options.value("frequency", 6.0e9);
+    auto setup = step_setup(fit, target, read_pump_table(options.pump_table));
+    auto point = loop_point(fit, setup.band, setup.pump_code, setup.ratio, setup.vctrl);
+    auto figures = loop_figures(point);
+    std::printf("band = %d\npump_code = %d\nvctrl_v = %.4f\nkvco_ghz_per_v = %.4f\n", setup.band,
+                setup.pump_code, setup.vctrl, point.gain * 1e-9);
+    std::printf("crossover_mhz = %.4f\nbandwidth_mhz = %.4f\nphase_margin_deg = %.3f\n",
+                figures.crossover_hz * 1e-6, figures.bandwidth_hz * 1e-6, figures.phase_margin_deg);
+    return 0;
+}
+
+int run_grid(const Options& options)
+{
+    std::printf("%s", grid_header);
+    for (const auto& path : options.fits) {
+        Fit fit = read_fit(path);
+        print_grid(fit, grid(fit), stdout);
+    }
+    return 0;
+}
+
+// The linear figures use the band, pump code and locked vctrl that the closed loop reached. An
+// unlocked grid point counts as a lock time of the whole run and gives no control voltage.
+int run_bench(const Options& options)
+{
+    Fit fit = read_fit(options.fits.front());
+    auto points = grid(fit);
+    std::fprintf(stderr, "%s", grid_header);
+    print_grid(fit, points, stderr);
+
+    double vctrl_low = 1e9, vctrl_high = -1e9, slowest = 0.0;
+    int unlocked = 0;
+    for (const auto& p : points) {
+        if (!p.locked) {
+            unlocked++;
+            slowest = std::max(slowest, lock_limit);
+            continue;
+        }
+        vctrl_low = std::min(vctrl_low, p.vctrl);
+        vctrl_high = std::max(vctrl_high, p.vctrl);
+        slowest = std::max(slowest, p.lock_time);
+    }
+
+    double bandwidth_low = 1e12, bandwidth_high = 0.0, margin_low = 1e9;
+    bool linear_done = true;
+    for (const auto& p : {points.front(), points.back()}) {
+        if (!p.locked) {
+            linear_done = false;
+            continue;
+        }
+        int ratio = static_cast<int>(std::lround(p.target / fit.reference_hz));
+        auto point = loop_point(fit, p.band, p.pump_code, ratio, p.vctrl);
+        auto figures = loop_figures(point);
+        std::fprintf(stderr, "%.2f GHz: band %d, pump code %d, %.4f V, Kvco %.3f GHz/V, pump %.2f uA, "
+                             "crossover %.3f MHz, bandwidth %.3f MHz, phase margin %.2f deg\n",
+                     p.target * 1e-9, p.band, p.pump_code, p.vctrl, point.gain * 1e-9, point.pump * 1e6,
+                     figures.crossover_hz * 1e-6, figures.bandwidth_hz * 1e-6, figures.phase_margin_deg);
+        bandwidth_low = std::min(bandwidth_low, figures.bandwidth_hz);
+        bandwidth_high = std::max(bandwidth_high, figures.bandwidth_hz);
+        margin_low = std::min(margin_low, figures.phase_margin_deg);
+    }
+
+    if (unlocked < static_cast<int>(points.size())) {
+        std::printf("vctrl_min_v = %.4f\n", vctrl_low);
+        std::printf("vctrl_max_v = %.4f\n", vctrl_high);
+    }
+    std::printf("lock_time_us = %.4f\n", slowest * 1e6);
+    std::printf("grid_unlocked = %d\n", unlocked);
+    if (linear_done) {
+        std::printf("bandwidth_min_mhz = %.4f\n", bandwidth_low * 1e-6);
+        std::printf("bandwidth_max_mhz = %.4f\n", bandwidth_high * 1e-6);
+        std::printf("phase_margin_min_deg = %.3f\n", margin_low);
+    } else {
+        std::fprintf(stderr, "error: 3.0 or 6.0 GHz did not lock, so the linear loop has no operating point\n");
+    }
+    return 0;
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    try {
+        Options options = parse(argc, argv);
+        if (options.command == "step")
+            return run_step(options);
+        if (options.command == "linear")
+            return run_linear(options);
+        if (options.command == "grid")
+            return run_grid(options);
+        if (options.command == "bench")
+            return run_bench(options);
+        throw std::runtime_error("unknown command '" + options.command + "'\n" + usage);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "error: %s\n", error.what());
+        return 1;
+    }
+}

@@ -1,0 +1,28 @@
+#pragma once
+
+#include "fit.hpp"
+
+#include <string>
+#include <vector>
+
+namespace vesband {
+
+struct StepSetup {
+    int band = 0;
+    int pump_code = 0;
+    int ratio = 24;
+    double vctrl = 0.0;
+};
+
+// the pump table file: one "band code" line per band, '#' comments
+std::vector<int> read_pump_table(const std::string& path);
+
+// the band that the search picks at VDD/2, its table pump code and the locked control voltage
+StepSetup step_setup(const Fit& fit, double target_hz, const std::vector<int>& pump_table);
+
+// Phase error (divider minus reference) at each reference edge from the first compared one, which
+// carries the given error. The plant starts in lock with both filter nodes at the locked control
+// voltage, the loop closed in its normal gear.
+std::vector<double> model_step(const Fit& fit, const StepSetup& setup, double error, int edges);
+
+}
