@@ -123,3 +123,12 @@ Each entry is a failure met while building the design, with its cause and the fi
 | an APB write in the cycle the internal reset released was acknowledged and lost | `pready` was combinational while the registers were still in reset | `pready` comes from a flip-flop, low in that cycle, and writes are taken only with it |
 | Icarus refused a conditional between two enumeration values | the language asks for an explicit cast there | an if-else |
 | runs of five cycles missed the second halved divider pulse in the first trials | a run must pass two pulses of the halved divider output, four divider periods, and the first trials meet period ratios up to 2.5 at ss | runs of 11, 8, 6, 5 and 5 cycles for the five trials, 105 cycles for the search |
+
+## Model
+
+| failure | cause | fix |
+|---|---|---|
+| the pump and hold decks of the model bench stopped at the bias block's reference node at ff under gmin stepping | the node had no path to ground in the stepping's first states | the shared 1 TOhm shunt on every bench node |
+| a pump deck with the detector's first edge at 14 ns stopped on a too-small step at tt and ss | the edge met the bias block's start-up | the first edge moved to 26 ns |
+| at loop close the divider's first edge comes 7 oscillator cycles, about 1.2 ns, after the reference edge that releases it, and the detector enabled at that edge sees the divider first: a 2.7 to 2.8 ns down pulse in gear and a 150 mV dip of the control voltage with the typical fit | the restart latency is not compensated | open; the acquisition gear pulls it in and the model locks within 1.12 to 1.32 us at every grid frequency and corner |
+| at tt the 3.0 GHz band sits 3% above the bandwidth's lower limit (3.59 MHz) | band 21 runs 0.56% slow at VDD/2, inside the comparator's 1% resolution, so the search keeps it and the loop locks above VDD/2, where the gain is 0.77 GHz/V | open; a finer comparator resolution or a pump table that allows for the upper half of the band |
