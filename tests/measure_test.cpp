@@ -164,6 +164,29 @@ void test_average_and_flatness()
     throws([&] { largest_distance(t, low_first, supply, 0.5, {0, 5e-9}); }, "distance: window past the data fails");
 }
 
+void test_harmonic()
+{
+    std::vector<double> t;
+    std::vector<double> sine;
+    std::vector<double> pulses;
+    std::vector<double> second;
+    for (int i = 0; i <= 8000; ++i) {
+        double time = i * 1e-12;
+        t.push_back(time);
+        sine.push_back(3.0 * std::sin(2 * M_PI * 250e6 * time + 0.4) + 1.0);
+        pulses.push_back(std::fmod(time, 4e-9) < 1e-9 ? 2.0 : 0.0);
+        second.push_back(std::cos(2 * M_PI * 500e6 * time));
+    }
+    near(harmonic_amplitude(t, sine, 250e6, {0, 8e-9}), 3.0, 1e-4, "harmonic: sine amplitude, offset ignored");
+    near(harmonic_amplitude(t, sine, 250e6, {2e-9, 6e-9}), 3.0, 1e-4, "harmonic: one period from any start");
+    near(harmonic_amplitude(t, pulses, 250e6, {0, 8e-9}), 4.0 / M_PI * std::sin(M_PI / 4), 2e-3,
+         "harmonic: quarter-duty pulses");
+    near(harmonic_amplitude(t, second, 250e6, {0, 8e-9}), 0.0, 1e-4, "harmonic: second harmonic is not the first");
+    near(harmonic_amplitude(t, second, 500e6, {0, 8e-9}), 1.0, 1e-4, "harmonic: second harmonic at its own frequency");
+    throws([&] { harmonic_amplitude(t, sine, 250e6, {0, 5e-9}); }, "harmonic: part of a period fails");
+    throws([&] { harmonic_amplitude(t, sine, 250e6, {0, 9e-9}); }, "harmonic: window past the data fails");
+}
+
 void test_phase()
 {
     double tref = 4e-9;
@@ -430,6 +453,7 @@ int main()
     test_edges();
     test_counts_and_pulses();
     test_average_and_flatness();
+    test_harmonic();
     test_phase();
     test_correction();
     test_cycle_charges();

@@ -36,6 +36,8 @@ expect "delay rising to falling" 3.1e-10 1e-15 "$vmeas" delay "$cases/clock.txt"
 expect "power at 0.7 V" 1.134e-3 1e-12 "$vmeas" power "$cases/clock.txt" 'i(vdd)' --vdd 0.7 --from 1.1e-9 --to 2.1e-9
 expect "average current" -1.62e-3 1e-12 "$vmeas" average "$cases/clock.txt" 'i(vdd)' --from 1.1e-9 --to 2.1e-9
 expect "distance of the current from a third of the clock" 0.23633333 1e-6 "$vmeas" distance "$cases/clock.txt" 'i(vdd)' 'v(ck)' --share 0.3333333333 --from 1.1e-9 --to 2.1e-9
+expect "fundamental of the 31% clock" 0.3686 2e-3 "$vmeas" harmonic "$cases/clock.txt" 'v(ck)' --at 1e9 --from 1e-9 --to 3e-9
+refuse "a harmonic over part of a period" "$vmeas" harmonic "$cases/clock.txt" 'v(ck)' --at 1e9 --from 1e-9 --to 2.5e-9
 refuse "distance without its second signal" "$vmeas" distance "$cases/clock.txt" 'i(vdd)' --from 1.1e-9 --to 2.1e-9
 refuse "a run short of its end" "$vmeas" until "$cases/clock.txt" 4e-9
 refuse "a missing column" "$vmeas" freq "$cases/clock.txt" 'v(div)'

@@ -163,6 +163,41 @@ double average(const std::vector<double>& time, const std::vector<double>& value
     return area / (window.to - window.from);
 }
 
+double harmonic_amplitude(const std::vector<double>& time, const std::vector<double>& value, double frequency,
+                          Window window)
+{
+    if (window.from < time.front() || window.to > time.back() || window.to <= window.from || frequency <= 0)
+        throw MeasureError("harmonic: the window is not inside the data");
+    double periods = (window.to - window.from) * frequency;
+    if (periods < 0.999 || std::abs(periods - std::round(periods)) > 1e-6 * periods)
+        throw MeasureError("harmonic: the window is not a whole number of periods");
+
+    std::vector<double> t = {window.from};
+    for (double sample : time)
+        if (sample > window.from && sample < window.to)
+            t.push_back(sample);
+    t.push_back(window.to);
+
+    // the samples are joined by straight lines, and each piece is integrated exactly
+    double w = 2 * M_PI * frequency;
+    double in_phase = 0;
+    double quadrature = 0;
+    for (size_t i = 1; i < t.size(); ++i) {
+        double h = t[i] - t[i - 1];
+        if (h <= 0)
+            continue;
+        double a = interpolate(time, value, t[i - 1]);
+        double b = interpolate(time, value, t[i]);
+        double slope = (b - a) / h;
+        double wa = w * (t[i - 1] - window.from);
+        double wb = w * (t[i] - window.from);
+        in_phase += (b * std::sin(wb) - a * std::sin(wa)) / w + slope * (std::cos(wb) - std::cos(wa)) / (w * w);
+        quadrature += (a * std::cos(wa) - b * std::cos(wb)) / w + slope * (std::sin(wb) - std::sin(wa)) / (w * w);
+    }
+    double span = window.to - window.from;
+    return 2 / span * std::hypot(in_phase, quadrature);
+}
+
 double largest_distance(const std::vector<double>& time, const std::vector<double>& a, const std::vector<double>& b,
                         double share, Window window)
 {

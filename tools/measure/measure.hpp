@@ -25,6 +25,9 @@ std::vector<double> pulse_widths(const std::vector<double>& rising, const std::v
 double delay(const std::vector<double>& from_edges, const std::vector<double>& to_edges, double after);
 double average(const std::vector<double>& time, const std::vector<double>& value, Window window);
 double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at);
+// amplitude of the component at the given frequency over a window of whole periods
+double harmonic_amplitude(const std::vector<double>& time, const std::vector<double>& value, double frequency,
+                          Window window);
 // largest |a - share * b| over the window, the samples and both window ends
 double largest_distance(const std::vector<double>& time, const std::vector<double>& a, const std::vector<double>& b,
                         double share, Window window);

@@ -20,6 +20,7 @@ const char* usage =
     "  pulse FILE SIG           high pulse widths in s, one a line\n"
     "  delay FILE A B           first A edge from --from to the next B edge, s (--from-falling, --to-falling)\n"
     "  average FILE SIG         time average over --from .. --to\n"
+    "  harmonic FILE SIG        amplitude at --at HZ over --from .. --to, whole periods\n"
     "  distance FILE A B        largest |A - --share * B| over --from .. --to\n"
     "  power FILE CURRENT       mean of -current * --vdd over --from .. --to, W\n"
     "  phase FILE REF DIV OSC   --cycles N --ratio N: wander, mean phase, frequency error, count errors\n"
@@ -239,6 +240,12 @@ int run(const Options& options)
             print("power", -mean * options.value("vdd"));
         else
             print("average", mean);
+        return 0;
+    }
+    if (command == "harmonic") {
+        need(options, 3);
+        Window window{options.value("from"), options.value("to")};
+        print("harmonic", harmonic_amplitude(wave.scale(), wave.column(options.words[2]), options.value("at"), window));
         return 0;
     }
     if (command == "distance") {
