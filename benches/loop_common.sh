@@ -88,8 +88,7 @@ Cdivider_in divider_in 0 2f
 Cdcc_in dcc_in 0 2f
 Cckb_in ckb_in 0 2f
 $(bits "$code" 5 band)
-* The first Newton passes of an operating point can meet a singular matrix at a device's thermal node
-* (seen at tt with the control at 0.339 V), so it goes straight to gmin stepping.
+* spice_op picks the operating point's solver set-up
 .option noopiter gminsteps=20
 .ic v(xvco.ring0)=0 v(xvco.ring1)={vdd} v(xvco.ring2)=0
 .tran $step 4n 0 $step
@@ -191,9 +190,9 @@ search_band() {
     echo "band $band, vctrl $vstart V, pump code $pump, gain sign $gain_sign" >&2
 }
 
-# a capacitor of the loop filter as drawn, before cap_scale
-filter_capacitor() {
-    awk -v name="$1" '$1 == name { v = $4; gsub(/[{}]/, "", v); sub(/\*cap_scale$/, "", v); print v; found = 1 }
+# a resistor or capacitor of the loop filter as drawn, before res_scale or cap_scale
+filter_value() {
+    awk -v name="$1" '$1 == name { v = $4; gsub(/[{}]/, "", v); sub(/\*(cap|res)_scale$/, "", v); print v; found = 1 }
         END { if (!found) exit 1 }' "$ROOT/circuits/loop_filter.sp" ||
         { echo "error: no $1 in circuits/loop_filter.sp" >&2; exit 1; }
 }
@@ -242,7 +241,7 @@ Rdcc_enable dcc_enable 1level 1k
 .ic v(xdut.vctrl)=$preset v(xdut.xfilter.c1_node)=$preset
 + v(xdut.xvco.ring0)=0 v(xdut.xvco.ring1)={vdd} v(xdut.xvco.ring2)=0
 * charge on the filter's two capacitors in pC, the loop filter's values
-Bcharge charge 0 v = 1e12 * ({$(filter_capacitor C1)*cap_scale} * v(xdut.xfilter.c1_node) + {$(filter_capacitor C2)*cap_scale} * v(xdut.vctrl))
+Bcharge charge 0 v = 1e12 * ({$(filter_value C1)*cap_scale} * v(xdut.xfilter.c1_node) + {$(filter_value C2)*cap_scale} * v(xdut.vctrl))
 .tran $step $stop 0 $step uic
 .control
 run

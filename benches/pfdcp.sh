@@ -1,5 +1,5 @@
 BENCH=pfdcp
-CELLS="pfd cp"
+CELLS="pfd cp bias loop_filter vco divider"
 source "$(dirname "$0")/lib.sh"
 
 vdd=$SIGNOFF_VDD
@@ -10,11 +10,11 @@ div_high=330e-12
 edge=15e-12
 long_error=1800
 
-# One deck runs every case in turn after a single power-up: code 2 (the pump table's code for
-# 6 GHz) first, then 0, 31 and 31 in gear. Each case starts with zero-error cycles, the first with a
+# One deck runs every case in turn after a single power-up: code 1 (the pump table's code for the
+# typical 6 GHz band) first, then 0, 31 and 31 in gear. Each case starts with zero-error cycles, the first with a
 # longer stretch for the settling figure, then the errors, then a long up and a long dn pulse whose
 # middles give the dc currents. The code changes in the quiet part after the long dn pulse.
-cases="2_0 0_0 31_0 31_1"
+cases="1_0 0_0 31_0 31_1"
 first_zeros=6
 later_zeros=3
 sweep=$(for magnitude in 5 10 20 30 40 50 60 70 80 90 100; do printf -- '-%s %s ' $magnitude $magnitude; done)
@@ -198,5 +198,39 @@ cat figures_*.txt | awk '
         split("slope_min_ratio slope_max_ratio nonmonotonic_steps settle_ns static_phase_error_ps replica_offset_mv", order, " ")
         for (i = 1; i <= 6; i++) print order[i] " = " v[order[i]]
     }'
+# reference spur: the first case's settled zero-error ripple through the filter, with the gain of the
+# oscillator at the band that the search picks for 6 GHz, for a narrowband sideband of Kvco V / (2 fref)
+source "$ROOT/benches/loop_common.sh"
+search_code
+low=$(oscillator "$code" "$(add "$half" -0.025)" gain_low)
+high=$(oscillator "$code" "$(add "$half" 0.025)" gain_high)
+ring_deck "$code" "pwl(0 $half 2n $half 4n $(add "$half" 0.05))" varactor 'i(vctrl) v(ck)'
+ring=$("$VMEAS" capacitance varactor.txt 'i(vctrl)' 'v(ck)' --from 1e-9 --to 2e-9 --at 2.4e-9 --until 3.6e-9 \
+    --slope 2.5e7 | awk '$3 > 0 { printf "%.4g", $3 }')
+[ -n "$ring" ] || { echo "error: no capacitance from the ring's control node" >&2; exit 1; }
+settled=$(awk -v c="${cases%% *}" '$1 == c && $2 == 0 { edge = $5 } END { print edge }' cycles.txt)
+ripple=$("$VMEAS" harmonic wave.txt 'i(Vmeter)' --at 250e6 --from "$(add "$settled" -2.5e-9)" --to "$(add "$settled" 1.5e-9)" |
+    awk '{ print $3 }')
+awk -v i="$ripple" -v low="$low" -v high="$high" -v ring="$ring" -v rs="$SIGNOFF_RES_SCALE" -v cs="$SIGNOFF_CAP_SCALE" \
+    -v r="$(filter_value Rzero)" -v c1="$(filter_value C1)" -v c2="$(filter_value C2)" -v band="$code" '
+    function number(x) {
+        if (x ~ /p$/) return substr(x, 1, length(x) - 1) * 1e-12
+        if (x ~ /k$/) return substr(x, 1, length(x) - 1) * 1e3
+        return x + 0
+    }
+    BEGIN {
+        w = 2 * 3.14159265358979 * 250e6
+        re1 = number(r) * rs; a = number(c1) * cs; b = number(c2) * cs + ring
+        # R + 1/(jwC1) in parallel with 1/(jwC2), C2 with the ring on the control node
+        im1 = -1 / (w * a); im2 = -1 / (w * b)
+        nre = -im1 * im2; nim = re1 * im2
+        dre = re1; dim = im1 + im2
+        z = sqrt((nre * nre + nim * nim) / (dre * dre + dim * dim))
+        gain = (high - low) / 0.05
+        beta = gain * i * z / 250e6
+        printf "spur: band %d, %.4g GHz/V, ripple %.4g uA at 250 MHz, filter %.4g Ohm\n", band, gain / 1e9, i * 1e6, z > "/dev/stderr"
+        printf "spur_dbc = %.2f\n", 20 * log(beta / 2) / log(10)
+    }'
+
 times > times.txt
 echo "cpu_s = $(awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "%.0f", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' times.txt)"
