@@ -103,10 +103,11 @@ taken and the test or run that covers it. A finding whose part is not built yet 
        on for 25 to 50% of each cycle and pulls vctrl 25 to 100 mV below VDD/2, so the search picks a
        band that is too fast and the loop locks below 0.20 V.
      - serious
-     - To be fixed in the phase detector: an enable that holds up and dn inactive while the hold switch
-       is closed, released after the in-phase restart.
-     - Not built yet: one search trial on transistors with detector, pump and filter connected, with
-       vctrl checked.
+     - The phase detector's ``enable`` holds up and dn inactive while the hold switch is closed; the
+       logic keeps ``pfd_enable`` low through the search.
+     - ``search_trial`` bench: one trial at the 6 GHz band on transistors with the detector disabled and
+       the filter on hold, rows ``search_trial_wrong`` and ``search_trial_vctrl_mv`` at every corner;
+       the logic bench's directed search cases check that the pump stays idle.
    * - DR-13
      - The logic chopped the duty loop but the detector had no chop input, so with 60% input the code
        stepped up and down around its start and the spine stayed near 60%.
@@ -229,13 +230,14 @@ taken and the test or run that covers it. A finding whose part is not built yet 
        ss.
      - serious
      - Ring and bank sized with junctions counted.
-     - Not built yet: ``band_code0_half_supply`` and ``band_high_edge`` at ss with junction areas.
+     - ``band_code0_half_supply`` and ``band_high_edge`` at ss with junction areas: 6.62 and 7.14 GHz
+       (``bands`` run by hand on the committed circuits; the sign-off figures are in the README).
    * - DR-29
      - A series nmos bank switch loses code 31 at ff, and ideal bank capacitors bring back the passive
        spread.
      - serious
      - MOS units with their diffusion on ground behind a series slvt transmission gate.
-     - Not built yet: ``band_code31_half_supply`` at ff with junction areas.
+     - ``band_code31_half_supply`` at ff with junction areas: 2.72 GHz (``bands`` by hand).
    * - DR-30
      - Extra load slows the divider's first cell. At ss it read 14 GHz against the 12.8 GHz row, and 12
        GHz once its inter-cell nets carried their wire loads.
@@ -247,4 +249,5 @@ taken and the test or run that covers it. A finding whose part is not built yet 
        of phase margin.
      - serious
      - The varactors' junction is counted in C2, and C2 is drawn smaller by as much.
-     - Not built yet: the model's ``phase_margin`` at every corner.
+     - C2 is drawn at 0.656 pF, 0.875 pF with the varactors' 0.219 pF of junction. The model's
+       ``phase_margin`` at every corner, from the model bench's own measurement of R, C1 and C2.
