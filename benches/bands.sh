@@ -27,6 +27,8 @@ settle_of() { awk -v s="$(stop_of "$1")" 'BEGIN { printf "%.4g", 0.45 * s }'; }
 vco bands at every code and control voltage
 $(deck_head)
 .option method=trap
+* spice_op picks the operating point's solver set-up
+.option noopiter gminsteps=20
 
 * the loads have their own supply, so i(vdd) is the oscillator alone
 vdd vdd 0 {vdd}
@@ -79,7 +81,7 @@ DECK
 
 started=$(date +%s)
 start=$(date +%s.%N)
-spice bands.sp
+spice_op bands.sp
 echo "bands: ngspice took $(awk -v s="$start" -v e="$(date +%s.%N)" 'BEGIN { printf "%.0f", e - s }') s" >&2
 
 # frequency of every point

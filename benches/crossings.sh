@@ -3,7 +3,7 @@
 set -euo pipefail
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 JOBS=${JOBS:-4}
-OUT=$ROOT/build/crossings
+OUT=${OUT:-$ROOT/build/crossings}
 BENCHES=${BENCHES:-"cp bias pfd divider dcc_tt comparator_tt bands"}
 
 # name, process corner, supply, temperature, res and cap scales

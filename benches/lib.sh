@@ -92,15 +92,16 @@ spice() {
     fi
 }
 
-# A deck whose operating point meets a "singular matrix" warning at one of the oscillator's internal
-# nodes under one solver set-up usually solves cleanly under another, and which one moves with the corner
-# and the code. The deck carries ".option noopiter gminsteps=20"; it is tried as written, then with the
-# Newton pass first, then with KLU. A replaced attempt's messages stay in its attempt log.
+# The oscillator's bank units and varactors meet "singular matrix" warnings during gmin stepping in some
+# operating points, moving with the corner and the code, most likely because the kit's zero sheet
+# resistance leaves 1 mOhm between each device's terminals and its internal nodes. Source stepping alone
+# solved each of 46 such decks, so it goes first; gmin stepping, the Newton pass and KLU follow. The deck carries
+# ".option noopiter gminsteps=20", and a replaced attempt's messages stay in its attempt log.
 spice_op() {
     local deck=$1 variant
     : > "${deck%.sp}.attempt.log"
-    for variant in "noopiter gminsteps=20" "gminsteps=20" "noopiter gminsteps=20 klu"; do
-        sed -i -E "s/^\.option (noopiter )?gminsteps=20( klu)?$/.option $variant/" "$deck"
+    for variant in "noopiter gminsteps=0" "noopiter gminsteps=20" "gminsteps=20" "noopiter gminsteps=20 klu"; do
+        sed -i -E "s/^\.option (noopiter )?gminsteps=[0-9]+( klu)?$/.option $variant/" "$deck"
         if (spice "$deck") 2>> "${deck%.sp}.attempt.log"; then
             return 0
         fi
