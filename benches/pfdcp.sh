@@ -45,7 +45,7 @@ bit_source() {
         END {
             printf "pwl(0 %s", level(name[1])
             for (i = 2; i <= n; i++) {
-                t = t0 + (start[i] - 1) * p - 2.5e-9
+                t = t0 + (start[i] - 1) * p - 2.5e-9 - e / 2
                 printf " %.9e %s %.9e %s", t, level(name[i - 1]), t + e, level(name[i])
             }
             printf ")"
@@ -82,7 +82,7 @@ xref ref_source ref vdrv bench_driver
 xdiv div_source div vdrv bench_driver
 
 * static bits through 1 kOhm, enable rises at $enable_time
-Venable enable_source 0 pwl(0 0 $enable_time 0 $(awk -v t=$enable_time 'BEGIN { print t + 15e-12 }') {vdd})
+Venable enable_source 0 pwl(0 0 $(awk -v t=$enable_time -v e=$edge 'BEGIN { printf "%.9e 0 %.9e", t - e / 2, t + e / 2 }') {vdd})
 Renable enable_source enable 1k
 Vcode4 icp4_source 0 $(bit_source 4)
 Vcode3 icp3_source 0 $(bit_source 3)
@@ -124,12 +124,18 @@ DECK
 # the slope over a 5 ps error step by 13%. At 1.25 ps tt and ss agree with 1 ps within 2%, but at ff
 # the largest slope reads 1.23 against 1.12 at 0.8 ps. So the deck runs at 1 ps and, if it stops short
 # there, again finer.
+# Every clock corner lies at an odd multiple of 2.5 ps, and the enable and code edges are centred
+# the same way. After a breakpoint ngspice steps 0.1, 0.2, 0.4 and 0.8 of the maximum step and then
+# the maximum step, so at 1 ps and 0.75 ps no later corner falls on that grid. At 0.8 ps a corner
+# 10 ps or 310 ps on is reached a rounding error early, and the tiny step left ends the run with
+# "timestep too small"; at 1 ps an uncentred code edge 477.5 ps before a reference corner does the same.
 run_deck() {
     local step
-    for step in 1p 0.8p; do
+    : > attempt.log
+    for step in 1p 0.75p; do
         write_deck pfdcp.sp $step
         # a step that a finer one replaces is no failure, so its messages stay in the attempt log
-        if (spice pfdcp.sp) 2> attempt.log; then
+        if (spice pfdcp.sp) 2>> attempt.log; then
             echo "maximum step $step" >&2
             return 0
         fi

@@ -38,6 +38,16 @@ Ndown_replica replica dnb sink vss nmos_lvt l=20n nfin=40 asej={40*fin_area} ade
 Nup_out vctrl upb source vdd pmos_lvt l=20n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_edge} pdej={40*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 40 fins: 50 to 70 mV at 200 uA, the regulator makes up for it
 Nup_replica replica up source vdd pmos_lvt l=20n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_edge} pdej={40*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 40 fins: as ndown_replica
 
+* gate charge cancelling
+* Each steering gate edge pushes about 0.3 fC into vctrl, and the part that stays depends on how far
+* apart the up and dn edges fall, which steepened the charge slope near zero error. A capacitor from
+* the opposite gate signal pushes the charge back, and an equal one on the replica side keeps true
+* and complement equally loaded.
+Cdown_cancel dnb vctrl {0.6f*cap_scale} ; 0.6 fF: takes back the 40-fin switch's gate charge, sized on the slope at 5 ps
+Cdown_balance dn replica {0.6f*cap_scale} ; 0.6 fF: loads dn as cdown_cancel loads dnb
+Cup_cancel up vctrl {0.6f*cap_scale} ; 0.6 fF: as cdown_cancel
+Cup_balance upb replica {0.6f*cap_scale} ; 0.6 fF: loads upb as cup_cancel loads up
+
 * sense branch, an eighth of the pump
 Nsense_source_upper sense_source_mid source_gate vdd vdd pmos_lvt l=30n nfin=100 asej={100*fin_area} adej={100*fin_area} psej={100*fin_edge} pdej={100*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 100 fins: an eighth of the source
 Nsense_source_lower sense_source source_gate sense_source_mid vdd pmos_lvt l=30n nfin=100 asej={100*fin_area} adej={100*fin_area} psej={100*fin_edge} pdej={100*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 100 fins: an eighth

@@ -18,6 +18,10 @@ Each entry is a failure met while building the design, with its cause and the fi
 | the sink gates took over 10 ns to settle at code 0 after power-up | the copy carried a quarter of the code current into about 160 fF of sink gates | the copy carries half the code current into a 400-fin diode stack |
 | up flatness 9.2% at ss, code 31 in gear, near 0.5 V | a 16-fin regulator load at 50 uA a side held the sense input's drain below its gate when vctrl was at 0.5 V | 64-fin load |
 | the sense node took 25 ns to reach vctrl at code 0 | with 80 fF and a quarter-current diode the node slews on the sense branch's 1.25 uA | back to 40 fF and a half-current diode: 17 ns at tt, 22 ns at ss |
+| driven by the pfd, the charge slope from 0 to +5 ps at code 0 came out 1.165 times the pump current at tt once the junctions were counted | each 40-fin steering gate edge pushes about 0.3 fC into vctrl, and how much of it stays depends on how far apart the up and dn edges fall; at coincidence the reset also comes 0.6 to 1.1 ps later | 0.6 fF from each opposite gate signal to vctrl takes the charge back, and an equal capacitor on the replica side keeps true and complement equally loaded: 1.086, 1.092 and 1.101 at tt, ss and ff |
+| a mirrored second reset stack made the slope worse (1.178 against 1.154 on a short deck) | it added its own coincidence delay | dropped |
+| half-size MOS dummies cancelled the gate charge but the cp bench's dc sweeps met "singular matrix" at their internal nodes at every corner | a device with drain tied to source leaves its internal nodes almost floating | capacitors in their place |
+| the pfdcp deck stopped with "timestep too small" at ff and ss, at the same time whatever was added to the circuit | after a breakpoint ngspice steps 0.1, 0.2, 0.4 and 0.8 of the maximum step; at 0.8 ps a later source corner was reached a rounding error early, and at 1 ps an uncentred code edge did the same | every source corner centred on an odd multiple of 2.5 ps and a fallback step of 0.75 ps |
 
 ## Bias
 
