@@ -4,6 +4,9 @@ CELLS="bias pfd cp loop_filter vco divider period_comparator dcc"
 source "$(dirname "$0")/lib.sh"
 source "$ROOT/benches/loop_common.sh"
 
+export MODEL=${MODEL:-$ROOT/build/bin/vesband_model}
+[ -x "$MODEL" ] || { echo "error: $MODEL is not built (make model)" >&2; exit 1; }
+
 SETTLE_CYCLES=150
 LOCK_CYCLES=10
 LOCK_ERROR=20e-12
@@ -87,6 +90,40 @@ paste <("$VMEAS" edges settle.txt 'v(ref)' --from "$(add "$first_ref" -1e-10)") 
 awk 'NR == 1 { printf "settle_initial_error_ps = %.2f\n", $2 }' settle_error.txt
 vend=$("$VMEAS" average settle.txt 'v(vctrl)' --from "$window_from" --to "$(add "$stop" -1e-9)" | awk '{ print $3 }')
 echo "vctrl_locked_v = $vend"
+
+# the model on the same step, fitted by the model bench's measurements at this corner in a sub-folder
+# The sub-folder's decks include the corner's own header, the first include of this folder's bench
+# header, by its full path. The pump's zero-error charge is measured at the settling run's pump code
+# and control voltage.
+mkdir -p model
+corner_header=$(awk '$1 == ".include" { print $2; exit }' bench_header.spice)
+corner_header=$(cd "$(dirname "$corner_header")" && pwd)/$(basename "$corner_header")
+[ -f "$corner_header" ] || { echo "error: no corner header $corner_header" >&2; exit 1; }
+SIGNOFF_DIR=$PWD/model SIGNOFF_HEADER=$corner_header FIT_ONLY=1 ZERO_CODE=$pump ZERO_VCTRL=$vstart \
+    bash "$ROOT/benches/model.sh" > model/fit_run.txt ||
+    { echo "error: the model's fit failed, see $SIGNOFF_DIR/model" >&2; exit 1; }
+[ -s model/fit.txt ] || { echo "error: the model bench wrote no fit in $SIGNOFF_DIR/model" >&2; exit 1; }
+echo "model fit: $(awk '$1 == "cpu_s" { print $3 }' model/fit_run.txt) CPU-s" >&2
+
+# The supply ramp and the bias block's start pull both filter nodes below their preset before the
+# first compared edge, by 0.05 mV at tt and 0.7 mV at ss (600 ppm of frequency), so the model starts
+# from the same offsets.
+filter_offset() {
+    "$VMEAS" average settle.txt "$1" --from "$(add "$first_ref" -1.5e-9)" --to "$(add "$first_ref" -0.2e-9)" |
+        awk -v v="$vstart" '$1 == "average" { printf "%.6g", $3 - v; found = 1 } END { if (!found) exit 1 }' ||
+        { echo "error: no $1 before the first compared edge in settle.txt" >&2; exit 1; }
+}
+vctrl_offset=$(filter_offset 'v(vctrl)')
+c1_offset=$(filter_offset 'v(xfilter.c1_node)')
+echo "filter at the step: vctrl $vctrl_offset V, c1 $c1_offset V from the preset" >&2
+
+# The settling run's oscillator is a B source that draws no current from vctrl, so the model runs
+# without the ring's dc current into vctrl; the varactors' load is a capacitor in both.
+bash "$ROOT/model/step_compare.sh" settle_error.txt model/fit.txt "$FOUT" --ring-leakage 0 --band "$band" \
+    --pump-code "$pump" --vctrl-offset "$vctrl_offset" --c1-offset "$c1_offset" > model_compare.txt ||
+    { echo "error: the model's step did not run, see $SIGNOFF_DIR/model_compare.txt" >&2; exit 1; }
+grep -E '^model_error_pct = [0-9.]+$' model_compare.txt ||
+    { echo "error: no model_error_pct in $SIGNOFF_DIR/model_compare.txt" >&2; exit 1; }
 
 # ten reference cycles of the whole transistor deck, started in lock
 start_in_lock lock "$LOCK_ERROR"

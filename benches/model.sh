@@ -9,14 +9,7 @@ MODEL=${MODEL:-$ROOT/build/bin/vesband_model}
 vdd=$SIGNOFF_VDD
 half=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
 
-# The detector's zero-error pulse comes from the settling runs at each corner and its window from the
-# pfd bench's 60 ps design value; this bench does not simulate the detector.
-case $SIGNOFF_CORNER in
-    tt) reset_width=49e-12 ;;
-    ss) reset_width=66e-12 ;;
-    ff) reset_width=39e-12 ;;
-    *) echo "error: no detector reset width for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
-esac
+# the detector's window is the pfd bench's 60 ps design value
 window=60e-12
 
 # oscillator levels, and the codes measured at every level; the others are measured at VDD/2 alone
@@ -38,45 +31,37 @@ bits_of() {
     }'
 }
 
-common() {
-    cat <<DECK
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.param mm_sigma=0
-
-.subckt bench_inv a y supply fins=2
-Nn y a 0 0 nmos_lvt l=20n nfin={fins} asej={fins*fin_area} adej={fins*fin_area} psej={fins*fin_edge} pdej={fins*fin_edge}
-Np y a supply supply pmos_lvt l=20n nfin={fins} asej={fins*fin_area} adej={fins*fin_area} psej={fins*fin_edge} pdej={fins*fin_edge}
-.ends
-DECK
+# Bias, pump and filter decks try ngspice's own operating-point set-up first, then spice_op's. At ff
+# and -40 C the pump deck's operating points pass with ngspice's own gmin stepping and with none of
+# spice_op's set-ups.
+op_deck() {
+    local writer=$1 deck=$2
+    "$writer" "" > "$deck"
+    if (spice "$deck") 2> "${deck%.sp}.attempt.log"; then
+        return 0
+    fi
+    echo "$deck: no clean run with ngspice's own operating-point set-up" >&2
+    "$writer" ".option noopiter gminsteps=20" > "$deck"
+    spice_op "$deck"
 }
 
-# Write a deck with each option set in turn until one runs clean. The kit's thermal nodes give singular
-# matrices and too-small steps erratically, at one corner or code and not the next, and one set or
-# another avoids them.
-run_with() {
-    local writer=$1 deck=$2 options
-    shift 2
-    for options in "$@"; do
-        "$writer" "$options" > "$deck"
-        if (spice "$deck") 2> attempt.log; then
-            return 0
-        fi
-        echo "$deck failed with .option $options" >&2
+# band bits through 1 kOhm from the logic levels
+band_bits() {
+    local code=$1 bit
+    for bit in 4 3 2 1 0; do
+        echo "Rband$bit band$bit $(( (code >> bit) & 1 ))level 1k"
     done
-    cat attempt.log >&2
-    exit 1
 }
 
 # filter, pump and hold at dc, every current from the bias block
 pump_deck() {
     echo "filter, pump and hold at the corner"
-    common
+    deck_head
     cat <<DECK
-.option $1
+$1
 
 vdd vdd 0 {vdd}
-Rbias_enable bias_enable vdd 1k
+Rbias_enable bias_enable 1level 1k
 Vref_clock ref 0 0
 xbias bias_enable ref ibias_cp ibias_vco ibias_cmp ibias_dcc vref vdd 0 bias
 Vring ibias_vco ring_in 0
@@ -135,7 +120,7 @@ STEP
     echo ".endc"
     echo ".end"
 }
-run_with pump_deck pump.sp "rshunt=1e12" "noopiter gminsteps=20"
+op_deck pump_deck pump.sp
 
 resistance=$(logged pump.log resistance)
 c1=$(logged pump.log c1)
@@ -148,23 +133,23 @@ echo "filter $resistance Ohm, $c1 F, $c2 F; ring current $ring_current A; idle p
 # hold: the R-C1 node with the pump idle, then with 10 uA more into vctrl
 hold_deck() {
     echo "hold level and resistance"
-    common
+    deck_head
     cat <<DECK
-.option $1
+$1
 vdd vdd 0 {vdd}
-Rbias_enable bias_enable vdd 1k
+Rbias_enable bias_enable 1level 1k
 Vref_clock ref 0 0
 xbias bias_enable ref ibias_cp ibias_vco ibias_cmp ibias_dcc vref vdd 0 bias
 Nring_in ibias_vco ibias_vco 0 0 nmos_lvt l=40n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge}
 Ncmp_in ibias_cmp ibias_cmp 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
 Ndcc_in ibias_dcc ibias_dcc 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
-Rup up 0 1k
-Rdn dn 0 1k
-Rupb upb vdd 1k
-Rdnb dnb vdd 1k
-$(for bit in 4 3 2 1 0; do echo "Ricp$bit icp$bit 0 1k"; done)
-Rgear gear 0 1k
-Rhold hold vdd 1k
+Rup up 0level 1k
+Rdn dn 0level 1k
+Rupb upb 1level 1k
+Rdnb dnb 1level 1k
+$(for bit in 4 3 2 1 0; do echo "Ricp$bit icp$bit 0level 1k"; done)
+Rgear gear 0level 1k
+Rhold hold 1level 1k
 xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 gear vctrl ibias_cp vdd 0 cp
 xfilter vctrl hold gear vref vdd 0 loop_filter
 Itest 0 vctrl 0
@@ -180,17 +165,21 @@ echo "pushed $&value"
 .end
 DECK
 }
-run_with hold_deck hold.sp "rshunt=1e12" "noopiter gminsteps=20"
+op_deck hold_deck hold.sp
 held=$(logged hold.log held)
 pushed=$(logged hold.log pushed)
 hold_error=$(awk -v h="$held" -v v="$half" 'BEGIN { printf "%.6g", h - v }')
 hold_resistance=$(awk -v h="$held" -v p="$pushed" 'BEGIN { printf "%.6g", (p - h) / 10e-6 }')
 echo "hold at $held V, $hold_resistance Ohm to the reference" >&2
 
-# the pump's charge per cycle at zero phase error, detector driving it at code 2 into VDD/2
+# the pump's charge per cycle at zero phase error, detector driving it at code 2 into VDD/2, and the
+# detector's pulse width there, which the model takes as its reset width
 # The pump settles within three cycles of the enable; a first edge at 14 ns stopped the deck on a
-# too-small step at tt and ss, where the bias block is still starting.
-zero_code=2
+# too-small step at tt and ss, where the bias block is still starting. The loop bench sets ZERO_CODE
+# and ZERO_VCTRL to its settling run's pump code and control voltage, since the charge at 0.30 V and
+# code 1 was twice that at VDD/2 and code 2 at tt.
+zero_code=${ZERO_CODE:-2}
+zero_vctrl=${ZERO_VCTRL:-$half}
 zero_enable=24e-9
 zero_first=26e-9
 zero_from=$(awk -v t="$zero_first" 'BEGIN { printf "%.6g", t + 3 * 4e-9 - 1e-9 }')
@@ -198,33 +187,30 @@ zero_to=$(awk -v t="$zero_from" 'BEGIN { printf "%.6g", t + 3 * 4e-9 }')
 zero_stop=$(awk -v t="$zero_to" 'BEGIN { printf "%.6g", t + 0.5e-9 }')
 {
     echo "pump charge at zero phase error"
-    common
+    deck_head
     cat <<DECK
 .option method=trap
 vdd vdd 0 pwl(0 0 1n {vdd})
-vdrv vdrv 0 {vdd}
-Rbias_enable bias_enable vdd 1k
+Rbias_enable bias_enable 1level 1k
 xbias bias_enable ref ibias_cp ibias_vco ibias_cmp ibias_dcc vref vdd 0 bias
 Nring_in ibias_vco ibias_vco 0 0 nmos_lvt l=40n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge}
 Ncmp_in ibias_cmp ibias_cmp 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
 Ndcc_in ibias_dcc ibias_dcc 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
 
-* reference and divider from the same edges, each through two inverters; the divider's high time is 330 ps
+* reference and divider from the same edges, each through the bench driver; the divider's high time is 330 ps
 vref_source ref_source 0 pulse(0 {vdd} $(awk -v t="$zero_first" 'BEGIN { printf "%.6g", t - 7.5e-12 }') 15p 15p 1.985n 4n)
 vdiv_source div_source 0 pulse(0 {vdd} $(awk -v t="$zero_first" 'BEGIN { printf "%.6g", t - 7.5e-12 }') 15p 15p 315p 4n)
-xref1 ref_source ref_mid vdrv bench_inv fins=2
-xref2 ref_mid ref vdrv bench_inv fins=4
-xdiv1 div_source div_mid vdrv bench_inv fins=2
-xdiv2 div_mid div vdrv bench_inv fins=4
+xref ref_source ref vdrv bench_driver
+xdiv div_source div vdrv bench_driver
 venable enable_source 0 pwl(0 0 $zero_enable 0 $(awk -v t="$zero_enable" 'BEGIN { print t + 15e-12 }') {vdd})
 Renable enable_source enable 1k
-$(read -r b4 b3 b2 b1 b0 <<< "$(bits_of $zero_code 5)"; for bit in 4 3 2 1 0; do eval "level=\$b$bit"; echo "vicp$bit icp$bit 0 $level"; done)
-Rgear gear 0 1k
+$(for bit in 4 3 2 1 0; do echo "Ricp$bit icp$bit $(( (zero_code >> bit) & 1 ))level 1k"; done)
+Rgear gear 0level 1k
 
 xpfd ref div enable up upb dn dnb wide vdd 0 pfd
 xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 gear vctrl ibias_cp vdd 0 cp
 xwide wide wide_load vdrv bench_inv fins=1
-Vforce force 0 pwl(0 0 1n {vdd/2})
+Vforce force 0 pwl(0 0 1n $zero_vctrl)
 Vmeter vctrl force 0
 
 * The detector's dynamic nodes float at dc, so the deck starts from zero with uic and a supply ramp.
@@ -233,7 +219,7 @@ Vmeter vctrl force 0
 run
 set wr_singlescale
 set wr_vecnames
-wrdata zero.txt i(Vmeter)
+wrdata zero.txt i(Vmeter) v(up) v(dn)
 .endc
 .end
 DECK
@@ -247,12 +233,21 @@ code_current=$(awk -v c=$zero_code -v a="$(pump up_0_0)" -v b="$(pump up_31_0)" 
 static_error=$(awk -v i="$zero_current" -v l="$leakage" -v p="$code_current" 'BEGIN { printf "%.6g", (i - l) * 4e-9 / p }')
 echo "pump at zero error: $(awk -v i="$zero_current" 'BEGIN { printf "%.3f", i * 4e-9 * 1e15 }') fC a cycle, static error $(awk -v s="$static_error" 'BEGIN { printf "%.2f", s * 1e12 }') ps" >&2
 
+# reset width: the longer of the up and down pulses, averaged over the same cycles
+reset_width=$(for signal in 'v(up)' 'v(dn)'; do
+        "$VMEAS" pulse zero.txt "$signal" --from "$zero_from" --to "$zero_to" |
+            awk '$1 > 0 { sum += $1; n++ } END { if (n != 3) exit 1; printf "%.6g\n", sum / n }' ||
+            echo "error: no three $signal pulses in zero.txt" >&2
+    done | awk '{ if ($1 > width) width = $1; n++ } END { if (n != 2) exit 1; printf "%.6g", width }') ||
+    { echo "error: no detector pulse width from zero.txt" >&2; exit 1; }
+echo "detector pulse width at zero error: $(awk -v w="$reset_width" 'BEGIN { printf "%.1f", w * 1e12 }') ps" >&2
+
 # oscillator: the ring on the bias block's current, loaded by the divider's and corrector's inputs
 # The step and run length follow the bands bench: 1/50 of the fastest period expected at the code,
 # eight periods of the slowest and at least 2.5 ns, frequency over the last 55%.
 step_of() { awk -v c="$1" 'BEGIN { printf "%.4g", (1 + 0.085 * c) / (50 * 12e9) }'; }
 stop_of() { awk -v c="$1" 'BEGIN { t = 8 * (1 + 0.07 * c) / 5.2e9; if (t < 2.5e-9) t = 2.5e-9; printf "%.4g", t }'; }
-# One deck a code, so that an option set that fails at one code costs only that code's runs.
+# One deck a code, so that a solver set-up that fails at one code costs only that code's runs.
 points_of() {
     local code=$1 level
     case " $curve_codes " in
@@ -262,20 +257,20 @@ points_of() {
 }
 ring_deck() {
     echo "oscillator at code $ring_code"
-    common
+    deck_head
     cat <<DECK
-.option $1
+.option method=trap
+.option noopiter gminsteps=20
 vdd vdd 0 {vdd}
-vload vload 0 {vdd}
 vctrl vctrl 0 {vdd/2}
 iring vdd ibias $ring_current
-$(read -r b4 b3 b2 b1 b0 <<< "$(bits_of "$ring_code" 5)"; for bit in 4 3 2 1 0; do eval "level=\$b$bit"; echo "vband$bit band${bit}_source 0 $level"; echo "Rband$bit band${bit}_source band$bit 1k"; done)
+$(band_bits "$ring_code")
 xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias vdd 0 vco
 
 * divider first cell, corrector input and an inverter on ckb, each with 2 fF behind it
-xdivider_in ck divider_in vload bench_inv fins=2
-xdcc_in ck dcc_in vload bench_inv fins=4
-xckb_in ckb ckb_in vload bench_inv fins=2
+xdivider_in ck divider_in vdrv bench_inv fins=2
+xdcc_in ck dcc_in vdrv bench_inv fins=4
+xckb_in ckb ckb_in vdrv bench_inv fins=2
 Cdivider_in divider_in 0 2f
 Cdcc_in dcc_in 0 2f
 Cckb_in ckb_in 0 2f
@@ -297,7 +292,8 @@ DECK
 }
 points=""
 for ring_code in $(seq 0 31); do
-    run_with ring_deck "ring_$ring_code.sp" "method=trap rshunt=1e12" "method=trap" "method=trap noopiter gminsteps=20"
+    ring_deck > "ring_$ring_code.sp"
+    spice_op "ring_$ring_code.sp"
     points+="$(points_of "$ring_code" | tr '\n' ' ')"
 done
 : > curves.txt
@@ -342,20 +338,20 @@ band_lines=$(awk -v half="$half" -v levels="$levels" -v measured="$curve_codes" 
 # the ring's load on vctrl, from its current while the control ramps by 50 mV at code 8 from 0.3 V
 # The ring's dc current into vctrl is a thousandth of the varactors' charge swing a cycle, so it is
 # averaged over the whole cycles from 4 to 12 ns; shorter windows scattered by a factor of two at ff.
-varactor_deck() {
+{
     echo "ring load on vctrl"
-    common
+    deck_head
     cat <<DECK
-.option $1
+.option method=trap
+.option noopiter gminsteps=20
 vdd vdd 0 {vdd}
-vload vload 0 {vdd}
 vctrl vctrl 0 pwl(0 0.3 12n 0.3 14n 0.35)
 iring vdd ibias $ring_current
-$(read -r b4 b3 b2 b1 b0 <<< "$(bits_of 8 5)"; for bit in 4 3 2 1 0; do eval "level=\$b$bit"; echo "vband$bit band$bit 0 $level"; done)
+$(band_bits 8)
 xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias vdd 0 vco
-xdivider_in ck divider_in vload bench_inv fins=2
-xdcc_in ck dcc_in vload bench_inv fins=4
-xckb_in ckb ckb_in vload bench_inv fins=2
+xdivider_in ck divider_in vdrv bench_inv fins=2
+xdcc_in ck dcc_in vdrv bench_inv fins=4
+xckb_in ckb ckb_in vdrv bench_inv fins=2
 Cdivider_in divider_in 0 2f
 Cdcc_in dcc_in 0 2f
 Cckb_in ckb_in 0 2f
@@ -369,8 +365,8 @@ wrdata varactor.txt i(vctrl) v(ck)
 .endc
 .end
 DECK
-}
-run_with varactor_deck varactor.sp "method=trap noopiter gminsteps=20" "method=trap" "method=trap rshunt=1e12"
+} > varactor.sp
+spice_op varactor.sp
 "$VMEAS" until varactor.txt 14e-9 > /dev/null
 varactor=$("$VMEAS" capacitance varactor.txt 'i(vctrl)' 'v(ck)' --from 10.5e-9 --to 12e-9 --at 12.4e-9 --until 13.6e-9 \
     --slope 2.5e7 | awk '$3 > 0 { printf "%.4g", $3 }')
@@ -389,22 +385,21 @@ release=$(awk -v f=$divider_hz 'BEGIN { printf "%.6g", 6.3 / f }')
 divider_stop=$(awk -v f=$divider_hz 'BEGIN { printf "%.6g", 24.3 / f }')
 {
     echo "divider restart"
-    common
+    deck_head
     cat <<DECK
 .option method=trap
 vdd vdd 0 {vdd}
-vdiv vdiv 0 {vdd}
 vck ck_source 0 pulse(0 {vdd} 0 10p 10p $(awk -v p="$period" 'BEGIN { printf "%.6g", p / 2 - 10e-12 }') $period)
-xck1 ck_source ck_mid vdd bench_inv fins=2
-xck2 ck_mid ck vdd bench_inv fins=4
+xck ck_source ck vdrv bench_driver
 vrestart restart_source 0 pwl(0 {vdd} $release {vdd} $(awk -v r="$release" 'BEGIN { print r + 15e-12 }') 0)
-xrs1 restart_source restart_mid vdd bench_inv fins=1
-xrs2 restart_mid restart vdd bench_inv fins=1
+xrs1 restart_source restart_mid vdrv bench_inv fins=1
+xrs2 restart_mid restart vdrv bench_inv fins=1
+Cw_restart_mid restart_mid 0 {0.15f*wire_scale}
 $(for bit in 4 3 2 1 0; do echo "Vn$bit n${bit}_source 0 0"; echo "Rn$bit n${bit}_source n$bit 1k"; done)
-xdut ck n4 n3 n2 n1 n0 restart div divb vdiv 0 divider
-xload1 div load1 vdd bench_inv fins=2
-xload2 div load2 vdd bench_inv fins=2
-xload3 divb load3 vdd bench_inv fins=1
+xdut ck n4 n3 n2 n1 n0 restart div divb vdd 0 divider
+xload1 div load1 vdrv bench_inv fins=2
+xload2 div load2 vdrv bench_inv fins=2
+xload3 divb load3 vdrv bench_inv fins=1
 Cload1 load1 0 2f
 Cload2 load2 0 2f
 Cload3 load3 0 2f
@@ -465,18 +460,16 @@ for ratio in 0.99 1.01; do
     deck=comparator_${ratio/./}.sp
     {
         echo "period comparator at a period ratio of $ratio"
-        common
+        deck_head
         cat <<DECK
 * As in the comparator bench: the supply ramps and the run starts with uic because the window latches
-* have no operating point, with a 1 TOhm shunt on every node and gear against the latch's time-step aborts.
-.option rshunt=1e12 method=gear
+* have no operating point, with gear against the latch's time-step aborts.
+.option method=gear
 Vsupply vdd 0 pwl(0 0 0.5n {vdd})
 Vref ref_source 0 pulse(0 {vdd} $(awk -v t=$cmp_first -v e=$cmp_edge 'BEGIN { printf "%.5e", t - e / 2 }') $cmp_edge $cmp_edge $(awk -v p=$cmp_period -v e=$cmp_edge 'BEGIN { printf "%.5e", p / 2 - e }') $cmp_period)
 Vdiv div_source 0 pulse(0 {vdd} $div_delay $cmp_edge $cmp_edge $(awk -v p="$div_period" -v e=$cmp_edge 'BEGIN { printf "%.5e", p / 2 - e }') $div_period)
-xref1 ref_source ref_mid vdd bench_inv fins=2
-xref2 ref_mid ref vdd bench_inv fins=4
-xdiv1 div_source div_mid vdd bench_inv fins=2
-xdiv2 div_mid div vdd bench_inv fins=4
+xref ref_source ref vdrv bench_driver
+xdiv div_source div vdrv bench_driver
 Vreset reset_source 0 $(level_after "{vdd}" 0 "$reset_end")
 Vrun run_source 0 $run_wave
 Vswap swap_source 0 $(level_after 0 "{vdd}" "$run1_end")
@@ -489,7 +482,7 @@ Ibias vdd ibias 10u
 Vhalf half_source 0 {vdd/2}
 Rhalf half_source vref 1k
 xcomparator ref div swap run reset strobe faster ibias vref vdd 0 period_comparator
-xsync faster faster_load vdd bench_inv fins=1
+xsync faster faster_load vdrv bench_inv fins=1
 .tran 1p $cmp_stop 0 5p uic
 .control
 run

@@ -21,7 +21,9 @@ const char* usage =
     "usage: vesband_model COMMAND --fit FILE [options]\n"
     "  step     --error S --duration S --frequency HZ: phase error against time after a phase step from\n"
     "           lock, at the band the search picks and its table pump code (--pump-table FILE);\n"
-    "           --ring-leakage A replaces the ring's dc current into vctrl, 0 for a behavioural ring\n"
+    "           --ring-leakage A replaces the ring's dc current into vctrl, 0 for a behavioural ring;\n"
+    "           --band N and --pump-code N replace the search's band and the table's code;\n"
+    "           --vctrl-offset V and --c1-offset V start the filter's nodes off the locked voltage\n"
     "  linear   --frequency HZ: crossover, bandwidth and phase margin at the searched band's locked vctrl\n"
     "  grid     search and lock from reset at 3.0 to 6.0 GHz in 250 MHz steps, one table row each;\n"
     "           --fit may be given once per corner\n"
@@ -61,7 +63,9 @@ Options parse(int argc, char** argv)
             options.fits.push_back(text);
         } else if (name == "pump-table") {
             options.pump_table = text;
-        } else if (name == "error" || name == "duration" || name == "frequency" || name == "ring-leakage") {
+        } else if (name == "error" || name == "duration" || name == "frequency" || name == "ring-leakage" ||
+                   name == "band" || name == "pump-code" || name == "vctrl-offset" ||
+                   name == "c1-offset") {
             char* end = nullptr;
             double number = std::strtod(text.c_str(), &end);
             if (end == text.c_str() || *end != '\0' || !std::isfinite(number))
@@ -144,6 +148,15 @@ void print_grid(const Fit& fit, const std::vector<GridPoint>& points, FILE* out)
     }
 }
 
+// an option that must be a whole number
+int whole(const Options& options, const std::string& name, int otherwise)
+{
+    double value = options.value(name, otherwise);
+    if (value != std::floor(value) || std::fabs(value) > 1e6)
+        throw std::runtime_error("--" + name + " needs a whole number");
+    return static_cast<int>(value);
+}
+
 const char* grid_header = "# GHz   corner band pump   vctrl_V  lock_us  wander_ps\n";
 
 int run_step(const Options& options)
@@ -154,10 +167,17 @@ int run_step(const Options& options)
     double duration = options.value("duration", 200e-9);
     double target = options.value("frequency", 6.0e9);
     auto setup = step_setup(fit, target, read_pump_table(options.pump_table));
+    if (options.values.count("band") || options.values.count("pump-code"))
+        setup = step_setup(fit, target, whole(options, "band", setup.band),
+                           whole(options, "pump-code", setup.pump_code));
+    setup.vctrl_offset = options.value("vctrl-offset", 0.0);
+    setup.c1_offset = options.value("c1-offset", 0.0);
     int edges = static_cast<int>(std::floor(duration * fit.reference_hz)) + 1;
     auto errors = model_step(fit, setup, error, edges);
-    std::printf("# model, corner %s, %.4g GHz, band %d, pump code %d, vctrl %.4f V, step %.2f ps\n",
-                fit.corner.c_str(), target * 1e-9, setup.band, setup.pump_code, setup.vctrl, error * 1e12);
+    std::printf("# model, corner %s, %.4g GHz, band %d, pump code %d, vctrl %.4f V, step %.2f ps, "
+                "filter offsets %.3f and %.3f mV\n",
+                fit.corner.c_str(), target * 1e-9, setup.band, setup.pump_code, setup.vctrl, error * 1e12,
+                setup.vctrl_offset * 1e3, setup.c1_offset * 1e3);
     std::printf("# time_ns error_ps (divider minus reference, from the first compared edge)\n");
     for (int k = 0; k < edges; k++)
         std::printf("%.4f %.3f\n", k / fit.reference_hz * 1e9, errors[k] * 1e12);

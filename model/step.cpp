@@ -42,13 +42,23 @@ std::vector<int> read_pump_table(const std::string& path)
 
 StepSetup step_setup(const Fit& fit, double target_hz, const std::vector<int>& pump_table)
 {
+    int band = search_band(fit, target_hz);
+    return step_setup(fit, target_hz, band, pump_table.at(band));
+}
+
+StepSetup step_setup(const Fit& fit, double target_hz, int band, int pump_code)
+{
     StepSetup setup;
     double ratio = target_hz / fit.reference_hz;
     setup.ratio = static_cast<int>(std::lround(ratio));
     if (std::fabs(ratio - setup.ratio) > 1e-6 || setup.ratio < 12 || setup.ratio > 24)
         throw std::runtime_error("the target must be 12 to 24 times the reference");
-    setup.band = search_band(fit, target_hz);
-    setup.pump_code = pump_table.at(setup.band);
+    if (band < 0 || band >= band_count)
+        throw std::runtime_error("band " + std::to_string(band) + " is out of range");
+    if (pump_code < 0 || pump_code > 31)
+        throw std::runtime_error("pump code " + std::to_string(pump_code) + " is out of range");
+    setup.band = band;
+    setup.pump_code = pump_code;
     setup.vctrl = locked_vctrl(fit, setup.band, target_hz);
     if (!std::isfinite(setup.vctrl))
         throw std::runtime_error("band " + std::to_string(setup.band) + " does not reach the target");
@@ -59,7 +69,7 @@ std::vector<double> model_step(const Fit& fit, const StepSetup& setup, double er
 {
     const double period = 1.0 / fit.reference_hz;
     Plant plant(fit);
-    plant.preset(setup.vctrl, setup.vctrl);
+    plant.preset(setup.vctrl + setup.vctrl_offset, setup.vctrl + setup.c1_offset);
 
     Controls closed;
     closed.bias_enable = true;

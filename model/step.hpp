@@ -12,6 +12,10 @@ struct StepSetup {
     int pump_code = 0;
     int ratio = 24;
     double vctrl = 0.0;
+
+    // the filter's two nodes at the step, from the locked control voltage
+    double vctrl_offset = 0.0;
+    double c1_offset = 0.0;
 };
 
 // the pump table file: one "band code" line per band, '#' comments
@@ -20,9 +24,12 @@ std::vector<int> read_pump_table(const std::string& path);
 // the band that the search picks at VDD/2, its table pump code and the locked control voltage
 StepSetup step_setup(const Fit& fit, double target_hz, const std::vector<int>& pump_table);
 
+// a given band and pump code, as a transistor run chose them, with the locked control voltage
+StepSetup step_setup(const Fit& fit, double target_hz, int band, int pump_code);
+
 // Phase error (divider minus reference) at each reference edge from the first compared one, which
 // carries the given error. The plant starts in lock with both filter nodes at the locked control
-// voltage, the loop closed in its normal gear.
+// voltage and the setup's offsets, the loop closed in its normal gear.
 std::vector<double> model_step(const Fit& fit, const StepSetup& setup, double error, int edges);
 
 }

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# usage: step_compare.sh TRANSISTOR_ERRORS FIT FOUT
-# TRANSISTOR_ERRORS holds "time_ns error_ps" per reference edge from the first compared edge on.
+# usage: step_compare.sh TRANSISTOR_ERRORS FIT FOUT [STEP_OPTION VALUE ...]
+# TRANSISTOR_ERRORS holds "time_ns error_ps" per reference edge from the first compared edge on; the
+# options go to the model's step command as they stand.
 set -euo pipefail
 
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -8,6 +9,7 @@ MODEL=${MODEL:-$ROOT/build/bin/vesband_model}
 transistor=$1
 fit=$2
 fout=$3
+shift 3
 window_ns=200
 output=$(dirname "$fit")/model_step.txt
 
@@ -18,7 +20,7 @@ span_ns=$(awk 'NF == 2 { last = $1 } END { print last }' "$transistor")
 duration=$(awk -v a="$first_ns" -v b="$span_ns" 'BEGIN { printf "%.6g", (b - a) * 1e-9 }')
 
 "$MODEL" step --fit "$fit" --frequency "$fout" --error "${step_ps}e-12" --duration "$duration" \
-    --pump-table "$ROOT/benches/pump_table.txt" > "$output"
+    --pump-table "$ROOT/benches/pump_table.txt" "$@" > "$output"
 grep "^#" "$output" | head -n 1
 
 # pairs by reference edge; the difference over the first 200 ns as a share of the step

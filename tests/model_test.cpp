@@ -340,6 +340,24 @@ void test_step()
     check(setup.band == search_band(fit, 6.0e9), "step band from the search");
     near(fit.frequency(setup.band, setup.vctrl), 6.0e9, 1e3, "step starts locked");
 
+    // a band and code given as a transistor run chose them
+    int other_band = setup.band + 1;
+    auto given = step_setup(fit, 6.0e9, other_band, 7);
+    check(given.band == other_band && given.pump_code == 7, "step band and code as given");
+    near(fit.frequency(other_band, given.vctrl), 6.0e9, 1e3, "given band starts locked");
+    check(given.vctrl > setup.vctrl, "a slower band locks higher");
+    throws([&] { step_setup(fit, 6.0e9, 32, 2); }, "out of range", "band out of range");
+    throws([&] { step_setup(fit, 6.0e9, 3, -1); }, "out of range", "pump code out of range");
+    throws([&] { step_setup(fit, 6.0e9, 31, 2); }, "does not reach", "band below the target");
+
+    // both filter nodes 1 mV low: the ring runs slow by the gain's share and the divider falls behind
+    auto low = setup;
+    low.vctrl_offset = -1e-3;
+    low.c1_offset = -1e-3;
+    auto drift = model_step(fit, low, 0.0, 3);
+    double slip = fit.gain(setup.band, setup.vctrl) * 1e-3 / 6.0e9 * 4e-9;
+    near(drift[1] - drift[0], slip, 0.2 * slip, "filter 1 mV low, divider late by the frequency error");
+
     const double error = 30e-12;
     const int edges = 50;
     auto model = model_step(fit, setup, error, edges);
