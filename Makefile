@@ -19,7 +19,7 @@ $(BUILD)/bin/vmeas: tools/measure/vmeas.cpp $(measure_sources) $(measure_headers
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ tools/measure/vmeas.cpp $(measure_sources)
 
-$(BUILD)/bin/measure_test: tests/measure_test.cpp $(measure_sources) $(measure_headers)
+$(BUILD)/bin/measure_test: tests/measure_test.cpp tests/check.hpp $(measure_sources) $(measure_headers)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Itools/measure -o $@ tests/measure_test.cpp $(measure_sources)
 
@@ -91,7 +91,7 @@ model_headers := $(wildcard model/*.hpp)
 
 model: $(BUILD)/bin/vesband_model
 
-$(BUILD)/bin/model_test: tests/model_test.cpp $(model_core) $(model_headers)
+$(BUILD)/bin/model_test: tests/model_test.cpp tests/check.hpp $(model_core) $(model_headers)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Imodel -o $@ tests/model_test.cpp $(model_core)
 

@@ -1,3 +1,4 @@
+#include "check.hpp"
 #include "measure.hpp"
 
 #include <cmath>
@@ -6,28 +7,9 @@
 #include <string>
 
 using namespace vesband;
+using namespace vesband_test;
 
 namespace {
-
-int passed = 0, failed = 0;
-
-void check(bool ok, const std::string& name)
-{
-    if (ok) {
-        ++passed;
-    } else {
-        ++failed;
-        std::printf("FAIL %s\n", name.c_str());
-    }
-}
-
-void near(double got, double want, double tolerance, const std::string& name)
-{
-    bool ok = std::fabs(got - want) <= tolerance;
-    if (!ok)
-        std::printf("  %s: got %.12g, want %.12g\n", name.c_str(), got, want);
-    check(ok, name);
-}
 
 void throws(const std::function<void()>& body, const std::string& name)
 {
@@ -461,6 +443,5 @@ int main()
     test_slopes();
     test_settle_and_largest();
     test_bands();
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed ? 1 : 0;
+    return summary();
 }

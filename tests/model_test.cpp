@@ -1,3 +1,4 @@
+#include "check.hpp"
 #include "fit.hpp"
 #include "linear.hpp"
 #include "plant.hpp"
@@ -10,29 +11,11 @@
 #include <string>
 
 using namespace vesband;
+using namespace vesband_test;
 
 namespace {
 
-int passed = 0, failed = 0;
 const double pi = 3.14159265358979323846;
-
-void check(bool ok, const std::string& name)
-{
-    if (ok) {
-        ++passed;
-    } else {
-        ++failed;
-        std::printf("FAIL %s\n", name.c_str());
-    }
-}
-
-void near(double got, double want, double tolerance, const std::string& name)
-{
-    bool ok = std::fabs(got - want) <= tolerance;
-    if (!ok)
-        std::printf("  %s: got %.12g, want %.12g\n", name.c_str(), got, want);
-    check(ok, name);
-}
 
 // must throw a runtime_error whose message holds the given text
 void throws(const std::function<void()>& body, const std::string& text, const std::string& name)
@@ -423,6 +406,5 @@ int main()
     test_linear();
     test_step();
     test_fit_files();
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed ? 1 : 0;
+    return summary();
 }
