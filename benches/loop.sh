@@ -34,10 +34,7 @@ settle_deck() {
         common
         cat <<DECK
 vdd vdd 0 pwl(0 0 $RAMP {vdd})
-xbias bias_enable ref ibias_cp ibias_vco ibias_cmp ibias_dcc vref vdd 0 bias
-xpfd ref div pfd_enable up upb dn dnb wide vdd 0 pfd
-xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 gear vctrl ibias_cp vdd 0 cp
-xfilter vctrl hold gear vref vdd 0 loop_filter
+$(loop_blocks)
 
 * the other bias outputs into their blocks' input devices
 Nvco_in ibias_vco ibias_vco 0 0 nmos_lvt l=40n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge}

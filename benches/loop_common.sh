@@ -34,6 +34,16 @@ $(deck_head)
 DECK
 }
 
+# the bias, detector, pump and filter on the supply vdd, as the loop decks wire them
+loop_blocks() {
+    cat <<DECK
+xbias bias_enable ref ibias_cp ibias_vco ibias_cmp ibias_dcc vref vdd 0 bias
+xpfd ref div pfd_enable up upb dn dnb wide vdd 0 pfd
+xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 gear vctrl ibias_cp vdd 0 cp
+xfilter vctrl hold gear vref vdd 0 loop_filter
+DECK
+}
+
 # a logic level that rises or falls once at the given time, through the bench driver
 step_input() {
     local name=$1 from=$2 at=$3

@@ -47,10 +47,7 @@ echo "band $band at $code_half Hz at VDD/2, divider restart $latency cycles" >&2
     common
     cat <<DECK
 vdd vdd 0 pwl(0 0 $RAMP {vdd})
-xbias bias_enable ref ibias_cp ibias_vco ibias_cmp ibias_dcc vref vdd 0 bias
-xpfd ref div pfd_enable up upb dn dnb wide vdd 0 pfd
-xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 gear vctrl ibias_cp vdd 0 cp
-xfilter vctrl hold gear vref vdd 0 loop_filter
+$(loop_blocks)
 xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias_vco vdd 0 vco
 xdivider ck n4 n3 n2 n1 n0 restart div divb vdd 0 divider
 xcomparator ref div swap run cmp_reset strobe faster ibias_cmp vref vdd 0 period_comparator
