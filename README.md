@@ -117,9 +117,9 @@ time on eight cores. Its spec step took 1312 s, and the benches add up to about 
 | block | file | transistors | job |
 |---|---|---|---|
 | `pfd` | `circuits/pfd.sp` | 102 | tristate TSPC phase-frequency detector with `enable`, tapered drivers for the pump's steering gates and the `wide` lock-window flag |
-| `cp` | `circuits/cp.sp` | 81 | current-steering pump, 10 to 50 uA in 32 steps, four times in the acquisition gear, replica node held at vctrl |
-| `loop_filter` | `circuits/loop_filter.sp` | 8 | 10 kOhm, 21 pF and 0.87 pF, hold switch to VDD/2 and gear switch |
-| `vco` | `circuits/vco.sp` | 59 | three-stage starved ring, varactors, 5-bit bank, ck and ckb buffers |
+| `cp` | `circuits/cp.sp` | 81 | current-steering pump, 10 to 50 uA in 32 steps, four times in the acquisition gear, replica node held at vctrl, gate-charge cancelling capacitors |
+| `loop_filter` | `circuits/loop_filter.sp` | 8 | 10 kOhm, 21 pF and 0.656 pF (0.875 pF with the varactors' junctions on vctrl), hold switch to VDD/2 and gear switch |
+| `vco` | `circuits/vco.sp` | 106 | three-stage starved ring, varactors, 5-bit bank of MOS units behind slvt transmission gates, ck and ckb buffers |
 | `divider` | `circuits/divider.sp` | 114 | four 2/3 cells with range extension (8 to 31), TSPC first cell, synchronous restart |
 | `period_comparator` | `circuits/period_comparator.sp` | 217 | halving flip-flops, gated windows, steered pump, differential integrator, StrongARM latch |
 | `bias` | `circuits/bias.sp` | 30 | pump current from VDD over a filter-kind resistor, switched-capacitor comparator current, VDD/2 |
@@ -138,6 +138,14 @@ model, and the edges between neighbouring fins merge). With the model's default 
 is about 0.017 fF per fin and side at zero bias. The bench header defines the two figures (`fin_area`,
 `fin_edge`) and every instance line writes its own fin count into them. Shared diffusion between fingers is
 not counted, which errs on the heavy side.
+
+The oscillator's bank is sized with every junction counted. Each bank unit is a 182-fin slvt MOS capacitor
+with its diffusion on ground and its gate behind a transmission gate of 31 and 31 slvt fins (about 264 Ohm
+at ss mid-rail, 3.5 ps with the unit against a 25 ps stage delay), so the node that floats when a unit is
+off carries only the gate's own junction. A 1-fin clamp grounds the gate of every open unit. The ring's
+inverters have 220 fins, the starving devices 1650, and the varactor 2120 fins a stage, which bridges 1.62
+to 1.74 bank units over the 133 mV below VDD/2 at ss. The varactors' junctions put 0.219 pF on vctrl, so C2
+is drawn at 0.656 pF for 0.875 pF in all.
 
 ## Control logic
 
