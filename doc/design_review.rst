@@ -181,7 +181,8 @@ taken and the test or run that covers it. A finding whose part is not built yet 
      - serious
      - The reported node is only the first in netlist order, and the bias block powers up alone at
        every corner. The bench drivers and the divider's inter-cell nets now carry wire loads, and the
-       pump-current loop is faster (16 ns at ss).
+       pump-current loop is faster (16 ns at ss). With every instance's junctions counted and 1 TOhm from
+       each bench node to ground, the whole deck powers up and runs at ff.
      - ``bias`` bench figure ``startup_ns`` at every corner and the ``loop`` rows at ff.
    * - DR-22
      - An absolute rule on the charge fails near zero error: at ss a 95 ps zero-error pulse with up and
