@@ -21,10 +21,12 @@ drives the 50 fF clock spine.
 
 ## Results
 
-Every figure below comes from the transistor schematics in ngspice 45 (no layout exists), at the corner
-named. Limits are the specification's. The figures of the sign-off rows come from `signoff run
-signoff/vesband.toml` in a local run of `.ci/run` on a clean clone with an empty HOME, on commit 2385f13,
-whose circuits and benches are those of this commit (SIGNOFF OPEN, 1319 s in all); the whole transistor loop comes from `make loop`, run by hand.
+Every figure below comes from the transistor schematics in ngspice 45, with every instance's junction areas
+(no layout exists), or from the model where the row says so. Limits are the specification's. The sign-off
+figures come from `signoff run signoff/vesband.toml` in `.ci/run` on a clean clone with an empty HOME. The
+first such run, on commit dc8031f, judged every row but the pfdcp rows, whose bench stopped because the
+configuration did not list the cells of its new spur runs; the second, on commit a22c442, which differs only
+in that list, gave the pfdcp figures.
 
 The `loop` bench runs the two runs that the specification allows in place of the whole transistor loop
 in CI. Both ramp the supply over 1 ns with the detector disabled and the filter preset, release the
@@ -33,45 +35,63 @@ divider at 61 ns and enable the detector 1 ns before the first compared referenc
 - The settling run has the transistor pfd, cp, loop_filter and bias around an oscillator and a divider
   fitted at the corner: the chosen band's frequency against control voltage, measured on the ring with
   the bias block's current, the ring's load on the control node, and the divider's first edge after a
-  restart. It starts 30 ps from lock and runs 150 reference cycles. Its figures are taken over the last 50.
+  restart. It starts 30 ps from lock and runs 150 reference cycles. Its lock figures are taken over the
+  last 50. The model, fitted at the same corner by the model bench's measurements, runs the same step from
+  the filter offsets that the run shows at its first compared edge, and the largest difference over the
+  first 200 ns is the model's agreement.
 - The locked run is ten reference cycles of the whole transistor deck, started 20 ps from lock. It counts
   oscillator cycles per divider period, checks that the filter's charge moves with the phase error in
   every cycle with 2 ps or more (less the drift that the deck shows in the cycle before the detector is
   enabled), and gives the power.
 
-| row | figure | limit | tt | ss | ff | run | status |
-|---|---|---|---|---|---|---|---|
-| lock_typical_frequency | oscillator against 24 x reference, last 50 cycles | at most 100 ppm | 9.1 ppm | | | settling run | met |
-| lock_typical_wander | reference-to-divider phase, peak to peak, last 50 cycles | at most 10 ps | 1.15 ps | | | settling run | met |
-| lock_frequency | as lock_typical_frequency | at most 100 ppm | 9.1 ppm | 2.1 ppm | no figure | settling run | met at tt and ss; pending at ff, where the bench stops in a short run of the whole deck |
-| lock_wander | as lock_typical_wander | at most 10 ps | 1.15 ps | 0.28 ps | no figure | settling run | as lock_frequency |
-| power | every analog block, locked at 6 GHz | at most 16 mW | 2.58 mW | | | locked run | met |
-| loop_count | oscillator cycles per divider period other than 24 | 0 | 0 | 0 | no figure | locked run | met at tt and ss; pending at ff |
-| loop_correction_sign | cycles whose charge moved against the error | 0 | 0 | 0 | no figure | locked run | met at tt and ss; pending at ff |
-| loop_correction_cycles | cycles judged | at least 5 | 10 | 10 | no figure | locked run | met at tt and ss; pending at ff |
-| band_low_edge | lowest frequency of the contiguous bands | at most 3.0 GHz | 2.221 | 1.802 | 2.581 | `bands` | met |
-| band_high_edge | highest frequency of the contiguous bands | at least 6.0 GHz | 9.086 | 6.864 | 11.450 | `bands` | met |
-| band_overlap | least overlap of adjacent bands in 3 to 6 GHz | at least 30% | 64.0 | 62.0 | 67.5 | `bands` | met |
-| band_code0_half_supply | code 0 at VDD/2 | at least 6.06 GHz | 8.384 | 6.361 | 10.496 | `bands` | met |
-| band_code31_half_supply | code 31 at VDD/2 | at most 2.97 GHz | 2.323 | 1.871 | 2.725 | `bands` | met |
-| band_order | codes out of order | 0 | 0 | 0 | 0 | `bands` | met |
-| pump_flatness | pump current over 0.2 to 0.5 V | at most 5% | 2.96 | 3.80 | 3.08 | `cp` | met |
-| hold_settling | R-C1 node within 5 mV of VDD/2 from a rail | at most 100 ns | 47.2 | 69.7 | 29.7 | `cp` | met |
-| pfd_wide_in_window | wide set within 40 ps of zero error, pump as load | 0 | 0 | 0 | 0 | `pfd` | met |
-| pfd_wide_missed | wide clear 80 ps or more from zero error | 0 | 0 | 0 | 0 | `pfd` | met |
-| pfdcp_slope_low | least slope of charge against error over the pump current | at least 0.85 | 0.936 | 0.948 | 0.925 | `pfdcp` | met |
-| pfdcp_slope_high | greatest slope over the pump current | at most 1.15 | 1.092 | 1.091 | 1.125 | `pfdcp` | met |
-| pfdcp_monotonic | non-monotonic steps | 0 | 0 | 0 | 0 | `pfdcp` | met |
-| pfdcp_settling | zero-error charge settled after the enable | at most 20 ns | 0 | 0 | 0 | `pfdcp` | met |
-| static_phase_error (stretch) | zero-error charge over the pump current | at most 15 ps | 10.9 | 12.2 | 12.4 | `pfdcp` | met |
-| divider_count | wrong counts, N = 12 to 24 | 0 | 0 | 0 | 0 | `divider` | met |
-| divider_ratios | ratios counted | at least 13 | 13 | 13 | 13 | `divider` | met |
-| divider_speed | highest input at which ratios 12, 23 and 24 count right | at least 12.8 GHz | 26 | 20 | 28 | `divider` | met |
+| row | figure | limit | tt | ss | ff | source, run |
+|---|---|---|---|---|---|---|
+| lock_typical_frequency | oscillator against 24 x reference, last 50 cycles | at most 100 ppm | 6.3 ppm | | | schematic, settling run |
+| lock_typical_wander | reference-to-divider phase, peak to peak, last 50 cycles | at most 10 ps | 0.60 ps | | | schematic, settling run |
+| lock_frequency | as lock_typical_frequency | at most 100 ppm | 6.3 | 16.3 | 0.09 | schematic, settling run |
+| lock_wander | as lock_typical_wander | at most 10 ps | 0.60 | 2.91 | 0.06 | schematic, settling run |
+| model_agreement | largest model-to-transistor difference over 200 ns, share of the 30 ps step | at most 20% | 7.87 | 5.13 | 3.34 | model and schematic, settling run |
+| power | every analog block, locked at 6 GHz | at most 16 mW | 3.01 mW | (2.02) | (4.64) | schematic, locked run |
+| loop_count | oscillator cycles per divider period other than 24 | 0 | 0 | 0 | 0 | schematic, locked run |
+| loop_correction_sign | cycles whose charge moved against the error | 0 | 0 | 0 | 0 | schematic, locked run |
+| loop_correction_cycles | cycles judged | at least 5 | 10 | 10 | 10 | schematic, locked run |
+| band_low_edge | lowest frequency of the contiguous bands | at most 3.0 GHz | 2.144 | 1.698 | 2.564 | schematic, `bands` |
+| band_high_edge | highest frequency of the contiguous bands | at least 6.0 GHz | 9.858 | 7.142 | 13.386 | schematic, `bands` |
+| band_overlap | least overlap of adjacent bands in 3 to 6 GHz | at least 30% | 64.9 | 61.9 | 69.1 | schematic, `bands` |
+| band_code0_half_supply | code 0 at VDD/2 | at least 6.06 GHz | 9.090 | 6.617 | 12.226 | schematic, `bands` |
+| band_code31_half_supply | code 31 at VDD/2 | at most 2.97 GHz | 2.250 | 1.766 | 2.722 | schematic, `bands` |
+| band_order | codes out of order | 0 | 0 | 0 | 0 | schematic, `bands` |
+| control_window_low | lowest locked control voltage over the grid | at least 0.20 V | 0.281 | 0.266 | 0.302 | model |
+| control_window_high | highest locked control voltage over the grid | at most 0.50 V | 0.372 | 0.345 | 0.359 | model |
+| lock_time | reset release to lock, worst grid frequency | at most 1.5 us | 1.12 | 1.32 | 1.12 | model |
+| bandwidth_low | least closed-loop bandwidth at 3 and 6 GHz | at least 3.5 MHz | 3.59 | 3.82 | 6.75 | model |
+| bandwidth_high | greatest closed-loop bandwidth at 3 and 6 GHz | at most 9 MHz | 5.68 | 5.60 | 7.13 | model |
+| phase_margin | least phase margin, with the sampling delay | at least 55 deg | 61.4 | 62.0 | 58.9 | model |
+| search_trial_wrong | wrong decision of one trial at the 6 GHz band | 0 | 0 | 0 | 0 | schematic, `search_trial` |
+| search_trial_vctrl_mv | control voltage from VDD/2, cycle averages, over the trial's two runs | at most 5 mV | 1.25 | 1.40 | 1.32 | schematic, `search_trial` |
+| pump_flatness | pump current over 0.2 to 0.5 V | at most 5% | 2.96 | 3.80 | 3.08 | schematic, `cp` |
+| hold_settling | R-C1 node within 5 mV of VDD/2 from a rail | at most 100 ns | 46.1 | 68.1 | 29.0 | schematic, `cp` |
+| pfd_wide_in_window | wide set within 40 ps of zero error, pump as load | 0 | 0 | 0 | 0 | schematic, `pfd` |
+| pfd_wide_missed | wide clear 80 ps or more from zero error | 0 | 0 | 0 | 0 | schematic, `pfd` |
+| pfdcp_slope_low | least slope of charge against error over the pump current | at least 0.85 | 0.935 | 0.939 | 0.907 | schematic, `pfdcp` |
+| pfdcp_slope_high | greatest slope over the pump current | at most 1.15 | 1.086 | 1.092 | 1.111 | schematic, `pfdcp` |
+| pfdcp_monotonic | non-monotonic steps | 0 | 0 | 0 | 0 | schematic, `pfdcp` |
+| pfdcp_settling | zero-error charge settled after the enable | at most 20 ns | 0 | 0 | 0 | schematic, `pfdcp` |
+| static_phase_error (stretch) | zero-error charge over the pump current | at most 15 ps | 10.4 | 16.6 | 10.1 | schematic, `pfdcp` |
+| reference_spur (stretch) | zero-error ripple through the filter, with the gain at the 6 GHz band | at most -35 dBc | -72.2 | -67.0 | -72.1 | schematic, `pfdcp` |
+| divider_count | wrong counts, N = 12 to 24 | 0 | 0 | 0 | 0 | schematic, `divider` |
+| divider_ratios | ratios counted | at least 13 | 13 | 13 | 13 | schematic, `divider` |
+| divider_speed | highest input at which ratios 12, 23 and 24 count right | at least 12.8 GHz | 22 | 16 | 28 | schematic, `divider` |
+| logic_failures | failed checks of the logic bench | 0 | 0 | | | model and logic, `logic` |
+| logic_cases | cases of the logic bench | at least 6 | 19 | | | model and logic, `logic` |
+| logic_reset_unknowns | output bits unknown after reset | 0 | 0 | | | logic, `logic` |
 
-The settling run settles with a static phase error of -8.9, -20.8 and -7.0 ps (divider early) at tt, ss
-and ff, and the detector's zero-error pulse is 49, 66 and 39 ps wide. The model, comparator, duty, jitter,
-logic and flow rows and the reference spur have no bench yet. Rows that are not met, and parts of the
-specification that are not built yet, are listed in `signoff/pending`, which CI prints.
+Power is a row at typical; the ss and ff figures in parentheses are printed by the same run. The settling
+run settles with a static phase error of -15.0, -25.6 and -6.7 ps (divider early) at tt, ss and ff. The
+search trial's divider leads the reference by 130 to 140 degrees of the halved period and its period ratio is
+0.958 to 0.979. The stretch row static_phase_error misses at ss (16.6 ps against 15, code 0). The comparator, duty, jitter and
+flow rows have no bench yet. Rows that are not met, and parts
+of the specification that are not built yet, are listed in `signoff/pending`, which CI prints.
 
 ### Whole transistor loop
 
@@ -100,17 +120,24 @@ whose oscillator is fitted to the ring alone, does not show this growth. The pre
 
 ### CPU time
 
-Each bench prints `cpu_s`. The figures below are those of the same CI run, with eight benches at a
-time on eight cores. Its spec step took 1312 s, and the benches add up to about 125 CPU-minutes.
+Each bench prints `cpu_s`. The figures below are those of the same CI runs, with eight benches at a time on
+eight cores (the `loop`, `search_trial` and `logic` figures are wall seconds, which equal CPU seconds there).
+The first run's spec step took 1695 s.
 
-| bench | tt | ss | ff |
-|---|---|---|---|
-| `loop` | 1205 | 1144 | stopped |
-| `pfdcp` | 651 | 710 | 1155 |
-| `divider` | 222 | 184 | 244 |
-| `pfd` | 153 | 156 | 146 |
-| `bands` | 100 | 92 | 108 |
-| `cp` | 8 | 8 | 8 |
+| bench | tt | ss | ff | architecture's figure a corner |
+|---|---|---|---|---|
+| `loop` (with the model's fit) | 1522 | 1482 | 1512 | 18 min |
+| `pfdcp` (with the spur runs) | 674 | 693 | 671 | 4 min |
+| `search_trial` | 667 | 617 | 554 | (not in the table) |
+| `model` | 334 | 313 | 342 | 7 min |
+| `bands` | 200 | 188 | 223 | 4 min |
+| `divider` | 170 | 134 | 229 | 5 min with `pfd` and `cp` |
+| `pfd` | 123 | 125 | 123 | |
+| `cp` | 7 | 7 | 7 | |
+| `logic` | 16 | | | 10 min with the flow |
+
+The benches add up to 10933 CPU-seconds, about 182 CPU-minutes, under the 200 that lets CI finish on two
+cores. `loop`, `pfdcp` and `search_trial` run over the architecture's figures (listed as `bench_cpu`).
 
 ## Blocks
 
@@ -163,8 +190,8 @@ because each run of a trial must pass two pulses of the halved divider output, f
 first trials meet period ratios up to 2.5 at ss. The runs are 11, 8, 6, 5 and 5 cycles for the five trials.
 
 The divider's restart is released one cycle into each trial, on a reference edge, and its first output
-follows about 7 oscillator cycles later. The halved divider output then leads the halved reference by 128 to
-142 degrees at the 6 GHz band (the `search_trial` bench). The comparator's bench covers leads of 45, 90 and
+follows about 7 oscillator cycles later. The halved divider output then leads the halved reference by 130 to
+140 degrees at the 6 GHz band (the `search_trial` bench). The comparator's bench covers leads of 45, 90 and
 120 degrees at ratios 0.99 and 1.01 and decides all six right at tt; a run by hand at 150 degrees also
 decided right.
 
@@ -230,13 +257,13 @@ Setup, on a machine with the tools above:
 make tools
 ```
 
-Test command (the measurement code's tests):
+Test command (the measurement code's and the model's tests):
 
 ```
 make test
 ```
 
-Benches by hand, each in its own folder under `build/runs`:
+Benches by hand, each in its own folder under `build/runs` (or under `RUNS`):
 
 ```
 make loop CORNER=tt FOUT=6.0e9       # the whole transistor loop, about 400 ns
@@ -247,7 +274,15 @@ make pfdcp CORNER=tt
 make cp CORNER=tt
 make divider CORNER=tt
 make bias CORNER=ff
+make crossings JOBS=4                # each block's shortest bench at the four crossings
+make model                           # the Verilated model, which the model and loop benches need
+make grid                            # search and lock in the model at every step and corner
+make step CORNER=tt FOUT=4.75e9      # model and whole transistor loop, phase step side by side
+make lint synth-check logic-reset logic-bench
 ```
+
+The logic needs Verilator, Icarus Verilog and Yosys with `read_slang`; `.ci/run` stops with a message when
+one of them is missing.
 
 `.ci/run` installs what it uses, builds, runs the test command and then `signoff run` on every configuration in
 `signoff/`.
