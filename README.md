@@ -121,8 +121,9 @@ whose oscillator is fitted to the ring alone, does not show this growth. The pre
 ### CPU time
 
 Each bench prints `cpu_s`. The figures below are those of the same CI runs, with eight benches at a time on
-eight cores (the `loop`, `search_trial` and `logic` figures are wall seconds, which equal CPU seconds there).
-The first run's spec step took 1695 s.
+eight cores (the `loop`, `search_trial` and `logic` figures are wall seconds, which equal CPU seconds there):
+`pfdcp` from the second run, the others from the first. The first run's spec step took 1695 s; the second,
+whose other figures are the same to the last digit, took 1617 s, and its whole `.ci/run` 1632 s.
 
 | bench | tt | ss | ff | architecture's figure a corner |
 |---|---|---|---|---|
