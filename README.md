@@ -215,8 +215,8 @@ and eight bands at nine control voltages (the others interpolated in period), th
 both gears, hold level and resistance, idle leakage, the ring's load and current on the control node, the
 divider's restart at N = 12, 17 and 24, and the comparator's offset. It writes `fit.txt` in its run folder,
 runs band search and lock from reset at the 13 grid frequencies, and reports the linear loop with the
-reference sampling delay at 3 and 6 GHz. The detector's reset width is typed in per corner from earlier
-settling runs, not measured by the bench.
+reference sampling delay at 3 and 6 GHz. The detector's reset width comes from the bench's own deck of the
+pfd driving the pump at zero error; its 60 ps window is typed in, not measured.
 
 `make grid` runs the model bench at every corner and prints one table of frequency, corner, band, pump code,
 locked control voltage and lock time. `make step CORNER=tt FOUT=4.75e9` runs the whole transistor loop and

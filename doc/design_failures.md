@@ -78,6 +78,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 | the varactor bridged only 1.32 to 1.46 bank units over the 133 mV below VDD/2 | it was sized against the old, lighter ring | 2120 varactor fins against 182-fin units (ratio 11.65), 1.62 to 1.74 units at ss |
 | an open unit's gate drifted for about 2 ns after each band change | the gate floated behind the open pass gate | a 1-fin lvt clamp grounds the gate of every open unit |
 | about half the decks with the new bank stopped on "singular matrix" warnings, in the operating point and in the transient, at the starving foot node or a unit's internal drain node, moving with device order and names; KLU did not cure it at ss | those nodes have no conductance to ground in some states of the bank | every bench deck carries `.option rshunt=1e12`, 1 TOhm from every node to ground |
+| the oscillator's short decks in the loop benches stopped on "singular matrix" at a bank unit's internal node at tt even with the 1 TOhm shunt, in gmin stepping | the units' 1 mOhm internal resistances, most likely; which deck fails moves with the code and corner | spice_op tries source stepping first, then gmin stepping, the Newton pass and KLU; source stepping alone solved each of 46 such decks |
 
 ## Closed loop
 
@@ -98,6 +99,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 | the first compared edge of the locked run landed 46 ps from its aim | the short run that placed the reference had the old preset, and the ring's phase at the release moved with it | a second short run with the compensated preset places the reference |
 | at ff the locked run's second short run stops with "timestep too small" at 61.05 ns, on the divider's release | not found; the same deck with a 2 or 2.5 ps step or `abstol=1e-10` stopped at 6 to 35 ns | open, listed in `signoff/pending` |
 | the whole transistor loop at tt had not settled after 400 ns (188 ppm and 37 ps of wander over the last 50 cycles) | after the release the whole deck runs about 0.07% slow for some tens of nanoseconds, and the loop corrects a frequency offset through the zero of R and C1 (about 180 ns) | open; a 760 ns run locks (0.25 ppm, 0.08 ps over the last 50 cycles) with a static 26.7 ps |
+| the search trial's control voltage stood 7.35 mV from VDD/2 at ss in the first run of the trial | the trial started 42 ns after power-up, while the varactors' charge kick was still settling through the filter | the trial starts after the logic's 38 cycles of bias start and hold: 1.25 to 1.40 mV |
 
 ## Phase detector
 
@@ -136,3 +138,5 @@ Each entry is a failure met while building the design, with its cause and the fi
 | a pump deck with the detector's first edge at 14 ns stopped on a too-small step at tt and ss | the edge met the bias block's start-up | the first edge moved to 26 ns |
 | at loop close the divider's first edge comes 7 oscillator cycles, about 1.2 ns, after the reference edge that releases it, and the detector enabled at that edge sees the divider first: a 2.7 to 2.8 ns down pulse in gear and a 150 mV dip of the control voltage with the typical fit | the restart latency is not compensated | open; the acquisition gear pulls it in and the model locks within 1.12 to 1.32 us at every grid frequency and corner |
 | at tt the 3.0 GHz band sits 3% above the bandwidth's lower limit (3.59 MHz) | band 21 runs 0.56% slow at VDD/2, inside the comparator's 1% resolution, so the search keeps it and the loop locks above VDD/2, where the gain is 0.77 GHz/V | open; a finer comparator resolution or a pump table that allows for the upper half of the band |
+| the model disagreed with the settling run by 25.5% of the step at tt and 43.9% at ss | the supply ramp and the bias start pull both filter nodes below their preset before the first compared edge (0.05 mV at tt, 0.72 mV at ss, about 600 ppm), so the run is a frequency step on top of the phase step; and the model's static error was fitted at code 2 and VDD/2, where the run sits at its own code and control voltage | the model starts from the filter offsets measured in the run, and the loop bench's fit measures the zero-error charge at the run's code and control voltage: 7.87, 5.13 and 3.34% |
+| the pump deck's operating point at ff and -40 C failed under every one of the oscillator decks' solver set-ups | a different deck meets a different singular pivot | the model bench's bias, pump and filter decks try ngspice's own set-up first, then the oscillator decks' |
