@@ -31,6 +31,7 @@ test: tools $(BUILD)/bin/model_test $(BUILD)/bin/noise_test
 	bash tests/wireload_test.sh
 	bash tests/comparator_figures_test.sh
 	bash tests/duty_test.sh
+	bash tests/flow_test.sh
 
 bands pfd cp pfdcp divider bias: tools
 	CORNER=$(CORNER) FOUT=$(FOUT) X=$(X) bash benches/$@.sh
@@ -76,7 +77,7 @@ loop-behavioural:
 rtl_sources := rtl/vesband_ctrl.sv rtl/vesband_search.sv rtl/vesband_lock.sv rtl/vesband_regs.sv rtl/vesband_duty.sv
 logic_model_sources := model/loop.cpp model/plant.cpp model/fit.cpp
 
-.PHONY: lint synth-check logic-reset logic-bench
+.PHONY: lint synth-check logic-reset logic-bench flow flow-png
 
 rtl/vesband_pump_table.svh: benches/pump_table.txt tools/pump_table_sv.awk
 	awk -f tools/pump_table_sv.awk benches/pump_table.txt > $@.new
@@ -100,6 +101,15 @@ logic-bench: rtl/vesband_pump_table.svh
 		-CFLAGS "-std=c++17 -O2 -I$(CURDIR)/model" -o vesband_logic_bench \
 		$(rtl_sources) $(CURDIR)/tests/logic/bench.cpp $(addprefix $(CURDIR)/,$(logic_model_sources))
 	$(BUILD)/logic/bench/vesband_logic_bench benches/pump_table.txt
+
+# the logic through the kit's stock OpenROAD flow, then a picture of its routed layout from the GDS
+flow_results := $(BUILD)/runs/flow/flow/results/asap7/vesband_ctrl/base
+
+flow:
+	bash benches/flow.sh
+
+flow-png: flow
+	$(or $(PYTHON_EXE),python3) tools/plot_layout.py $(flow_results)/6_final.gds doc/logic_routed.png 480
 
 # event-driven model around the Verilated logic
 model_core := model/fit.cpp model/plant.cpp model/linear.cpp model/step.cpp model/noise.cpp

@@ -1,0 +1,2 @@
+create_clock -name a -period 1000 [get_ports clk_a]
+create_clock -name b -period 3000 [get_ports clk_b]

@@ -1,0 +1,4 @@
+create_clock -name ref -period 1000 [get_ports clk]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+set_clock_uncertainty -hold 100 [get_clocks ref]

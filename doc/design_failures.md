@@ -145,6 +145,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 | an APB write in the cycle the internal reset released was acknowledged and lost | `pready` was combinational while the registers were still in reset | `pready` comes from a flip-flop, low in that cycle, and writes are taken only with it |
 | Icarus refused a conditional between two enumeration values | the language asks for an explicit cast there | an if-else |
 | runs of five cycles missed the second halved divider pulse in the first trials | a run must pass two pulses of the halved divider output, four divider periods, and the first trials meet period ratios up to 2.5 at ss | runs of 11, 8, 6, 5 and 5 cycles for the five trials, 105 cycles for the search |
+| the OpenROAD flow stopped in clock-tree synthesis with "max buffer count reached" after 258 hold buffers | 50 ps of clock uncertainty on hold with a 20 ps hold margin asked for more buffers than the repair may add, and one bus path stayed 3 ps short | 20 ps of uncertainty and a 5 ps hold margin: no hold repair was needed and the routed hold slack at the fast corner is 8.8 ps |
 
 ## Model
 
