@@ -97,18 +97,23 @@ divider at 61 ns and enable the detector 1 ns before the first compared referenc
 | logic_failures | failed checks of the logic bench | 0 | 0 | | | model and logic, `logic` |
 | logic_cases | cases of the logic bench | at least 6 | 19 | | | model and logic, `logic` |
 | logic_reset_unknowns | output bits unknown after reset | 0 | 0 | | | logic, `logic` |
+| flow_setup_slack | worst setup slack at 250 MHz, slow corner, 5% derate, routed | at least 0 ns | 2.732 | | | extracted layout of the logic, `flow` |
+| flow_hold_slack | worst hold slack, fast corner, 5% derate, routed | at least 0 ns | 0.009 | | | extracted layout of the logic, `flow` |
+| flow_route_violations | detailed-route violations of the logic | 0 | 0 | | | layout of the logic, `flow` |
+| flow_derate | timing derate applied, early and late | at least 5% | 5.0 | | | extracted layout of the logic, `flow` |
 
 Power is a row at typical; the ss and ff figures in parentheses are printed by the same run. The settling
 run settles with a static phase error of -15.0, -25.6 and -6.7 ps (divider early) at tt, ss and ff. The
 search trial starts after 16 reference cycles of bias start and hold, where the logic waits 38, which saves
-40% of its CPU; in the runs that chose 16, on the comparator of issue 6, the control-voltage figure moved by
+40% of its CPU; in the runs that chose 16, on the comparator before its four recorded attempts, the control-voltage figure moved by
 under 0.1 mV at tt and ss against a start at 38 cycles, with the same decisions. Its divider leads the reference by 129 to 141 degrees of the halved period and its
 period ratio is 0.957 to 0.979. The stretch row static_phase_error misses at ss (16.6 ps against 15, code
 0). The comparator decides one case of 40 wrong at tt (seed 1209, ratio 0.99: its latch reads +14 mV as
 slower), so `comparator_sign` stays pending after four recorded attempts (`doc/design_failures.md`). The
 jitter's shares (model estimate, same CI run) at tt are 2.83 ps from the starving current, 1.07 ps from the loop resistor, 0.81 ps from
 the pump and 0.65 ps from the ring's devices; the starving current also leads at ff (3.24 of 3.41 ps). The
-flow rows have no bench yet. Rows that are not met, and parts
+flow rows sit in the tt column because the `flow` bench times its own slow and fast corners (Control logic,
+Flow). Rows that are not met, and parts
 of the specification that are not built yet, are listed in `signoff/pending`, which CI prints.
 
 ### Doubled wire loads
@@ -254,7 +259,7 @@ follows about 7 oscillator cycles later. The halved divider output then leads th
 a 90 degree lead, with each seed's second run led one oscillator period away from its first, and the nominal
 circuit at 45 and 90 degrees, at ratios 0.4 and 2.5 and at 1.00 for its bias. The leads of 130 to 140
 degrees that the logic gives are covered by the `search_trial` bench alone; a nominal run by hand at 150
-degrees decided right on the comparator of issue 6.
+degrees decided right on the comparator before its four recorded attempts.
 
 | target | what it runs |
 |---|---|
@@ -264,6 +269,52 @@ degrees decided right on the comparator of issue 6.
 | `make logic-bench` | the Verilated self-checking bench around the model, printing each case, `failures` and `cases` |
 
 The `logic` bench of sign-off runs the last two.
+
+### Flow
+
+`make flow` (the `flow` bench, `benches/flow.sh`) runs the kit's stock OpenROAD flow for ASAP7 on
+`vesband_ctrl` with `flow/config.mk` and `flow/vesband_ctrl.sdc`, on one core. Synthesis reads the
+SystemVerilog through slang at the slow corner, and the flow repairs setup and hold at the slow and the fast
+corners with a 5 ps hold margin before it routes and fills. The constraints are the 250 MHz reference, 20 ps
+of clock uncertainty, a fifth of the period of input and output delay on the bus and the analog controls,
+false paths from the asynchronous reset and the three synchronised analog flags, and a derate of 0.95 early
+and 1.05 late.
+
+`flow/timing.tcl` then times the routed database with the flow's extracted parasitics, one corner loaded at a
+time, setup on the slow libraries and hold on the fast. It measures the derate as the stretch of the worst
+register-to-register arrival against the same path with the derate cleared, so `derate_pct` is the derate
+that the slacks were judged with. `tools/flow_figures.py` takes the detailed router's last violation count,
+which must agree with its marker report, and the die and cell areas from the flow's metrics.
+
+| figure | value |
+|---|---|
+| setup slack, slow corner | 2.732 ns |
+| hold slack, fast corner | 0.009 ns |
+| detailed-route violations | 0 |
+| derate, late and early | 5.0 and 5.0% |
+| die | 19.8 by 19.8 um, 391.6 um2 |
+| standard cells | 147.0 um2 at 47% utilisation, 1284 instances, 156 of them flip-flops |
+| CPU | 266 s in the flow's own steps, 176 s of them in detailed routing |
+
+Figures are from the extracted layout of the routed logic, in the `flow` bench run by hand at commit
+FLOWCOMMIT. Each asynchronous-reset flip-flop of the kit carries an unused set pin, so 165 tie cells hold
+those pins and the unused read-data bits. The picture below, `doc/logic_routed.png`, is generated by
+`make flow-png` (`tools/plot_layout.py`, klayout on the flow's GDS) and shows the first metal and the
+routing layers M2 to M7.
+
+![routed control logic](doc/logic_routed.png)
+
+### Planted faults
+
+Two faults of the specification's four are built. Each is a patch in `tests/faults/` that sign-off applies
+to a copy of the project, and each is caught by a row that passes without it.
+
+| fault | slip | caught by |
+|---|---|---|
+| `search_sense` | the band search keeps a trial bit when `faster` is low, the comparator read the wrong way round | `logic_failures` (19 of 19 cases fail) |
+| `route_cut_short` | `DETAILED_ROUTE_END_ITERATION = 1` left in the flow's configuration, so routing stops after its second iteration | `flow_route_violations` (5) |
+
+The two circuit faults are not built yet and are listed in `signoff/pending`.
 
 ## Model
 
