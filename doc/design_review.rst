@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was designed, and a second reading of the plan and the
 specification followed. The first transistor loop, the revised plan and the junction areas were
-reviewed in turn (DR-17 onwards). Each finding below names the failing case, its severity, the fix that was
+reviewed in turn (DR-17 onwards), and then the landed margins (DR-36). Each finding below names the failing case, its severity, the fix that was
 taken and the test or run that covers it. A finding whose part is not built yet says what will cover it.
 
 .. list-table::
@@ -261,3 +261,13 @@ taken and the test or run that covers it. A finding whose part is not built yet 
      - The varactors' junction is counted in C2, and C2 is drawn smaller by as much.
      - C2 is drawn at 0.656 pF, 0.875 pF with the varactors' 0.219 pF of junction. The model's
        ``phase_margin`` at every corner, from the model bench's own measurement of R, C1 and C2.
+   * - DR-36
+     - A clean-clone CI run with one other simulation beside it ended SIGNOFF FAIL: every deck ran three
+       to four times slower than in the project's own run, so the model bench passed its 15-minute
+       time-out and the comparator bench its 20 minutes.
+     - serious
+     - Every bench's time-out is at least five times its time at its slowest corner in the project's
+       clean-clone CI run.
+     - ``.ci/run`` on a clean clone; the README's CPU table gives each bench's ``cpu_s`` beside its
+       time-out. The CPU of the benches is still over 200 CPU-minutes on the slower machine
+       (``bench_cpu``).

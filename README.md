@@ -25,9 +25,10 @@ Every figure below comes from the transistor schematics in ngspice 45, with ever
 (no layout exists), or from the model where the row says so. On this kit no analog block is drawn, so
 `make wireload X=2`, which reruns every bench with corners at doubled wire loads into `doc/wireload.md`,
 stands in for layout. Limits are the specification's. The sign-off
-figures come from `signoff run signoff/vesband.toml` in `.ci/run` on a clean clone of commit 813300f with an
-empty HOME, which ended SIGNOFF OPEN: 45 of 50 rows met, and the five others listed in `signoff/pending`
-(`comparator_sign` at tt, and the four flow rows, whose flow is not built yet).
+figures come from `signoff run signoff/vesband.toml` in `.ci/run` on a clean clone of commit cebd46f with an
+empty HOME, which ended SIGNOFF OPEN: 49 of 50 rows met, the other (`comparator_sign` at tt) listed in
+`signoff/pending`, and both planted faults caught. Every circuit row's figure equals that of the earlier CI
+runs of commits 813300f and c42ec8a to the last digit.
 
 The `loop` bench runs the two runs that the specification allows in place of the whole transistor loop
 in CI. Both ramp the supply over 1 ns with the detector disabled and the filter preset, release the
@@ -174,30 +175,36 @@ run.
 
 ### CPU time
 
-Each bench prints `cpu_s`. The figures below are those of the clean-clone CI run of commit 813300f, with
-eight benches at a time on eight cores (the `loop`, `search_trial` and `logic` figures are wall seconds, which
-equal CPU seconds there). Its spec step took 1913 s and its whole `.ci/run` 1938 s. A second clean-clone run, on commit c42ec8a
-(which changes only the wire-load tool, `make loop`'s preset and documents), gave every figure the same to the
-last digit, with a spec step of 1594 s, a whole `.ci/run` of 1615 s and the benches adding up to 10699
-CPU-seconds on a less loaded machine.
+Each bench prints `cpu_s`, its wall seconds, which equal its CPU seconds with one thread a run. The figures
+below are those of the clean-clone CI run of commit cebd46f, with eight benches at a time on eight cores. Its
+spec step took 2124 s, its faults 248 s and its whole `.ci/run` 2423 s. This machine runs the same decks
+about 1.3 to 1.4 times slower than the one of the earlier CI runs: the `pfd` bench at tt alone on a quiet
+machine took 206 s, as in this run, against 146 s in the clean-clone run of commit 813300f, whose benches
+added up to 11490 CPU-seconds (10699 in a second run, on commit c42ec8a).
 
-| bench | tt | ss | ff | architecture's figure a corner |
-|---|---|---|---|---|
-| `loop` (with the model's fit for the step) | 1253 | 1223 | 1272 | 18 min |
-| `search_trial` | 554 | 518 | 572 | (not in the table) |
-| `comparator` | 464 | 451 | 485 | 12 min |
-| `duty` | 405 | 401 | 473 | 8 min |
-| `model` (with the jitter estimate) | 379 | 365 | 385 | 7 min |
-| `pfdcp` (with the spur runs) | 201 | 209 | 242 | 4 min |
-| `divider` | 197 | 154 | 228 | 5 min with `pfd` and `cp` |
-| `bands` | 183 | 181 | 215 | 4 min |
-| `pfd` | 146 | 144 | 150 | |
-| `cp` | 8 | 9 | 10 | |
-| `logic` | 13 | | | 10 min with the flow |
+| bench | tt | ss | ff | architecture's figure a corner | time-out |
+|---|---|---|---|---|---|
+| `loop` (with the model's fit for the step) | 1448 | 1399 | 1471 | 18 min | 125 min |
+| `search_trial` | 592 | 552 | 634 | (not in the table) | 55 min |
+| `comparator` | 651 | 635 | 680 | 12 min | 60 min |
+| `duty` | 561 | 551 | 637 | 8 min | 55 min |
+| `model` (with the jitter estimate) | 518 | 507 | 521 | 7 min | 45 min |
+| `pfdcp` (with the spur runs) | 276 | 270 | 318 | 4 min | 30 min |
+| `divider` | 262 | 201 | 305 | 5 min with `pfd` and `cp` | 30 min |
+| `bands` | 200 | 188 | 215 | 4 min | 30 min |
+| `pfd` | 206 | 205 | 203 | | 20 min |
+| `cp` | 11 | 12 | 11 | | 20 min |
+| `logic` | 15 | | | 10 min with the flow | 10 min |
+| `flow` | 267 | | | | 30 min |
+| fault `route_cut_short` (the `flow` bench) | 247 | | | | |
+| fault `search_sense` (the `logic` bench) | 10 | | | | |
 
-The benches add up to 11490 CPU-seconds, about 192 CPU-minutes, under the 200 that lets CI finish on two
-cores. `loop` and `search_trial` still run over the architecture's figures (listed as `bench_cpu`), and the
-four planted faults of the specification, whose reruns also count, are not built yet.
+Every time-out is at least five times the bench's figure here at its slowest corner, because a shared
+machine can slow the decks three to four times, as it did in a clean-clone run with one other simulation
+beside it (design review, DR-36). The benches and the two faults add up to 14779 CPU-seconds, about
+246 CPU-minutes, over the 200 that lets CI finish on two cores of this speed (about 191 on the earlier
+machine's speed). `loop` and `search_trial` still run over the architecture's figures, and the two circuit
+faults, whose reruns will also count, are not built yet (`bench_cpu`).
 
 ## Blocks
 
@@ -285,6 +292,11 @@ time, setup on the slow libraries and hold on the fast. It measures the derate a
 register-to-register arrival against the same path with the derate cleared, so `derate_pct` is the derate
 that the slacks were judged with. `tools/flow_figures.py` takes the detailed router's last violation count,
 which must agree with its marker report, and the die and cell areas from the flow's metrics.
+`tests/flow_test.sh`, part of `make test`, runs both on small cases in `tests/cases/flow`: a netlist whose
+setup slack must grow by exactly 1 ns with a period 1000 ps longer and whose hold slack must fall by exactly
+0.1 ns with 100 ps of hold uncertainty, derates of 8 and 3% told apart in both orders, two clocks each the
+worse in turn, and a garbled constraint, a missing netlist, an unfinished route, a count that its report does
+not list and missing metrics, each of which must fail.
 
 | figure | value |
 |---|---|
@@ -294,13 +306,14 @@ which must agree with its marker report, and the die and cell areas from the flo
 | derate, late and early | 5.0 and 5.0% |
 | die | 19.8 by 19.8 um, 391.6 um2 |
 | standard cells | 147.0 um2 at 47% utilisation, 1284 instances, 156 of them flip-flops |
-| CPU | 266 s in the flow's own steps, 176 s of them in detailed routing |
+| CPU | 267 s, of which 237 s in the flow's own steps and 135 s in detailed routing |
 
-Figures are from the extracted layout of the routed logic, in the `flow` bench run by hand at commit
-FLOWCOMMIT. Each asynchronous-reset flip-flop of the kit carries an unused set pin, so 165 tie cells hold
-those pins and the unused read-data bits. The picture below, `doc/logic_routed.png`, is generated by
-`make flow-png` (`tools/plot_layout.py`, klayout on the flow's GDS) and shows the first metal and the
-routing layers M2 to M7.
+Figures are from the extracted layout of the routed logic, in the clean-clone CI run of commit cebd46f, whose
+databases after synthesis and routing are identical to those of `make flow-png` by hand at the same commit.
+Each asynchronous-reset flip-flop of the kit carries an unused set pin, so 165 tie cells hold those pins and
+the unused read-data bits. The picture below, `doc/logic_routed.png`, is generated by that `make flow-png`
+(`tools/plot_layout.py`, klayout on the flow's GDS) and shows the first metal and the routing layers M2 to
+M7.
 
 ![routed control logic](doc/logic_routed.png)
 
@@ -377,7 +390,9 @@ crossing, from the runs of the previous commits' circuits; the dcc's two mends s
 ## Tools
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++, GNU make, Python 3.11 or later
-(the wire-load table and its test), and the sign-off command `signoff`. `make noise` installs matplotlib into
+(the wire-load table and its test), OpenROAD with the OpenROAD flow scripts and their ASAP7 platform under
+`$FLOW_HOME` (default `/opt/orfs/flow`), and the sign-off command `signoff`. `make flow-png` also needs the
+klayout Python module, taken from `$PYTHON_EXE` where it is set. `make noise` installs matplotlib into
 `build/python` where the system has none. `signoff run signoff/vesband.toml` runs every bench at the typical, slow and fast corners and
 holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -416,6 +431,8 @@ make step CORNER=tt FOUT=4.75e9      # model and whole transistor loop, phase st
 make noise CORNER=ff                 # the model bench, then the phase noise by source as doc/phase_noise_ff.png
 make noise-check CORNER=tt           # a seeded random current into the ring against the predicted variance
 make lint synth-check logic-reset logic-bench
+make flow                            # the logic through the stock OpenROAD flow, routed and timed (about 5 minutes)
+make flow-png                        # make flow, then doc/logic_routed.png from its GDS
 ```
 
 The logic needs Verilator, Icarus Verilog and Yosys with `read_slang`; `.ci/run` stops with a message when
