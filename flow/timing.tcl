@@ -43,22 +43,19 @@ set slack [expr {[get_property [lindex $paths 0] slack] / 1e3}]
 
 # Derate, measured as the stretch of the worst register-to-register arrival with the derate cleared. That
 # path starts on a clock edge at time zero, so its arrival holds no undelayed input or output budget.
-proc arrival {delay} {
-    set paths [find_timing_paths -from [all_registers -clock_pins] -to [all_registers -data_pins] \
-        -path_delay $delay -group_path_count 1 -sort_by_slack]
+proc worst_arrival {delay args} {
+    set paths [find_timing_paths -from [all_registers -clock_pins] -path_delay $delay -group_path_count 1 \
+        -sort_by_slack {*}$args]
     if {[llength $paths] == 0} {
         error "timing: no register-to-register path"
     }
-    set points [get_property [lindex $paths 0] points]
-    set last [lindex $points end]
-    return [list [get_property [lindex $paths 0] endpoint] [get_property $last arrival]]
+    set path [lindex $paths 0]
+    return [list [get_property $path endpoint] [get_property [lindex [get_property $path points] end] arrival]]
 }
 
-lassign [arrival $delay] endpoint derated
+lassign [worst_arrival $delay -to [all_registers -data_pins]] endpoint derated
 unset_timing_derate
-set paths [find_timing_paths -to $endpoint -path_delay $delay -group_path_count 1 \
-    -from [all_registers -clock_pins]]
-set plain [get_property [lindex [get_property [lindex $paths 0] points] end] arrival]
+lassign [worst_arrival $delay -to $endpoint] endpoint plain
 if {$plain <= 0} {
     error "timing: arrival of [get_full_name $endpoint] is $plain"
 }

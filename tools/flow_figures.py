@@ -84,5 +84,6 @@ def main(arguments):
     for figure, value in area.items():
         print(f"{figure} = {value:.1f}")
 
+
 if __name__ == "__main__":
     main(sys.argv[1:])

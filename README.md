@@ -321,7 +321,8 @@ M7.
 ### Planted faults
 
 Two faults of the specification's four are built. Each is a patch in `tests/faults/` that sign-off applies
-to a copy of the project, and each is caught by a row that passes without it.
+to a copy of the project, and each is caught by a row that passes without it. The counts are those of the
+clean-clone CI run of commit e5bba6b.
 
 | fault | slip | caught by |
 |---|---|---|
