@@ -9,7 +9,7 @@ JOBS ?= 4
 measure_sources := tools/measure/wave.cpp tools/measure/measure.cpp
 measure_headers := tools/measure/wave.hpp tools/measure/measure.hpp
 
-.PHONY: all tools test loop loop-runs bands pfd cp pfdcp divider bias dcc comparator pump-table loop-behavioural crossings wireload duty duty-loop clean
+.PHONY: all tools test loop loop-runs bands pfd cp pfdcp divider bias dcc comparator pump-table preset-table loop-behavioural crossings wireload duty duty-loop clean
 
 all: tools
 
@@ -32,6 +32,7 @@ test: tools $(BUILD)/bin/model_test $(BUILD)/bin/noise_test
 	bash tests/comparator_figures_test.sh
 	bash tests/duty_test.sh
 	bash tests/flow_test.sh
+	bash tests/preset_table_test.sh
 
 bands pfd cp pfdcp divider bias: tools
 	CORNER=$(CORNER) FOUT=$(FOUT) X=$(X) bash benches/$@.sh
@@ -64,6 +65,11 @@ wireload: tools
 crossings: tools
 	JOBS=$(JOBS) bash benches/crossings.sh
 
+# the per-ratio restart preset comes from the typical divider run
+preset-table: tools
+	CORNER=tt bash benches/divider.sh > /dev/null
+	awk -f tools/preset_table.awk $(BUILD)/runs/divider/tt/first_edge.txt > benches/preset_table.txt
+
 # the per-band pump table comes from the typical bands run
 pump-table: tools
 	CORNER=tt bash benches/bands.sh > /dev/null
@@ -83,24 +89,28 @@ rtl/vesband_pump_table.svh: benches/pump_table.txt tools/pump_table_sv.awk
 	awk -f tools/pump_table_sv.awk benches/pump_table.txt > $@.new
 	mv $@.new $@
 
-lint: rtl/vesband_pump_table.svh
+rtl/vesband_preset_table.svh: benches/preset_table.txt tools/preset_table_sv.awk
+	awk -f tools/preset_table_sv.awk benches/preset_table.txt > $@.new
+	mv $@.new $@
+
+lint: rtl/vesband_pump_table.svh rtl/vesband_preset_table.svh
 	verilator --lint-only -Wall -Irtl --top-module vesband_ctrl $(rtl_sources)
 
-synth-check: rtl/vesband_pump_table.svh
+synth-check: rtl/vesband_pump_table.svh rtl/vesband_preset_table.svh
 	TMPDIR=/tmp yosys -q -p "read_slang -I rtl $(rtl_sources); hierarchy -check -top vesband_ctrl; synth -top vesband_ctrl; check -assert"
 
-logic-reset: rtl/vesband_pump_table.svh
+logic-reset: rtl/vesband_pump_table.svh rtl/vesband_preset_table.svh
 	@mkdir -p $(BUILD)/logic
 	iverilog -g2012 -Irtl -o $(BUILD)/logic/reset_tb.vvp tests/logic/reset_tb.sv $(rtl_sources)
 	vvp -n $(BUILD)/logic/reset_tb.vvp > $(BUILD)/logic/reset.log; status=$$?; cat $(BUILD)/logic/reset.log; \
 		[ $$status -eq 0 ] && grep -q '^reset_unknown_bits = [0-9]' $(BUILD)/logic/reset.log
 
-logic-bench: rtl/vesband_pump_table.svh
+logic-bench: rtl/vesband_pump_table.svh rtl/vesband_preset_table.svh
 	@mkdir -p $(BUILD)/logic
 	verilator --cc --exe --build -j 1 -Irtl --top-module vesband_ctrl --Mdir $(BUILD)/logic/bench \
 		-CFLAGS "-std=c++17 -O2 -I$(CURDIR)/model" -o vesband_logic_bench \
 		$(rtl_sources) $(CURDIR)/tests/logic/bench.cpp $(addprefix $(CURDIR)/,$(logic_model_sources))
-	$(BUILD)/logic/bench/vesband_logic_bench benches/pump_table.txt
+	$(BUILD)/logic/bench/vesband_logic_bench benches/pump_table.txt benches/preset_table.txt
 
 # the logic through the kit's stock OpenROAD flow, then a picture of its routed layout from the GDS
 flow_results := $(BUILD)/runs/flow/flow/results/asap7/vesband_ctrl/base
@@ -127,7 +137,7 @@ $(BUILD)/bin/noise_test: tests/noise_test.cpp tests/check.hpp $(model_core) $(mo
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Imodel -o $@ tests/noise_test.cpp $(model_core)
 
-$(BUILD)/bin/vesband_model: model/main.cpp model/loop.cpp $(model_core) $(model_headers) $(rtl_sources) rtl/vesband_pump_table.svh
+$(BUILD)/bin/vesband_model: model/main.cpp model/loop.cpp $(model_core) $(model_headers) $(rtl_sources) rtl/vesband_pump_table.svh rtl/vesband_preset_table.svh
 	@mkdir -p $(@D) $(BUILD)/model
 	verilator --cc --exe --build -j 2 -Irtl --top-module vesband_ctrl --Mdir $(BUILD)/model/verilated \
 		-CFLAGS "-std=c++17 -O2 -I$(CURDIR)/model" -o vesband_model \

@@ -177,7 +177,8 @@ vck ck_source 0 pulse(0 {vdd} 0 10p 10p $(awk -v f="$FOUT" 'BEGIN { printf "%.6g
 xck ck_source ck vdrv bench_driver
 $(step_input restart 1 2e-9)
 $(bits "$ratio" 5 n)
-xdivider ck n4 n3 n2 n1 n0 restart div divb vdd 0 divider
+$(bits 0 3 preset)
+xdivider ck n4 n3 n2 n1 n0 restart preset2 preset1 preset0 div divb vdd 0 divider
 xpfd_in div pfd_in vdrv bench_inv fins=2
 xcmp_in div cmp_in vdrv bench_inv fins=2
 * the divider's own bench found 3.3 ps too coarse for its edges
@@ -250,7 +251,7 @@ lock_deck() {
         common
         cat <<DECK
 vdd vdd 0 pwl(0 0 $RAMP {vdd})
-xdut ref n4 n3 n2 n1 n0 restart band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 gear hold
+xdut ref n4 n3 n2 n1 n0 restart preset2 preset1 preset0 band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 gear hold
 + bias_enable pfd_enable swap run cmp_reset strobe dcc_enable d6 d5 d4 d3 d2 d1 d0 spine wide faster duty_high vdd 0 vesband
 .include $ROOT/circuits/vesband.sp
 Cspine spine 0 50f
@@ -261,6 +262,7 @@ vpfd_enable_source pfd_enable_source 0 pulse(0 {vdd} $enable_at 15p 15p 1 2)
 xpfd_enable pfd_enable_source pfd_enable vdrv bench_driver
 $(bits "$band" 5 band)
 $(bits "$ratio" 5 n)
+$(bits 0 3 preset)
 $(bits "$pump" 5 icp)
 $(bits "$DUTY_CODE" 7 d)
 Rgear gear 0level 1k

@@ -397,10 +397,16 @@ ring_leakage=$("$VMEAS" average varactor.txt 'i(vctrl)' --from "$(echo "$cycle_e
 [ -n "$ring_leakage" ] || { echo "error: no ring current on vctrl" >&2; exit 1; }
 echo "ring load on vctrl: $varactor F and $ring_leakage A" >&2
 
-# divider: ck edges from the restart's release to the first output edge, and the last one's delay
+# divider: ck edges from the restart's release to the first output edge, and the last one's delay, from
+# preset 0 at three ratios and from each trial preset of the logic at the first ratio that uses it
+restart_runs=$(for ratio in $restart_ratios; do echo "$ratio 0"; done
+    awk '!/^#/ && NF && $2 > 0 && !seen[$2]++ { print $1, $2 }' "$ROOT/benches/preset_table.txt")
+[ "$(echo "$restart_runs" | wc -l)" -gt "$(echo $restart_ratios | wc -w)" ] ||
+    { echo "error: no trial preset in benches/preset_table.txt" >&2; exit 1; }
+top_preset=$(echo "$restart_runs" | awk '$2 > top { top = $2 } END { print top + 0 }')
 period=$(awk -v f=$divider_hz 'BEGIN { printf "%.6g", 1 / f }')
 release=$(awk -v f=$divider_hz 'BEGIN { printf "%.6g", 6.3 / f }')
-divider_stop=$(awk -v f=$divider_hz 'BEGIN { printf "%.6g", 24.3 / f }')
+divider_stop=$(awk -v f=$divider_hz -v p="$top_preset" 'BEGIN { printf "%.6g", (24.3 + 2 * p) / f }')
 {
     echo "divider restart"
     deck_head
@@ -414,7 +420,8 @@ xrs1 restart_source restart_mid vdrv bench_inv fins=1
 xrs2 restart_mid restart vdrv bench_inv fins=1
 Cw_restart_mid restart_mid 0 {0.15f*wire_scale}
 $(for bit in 4 3 2 1 0; do echo "Vn$bit n${bit}_source 0 0"; echo "Rn$bit n${bit}_source n$bit 1k"; done)
-xdut ck n4 n3 n2 n1 n0 restart div divb vdd 0 divider
+$(for bit in 2 1 0; do echo "Vpreset$bit preset${bit}_source 0 0"; echo "Rpreset$bit preset${bit}_source preset$bit 1k"; done)
+xdut ck n4 n3 n2 n1 n0 restart preset2 preset1 preset0 div divb vdd 0 divider
 xload1 div load1 vdrv bench_inv fins=2
 xload2 div load2 vdrv bench_inv fins=2
 xload3 divb load3 vdrv bench_inv fins=1
@@ -426,36 +433,62 @@ Cload3 load3 0 2f
 set wr_singlescale
 set wr_vecnames
 DECK
-    for ratio in $restart_ratios; do
+    while read -r ratio preset; do
         read -r b4 b3 b2 b1 b0 <<< "$(bits_of "$ratio" 5)"
         for bit in 4 3 2 1 0; do eval "echo \"alter Vn$bit dc=\$b$bit\""; done
+        read -r b2 b1 b0 <<< "$(bits_of "$preset" 3)"
+        for bit in 2 1 0; do eval "echo \"alter Vpreset$bit dc=\$b$bit\""; done
         # The dynamic nodes make the operating point unsolvable at the fast corner; restart sets the state.
         echo "tran 2p $divider_stop 0 2p uic"
-        echo "wrdata restart_$ratio.txt v(ck) v(div) v(restart)"
+        echo "wrdata restart_${ratio}_$preset.txt v(ck) v(div) v(restart)"
         echo "destroy all"
-    done
+    done <<< "$restart_runs"
     echo ".endc"
     echo ".end"
 } > restart.sp
 spice restart.sp
 restart_pairs=""
+: > restart_counts.txt
 delays=""
-for ratio in $restart_ratios; do
-    wave=restart_$ratio.txt
+while read -r ratio preset; do
+    wave=restart_${ratio}_$preset.txt
     "$VMEAS" until "$wave" "$divider_stop" > /dev/null
     released=$("$VMEAS" edges "$wave" 'v(restart)' --falling | head -n 1)
     first=$("$VMEAS" edges "$wave" 'v(div)' --from "$released" | head -n 1)
-    [ -n "$released" ] && [ -n "$first" ] || { echo "error: no divider edge after the restart at ratio $ratio" >&2; exit 1; }
+    [ -n "$released" ] && [ -n "$first" ] || { echo "error: no divider edge after the restart at ratio $ratio, preset $preset" >&2; exit 1; }
     edges=$("$VMEAS" edges "$wave" 'v(ck)' --from "$released" --to "$first")
     count=$(echo "$edges" | grep -c .)
     last=$(echo "$edges" | tail -n 1)
-    restart_pairs+=" $ratio $count"
+    [ "$preset" -ne 0 ] || restart_pairs+=" $ratio $count"
+    echo "$ratio $preset $count" >> restart_counts.txt
     delays+=" $(awk -v f="$first" -v l="$last" 'BEGIN { printf "%.6g", f - l }')"
-    echo "divider at ratio $ratio: first edge after $count ck edges, $(awk -v f="$first" -v l="$last" 'BEGIN { printf "%.1f", (f - l) * 1e12 }') ps after the last" >&2
-done
+    echo "divider at ratio $ratio, preset $preset: first edge after $count ck edges, $(awk -v f="$first" -v l="$last" 'BEGIN { printf "%.1f", (f - l) * 1e12 }') ps after the last" >&2
+done <<< "$restart_runs"
+
+# the cycles that each preset adds, against preset 0 at the same ratio, interpolated between ratios and
+# rounded as the model does
+restart_preset=$(awk '
+    $2 == 0 { n++; r[n] = $1; c[n] = $3; next }
+    { ratio[$2] = $1; count[$2] = $3; if ($2 > top) top = $2 }
+    END {
+        line = "0"
+        for (p = 1; p <= top; p++) {
+            if (!(p in count)) exit 1
+            x = ratio[p]
+            for (k = 2; k < n && x > r[k]; k++);
+            base = c[k - 1] + (c[k] - c[k - 1]) * (x - r[k - 1]) / (r[k] - r[k - 1])
+            line = line " " (count[p] - int(base + 0.5))
+        }
+        print line
+    }' restart_counts.txt) || { echo "error: a trial preset below the largest was not measured" >&2; exit 1; }
 divider_delay=$(echo $delays | awk '{ s = 0; for (k = 1; k <= NF; k++) s += $k; printf "%.6g", s / NF }')
 
-# comparator: latch input before the strobe at period ratios 0.99 and 1.01, 90 degree lead
+# comparator: latch input before the strobe at period ratios 0.99 and 1.01, at the smallest and largest
+# middle leads of the logic's trial presets
+read -r lead_small lead_large < <(awk '!/^#/ && NF == 4 { m = ($3 + $4) / 2; if (!n++ || m < low) low = m; if (m > high) high = m }
+    END { if (n) printf "%.1f %.1f\n", low, high }' "$ROOT/benches/preset_table.txt")
+[ -n "${lead_large:-}" ] || { echo "error: no leads in benches/preset_table.txt" >&2; exit 1; }
+cmp_leads="$lead_small $lead_large"
 cmp_period=4e-9
 cmp_first=1e-9
 cmp_step=0.1e-9
@@ -469,17 +502,19 @@ cmp_stop=$(at_edge 14)
 level_after() {
     awk -v a="$1" -v b="$2" -v t="$3" -v e="${4:-$cmp_edge}" 'BEGIN { printf "pwl(0 %s %.5e %s %.5e %s)", a, t, a, t + e, b }'
 }
-for ratio in $cmp_ratios; do
-    div_period=$(awk -v p=$cmp_period -v r="$ratio" 'BEGIN { printf "%.6e", p * r }')
-    div_delay=$(awk -v t0=$cmp_first -v p=$cmp_period -v d="$div_period" -v e=$cmp_edge \
-        'BEGIN { printf "%.6e", t0 + 3 * p - 90 / 360 * 2 * d - 2 * d - e / 2 }')
-    run_wave=$(awk -v a="$reset_end" -v b="$run1_end" -v c="$run2_start" -v d="$strobe_time" -v e=$cmp_edge \
-        'BEGIN { printf "pwl(0 0 %.5e 0 %.5e {vdd} %.5e {vdd} %.5e 0 %.5e 0 %.5e {vdd} %.5e {vdd} %.5e 0)", a, a + e, b, b + e, c, c + e, d, d + e }')
-    deck=comparator_${ratio/./}.sp
-    {
-        echo "period comparator at a period ratio of $ratio"
-        deck_head
-        cat <<DECK
+comparator_pairs=""
+for lead in $cmp_leads; do
+    for ratio in $cmp_ratios; do
+        div_period=$(awk -v p=$cmp_period -v r="$ratio" 'BEGIN { printf "%.6e", p * r }')
+        div_delay=$(awk -v t0=$cmp_first -v p=$cmp_period -v d="$div_period" -v e=$cmp_edge -v l="$lead" \
+            'BEGIN { printf "%.6e", t0 + 3 * p - l / 360 * 2 * d - 2 * d - e / 2 }')
+        run_wave=$(awk -v a="$reset_end" -v b="$run1_end" -v c="$run2_start" -v d="$strobe_time" -v e=$cmp_edge \
+            'BEGIN { printf "pwl(0 0 %.5e 0 %.5e {vdd} %.5e {vdd} %.5e 0 %.5e 0 %.5e {vdd} %.5e {vdd} %.5e 0)", a, a + e, b, b + e, c, c + e, d, d + e }')
+        deck=comparator_${lead/./}_${ratio/./}.sp
+        {
+            echo "period comparator at a period ratio of $ratio, $lead degree lead"
+            deck_head
+            cat <<DECK
 * As in the comparator bench: the supply ramps and the run starts with uic because the window latches
 * have no operating point, with gear against the latch's time-step aborts.
 .option method=gear
@@ -510,33 +545,35 @@ wrdata ${deck%.sp}.txt v(faster) v(xcomparator.latchp) v(xcomparator.latchm)
 .endc
 .end
 DECK
-    } > "$deck"
-    spice "$deck"
-    wave=${deck%.sp}.txt
-    "$VMEAS" until "$wave" "$cmp_stop" > /dev/null
-    from=$(awk -v t="$strobe_time" 'BEGIN { printf "%.5e", t - 0.3e-9 }')
-    to=$(awk -v t="$strobe_time" 'BEGIN { printf "%.5e", t - 0.05e-9 }')
-    plus=$("$VMEAS" average "$wave" 'v(xcomparator.latchp)' --from "$from" --to "$to" | awk '{ print $3 }')
-    minus=$("$VMEAS" average "$wave" 'v(xcomparator.latchm)' --from "$from" --to "$to" | awk '{ print $3 }')
-    faster=$("$VMEAS" average "$wave" 'v(faster)' --from "$(awk -v t="$cmp_stop" 'BEGIN { print t - 0.5e-9 }')" --to "$cmp_stop" | awk '{ print $3 }')
-    want=$(awk -v r="$ratio" 'BEGIN { print (r < 1) ? 1 : 0 }')
-    got=$(awk -v f="$faster" -v v="$vdd" 'BEGIN { print (f > v / 2) ? 1 : 0 }')
-    [ "$got" = "$want" ] || { echo "error: the comparator reads faster = $got at a period ratio of $ratio" >&2; exit 1; }
-    signal=$(awk -v p="$plus" -v m="$minus" 'BEGIN { printf "%.6g", p - m }')
-    eval "signal_${ratio/./}=\$signal"
-    echo "comparator at a period ratio of $ratio: latch input $(awk -v s="$signal" 'BEGIN { printf "%.2f", s * 1e3 }') mV" >&2
-done
+        } > "$deck"
+        spice "$deck"
+        wave=${deck%.sp}.txt
+        "$VMEAS" until "$wave" "$cmp_stop" > /dev/null
+        from=$(awk -v t="$strobe_time" 'BEGIN { printf "%.5e", t - 0.3e-9 }')
+        to=$(awk -v t="$strobe_time" 'BEGIN { printf "%.5e", t - 0.05e-9 }')
+        plus=$("$VMEAS" average "$wave" 'v(xcomparator.latchp)' --from "$from" --to "$to" | awk '{ print $3 }')
+        minus=$("$VMEAS" average "$wave" 'v(xcomparator.latchm)' --from "$from" --to "$to" | awk '{ print $3 }')
+        faster=$("$VMEAS" average "$wave" 'v(faster)' --from "$(awk -v t="$cmp_stop" 'BEGIN { print t - 0.5e-9 }')" --to "$cmp_stop" | awk '{ print $3 }')
+        want=$(awk -v r="$ratio" 'BEGIN { print (r < 1) ? 1 : 0 }')
+        got=$(awk -v f="$faster" -v v="$vdd" 'BEGIN { print (f > v / 2) ? 1 : 0 }')
+        [ "$got" = "$want" ] || { echo "error: the comparator reads faster = $got at a period ratio of $ratio" >&2; exit 1; }
+        signal=$(awk -v p="$plus" -v m="$minus" 'BEGIN { printf "%.6g", p - m }')
+        eval "signal_${ratio/./}=\$signal"
+        echo "comparator at a period ratio of $ratio, $lead degree lead: latch input $(awk -v s="$signal" 'BEGIN { printf "%.2f", s * 1e3 }') mV" >&2
+    done
 
-# offset as a frequency difference: the latch input is linear in (f_div - f_ref) / f_ref = 1 / ratio - 1
-comparator_offset=0
-[ -z "$cmp_ratios" ] || comparator_offset=$(awk -v a="$signal_099" -v b="$signal_101" 'BEGIN {
-    xa = 1 / 0.99 - 1; xb = 1 / 1.01 - 1
-    g = (a - b) / (xa - xb)
-    if (g <= 0) exit 1
-    printf "%.6g", xa - a / g
-}') || { echo "error: the comparator's latch input does not rise with the divider's frequency" >&2; exit 1; }
-[ -z "$cmp_ratios" ] ||
-    echo "comparator offset: $(awk -v o="$comparator_offset" 'BEGIN { printf "%.3f", o * 100 }') % of the reference frequency" >&2
+    # offset as a frequency difference: the latch input is linear in (f_div - f_ref) / f_ref = 1 / ratio - 1
+    [ -z "$cmp_ratios" ] && break
+    comparator_offset=$(awk -v a="$signal_099" -v b="$signal_101" 'BEGIN {
+        xa = 1 / 0.99 - 1; xb = 1 / 1.01 - 1
+        g = (a - b) / (xa - xb)
+        if (g <= 0) exit 1
+        printf "%.6g", xa - a / g
+    }') || { echo "error: the comparator's latch input does not rise with the divider's frequency" >&2; exit 1; }
+    echo "comparator offset at a $lead degree lead: $(awk -v o="$comparator_offset" 'BEGIN { printf "%.3f", o * 100 }') % of the reference frequency" >&2
+    comparator_pairs+=" $lead $comparator_offset"
+done
+[ -n "$cmp_ratios" ] || comparator_pairs=" $lead_small 0"
 
 # the fit; the comparator's resolution is the 1% that its sign row guarantees under mismatch
 {
@@ -563,7 +600,8 @@ comparator_offset=0
     echo "reset_width $reset_width"
     echo "divider_delay $divider_delay"
     echo "restart$restart_pairs"
-    echo "comparator_offset $comparator_offset"
+    echo "restart_preset $restart_preset"
+    echo "comparator$comparator_pairs"
     echo "comparator_resolution 0.01"
     echo "duty_step 0.003"
     echo "duty_centre 64"

@@ -11,6 +11,7 @@ source "$ROOT/benches/loop_common.sh"
 # at ss, with no wrong decision at either.
 PERIOD=4e-9
 FIRST=16
+TRIAL_RATIOS="12 24"
 started=$(date +%s)
 
 at_edge() {
@@ -29,30 +30,34 @@ levels() {
     echo "x$name ${name}_source $name vdrv bench_driver"
 }
 
-search_code
-band=$code
-pump=$(awk -v b="$band" '$1 == b { print $2 }' "$ROOT/benches/pump_table.txt")
-[ -n "$pump" ] || { echo "error: no pump code for band $band" >&2; exit 1; }
-latency=$(restart_latency)
+# one trial at FOUT in the current folder, its figures into figures.txt
+trial() {
+    local preset release reset_end run1_end run2_start strobe_at stop ref_release ref3 first_div freq
+    search_code
+    band=$code
+    pump=$(awk -v b="$band" '$1 == b { print $2 }' "$ROOT/benches/pump_table.txt")
+    [ -n "$pump" ] || { echo "error: no pump code for band $band" >&2; exit 1; }
+    preset=$(awk -v n="$ratio" '!/^#/ && $1 == n { print $2; found = 1 } END { if (!found) exit 1 }' "$ROOT/benches/preset_table.txt") ||
+        { echo "error: no preset for ratio $ratio in benches/preset_table.txt" >&2; exit 1; }
 
-# the last trial as the logic runs it: restart in cycle 0, reset in cycles 0 and 1, runs of five cycles
-# from edges 2 and 8 with the swap between them, strobe from edge 13
-release=$(at_edge $((FIRST + 1)))
-reset_end=$(at_edge $((FIRST + 2)))
-run1_end=$(at_edge $((FIRST + 7)))
-run2_start=$(at_edge $((FIRST + 8)))
-strobe_at=$(at_edge $((FIRST + 13)))
-stop=$(at_edge $((FIRST + 14)))
-echo "band $band at $code_half Hz at VDD/2, divider restart $latency cycles" >&2
+    # the last trial as the logic runs it: restart in cycle 0, reset in cycles 0 and 1, runs of five cycles
+    # from edges 2 and 8 with the swap between them, strobe from edge 13
+    release=$(at_edge $((FIRST + 1)))
+    reset_end=$(at_edge $((FIRST + 2)))
+    run1_end=$(at_edge $((FIRST + 7)))
+    run2_start=$(at_edge $((FIRST + 8)))
+    strobe_at=$(at_edge $((FIRST + 13)))
+    stop=$(at_edge $((FIRST + 14)))
+    echo "N = $ratio: band $band at $code_half Hz at VDD/2, restart preset $preset" >&2
 
-{
-    echo "band-search trial at $FOUT Hz, band $band"
-    common
-    cat <<DECK
+    {
+        echo "band-search trial at $FOUT Hz, band $band"
+        common
+        cat <<DECK
 vdd vdd 0 pwl(0 0 $RAMP {vdd})
 $(loop_blocks)
 xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias_vco vdd 0 vco
-xdivider ck n4 n3 n2 n1 n0 restart div divb vdd 0 divider
+xdivider ck n4 n3 n2 n1 n0 restart preset2 preset1 preset0 div divb vdd 0 divider
 xcomparator ref div swap run cmp_reset strobe faster ibias_cmp vref vdd 0 period_comparator
 
 * the duty corrector's inputs, which it would otherwise present
@@ -69,6 +74,7 @@ $(levels swap 0 "$run1_end")
 $(levels strobe 0 "$strobe_at")
 $(bits "$band" 5 band)
 $(bits "$ratio" 5 n)
+$(bits "$preset" 3 preset)
 $(bits "$pump" 5 icp)
 Rpfd_enable pfd_enable 0level 1k
 Rgear gear 0level 1k
@@ -85,38 +91,75 @@ wrdata trial.txt v(ref) v(div) v(ck) v(vctrl) v(vdd) v(faster) v(restart)
 .endc
 .end
 DECK
-} > trial.sp
-spice trial.sp
-"$VMEAS" until trial.txt "$stop"
+    } > trial.sp
+    spice trial.sp
+    "$VMEAS" until trial.txt "$stop"
 
-# the lead of the divider's last edge before reference edge 3, in degrees of the halved period
-ref3=$("$VMEAS" edges trial.txt 'v(ref)' --from "$(add "$(at_edge $((FIRST + 3)))" -1e-9)" | head -n 1)
-[ -n "$ref3" ] || { echo "error: no reference edge for the lead" >&2; exit 1; }
-first_div=$("$VMEAS" edges trial.txt 'v(div)' --from "$release" --to "$ref3" | tail -n 1)
-[ -n "$first_div" ] || { echo "error: no divider edge before reference edge 3" >&2; exit 1; }
-period_ratio=$(awk -v f="$code_half" -v n="$ratio" -v r="$FREF" 'BEGIN { printf "%.5f", r * n / f }')
-awk -v d="$first_div" -v r="$ref3" -v f="$code_half" -v n="$ratio" \
-    'BEGIN { printf "lead_deg = %.1f\n", (r - d) / (2 * n / f) * 360 }'
-echo "period_ratio = $period_ratio"
+    # The lead is read two ways, both in degrees of the halved period. Near a decision the divider runs
+    # at N times the reference, and its halved output leads by 180 (1 - m / N) degrees, where m is the
+    # time in oscillator cycles from the reference edge that releases the restart to the divider's first
+    # edge; that is the lead the restart sets. The trial itself runs a few percent off a ratio of 1, which
+    # moves the lead at its first compared reference edge, edge 3, by 360 (1 / r - 1) degrees a cycle.
+    ref_release=$("$VMEAS" edges trial.txt 'v(ref)' --from "$(add "$release" -1e-9)" --to "$release" | tail -n 1)
+    ref3=$("$VMEAS" edges trial.txt 'v(ref)' --from "$(add "$(at_edge $((FIRST + 3)))" -1e-9)" | head -n 1)
+    first_div=$("$VMEAS" edges trial.txt 'v(div)' --from "$release" | head -n 1)
+    [ -n "$ref_release" ] && [ -n "$ref3" ] || { echo "error: no reference edge for the lead" >&2; exit 1; }
+    [ -n "$first_div" ] || { echo "error: no divider edge after the release" >&2; exit 1; }
+    last_div=$("$VMEAS" edges trial.txt 'v(div)' --from "$release" --to "$ref3" | tail -n 1)
+    freq=$("$VMEAS" freq trial.txt 'v(ck)' --from "$reset_end" --to "$strobe_at" | awk '$1 == "freq" && $3 > 0 { print $3 }')
+    [ -n "$freq" ] || { echo "error: no oscillator frequency over the runs" >&2; exit 1; }
+    period_ratio=$(awk -v f="$code_half" -v n="$ratio" -v r="$FREF" 'BEGIN { printf "%.5f", r * n / f }')
+    awk -v d="$first_div" -v r="$ref_release" -v f="$freq" -v n="$ratio" \
+        'BEGIN { m = (d - r) * f; printf "first_edge@_cycles = %.3f\nlead@_deg = %.1f\n", m, 180 * (1 - m / n) }' > figures.txt
+    awk -v d="$last_div" -v r="$ref3" -v f="$freq" -v n="$ratio" \
+        'BEGIN { printf "trial_lead@_deg = %.1f\n", (r - d) / (2 * n / f) * 360 }' >> figures.txt
+    echo "period_ratio@ = $period_ratio" >> figures.txt
 
-# a divided period shorter than the reference must read faster
-faster=$("$VMEAS" average trial.txt 'v(faster)' --from "$(add "$stop" -0.5e-9)" --to "$stop" | awk '{ print $3 }')
-awk -v f="$faster" -v v="$SIGNOFF_VDD" -v r="$period_ratio" 'BEGIN {
-    want = (r < 1) ? 1 : 0; got = (f > v / 2) ? 1 : 0
-    printf "faster_expected = %d\nfaster_read = %d\nwrong = %d\n", want, got, (want != got) }'
-# the control voltage's distance from VDD/2, averaged over each reference cycle of the two runs
-# The ring's varactors put a ripple of a few millivolts at three times the oscillator frequency on the
-# control node, which does not move the oscillator's mean frequency, so each cycle is averaged.
-worst=0
-for ((k = FIRST + 2; k < FIRST + 13; k++)); do
-    from=$(at_edge "$k")
-    to=$(at_edge $((k + 1)))
-    mean=$("$VMEAS" average trial.txt 'v(vctrl)' --from "$from" --to "$to" | awk '{ print $3 }')
-    supply=$("$VMEAS" average trial.txt 'v(vdd)' --from "$from" --to "$to" | awk '{ print $3 }')
-    worst=$(awk -v w="$worst" -v m="$mean" -v s="$supply" 'BEGIN { d = m - s / 2; if (d < 0) d = -d; print (d > w) ? d : w }')
+    # a divided period shorter than the reference must read faster
+    faster=$("$VMEAS" average trial.txt 'v(faster)' --from "$(add "$stop" -0.5e-9)" --to "$stop" | awk '{ print $3 }')
+    awk -v f="$faster" -v v="$SIGNOFF_VDD" -v r="$period_ratio" 'BEGIN {
+        want = (r < 1) ? 1 : 0; got = (f > v / 2) ? 1 : 0
+        printf "faster_expected@ = %d\nfaster_read@ = %d\nwrong@ = %d\n", want, got, (want != got) }' >> figures.txt
+    # the control voltage's distance from VDD/2, averaged over each reference cycle of the two runs
+    # The ring's varactors put a ripple of a few millivolts at three times the oscillator frequency on the
+    # control node, which does not move the oscillator's mean frequency, so each cycle is averaged.
+    worst=0
+    for ((k = FIRST + 2; k < FIRST + 13; k++)); do
+        from=$(at_edge "$k")
+        to=$(at_edge $((k + 1)))
+        mean=$("$VMEAS" average trial.txt 'v(vctrl)' --from "$from" --to "$to" | awk '{ print $3 }')
+        supply=$("$VMEAS" average trial.txt 'v(vdd)' --from "$from" --to "$to" | awk '{ print $3 }')
+        worst=$(awk -v w="$worst" -v m="$mean" -v s="$supply" 'BEGIN { d = m - s / 2; if (d < 0) d = -d; print (d > w) ? d : w }')
+    done
+    awk -v w="$worst" 'BEGIN { printf "vctrl@_mv = %.3f\n", w * 1e3 }' >> figures.txt
+    "$VMEAS" distance trial.txt 'v(vctrl)' 'v(vdd)' --share 0.5 --from "$reset_end" --to "$strobe_at" |
+        awk '{ printf "vctrl_peak@_mv = %.3f\n", $3 * 1e3 }' >> figures.txt
+    echo "band_code@ = $band" >> figures.txt
+    echo "preset@ = $preset" >> figures.txt
+}
+
+# The 3 GHz trial runs at twice the 6 GHz step, but the edges of its divider, latch and bias still hold
+# the step down, so it costs about 0.7 times the 6 GHz trial (412 against 573 s at tt). Each trial runs
+# in a folder of its own, since their deck names are the same.
+for n in $TRIAL_RATIOS; do
+    mkdir -p "n$n"
+    cp .spiceinit "n$n/"
+    (
+        cd "n$n"
+        FOUT=$(awk -v n="$n" -v r="$FREF" 'BEGIN { printf "%.6g", n * r }')
+        ratio=$n
+        step=$(awk -v f="$FOUT" 'BEGIN { printf "%.4g", 1 / (50 * f) }')
+        trial
+    )
+    [ -s "n$n/figures.txt" ] || { echo "error: the trial at N = $n wrote no figures" >&2; exit 1; }
+    sed "s/@/_n$n/" "n$n/figures.txt"
 done
-awk -v w="$worst" 'BEGIN { printf "vctrl_mv = %.3f\n", w * 1e3 }'
-"$VMEAS" distance trial.txt 'v(vctrl)' 'v(vdd)' --share 0.5 --from "$reset_end" --to "$strobe_at" |
-    awk '{ printf "vctrl_peak_mv = %.3f\n", $3 * 1e3 }'
-echo "band_code = $band"
+
+# the wrong decisions of both trials, and the worse control-voltage figures
+cat n*/figures.txt | awk -F' = ' '
+    $1 == "wrong@" { wrong += $2; seen++ }
+    $1 == "vctrl@_mv" && $2 > vctrl { vctrl = $2 }
+    $1 == "vctrl_peak@_mv" && $2 > peak { peak = $2 }
+    END { if (seen != 2) exit 1; printf "wrong = %d\nvctrl_mv = %.3f\nvctrl_peak_mv = %.3f\n", wrong, vctrl, peak }' ||
+    { echo "error: the two trials did not both give a decision" >&2; exit 1; }
 echo "cpu_s = $(( $(date +%s) - started ))"

@@ -40,7 +40,7 @@ Cw_q q vss {0.15f*wire_scale}
 Cw_high high vss {0.15f*wire_scale}
 .ends divider_tail_fall
 
-.subckt divider ck n4 n3 n2 n1 n0 restart div divb vdd vss
+.subckt divider ck n4 n3 n2 n1 n0 restart preset2 preset1 preset0 div divb vdd vss
 
 * Clock devices sit next to the dynamic node of each input stage, and a program bit sits next to the node
 * where the other stack holds one, so that a floating node does not share charge with a cut-off stack.
@@ -69,8 +69,35 @@ Ns0n3 s0m2 div_local vss vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fi
 Ns0rst s0 restart vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: static level
 Xs0 s0 ck bs0 sb0 vdd vss divider_tail_fast
 
-* Restart holds qb0 high, which parks the later cells' clocks (q1 high, qb2 low). Each later flip-flop is
-* then preset by one device that pulls low either its precharged node or its floating output.
+* Restart holds qb0 high, which parks the later cells' clocks (q1 high, qb2 low). From preset 0 each later
+* flip-flop is then set by one device that pulls low either its precharged node or its floating output.
+
+* A trial's preset puts the first output edge 2 input cycles later for each step. preset0 holds the
+* second cell and preset1 the third through the first active edge of its clock after the release. Each
+* hold ends once that clock has fallen and risen again, so no clock leaves the level where restart parked
+* it. preset2 starts the last cell's toggle and modulus high, which counts only for ratios of 16 and above.
+
+* restart and preset complements
+Nrestartbp restart_b restart vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: six static gates
+Nrestartbn restart_b restart vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: six static gates
+Npreset2bp preset2_b preset2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: static bit
+Npreset2bn preset2_b preset2 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: static bit
+
+* second cell hold, until qb0 has fallen and risen after the release
+Nqb0fellrst qb0_fell_top restart vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: minimum
+Nqb0fellclk qb0_fell qb0 qb0_fell_top vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: light load on qb0
+Nqb0felln qb0_fell restart vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: static level
+Nqb0holdp cell1_hold restart_b vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: static level
+Nqb0holdclk cell1_hold qb0 cell1_hold_mid vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: light load on qb0
+Nqb0holdn cell1_hold_mid qb0_fell vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: minimum
+
+* third cell hold, until q1 has fallen and risen after the release
+Nq1fellrst q1_fell_top restart vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: minimum
+Nq1fellclk q1_fell q1 q1_fell_top vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: light load on q1
+Nq1felln q1_fell restart vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: static level
+Nq1holdp cell2_hold restart_b vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: static level
+Nq1holdclk cell2_hold q1 cell2_hold_mid vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: light load on q1
+Nq1holdn cell2_hold_mid q1_fell vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: minimum
 
 * second cell toggle
 Na1clk a1 qb0 a1top vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: half-rate clock
@@ -81,7 +108,11 @@ Na1n1 a1 q1 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} ps
 Na1n2 a1 n1 a1mid vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: minimum
 Na1n3 a1mid div vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: minimum
 Xa1 a1 qb0 b1 q1 vdd vss divider_tail_rise
+* The hold fights b1's precharge for one low half of qb0. The 3-fin stack keeps b1 under 0.17 V at every
+* corner, so q1 stays high.
 Na1rst b1 restart vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: no contention with the clock high
+Na1hold b1 cell1_hold a1hold vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge} pdej={3*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 3 fins: holds b1 low against the 1-fin precharge
+Na1holdp a1hold preset0 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge} pdej={3*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 3 fins: in series with the hold device
 
 * second cell modulus
 Ns1clk s1 qb0 s1top vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: half-rate clock
@@ -107,7 +138,10 @@ Na2n2 a2m2 mb2 a2m1 vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area
 Na2n3 a2m2 n2b a2m1 vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: minimum
 Na2n1 a2m1 qb2 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: minimum
 Xa2 a2 q1 b2 qb2 vdd vss divider_tail_fall
+* While q1 is low the held outputs fight the tails' series pull-ups, and the stacks keep them under 0.13 V.
 Na2rst qb2 restart vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: output floats while q1 is parked high
+Na2hold qb2 cell2_hold a2hold vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: holds qb2 low against the tail's series pull-up while q1 is low
+Na2holdp a2hold preset1 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: in series with the hold device
 
 * third cell modulus
 * n4 low makes m2 follow the toggle alone, which bypasses the last cell for ratios below 16.
@@ -120,6 +154,8 @@ Ns2n2 s2m2 mb3 s2m1 vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area
 Ns2n3 s2m1 n4 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: minimum
 Xs2 s2 q1 bs2 m2 vdd vss divider_tail_fall
 Ns2rst m2 restart vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: output floats while q1 is parked high
+Ns2hold m2 cell2_hold s2hold vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: holds m2 low against the tail's series pull-up while q1 is low
+Ns2holdp s2hold preset1 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: in series with the hold device
 
 * third cell complements
 Nmb2p mb2 m2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: one gate load
@@ -136,14 +172,20 @@ Na3n1 a3 q3 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} ps
 Na3n2 a3 n3 a3mid vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: minimum
 Na3n3 a3mid m3 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: minimum
 Xa3 a3 qb2 b3 q3 vdd vss divider_tail_rise
-Na3rst q3 restart vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: output floats while qb2 is parked low
+Na3rst q3 restart a3rst vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: output floats while qb2 is parked low
+Na3rstp a3rst preset2_b vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: in series with the restart device
+Na3set q3 restart_b a3set vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: output floats while qb2 is parked low
+Na3setp a3set preset2_b vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: in series with the restart device
 
 * last cell modulus
 Ns3clk s3 qb2 s3top vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: eighth-rate clock
 Ns3p s3top q3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: minimum
 Ns3n s3 q3 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: minimum
 Xs3 s3 qb2 bs3 mb3 vdd vss divider_tail_rise
-Ns3rst mb3 restart vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: output floats while qb2 is parked low
+Ns3rst mb3 restart s3rst vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: output floats while qb2 is parked low
+Ns3rstp s3rst preset2_b vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: in series with the restart device
+Ns3set mb3 restart_b s3set vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: output floats while qb2 is parked low
+Ns3setp s3set preset2_b vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: in series with the restart device
 
 * last cell complement
 Nm3p m3 mb3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: one gate load
@@ -200,4 +242,21 @@ Cw_q3 q3 vss {0.15f*wire_scale}
 Cw_b3 b3 vss {0.15f*wire_scale}
 Cw_bs3 bs3 vss {0.15f*wire_scale}
 Cw_divb divb vss {0.15f*wire_scale}
+Cw_restart_b restart_b vss {0.15f*wire_scale}
+Cw_preset2_b preset2_b vss {0.15f*wire_scale}
+Cw_qb0_fell_top qb0_fell_top vss {0.15f*wire_scale}
+Cw_qb0_fell qb0_fell vss {0.15f*wire_scale}
+Cw_cell1_hold cell1_hold vss {0.15f*wire_scale}
+Cw_cell1_hold_mid cell1_hold_mid vss {0.15f*wire_scale}
+Cw_q1_fell_top q1_fell_top vss {0.15f*wire_scale}
+Cw_q1_fell q1_fell vss {0.15f*wire_scale}
+Cw_cell2_hold cell2_hold vss {0.15f*wire_scale}
+Cw_cell2_hold_mid cell2_hold_mid vss {0.15f*wire_scale}
+Cw_a1hold a1hold vss {0.15f*wire_scale}
+Cw_a2hold a2hold vss {0.15f*wire_scale}
+Cw_s2hold s2hold vss {0.15f*wire_scale}
+Cw_a3rst a3rst vss {0.15f*wire_scale}
+Cw_a3set a3set vss {0.15f*wire_scale}
+Cw_s3rst s3rst vss {0.15f*wire_scale}
+Cw_s3set s3set vss {0.15f*wire_scale}
 .ends divider

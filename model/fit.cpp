@@ -72,6 +72,23 @@ double Fit::restart_latency(int ratio) const
     return std::round(interpolate(x, restart_cycles, ratio));
 }
 
+double Fit::preset_cycles(int preset) const
+{
+    if (preset < 0 || preset >= static_cast<int>(restart_preset.size()))
+        throw std::runtime_error("fit: no restart cycles for preset " + std::to_string(preset));
+    return restart_preset[preset];
+}
+
+// held at the end values outside the fitted leads
+double Fit::comparator_offset(double lead) const
+{
+    if (comparator_leads.size() == 1 || lead <= comparator_leads.front())
+        return comparator_offsets.front();
+    if (lead >= comparator_leads.back())
+        return comparator_offsets.back();
+    return interpolate(comparator_leads, comparator_offsets, lead);
+}
+
 void check_fit(const Fit& fit, const std::string& where)
 {
     require(fit.vdd > 0.3 && fit.vdd < 1.0, where, "vdd out of range");
@@ -96,7 +113,16 @@ void check_fit(const Fit& fit, const std::string& where)
         require(k == 0 || fit.restart_ratios[k] > fit.restart_ratios[k - 1], where,
                 "restart ratios must rise");
     }
-    require(std::fabs(fit.comparator_offset) < 0.1, where, "comparator_offset above 10%");
+    require(!fit.restart_preset.empty() && fit.restart_preset[0] == 0, where, "restart_preset starts with 0 for preset 0");
+    for (double cycles : fit.restart_preset)
+        require(cycles >= 0 && cycles < 64, where, "restart_preset cycles out of range");
+    require(!fit.comparator_leads.empty() && fit.comparator_leads.size() == fit.comparator_offsets.size(), where,
+            "comparator needs lead and offset pairs");
+    for (size_t k = 0; k < fit.comparator_leads.size(); k++) {
+        require(fit.comparator_leads[k] > 0 && fit.comparator_leads[k] < 180, where, "comparator lead out of range");
+        require(k == 0 || fit.comparator_leads[k] > fit.comparator_leads[k - 1], where, "comparator leads must rise");
+        require(std::fabs(fit.comparator_offsets[k]) < 0.1, where, "comparator offset above 10%");
+    }
     require(fit.comparator_resolution >= 0 && fit.comparator_resolution < 0.1, where,
             "comparator_resolution out of range");
     require(fit.duty_step > 0 && fit.duty_step < 0.05, where, "duty_step out of range");
@@ -122,6 +148,9 @@ Fit read_fit(const std::string& path)
     fit.levels.clear();
     for (auto& band : fit.bands)
         band.clear();
+    fit.restart_preset.clear();
+    fit.comparator_leads.clear();
+    fit.comparator_offsets.clear();
 
     const std::map<std::string, double*> scalars = {
         {"vdd", &fit.vdd},
@@ -138,7 +167,6 @@ Fit read_fit(const std::string& path)
         {"window", &fit.window},
         {"reset_width", &fit.reset_width},
         {"divider_delay", &fit.divider_delay},
-        {"comparator_offset", &fit.comparator_offset},
         {"comparator_resolution", &fit.comparator_resolution},
         {"duty_step", &fit.duty_step},
         {"duty_detector", &fit.duty_detector},
@@ -191,6 +219,16 @@ Fit read_fit(const std::string& path)
                 fit.restart_ratios.push_back(static_cast<int>(parse_number(values[k], where)));
                 fit.restart_cycles.push_back(parse_number(values[k + 1], where));
             }
+        } else if (key == "restart_preset") {
+            require(!values.empty(), where, "restart_preset takes the cycles of each preset from 0");
+            for (const auto& word : values)
+                fit.restart_preset.push_back(parse_number(word, where));
+        } else if (key == "comparator") {
+            require(!values.empty() && values.size() % 2 == 0, where, "comparator takes lead and offset pairs");
+            for (size_t k = 0; k < values.size(); k += 2) {
+                fit.comparator_leads.push_back(parse_number(values[k], where));
+                fit.comparator_offsets.push_back(parse_number(values[k + 1], where));
+            }
         } else if (scalars.count(key)) {
             require(values.size() == 1, where, key + " takes one value");
             *scalars.at(key) = parse_number(values[0], where);
@@ -210,7 +248,7 @@ Fit read_fit(const std::string& path)
     for (const auto& entry : pairs)
         if (!seen.count(entry.first))
             missing.push_back(entry.first);
-    for (const char* key : {"corner", "duty_centre", "levels", "restart"})
+    for (const char* key : {"corner", "duty_centre", "levels", "restart", "restart_preset", "comparator"})
         if (!seen.count(key))
             missing.push_back(key);
     for (int band = 0; band < band_count; band++)
@@ -248,7 +286,13 @@ void write_fit(const Fit& fit, const std::string& path)
     out << "divider_delay " << fit.divider_delay << "\nrestart";
     for (size_t k = 0; k < fit.restart_ratios.size(); k++)
         out << " " << fit.restart_ratios[k] << " " << fit.restart_cycles[k];
-    out << "\ncomparator_offset " << fit.comparator_offset << "\n";
+    out << "\nrestart_preset";
+    for (double cycles : fit.restart_preset)
+        out << " " << cycles;
+    out << "\ncomparator";
+    for (size_t k = 0; k < fit.comparator_leads.size(); k++)
+        out << " " << fit.comparator_leads[k] << " " << fit.comparator_offsets[k];
+    out << "\n";
     out << "comparator_resolution " << fit.comparator_resolution << "\n";
     out << "duty_step " << fit.duty_step << "\nduty_centre " << fit.duty_centre << "\n";
     out << "duty_detector " << fit.duty_detector << "\nlevels";
@@ -295,10 +339,11 @@ double locked_vctrl(const Fit& fit, int band, double target_hz)
 }
 
 // Typical: bands from the typical bands run (control 0.2, VDD/2, 0.5 V and VDD, ideal 10 uA ring bias),
-// pump currents from the typical cp run, the ring's load on vctrl and the divider's restart from the
-// typical loop run, the detector's zero-error pulse from the settling run, the pump's zero-error charge
-// (as a time, divider early) from the typical pfdcp run and the comparator's bias from its nominal bench
-// at a 90 degree lead. The hold error is not measured there and is set to zero.
+// pump currents from the typical cp run, the ring's load on vctrl from the typical loop run, the divider's
+// restart (7 clock edges from preset 0 and 2 more for each step of a trial preset) from the typical
+// divider run, the detector's zero-error pulse from the settling run, the pump's zero-error charge (as a
+// time, divider early) from the typical pfdcp run and the comparator's bias from its nominal bench at a
+// 90 degree lead. The hold error is not measured there and is set to zero.
 Fit typical_fit()
 {
     Fit fit;
@@ -314,8 +359,10 @@ Fit typical_fit()
     fit.reset_width = 49e-12;
     fit.divider_delay = 25e-12;
     fit.restart_ratios = {24};
-    fit.restart_cycles = {8};
-    fit.comparator_offset = 0.0027;
+    fit.restart_cycles = {7};
+    fit.restart_preset = {0, 2, 4, 6, 8};
+    fit.comparator_leads = {90};
+    fit.comparator_offsets = {0.0027};
     fit.levels = {0.2, 0.35, 0.5, 0.7};
     const double table[band_count][4] = {
         {7.196, 8.384, 9.086, 9.171}, {6.761, 7.819, 8.415, 8.475}, {6.363, 7.301, 7.807, 7.852},
@@ -341,7 +388,8 @@ Fit typical_fit()
 // vctrl from the slow settling run, the detector's zero-error pulse from the same run and the pump's
 // zero-error charge from the slow pfdcp run. The slow cp run used an ideal 10 uA reference, and the bias
 // block supplies VDD over a filter-kind resistor, so its currents are scaled by 0.665 / 0.7 / 1.2. The
-// comparator's bias is the typical one, since no slow nominal comparator run exists.
+// comparator's bias is the typical one, since no slow nominal comparator run exists, and the divider's
+// restart is the typical divider run's count, which the slow run repeats.
 Fit slow_fit()
 {
     Fit fit;
@@ -361,8 +409,10 @@ Fit slow_fit()
     fit.reset_width = 66e-12;
     fit.divider_delay = 33e-12;
     fit.restart_ratios = {24};
-    fit.restart_cycles = {8};
-    fit.comparator_offset = 0.0027;
+    fit.restart_cycles = {7};
+    fit.restart_preset = {0, 2, 4, 6, 8};
+    fit.comparator_leads = {90};
+    fit.comparator_offsets = {0.0027};
     fit.levels = {0.2, 0.3325, 0.5, 0.665};
     const double table[band_count][4] = {
         {5.634, 6.361, 6.864, 6.916}, {5.305, 5.953, 6.384, 6.423}, {5.002, 5.580, 5.950, 5.980},

@@ -38,13 +38,16 @@ struct Fit {
     double window = 60e-12;
     double reset_width = 50e-12;
 
-    // divider
+    // divider: first-edge cycles from preset 0 per ratio, and the cycles each trial preset adds
     double divider_delay = 40e-12;
     std::vector<int> restart_ratios;
     std::vector<double> restart_cycles;
+    std::vector<double> restart_preset = {0.0};
 
-    // period comparator, as a share of the reference frequency
-    double comparator_offset = 0.0;
+    // period comparator: offset as a share of the reference frequency at each lead in degrees of the
+    // halved period, linear in between
+    std::vector<double> comparator_leads = {67.5};
+    std::vector<double> comparator_offsets = {0.0};
     double comparator_resolution = 0.01;
 
     // duty corrector
@@ -60,6 +63,8 @@ struct Fit {
     double gain(int band, double vctrl) const;
     double pump_current(int code, bool gear, bool up) const;
     double restart_latency(int ratio) const;
+    double preset_cycles(int preset) const;
+    double comparator_offset(double lead) const;
     double filter_c2() const { return c2 + varactor; }
 };
 

@@ -61,6 +61,7 @@ Controls ClosedLoop::outputs() const
     // the divider's range is 8 to 31, and a ratio below it only appears while the logic is in reset
     next.ratio = std::max(8, logic.n & 31);
     next.restart = logic.restart;
+    next.preset = logic.preset & 7;
     next.swap = logic.swap;
     next.run = logic.run;
     next.cmp_reset = logic.cmp_reset;

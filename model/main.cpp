@@ -97,6 +97,7 @@ struct GridPoint {
     double lock_time = 0.0;
     double vctrl = 0.0;
     double wander = 0.0;
+    std::vector<double> leads;
 };
 
 // from reset: the ratio written right after the release, then run until lock and 2 us beyond
@@ -118,6 +119,7 @@ GridPoint search_and_lock(const Fit& fit, double target)
     point.lock_time = loop.time() - loop.release_time();
     point.band = logic.band;
     point.pump_code = logic.icp_code;
+    point.leads = loop.plant().trial_leads();
     if (!point.locked)
         return point;
 
@@ -345,6 +347,19 @@ int run_bench(const Options& options)
     }
     std::printf("lock_time_us = %.4f\n", slowest * 1e6);
     std::printf("grid_unlocked = %d\n", unlocked);
+
+    // the leads that the trials' restarts gave, near a ratio of 1, over every search of the grid
+    double lead_low = 360.0, lead_high = -360.0;
+    size_t trials = 0;
+    for (const auto& p : points)
+        for (double lead : p.leads) {
+            lead_low = std::min(lead_low, lead);
+            lead_high = std::max(lead_high, lead);
+            trials++;
+        }
+    if (trials == 0)
+        throw std::runtime_error("no band-search trial in the grid");
+    std::printf("search_lead_min_deg = %.1f\nsearch_lead_max_deg = %.1f\n", lead_low, lead_high);
     if (linear_done) {
         std::printf("bandwidth_min_mhz = %.4f\n", bandwidth_low * 1e-6);
         std::printf("bandwidth_max_mhz = %.4f\n", bandwidth_high * 1e-6);

@@ -6,6 +6,14 @@
 
 namespace vesband {
 
+namespace {
+
+// The logic's outputs reach the analog side 0.1 ns after the reference edge in the transistor trial, and
+// on the edge here, so a lead counts that delay in.
+const double logic_delay = 0.1e-9;
+
+}
+
 Filter::Filter(const Fit& fit)
     : c1_(fit.c1),
       c2_(fit.filter_c2()),
@@ -215,8 +223,17 @@ void Plant::reference_edge()
     duty_high_ = detected_duty_ > 0.5;
 }
 
+// A trial's lead is that of its halved divider output near a ratio of 1: 180 (1 - m / N) degrees, with m
+// the oscillator cycles from the reference edge that released the restart to the first divider edge.
 void Plant::divider_edge()
 {
+    if (released_at_ != never) {
+        double cycles = (now_ - released_at_ + logic_delay) * oscillator_hz();
+        lead_ = 180.0 * (1.0 - cycles / controls_.ratio);
+        if (trial_release_)
+            trial_leads_.push_back(lead_);
+        released_at_ = never;
+    }
     last_divider_ = now_;
     divider_edges_++;
     double period = 1.0 / fit_.reference_hz;
@@ -270,7 +287,8 @@ bool Plant::divider_high(double t) const
 
 void Plant::apply(const Controls& next)
 {
-    if (next.band < 0 || next.band >= band_count || next.ratio < 1 || next.icp_code < 0 || next.icp_code > 31)
+    if (next.band < 0 || next.band >= band_count || next.ratio < 1 || next.icp_code < 0 || next.icp_code > 31 ||
+        next.preset < 0 || next.preset > 7)
         throw std::runtime_error("plant: control out of range");
     Controls previous = controls_;
     controls_ = next;
@@ -283,13 +301,17 @@ void Plant::apply(const Controls& next)
         wide_ = false;
     }
 
-    // restart holds the divider; the release is resynchronised to the oscillator
+    // restart holds the divider; the release is resynchronised to the oscillator, and a trial's preset
+    // puts the first edge later
     if (next.restart) {
         counting_ = false;
         divider_at_ = never;
+        released_at_ = never;
     } else if (previous.restart) {
         counting_ = true;
-        next_count_ = std::floor(phase_) + fit_.restart_latency(next.ratio);
+        next_count_ = std::floor(phase_) + fit_.restart_latency(next.ratio) + fit_.preset_cycles(previous.preset);
+        released_at_ = now_;
+        trial_release_ = !next.pfd_enable;
     }
 
     // comparator windows
@@ -325,7 +347,7 @@ void Plant::decide()
         return;
     }
     double difference = cycles / controls_.ratio / seconds / fit_.reference_hz - 1.0;
-    double margin = difference - fit_.comparator_offset;
+    double margin = difference - fit_.comparator_offset(lead_);
     if (std::fabs(margin) < fit_.comparator_resolution)
         faster_ = (dead_band_() & 1u) != 0;
     else

@@ -6,6 +6,7 @@
 #include <cstdint>
 #include <limits>
 #include <random>
+#include <vector>
 
 namespace vesband {
 
@@ -19,6 +20,7 @@ struct Controls {
     int icp_code = 0;
     int ratio = 24;
     bool restart = true;
+    int preset = 0;
     bool swap = false;
     bool run = false;
     bool cmp_reset = true;
@@ -78,6 +80,7 @@ public:
     int divider_edges() const { return divider_edges_; }
     double spine_duty() const;
     const Controls& controls() const { return controls_; }
+    const std::vector<double>& trial_leads() const { return trial_leads_; }
     const Fit& fit() const { return fit_; }
 
     void preset(double vctrl, double c1_node);
@@ -115,6 +118,10 @@ private:
     double last_divider_ = -1.0;
     int divider_edges_ = 0;
     double phase_error_ = 0.0;
+    double released_at_ = never;
+    bool trial_release_ = false;
+    double lead_ = 0.0;
+    std::vector<double> trial_leads_;
 
     // phase detector and pump
     bool up_ = false;

@@ -23,6 +23,7 @@ module vesband_ctrl (
     output logic [4:0]  icp_code,
     output logic [4:0]  n,
     output logic        restart,
+    output logic [2:0]  preset,
     output logic        swap,
     output logic        run,
     output logic        cmp_reset,
@@ -35,6 +36,7 @@ module vesband_ctrl (
 );
 
 `include "vesband_pump_table.svh"
+`include "vesband_preset_table.svh"
 
     // sequencer timing, in reference cycles
     localparam logic [6:0] BIAS_CYCLES = 7'd38;
@@ -126,6 +128,8 @@ module vesband_ctrl (
     );
 
     // band search
+    // A trial restarts the divider from its ratio's preset, which puts the halved divider output 45 to 90
+    // degrees ahead of the halved reference. The loop closes from preset 0.
     logic       search_start;
     logic       search_abort;
     logic       search_done;
@@ -142,10 +146,12 @@ module vesband_ctrl (
         .faster(faster_sync[1]),
         .override_on(band_override_on),
         .override_band(override_band),
+        .trial_preset(restart_preset_of(n)),
         .band(band),
         .busy(searching),
         .done(search_done),
         .restart(restart),
+        .preset(preset),
         .cmp_reset(cmp_reset),
         .run(run),
         .swap(swap),

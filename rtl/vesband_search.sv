@@ -8,12 +8,14 @@ module vesband_search (
     input  logic       faster,
     input  logic       override_on,
     input  logic [4:0] override_band,
+    input  logic [2:0] trial_preset,
 
     output logic [4:0] band,
     output logic       busy,
     output logic       done,
 
     output logic       restart,
+    output logic [2:0] preset,
     output logic       cmp_reset,
     output logic       run,
     output logic       swap,
@@ -107,6 +109,7 @@ module vesband_search (
             done <= 1'b0;
             band <= 5'd0;
             restart <= 1'b1;
+            preset <= 3'd0;
             cmp_reset <= 1'b1;
             run <= 1'b0;
             swap <= 1'b0;
@@ -120,6 +123,7 @@ module vesband_search (
             done <= done_next;
             band <= busy_next ? code_next : override_on ? override_band : result_next;
             restart <= busy_next ? step_next == 5'd0 : park;
+            preset <= busy_next ? trial_preset : 3'd0;
             cmp_reset <= !(busy_next && measuring);
             run <= busy_next && (first_run || second_run);
             swap <= busy_next && step_next >= 5'd2 + length;

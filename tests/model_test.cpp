@@ -124,6 +124,39 @@ void test_divider()
     check(plant.divider_edges() == 2, "two divider edges");
 }
 
+// preset 3 adds 6 cycles to the first edge, and the trial's lead counts from the releasing edge
+void test_divider_preset()
+{
+    Fit fit = flat_fit();
+    Plant plant(fit);
+    plant.preset(0.3, 0.3);
+    Controls c = running(5, 24, false);
+    c.restart = true;
+    c.preset = 3;
+    plant.apply(c);
+    plant.advance(1.03e-9);
+
+    c.restart = false;
+    plant.apply(c);
+    int latency = static_cast<int>(fit.restart_latency(24));
+    double first = (7 + latency + 6 - 1) / 6e9 + fit.divider_delay;
+    plant.advance(first - 1e-12);
+    check(plant.divider_edges() == 0, "no divider edge before the preset's latency");
+    plant.advance(first + 1e-12);
+    near(plant.last_divider_edge(), first, 1e-15, "first divider edge after a preset restart");
+    check(plant.trial_leads().size() == 1, "one trial lead");
+    double cycles = (first - 1.03e-9 + 0.1e-9) * 6e9;
+    near(plant.trial_leads().at(0), 180 * (1 - cycles / 24), 1e-6, "trial lead near a ratio of 1");
+
+    // a preset that the fit has not measured
+    Plant unknown(fit);
+    c.restart = true;
+    c.preset = 7;
+    unknown.apply(c);
+    c.restart = false;
+    throws([&] { unknown.apply(c); }, "no restart cycles for preset 7", "unmeasured preset");
+}
+
 // filter charge over one compared edge pair with the given error
 double cycle_charge(double error)
 {
@@ -217,17 +250,26 @@ void test_comparator()
 {
     Fit fit = flat_fit();
     fit.comparator_resolution = 0.001;
-    fit.comparator_offset = 0.0;
+    fit.comparator_offsets = {0.0};
     fit.bands[7] = std::vector<double>(fit.levels.size(), 6e9 * 1.03);
     fit.bands[8] = std::vector<double>(fit.levels.size(), 6e9 * 0.97);
     check(compare(fit, 7, 24), "comparator, divider 3% fast");
     check(!compare(fit, 8, 24), "comparator, divider 3% slow");
 
     // an offset above the difference turns the answer
-    fit.comparator_offset = 0.04;
+    fit.comparator_offsets = {0.04};
     check(!compare(fit, 7, 24), "comparator offset above a 3% difference");
-    fit.comparator_offset = -0.04;
+    fit.comparator_offsets = {-0.04};
     check(compare(fit, 8, 24), "comparator offset below a -3% difference");
+
+    // offsets fitted at two leads, linear between them and held beyond, rising and falling
+    fit.comparator_leads = {50, 80};
+    fit.comparator_offsets = {0.01, -0.02};
+    near(fit.comparator_offset(60), 0.0, 1e-12, "offset between two leads");
+    near(fit.comparator_offset(30), 0.01, 1e-12, "offset below the smaller lead");
+    near(fit.comparator_offset(100), -0.02, 1e-12, "offset above the larger lead");
+    fit.comparator_offsets = {-0.02, 0.01};
+    near(fit.comparator_offset(70), 0.0, 1e-12, "offset between two leads, rising");
 }
 
 void test_duty()
@@ -382,6 +424,8 @@ void test_fit_files()
     near(fit.frequency(5, 0.275), 0.5 * (5.383e9 + 6.047e9), 1e3, "fit file interpolates");
     near(fit.pump_current(31, true, false), 197.8e-6, 1e-12, "fit file pump");
     near(fit.restart_latency(18), 8, 0, "fit file restart between two ratios");
+    near(fit.preset_cycles(4), 8, 0, "fit file restart preset");
+    near(fit.comparator_offset(66.5), 0.0024, 1e-12, "fit file comparator between its leads");
     near(fit.filter_c2(), 0.87e-12 + 2.031e-13, 1e-18, "varactor junction counted in C2");
 
     throws([] { read_fit("tests/cases/no_such_fit.txt"); }, "cannot be read", "missing fit file");
@@ -399,6 +443,7 @@ int main()
 {
     test_filter();
     test_divider();
+    test_divider_preset();
     test_detector();
     test_rails();
     test_comparator();

@@ -31,6 +31,8 @@ const double lock_timeout = 2e-6;
 const double window_low = 0.20;
 const double window_high = 0.50;
 const int dither_cycles = 64;
+const double lead_low = 45.0;
+const double lead_high = 90.0;
 
 struct Failure : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -68,6 +70,7 @@ Status read_status(ClosedLoop& loop)
 }
 
 std::string table_path = "benches/pump_table.txt";
+std::string preset_path = "benches/preset_table.txt";
 
 // the per-band pump table the logic was generated from
 std::vector<int> pump_table()
@@ -91,6 +94,41 @@ std::vector<int> pump_table()
         if (code < 0)
             throw Failure(path + " does not cover every band");
     return table;
+}
+
+// the divider's restart preset per ratio that the logic's trials were generated from
+std::vector<int> preset_table()
+{
+    std::ifstream in(preset_path);
+    if (!in)
+        throw Failure("cannot read " + preset_path);
+    std::vector<int> table(25, -1);
+    std::string line;
+    while (std::getline(in, line)) {
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::istringstream fields(line);
+        int ratio = -1, preset = -1;
+        double low = 0, high = 0;
+        if (!(fields >> ratio >> preset >> low >> high) || ratio < 12 || ratio > 24 || preset < 0 || preset > 7)
+            throw Failure("garbled line in " + preset_path + ": " + line);
+        table[ratio] = preset;
+    }
+    for (int ratio = 12; ratio <= 24; ratio++)
+        if (table[ratio] < 0)
+            throw Failure(preset_path + " does not cover every ratio");
+    return table;
+}
+
+// every trial's lead near a ratio of 1, as the model's restart gave it, inside the specification's range
+void check_leads(const ClosedLoop& loop, std::string& report)
+{
+    const auto& leads = loop.plant().trial_leads();
+    require(leads.size() >= 5, format("%.0f trial leads", leads.size()));
+    auto range = std::minmax_element(leads.begin(), leads.end());
+    report += format(", leads %.1f to %.1f deg", *range.first, *range.second);
+    require(*range.first >= lead_low && *range.second <= lead_high,
+            format("a trial lead of %.1f to %.1f degrees", *range.first, *range.second));
 }
 
 Fit scaled(Fit fit, double factor)
@@ -139,6 +177,7 @@ double lock_from_reset(ClosedLoop& loop, const Fit& fit, int ratio, std::string&
     require(logic.icp_code == pump_table()[logic.band], format("pump code %.0f for band %.0f", logic.icp_code, logic.band));
     require(logic.dcc_enable && !logic.cal_failed && !logic.hold && logic.pfd_enable && !logic.gear,
             "controls after lock");
+    check_leads(loop, report);
     return lock_time;
 }
 
@@ -459,7 +498,7 @@ std::string disable_and_enable()
 // the latch's is. A second pass inverts faster in each cycle that ends with the strobe falling, where
 // a sample would race the latch's precharge; the result must not change.
 struct Trace {
-    std::vector<int> restart, cmp_reset, run, swap, strobe, band, open;
+    std::vector<int> restart, preset, cmp_reset, run, swap, strobe, band, open;
     int result = -1;
 };
 
@@ -491,6 +530,7 @@ Trace direct_search(int target, const std::vector<int>& racing)
         logic.clk = 0;
         logic.eval();
         trace.restart.push_back(logic.restart);
+        trace.preset.push_back(logic.preset);
         trace.cmp_reset.push_back(logic.cmp_reset);
         trace.run.push_back(logic.run);
         trace.swap.push_back(logic.swap);
@@ -534,11 +574,20 @@ int check_trials(const Trace& trace, std::string& report)
                 trace.swap[k] != swap || trace.restart[k] != restart)
                 throw Failure(format("trial %.0f step %.0f: run, reset, strobe, swap or restart wrong", trial, step));
             require(trace.band[k] == trace.band[static_cast<size_t>(t0)], "band moved inside a trial");
+            require(trace.preset[k] == preset_table()[24], format("preset %.0f in a trial at ratio 24", trace.preset[k]));
             require(trace.open[k], "loop not held open with the pump idle during a trial");
         }
         require(trace.band[static_cast<size_t>(t0)] != 0, "a trial at code 0");
         total += last + 1;
     }
+    // the loop closes from preset 0
+    size_t closing = 0;
+    for (size_t k = 1; k < trace.open.size() && !closing; k++)
+        if (!trace.open[k] && trace.open[k - 1])
+            closing = k;
+    require(closing > 0, "the loop never closed");
+    for (size_t k = closing - 1; k < trace.restart.size() && trace.restart[k]; k++)
+        require(trace.preset[k] == 0, "the loop-closing restart is not from preset 0");
     report += format("5 trials in %.0f cycles", total);
     return total;
 }
@@ -557,6 +606,48 @@ std::string direct(int target)
     report += format(", result %.0f, with the racing samples inverted %.0f", clean.result, raced.result);
     require(clean.result == target, "wrong result");
     require(raced.result == target, "a racing sample was used");
+    return report;
+}
+
+// each ratio's trials restart the divider from the table's preset, the loop closes from preset 0, and
+// the model's trials see leads inside the range
+std::string trial_presets()
+{
+    std::string report;
+    auto table = preset_table();
+    double low = 360, high = -360;
+    for (int ratio = 12; ratio <= 24; ratio++) {
+        ClosedLoop loop(vesband::typical_fit());
+        auto& logic = loop.ctrl();
+        if (ratio != 24)
+            require(!loop.apb_write(ratio_address, ratio), "a valid ratio answered pslverr");
+        int releases = 0;
+        bool closed_from_zero = false;
+        bool was_restart = logic.restart;
+        int waited = run_until(loop, [&] { return logic.pfd_enable != 0; }, 1000, [&] {
+            if (was_restart && !logic.restart) {
+                int want = logic.pfd_enable ? 0 : table[ratio];
+                require(logic.preset == want, format("ratio %.0f: a release from preset %.0f, not %.0f", ratio,
+                                                     logic.preset, want));
+                if (logic.pfd_enable)
+                    closed_from_zero = true;
+                else
+                    releases++;
+            }
+            was_restart = logic.restart;
+        });
+        require(waited >= 0 && closed_from_zero, format("ratio %.0f: the loop never closed", ratio));
+        require(releases == 5, format("ratio %.0f: %.0f trial releases", ratio, releases));
+        require(logic.preset == 0, format("ratio %.0f: preset %.0f with the loop closed", ratio, logic.preset));
+        for (double lead : loop.plant().trial_leads()) {
+            low = std::min(low, lead);
+            high = std::max(high, lead);
+        }
+        require(loop.plant().trial_leads().size() == 5, format("ratio %.0f: %.0f trial leads", ratio,
+                                                              loop.plant().trial_leads().size()));
+    }
+    report += format("ratios 12 to 24, leads %.1f to %.1f deg", low, high);
+    require(low >= lead_low && high <= lead_high, "a trial lead outside 45 to 90 degrees");
     return report;
 }
 
@@ -590,6 +681,8 @@ int main(int argc, char** argv)
     Verilated::commandArgs(argc, argv);
     if (argc > 1 && argv[1][0] != '+')
         table_path = argv[1];
+    if (argc > 2 && argv[2][0] != '+')
+        preset_path = argv[2];
 
     struct Case {
         std::string name;
@@ -599,6 +692,7 @@ int main(int argc, char** argv)
         {"search_edges_22", [] { return direct(22); }},
         {"search_result_31", [] { return direct(31); }},
         {"search_result_0", [] { return direct(0); }},
+        {"trial_presets", trial_presets},
         {"lock_3g0", [] { return lock_at(3.0); }},
         {"lock_6g0", [] { return lock_at(6.0); }},
         {"ratio_change_locked", ratio_change},

@@ -24,6 +24,7 @@ module reset_tb;
     logic [4:0]  icp_code;
     logic [4:0]  n;
     logic        restart;
+    logic [2:0]  preset;
     logic        swap;
     logic        run;
     logic        cmp_reset;
@@ -35,14 +36,14 @@ module reset_tb;
 
     vesband_ctrl dut (.*);
 
-    localparam int OUTPUT_BITS = 32 + 2 + 4 + 5 * 3 + 6 + 7 + 2;
+    localparam int OUTPUT_BITS = 32 + 2 + 4 + 5 * 3 + 3 + 6 + 7 + 2;
 
     logic [OUTPUT_BITS-1:0] outputs;
     logic [OUTPUT_BITS-1:0] unknown;
     int seed = 20261220;
 
     assign outputs = {prdata, pready, pslverr, bias_enable, hold, pfd_enable, gear, band, icp_code, n,
-                      restart, swap, run, cmp_reset, strobe, dcc_enable, duty_code, locked, cal_failed};
+                      restart, preset, swap, run, cmp_reset, strobe, dcc_enable, duty_code, locked, cal_failed};
 
     function automatic int count_unknown(input logic [OUTPUT_BITS-1:0] value);
         count_unknown = 0;

@@ -62,6 +62,8 @@ Each entry is a failure met while building the design, with its cause and the fi
 | ratio 23 counted 24 above 13.0 GHz at ss once the inter-cell nets carried their wire loads | a swallow must end within one input period, and the fall of `div` came through the second cell's 1-fin lvt modulus flip-flop (33 ps at ss), the `div` inverter with the outside load and a 2-fin three-high pull-up of `s0` | the modulus flip-flop on the fast tail, a separate `div_local` inverter for the swallow gates, 4-fin `div_local` and restart devices in that pull-up; 23 counts to 20.0 GHz at ss with no fin added on `ck` |
 | the bench read 12 GHz at ss while the divider counted to 13.0 GHz | the sweep stepped 12, 14, 16 GHz | 12.8 GHz added to the sweep |
 | "timestep too small" at ff in 6 and 12 GHz runs once the modulus flip-flop was faster, reported at `ck_mid` | the bench's bare load inverter on `divb` switched far faster than the step | 2 fF on each load output; 0.15 fF on `ck_mid` or `chgtol=1e-16` cleared only some of the runs |
+| a trial preset that started the third cell's toggle `qb2` high counted its first edge after 27 clock edges, not 11, at ratio 18 and tt | `qb2` is the last cell's clock, so the preset parked that cell in its evaluating phase, and its driven outputs fought their restart devices (`mb3` sat at 0.47 V) | the third cell is held through the first fall of `q1` after the release instead, so every clock stays where restart parks it |
+| the second cell's hold released at the restart's release, so preset 1 gave 7 clock edges, not 9 | the hold detector's restart device sat next to its output, and the inner node, charged to VDD, lifted `qb0_fell` to 0.28 V when restart fell, which discharged `cell1_hold` | the restart device moved to the supply side and the clock device next to the output, as in the cells |
 
 ## Period comparator
 

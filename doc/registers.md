@@ -84,3 +84,23 @@ Each trial restarts the divider and then runs the comparator for two runs of equ
 | 5 | 0 | 1.09 | 5 | 17 |
 
 `faster` = 1 keeps the trial's bit. The result is the highest code whose oscillator at VDD/2 runs faster than the target, and code 0 is never a trial of its own. Results of 0 and 31 close the loop like any other, and a target outside the bank shows as the lock timeout.
+
+### Divider restart preset
+
+Each trial restarts the divider from a preset chosen by the ratio, driven on `preset` (3 bits) from the same flip-flop stage as `restart`, and the loop closes from preset 0. Each step of the preset puts the divider's first output edge 2 oscillator cycles later. Near a ratio of 1 one oscillator cycle is 180/N degrees of the halved period, so a first edge m cycles after the releasing reference edge leads by 180 (1 - m/N) degrees, and the table keeps that lead inside 45 to 90 degrees at every ratio. It is generated from the typical divider run (schematic): 7 clock edges from preset 0 to the first output edge, a 30.5 ps output delay, and a release 0.1 ns after the reference edge. Each lead range spans the release's phase against the oscillator, one cycle wide.
+
+| ratio | preset | first output edge, clock edges after the release | lead near a ratio of 1, degrees |
+|---|---|---|---|
+| 12 | 0 | 7 | 69.1 to 84.1 |
+| 13 | 1 | 9 | 49.5 to 63.4 |
+| 14 | 1 | 9 | 58.4 to 71.3 |
+| 15 | 1 | 9 | 66.1 to 78.1 |
+| 16 | 1 | 9 | 72.9 to 84.1 |
+| 17 | 2 | 11 | 57.7 to 68.2 |
+| 18 | 2 | 11 | 64.1 to 74.1 |
+| 19 | 2 | 11 | 69.9 to 79.4 |
+| 20 | 3 | 13 | 57.1 to 66.1 |
+| 21 | 3 | 13 | 62.7 to 71.3 |
+| 22 | 3 | 13 | 67.8 to 75.9 |
+| 23 | 4 | 15 | 56.7 to 64.6 |
+| 24 | 4 | 15 | 61.6 to 69.1 |
