@@ -92,6 +92,7 @@ trial_preset() {
 # The loop closes from preset 0 at every ratio and each trial restarts from its ratio's preset, which
 # must put the first output edge 2 clock cycles later for each step of the preset. Every ratio runs from
 # its trial preset, and 24 from preset 0 as well, for the other end of the range.
+for ratio in $(seq 12 24); do trial_preset "$ratio" > /dev/null; done
 errors=0
 ratios=0
 : > first_edge.txt

@@ -32,7 +32,7 @@ levels() {
 
 # one trial at FOUT in the current folder, its figures into figures.txt
 trial() {
-    local preset release reset_end run1_end run2_start strobe_at stop ref_release ref3 first_div freq
+    local preset release reset_end run1_end run2_start strobe_at stop ref_release ref3 first_div last_div freq trial_step
     search_code
     band=$code
     pump=$(awk -v b="$band" '$1 == b { print $2 }' "$ROOT/benches/pump_table.txt")
@@ -49,6 +49,10 @@ trial() {
     strobe_at=$(at_edge $((FIRST + 13)))
     stop=$(at_edge $((FIRST + 14)))
     echo "N = $ratio: band $band at $code_half Hz at VDD/2, restart preset $preset" >&2
+
+    # At ff and -40 C the bias block's start stopped the 3 GHz deck on a too-small step at 6.7 ps and ran
+    # at 5 ps, so the trial's step is at most 5 ps.
+    trial_step=$(awk -v s="$step" 'BEGIN { printf "%.4g", (s > 5e-12) ? 5e-12 : s }')
 
     {
         echo "band-search trial at $FOUT Hz, band $band"
@@ -82,7 +86,7 @@ Rhold hold 1level 1k
 Rbias_enable bias_enable 1level 1k
 .ic v(vctrl)={vdd/2} v(xfilter.c1_node)={vdd/2}
 + v(xvco.ring0)=0 v(xvco.ring1)={vdd} v(xvco.ring2)=0
-.tran $step $stop 0 $step uic
+.tran $trial_step $stop 0 $trial_step uic
 .control
 run
 set wr_singlescale
@@ -99,7 +103,7 @@ DECK
     # at N times the reference, and its halved output leads by 180 (1 - m / N) degrees, where m is the
     # time in oscillator cycles from the reference edge that releases the restart to the divider's first
     # edge; that is the lead the restart sets. The trial itself runs a few percent off a ratio of 1, which
-    # moves the lead at its first compared reference edge, edge 3, by 360 (1 / r - 1) degrees a cycle.
+    # moves the lead at its first compared reference edge, edge 3, by 180 (1 / r - 1) degrees a cycle.
     ref_release=$("$VMEAS" edges trial.txt 'v(ref)' --from "$(add "$release" -1e-9)" --to "$release" | tail -n 1)
     ref3=$("$VMEAS" edges trial.txt 'v(ref)' --from "$(add "$(at_edge $((FIRST + 3)))" -1e-9)" | head -n 1)
     first_div=$("$VMEAS" edges trial.txt 'v(div)' --from "$release" | head -n 1)
@@ -138,9 +142,9 @@ DECK
     echo "preset@ = $preset" >> figures.txt
 }
 
-# The 3 GHz trial runs at twice the 6 GHz step, but the edges of its divider, latch and bias still hold
-# the step down, so it costs about 0.7 times the 6 GHz trial (412 against 573 s at tt). Each trial runs
-# in a folder of its own, since their deck names are the same.
+# The 3 GHz trial runs at 1.5 times the 6 GHz step, and the edges of its divider, latch and bias hold the
+# step down as well, so it costs about 0.7 to 0.8 times the 6 GHz trial. Each trial runs in a folder of
+# its own, since their deck names are the same.
 for n in $TRIAL_RATIOS; do
     mkdir -p "n$n"
     cp .spiceinit "n$n/"
