@@ -32,7 +32,7 @@ levels() {
 
 # one trial at FOUT in the current folder, its figures into figures.txt
 trial() {
-    local preset release reset_end run1_end run2_start strobe_at stop ref_release ref3 first_div last_div freq trial_step
+    local preset release reset_end run1_end run2_start strobe_at stop ref_release ref3 first_div last_div freq fine
     search_code
     band=$code
     pump=$(awk -v b="$band" '$1 == b { print $2 }' "$ROOT/benches/pump_table.txt")
@@ -50,9 +50,6 @@ trial() {
     stop=$(at_edge $((FIRST + 14)))
     echo "N = $ratio: band $band at $code_half Hz at VDD/2, restart preset $preset" >&2
 
-    # At ff and -40 C the bias block's start stopped the 3 GHz deck on a too-small step at 6.7 ps and ran
-    # at 5 ps, so the trial's step is at most 5 ps.
-    trial_step=$(awk -v s="$step" 'BEGIN { printf "%.4g", (s > 5e-12) ? 5e-12 : s }')
 
     {
         echo "band-search trial at $FOUT Hz, band $band"
@@ -86,7 +83,7 @@ Rhold hold 1level 1k
 Rbias_enable bias_enable 1level 1k
 .ic v(vctrl)={vdd/2} v(xfilter.c1_node)={vdd/2}
 + v(xvco.ring0)=0 v(xvco.ring1)={vdd} v(xvco.ring2)=0
-.tran $trial_step $stop 0 $trial_step uic
+.tran $step $stop 0 $step uic
 .control
 run
 set wr_singlescale
@@ -96,7 +93,17 @@ wrdata trial.txt v(ref) v(div) v(ck) v(vctrl) v(vdd) v(faster) v(restart)
 .end
 DECK
     } > trial.sp
-    spice trial.sp
+
+    # At ff and -40 C the bias block's start stops the 3 GHz deck with a too-small step at its 6.7 ps step,
+    # and at 5 ps after 61 ns. The 6 GHz trial's 3.3 ps step runs through, so such a deck runs again at
+    # that step.
+    if ! (spice trial.sp) 2> trial.attempt.log; then
+        fine=$(awk -v r="$FREF" 'BEGIN { printf "%.4g", 1 / (50 * 24 * r) }')
+        [ "$fine" != "$step" ] || { cat trial.attempt.log >&2; exit 1; }
+        echo "N = $ratio: no clean run at a $step s step, again at $fine s" >&2
+        sed -i "s/^\.tran .*/.tran $fine $stop 0 $fine uic/" trial.sp
+        spice trial.sp
+    fi
     "$VMEAS" until trial.txt "$stop"
 
     # The lead is read two ways, both in degrees of the halved period. Near a decision the divider runs
