@@ -176,7 +176,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 | decks with a free step after the supply ramp stopped with "timestep too small" at high-impedance bias nodes (`xbias.mid` in the search trial at tt, the bias diode in pfdcp at ff) | the step grew across the bias nodes' slow settling and then met a clock edge | decks with a running ring keep a fixed step; pfdcp retries with fine steps from the start |
 | the settling run with free steps drifted the phase error by up to 1.3 ps over 200 ns and moved the model agreement from 7.87 to 4.89% | at the default `trtol` the filter capacitors' truncation error allows millivolts of wander on the control node | `.option trtol=1` in that deck (0.5 ps of drift, 7.81%) |
 | the search trial at 3 GHz, added beside the 6 GHz one, stopped with "timestep too small" at `xbias.mid` at ff and -40 C, 9.7 ns into the deck, at its 6.7 ps step (1/50 of a 3 GHz cycle), and again with `.option abstol=1e-10` | the bias block's start needs a finer step at that corner | a 5 ps step stopped at the same node 61 ns in, so a 3 GHz deck that stops that way runs again at the 6 GHz trial's 3.3 ps step; free steps before the release stopped at the same node at tt |
-| the two trials take about 1000 s a corner against about 750 aimed at | the 3 GHz deck runs the same 68 ns of bias start and hold before its trial as the 6 GHz one, and its step is held down by the divider's, latch's and bias's edges, not the ring's | not mended: starting the trials after 10 reference cycles instead of 16 left the control voltage 4.1 mV from VDD/2 in the first run's cycle at tt (against 2.0 mV), too close to the 5 mV row, and a 13 ps step stopped at `xbias.mid` |
+| the two trials took 1000, 1104 and 1621 s at tt, ss and ff (the ff figure with the 3 GHz deck's rerun at the finer step) against about 750 aimed at | the 3 GHz deck runs the same 68 ns of bias start and hold before its trial as the 6 GHz one, and its step is held down by the divider's, latch's and bias's edges, not the ring's | not mended: starting the trials after 10 reference cycles instead of 16 left the control voltage 4.1 mV from VDD/2 in the first run's cycle at tt (against 2.0 mV), too close to the 5 mV row, and a 13 ps step stopped at `xbias.mid` |
 
 ## Whole transistor loop
 
