@@ -62,6 +62,8 @@ Each entry is a failure met while building the design, with its cause and the fi
 | ratio 23 counted 24 above 13.0 GHz at ss once the inter-cell nets carried their wire loads | a swallow must end within one input period, and the fall of `div` came through the second cell's 1-fin lvt modulus flip-flop (33 ps at ss), the `div` inverter with the outside load and a 2-fin three-high pull-up of `s0` | the modulus flip-flop on the fast tail, a separate `div_local` inverter for the swallow gates, 4-fin `div_local` and restart devices in that pull-up; 23 counts to 20.0 GHz at ss with no fin added on `ck` |
 | the bench read 12 GHz at ss while the divider counted to 13.0 GHz | the sweep stepped 12, 14, 16 GHz | 12.8 GHz added to the sweep |
 | "timestep too small" at ff in 6 and 12 GHz runs once the modulus flip-flop was faster, reported at `ck_mid` | the bench's bare load inverter on `divb` switched far faster than the step | 2 fF on each load output; 0.15 fF on `ck_mid` or `chgtol=1e-16` cleared only some of the runs |
+| a trial preset that started the third cell's toggle `qb2` high counted its first edge after 27 clock edges, not 11, at ratio 18 and tt | `qb2` is the last cell's clock, so the preset parked that cell in its evaluating phase, and its driven outputs fought their restart devices (`mb3` sat at 0.47 V) | the third cell is held through the first fall of `q1` after the release instead, so every clock stays where restart parks it |
+| the second cell's hold released at the restart's release, so preset 1 gave 7 clock edges, not 9 | the hold detector's restart device sat next to its output, and the inner node, charged to VDD, lifted `qb0_fell` to 0.28 V when restart fell, which discharged `cell1_hold` | the restart device moved to the supply side and the clock device next to the output, as in the cells |
 
 ## Period comparator
 
@@ -173,6 +175,8 @@ Each entry is a failure met while building the design, with its cause and the fi
 |---|---|---|
 | decks with a free step after the supply ramp stopped with "timestep too small" at high-impedance bias nodes (`xbias.mid` in the search trial at tt, the bias diode in pfdcp at ff) | the step grew across the bias nodes' slow settling and then met a clock edge | decks with a running ring keep a fixed step; pfdcp retries with fine steps from the start |
 | the settling run with free steps drifted the phase error by up to 1.3 ps over 200 ns and moved the model agreement from 7.87 to 4.89% | at the default `trtol` the filter capacitors' truncation error allows millivolts of wander on the control node | `.option trtol=1` in that deck (0.5 ps of drift, 7.81%) |
+| the search trial at 3 GHz, added beside the 6 GHz one, stopped with "timestep too small" at `xbias.mid` at ff and -40 C, 9.7 ns into the deck, at its 6.7 ps step (1/50 of a 3 GHz cycle), and again with `.option abstol=1e-10` | the bias block's start needs a finer step at that corner | a 5 ps step stopped at the same node 61 ns in, so a 3 GHz deck that stops that way runs again at the 6 GHz trial's 3.3 ps step; free steps before the release stopped at the same node at tt |
+| the two trials took 1000, 1104 and 1621 s at tt, ss and ff (the ff figure with the 3 GHz deck's rerun at the finer step) against about 750 aimed at | the 3 GHz deck runs the same 68 ns of bias start and hold before its trial as the 6 GHz one, and its step is held down by the divider's, latch's and bias's edges, not the ring's | not mended: starting the trials after 10 reference cycles instead of 16 left the control voltage 4.1 mV from VDD/2 in the first run's cycle at tt (against 2.0 mV), too close to the 5 mV row, and a 13 ps step stopped at `xbias.mid` |
 
 ## Whole transistor loop
 
