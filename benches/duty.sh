@@ -7,7 +7,9 @@ step=3.5p
 sigma_mv=15
 seeds="11 23 37 41 53 67 79 83 97 101"
 duties="40 50 60"
-window=8
+# A 4-code window needs two reads where 8 needs three, and a flip outside it costs one read a code. Over
+# the three corners at both wire loads it took 559 reads against 567.
+window=4
 read_limit=12
 hold=8n
 
@@ -61,6 +63,21 @@ window_plan() {
         slope = (vb - va) / (cb - ca)
         at = ca + (50 - da) * (cb - ca) / (db - da)
         printf "%.6e %.6e\n", va + (at - ca) * slope, slope }'
+}
+
+# start_plan DUTY_A DUTY_B CODE_A CODE_B RAMP_A RAMP_B HIGH_A HIGH_B LOW_A LOW_B: the code nearest the
+# nominal 50% point, and the ramp and detector averages there, each linear in the code between the two
+start_plan() {
+    awk -v da="${1:-}" -v db="${2:-}" -v ca="${3:-}" -v cb="${4:-}" -v ra="${5:-}" -v rb="${6:-}" -v ha="${7:-}" -v hb="${8:-}" -v la="${9:-}" -v lb="${10:-}" 'BEGIN {
+        number = "^-?[0-9.]+([eE][-+]?[0-9]+)?$"
+        if (da !~ number || db !~ number || ra !~ number || rb !~ number || ha !~ number || hb !~ number || la !~ number || lb !~ number) {
+            print "error: bad open-loop figure" > "/dev/stderr"; exit 1 }
+        if (db <= da || cb <= ca) { print "error: the open-loop spine duty does not rise with the code" > "/dev/stderr"; exit 1 }
+        at = int(ca + (50 - da) * (cb - ca) / (db - da) + 0.5)
+        if (at < 0) at = 0
+        if (at > 127) at = 127
+        f = (at - ca) / (cb - ca)
+        printf "%d %.6e %.6e %.6e\n", at, ra + f * (rb - ra), ha + f * (hb - ha), la + f * (lb - la) }'
 }
 
 # stimulus DUTY CODE
@@ -144,8 +161,9 @@ $(deck_head)
 
 $(stimulus "$duty" "$code")
 
-* The whole block has no reliable operating point, so the run starts from zero. The ramp's values at 6 ns,
-* 36 clock periods in, and the settled averages of spine and spine_b start the mismatch decks.
+* The whole block has no reliable operating point, so the run starts from zero. The ramp at 6 and 11 ns,
+* 36 and 66 clock periods in, and the settled averages of spine and spine_b at both codes start the mismatch
+* decks at the code nearest the 50% point.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -157,7 +175,8 @@ delete all
 resume
 meas tran ramp_start find v(xdcc.ramp) at=6n
 meas tran drive_start find v(xdcc.ramp_drive) at=6n
-echo "start \$&ramp_start \$&drive_start"
+meas tran ramp_end find v(xdcc.ramp) at=11n
+echo "start \$&ramp_start \$&drive_start \$&ramp_end"
 wrdata $name.txt v(ck) v(spine) v(xdcc.spine_b)
 .endc
 .end
@@ -322,16 +341,25 @@ for duty in $duties; do
     open_deck "$name" "$duty" "$code"
     spice "$name.sp"
     $VMEAS until "$name.txt" 12e-9 > /dev/null
-    start=$(awk '$1 == "start" && NF == 3 { print $2, $3 }' "$name.log")
-    [ -n "$start" ] || { echo "error: $name gave no start values" >&2; exit 1; }
-    start="$start $($VMEAS average "$name.txt" 'v(spine)' --from 4.5e-9 --to 7e-9 | figure)"
-    start="$start $($VMEAS average "$name.txt" 'v(xdcc.spine_b)' --from 4.5e-9 --to 7e-9 | figure)"
+    values=$(awk '$1 == "start" && NF == 4 && $2 $3 $4 ~ /^[-0-9.eE+]+$/ { print $2, $3, $4 }' "$name.log")
+    read -r ramp_a drive ramp_b <<< "$values"
+    [ -n "${ramp_b:-}" ] || { echo "error: $name gave no start values" >&2; exit 1; }
     duty_a=$($VMEAS duty "$name.txt" 'v(spine)' --from 4.5e-9 --to 7e-9 | figure)
     duty_b=$($VMEAS duty "$name.txt" 'v(spine)' --from 10e-9 --to 12e-9 | figure)
     average_a=$($VMEAS average "$name.txt" 'v(spine)' --from 4.5e-9 --to 7e-9 | figure)
     average_b=$($VMEAS average "$name.txt" 'v(spine)' --from 10e-9 --to 12e-9 | figure)
+    complement_a=$($VMEAS average "$name.txt" 'v(xdcc.spine_b)' --from 4.5e-9 --to 7e-9 | figure)
+    complement_b=$($VMEAS average "$name.txt" 'v(xdcc.spine_b)' --from 10e-9 --to 12e-9 | figure)
     read -r target slope <<< "$(window_plan "$duty_a" "$duty_b" "$average_a" "$average_b" "$code" "$((code + 8))")"
     say "input $duty %, nominal: code $code $duty_a %, code $((code + 8)) $duty_b %"
+
+    # Every seed starts at the nominal 50% point with its detector averages there. From the open-loop
+    # start code, up to 13 codes away at ss, the first read came before the averages had settled.
+    plan=$(start_plan "$duty_a" "$duty_b" "$code" "$((code + 8))" "$ramp_a" "$ramp_b" \
+        "$average_a" "$average_b" "$complement_a" "$complement_b")
+    read -r code ramp high low <<< "$plan"
+    start="$ramp $drive $high $low"
+    say "input $duty %, seeds start at code $code"
 
     for seed in $seeds; do
         name="search_${duty}_$seed"

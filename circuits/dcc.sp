@@ -42,20 +42,20 @@ Ntap_n clock_late_n clock_p vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej
 
 * enable flip-flop, master open while clock_p is high
 * The slave opens only while clock_p is low, so enable_sync moves early in the low phase and never under a high pulse.
-Nms_pd master_p enable vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: slow control input
-Nms_pc enable_n clock_late_n master_p vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: clocked stack
-Nms_nc enable_n clock_p master_n vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: clocked stack
-Nms_nd master_n enable vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: slow control input
+Nms_pd master_p enable vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: turns the slave's 3-fin inputs within a high phase
+Nms_pc enable_n clock_late_n master_p vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: clocked stack
+Nms_nc enable_n clock_p master_n vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: clocked stack
+Nms_nd master_n enable vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins: turns the slave's 3-fin inputs within a high phase
 Nmi_p enable_held enable_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: feedback only
 Nmi_n enable_held enable_n vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: feedback only
 Nmf_pd master_hold_p enable_held vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: holds enable_n while closed
 Nmf_pc enable_n clock_p master_hold_p vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: holds enable_n while closed
 Nmf_nc enable_n clock_late_n master_hold_n vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: holds enable_n while closed
 Nmf_nd master_hold_n enable_held vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: holds enable_n while closed
-Nsl_pd slave_p enable_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: drives only the gate input
-Nsl_pc enable_sync clock_p slave_p vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: drives only the gate input
-Nsl_nc enable_sync clock_late_n slave_n vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: drives only the gate input
-Nsl_nd slave_n enable_n vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: drives only the gate input
+Nsl_pd slave_p enable_n vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge} pdej={3*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 3 fins: moves the gate's 30 fins of input within a low phase
+Nsl_pc enable_sync clock_p slave_p vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge} pdej={3*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 3 fins: moves the gate's 30 fins of input within a low phase
+Nsl_nc enable_sync clock_late_n slave_n vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge} pdej={3*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 3 fins: moves the gate's 30 fins of input within a low phase
+Nsl_nd slave_n enable_n vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge} pdej={3*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 3 fins: moves the gate's 30 fins of input within a low phase
 Nsi_p enable_sync_b enable_sync vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: feedback only
 Nsi_n enable_sync_b enable_sync vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: feedback only
 Nsf_pd slave_hold_p enable_sync_b vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1 fin: holds enable_sync while closed
@@ -72,8 +72,9 @@ Nspine_p spine spine_n vdd vdd pmos_lvt l=20n nfin=64 asej={64*fin_area} adej={6
 Nspine_n spine spine_n vss vss nmos_lvt l=20n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_edge} pdej={56*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 56 fins: 50 fF spine edges near 13 ps
 
 * duty detector
-Ncomp_p spine_b spine vdd vdd pmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge} pdej={6*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 6 fins: with the 5-fin pull-down, duties of spine and spine_b sum to 100% within 0.35% at every corner
-Ncomp_n spine_b spine vss vss nmos_lvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_edge} pdej={5*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 5 fins: threshold that keeps spine_b the complement of spine at every corner
+* complement inverter, 6 and 5 fins as 1-fin instances, each with its own offset
+Ncomp_p1 spine_b spine vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 6 fins with the 5-fin pull-down: duties of spine and spine_b sum to 100% within 0.35%
+Ncomp_n1 spine_b spine vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 5 fins: threshold that keeps spine_b the complement of spine at every corner
 * 50k and 100k with 10 fF: 2 ns Elmore delay, settled two ref cycles after a one-code step, 6 GHz ripple under 1 mV
 Rhigh1 spine average_high1 {50k*res_scale}
 Chigh1 average_high1 vss {10f*cap_scale}
@@ -179,6 +180,19 @@ Nhold_nd duty_low duty_high vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej
 * bias termination
 * No stage here runs on a mirrored current, so the diode only gives the bias line its usual load.
 Nbias ibias ibias vss vss nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 2 fins, 40n: 10 uA at a modest gate drive
+
+* complement inverter, the other instances
+* A single 6-fin and 5-fin pair moved the detector's flip by up to 0.5% of duty under mismatch, so the inverter
+* is split into 1-fin instances. These sit after the rest so that every other device keeps its mismatch draw.
+Ncomp_p2 spine_b spine vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; with Ncomp_p1, 6 fins
+Ncomp_p3 spine_b spine vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; with Ncomp_p1, 6 fins
+Ncomp_p4 spine_b spine vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; with Ncomp_p1, 6 fins
+Ncomp_p5 spine_b spine vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; with Ncomp_p1, 6 fins
+Ncomp_p6 spine_b spine vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; with Ncomp_p1, 6 fins
+Ncomp_n2 spine_b spine vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; with Ncomp_n1, 5 fins
+Ncomp_n3 spine_b spine vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; with Ncomp_n1, 5 fins
+Ncomp_n4 spine_b spine vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; with Ncomp_n1, 5 fins
+Ncomp_n5 spine_b spine vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; with Ncomp_n1, 5 fins
 
 * wire loads
 Cw_ck_b ck_b vss {0.15f*wire_scale}

@@ -56,6 +56,12 @@ check "a garbled error table fails" '! largest_error "$work/garbled.txt" > /dev/
 check "window centre and slope from two codes" '[ "$(window_plan 48 52 0.336 0.364 60 68)" = "3.500000e-01 3.500000e-03" ]'
 check "a spine duty falling with the code fails" '! window_plan 52 48 0.364 0.336 60 68 > /dev/null 2>&1'
 
+check "seeds start at the nominal 50% code, with the ramp and averages there" '[ "$(start_plan 44 52 60 68 0.30 0.38 0.336 0.364 0.364 0.336)" = "66 3.600000e-01 3.570000e-01 3.430000e-01" ]'
+check "a 50% point past the second code is reached by extrapolation" '[ "$(start_plan 40 44 56 64 0.30 0.34 0.28 0.31 0.38 0.35 | cut -d" " -f1)" = 76 ]'
+check "the start code stays inside the 7-bit range" '[ "$(start_plan 10 12 60 68 0.30 0.34 0.28 0.31 0.38 0.35 | cut -d" " -f1)" = 127 ] && [ "$(start_plan 88 90 60 68 0.30 0.34 0.28 0.31 0.38 0.35 | cut -d" " -f1)" = 0 ]'
+check "a start plan on a falling duty fails" '! start_plan 52 48 60 68 0.30 0.34 0.336 0.364 0.364 0.336 > /dev/null 2>&1'
+check "a start plan on a garbled or missing figure fails" '! start_plan 48 52 60 68 0.30 "ramp" 0.336 0.364 0.364 0.336 > /dev/null 2>&1 && ! start_plan 48 52 60 68 0.30 0.34 0.336 0.364 0.364 > /dev/null 2>&1'
+
 # a closed loop that turned at 147, 179 and 211 ns
 source "$(dirname "$0")/../benches/duty_loop.sh"
 cat > "$work/loop.log" <<'LOG'

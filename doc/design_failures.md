@@ -49,6 +49,10 @@ Each entry is a failure met while building the design, with its cause and the fi
 | the duty bench walked one to three codes past the flip | one cycle after a code step the detector still carries about a quarter of the step | every read two reference cycles after its code step |
 | every seed drew the same offsets | ngspice 45 keeps the first `.option seed` of a deck, and the corner's header carries `seed=1` | the seed option goes before the header's include |
 | the closed duty loop stepped every 4 reference cycles instead of 8 | with different low and high thresholds the adc_bridge passed ref through an unknown state and Icarus counted two rising edges | one threshold at vdd/2 |
+| at ss with doubled wire loads the duty bench read 2.17%, seed 101 at 60% input flipping at codes 68 and 69 (51.25 and 52.17%) | every seed started at the open-loop start code, 51 at 60% input and 13 codes below the null at ss, with its detector averages 93 mV apart, and jumped to its window at 1.5 ns. The first read, at code 68, came while the averages still trailed by about 10 mV and gave 0 where the settled detector gives 1. The spine duty of that first hold was still rising too, so the step looked like 0.92% against about 0.5% | each seed starts at the code nearest the nominal 50% point, with the ramp and both averages interpolated there between the two open-loop codes. Seed 101 then flips at 65 and 66 (50.11 and 50.65%), and with this fix alone the row reads 1.35% at ss with doubled loads (schematic, `X=2 CORNER=ss bash benches/duty.sh`) |
+| a 6-fin and a 5-fin complement inverter moved the flip by 0.5% of duty in one seed of ten (seed 23 at 50% input flipped between 50.74 and 51.35%, and between 50.31 and 50.74% with the inverter's offsets set to zero) | each of the two devices puts its whole threshold draw into the complement's threshold | six and five 1-fin instances, placed so that every other device keeps its draw. Seed 23 then flips between 50.27 and 50.76%, and with both fixes the row reads 1.08% at ss with doubled loads and 0.90% at tt (schematic, `benches/duty.sh` at each corner) |
+| 2-fin latch inputs with a 16-fin tail moved one flip of thirty at ss with doubled loads | each instance carries one threshold draw whatever its fins, so the input pair's offset stays where its instance count puts it | dropped |
+| at ss with doubled wire loads one spine pulse of 55 ps (33% of a period, 0.52 V high) came through just after enable rose | the enable flip-flop's slave drove the gate's 30 fins of input through stacks of 1-fin devices and had reached only 0.38 V when clock_p rose again | 3-fin slave stacks and 2-fin master stacks. Enable_sync now reaches the supply within the low phase, and `dcc_tt` counts no runt at ss with doubled loads |
 
 ## Divider
 
@@ -187,5 +191,5 @@ Each entry is a failure met while building the design, with its cause and the fi
 | failure | cause | fix |
 |---|---|---|
 | `bandwidth_low` at ss fell to 3.47 MHz against 3.5 (3.82 at the estimate) | the 3.0 GHz band, 14, locks at 0.340 V where its gain is 0.948 GHz/V (1.040 at the estimate), and the pump table, one code per band from the typical bands at the estimate, does not allow for it | open (pending `wireload_bandwidth_ss`) |
-| `duty_error` at ss rose to 2.17% against 2 (1.24 at the estimate) | seed 101 at 60% input flips between codes 68 and 69 with the spine at 51.25 and 52.17%: a detector offset near 1.7% of duty with a step of 0.92% at that code | open (pending `wireload_duty_ss`) |
+| `duty_error` at ss rose to 2.17% against 2 (1.24 at the estimate) | the bench's first read in each seed came before the detector had settled from the open-loop start code, 13 codes from the null at ss with doubled loads (see the duty-cycle corrector's table) | seeds start at the nominal 50% code, and the complement inverter is split into 1-fin instances. The row reads 1.08% at ss with doubled loads (schematic, `X=2 CORNER=ss bash benches/duty.sh`) |
 | the first `make wireload` table listed the comparator and duty rows as having no figure | `signoff sim` exits non-zero when a row is missed, and the tool took that for a failed run | the figures file decides; the table was rebuilt from the same runs |
