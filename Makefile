@@ -9,7 +9,7 @@ JOBS ?= 4
 measure_sources := tools/measure/wave.cpp tools/measure/measure.cpp
 measure_headers := tools/measure/wave.hpp tools/measure/measure.hpp
 
-.PHONY: all tools test loop loop-runs bands pfd cp pfdcp divider bias dcc comparator pump-table loop-behavioural crossings wireload duty duty-loop clean
+.PHONY: all tools test loop loop-runs bands pfd cp pfdcp divider bias dcc comparator comparator-groups pump-table loop-behavioural crossings wireload duty duty-loop clean
 
 all: tools
 
@@ -48,6 +48,10 @@ dcc: tools
 
 comparator: tools
 	CORNER=$(CORNER) X=$(X) bash benches/comparator.sh
+
+# the comparator's seeds with mismatch on one group of devices at a time, outside sign-off
+comparator-groups: tools
+	CORNER=$(CORNER) X=$(X) JOBS=$(or $(GROUP_JOBS),1) bash benches/comparator_groups.sh
 
 duty: tools
 	CORNER=$(CORNER) X=$(X) bash benches/duty.sh

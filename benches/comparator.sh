@@ -9,22 +9,27 @@ first_edge=1e-9
 step=0.1e-9
 edge=15e-12
 
+# leads of the halved divider output that the band search produces, in degrees
+lead_small=60
+lead_large=75
+
 # maximum step and charge tolerance, the first that runs to the end
 attempts="50p:1e-17 20p:1e-18 5p:1e-18"
 sigma=0.015
-seeds="1201 1202 1203 1204 1205 1206 1207 1208 1209 1210 1211 1212 1213 1214 1215 1216 1217 1218 1219 1220"
+seeds=${SEEDS:-"1201 1202 1203 1204 1205 1206 1207 1208 1209 1210 1211 1212 1213 1214 1215 1216 1217 1218 1219 1220"}
+JOBS=${JOBS:-1}
 
 # one oscillator period at N = 12, the largest step between the restart leads of two runs, in divider periods
 restart_step=0.083333
 
 # a transient per line, its comparisons separated by commas: period ratio, lead in degrees of the halved
 # divider output, run 2's extra lead in divider periods, cycles a run
-nominal_decks="lead45:0.99 45 0 5,1.01 45 0 5
-lead90:0.99 90 0 5,1.01 90 0 5
-even:1.00 45 0 5,1.00 90 0 5
-restart:0.99 90 $restart_step 5,1.01 90 -$restart_step 5
-ratios:0.4 90 0 5,2.5 45 0 11"
-seed_plan="0.99 90 $restart_step 5,1.01 90 -$restart_step 5"
+nominal_decks="lead_small:0.99 $lead_small 0 5,1.01 $lead_small 0 5
+lead_large:0.99 $lead_large 0 5,1.01 $lead_large 0 5
+even:1.00 $lead_small 0 5,1.00 $lead_large 0 5
+restart:0.99 $lead_large $restart_step 5,1.01 $lead_large -$restart_step 5
+ratios:0.4 $lead_large 0 5,2.5 $lead_large 0 11"
+seed_plan="0.99 $lead_large $restart_step 5,1.01 $lead_large -$restart_step 5"
 
 # reset, run 1, swap, run 2 and strobe per comparison, the divider running between runs and restarted
 # to its lead for each run, then the sources and each comparison's sample windows
@@ -74,14 +79,14 @@ inputs_pair() {
 }
 
 write_deck() {
-    local deck=$1 seed=$2 mm=$3 plan=$4 sources stop
+    local deck=$1 seed=$2 mm=$3 plan=$4 header=$5 sources stop
     sources=$(tr ',' '\n' <<< "$plan" | timeline "${deck%.sp}.times")
     stop=$(awk '$1 == "STOP" { print $2 }' <<< "$sources")
     cat > "$deck" <<DECK
 * period comparator, seed $seed
 * ngspice keeps the first seed option of a deck, so this one comes before the corner header's
 .option seed=$seed
-$(deck_head)
+$(SIGNOFF_HEADER=$header deck_head)
 .param mm_sigma=$mm
 
 * chgtol sits below the charge of one wire load at the supply. At the default of 1e-14 C the step
@@ -127,7 +132,9 @@ DECK
 
 # With chgtol at 1e-16 one deck in about twenty still stopped at a clock edge, and a different step
 # sequence passed the same edge. Each deck therefore runs with the attempts in order until one reaches its
-# end. The first matched a 2 ps run within 0.2% of the latch input, and the others are finer.
+# end. The first matched a 2 ps run within 0.1 mV of the latch input (seed 1203 at tt), and the others
+# are finer. A first attempt at 1e-16 takes a quarter fewer steps but stopped in one deck in four at tt
+# and in every nominal deck at ff, which costs more than it saves.
 attempt() {
     local deck=$1 setting max chg
     : > "${deck%.sp}.attempt.log"
@@ -154,9 +161,9 @@ measure() {
 
 # one deck: a decision line per comparison, and the input pair's drawn offsets
 run_deck() {
-    local kind=$1 name=$2 seed=$3 mm=$4 plan=$5 deck=$2.sp wave=$2.txt
+    local kind=$1 name=$2 seed=$3 mm=$4 plan=$5 header=$6 deck=$2.sp wave=$2.txt
     local ratio lead shift cycles from to read_from read_to stop plus minus faster vdd count
-    write_deck "$deck" "$seed" "$mm" "$plan"
+    write_deck "$deck" "$seed" "$mm" "$plan" "$header"
     attempt "$deck"
     stop=$(grep -m 1 '^\.tran' "$deck" | awk '{ print $3 }')
     "$VMEAS" until "$wave" "$stop" > /dev/null
@@ -173,24 +180,38 @@ run_deck() {
     awk -v k="$kind" -v s="$seed" '/^@n\.xcomparator\.nin[pm][0-9]*\[delvtrand\] = / { printf "draw %s %s %s\n", k, s, $3 }' "$name.log"
 }
 
-# figures from the decision and draw lines, failing on a missing or garbled line
+# figures from the decision and draw lines, failing on a missing or garbled line; prefix names the set
 figures() {
-    awk -v sigma="$sigma" -v period="$period" '
+    local prefix=$1
+    shift
+    awk -v sigma="$sigma" -v period="$period" -v prefix="$prefix" '
         function fail(message) { print "error: " message > "/dev/stderr"; failed = 1; exit 1 }
         function number(x) { return x ~ /^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$/ }
+        function spread(key,   mean) {
+            if (count[key] < 2) fail("fewer than two mismatch seeds at a ratio of " key)
+            mean = sum[key] / count[key]
+            deviation[key] = sqrt((squares[key] - sum[key] * sum[key] / count[key]) / (count[key] - 1))
+            if (deviation[key] == 0) fail("no spread of the latch input at a ratio of " key)
+            return mean
+        }
         $1 == "decision" {
             if (NF != 9 || !number($5) || !number($6) || !number($7) || !number($8) || $9 !~ /^[01]$/) fail("garbled line: " $0)
             ratio = $5 + 0; latch = $8 + 0
             if ($2 == "mismatch") { decisions[$4]++; seen[$4] = 1 }
             if (ratio == 1) {
+                if ($2 == "mismatch") fail("mismatch decision at a ratio of 1.00: " $0)
                 if ($2 == "nominal" && $7 == 0) even[$6] = latch
                 next
             }
             right = (ratio < 1) ? 1 : 0
             toward = right ? latch : -latch
             if (!have_margin || toward < margin) { margin = toward; have_margin = 1 }
-            if ($2 == "mismatch") wrong += ($9 != right)
-            else if ($2 == "nominal") {
+            if ($2 == "mismatch") {
+                wrong += ($9 != right)
+                key = sprintf("%.2f", ratio)
+                if (key != "0.99" && key != "1.01") fail("mismatch decision at a ratio other than 0.99 and 1.01: " $0)
+                count[key]++; sum[key] += latch; squares[key] += latch * latch
+            } else if ($2 == "nominal") {
                 nominal_wrong += ($9 != right)
                 if ($7 == 0 && ratio == 0.99) below[$6] = latch
                 if ($7 == 0 && ratio == 1.01) above[$6] = latch
@@ -201,7 +222,7 @@ figures() {
             if (NF != 4 || !number($4)) fail("garbled line: " $0)
             if ($2 == "nominal") { if ($4 != 0) fail("nominal deck with a drawn offset: " $0); next }
             if ($2 != "mismatch") fail("unknown kind: " $0)
-            draws++; total += $4; squares += $4 * $4
+            draws++; total += $4; squares_drawn += $4 * $4
             drawn_by[$3] = drawn_by[$3] " " $4
             next
         }
@@ -211,7 +232,7 @@ figures() {
             for (s in seen) { seeds++; if (decisions[s] != 2) fail("seed " s " has " decisions[s] " decisions, not 2") }
             if (seeds == 0 || draws < 2) fail("no mismatch seeds")
             for (s in drawn_by) { if (drawn_by[s] in owner) fail("seeds " owner[drawn_by[s]] " and " s " draw the same offsets"); owner[drawn_by[s]] = s }
-            drawn = sqrt((squares - total * total / draws) / (draws - 1))
+            drawn = sqrt((squares_drawn - total * total / draws) / (draws - 1))
             if (drawn < 0.9 * sigma || drawn > 1.1 * sigma) fail(sprintf("the input pair draws a sigma of %.2f mV, not %.1f", drawn * 1e3, sigma * 1e3))
             printf "drawn sigma over %d input-pair instances: %.2f mV\n", draws, drawn * 1e3 > "/dev/stderr"
             for (lead in even) {
@@ -226,31 +247,84 @@ figures() {
                 biases++
             }
             if (biases == 0) fail("no decision at a period ratio of 1.00")
-            printf "wrong_signs = %d\n", wrong
-            printf "sigma_vth_mv = %g\n", sigma * 1e3
-            printf "seeds = %d\n", seeds
-            printf "nominal_wrong = %d\n", nominal_wrong
-            printf "bias_ps = %.2f\n", worst
-            printf "latch_input_mv = %.3f\n", margin
+
+            # the mean toward the right sign over the seed-to-seed sigma, the smaller of the two ratios
+            below_mean = spread("0.99"); above_mean = spread("1.01")
+            margin_sigma = below_mean / deviation["0.99"]
+            if (-above_mean / deviation["1.01"] < margin_sigma) margin_sigma = -above_mean / deviation["1.01"]
+
+            printf "%swrong_signs = %d\n", prefix, wrong
+            printf "%ssigma_vth_mv = %g\n", prefix, sigma * 1e3
+            printf "%sseeds = %d\n", prefix, seeds
+            printf "%snominal_wrong = %d\n", prefix, nominal_wrong
+            printf "%sbias_ps = %.2f\n", prefix, worst
+            printf "%slatch_input_mv = %.3f\n", prefix, margin
+            printf "%slatch_mean_099_mv = %.3f\n", prefix, below_mean
+            printf "%slatch_sigma_099_mv = %.3f\n", prefix, deviation["0.99"]
+            printf "%slatch_mean_101_mv = %.3f\n", prefix, above_mean
+            printf "%slatch_sigma_101_mv = %.3f\n", prefix, deviation["1.01"]
+            printf "%smargin_sigma = %.2f\n", prefix, margin_sigma
         }' "$@"
 }
 
-# figures from a given table only, for the tests
+# figures from given tables only, for the tests
 if [ -n "${COMPARATOR_TABLE:-}" ]; then
-    figures "$COMPARATOR_TABLE"
+    figures "" "$COMPARATOR_TABLE"
+    [ -z "${COMPARATOR_COLD_TABLE:-}" ] || figures cold_ "$COMPARATOR_COLD_TABLE"
     exit
 fi
 
-: > table.txt
-while IFS=: read -r name plan; do
-    run_deck nominal "$name" 1 0 "$plan" >> table.txt
-done <<< "$nominal_decks"
-for seed in $seeds; do
-    run_deck mismatch "seed_$seed" "$seed" "$sigma" "$seed_plan" >> table.txt
-done
+# The slow corner also runs every deck cold, at 0.665 V and -40 C on the same models and passives,
+# where the sink's switches pass the summing nodes' level most weakly. A crossing run by hand is
+# already at its own supply and temperature and runs one set.
+corner_header=$(awk '$1 == ".include" { print $2; exit }' "$SIGNOFF_HEADER")
+sets="warm"
+if [ "$SIGNOFF_CORNER" = ss ] && [ -z "${CROSSING:-}" ] && [ "${COLD:-1}" = 1 ]; then
+    sed -E 's/^\.temp .*/.temp -40/; s/^\.param vdd=.*/.param vdd=0.665/' "$corner_header" > cold_corner.spice
+    [ "$(grep -cE '^\.temp -40$|^\.param vdd=0\.665$' cold_corner.spice)" = 2 ] || { echo "error: no .temp or vdd line to set in $corner_header" >&2; exit 1; }
+    sed "s|^\.include .*|.include $SIGNOFF_DIR/cold_corner.spice|" "$SIGNOFF_HEADER" > cold_header.spice
+    sets="warm cold"
+fi
 
-awk '$1 == "decision" { printf "%s: ratio %s, lead %s, run 2 %+g divider periods: latch input %s mV, faster %s\n", ($2 == "nominal") ? "nominal " $3 : "seed " $4, $5, $6, $7, $8, $9 }' table.txt >&2
-figures table.txt
+: > warm.txt
+: > cold.txt
+
+# every deck as kind, name, seed, sigma, header and plan
+for set in $sets; do
+    header=$SIGNOFF_HEADER prefix=
+    [ "$set" = cold ] && header=$SIGNOFF_DIR/cold_header.spice prefix=cold_
+    if [ "${NOMINAL:-1}" = 1 ]; then
+        while IFS=: read -r name plan; do
+            echo "$set nominal ${prefix}$name 1 0 $header $plan"
+        done <<< "$nominal_decks"
+    fi
+    for seed in $seeds; do
+        echo "$set mismatch ${prefix}seed_$seed $seed $sigma $header $seed_plan"
+    done
+done > decks.txt
+
+# JOBS decks at a time, each deck's lines kept in its own file until all have run
+pids=()
+while read -r set kind name seed mm header plan; do
+    while [ "$(jobs -rp | wc -l)" -ge "$JOBS" ]; do wait -n || true; done
+    (run_deck "$kind" "$name" "$seed" "$mm" "$plan" "$header" > "$name.rows" 2> "$name.err") &
+    pids+=("$!")
+done < decks.txt
+failures=0
+for pid in "${pids[@]}"; do wait "$pid" || failures=$((failures + 1)); done
+while read -r set kind name rest; do
+    cat "$name.err" >&2
+    [ -s "$name.rows" ] || failures=$((failures + 1))
+    cat "$name.rows" >> "$set.txt"
+done < decks.txt
+[ "$failures" = 0 ] || { echo "error: $failures of the comparator's decks failed" >&2; exit 1; }
+
+for set in $sets; do
+    awk -v set="$set" '$1 == "decision" { printf "%s %s: ratio %s, lead %s, run 2 %+g divider periods: latch input %s mV, faster %s\n", set, ($2 == "nominal") ? "nominal " $3 : "seed " $4, $5, $6, $7, $8, $9 }' "$set.txt" >&2
+done
+if [ "${TABLE_ONLY:-0}" = 1 ]; then exit 0; fi
+figures "" warm.txt
+[ "$sets" = warm ] || figures cold_ cold.txt
 
 times > times.txt
 echo "cpu_s = $(awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "%.0f", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' times.txt)"

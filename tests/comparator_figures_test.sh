@@ -33,7 +33,7 @@ refuse() {
     fi
 }
 
-want="wrong_signs = 2 sigma_vth_mv = 15 seeds = 2 nominal_wrong = 0 bias_ps = 10.00 latch_input_mv = -7.000 "
+want="wrong_signs = 2 sigma_vth_mv = 15 seeds = 2 nominal_wrong = 0 bias_ps = 10.00 latch_input_mv = -7.000 latch_mean_099_mv = 2.250 latch_sigma_099_mv = 6.010 latch_mean_101_mv = -1.000 latch_sigma_101_mv = 11.314 margin_sigma = 0.09 "
 expect "figures of the hand-written table" "$cases/comparator_table.txt" "$want"
 tac "$cases/comparator_table.txt" > "$work/reversed.txt"
 expect "the same table in reverse order" "$work/reversed.txt" "$want"
@@ -42,7 +42,35 @@ expect "the same table in reverse order" "$work/reversed.txt" "$want"
 sed 's/^decision nominal even 1 1.00 90 0 3.0000 1$/decision nominal even 1 1.00 90 0 -12.0000 0/; s/^decision nominal ratios 1 2.5 45 0 -150.0000 0$/decision nominal ratios 1 2.5 45 0 -150.0000 1/' \
     "$cases/comparator_table.txt" > "$work/bias90.txt"
 expect "bias at 90 degrees and a nominal miss" "$work/bias90.txt" \
-    "wrong_signs = 2 sigma_vth_mv = 15 seeds = 2 nominal_wrong = 1 bias_ps = 16.00 latch_input_mv = -7.000 "
+    "wrong_signs = 2 sigma_vth_mv = 15 seeds = 2 nominal_wrong = 1 bias_ps = 16.00 latch_input_mv = -7.000 latch_mean_099_mv = 2.250 latch_sigma_099_mv = 6.010 latch_mean_101_mv = -1.000 latch_sigma_101_mv = 11.314 margin_sigma = 0.09 "
+
+# mean and seed-to-seed sigma at each ratio, the margin from the worse of the two
+spread=$cases/comparator_spread.txt
+want="wrong_signs = 1 sigma_vth_mv = 15 seeds = 3 nominal_wrong = 0 bias_ps = 10.00 latch_input_mv = 8.000 latch_mean_099_mv = 30.000 latch_sigma_099_mv = 10.000 latch_mean_101_mv = -30.000 latch_sigma_101_mv = 20.000 margin_sigma = 1.50 "
+expect "spread of the hand-written seeds" "$spread" "$want"
+tac "$spread" > "$work/spread_reversed.txt"
+expect "the same seeds in reverse order" "$work/spread_reversed.txt" "$want"
+sed 's/^\(decision mismatch seed_21 21 0.99 75 0.083333\) 20.0000/\1 0.0000/; s/^\(decision mismatch seed_23 23 0.99 75 0.083333\) 40.0000/\1 60.0000/' "$spread" > "$work/spread_below.txt"
+expect "the wider spread at 0.99" "$work/spread_below.txt" \
+    "wrong_signs = 1 sigma_vth_mv = 15 seeds = 3 nominal_wrong = 0 bias_ps = 10.00 latch_input_mv = 0.000 latch_mean_099_mv = 30.000 latch_sigma_099_mv = 30.000 latch_mean_101_mv = -30.000 latch_sigma_101_mv = 20.000 margin_sigma = 1.00 "
+sed -E 's/^(decision mismatch seed_2[123] 2[123] 1.01 75 -0.083333) -/\1 /' "$spread" > "$work/spread_sign.txt"
+expect "a mean of the wrong sign at 1.01" "$work/spread_sign.txt" \
+    "wrong_signs = 1 sigma_vth_mv = 15 seeds = 3 nominal_wrong = 0 bias_ps = 10.00 latch_input_mv = -50.000 latch_mean_099_mv = 30.000 latch_sigma_099_mv = 10.000 latch_mean_101_mv = 30.000 latch_sigma_101_mv = 20.000 margin_sigma = -1.50 "
+sed -E 's/^(decision mismatch seed_2[123] 2[123] 0.99 75 0.083333) [0-9.]+/\1 30.0000/' "$spread" > "$work/spread_none.txt"
+refuse "seeds without spread" "$work/spread_none.txt"
+sed 's/^decision mismatch seed_22 22 0.99 75/decision mismatch seed_22 22 1.00 75/' "$spread" > "$work/spread_even.txt"
+refuse "a mismatch decision at a ratio of 1.00" "$work/spread_even.txt"
+
+# the cold set's figures carry their own names
+got=$(COMPARATOR_TABLE=$spread COMPARATOR_COLD_TABLE=$work/spread_sign.txt RUNS=$work/runs bash "$root/benches/comparator.sh" 2> /dev/null | tr '\n' ' ')
+cold_want="wrong_signs = 1 sigma_vth_mv = 15 seeds = 3 nominal_wrong = 0 bias_ps = 10.00 latch_input_mv = 8.000 latch_mean_099_mv = 30.000 latch_sigma_099_mv = 10.000 latch_mean_101_mv = -30.000 latch_sigma_101_mv = 20.000 margin_sigma = 1.50 cold_wrong_signs = 1 cold_sigma_vth_mv = 15 cold_seeds = 3 cold_nominal_wrong = 0 cold_bias_ps = 10.00 cold_latch_input_mv = -50.000 cold_latch_mean_099_mv = 30.000 cold_latch_sigma_099_mv = 10.000 cold_latch_mean_101_mv = 30.000 cold_latch_sigma_101_mv = 20.000 cold_margin_sigma = -1.50 "
+if [ "$got" = "$cold_want" ]; then passed=$((passed + 1)); else failed=$((failed + 1)); echo "FAIL the cold set: got '$got'"; fi
+sed "s/^decision mismatch seed_22 22 1.01 75 -0.083333 -30.0000 0$/decision mismatch seed_22 22 1.01 75 -0.083333 -3O.0000 0/" "$spread" > "$work/cold_letters.txt"
+if COMPARATOR_TABLE=$spread COMPARATOR_COLD_TABLE=$work/cold_letters.txt RUNS=$work/runs bash "$root/benches/comparator.sh" > /dev/null 2>&1; then
+    failed=$((failed + 1)); echo "FAIL a garbled cold table: accepted"
+else
+    passed=$((passed + 1))
+fi
 
 refuse "a missing table" "$work/none.txt"
 : > "$work/empty.txt"

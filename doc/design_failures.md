@@ -84,6 +84,28 @@ Each entry is a failure met while building the design, with its cause and the fi
 | the held sink gates came 12 mV short at the end of the first reset at ss | a 2-fin lvt hold switch | 4-fin slvt |
 | 2, 1 and 1 of 40 wrong at tt, ss and ff (second attempt), then 1, 0 and 0 (third) | mirrors of repeated 160 nm instances, an integrator of repeated instances and the sink calibrated in reset left the latch pair's own offset: the one wrong seed's pair differs by -9.4 mV in mean threshold, 2.5 sigma of 32 instances a side | a fourth attempt with 64 instances a side |
 | 2, 1 and 0 of 40 wrong with 64 latch input instances a side (fourth attempt) | one seed at tt read +18.8 mV at the latch as slower and another +6.9 mV, so the remaining errors come from the latch beyond its input pair (its cross-coupled devices of 8 instances, or a systematic offset near -3.5 mV at tt) and from seeds whose integrator leaves only a few millivolts of signal | reverted to the third attempt (1, 0 and 0); open |
+| 1 of 40 wrong at tt at a 75 degree lead (seed 1209 read +15.0 mV as slower), a margin of 2.5 sigma | the integrator's input offset holds the two summing nodes apart, and the source and sink, whose currents move about 2% per 40 mV of drain voltage, then give the side that the source feeds in the longer interval a different current from the other; the swap exchanges the windows and the pump paths but not the amplifier (table below) | the amplifier's inputs and outputs are exchanged for the first run alone, with reset and the second run in the other state, so the offset's error changes sign between the runs: sigma at 0.99 fell from 7.1 to 3.5 mV |
+| with the amplifier exchanged, seed 1203 still read +10.1 mV at 0.99 (wrong) and -76 mV at 1.01, and the nominal circuit at ss, 0.665 V and -40 C read -36 mV at a ratio of 1.00 | seed 1203's source ran at about twice its nominal current, because its 160 nm mirror runs in weak inversion where 15 mV of offset is a large share of the current, and the sink's calibration pair then sat 67 mV from balance, so source and sink matched at the idle node's level and not at the summing nodes'; cold, the sink's 4-fin slvt pmos switches passed the 0.30 V summing nodes so weakly that the sink's drain fell to 0.10 V while steered against 0.19 and 0.29 V on the idle paths, and its current then followed every path's drop | 10 kOhm in the supply of the source's diode and of the source, two-fin sink and diode instances, and 12-fin steering switches (next rows) |
+| 12-fin pmos in the sink's steering and idle paths alone moved the nominal result at tt by +13 mV at a ratio of 1.00 (lead-independent) | each path releases its switches' channel and overlap charge at its edges, and the source's paths had balanced the sink's only while every switch had the same size | every one of the sixteen steering switches at 12 fins: +0.9 mV at tt and -2.6 mV cold, against -3.5 mV and -36 mV before |
+| single-fin integrator inputs, to lift the summing nodes for the sink's pmos, made the cold result worse (-62 mV at a ratio of 1.00) | the nodes rose only 10 mV, the sink stayed in triode, and the summing nodes moved further with the output | dropped |
+| 5 kOhm of degeneration left seed 1203 at -49 mV for 0.99 cold | a third of the source's offset remained | 10 kOhm, which leaves the source 0.1 V of its drain's room |
+| the bench's CPU, with the cold set at ss, was to come down by about a third through a first attempt at chgtol 1e-16 | that setting took 28% fewer steps on seed 1203 at tt and matched a 2 ps run within 0.2 mV, but stopped with "timestep too small" in 7 of 25 decks at tt, about 40% at ss and every nominal deck at ff, so the retries cost what it saved; 3e-16, a 100 ps maximum step and reltol 2e-3 stopped on the first deck tried, 1 kOhm in place of 100 Ohm before the clock drivers did not help, and KLU ran no faster | dropped; the bench keeps 50 ps and 1e-17 first |
+
+### Mismatch by device group
+
+`make comparator-groups` runs the bench's seeds with mismatch drawn on one group of devices at a time, the other devices keeping their draws multiplied by zero so that a group's devices draw what they draw in the whole run. The table is from the schematic at tt before the changes above, seeds 1201 to 1220 at a 75 degree lead (the second run 15 degrees later at 0.99 and earlier at 1.01), against the bench's own run of the same circuit with mismatch on every device. The windows' row has seeds 1201 to 1218, as its last two decks were lost. The share is the group's variance over the whole run's.
+
+| group | devices | 0.99: mean, sigma (mV) | 1.01: mean, sigma (mV) | share at 0.99 | share at 1.01 |
+|---|---|---|---|---|---|
+| windows | both window chains, input exchange, control inverters | 20.82, 0.06 | -26.37, 0.04 | 0.0% | 0.0% |
+| steering | source, sink and idle switches, pump exchange | 20.76, 0.58 | -26.65, 0.81 | 0.7% | 0.5% |
+| source and sink | reference diode, feed, source mirror, sink | 20.95, 2.27 | -28.74, 8.76 | 10% | 58% |
+| integrator | input pair, loads, cross-coupled pair, tail, clear switches | 21.41, 5.48 | -26.01, 4.77 | 60% | 17% |
+| calibration | sink calibration pair, tail, mirrors, diode, hold switch | 20.78, 0.61 | -26.41, 0.85 | 0.7% | 0.5% |
+| latch | input pair, cross-coupled pairs, reset switches, precharge, output | 20.79, 0.04 | -26.40, 0.06 | 0.0% | 0.0% |
+| every device | | 21.29, 7.06 | -28.98, 11.51 | | |
+
+The integrator's share is the part that does not scale with the signal: its input offset acts through the pumps' output conductance for the length of each interval, and the swap does not exchange the amplifier. The source and sink share at 1.01 is almost all seed 1203, a gain error from the source mirror. The latch's own offset does not show in the latch input, and no group alone made a wrong decision.
 
 ## Oscillator
 
