@@ -85,11 +85,13 @@ Each entry is a failure met while building the design, with its cause and the fi
 | 2, 1 and 1 of 40 wrong at tt, ss and ff (second attempt), then 1, 0 and 0 (third) | mirrors of repeated 160 nm instances, an integrator of repeated instances and the sink calibrated in reset left the latch pair's own offset: the one wrong seed's pair differs by -9.4 mV in mean threshold, 2.5 sigma of 32 instances a side | a fourth attempt with 64 instances a side |
 | 2, 1 and 0 of 40 wrong with 64 latch input instances a side (fourth attempt) | one seed at tt read +18.8 mV at the latch as slower and another +6.9 mV, so the remaining errors come from the latch beyond its input pair (its cross-coupled devices of 8 instances, or a systematic offset near -3.5 mV at tt) and from seeds whose integrator leaves only a few millivolts of signal | reverted to the third attempt (1, 0 and 0); open |
 | 1 of 40 wrong at tt at a 75 degree lead (seed 1209 read +15.0 mV as slower), a margin of 2.5 sigma | the integrator's input offset holds the two summing nodes apart, and the source and sink, whose currents move about 2% per 40 mV of drain voltage, then give the side that the source feeds in the longer interval a different current from the other; the swap exchanges the windows and the pump paths but not the amplifier (table below) | the amplifier's inputs and outputs are exchanged for the first run alone, with reset and the second run in the other state, so the offset's error changes sign between the runs: sigma at 0.99 fell from 7.1 to 3.5 mV |
-| with the amplifier exchanged, seed 1203 still read +10.1 mV at 0.99 (wrong) and -76 mV at 1.01, and the nominal circuit at ss, 0.665 V and -40 C read -36 mV at a ratio of 1.00 | seed 1203's source ran at about twice its nominal current, because its 160 nm mirror runs in weak inversion where 15 mV of offset is a large share of the current, and the sink's calibration pair then sat 67 mV from balance, so source and sink matched at the idle node's level and not at the summing nodes'; cold, the sink's 4-fin slvt pmos switches passed the 0.30 V summing nodes so weakly that the sink's drain fell to 0.10 V while steered against 0.19 and 0.29 V on the idle paths, and its current then followed every path's drop | 10 kOhm in the supply of the source's diode and of the source, two-fin sink and diode instances, and 12-fin steering switches (next rows) |
+| with the amplifier exchanged, seed 1203 still read +10.1 mV at 0.99 (wrong) and -76 mV at 1.01, and the nominal circuit at ss, 0.665 V and -40 C read -36 mV at a ratio of 1.00 | seed 1203's source ran well above its nominal current (mismatch on the feed, diode and source devices alone reproduced the seed), and the sink's calibration pair then sat 67 mV from balance, so source and sink matched at the idle node's level and not at the summing nodes'; cold, the sink's 4-fin slvt pmos switches passed the 0.30 V summing nodes so weakly that the sink's drain fell to 0.10 V while steered against 0.19 and 0.29 V on the idle paths, and its current then followed every path's drop | 10 kOhm in the supply of the source's diode and of the source, two-fin sink and diode instances, and 12-fin steering switches (next rows) |
 | 12-fin pmos in the sink's steering and idle paths alone moved the nominal result at tt by +13 mV at a ratio of 1.00 (lead-independent) | each path releases its switches' channel and overlap charge at its edges, and the source's paths had balanced the sink's only while every switch had the same size | every one of the sixteen steering switches at 12 fins: +0.9 mV at tt and -2.6 mV cold, against -3.5 mV and -36 mV before |
 | single-fin integrator inputs, to lift the summing nodes for the sink's pmos, made the cold result worse (-62 mV at a ratio of 1.00) | the nodes rose only 10 mV, the sink stayed in triode, and the summing nodes moved further with the output | dropped |
 | 5 kOhm of degeneration left seed 1203 at -49 mV for 0.99 cold | a third of the source's offset remained | 10 kOhm, which leaves the source 0.1 V of its drain's room |
-| the bench's CPU, with the cold set at ss, was to come down by about a third through a first attempt at chgtol 1e-16 | that setting took 28% fewer steps on seed 1203 at tt and matched a 2 ps run within 0.2 mV, but stopped with "timestep too small" in 7 of 25 decks at tt, about 40% at ss and every nominal deck at ff, so the retries cost what it saved; 3e-16, a 100 ps maximum step and reltol 2e-3 stopped on the first deck tried, 1 kOhm in place of 100 Ohm before the clock drivers did not help, and KLU ran no faster | dropped; the bench keeps 50 ps and 1e-17 first |
+| the margin at ff stays at 3.5 sigma after the changes above (bench run at ff, seeds 1201 to 1220 at 75 degrees: 35.4 mV with a sigma of 9.5 mV at 0.99, -27.2 mV with 7.7 mV at 1.01; 0 of 40 wrong) | the spread there is mostly gain: half the difference of a seed's two results has a mean of 31.3 mV and a sigma of 7.7 mV, against a sigma of 3.8 mV for half their sum, so the pump current still varies by a quarter from seed to seed at ff and -40 C; the reference diode it is mirrored from is a single device, and the feed mirror's six instances are not degenerated | open; the mean half difference less the mean half sum is 7.2 times the half sum's sigma, and the current's spread needs a repeated or degenerated reference and feed |
+| 1 of 40 mismatch decisions wrong at ss, 0.665 V and -40 C after the changes above (bench run at ss, its cold set, seeds 1201 to 1220 at 75 degrees): seed 1218 read +14.2 mV at 0.99 as slower | the latch input has the right sign with a mean of 15.1 mV and a sigma of 2.2 mV there, so the latch's own offset at -40 C exceeds 14 mV for that seed | open; a latch with more cross-coupled instances is the next step |
+| the bench's CPU, with the cold set at ss, was to come down by about a third through a first attempt at chgtol 1e-16 | that setting took 28% fewer steps on seed 1203 at tt and matched a 2 ps run within 0.2 mV, but stopped with "timestep too small" in 7 of 25 decks at tt, about 40% of those at ss and every nominal deck at ff, so the retries cost what it saved; 3e-16, a 100 ps maximum step and reltol 2e-3 stopped on the first deck tried, 1 kOhm in place of 100 Ohm before the clock drivers did not help, and KLU ran no faster | dropped; the bench keeps 50 ps and 1e-17 first |
 
 ### Mismatch by device group
 
