@@ -91,15 +91,16 @@ Each entry is a failure met while building the design, with its cause and the fi
 | 5 kOhm of degeneration left seed 1203 at -49 mV for 0.99 cold | a third of the source's offset remained | 10 kOhm, which leaves the source 0.1 V of its drain's room |
 | the margin at ff stays at 3.5 sigma after the changes above (bench run at ff, seeds 1201 to 1220 at 75 degrees: 35.4 mV with a sigma of 9.5 mV at 0.99, -27.2 mV with 7.7 mV at 1.01; 0 of 40 wrong) | the spread there is mostly gain: half the difference of a seed's two results has a mean of 31.3 mV and a sigma of 7.7 mV, against a sigma of 3.8 mV for half their sum, so the pump current still varies by a quarter from seed to seed at ff and -40 C; the reference diode it is mirrored from is a single device, and the feed mirror's six instances are not degenerated | open; the mean half difference less the mean half sum is 7.2 times the half sum's sigma, and the current's spread needs a repeated or degenerated reference and feed |
 | 1 of 40 mismatch decisions wrong at ss, 0.665 V and -40 C after the changes above (bench run at ss, its cold set, seeds 1201 to 1220 at 75 degrees): seed 1218 read +14.2 mV at 0.99 as slower | the latch input has the right sign with a mean of 15.1 mV and a sigma of 2.2 mV there, so the latch's own offset at -40 C exceeds 14 mV for that seed | open; a latch with more cross-coupled instances is the next step |
+| at the ff, 0.665 V, 125 C crossing (`make crossings`, schematic) 3 of 40 mismatch decisions are wrong and the nominal bias is 21 ps; at ss, 0.665 V, 125 C with the low passives the bias is 13.3 ps | seeds 1209, 1215 and 1216 read +48.5 mV at 1.01 and -38.2 and -206.9 mV at 0.99; the circuit before these changes, run at the same crossing on those seeds, also got each of them wrong (+124.1, -511.6 and -226.1 mV) and read +5.6 mV at a ratio of 1.00 against +13.4 mV now, so the hot offset grew with the wider switches while the broken seeds came before them | open |
 | the bench's CPU, with the cold set at ss, was to come down by about a third through a first attempt at chgtol 1e-16 | that setting took 28% fewer steps on seed 1203 at tt and matched a 2 ps run within 0.2 mV, but stopped with "timestep too small" in 7 of 25 decks at tt, about 40% of those at ss and every nominal deck at ff, so the retries cost what it saved; 3e-16, a 100 ps maximum step and reltol 2e-3 stopped on the first deck tried, 1 kOhm in place of 100 Ohm before the clock drivers did not help, and KLU ran no faster | dropped; the bench keeps 50 ps and 1e-17 first |
 
 ### Mismatch by device group
 
-`make comparator-groups` runs the bench's seeds with mismatch drawn on one group of devices at a time, the other devices keeping their draws multiplied by zero so that a group's devices draw what they draw in the whole run. The table is from the schematic at tt before the changes above, seeds 1201 to 1220 at a 75 degree lead (the second run 15 degrees later at 0.99 and earlier at 1.01), against the bench's own run of the same circuit with mismatch on every device. The windows' row has seeds 1201 to 1218, as its last two decks were lost. The share is the group's variance over the whole run's.
+`make comparator-groups` runs the bench's seeds with mismatch drawn on one group of devices at a time, the other devices keeping their draws multiplied by zero so that a group's devices draw what they draw in the whole run. The table is from the schematic at tt before the changes above, seeds 1201 to 1220 at a 75 degree lead (the second run 15 degrees later at 0.99 and earlier at 1.01), against the bench's own run of the same circuit with mismatch on every device. The share is the group's variance over the whole run's.
 
 | group | devices | 0.99: mean, sigma (mV) | 1.01: mean, sigma (mV) | share at 0.99 | share at 1.01 |
 |---|---|---|---|---|---|
-| windows | both window chains, input exchange, control inverters | 20.82, 0.06 | -26.37, 0.04 | 0.0% | 0.0% |
+| windows | both window chains, input exchange, control inverters | 20.83, 0.06 | -26.37, 0.04 | 0.0% | 0.0% |
 | steering | source, sink and idle switches, pump exchange | 20.76, 0.58 | -26.65, 0.81 | 0.7% | 0.5% |
 | source and sink | reference diode, feed, source mirror, sink | 20.95, 2.27 | -28.74, 8.76 | 10% | 58% |
 | integrator | input pair, loads, cross-coupled pair, tail, clear switches | 21.41, 5.48 | -26.01, 4.77 | 60% | 17% |
