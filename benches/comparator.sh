@@ -9,9 +9,9 @@ first_edge=1e-9
 step=0.1e-9
 edge=15e-12
 
-# leads of the halved divider output that the band search produces, in degrees
-lead_small=60
-lead_large=75
+# the band search's smallest and largest leads, the ends of the preset table's ranges rounded outward
+lead_small=50
+lead_large=85
 
 # maximum step and charge tolerance, the first that runs to the end
 attempts="50p:1e-17 20p:1e-18 5p:1e-18"

@@ -365,15 +365,18 @@ through yet.
 ## Crossings
 
 `make crossings` runs each block's shortest bench, outside sign-off, at the crossings that the supply,
-temperature and passive ranges allow. Figures are from runs by hand on the committed circuits.
+temperature and passive ranges allow. Figures are from runs by hand (schematic). The divider, dcc and
+comparator rows are from runs on this commit's circuits, the comparator's at leads of 60 and 75 degrees,
+before its bench moved to the leads of the divider's preset table; the other rows are from runs of
+earlier commits whose circuits have not changed since.
 
 | block, bench | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C | ss with res and cap 0.8 | ff with res and cap 1.2 |
 |---|---|---|---|---|
 | vco, `bands` (ideal 10 uA ring current) | f(0, VDD/2) 8.06 GHz, f(31, VDD/2) 2.11, overlap 57% | 8.92, 2.09, 66% | 6.62, 1.77, 62% | 12.23, 2.72, 69% |
-| divider, `divider` | 0 errors, 18 GHz | 0, 24 GHz | 0, 16 GHz | 0, 28 GHz |
+| divider, `divider` | 0 errors, 0 preset errors, 18 GHz | 0, 0, 24 GHz | 0, 0, 16 GHz | 0, 0, 28 GHz |
 | bias, `bias` | ring 2.37 uA, pump 7.83 uA, comparator 10.62 uA, start-up 64.5 ns | ring 18.65 uA, pump 12.11 uA, comparator 8.24 uA | ring 11.28 uA, pump 11.67 uA, comparator 7.91 uA | ring 10.62 uA, pump 8.87 uA, comparator 12.57 uA |
-| dcc, `dcc_tt` | spine 50.79%, 0 polarity errors | 50.33%, 0 | 49.87%, 0 | 51.29%, 0 |
-| period_comparator, `comparator` | 13 of 40 mismatch and 3 nominal decisions wrong, bias 50.4 ps | not run | not run | not run |
+| dcc, `dcc_tt` | spine 50.78%, 0 polarity errors | 50.31%, 0 | 49.83%, 0 | 51.30%, 0 |
+| period_comparator, `comparator` | 1 of 40 mismatch decisions wrong, 0 nominal, bias 5.86 ps, margin 5.94 sigma | 3, 0, 21.05 ps, 0.47 | 0, 0, 13.30 ps, 6.26 | 0, 0, 1.51 ps, 3.62 |
 | pfd, `pfd` | 0 wide in the window, 0 missed, window 65 ps, pulse 64.6 ps | 0, 0, 60 ps, 55.6 ps | 0, 0, 55 ps, 75.6 ps | 0, 0, 80 ps, 43.4 ps |
 | cp, `cp` | flatness 2.44%, hold 68.4 ns | 3.36%, 29.7 ns | 3.80%, 33.5 ns | 3.08%, 61.8 ns |
 
@@ -381,13 +384,15 @@ The bias block's transistor-only ring current falls to a quarter of its value at
 and rises by 87% at the fast and hot one. The `bands` bench rerun by hand on those currents in place of the
 ideal 10 uA, on the oscillator of commit bcf6bac (schematic), keeps every band row: at ss, 0.665 V, -40 C with 2.37 uA, f(0, VDD/2) is 6.78 GHz, f(31, VDD/2)
 1.76 GHz and the least overlap 57.4%; at ff, 0.665 V, 125 C with 18.65 uA, 9.25 GHz, 2.17 GHz and 65.7%,
-with f(0, VDD) at 10.36 GHz. The slow and cold figure has 12% of margin left over the 6.06 GHz row. The period
-comparator fails at the slow and cold crossing on an ideal bias (the `comparator` bench by hand on the
-circuit of commit 813300f, schematic): its sink is set against the source during reset, while it sits near 0.22 V, but while it is
-steered into a summing node its slvt pmos switches pass the 0.30 V level weakly and its drain falls to 0.08
-to 0.10 V, so the held current no longer matches. It is not mended (listed as `crossings`), and the new
-bench has not run at the other three crossings. The pfd, cp, divider and dcc keep their rows at every
-crossing, from the runs of the previous commits' circuits; the dcc's two mends since have not run there.
+with f(0, VDD) at 10.36 GHz. The slow and cold figure has 12% of margin left over the 6.06 GHz row.
+
+The period comparator's sink now passes the 0.30 V summing nodes at the slow and cold crossing, where it
+decided 13 of 40 mismatch and 3 nominal cases wrong before (bias 50.4 ps). One seed is still wrong there
+(seed 1218 reads +14.2 mV at the latch input for a ratio of 0.99 as slower, so the latch's own offset in
+the cold decides), and the same set runs in the `comparator` bench at its slow corner. At ff, 0.665 V and
+125 C three seeds are wrong (1209, 1215 and 1216, also wrong on the earlier circuit) and the nominal bias is
+21 ps; at ss with res and cap at 0.8 the bias is 13.3 ps against 10. Neither cause is found, and both are
+listed as `crossings`.
 
 ## Tools
 
