@@ -95,11 +95,12 @@ Each entry is a failure met while building the design, with its cause and the fi
 | 12-fin pmos in the sink's steering and idle paths alone moved the nominal result at tt by +13 mV at a ratio of 1.00 (lead-independent) | each path releases its switches' channel and overlap charge at its edges, and the source's paths had balanced the sink's only while every switch had the same size | every one of the sixteen steering switches at 12 fins: +0.9 mV at tt and -2.6 mV cold, against -3.5 mV and -36 mV before |
 | single-fin integrator inputs, to lift the summing nodes for the sink's pmos, made the cold result worse (-62 mV at a ratio of 1.00) | the nodes rose only 10 mV, the sink stayed in triode, and the summing nodes moved further with the output | dropped |
 | 5 kOhm of degeneration left seed 1203 at -49 mV for 0.99 cold | a third of the source's offset remained | 10 kOhm, which leaves the source 0.1 V of its drain's room |
-| the margin at ff stays at 3.5 sigma after the changes above (bench run at ff, seeds 1201 to 1220 at 75 degrees: 35.4 mV with a sigma of 9.5 mV at 0.99, -27.2 mV with 7.7 mV at 1.01; 0 of 40 wrong) | the spread there is mostly gain: half the difference of a seed's two results has a mean of 31.3 mV and a sigma of 7.7 mV, against a sigma of 3.8 mV for half their sum, so the pump current still varies by a quarter from seed to seed at ff and -40 C; the reference diode it is mirrored from is a single device, and the feed mirror's six instances are not degenerated | open; the mean half difference less the mean half sum is 7.2 times the half sum's sigma, and the current's spread needs a repeated or degenerated reference and feed |
-| 1 of 40 mismatch decisions wrong at ss, 0.665 V and -40 C after the changes above (bench run at ss, its cold set, seeds 1201 to 1220 at 75 degrees): seed 1218 read +14.2 mV at 0.99 as slower | the latch input has the right sign with a mean of 15.1 mV and a sigma of 2.2 mV there, so the latch's own offset at -40 C exceeds 14 mV for that seed | open; a latch with more cross-coupled instances is the next step |
+| the margin at ff stays at 3.5 sigma after the changes above (bench run at ff, seeds 1201 to 1220 at 75 degrees: 35.4 mV with a sigma of 9.5 mV at 0.99, -27.2 mV with 7.7 mV at 1.01; 0 of 40 wrong) | the spread there is mostly gain: half the difference of a seed's two results has a mean of 31.3 mV and a sigma of 7.7 mV, against a sigma of 3.8 mV for half their sum, so the pump current still varies by a quarter from seed to seed at ff and -40 C; the reference diode it is mirrored from is a single device, and the feed mirror's six instances are not degenerated | a reference diode of six single-fin 160 nm instances matching the feed's, and a 1:10 tail of twenty three-fin 160 nm instances (fifth attempt, below) |
+| 1 of 40 mismatch decisions wrong at ss, 0.665 V and -40 C after the changes above (bench run at ss, its cold set, seeds 1201 to 1220 at 75 degrees): seed 1218 read +14.2 mV at 0.99 as slower | the latch input has the right sign with a mean of 15.1 mV and a sigma of 2.2 mV there, so the latch's own offset at -40 C exceeds 14 mV for that seed | 16 single-fin instances a device in the latch's cross-coupled pairs, with 4-fin precharge (fifth attempt, below) |
 | at the ff, 0.665 V, 125 C crossing (`make crossings`, schematic) 3 of 40 mismatch decisions are wrong and the nominal bias is 21 ps; at ss, 0.665 V, 125 C with the low passives the bias is 13.3 ps | seeds 1209, 1215 and 1216 read +48.5 mV at 1.01 and -38.2 and -206.9 mV at 0.99; the circuit before these changes, run at the same crossing on those seeds, also got each of them wrong (+124.1, -511.6 and -226.1 mV) and read +5.6 mV at a ratio of 1.00 against +13.4 mV now, so the hot offset grew with the wider switches while the broken seeds came before them | open |
 | the bench's CPU, with the cold set at ss, was to come down by about a third through a first attempt at chgtol 1e-16 | that setting took 28% fewer steps on seed 1203 at tt and matched a 2 ps run within 0.2 mV, but stopped with "timestep too small" in 7 of 25 decks at tt, about 40% of those at ss and every nominal deck at ff, so the retries cost what it saved; 3e-16, a 100 ps maximum step and reltol 2e-3 stopped on the first deck tried, 1 kOhm in place of 100 Ohm before the clock drivers did not help, and KLU ran no faster | dropped; the bench keeps 50 ps and 1e-17 first |
-| a reference diode of six single-fin 160 nm instances matching the feed's, a 1:10 tail of twenty three-fin 160 nm instances, and 16 single-fin instances a device in the latch's cross-coupled pairs with 4-fin precharge (fba0111) moved the ss margin from 6.90 to 6.89 sigma | bench runs at tt, ss and ff, schematic, seeds 1201 to 1220 at 75 degrees: 0 of 40 wrong and no nominal deck wrong at each corner, and 0 of 40 wrong cold at ss (seed 1218 read +12.7 mV at 0.99, now faster). The margin went from 5.32 to 6.28 sigma at tt (23.01 mV with a sigma of 2.08 at 0.99, -22.08 mV with 3.51 at 1.01) and from 3.55 to 4.61 at ff (32.80 with 4.12, -27.16 with 5.89), the cold margin from 5.94 to 7.36 (15.04 with 1.64, -20.69 with 2.81), and the bias to 0.86, 6.82 and 4.13 ps (6.47 ps cold, from 5.86). At ff the sigma of half the difference of a seed's two results fell from 7.7 to 3.4 mV, so the pump current now varies by about a ninth seed to seed. At ss the 1.01 sigma rose from 1.91 to 1.95 mV against a mean of -13.44 mV, a change well inside the spread of a twenty-seed estimate, and that set the margin 0.01 below the circuit's before | reverted, because the margin fell at one corner. Commit fba0111 holds the change |
+| with the repeated reference diode and tail and the larger cross-coupled pairs (fifth attempt), the ss margin moved from 6.90 to 6.89 sigma | at 1.01 the sigma rose from 1.91 to 1.95 mV against a mean of -13.44 mV, well inside the spread of a twenty-seed estimate (bench runs at tt, ss and ff, schematic, seeds 1201 to 1220 at 75 degrees, commit fba0111) | kept: 0 of 40 wrong and no nominal deck wrong at each corner, and 0 of 40 wrong cold at ss (seed 1218 reads +12.7 mV at 0.99, now faster). The margin went from 5.32 to 6.28 sigma at tt (23.01 mV with a sigma of 2.08 at 0.99, -22.08 mV with 3.51 at 1.01) and from 3.55 to 4.61 at ff (32.80 with 4.12, -27.16 with 5.89), the cold margin from 5.94 to 7.36 (15.04 with 1.64, -20.69 with 2.81), and the bias to 0.86, 6.82 and 4.13 ps (6.47 ps cold, from 5.86). At ff the sigma of half the difference of a seed's two results fell from 7.7 to 3.4 mV, so the pump current now varies by about a ninth seed to seed |
+| the preset table puts the band search's largest lead at 84.6 degrees, not 75, and the margin at ff falls with the lead | by hand on the circuit before the fifth attempt (commit e326eef, schematic) at 50 and 85 degrees: 0 of 40 wrong at tt, ss and ff, margins of 5.50, 6.99 and 3.09 sigma (ff: 37.88 mV with a sigma of 12.27 at 0.99, -26.58 with 6.83 at 1.01), bias 1.78, 8.17 and 5.96 ps, and cold at ss 1 of 40 wrong (seed 1218) with a margin of 5.75 | the bench runs its seeds at 85 degrees and its nominal cases at 50 and 85 |
 
 ### Mismatch by device group
 
