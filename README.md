@@ -25,10 +25,12 @@ Every figure below comes from the transistor schematics in ngspice 45, with ever
 (no layout exists), or from the model where the row says so. On this kit no analog block is drawn, so
 `make wireload X=2`, which reruns every bench with corners at doubled wire loads into `doc/wireload.md`,
 stands in for layout. Limits are the specification's. The sign-off
-figures come from `signoff run signoff/vesband.toml` in `.ci/run` on a clean clone of commit e5bba6b with an
-empty HOME, which ended SIGNOFF OPEN: 49 of 50 rows met, the other (`comparator_sign` at tt) listed in
-`signoff/pending`, and both planted faults caught. Every circuit row's figure equals that of the earlier CI
-runs of commits 813300f and c42ec8a to the last digit.
+figures come from `signoff run signoff/vesband.toml` in `.ci/run` on a clean clone of commit e9822ca with an
+empty HOME, which ended SIGNOFF FAIL on one item: `lock_typical_frequency` read 0.056 ppm at tt, which the
+command took for a figure without its unit's prefix. The figure is right (the settling run ends within a
+tenth of a ppm), and the `loop` bench now names it as printed. Every other item of 58 was met, and both
+planted faults were caught. The bands, pump, detector and pfd rows equal those of the earlier CI runs to the
+last digit.
 
 The `loop` bench runs the two runs that the specification allows in place of the whole transistor loop
 in CI. Both ramp the supply over 1 ns with the detector disabled and the filter preset, release the
@@ -50,11 +52,11 @@ divider at 61 ns and enable the detector 1 ns before the first compared referenc
 
 | row | figure | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|---|
-| lock_typical_frequency | oscillator against 24 x reference, last 50 cycles | at most 100 ppm | 6.3 ppm | | | schematic, settling run |
-| lock_typical_wander | reference-to-divider phase, peak to peak, last 50 cycles | at most 10 ps | 0.61 ps | | | schematic, settling run |
-| lock_frequency | as lock_typical_frequency | at most 100 ppm | 6.3 | 16.3 | 0.20 | schematic, settling run |
-| lock_wander | as lock_typical_wander | at most 10 ps | 0.61 | 2.91 | 0.07 | schematic, settling run |
-| model_agreement | largest model-to-transistor difference over 200 ns, share of the 30 ps step | at most 20% | 7.81 | 5.44 | 4.80 | model and schematic, settling run |
+| lock_typical_frequency | oscillator against 24 x reference, last 50 cycles | at most 100 ppm | 0.056 ppm | | | schematic, settling run |
+| lock_typical_wander | reference-to-divider phase, peak to peak, last 50 cycles | at most 10 ps | 0.35 ps | | | schematic, settling run |
+| lock_frequency | as lock_typical_frequency | at most 100 ppm | 0.056 | 16.3 | 0.37 | schematic, settling run |
+| lock_wander | as lock_typical_wander | at most 10 ps | 0.35 | 2.90 | 0.07 | schematic, settling run |
+| model_agreement | largest model-to-transistor difference over 200 ns, share of the 30 ps step | at most 20% | 4.89 | 5.10 | 4.76 | model and schematic, settling run |
 | power | every analog block, locked at 6 GHz | at most 16 mW | 3.03 mW | (2.04) | (4.67) | schematic, locked run |
 | loop_count | oscillator cycles per divider period other than 24 | 0 | 0 | 0 | 0 | schematic, locked run |
 | loop_correction_sign | cycles whose charge moved against the error | 0 | 0 | 0 | 0 | schematic, locked run |
@@ -65,21 +67,25 @@ divider at 61 ns and enable the detector 1 ns before the first compared referenc
 | band_code0_half_supply | code 0 at VDD/2 | at least 6.06 GHz | 9.090 | 6.617 | 12.226 | schematic, `bands` |
 | band_code31_half_supply | code 31 at VDD/2 | at most 2.97 GHz | 2.250 | 1.766 | 2.722 | schematic, `bands` |
 | band_order | codes out of order | 0 | 0 | 0 | 0 | schematic, `bands` |
-| control_window_low | lowest locked control voltage over the grid | at least 0.20 V | 0.281 | 0.266 | 0.302 | model |
-| control_window_high | highest locked control voltage over the grid | at most 0.50 V | 0.372 | 0.345 | 0.398 | model |
+| control_window_low | lowest locked control voltage over the grid | at least 0.20 V | 0.281 | 0.267 | 0.302 | model |
+| control_window_high | highest locked control voltage over the grid | at most 0.50 V | 0.378 | 0.360 | 0.398 | model |
 | lock_time | reset release to lock, worst grid frequency | at most 1.5 us | 1.12 | 1.32 | 1.12 | model |
 | bandwidth_low | least closed-loop bandwidth at 3 and 6 GHz | at least 3.5 MHz | 3.59 | 3.82 | 6.75 | model |
 | bandwidth_high | greatest closed-loop bandwidth at 3 and 6 GHz | at most 9 MHz | 5.68 | 5.60 | 7.13 | model |
 | phase_margin | least phase margin, with the sampling delay | at least 55 deg | 61.4 | 62.0 | 58.9 | model |
 | jitter | integrated 1 to 125 MHz at 6 GHz, an estimate from simulated sensitivities and device noise | at most 4.5 ps rms | 3.20 | 2.60 | 3.41 | model, `model` |
-| search_trial_wrong | wrong decision of one trial at the 6 GHz band | 0 | 0 | 0 | 0 | schematic, `search_trial` |
-| search_trial_vctrl_mv | control voltage from VDD/2, cycle averages, over the trial's two runs | at most 5 mV | 2.05 | 2.69 | 0.72 | schematic, `search_trial` |
-| comparator_sign | wrong decisions at 0.99 and 1.01, 20 seeds of 15 mV threshold mismatch | 0 | 1 | 0 | 0 | schematic, `comparator` |
+| search_trial_wrong | wrong decisions of the last trial at N = 12 (3 GHz band) and N = 24 (6 GHz band) | 0 | 0 | 0 | 0 | schematic, `search_trial` |
+| search_trial_vctrl_mv | control voltage from VDD/2, cycle averages, over the worse trial's two runs | at most 5 mV | 1.99 | 2.71 | 0.68 | schematic, `search_trial` |
+| search_trial_lead_n12 | lead of the halved divider output near a ratio of 1, N = 12 | 45 to 90 deg | 77.7 | 81.6 | 79.4 | schematic, `search_trial` |
+| search_trial_lead_n24 | as search_trial_lead_n12, N = 24 | 45 to 90 deg | 67.9 | 61.5 | 63.5 | schematic, `search_trial` |
+| comparator_sign | wrong decisions at 0.99 and 1.01, 20 seeds of 15 mV threshold mismatch, 85 degree lead | 0 | 0 | 0 | 0 | schematic, `comparator` |
+| comparator_margin | latch input's mean over its seed-to-seed sigma, the worse ratio | at least 4 | 6.50 | 7.09 | 4.90 | schematic, `comparator` |
 | comparator_mismatch_sigma | threshold sigma drawn on every instance | at least 15 mV | 15 | 15 | 15 | schematic, `comparator` |
 | comparator_seeds | fixed seeds | at least 20 | 20 | 20 | 20 | schematic, `comparator` |
-| comparator_nominal_sign | nominal wrong decisions: leads 45 and 90 degrees, ratios 0.99, 1.01, 0.4 and 2.5 | 0 | 0 | 0 | 0 | schematic, `comparator` |
-| comparator_bias | nominal decision bias at a ratio of 1.00, leads 45 and 90 degrees | at most 10 ps | 6.13 | 4.00 | 3.06 | schematic, `comparator` |
-| duty_error | spine duty from 50% at 6 GHz, input 40 to 60%, 10 seeds | at most 2% | 1.07 | 1.24 | 0.98 | schematic, `duty` |
+| comparator_nominal_sign | nominal wrong decisions: leads 50 and 85 degrees, ratios 0.99, 1.01, 0.4 and 2.5 | 0 | 0 | 0 | 0 | schematic, `comparator` |
+| comparator_bias | nominal decision bias at a ratio of 1.00, leads 50 and 85 degrees | at most 10 ps | 0.95 | 7.91 | 4.98 | schematic, `comparator` |
+| comparator_cold_sign, _nominal_sign, _bias, _margin | as above, ss models at 0.665 V and -40 C | 0, 0, 10 ps, 4 | | 0, 0, 7.58, 7.25 | | schematic, `comparator` |
+| duty_error | spine duty from 50% at 6 GHz, input 40 to 60%, 10 seeds | at most 2% | 0.90 | 0.99 | 0.89 | schematic, `duty` |
 | duty_mismatch_sigma | threshold sigma drawn on every instance | at least 15 mV | 15 | 15 | 15 | schematic, `duty` |
 | duty_seeds | fixed seeds | at least 10 | 10 | 10 | 10 | schematic, `duty` |
 | pump_flatness | pump current over 0.2 to 0.5 V | at most 5% | 2.96 | 3.80 | 3.08 | schematic, `cp` |
@@ -95,22 +101,25 @@ divider at 61 ns and enable the detector 1 ns before the first compared referenc
 | divider_count | wrong counts, N = 12 to 24 | 0 | 0 | 0 | 0 | schematic, `divider` |
 | divider_ratios | ratios counted | at least 13 | 13 | 13 | 13 | schematic, `divider` |
 | divider_speed | highest input at which ratios 12, 23 and 24 count right | at least 12.8 GHz | 22 | 16 | 28 | schematic, `divider` |
+| divider_preset | runs whose first edge is not 2 cycles later a preset step | 0 | 0 | 0 | 0 | schematic, `divider` |
 | logic_failures | failed checks of the logic bench | 0 | 0 | | | model and logic, `logic` |
-| logic_cases | cases of the logic bench | at least 6 | 19 | | | model and logic, `logic` |
+| logic_cases | cases of the logic bench | at least 6 | 20 | | | model and logic, `logic` |
 | logic_reset_unknowns | output bits unknown after reset | 0 | 0 | | | logic, `logic` |
-| flow_setup_slack | worst setup slack at 250 MHz, slow corner, 5% derate, routed | at least 0 ns | 2.732 | | | extracted layout of the logic, `flow` |
-| flow_hold_slack | worst hold slack, fast corner, 5% derate, routed | at least 0 ns | 0.009 | | | extracted layout of the logic, `flow` |
+| flow_setup_slack | worst setup slack at 250 MHz, slow corner, 5% derate, routed | at least 0 ns | 2.714 | | | extracted layout of the logic, `flow` |
+| flow_hold_slack | worst hold slack, fast corner, 5% derate, routed | at least 0 ns | 0.008 | | | extracted layout of the logic, `flow` |
 | flow_route_violations | detailed-route violations of the logic | 0 | 0 | | | layout of the logic, `flow` |
 | flow_derate | timing derate applied, early and late | at least 5% | 5.0 | | | extracted layout of the logic, `flow` |
 
 Power is a row at typical; the ss and ff figures in parentheses are printed by the same run. The settling
 run settles with a static phase error of -15.0, -25.6 and -6.7 ps (divider early) at tt, ss and ff. The
 search trial starts after 16 reference cycles of bias start and hold, where the logic waits 38, which saves
-40% of its CPU; in the runs that chose 16, on the comparator before its four recorded attempts, the control-voltage figure moved by
-under 0.1 mV at tt and ss against a start at 38 cycles, with the same decisions. Its divider leads the reference by 129 to 141 degrees of the halved period and its
-period ratio is 0.957 to 0.979. The stretch row static_phase_error misses at ss (16.6 ps against 15, code
-0). The comparator decides one case of 40 wrong at tt (seed 1209, ratio 0.99: its latch reads +14 mV as
-slower), so `comparator_sign` stays pending after four recorded attempts (`doc/design_failures.md`). The
+40% of its CPU; in the runs that chose 16, on an earlier comparator, the control-voltage figure moved by
+under 0.1 mV at tt and ss against a start at 38 cycles, with the same decisions. Its trials run at period
+ratios of 0.957 to 0.988, where the lead reads 68.5 to 95.9 degrees; the lead rows are taken near a ratio of
+1 from the same edges. The stretch row static_phase_error misses at ss (16.6 ps against 15, code 0). The
+comparator decides every case right at every corner and in the cold set, with the latch input's mean at
+least 4.9 times its seed-to-seed sigma (`doc/design_failures.md`, period comparator, for the group table
+and the five attempts). The model's search sees leads of 50.2 to 84.6 degrees over the grid. The
 jitter's shares (model estimate, same CI run) at tt are 2.83 ps from the starving current, 1.07 ps from the loop resistor, 0.81 ps from
 the pump and 0.65 ps from the ring's devices; the starving current also leads at ff (3.24 of 3.41 ps). The
 flow rows sit in the tt column because the `flow` bench times its own slow and fast corners (Control logic,
@@ -186,35 +195,34 @@ run.
 ### CPU time
 
 Each bench prints `cpu_s`, its wall seconds, which equal its CPU seconds with one thread a run. The figures
-below are those of the clean-clone CI run of commit e5bba6b, with eight benches at a time on eight cores. Its
-spec step took 2124 s, its faults 248 s and its whole `.ci/run` 2423 s. This machine runs the same decks
-about 1.3 to 1.4 times slower than the one of the earlier CI runs: the `pfd` bench at tt alone on a quiet
-machine took 206 s, as in this run, against 146 s in the clean-clone run of commit 813300f, whose benches
-added up to 11490 CPU-seconds (10699 in a second run, on commit c42ec8a).
+below are those of the clean-clone CI run of commit e9822ca, with eight benches at a time on eight cores. Its
+spec step took 3021 s and its faults 251 s. This machine runs the same decks about 1.4 to 1.6 times slower
+than the one of the earlier CI runs: the `pfd` bench, unchanged since, took 228 s at tt here against 206 s in
+the run of commit e5bba6b and 146 s in that of commit 813300f.
 
 | bench | tt | ss | ff | architecture's figure a corner | time-out |
 |---|---|---|---|---|---|
-| `loop` (with the model's fit for the step) | 1448 | 1399 | 1471 | 18 min | 125 min |
-| `search_trial` | 592 | 552 | 634 | (not in the table) | 55 min |
-| `comparator` | 651 | 635 | 680 | 12 min | 60 min |
-| `duty` | 561 | 551 | 637 | 8 min | 55 min |
-| `model` (with the jitter estimate) | 518 | 507 | 521 | 7 min | 45 min |
-| `pfdcp` (with the spur runs) | 276 | 270 | 318 | 4 min | 30 min |
-| `divider` | 262 | 201 | 305 | 5 min with `pfd` and `cp` | 30 min |
-| `bands` | 200 | 188 | 215 | 4 min | 30 min |
-| `pfd` | 206 | 205 | 203 | | 20 min |
-| `cp` | 11 | 12 | 11 | | 20 min |
+| `loop` (with the model's fit for the step) | 1835 | 1824 | 1894 | 18 min | 125 min |
+| `search_trial` (trials at N = 12 and 24) | 1289 | 1106 | 1491 | (not in the table) | 140 min |
+| `comparator` (at ss with the cold set) | 956 | 1916 | 1004 | 12 min | 110 min |
+| `duty` | 595 | 577 | 723 | 8 min | 55 min |
+| `model` (with the jitter estimate) | 815 | 863 | 816 | 7 min | 65 min |
+| `pfdcp` (with the spur runs) | 303 | 302 | 353 | 4 min | 30 min |
+| `divider` (with the preset checks) | 442 | 351 | 488 | 5 min with `pfd` and `cp` | 45 min |
+| `bands` | 208 | 200 | 230 | 4 min | 30 min |
+| `pfd` | 228 | 228 | 228 | | 20 min |
+| `cp` | 11 | 11 | 11 | | 20 min |
 | `logic` | 15 | | | 10 min with the flow | 10 min |
-| `flow` | 267 | | | | 30 min |
-| fault `route_cut_short` (the `flow` bench) | 247 | | | | |
-| fault `search_sense` (the `logic` bench) | 10 | | | | |
+| `flow` | 313 | | | | 30 min |
+| faults `route_cut_short` and `search_sense` | 251 in all | | | | |
 
-Every time-out is at least five times the bench's figure here at its slowest corner, because a shared
-machine can slow the decks three to four times, as it did in a clean-clone run with one other simulation
-beside it (design review, DR-36). The benches and the two faults add up to 14779 CPU-seconds, about
-246 CPU-minutes, over the 200 that lets CI finish on two cores of this speed (about 191 on the earlier
-machine's speed). `loop` and `search_trial` still run over the architecture's figures, and the two circuit
-faults, whose reruns will also count, are not built yet (`bench_cpu`).
+The time-outs were set at five times each bench's slowest corner in the project's own runs, because a shared
+machine can slow the decks three to four times (design review, DR-36); at this run's figures the
+`comparator` and `search_trial` time-outs are 3.4 and 5.6 times the slowest corner. The benches and the two
+faults add up to 21877 CPU-seconds, about 365 CPU-minutes, against the 200 that lets CI finish on two cores.
+The two trials of `search_trial`, the comparator's cold set and its larger circuit, the model's comparator
+fit at two leads and the divider's preset checks added about 7000 CPU-seconds to the run of commit
+e5bba6b. The two circuit faults, whose reruns will also count, are not built yet (`bench_cpu`).
 
 ## Blocks
 

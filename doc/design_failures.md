@@ -96,6 +96,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 | single-fin integrator inputs, to lift the summing nodes for the sink's pmos, made the cold result worse (-62 mV at a ratio of 1.00) | the nodes rose only 10 mV, the sink stayed in triode, and the summing nodes moved further with the output | dropped |
 | 5 kOhm of degeneration left seed 1203 at -49 mV for 0.99 cold | a third of the source's offset remained | 10 kOhm, which leaves the source 0.1 V of its drain's room |
 | the margin at ff stays at 3.5 sigma after the changes above (bench run at ff, seeds 1201 to 1220 at 75 degrees: 35.4 mV with a sigma of 9.5 mV at 0.99, -27.2 mV with 7.7 mV at 1.01; 0 of 40 wrong) | the spread there is mostly gain: half the difference of a seed's two results has a mean of 31.3 mV and a sigma of 7.7 mV, against a sigma of 3.8 mV for half their sum, so the pump current still varies by a quarter from seed to seed at ff and -40 C; the reference diode it is mirrored from is a single device, and the feed mirror's six instances are not degenerated | a reference diode of six single-fin 160 nm instances matching the feed's, and a 1:10 tail of twenty three-fin 160 nm instances (fifth attempt, below) |
+| on twenty seeds that the bench does not use (2201 to 2220, circuit of commit e326eef at 75 degrees, schematic) the margin at ff is 2.51 sigma (37.63 mV with a sigma of 14.98 at 0.99, -27.31 with 10.40 at 1.01), against 4.43 at tt, 5.18 at ss and 4.94 cold at ss, with no wrong decision | the same gain spread as on the bench's seeds at ff | the fifth attempt's repeated reference diode and tail (below); those seeds were not rerun on it |
 | 1 of 40 mismatch decisions wrong at ss, 0.665 V and -40 C after the changes above (bench run at ss, its cold set, seeds 1201 to 1220 at 75 degrees): seed 1218 read +14.2 mV at 0.99 as slower | the latch input has the right sign with a mean of 15.1 mV and a sigma of 2.2 mV there, so the latch's own offset at -40 C exceeds 14 mV for that seed | 16 single-fin instances a device in the latch's cross-coupled pairs, with 4-fin precharge (fifth attempt, below) |
 | at the ff, 0.665 V, 125 C crossing (`make crossings`, schematic) 3 of 40 mismatch decisions are wrong and the nominal bias is 21 ps; at ss, 0.665 V, 125 C with the low passives the bias is 13.3 ps | seeds 1209, 1215 and 1216 read +48.5 mV at 1.01 and -38.2 and -206.9 mV at 0.99; the circuit before these changes, run at the same crossing on those seeds, also got each of them wrong (+124.1, -511.6 and -226.1 mV) and read +5.6 mV at a ratio of 1.00 against +13.4 mV now, so the hot offset grew with the wider switches while the broken seeds came before them | open |
 | the bench's CPU, with the cold set at ss, was to come down by about a third through a first attempt at chgtol 1e-16 | that setting took 28% fewer steps on seed 1203 at tt and matched a 2 ps run within 0.2 mV, but stopped with "timestep too small" in 7 of 25 decks at tt, about 40% of those at ss and every nominal deck at ff, so the retries cost what it saved; 3e-16, a 100 ps maximum step and reltol 2e-3 stopped on the first deck tried, 1 kOhm in place of 100 Ohm before the clock drivers did not help, and KLU ran no faster | dropped; the bench keeps 50 ps and 1e-17 first |
