@@ -202,11 +202,11 @@ the run of commit e5bba6b and 146 s in that of commit 813300f.
 
 | bench | tt | ss | ff | architecture's figure a corner | time-out |
 |---|---|---|---|---|---|
-| `loop` (with the model's fit for the step) | 1835 | 1824 | 1894 | 18 min | 125 min |
+| `loop` (with the model's fit for the step) | 1835 | 1824 | 1894 | 18 min | 160 min |
 | `search_trial` (trials at N = 12 and 24) | 1289 | 1106 | 1491 | (not in the table) | 140 min |
-| `comparator` (at ss with the cold set) | 956 | 1916 | 1004 | 12 min | 110 min |
-| `duty` | 595 | 577 | 723 | 8 min | 55 min |
-| `model` (with the jitter estimate) | 815 | 863 | 816 | 7 min | 65 min |
+| `comparator` (at ss with the cold set) | 956 | 1916 | 1004 | 12 min | 160 min |
+| `duty` | 595 | 577 | 723 | 8 min | 65 min |
+| `model` (with the jitter estimate) | 815 | 863 | 816 | 7 min | 75 min |
 | `pfdcp` (with the spur runs) | 303 | 302 | 353 | 4 min | 30 min |
 | `divider` (with the preset checks) | 442 | 351 | 488 | 5 min with `pfd` and `cp` | 45 min |
 | `bands` | 208 | 200 | 230 | 4 min | 30 min |
@@ -216,9 +216,8 @@ the run of commit e5bba6b and 146 s in that of commit 813300f.
 | `flow` | 313 | | | | 30 min |
 | faults `route_cut_short` and `search_sense` | 251 in all | | | | |
 
-The time-outs were set at five times each bench's slowest corner in the project's own runs, because a shared
-machine can slow the decks three to four times (design review, DR-36); at this run's figures the
-`comparator` and `search_trial` time-outs are 3.4 and 5.6 times the slowest corner. The benches and the two
+Every time-out is at least five times the bench's slowest corner in this run, because a shared machine can
+slow the decks three to four times (design review, DR-36). The benches and the two
 faults add up to 21877 CPU-seconds, about 365 CPU-minutes, against the 200 that lets CI finish on two cores.
 The two trials of `search_trial`, the comparator's cold set and its larger circuit, the model's comparator
 fit at two leads and the divider's preset checks added about 7000 CPU-seconds to the run of commit
