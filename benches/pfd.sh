@@ -1,11 +1,24 @@
 BENCH=pfd
 CELLS="pfd cp"
 source "$(dirname "$0")/lib.sh"
+source "$ROOT/benches/loop_common.sh"
 
 period=4e-9
 first_edge=4e-9
 div_high=330e-12
 edge=15e-12
+
+# windows at the fine step: each cycle's clock edges with the pulses and divider fall behind them, and
+# the reference fall
+fine_windows() {
+    echo "$1" | awk -v t0=$first_edge -v p=$period '{
+        for (k = 1; k <= NF; k++) {
+            t = t0 + (k - 1) * p; error = $k * 1e-12
+            print t + (error < 0 ? error : 0) - 100e-12, t + (error > 0 ? error : 0) + 500e-12
+            print t + p / 2 - 100e-12, t + p / 2 + 250e-12
+        }
+    }'
+}
 
 # deck with one reference cycle per phase error (ps), after one cycle at zero error
 write_deck() {
@@ -44,10 +57,10 @@ Xcp up upb dn dnb vdd vdd vdd vdd vdd vdd vctrl ibias vdd vss cp
 xwide wide wide_load vdrv bench_inv fins=1
 
 * The dynamic nodes float at dc and the operating point does not converge, so the run starts from
-* zero with uic and the first cycle is left out.
-.tran $step $stop 0 $step uic
+* zero with uic and the first cycle is left out. Between the windows of fine_windows, where only the
+* held level of wide is read, the step follows the truncation error alone.
 .control
-run
+$(fine_windows "$errors" | stepped_run "$step" "$stop")
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(ref) v(div) v(up) v(upb) v(dn) v(dnb) v(wide) v(vdd)
