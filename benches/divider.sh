@@ -8,14 +8,15 @@ SWEEP_GHZ="12 12.8 14 16 18 20 22 24 26 28"
 SWEEP_RATIOS="12 23 24"
 vdd=$SIGNOFF_VDD
 
-# restart released 6.3 clock periods in with the given preset, then three output edges
+# restart released 3.3 clock periods in with the given preset, to about two clock periods after the third
+# output edge
 run_ratio() {
     local freq=$1 ratio=$2 name=$3 preset=$4
     local period high release stop step
     period=$(awk -v f="$freq" 'BEGIN { printf "%.6g", 1 / f }')
     high=$(awk -v f="$freq" 'BEGIN { printf "%.6g", 0.5 / f - 10e-12 }')
-    release=$(awk -v f="$freq" 'BEGIN { printf "%.6g", 6.3 / f }')
-    stop=$(awk -v f="$freq" -v n="$ratio" -v p="$preset" 'BEGIN { printf "%.6g", (18.3 + 2 * p + 2 * n) / f }')
+    release=$(awk -v f="$freq" 'BEGIN { printf "%.6g", 3.3 / f }')
+    stop=$(awk -v f="$freq" -v n="$ratio" -v p="$preset" 'BEGIN { printf "%.6g", (12.3 + 2 * p + 2 * n) / f }')
     step=$(awk -v f="$freq" 'BEGIN { s = 1 / (50 * f); if (s > 2e-12) s = 2e-12; printf "%.4g", s }')
     cat > "$name.sp" <<DECK
 divider at $freq Hz, ratio $ratio
