@@ -55,8 +55,8 @@ bit_source() {
         }'
 }
 
-# windows at the fine step: the start up to the given time, the enable, the code changes and each
-# cycle's clock edges with the pulses and divider fall behind them
+# windows at the fine step: the start up to the given time, the enable, the code changes, each cycle's
+# clock edges with the pulses and divider fall behind them, and the reference fall
 fine_windows() {
     echo "0 $1"
     awk -v t="$enable_time" -v w="$change_window" 'BEGIN { print t - 100e-12, t + w }'
@@ -64,8 +64,8 @@ fine_windows() {
         { t = t0 + (NR - 1) * p; error = $2 * 1e-12 }
         NR > 1 && $1 != last { c = t - 2.5e-9 - e / 2; print c - 100e-12, c + w }
         {
-            print t + (error < 0 ? error : 0) - 100e-12, t + (error > 0 ? error : 0) + 500e-12
-            print t + p / 2 - 100e-12, t + p / 2 + 250e-12
+            print t + (error < 0 ? error : 0) - 40e-12, t + (error > 0 ? error : 0) + 420e-12
+            print t + p / 2 - 50e-12, t + p / 2 + 150e-12
             last = $1
         }'
 }
