@@ -8,9 +8,11 @@ first_edge=4e-9
 div_high=330e-12
 edge=15e-12
 
-# windows at the fine step: each cycle's clock edges with the pulses and divider fall behind them, and
-# the reference fall
+# windows at the fine step: the first nanosecond, each cycle's clock edges with the pulses and divider
+# fall behind them, and the reference fall
+# At ff a free step from the start stopped the deck on a too-small step at the reference driver 0.24 ns in.
 fine_windows() {
+    echo "0 1e-9"
     echo "$1" | awk -v t0=$first_edge -v p=$period '{
         for (k = 1; k <= NF; k++) {
             t = t0 + (k - 1) * p; error = $k * 1e-12
