@@ -210,6 +210,7 @@ The integrator's share is the part that does not scale with the signal: its inpu
 | the search trial at 3 GHz, added beside the 6 GHz one, stopped with "timestep too small" at `xbias.mid` at ff and -40 C, 9.7 ns into the deck, at its 6.7 ps step (1/50 of a 3 GHz cycle), and again with `.option abstol=1e-10` | the bias block's start needs a finer step at that corner | a 5 ps step stopped at the same node 61 ns in, so a 3 GHz deck that stops that way runs again at the 6 GHz trial's 3.3 ps step; free steps before the release stopped at the same node at tt |
 | the two trials took 1000, 1104 and 1621 s at tt, ss and ff (the ff figure with the 3 GHz deck's rerun at the finer step) against about 750 aimed at | the 3 GHz deck runs the same 68 ns of bias start and hold before its trial as the 6 GHz one, and its step is held down by the divider's, latch's and bias's edges, not the ring's | not mended: starting the trials after 10 reference cycles instead of 16 left the control voltage 4.1 mV from VDD/2 in the first run's cycle at tt (against 2.0 mV), too close to the 5 mV row, and a 13 ps step stopped at `xbias.mid` |
 | the phase detector bench with free steps between its edge windows stopped with "timestep too small" at the reference driver's inner node, 6.08 ns in at tt | the step grew across the quiet part of the cycle and then met the reference's falling edge, as in pfdcp | a fine window around each reference fall as well |
+| the same bench stopped at 1 ps and 0.8 ps at ff, 0.24 ns in at the reference driver's inner node, and ran only at 0.6 ps, where its output skew read 0.75 ps against 0.79 ps | the free step from the cold start, where the driver's output overshoots vdd at ff | the first nanosecond at the fine step; the deck then runs at 1 ps and reads 0.79 ps |
 | pfdcp without its window at the reference fall stopped the same way 34.09 ns in at tt, at 1 ps and again at 0.75 ps | the same | the window kept, from 50 ps before the fall to 150 ps after |
 | pfdcp with free steps in the steady middle of each long pulse read code 0's up current at tt as 10.126 uA against 10.277 uA, and its largest slope as 1.096 against 1.080 | the mean meter current over the pulse moves with the free step | the long pulses keep the fine step throughout |
 | the divider sweep on free steps counted 23 and 24 at ratio 23 and 22 GHz, which counts right at 1/50 of a period (tt), and its 6 GHz deck stopped with "timestep too small" at the clock driver 0.2 ns in | free steps are too coarse for the TSPC edges | the sweep and the 6 GHz runs keep their steps |
