@@ -5,12 +5,13 @@ source "$(dirname "$0")/lib.sh"
 source "$ROOT/benches/loop_common.sh"
 
 # reference edge k of the source at 2 ns + k periods; the logic switches 0.1 ns after an edge
-# The logic's first trial starts after 38 cycles of bias start and hold; this one starts after 16, for
-# 40% less CPU. The held control voltage is then 0.6 mV short of its level at 38 cycles at tt, and
-# against a start at 38 cycles vctrl_mv moved from 1.246 to 1.289 mV at tt and from 1.404 to 1.328 mV
-# at ss, with no wrong decision at either.
+# The logic's first trial starts after 38 cycles of bias start and hold. This one starts from the
+# operating point, where the bias block and the held filter have settled, and releases the restart
+# after FIRST cycles of hold. The ring's start lifts the control voltage by about 4 mV through its
+# varactors, and the filter's zero brings it back to its level with the ring running, within 0.1 mV
+# by the first run at tt, and the ring's frequency to within 0.02% by the release.
 PERIOD=4e-9
-FIRST=16
+FIRST=5
 TRIAL_RATIOS="12 24"
 started=$(date +%s)
 
@@ -55,7 +56,7 @@ trial() {
         echo "band-search trial at $FOUT Hz, band $band"
         common
         cat <<DECK
-vdd vdd 0 pwl(0 0 $RAMP {vdd})
+vdd vdd 0 {vdd}
 $(loop_blocks)
 xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias_vco vdd 0 vco
 xdivider ck n4 n3 n2 n1 n0 restart preset2 preset1 preset0 div divb vdd 0 divider
@@ -81,9 +82,13 @@ Rpfd_enable pfd_enable 0level 1k
 Rgear gear 0level 1k
 Rhold hold 1level 1k
 Rbias_enable bias_enable 1level 1k
-.ic v(vctrl)={vdd/2} v(xfilter.c1_node)={vdd/2}
+* The operating point holds these nodes, which kicks the ring at the start. The comparator bias's
+* reservoir has no dc discharge path and, left free, would take the operating point with its source
+* turned off, so it is held near its working level.
+.ic v(vctrl)={vdd/2} v(xfilter.c1_node)={vdd/2} v(xbias.cmp_node)={vdd/2}
 + v(xvco.ring0)=0 v(xvco.ring1)={vdd} v(xvco.ring2)=0
-.tran $step $stop 0 $step uic
+.save v(ref) v(div) v(ck) v(vctrl) v(vdd) v(faster) v(restart)
+.tran $step $stop 0 $step
 .control
 run
 set wr_singlescale
@@ -94,14 +99,14 @@ wrdata trial.txt v(ref) v(div) v(ck) v(vctrl) v(vdd) v(faster) v(restart)
 DECK
     } > trial.sp
 
-    # At ff and -40 C the bias block's start stops the 3 GHz deck with a too-small step at its 6.7 ps step,
-    # and at 5 ps after 61 ns. The 6 GHz trial's 3.3 ps step runs through, so such a deck runs again at
-    # that step.
+    # The 3 GHz deck can stop with a too-small step at xbias.mid at its 6.7 ps step (from a cold start at
+    # ff and -40 C, and once at tt from the operating point). The 6 GHz trial's 3.3 ps step runs
+    # through, so such a deck runs again at that step.
     if ! (spice trial.sp) 2> trial.attempt.log; then
         fine=$(awk -v r="$FREF" 'BEGIN { printf "%.4g", 1 / (50 * 24 * r) }')
         [ "$fine" != "$step" ] || { cat trial.attempt.log >&2; exit 1; }
         echo "N = $ratio: no clean run at a $step s step, again at $fine s" >&2
-        sed -i "s/^\.tran .*/.tran $fine $stop 0 $fine uic/" trial.sp
+        sed -i "s/^\.tran .*/.tran $fine $stop 0 $fine/" trial.sp
         spice trial.sp
     fi
     "$VMEAS" until trial.txt "$stop"
@@ -149,8 +154,8 @@ DECK
     echo "preset@ = $preset" >> figures.txt
 }
 
-# The 3 GHz trial runs at 1.5 times the 6 GHz step, and the edges of its divider, latch and bias hold the
-# step down as well, so it costs about 0.7 to 0.8 times the 6 GHz trial. Each trial runs in a folder of
+# The 3 GHz trial runs at twice the 6 GHz step, and the edges of its divider, latch and bias hold the
+# step down as well, so it costs about two thirds of the 6 GHz trial. Each trial runs in a folder of
 # its own, since their deck names are the same.
 for n in $TRIAL_RATIOS; do
     mkdir -p "n$n"
