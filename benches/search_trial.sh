@@ -10,8 +10,11 @@ source "$ROOT/benches/loop_common.sh"
 # after FIRST cycles of hold. The ring's start lifts the control voltage by about 4 mV through its
 # varactors, and the filter's zero brings it back to its level with the ring running, within 0.1 mV
 # by the first run at tt, and the ring's frequency to within 0.02% by the release.
+# At ff and -40 C neither gmin nor source stepping finds the whole deck's operating point, so a deck
+# without one starts from a cold supply ramp with uic and releases after COLD_FIRST cycles instead.
 PERIOD=4e-9
 FIRST=5
+COLD_FIRST=16
 TRIAL_RATIOS="12 24"
 started=$(date +%s)
 
@@ -31,32 +34,35 @@ levels() {
     echo "x$name ${name}_source $name vdrv bench_driver"
 }
 
-# one trial at FOUT in the current folder, its figures into figures.txt
-trial() {
-    local preset release reset_end run1_end run2_start strobe_at stop ref_release ref3 first_div last_div freq fine
-    search_code
-    band=$code
-    pump=$(awk -v b="$band" '$1 == b { print $2 }' "$ROOT/benches/pump_table.txt")
-    [ -n "$pump" ] || { echo "error: no pump code for band $band" >&2; exit 1; }
-    preset=$(awk -v n="$ratio" '!/^#/ && $1 == n { print $2; found = 1 } END { if (!found) exit 1 }' "$ROOT/benches/preset_table.txt") ||
-        { echo "error: no preset for ratio $ratio in benches/preset_table.txt" >&2; exit 1; }
-
-    # the last trial as the logic runs it: restart in cycle 0, reset in cycles 0 and 1, runs of five cycles
-    # from edges 2 and 8 with the swap between them, strobe from edge 13
-    release=$(at_edge $((FIRST + 1)))
-    reset_end=$(at_edge $((FIRST + 2)))
-    run1_end=$(at_edge $((FIRST + 7)))
-    run2_start=$(at_edge $((FIRST + 8)))
-    strobe_at=$(at_edge $((FIRST + 13)))
-    stop=$(at_edge $((FIRST + 14)))
-    echo "N = $ratio: band $band at $code_half Hz at VDD/2, restart preset $preset" >&2
-
+# the trial deck released after the given cycles, from the operating point (op) or a cold ramp (cold),
+# at the given step; sets the trial's times
+trial_run() {
+    local start=$3 supply ic tran
+    first=$1
+    release=$(at_edge $((first + 1)))
+    reset_end=$(at_edge $((first + 2)))
+    run1_end=$(at_edge $((first + 7)))
+    run2_start=$(at_edge $((first + 8)))
+    strobe_at=$(at_edge $((first + 13)))
+    stop=$(at_edge $((first + 14)))
+    if [ "$start" = op ]; then
+        supply="{vdd}"
+        # The operating point holds these nodes, which kicks the ring at the start. The comparator
+        # bias's reservoir has no dc discharge path and, left free, would take the operating point with
+        # its source turned off, so it is held near its working level.
+        ic="v(vctrl)={vdd/2} v(xfilter.c1_node)={vdd/2} v(xbias.cmp_node)={vdd/2}"
+        tran=".tran $2 $stop 0 $2"
+    else
+        supply="pwl(0 0 $RAMP {vdd})"
+        ic="v(vctrl)={vdd/2} v(xfilter.c1_node)={vdd/2}"
+        tran=".tran $2 $stop 0 $2 uic"
+    fi
 
     {
         echo "band-search trial at $FOUT Hz, band $band"
         common
         cat <<DECK
-vdd vdd 0 {vdd}
+vdd vdd 0 $supply
 $(loop_blocks)
 xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias_vco vdd 0 vco
 xdivider ck n4 n3 n2 n1 n0 restart preset2 preset1 preset0 div divb vdd 0 divider
@@ -82,13 +88,10 @@ Rpfd_enable pfd_enable 0level 1k
 Rgear gear 0level 1k
 Rhold hold 1level 1k
 Rbias_enable bias_enable 1level 1k
-* The operating point holds these nodes, which kicks the ring at the start. The comparator bias's
-* reservoir has no dc discharge path and, left free, would take the operating point with its source
-* turned off, so it is held near its working level.
-.ic v(vctrl)={vdd/2} v(xfilter.c1_node)={vdd/2} v(xbias.cmp_node)={vdd/2}
+.ic $ic
 + v(xvco.ring0)=0 v(xvco.ring1)={vdd} v(xvco.ring2)=0
 .save v(ref) v(div) v(ck) v(vctrl) v(vdd) v(faster) v(restart)
-.tran $step $stop 0 $step
+$tran
 .control
 run
 set wr_singlescale
@@ -98,16 +101,39 @@ wrdata trial.txt v(ref) v(div) v(ck) v(vctrl) v(vdd) v(faster) v(restart)
 .end
 DECK
     } > trial.sp
+    (spice trial.sp) 2>> trial.attempt.log
+}
 
+# one trial at FOUT in the current folder, its figures into figures.txt
+trial() {
+    local preset first release reset_end run1_end run2_start strobe_at stop ref_release ref3 first_div last_div freq fine start
+    search_code
+    band=$code
+    pump=$(awk -v b="$band" '$1 == b { print $2 }' "$ROOT/benches/pump_table.txt")
+    [ -n "$pump" ] || { echo "error: no pump code for band $band" >&2; exit 1; }
+    preset=$(awk -v n="$ratio" '!/^#/ && $1 == n { print $2; found = 1 } END { if (!found) exit 1 }' "$ROOT/benches/preset_table.txt") ||
+        { echo "error: no preset for ratio $ratio in benches/preset_table.txt" >&2; exit 1; }
+    echo "N = $ratio: band $band at $code_half Hz at VDD/2, restart preset $preset" >&2
+
+    # the last trial as the logic runs it: restart in cycle 0, reset in cycles 0 and 1, runs of five cycles
+    # from edges 2 and 8 with the swap between them, strobe from edge 13
     # The 3 GHz deck can stop with a too-small step at xbias.mid at its 6.7 ps step (from a cold start at
     # ff and -40 C, and once at tt from the operating point). The 6 GHz trial's 3.3 ps step runs
     # through, so such a deck runs again at that step.
-    if ! (spice trial.sp) 2> trial.attempt.log; then
-        fine=$(awk -v r="$FREF" 'BEGIN { printf "%.4g", 1 / (50 * 24 * r) }')
-        [ "$fine" != "$step" ] || { cat trial.attempt.log >&2; exit 1; }
-        echo "N = $ratio: no clean run at a $step s step, again at $fine s" >&2
-        sed -i "s/^\.tran .*/.tran $fine $stop 0 $fine/" trial.sp
-        spice trial.sp
+    : > trial.attempt.log
+    fine=$(awk -v r="$FREF" 'BEGIN { printf "%.4g", 1 / (50 * 24 * r) }')
+    if ! trial_run "$FIRST" "$step" op; then
+        start=again
+        if grep -qE "initial timepoint|op failed" trial.log; then
+            echo "N = $ratio: no operating point, the trial starts from a cold supply ramp" >&2
+            trial_run "$COLD_FIRST" "$step" cold && start=cold || start=cold_again
+        fi
+        if [ "$start" != cold ]; then
+            [ "$fine" != "$step" ] || { cat trial.attempt.log >&2; exit 1; }
+            echo "N = $ratio: no clean run at a $step s step, again at $fine s" >&2
+            trial_run "$first" "$fine" "$([ "$start" = again ] && echo op || echo cold)" ||
+                { cat trial.attempt.log >&2; exit 1; }
+        fi
     fi
     "$VMEAS" until trial.txt "$stop"
 
@@ -117,7 +143,7 @@ DECK
     # edge; that is the lead the restart sets. The trial itself runs a few percent off a ratio of 1, which
     # moves the lead at its first compared reference edge, edge 3, by 180 (1 / r - 1) degrees a cycle.
     ref_release=$("$VMEAS" edges trial.txt 'v(ref)' --from "$(add "$release" -1e-9)" --to "$release" | tail -n 1)
-    ref3=$("$VMEAS" edges trial.txt 'v(ref)' --from "$(add "$(at_edge $((FIRST + 3)))" -1e-9)" | head -n 1)
+    ref3=$("$VMEAS" edges trial.txt 'v(ref)' --from "$(add "$(at_edge $((first + 3)))" -1e-9)" | head -n 1)
     first_div=$("$VMEAS" edges trial.txt 'v(div)' --from "$release" | head -n 1)
     [ -n "$ref_release" ] && [ -n "$ref3" ] || { echo "error: no reference edge for the lead" >&2; exit 1; }
     [ -n "$first_div" ] || { echo "error: no divider edge after the release" >&2; exit 1; }
@@ -140,7 +166,7 @@ DECK
     # The ring's varactors put a ripple of a few millivolts at three times the oscillator frequency on the
     # control node, which does not move the oscillator's mean frequency, so each cycle is averaged.
     worst=0
-    for ((k = FIRST + 2; k < FIRST + 13; k++)); do
+    for ((k = first + 2; k < first + 13; k++)); do
         from=$(at_edge "$k")
         to=$(at_edge $((k + 1)))
         mean=$("$VMEAS" average trial.txt 'v(vctrl)' --from "$from" --to "$to" | awk '{ print $3 }')
