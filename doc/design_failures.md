@@ -209,10 +209,10 @@ The integrator's share is the part that does not scale with the signal: its inpu
 | the settling run with free steps drifted the phase error by up to 1.3 ps over 200 ns and moved the model agreement from 7.87 to 4.89% | at the default `trtol` the filter capacitors' truncation error allows millivolts of wander on the control node | `.option trtol=1` in that deck (0.5 ps of drift, 7.81%) |
 | the search trial at 3 GHz, added beside the 6 GHz one, stopped with "timestep too small" at `xbias.mid` at ff and -40 C, 9.7 ns into the deck, at its 6.7 ps step (1/50 of a 3 GHz cycle), and again with `.option abstol=1e-10` | the bias block's start needs a finer step at that corner | a 5 ps step stopped at the same node 61 ns in, so a 3 GHz deck that stops that way runs again at the 6 GHz trial's 3.3 ps step; free steps before the release stopped at the same node at tt |
 | the two trials took 1000, 1104 and 1621 s at tt, ss and ff (the ff figure with the 3 GHz deck's rerun at the finer step) against about 750 aimed at | the 3 GHz deck runs the same 68 ns of bias start and hold before its trial as the 6 GHz one, and its step is held down by the divider's, latch's and bias's edges, not the ring's | not mended: starting the trials after 10 reference cycles instead of 16 left the control voltage 4.1 mV from VDD/2 in the first run's cycle at tt (against 2.0 mV), too close to the 5 mV row, and a 13 ps step stopped at `xbias.mid` |
-| the whole trial deck's operating point put the comparator's bias near zero current (`ibias_cmp` at 0.12 V against 0.37 V running, tt) | the bias block's switched-capacitor reservoir has no dc discharge path, so at dc it charges towards the supply and its loop turns the source off | the reservoir is held at VDD/2 during the operating point, and the pump's half-supply stack and the ring's mirror start at their running levels (`cp_node` 0.350 V, `ibias_vco` 0.428 V) |
+| the whole trial deck's operating point put the comparator's bias near zero current (`ibias_cmp` at 0.12 V against 0.37 V running, tt) | the bias block's switched-capacitor reservoir has no dc discharge path, so at dc it charges towards the supply and its loop turns the source off | the reservoir is held at VDD/2 during the operating point; the half-supply stack, the pump current and the ring's mirror start at their running levels (`mid` 0.350 V, `cp_node` 0.350 V or 10 uA, `ibias_vco` 0.428 V) |
 | free steps, and maximum steps of 10 and 20 ps, stopped the 6 GHz trial deck from its operating point with "timestep too small" at `xbias.mid`, within 2 ns of the start or of the switch from the fine step | as from the cold start, the bias node does not converge at a large step while the ring runs | the idle cycles before the release keep the trial's own step |
 | from its operating point the 3 GHz deck stopped at `xbias.mid` 31 ns in at its 6.7 ps step at tt, with the restart released after 2 cycles | not found; with 5 or 7 cycles of hold the same deck ran through | the rerun at 3.3 ps stays |
-| releasing the restart 2 cycles after the operating point read `vctrl_n12_mv` as 0.48 mV at tt, against 0.63 mV after 7 cycles | the ring's start lifts the control voltage by about 4 mV through its varactors, and the filter's zero brings it down to its running level within about 25 ns at tt and 40 ns at ss, so the first run's cycles carried the start | 5 cycles of hold, settled at tt (1.402 mV against 1.431 after 7 cycles). At ss the control voltage and the comparator's bias (1.4 mV on `ibias_cmp`) still trail in the first run, and `vctrl_mv` reads 1.083 mV against 1.261 after 9 cycles of hold |
+| releasing the restart 2 cycles after the operating point read `vctrl_n12_mv` as 0.48 mV at tt, against 0.63 mV after 7 cycles | the ring's start lifts the control voltage by about 4 mV through its varactors, and the filter's zero brings it down to its running level within about 30 ns at tt and 45 ns at ss, so the first run's cycles carried the start | 5 cycles of hold, settled at tt (1.402 mV against 1.431 after 7 cycles). At ss the control voltage and the comparator's bias (1.4 mV on `ibias_cmp`) still trail in the first run, and `vctrl_mv` reads 1.083 mV against 1.261 after 9 cycles of hold |
 | at ff and -40 C the whole trial deck has no operating point: dynamic and true gmin stepping, source stepping and the transient operating point all fail ("trouble with node xbias.mid"), also with `xbias.mid` held at VDD/2 and with source stepping alone, 20 gmin steps or KLU | not found; ngspice names the first unconverged node in netlist order | a deck whose operating point fails starts from the cold supply ramp with `uic` and 16 cycles of hold, so ff keeps the old bench's run time |
 | the bench took 706 and 737 CPU-s at tt and ss from the operating point (724 and 775 s printed) and 1274 at ff from the cold ramp, against about 600 aimed at | each deck's 13 cycles from the release to its stop, at a fiftieth of the oscillator's period, are two thirds of its time points, and fewer cycles of hold leave the first run on the ring's start | not mended |
 
