@@ -218,6 +218,12 @@ The integrator's share is the part that does not scale with the signal: its inpu
 | the oscillator bench with its four control levels in one run per code read code 31 at VDD as 2.29028 GHz against 2.29185 GHz from its own operating point (schematic, tt) | the bank's nodes behind open switches keep a state that depends on the level before | one run per level kept |
 | the oscillator bench at 1.5 times its step read code 0 at VDD/2 as 9.0812 GHz against 9.0904 GHz (schematic, tt) | the ring's simulated period still moves with a step of that size | the step kept |
 | the duty bench's open-loop deck at tt and 40% input, at a 5 ps step, saved 12% and moved the spine duty by 0.023% at its first code, and at 7 ps saved 31% and moved it by 0.30%, one code | the step bounds almost every time point (360 a nanosecond at 3.5 ps), so only a coarse step saves much | 3.5 ps kept |
+| the whole trial deck's operating point put the comparator's bias near zero current (`ibias_cmp` at 0.12 V against 0.37 V running, tt) | the bias block's switched-capacitor reservoir has no dc discharge path, so at dc it charges towards the supply and its loop turns the source off | the reservoir is held at VDD/2 during the operating point; the half-supply stack, the pump current and the ring's mirror start at their running levels (`mid` 0.350 V, `cp_node` 0.350 V or 10 uA, `ibias_vco` 0.428 V) |
+| free steps, and maximum steps of 10 and 20 ps, stopped the 6 GHz trial deck from its operating point with "timestep too small" at `xbias.mid`, within 2 ns of the start or of the switch from the fine step | as from the cold start, the bias node does not converge at a large step while the ring runs | the idle cycles before the release keep the trial's own step |
+| from its operating point the 3 GHz deck stopped at `xbias.mid` 31 ns in at its 6.7 ps step at tt, with the restart released after 2 cycles | not found; with 5 or 7 cycles of hold the same deck ran through | the rerun at 3.3 ps stays |
+| releasing the restart 2 cycles after the operating point read `vctrl_n12_mv` as 0.48 mV at tt, against 0.63 mV after 7 cycles | the ring's start lifts the control voltage by about 4 mV through its varactors, and the filter's zero brings it down to its running level within about 30 ns at tt and 45 ns at ss, so the first run's cycles carried the start | 5 cycles of hold, settled at tt (1.402 mV against 1.431 after 7 cycles). At ss the control voltage and the comparator's bias (1.4 mV on `ibias_cmp`) still trail in the first run, and `vctrl_mv` reads 1.083 mV against 1.261 after 9 cycles of hold |
+| at ff and -40 C the whole trial deck has no operating point: dynamic and true gmin stepping, source stepping and the transient operating point all fail ("trouble with node xbias.mid"), also with `xbias.mid` held at VDD/2 and with source stepping alone, 20 gmin steps or KLU | not found; ngspice names the first unconverged node in netlist order | a deck whose operating point fails starts from the cold supply ramp with `uic` and 16 cycles of hold, so ff keeps the old bench's run time |
+| the bench took 706 and 737 CPU-s at tt and ss from the operating point (724 and 775 s printed) and 1274 at ff from the cold ramp, against about 600 aimed at | each deck's 13 cycles from the release to its stop, at a fiftieth of the oscillator's period, are two thirds of its time points, and fewer cycles of hold leave the first run on the ring's start | not mended |
 
 ## Whole transistor loop
 
