@@ -44,6 +44,31 @@ logged() {
         { echo "error: no $name in $SIGNOFF_DIR/$log" >&2; exit 1; }
 }
 
+# control lines of a run to STOP at the maximum step STEP inside the "from to" windows read, and
+# at the step that the truncation error allows between them
+# ngspice takes the tran step as the maximum while nostepsizelimit is unset and a fiftieth of the run
+# while it is set, and reads it again at each resume.
+windowed_run() {
+    sort -g | awk -v step="$1" -v stop="$2" '
+        function segment(fine, until) {
+            print (fine ? "unset" : "set") " nostepsizelimit"
+            if (until < stop) print "stop when time > " until
+            print (started ? "resume" : "tran " step " " stop " uic")
+            print "delete all"
+            started = 1
+        }
+        function close_window() {
+            if (from >= stop) return
+            if (from > now) segment(0, from)
+            segment(1, to)
+            now = to
+        }
+        NR == 1 { from = $1; to = $2; next }
+        $1 <= to { if ($2 > to) to = $2; next }
+        { close_window(); from = $1; to = $2 }
+        END { if (NR) close_window(); if (now < stop) segment(0, stop) }'
+}
+
 bits_of() {
     awk -v code="$1" -v width="$2" -v v="$vdd" 'BEGIN {
         for (k = width - 1; k >= 0; k--) printf "%s ", (int(code / 2 ^ k) % 2) * v
@@ -204,7 +229,21 @@ zero_first=26e-9
 zero_from=$(awk -v t="$zero_first" 'BEGIN { printf "%.6g", t + 3 * 4e-9 - 1e-9 }')
 zero_to=$(awk -v t="$zero_from" 'BEGIN { printf "%.6g", t + 3 * 4e-9 }')
 zero_stop=$(awk -v t="$zero_to" 'BEGIN { printf "%.6g", t + 0.5e-9 }')
-{
+
+# 1 ps steps on the supply ramp, the enable and every clock edge, as in the pfdcp bench
+zero_windows() {
+    echo "0 $1"
+    awk -v t="$zero_enable" 'BEGIN { print t - 100e-12, t + 500e-12 }'
+    awk -v t0="$zero_first" -v stop="$zero_stop" 'BEGIN {
+        for (t = t0; t < stop; t += 4e-9) {
+            print t - 100e-12, t + 500e-12
+            print t + 2e-9 - 100e-12, t + 2e-9 + 250e-12
+        }
+    }'
+}
+
+zero_deck() {
+    local fine_until=$1
     echo "pump charge at zero phase error"
     deck_head
     cat <<DECK
@@ -233,17 +272,29 @@ Vforce force 0 pwl(0 0 1n $zero_vctrl)
 Vmeter vctrl force 0
 
 * The detector's dynamic nodes float at dc, so the deck starts from zero with uic and a supply ramp.
-.tran 1p $zero_stop 0 1p uic
+* Between the windows the truncation error alone sets the step, at a tolerance of 1 as in the pfdcp
+* bench.
+.option trtol=1
 .control
-run
+$(zero_windows "$fine_until" | windowed_run 1p "$zero_stop")
 set wr_singlescale
 set wr_vecnames
 wrdata zero.txt i(Vmeter) v(up) v(dn)
 .endc
 .end
 DECK
-} > zero.sp
-spice zero.sp
+}
+
+# A deck that stops short while the bias block starts runs again at 1 ps up to the first edge.
+: > zero.attempt.log
+for fine_until in 1e-9 "$zero_first"; do
+    zero_deck "$fine_until" > zero.sp
+    if (spice zero.sp) 2>> zero.attempt.log; then
+        break
+    fi
+    echo "zero.sp: stopped short with 1 ps steps up to $fine_until s" >&2
+    [ "$fine_until" != "$zero_first" ] || { cat zero.attempt.log >&2; exit 1; }
+done
 "$VMEAS" until zero.txt "$zero_stop" > /dev/null
 zero_current=$("$VMEAS" average zero.txt 'i(Vmeter)' --from "$zero_from" --to "$zero_to" | awk '$1 == "average" { print $3 }')
 [ -n "$zero_current" ] || { echo "error: no zero-error pump current" >&2; exit 1; }
@@ -493,6 +544,7 @@ cmp_period=4e-9
 cmp_first=1e-9
 cmp_step=0.1e-9
 cmp_edge=15e-12
+cmp_attempts="50p:1e-17 20p:1e-18 5p:1e-18"
 at_edge() { awk -v t0=$cmp_first -v p=$cmp_period -v s=$cmp_step -v k="$1" 'BEGIN { printf "%.5e", t0 + k * p + s }'; }
 reset_end=$(at_edge 2)
 run1_end=$(at_edge 7)
@@ -511,13 +563,14 @@ for lead in $cmp_leads; do
         run_wave=$(awk -v a="$reset_end" -v b="$run1_end" -v c="$run2_start" -v d="$strobe_time" -v e=$cmp_edge \
             'BEGIN { printf "pwl(0 0 %.5e 0 %.5e {vdd} %.5e {vdd} %.5e 0 %.5e 0 %.5e {vdd} %.5e {vdd} %.5e 0)", a, a + e, b, b + e, c, c + e, d, d + e }')
         deck=comparator_${lead/./}_${ratio/./}.sp
-        {
+        comparator_deck() {
             echo "period comparator at a period ratio of $ratio, $lead degree lead"
             deck_head
             cat <<DECK
 * As in the comparator bench: the supply ramps and the run starts with uic because the window latches
-* have no operating point, with gear against the latch's time-step aborts.
-.option method=gear
+* have no operating point, and chgtol lies below one wire load's charge so that no step crosses an edge
+* of the comparator's femtofarad nodes.
+.option method=trap chgtol=$2
 Vsupply vdd 0 pwl(0 0 0.5n {vdd})
 Vref ref_source 0 pulse(0 {vdd} $(awk -v t=$cmp_first -v e=$cmp_edge 'BEGIN { printf "%.5e", t - e / 2 }') $cmp_edge $cmp_edge $(awk -v p=$cmp_period -v e=$cmp_edge 'BEGIN { printf "%.5e", p / 2 - e }') $cmp_period)
 Vdiv div_source 0 pulse(0 {vdd} $div_delay $cmp_edge $cmp_edge $(awk -v p="$div_period" -v e=$cmp_edge 'BEGIN { printf "%.5e", p / 2 - e }') $div_period)
@@ -536,7 +589,7 @@ Vhalf half_source 0 {vdd/2}
 Rhalf half_source vref 1k
 xcomparator ref div swap run reset strobe faster ibias vref vdd 0 period_comparator
 xsync faster faster_load vdrv bench_inv fins=1
-.tran 1p $cmp_stop 0 5p uic
+.tran 1p $cmp_stop 0 $1 uic
 .control
 run
 set wr_singlescale
@@ -545,8 +598,17 @@ wrdata ${deck%.sp}.txt v(faster) v(xcomparator.latchp) v(xcomparator.latchm)
 .endc
 .end
 DECK
-        } > "$deck"
-        spice "$deck"
+        }
+        # the comparator bench's maximum steps and charge tolerances, the first that runs to the end
+        : > "${deck%.sp}.attempt.log"
+        for setting in $cmp_attempts; do
+            comparator_deck "${setting%:*}" "${setting#*:}" > "$deck"
+            if (spice "$deck") 2>> "${deck%.sp}.attempt.log"; then
+                break
+            fi
+            echo "$deck: stopped with a maximum step and chgtol of $setting" >&2
+            [ "$setting" != "${cmp_attempts##* }" ] || { cat "${deck%.sp}.attempt.log" >&2; exit 1; }
+        done
         wave=${deck%.sp}.txt
         "$VMEAS" until "$wave" "$cmp_stop" > /dev/null
         from=$(awk -v t="$strobe_time" 'BEGIN { printf "%.5e", t - 0.3e-9 }')
