@@ -454,10 +454,10 @@ restart_runs=$(for ratio in $restart_ratios; do echo "$ratio 0"; done
     awk '!/^#/ && NF && $2 > 0 && !seen[$2]++ { print $1, $2 }' "$ROOT/benches/preset_table.txt")
 [ "$(echo "$restart_runs" | wc -l)" -gt "$(echo $restart_ratios | wc -w)" ] ||
     { echo "error: no trial preset in benches/preset_table.txt" >&2; exit 1; }
-top_preset=$(echo "$restart_runs" | awk '$2 > top { top = $2 } END { print top + 0 }')
 period=$(awk -v f=$divider_hz 'BEGIN { printf "%.6g", 1 / f }')
 release=$(awk -v f=$divider_hz 'BEGIN { printf "%.6g", 6.3 / f }')
-divider_stop=$(awk -v f=$divider_hz -v p="$top_preset" 'BEGIN { printf "%.6g", (24.3 + 2 * p) / f }')
+# each run ends 11 cycles after the first output edge that its preset should give
+divider_stop_of() { awk -v f=$divider_hz -v p="$1" 'BEGIN { printf "%.6g", (24.3 + 2 * p) / f }'; }
 {
     echo "divider restart"
     deck_head
@@ -490,7 +490,7 @@ DECK
         read -r b2 b1 b0 <<< "$(bits_of "$preset" 3)"
         for bit in 2 1 0; do eval "echo \"alter Vpreset$bit dc=\$b$bit\""; done
         # The dynamic nodes make the operating point unsolvable at the fast corner; restart sets the state.
-        echo "tran 2p $divider_stop 0 2p uic"
+        echo "tran 2p $(divider_stop_of "$preset") 0 2p uic"
         echo "wrdata restart_${ratio}_$preset.txt v(ck) v(div) v(restart)"
         echo "destroy all"
     done <<< "$restart_runs"
@@ -503,7 +503,7 @@ restart_pairs=""
 delays=""
 while read -r ratio preset; do
     wave=restart_${ratio}_$preset.txt
-    "$VMEAS" until "$wave" "$divider_stop" > /dev/null
+    "$VMEAS" until "$wave" "$(divider_stop_of "$preset")" > /dev/null
     released=$("$VMEAS" edges "$wave" 'v(restart)' --falling | head -n 1)
     first=$("$VMEAS" edges "$wave" 'v(div)' --from "$released" | head -n 1)
     [ -n "$released" ] && [ -n "$first" ] || { echo "error: no divider edge after the restart at ratio $ratio, preset $preset" >&2; exit 1; }

@@ -11,18 +11,20 @@ noise_period=$(awk 'BEGIN { printf "%.6g", 1 / 6e9 }')
 noise_step=$(awk -v p="$noise_period" 'BEGIN { printf "%.4g", p / 200 }')
 
 # Kicks: 24 of 1.5 fC at phases a 24th apart, then 4 of 3 fC at the phases of kicks 0, 6, 12 and 18
-# for the linearity check. Each kick has 4 cycles to itself; the ring settles within one.
+# for the linearity check. Each kick has 3 cycles to itself, and the ring settles within one. The
+# repeats start one cycle later, so that kick 23, late in its cycle, still has two cycles before the
+# next one.
 kick_current=0.5e-3
 kick_first=2e-9
-kick_slot=$(awk -v p="$noise_period" 'BEGIN { printf "%.6g", 4 * p }')
+kick_slot=$(awk -v p="$noise_period" 'BEGIN { printf "%.6g", 3 * p }')
 kick_times=$(awk -v t0="$kick_first" -v s="$kick_slot" -v p="$noise_period" -v i="$kick_current" 'BEGIN {
     for (k = 0; k < 28; k++) {
         j = (k < 24) ? k : 6 * (k - 24)
         scale = (k < 24) ? 1 : 2
-        printf "%.6e %.6e %.4g\n", t0 + k * s + j / 24 * p, scale * i * 3e-12, scale * i
+        printf "%.6e %.6e %.4g\n", t0 + k * s + (k >= 24) * p + j / 24 * p, scale * i * 3e-12, scale * i
     }
 }')
-kick_stop=$(awk -v t0="$kick_first" -v s="$kick_slot" 'BEGIN { printf "%.6g", t0 + 28 * s + 0.1e-9 }')
+kick_stop=$(awk -v t0="$kick_first" -v s="$kick_slot" -v p="$noise_period" 'BEGIN { printf "%.6g", t0 + 28 * s + p + 0.1e-9 }')
 
 # one current pulse of 1 ps rise, 2 ps top and 1 ps fall a kick, centred on its time; the reference run
 # has the same corners at zero current, so both runs share their breakpoints
