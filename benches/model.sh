@@ -455,9 +455,9 @@ restart_runs=$(for ratio in $restart_ratios; do echo "$ratio 0"; done
 [ "$(echo "$restart_runs" | wc -l)" -gt "$(echo $restart_ratios | wc -w)" ] ||
     { echo "error: no trial preset in benches/preset_table.txt" >&2; exit 1; }
 period=$(awk -v f=$divider_hz 'BEGIN { printf "%.6g", 1 / f }')
-release=$(awk -v f=$divider_hz 'BEGIN { printf "%.6g", 6.3 / f }')
+release=$(awk -v f=$divider_hz 'BEGIN { printf "%.6g", 3.3 / f }')
 # each run ends 11 cycles after the first output edge that its preset should give
-divider_stop_of() { awk -v f=$divider_hz -v p="$1" 'BEGIN { printf "%.6g", (24.3 + 2 * p) / f }'; }
+divider_stop_of() { awk -v f=$divider_hz -v p="$1" 'BEGIN { printf "%.6g", (21.3 + 2 * p) / f }'; }
 {
     echo "divider restart"
     deck_head
@@ -544,13 +544,14 @@ cmp_period=4e-9
 cmp_first=1e-9
 cmp_step=0.1e-9
 cmp_edge=15e-12
-cmp_attempts="50p:1e-17 20p:1e-18 5p:1e-18"
+cmp_attempts="100p:1e-17 50p:1e-17 20p:1e-18 5p:1e-18"
 at_edge() { awk -v t0=$cmp_first -v p=$cmp_period -v s=$cmp_step -v k="$1" 'BEGIN { printf "%.5e", t0 + k * p + s }'; }
 reset_end=$(at_edge 2)
 run1_end=$(at_edge 7)
 run2_start=$(at_edge 8)
 strobe_time=$(at_edge 13)
-cmp_stop=$(at_edge 14)
+# the decision settles within 0.1 ns of the strobe and is read from 0.5 ns on
+cmp_stop=$(awk -v t="$strobe_time" 'BEGIN { printf "%.5e", t + 1e-9 }')
 level_after() {
     awk -v a="$1" -v b="$2" -v t="$3" -v e="${4:-$cmp_edge}" 'BEGIN { printf "pwl(0 %s %.5e %s %.5e %s)", a, t, a, t + e, b }'
 }
