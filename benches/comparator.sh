@@ -14,7 +14,7 @@ lead_small=50
 lead_large=85
 
 # maximum step and charge tolerance, the first that runs to the end
-attempts="50p:1e-17 20p:1e-18 5p:1e-18"
+attempts="100p:1e-17 50p:1e-17 20p:1e-18 5p:1e-18"
 sigma=0.015
 seeds=${SEEDS:-"1201 1202 1203 1204 1205 1206 1207 1208 1209 1210 1211 1212 1213 1214 1215 1216 1217 1218 1219 1220"}
 COMPARATOR_JOBS=${COMPARATOR_JOBS:-1}
@@ -33,6 +33,9 @@ seed_plan="0.99 $lead_large $restart_step 5,1.01 $lead_large -$restart_step 5"
 
 # reset, run 1, swap, run 2 and strobe per comparison, the divider running between runs and restarted
 # to its lead for each run, then the sources and each comparison's sample windows
+# The decision settles within 0.1 ns of the strobe, so it is read from 0.5 ns after it and the run
+# ends 1 ns after the last strobe. The power-up reset keeps its two cycles: with one, seed 1203 read
+# 16.9 mV at 0.99 in place of 23.6 mV at tt.
 timeline() {
     awk -v t0=$first_edge -v p=$period -v s=$step -v e=$edge -v out="$1" '
         function at(k) { return t0 + k * p + s }
@@ -57,7 +60,8 @@ timeline() {
             restart(k, k + $4, lead + $3 * d)
             k += $4
             level("run", at(k), 0); level("strobe", at(k), "{vdd}")
-            printf "%s %.5e %.5e %.5e %.5e\n", $0, at(k) - 0.3e-9, at(k) - 0.05e-9, at(k + 1) - 0.5e-9, at(k + 1) - 0.05e-9 > out
+            printf "%s %.5e %.5e %.5e %.5e\n", $0, at(k) - 0.3e-9, at(k) - 0.05e-9, at(k) + 0.5e-9, at(k) + 0.95e-9 > out
+            strobed = at(k)
             k += 1; n += 1
         }
         END {
@@ -67,7 +71,7 @@ timeline() {
             printf "Vrun run_source 0 pwl(0 0%s)\n", wave["run"]
             printf "Vswap swap_source 0 pwl(0 0%s)\n", wave["swap"]
             printf "Vstrobe strobe_source 0 pwl(0 0%s)\n", wave["strobe"]
-            printf "STOP %.5e\n", at(k)
+            printf "STOP %.5e\n", strobed + 1e-9
         }'
 }
 
@@ -132,7 +136,8 @@ DECK
 
 # With chgtol at 1e-16 one deck in about twenty still stopped at a clock edge, and a different step
 # sequence passed the same edge. Each deck therefore runs with the attempts in order until one reaches its
-# end. The first matched a 2 ps run within 0.1 mV of the latch input (seed 1203 at tt), and the others
+# end. The 50 ps attempt matched a 2 ps run within 0.1 mV of the latch input (seed 1203 at tt), and the
+# 100 ps one before it matched the 50 ps one within 0.005 mV there, for a sixth fewer steps; the others
 # are finer. A first attempt at 1e-16 takes a quarter fewer steps but stopped in one deck in four at tt
 # and in every nominal deck at ff, which costs more than it saves.
 attempt() {
