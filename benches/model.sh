@@ -44,10 +44,10 @@ logged() {
         { echo "error: no $name in $SIGNOFF_DIR/$log" >&2; exit 1; }
 }
 
-# control lines of a run to STOP at the maximum step STEP inside the "from to" windows read, and
-# at the step that the truncation error allows between them
-# ngspice takes the tran step as the maximum while nostepsizelimit is unset and a fiftieth of the run
-# while it is set, and reads it again at each resume.
+# the control lines of a run to STOP, at most STEP a step inside each "from to" window read from the
+# input and on the truncation error alone between the windows
+# While nostepsizelimit is set ngspice allows a fiftieth of the run as its largest step, and otherwise
+# the tran step; it reads the setting afresh at every resume.
 windowed_run() {
     sort -g | awk -v step="$1" -v stop="$2" '
         function segment(fine, until) {
