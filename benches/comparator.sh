@@ -14,7 +14,9 @@ lead_small=50
 lead_large=85
 
 # maximum step and charge tolerance, the first that runs to the end
+# At ff 10 of the 25 decks stopped at 100 ps and ran again at 50 ps, so that corner starts at 50 ps.
 attempts="100p:1e-17 50p:1e-17 20p:1e-18 5p:1e-18"
+[ "$SIGNOFF_CORNER" != ff ] || attempts=${attempts#100p:1e-17 }
 sigma=0.015
 seeds=${SEEDS:-"1201 1202 1203 1204 1205 1206 1207 1208 1209 1210 1211 1212 1213 1214 1215 1216 1217 1218 1219 1220"}
 COMPARATOR_JOBS=${COMPARATOR_JOBS:-1}
@@ -136,9 +138,9 @@ DECK
 
 # With chgtol at 1e-16 one deck in about twenty still stopped at a clock edge, and a different step
 # sequence passed the same edge. Each deck therefore runs with the attempts in order until one reaches its
-# end. The 50 ps attempt matched a 2 ps run within 0.1 mV of the latch input (seed 1203 at tt), and the
-# 100 ps one before it matched the 50 ps one within 0.005 mV there, for a sixth fewer steps; the others
-# are finer. A first attempt at 1e-16 takes a quarter fewer steps but stopped in one deck in four at tt
+# end. The 50 ps attempt matched a 2 ps run within 0.1 mV of the latch input (seed 1203 at tt). The
+# 100 ps one before it takes a sixth fewer steps and left every deck's latch inputs within 0.035 mV of
+# the 50 ps runs at tt and ss, cold included; the others are finer. A first attempt at 1e-16 takes a quarter fewer steps but stopped in one deck in four at tt
 # and in every nominal deck at ff, which costs more than it saves.
 attempt() {
     local deck=$1 setting max chg
