@@ -212,6 +212,7 @@ The integrator's share is the part that does not scale with the signal: its inpu
 | the model bench's oscillator runs, stepped on the truncation error alone up to 40% of each run and at their fixed step from there, stopped with "timestep too small" at the ring's input node at codes 2 and 8 at tt, and at code 31 with free steps up to 44% | the ideal current into the input diode leaves a high-impedance node, as at the bias nodes above | dropped; those runs keep their fixed step from the start |
 | oscillator runs of six periods of the slowest and at least 1.5 ns, against eight and 2.5 ns, moved the model's bandwidth at 3 GHz from 3.589 to 3.569 MHz, the control voltage at 3.75 GHz from 0.3776 to 0.3781 V and the largest search lead from 84.6 to 83.4 degrees at tt (model on the shorter runs' curves with every other fitted value of the clean-clone CI run of e9822ca) | the ring's input node takes a kick as the ring starts and drifts for more than 10 ns after it, so a frequency moves by up to 0.03% with where its window falls, and the gain at 3 GHz is the small difference of two levels' frequencies | dropped; the runs keep the bands bench's lengths |
 | the comparator bench at chgtol 3e-17 in place of 1e-17, at its 100 ps maximum step, took 18% fewer steps and Newton iterations on seed 1203 at tt and moved its latch input by 0.03 mV, but stopped with "timestep too small" in 2 of the 5 nominal decks at ff (`even` and `ratios`) | the same stepping across the comparator's femtofarad nodes as at 1e-16, less often | dropped; the bench's first attempt stays at 1e-17 |
+| the comparator bench's first attempt at a 100 ps maximum step stopped with "timestep too small" in 10 of its 25 decks at ff, each then running again at 50 ps, so the corner took 1113 CPU-s against 1004 before (tt and ss, cold included, ran every deck at 100 ps) | the fast devices' edges meet the larger step as at 1e-16 | the fast corner starts at 50 ps |
 
 ## Whole transistor loop
 
