@@ -219,7 +219,7 @@ Synthetic synthetic(double amplitude, const std::vector<double>& repeat_scale)
     for (int k = 0; k < 24 + static_cast<int>(repeat_scale.size()); k++) {
         int j = (k < 24) ? k : 6 + 12 * (k - 24);
         double scale = (k < 24) ? 1.0 : 2.0;
-        double time = first + k * 4 * period + (j + 0.3) / 24 * period;
+        double time = first + k * 3 * period + ((k >= 24) ? period : 0.0) + (j + 0.3) / 24 * period;
         s.kicks.push_back({time, scale * charge});
         double x = (time - 1e-9 - moved) / period;
         x -= std::floor(x);
