@@ -99,6 +99,9 @@ Each entry is a failure met while building the design, with its cause and the fi
 | on twenty seeds that the bench does not use (2201 to 2220, circuit of commit e326eef at 75 degrees, schematic) the margin at ff is 2.51 sigma (37.63 mV with a sigma of 14.98 at 0.99, -27.31 with 10.40 at 1.01), against 4.43 at tt, 5.18 at ss and 4.94 cold at ss, with no wrong decision | the same gain spread as on the bench's seeds at ff | the fifth attempt's repeated reference diode and tail (below); those seeds were not rerun on it |
 | 1 of 40 mismatch decisions wrong at ss, 0.665 V and -40 C after the changes above (bench run at ss, its cold set, seeds 1201 to 1220 at 75 degrees): seed 1218 read +14.2 mV at 0.99 as slower | the latch input has the right sign with a mean of 15.1 mV and a sigma of 2.2 mV there, so the latch's own offset at -40 C exceeds 14 mV for that seed | 16 single-fin instances a device in the latch's cross-coupled pairs, with 4-fin precharge (fifth attempt, below) |
 | at the ff, 0.665 V, 125 C crossing (`make crossings`, schematic) 3 of 40 mismatch decisions are wrong and the nominal bias is 21 ps; at ss, 0.665 V, 125 C with the low passives the bias is 13.3 ps | seeds 1209, 1215 and 1216 read +48.5 mV at 1.01 and -38.2 and -206.9 mV at 0.99; the circuit before these changes, run at the same crossing on those seeds, also got each of them wrong (+124.1, -511.6 and -226.1 mV) and read +5.6 mV at a ratio of 1.00 against +13.4 mV now, so the hot offset grew with the wider switches while the broken seeds came before them | open |
+| on the final circuit (commit e35b9f4) the ff, 0.665 V, 125 C crossing still gets 2 of 40 mismatch decisions wrong, with a latch-input sigma of 131 mV at 0.99 against about 3 mV at the other crossings (`make crossings`, schematic) | drawing mismatch on one group at a time (`make comparator-groups` at that crossing, seeds 1209, 1215 and 1216) puts all of it in the window chains: a window's halved output rose 1.35 ns into a clock-high phase, because its precharge node floats high through that phase and its pull-down stack leaks it away at 125 C, faster on seeds with a low threshold there | a weak keeper on each precharge node, gated by the halved output (one single-fin 40 nm rvt pmos from vdd to the precharge node in each window): the three seeds then read 47.6 and -11.0 mV with the group's sigma at 0.06 and 0.10 mV. Not merged, see the next row |
+| with the keeper, every device after it in the netlist draws a different offset for the same seed, and on those draws the ss set run cold gets seed 1220 wrong (+8.78 mV at 0.99 read as slower) and the ff margin is 3.67 sigma (bench runs at tt, ss and ff with the keeper, schematic: 0, 0 and 0 of 40 wrong warm, margins 6.07, 7.47 and 3.67, bias 1.59, 8.71 and 5.50 ps; cold 1 of 40, margin 4.60, bias 6.94 ps) | the keeper is not the cause: with its own draw left out, so that every other device keeps its offset, ss reads 0 of 40 wrong warm and cold with margins 6.88 and 7.16 and the cold bias falls from 7.58 to 6.94 ps. Twenty seeds at 0.99 cold leave 13.4 mV of mean latch input against the latch's own offset, so a new draw of twenty can lose a decision | open: the keeper waits for a larger cold signal at 0.99 or a smaller latch offset, so that both rows hold on any draw |
+| the nominal bias at ff, 0.665 V, 125 C is 27.8 ps (8.82 mV at a 50 degree lead, 18.02 mV at 85, ratio 1.00) and at ss, 0.665 V, 125 C with the low passives 17.6 ps | leakage: the same crossing at 25 C reads 1.07 and 3.98 mV. Cooling one group at a time by 100 K (the model's per-device temperature offset) reads 3.92 and 5.90 mV with the integrator cooled (its loads alone 4.91 and 13.33, its input pair alone 7.58 and 11.78), 6.41 and 16.04 with the steering switches cooled, 7.04 and 15.91 with the calibration cooled, and no change for the windows, pump exchange, source and sink or latch. Lvt in place of slvt in the output exchange and clear switches changed nothing. The integrator's gain falls at 125 C, so its summing nodes follow the output swing, which grows with the lead | open |
 | the bench's CPU, with the cold set at ss, was to come down by about a third through a first attempt at chgtol 1e-16 | that setting took 28% fewer steps on seed 1203 at tt and matched a 2 ps run within 0.2 mV, but stopped with "timestep too small" in 7 of 25 decks at tt, about 40% of those at ss and every nominal deck at ff, so the retries cost what it saved; 3e-16, a 100 ps maximum step and reltol 2e-3 stopped on the first deck tried, 1 kOhm in place of 100 Ohm before the clock drivers did not help, and KLU ran no faster | dropped; the bench keeps 50 ps and 1e-17 first |
 | with the repeated reference diode and tail and the larger cross-coupled pairs (fifth attempt), the ss margin moved from 6.90 to 6.89 sigma | at 1.01 the sigma rose from 1.91 to 1.95 mV against a mean of -13.44 mV, well inside the spread of a twenty-seed estimate (bench runs at tt, ss and ff, schematic, seeds 1201 to 1220 at 75 degrees, commit fba0111) | kept: 0 of 40 wrong and no nominal deck wrong at each corner, and 0 of 40 wrong cold at ss (seed 1218 reads +12.7 mV at 0.99, now faster). The margin went from 5.32 to 6.28 sigma at tt (23.01 mV with a sigma of 2.08 at 0.99, -22.08 mV with 3.51 at 1.01) and from 3.55 to 4.61 at ff (32.80 with 4.12, -27.16 with 5.89), the cold margin from 5.94 to 7.36 (15.04 with 1.64, -20.69 with 2.81), and the bias to 0.86, 6.82 and 4.13 ps (6.47 ps cold, from 5.86). At ff the sigma of half the difference of a seed's two results fell from 7.7 to 3.4 mV, so the pump current now varies by about a ninth seed to seed |
 | the preset table puts the band search's largest lead at 84.6 degrees, not 75, and the margin at ff falls with the lead | by hand on the circuit before the fifth attempt (commit e326eef, schematic) at 50 and 85 degrees: 0 of 40 wrong at tt, ss and ff, margins of 5.50, 6.99 and 3.09 sigma (ff: 37.88 mV with a sigma of 12.27 at 0.99, -26.58 with 6.83 at 1.01), bias 1.78, 8.17 and 5.96 ps, and cold at ss 1 of 40 wrong (seed 1218) with a margin of 5.75 | the bench runs its seeds at 85 degrees and its nominal cases at 50 and 85 |
