@@ -28,14 +28,18 @@ echo "ring load on vctrl: $varactor F" >&2
 # settling run: transistor pfd, pump, filter and bias around the fitted oscillator and divider
 curve=$(awk -v b="$band" '$1 == b && NR > 5 { printf "%s, %s, ", $2, $3 }' curve.txt | sed 's/, $//')
 # The run takes the oscillator's step around each reference edge, where the detector and pump switch,
-# over the release and over the cycles that the lock figures read, where v(ck) must show every
-# cycle; elsewhere the truncation error alone sets the step.
+# over the release and over the cycles that the lock figures read; elsewhere the truncation error alone
+# sets the step. The figures take the oscillator's frequency from its phase node, so no oscillator cycle
+# needs a step of its own, but the read cycles keep the fine step throughout: with the truncation error
+# setting the step between the edges, the static phase error settled 1.9 ps away, at -13.0 ps against
+# -14.9 ps at tt. The short first run keeps the fine step over 12 ns from the release, without which
+# the kit's devices stopped it at 64 ns at tt.
 settle_windows() {
     local ref_at=$1 stop=$2
     awk -v ref_at="$ref_at" -v stop="$stop" -v release="$RELEASE" -v cycles="$CYCLES" 'BEGIN {
         print 0, 2e-9
-        print release - 5e-9, release + 2e-9
-        print stop - (cycles + 1) * 4e-9 - 1e-9, stop
+        print release - 5e-9, release + 12e-9
+        if (stop > release + 12e-9) print stop - (cycles + 1) * 4e-9 - 1e-9, stop
         for (t = ref_at; t < stop; t += 4e-9) {
             print t - 300e-12, t + 600e-12
             print t + 2e-9 - 100e-12, t + 2e-9 + 250e-12
@@ -63,7 +67,6 @@ Bosc 0 count i = (time > $RELEASE) * pwl(v(vctrl), $curve)
 Ccount count 0 1
 Bdiv div_raw 0 v = {vdd} / 2 * (1 + tanh(20 * sin(2 * pi * (v(count) - $latency) / $ratio)))
 xdiv div_raw div vdrv bench_driver
-Bck ck 0 v = {vdd} / 2 * (1 + tanh(20 * sin(2 * pi * v(count))))
 Cvaractor vctrl 0 $varactor
 
 vref_source ref_source 0 pulse(0 {vdd} $ref_at 15p 15p 1.985n 4n)
@@ -74,6 +77,7 @@ Rgear gear 0level 1k
 Rhold hold 0level 1k
 Rbias_enable bias_enable 1level 1k
 .ic v(vctrl)=$vstart v(xfilter.c1_node)=$vstart v(count)=0
+.save v(ref_source) v(ref) v(div) v(count) v(vctrl) v(xfilter.c1_node)
 * Between the windows the filter's charge is held to a truncation tolerance of 1 against the default
 * 7: at 7 the phase error moved by up to 1.3 ps over the first 200 ns at tt, at 1 by 0.5 ps.
 .option trtol=1
@@ -81,7 +85,7 @@ Rbias_enable bias_enable 1level 1k
 $(settle_windows "$ref_at" "$stop" | stepped_run "$step" "$stop")
 set wr_singlescale
 set wr_vecnames
-wrdata $name.txt v(ref_source) v(ref) v(div) v(ck) v(vctrl) v(xfilter.c1_node)
+wrdata $name.txt v(ref_source) v(ref) v(div) v(count) v(vctrl) v(xfilter.c1_node)
 .endc
 .end
 DECK
@@ -96,7 +100,7 @@ stop=$(awk -v f="$first_ref" -v n="$SETTLE_CYCLES" 'BEGIN { printf "%.9g", f + n
 settle_deck "$ref_at" "$(add "$first_ref" -1e-9)" "$stop" settle
 
 window_from=$(awk -v s="$stop" -v n="$CYCLES" 'BEGIN { printf "%.9g", s - n * 4e-9 - 1e-9 }')
-"$VMEAS" phase settle.txt 'v(ref)' 'v(div)' 'v(ck)' --cycles "$CYCLES" --ratio "$ratio" > settle_phase.txt
+"$VMEAS" phase settle.txt 'v(ref)' 'v(div)' 'v(count)' --osc-count --cycles "$CYCLES" --ratio "$ratio" > settle_phase.txt
 awk '$1 == "frequency_error_ppm" { v = $3; print "frequency_offset_ppm = " v; if (v < 0) v = -v; print "frequency_error_ppm = " v }
      $1 == "phase_wander_ps" || $1 == "phase_mean_ps" { print }' settle_phase.txt
 paste <("$VMEAS" edges settle.txt 'v(ref)' --from "$(add "$first_ref" -1e-10)") \
@@ -141,7 +145,8 @@ grep -E '^model_error_pct = [0-9.]+$' model_compare.txt ||
     { echo "error: no model_error_pct in $SIGNOFF_DIR/model_compare.txt" >&2; exit 1; }
 
 # ten reference cycles of the whole transistor deck, started in lock
-placed_lock lock "$LOCK_ERROR" "$LOCK_CYCLES"
+held_lock lock "$LOCK_ERROR" "$LOCK_CYCLES"
+echo "filter fixture: C1 held at $c1_preset V for $fixture_current A through the fixture" >&2
 
 "$VMEAS" phase lock.txt 'v(ref)' 'v(xdut.div)' 'v(xdut.ck)' --cycles "$((LOCK_CYCLES - 1))" --ratio "$ratio" |
     awk '$1 == "count_errors" { print }'

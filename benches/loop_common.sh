@@ -5,9 +5,11 @@ FREF=250e6
 PHASE_ERROR=${PHASE_ERROR:-30e-12}
 RAMP=1e-9
 # The whole deck settles within 0.01% only about 60 ns after a cold power-up (the varactors take their
-# charge from the control node as the ring starts, through the filter's own pole), so both loop runs
-# release the divider at 61 ns.
+# charge from the control node as the ring starts, through the filter's own pole), so the runs from the
+# supply ramp release the divider at 61 ns. The lock run starts from its operating point with the filter
+# held by a fixture (held_lock) and releases at 10 ns.
 RELEASE=61e-9
+LOCK_RELEASE=10e-9
 DUTY_CODE=64
 
 ratio=$(awk -v f="$FOUT" -v r="$FREF" 'BEGIN { n = f / r; if (n != int(n) || n < 12 || n > 24) exit 1; print n }') ||
@@ -241,23 +243,18 @@ place_reference() {
         t = d - e - w - 7.5e-12; while (t > 4e-9) t -= 4e-9; printf "%.9g %.9g\n", t, d - e }'
 }
 
-# the whole transistor deck, from the supply ramp, with the filter preset to the given voltage
-# With a sixth argument, a phase error, the run places its own reference (placed_control), ends the
-# given stop's time after the first compared edge, and sets first_ref and placed_stop.
-lock_deck() {
-    local ref_at=$1 enable_at=$2 stop=$3 name=$4 preset=$5 placed=${6:-}
-    {
-        echo "whole transistor loop at $FOUT Hz, band $band"
-        common
-        cat <<DECK
-vdd vdd 0 pwl(0 0 $RAMP {vdd})
+# the whole deck's instances and fixed inputs: the reference from ref_at, the detector enabled at
+# enable_at and the divider released at the given time
+whole_deck() {
+    local ref_at=$1 enable_at=$2 release=$3
+    cat <<DECK
 xdut ref n4 n3 n2 n1 n0 restart preset2 preset1 preset0 band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 gear hold
 + bias_enable pfd_enable swap run cmp_reset strobe dcc_enable d6 d5 d4 d3 d2 d1 d0 spine wide faster duty_high vdd 0 vesband
 .include $ROOT/circuits/vesband.sp
 Cspine spine 0 50f
 vref_source ref_source 0 pulse(0 {vdd} $ref_at 15p 15p 1.985n 4n)
 xref ref_source ref vdrv bench_driver
-$(step_input restart 1 "$RELEASE")
+$(step_input restart 1 "$release")
 vpfd_enable_source pfd_enable_source 0 pulse(0 {vdd} $enable_at 15p 15p 1 2)
 xpfd_enable pfd_enable_source pfd_enable vdrv bench_driver
 $(bits "$band" 5 band)
@@ -273,12 +270,31 @@ Rrun run 0level 1k
 Rcmp_reset cmp_reset 1level 1k
 Rstrobe strobe 0level 1k
 Rdcc_enable dcc_enable 1level 1k
-.ic v(xdut.vctrl)=$preset v(xdut.xfilter.c1_node)=$preset
-+ v(xdut.xvco.ring0)=0 v(xdut.xvco.ring1)={vdd} v(xdut.xvco.ring2)=0
+DECK
+}
+
+# charge on the filter's two capacitors in pC
+charge_probe() {
+    cat <<DECK
 * charge on the filter's two capacitors in pC, the loop filter's values
 Bcharge charge 0 v = 1e12 * ({$(filter_value C1)*cap_scale} * v(xdut.xfilter.c1_node) + {$(filter_value C2)*cap_scale} * v(xdut.vctrl))
+DECK
+}
+
+# the whole transistor deck, from the supply ramp, with the filter preset to the given voltage
+lock_deck() {
+    local ref_at=$1 enable_at=$2 stop=$3 name=$4 preset=$5
+    {
+        echo "whole transistor loop at $FOUT Hz, band $band"
+        common
+        cat <<DECK
+vdd vdd 0 pwl(0 0 $RAMP {vdd})
+$(whole_deck "$ref_at" "$enable_at" "$RELEASE")
+.ic v(xdut.vctrl)=$preset v(xdut.xfilter.c1_node)=$preset
++ v(xdut.xvco.ring0)=0 v(xdut.xvco.ring1)={vdd} v(xdut.xvco.ring2)=0
+$(charge_probe)
 .control
-$(if [ -n "$placed" ]; then placed_control "$placed" "$stop"; else echo "tran $step $stop 0 $step uic"; fi)
+tran $step $stop 0 $step uic
 set wr_singlescale
 set wr_vecnames
 wrdata $name.txt v(ref_source) v(ref) v(xdut.div) v(xdut.ck) v(charge) i(vdd) v(xdut.xfilter.c1_node)
@@ -287,32 +303,139 @@ wrdata $name.txt v(ref_source) v(ref) v(xdut.div) v(xdut.ck) v(charge) i(vdd) v(
 DECK
     } > "$name.sp"
     spice "$name.sp"
-    if [ -n "$placed" ]; then
-        read -r first_ref placed_stop < <(awk '$1 == "placed" && NF == 3 { print $2, $3 }' "$name.log")
-        [ -n "${placed_stop:-}" ] || { echo "error: $name.sp placed no reference, see $SIGNOFF_DIR/$name.log" >&2; exit 1; }
-        awk -v f="$first_ref" -v h="$(add "$RELEASE" 7.1e-9)" 'BEGIN { exit !(f > h + 1e-9 && f < h + 5e-9) }' ||
-            { echo "error: $name.sp placed its first compared edge at $first_ref s, not 1 to 5 ns after its stop" >&2; exit 1; }
-        stop=$placed_stop
-    fi
     "$VMEAS" until "$name.txt" "$stop"
 }
 
-# The reference from 2 ns is low from 68 to 70 ns. The run stops there, after the second divider edge
-# from the release, and measures the first two edges and the reference driver's delay. The reference's
-# next edge is moved to lead the third divider edge, extrapolated from the first two, by the given
-# error, the pfd is enabled 1 ns before that edge, and the run ends the given time after it. This
-# replaces a separate run that found the first divider edge, whose reference ran at the placed phase
-# from the start.
-placed_control() {
-    local error=$1 after=$2
-    local hold=$(add "$RELEASE" 7.1e-9) from=$(add "$RELEASE" -4e-9)
-    cat <<CONTROL
+# the bias block's comparator loop, clocked by the reference until it has settled: its four slow nodes
+# as ".ic" lines for the whole deck
+# The switched-capacitor loop has no dc operating point of its own and takes about 40 ns to settle from
+# one, which would move the supply current through the first lock cycles.
+bias_settle() {
+    local node
+    {
+        echo "bias block settling"
+        common
+        cat <<DECK
+vdd vdd 0 {vdd}
+Rbias_enable bias_enable 1level 1k
+vref_source ref_source 0 pulse(0 {vdd} 2e-9 15p 15p 1.985n 4n)
+xref ref_source ref vdrv bench_driver
+xbias bias_enable ref ibias_cp ibias_vco ibias_cmp ibias_dcc vref vdd 0 bias
+Ncp_in ibias_cp ibias_cp 0 0 nmos_lvt l=40n nfin=35 asej={35*fin_area} adej={35*fin_area} psej={35*fin_edge} pdej={35*fin_edge}
+Nvco_in ibias_vco ibias_vco 0 0 nmos_lvt l=40n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge}
+Ncmp_in ibias_cmp ibias_cmp 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
+Ndcc_in ibias_dcc ibias_dcc 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
+.save v(xbias.cmp_node) v(xbias.cmp_gate) v(xbias.cmp_filter1) v(xbias.cmp_filtered)
+.tran 10p 160n 0 10p
+.control
+run
+$(for node in cmp_node cmp_gate cmp_filter1 cmp_filtered; do
+    echo "meas tran $node avg v(xbias.$node) from=152n to=160n"
+done)
+.endc
+.end
+DECK
+    } > bias_settle.sp
+    spice bias_settle.sp
+    for node in cmp_node cmp_gate cmp_filter1 cmp_filtered; do
+        awk -v n="$node" '$1 == n && $2 == "=" { v = $3 } END { if (v == "") exit 1; printf "+ v(xdut.xbias.%s)=%s\n", n, v }' \
+            bias_settle.log || { echo "error: no $node in bias_settle.log" >&2; exit 1; }
+    done
+}
+
+# the ring alone on the bias block's current at the preset, until its bias mirror has settled: its two
+# mirror nodes as ".ic" lines for the whole deck
+# Each mirror diode drives the gates of 4950 fins, whose gate current changes once the ring runs,
+# so the nodes drift for about 20 ns from the operating point of a stopped ring.
+vco_settle() {
+    {
+        echo "oscillator bias at code $band"
+        common
+        cat <<DECK
+vdd vdd 0 {vdd}
+vctrl vctrl 0 $vstart
+ibias vdd ibias $ring_bias
+xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias vdd 0 vco
+$(ring_load)
+$(bits "$band" 5 band)
+* spice_op picks the operating point's solver set-up
+.option noopiter gminsteps=20
+.ic v(xvco.ring0)=0 v(xvco.ring1)={vdd} v(xvco.ring2)=0
+.save v(ibias) v(xvco.pbias)
+.tran $step 30n 0 $step
+.control
+run
+meas tran ibias_vco avg v(ibias) from=26n to=30n
+meas tran pbias avg v(xvco.pbias) from=26n to=30n
+.endc
+.end
+DECK
+    } > vco_settle.sp
+    spice_op vco_settle.sp
+    awk '$2 == "=" && $1 == "ibias_vco" { i = $3 } $2 == "=" && $1 == "pbias" { p = $3 }
+        END { if (i == "" || p == "") exit 1; printf "+ v(xdut.ibias_vco)=%s v(xdut.xvco.pbias)=%s\n", i, p }' vco_settle.log ||
+        { echo "error: no bias nodes in vco_settle.log" >&2; exit 1; }
+}
+
+# The lock run starts from the whole deck's operating point, with the bias block's comparator loop and
+# the ring's bias mirror preset from their own settled runs. A bench fixture holds C1 through a switch
+# and vctrl through 500 Ohm, which leaves the ring's ripple on vctrl, so the varactors' start-up charge
+# comes from the fixture. At 5 ns the C1 hold moves up by the ring's dc current through the fixture
+# times the filter's resistor, so that vctrl stays at its preset once the fixture opens, 1 ns before
+# the release. An ideal switch on vctrl moved it by 3 mV as it opened, by the ripple at that instant. The run stops after the second divider edge from the release and measures the
+# first two edges and the reference driver's delay. The reference's next edge is moved to lead the
+# third divider edge, extrapolated from the first two, by the given error, the pfd is enabled 1 ns
+# before that edge, and the run ends the given cycles after it. Sets preset, c1_preset,
+# fixture_current, first_ref and stop.
+held_lock() {
+    local name=$1 error=$2 cycles=$3
+    local measure_at=5e-9 open_at=$(add "$LOCK_RELEASE" -1e-9)
+    local hold=$(add "$LOCK_RELEASE" 7.1e-9) from=$(add "$LOCK_RELEASE" -4e-9)
+    local after=$(awk -v n="$cycles" 'BEGIN { printf "%.9g", n * 4e-9 + 0.5e-9 }')
+    local settled
+    settled=$(bias_settle)
+    settled+=$'\n'$(vco_settle)
+    {
+        echo "whole transistor loop at $FOUT Hz, band $band, from its operating point"
+        common
+        cat <<DECK
+vdd vdd 0 {vdd}
+$(whole_deck 2e-9 1 "$LOCK_RELEASE")
+
+* filter preset fixture
+vc1_hold c1_hold 0 $vstart
+vvctrl_hold vctrl_hold 0 $vstart
+vfixture fixture_on 0 pwl(0 {vdd} $open_at {vdd} $(add "$open_at" 15e-12) 0)
+Sc1_hold xdut.xfilter.c1_node c1_hold fixture_on 0 fixture_switch
+Svctrl_hold xdut.vctrl vctrl_fixture fixture_on 0 fixture_switch
+Rvctrl_hold vctrl_fixture vctrl_hold 500
+.model fixture_switch sw vt={vdd/2} vh=0 ron=1 roff=1e12
+
+.ic v(xdut.xvco.ring0)=0 v(xdut.xvco.ring1)={vdd} v(xdut.xvco.ring2)=0
+$settled
+$(charge_probe)
+* spice_op picks the operating point's solver set-up
+.option noopiter gminsteps=20
+.save v(ref_source) v(ref) v(xdut.div) v(xdut.ck) v(charge) i(vdd) v(xdut.xfilter.c1_node) i(vvctrl_hold)
+.control
+stop when time > $measure_at
+tran $step $(add "$hold" "$(add "$after" 8e-9)") 0 $step
+delete all
+meas tran fixture avg i(vvctrl_hold) from=$(add "$measure_at" -1e-9) to=$measure_at
+let c1_hold = $vstart - (@r.xdut.xfilter.rzero[resistance] + 500) * fixture
+alter @vc1_hold[dc] = \$&c1_hold
+echo fixture \$&fixture \$&c1_hold
+stop when time > $open_at
+resume
+delete all
+meas tran fixture_left avg i(vvctrl_hold) from=$(add "$open_at" -1e-9) to=$open_at
+echo fixture_left \$&fixture_left
 stop when time > $hold
-tran $step $(add "$hold" "$(add "$after" 8e-9)") 0 $step uic
+resume
 delete all
 meas tran driver trig v(ref_source) val=$half rise=1 td=$from targ v(ref) val=$half rise=1 td=$from
-meas tran first_div when v(xdut.div)=$half rise=1 td=$RELEASE
-meas tran second_div when v(xdut.div)=$half rise=2 td=$RELEASE
+meas tran first_div when v(xdut.div)=$half rise=1 td=$LOCK_RELEASE
+meas tran second_div when v(xdut.div)=$half rise=2 td=$LOCK_RELEASE
 let compared = 2 * second_div - first_div - $error
 let ref_delay = compared - driver - 7.5e-12
 let enable_delay = compared - 1e-9
@@ -322,35 +445,26 @@ alter @vpfd_enable_source[pulse] = [ 0 $vdd \$&enable_delay 15p 15p 1 2 ]
 echo placed \$&compared \$&end
 stop when time > \$&end
 resume
-CONTROL
-}
+set wr_singlescale
+set wr_vecnames
+wrdata $name.txt v(ref_source) v(ref) v(xdut.div) v(xdut.ck) v(charge) i(vdd) v(xdut.xfilter.c1_node)
+.endc
+.end
+DECK
+    } > "$name.sp"
 
-# The ring's varactors take their charge from the control node as the ring starts, which pulls the
-# filter a few millivolts below its preset before the release. The short run shows by how much, and
-# the preset of the next run is raised by as much.
-compensated_preset() {
-    local file=$1
-    "$VMEAS" average "$file" 'v(xdut.xfilter.c1_node)' --from "$(add "$RELEASE" -2e-9)" --to "$(add "$RELEASE" -0.5e-9)" |
-        awk -v want="$vstart" '{ printf "%.9g", 2 * want - $3 }'
-}
-
-# a first short run of the whole deck finds the filter's preset, a second the first divider edge with
-# that preset; sets preset, ref_at and first_ref for a run with the given error at the first edge
-# The first run ends just after the window that compensated_preset reads.
-start_in_lock() {
-    local name=$1 error=$2
-    lock_deck 2e-9 1 "$(add "$RELEASE" -0.4e-9)" "${name}_start" "$vstart"
-    preset=$(compensated_preset "${name}_start.txt")
-    lock_deck 2e-9 1 "$(add "$RELEASE" 6e-9)" "${name}_preset" "$preset"
-    read -r ref_at first_ref < <(place_reference "${name}_preset.txt" "$error" 'v(xdut.div)')
-}
-
-# the short run for the preset, then one run that places its reference itself and runs the given
-# cycles from the first compared edge; sets preset, first_ref and stop
-placed_lock() {
-    local name=$1 error=$2 cycles=$3
-    lock_deck 2e-9 1 "$(add "$RELEASE" -0.4e-9)" "${name}_start" "$vstart"
-    preset=$(compensated_preset "${name}_start.txt")
-    lock_deck 2e-9 1 "$(awk -v n="$cycles" 'BEGIN { printf "%.9g", n * 4e-9 + 0.5e-9 }')" "$name" "$preset" "$error"
-    stop=$placed_stop
+    # A failed operating point shows only in the log, so a copy that stops at 10 ps picks the solver
+    # set-up before the whole run.
+    sed -e '/^\.control$/,/^\.endc$/c\.control\ntran '"$step"' 10e-12 0 '"$step"'\n.endc' "$name.sp" > "${name}_op.sp"
+    spice_op "${name}_op.sp"
+    sed -i "s/^\.option .*gminsteps=.*$/$(grep -E '^\.option .*gminsteps=' "${name}_op.sp")/" "$name.sp"
+    spice "$name.sp"
+    read -r fixture_current c1_preset < <(awk '$1 == "fixture" && NF == 3 { print $2, $3 }' "$name.log")
+    [ -n "${c1_preset:-}" ] || { echo "error: $name.sp moved no C1 hold, see $SIGNOFF_DIR/$name.log" >&2; exit 1; }
+    preset=$vstart
+    read -r first_ref stop < <(awk '$1 == "placed" && NF == 3 { print $2, $3 }' "$name.log")
+    [ -n "${stop:-}" ] || { echo "error: $name.sp placed no reference, see $SIGNOFF_DIR/$name.log" >&2; exit 1; }
+    awk -v f="$first_ref" -v h="$hold" 'BEGIN { exit !(f > h + 1e-9 && f < h + 5e-9) }' ||
+        { echo "error: $name.sp placed its first compared edge at $first_ref s, not 1 to 5 ns after its stop" >&2; exit 1; }
+    "$VMEAS" until "$name.txt" "$stop"
 }

@@ -204,6 +204,54 @@ void test_phase()
     throws([&] { phase(rising(ref), rising(stopped), rising(osc), 50, 24); }, "phase: a stopped divider fails");
 }
 
+// the oscillator's phase in cycles at the given frequency, half a cycle in at the first divider edge
+Signal count(double frequency, double until)
+{
+    Signal s;
+    for (double t = 0; t <= until; t += 10e-12) {
+        s.time.push_back(t);
+        s.value.push_back(frequency * (t - 1e-9 - 30e-12) + 0.5);
+    }
+    return s;
+}
+
+void test_phase_from_count()
+{
+    double tref = 4e-9;
+    double until = 1e-9 + 61 * tref;
+    Signal ref = clock(tref, 0.5, 1e-9, 60);
+    Signal div = clock(tref, 0.25, 1e-9 + 30e-12, 60);
+    Signal locked = count(24 / tref, until);
+    Phase p = phase_from_count(rising(ref), rising(div), locked.time, locked.value, 50, 24);
+    near(p.mean_ps, 30, 1e-6, "phase from count: div 30 ps late");
+    near(p.wander_ps, 0, 1e-6, "phase from count: no wander");
+    near(p.frequency_error_ppm, 0, 1e-3, "phase from count: no frequency error");
+    check(p.count_errors == 0, "phase from count: right count");
+
+    Signal fast = count(24 / tref * (1 + 100e-6), until);
+    near(phase_from_count(rising(ref), rising(div), fast.time, fast.value, 50, 24).frequency_error_ppm, 100, 1e-3,
+         "phase from count: oscillator 100 ppm fast");
+    Signal slow = count(24 / tref * (1 - 200e-6), until);
+    near(phase_from_count(rising(ref), rising(div), slow.time, slow.value, 50, 24).frequency_error_ppm, -200, 1e-3,
+         "phase from count: oscillator 200 ppm slow");
+
+    Signal count25 = count(25 / tref, until);
+    check(phase_from_count(rising(ref), rising(div), count25.time, count25.value, 50, 24).count_errors == 50,
+          "phase from count: wrong count found");
+    Signal count12 = count(12 / tref, until);
+    check(phase_from_count(rising(ref), rising(div), count12.time, count12.value, 50, 24).count_errors == 50,
+          "phase from count: half the count found");
+
+    Signal short_count = count(24 / tref, 1e-9 + 40 * tref);
+    throws([&] { phase_from_count(rising(ref), rising(div), short_count.time, short_count.value, 50, 24); },
+           "phase from count: a count short of the last divider edge fails");
+    Signal falling_count = count(-24 / tref, until);
+    throws([&] { phase_from_count(rising(ref), rising(div), falling_count.time, falling_count.value, 50, 24); },
+           "phase from count: a falling count fails");
+    throws([&] { phase_from_count(rising(ref), rising(div), locked.time, locked.value, 80, 24); },
+           "phase from count: too few cycles fails");
+}
+
 // a filter charge that steps once a cycle, 1 ns after each reference edge, by the given amounts, on a
 // steady drift of its own
 Signal staircase(double period, double first, const std::vector<double>& steps, double drift = 0)
@@ -437,6 +485,7 @@ int main()
     test_average_and_flatness();
     test_harmonic();
     test_phase();
+    test_phase_from_count();
     test_correction();
     test_cycle_charges();
     test_ramp_capacitance();

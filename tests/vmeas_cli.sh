@@ -19,6 +19,20 @@ expect() {
     fi
 }
 
+# one named figure of a command's output
+expect_figure() {
+    local name=$1 figure=$2 want=$3 tolerance=$4
+    shift 4
+    local got
+    got=$("$@" 2>/dev/null | awk -v f="$figure" '$1 == f && $2 == "=" { print $3 }')
+    if [ -n "$got" ] && awk -v g="$got" -v w="$want" -v t="$tolerance" 'BEGIN { d = g - w; exit !(d <= t && -d <= t) }'; then
+        passed=$((passed + 1))
+    else
+        failed=$((failed + 1))
+        echo "FAIL $name: got '$got', want $want"
+    fi
+}
+
 refuse() {
     local name=$1
     shift
@@ -46,6 +60,14 @@ refuse "a garbled table" "$vmeas" freq "$cases/garbled.txt" 'v(ck)'
 refuse "too few edges" "$vmeas" freq "$cases/clock.txt" 'v(ck)' --from 1.5e-9
 refuse "an unknown option" "$vmeas" freq "$cases/clock.txt" 'v(ck)' --form 1e-9
 refuse "bands without every code" "$vmeas" bands "$cases/bands_short.txt" --vdd 0.7
+count=("$vmeas" phase "$cases/loop_count.txt" 'v(ref)' 'v(div)' 'v(count)' --cycles 2 --ratio 24 --osc-count)
+expect_figure "frequency from a count 200 ppm fast" frequency_error_ppm 200 1e-6 "${count[@]}"
+expect_figure "phase from a count, divider 30 ps late" phase_mean_ps 30 1e-6 "${count[@]}"
+expect_figure "oscillator cycles from a count" count_errors 0 0 "${count[@]}"
+expect_figure "ratio 12 against a count of 24 a cycle" count_errors 2 0 "$vmeas" phase "$cases/loop_count.txt" 'v(ref)' 'v(div)' 'v(count)' --cycles 2 --ratio 12 --osc-count
+refuse "a count that does not rise" "$vmeas" phase "$cases/loop_count.txt" 'v(ref)' 'v(div)' 'v(ref)' --cycles 2 --ratio 24 --osc-count
+refuse "a missing count" "$vmeas" phase "$cases/loop_count.txt" 'v(ref)' 'v(div)' 'v(ck)' --cycles 2 --ratio 24 --osc-count
+refuse "a count without the cycles" "$vmeas" phase "$cases/loop_count.txt" 'v(ref)' 'v(div)' 'v(count)' --cycles 3 --ratio 24 --osc-count
 if "$vmeas" until "$cases/clock.txt" 3e-9 > /dev/null 2>&1; then passed=$((passed + 1)); else failed=$((failed + 1)); echo "FAIL a run that reached its end"; fi
 
 echo "$passed passed, $failed failed"

@@ -228,15 +228,19 @@ double flatness_percent(const std::vector<double>& x, const std::vector<double>&
     return 100.0 * worst;
 }
 
-Phase phase(const std::vector<double>& ref_rising, const std::vector<double>& div_rising,
-            const std::vector<double>& osc_rising, int cycles, int ratio)
+namespace {
+
+// the divider edge nearest each of the last cycles + 1 reference edges, with wander and mean phase
+Phase compared_edges(const std::vector<double>& ref_rising, const std::vector<double>& div_rising, int cycles,
+                     std::vector<double>& divs, double& ref_period)
 {
     if (cycles < 2 || static_cast<int>(ref_rising.size()) < cycles + 1)
         throw MeasureError("phase: fewer reference edges than cycles");
     std::vector<double> refs(ref_rising.end() - (cycles + 1), ref_rising.end());
-    double ref_period = (refs.back() - refs.front()) / cycles;
+    ref_period = (refs.back() - refs.front()) / cycles;
 
-    std::vector<double> divs, errors;
+    std::vector<double> errors;
+    divs.clear();
     for (double r : refs) {
         auto near = std::lower_bound(div_rising.begin(), div_rising.end(), r);
         double best = 1e300;
@@ -257,6 +261,17 @@ Phase phase(const std::vector<double>& ref_rising, const std::vector<double>& di
     for (double e : errors)
         sum += e;
     result.mean_ps = sum / errors.size() * 1e12;
+    return result;
+}
+
+}
+
+Phase phase(const std::vector<double>& ref_rising, const std::vector<double>& div_rising,
+            const std::vector<double>& osc_rising, int cycles, int ratio)
+{
+    std::vector<double> divs;
+    double ref_period = 0;
+    Phase result = compared_edges(ref_rising, div_rising, cycles, divs, ref_period);
 
     auto first = std::lower_bound(osc_rising.begin(), osc_rising.end(), divs.front());
     auto last = std::upper_bound(osc_rising.begin(), osc_rising.end(), divs.back());
@@ -267,6 +282,28 @@ Phase phase(const std::vector<double>& ref_rising, const std::vector<double>& di
 
     for (int count : counts(osc_rising, divs))
         if (count != ratio)
+            ++result.count_errors;
+    return result;
+}
+
+Phase phase_from_count(const std::vector<double>& ref_rising, const std::vector<double>& div_rising,
+                       const std::vector<double>& time, const std::vector<double>& count, int cycles, int ratio)
+{
+    std::vector<double> divs;
+    double ref_period = 0;
+    Phase result = compared_edges(ref_rising, div_rising, cycles, divs, ref_period);
+
+    std::vector<double> at;
+    for (double d : divs)
+        at.push_back(interpolate(time, count, d));
+    double osc = (at.back() - at.front()) / (divs.back() - divs.front());
+    if (!(osc > 0))
+        throw MeasureError("phase: the oscillator's count does not rise over the compared cycles");
+    result.frequency_error_ppm = (osc * ref_period / ratio - 1) * 1e6;
+
+    // an oscillator edge is a whole count, so a divider period holds the whole counts it spans
+    for (size_t k = 0; k + 1 < at.size(); ++k)
+        if (std::floor(at[k + 1]) - std::floor(at[k]) != ratio)
             ++result.count_errors;
     return result;
 }

@@ -45,6 +45,11 @@ struct Phase {
 Phase phase(const std::vector<double>& ref_rising, const std::vector<double>& div_rising,
             const std::vector<double>& osc_rising, int cycles, int ratio);
 
+// the same from the oscillator's phase in cycles (a count that rises by one each oscillator cycle)
+// instead of its edges
+Phase phase_from_count(const std::vector<double>& ref_rising, const std::vector<double>& div_rising,
+                       const std::vector<double>& time, const std::vector<double>& count, int cycles, int ratio);
+
 struct Correction {
     int checked;
     int sign_errors;

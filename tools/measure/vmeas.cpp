@@ -24,6 +24,7 @@ const char* usage =
     "  distance FILE A B        largest |A - --share * B| over --from .. --to\n"
     "  power FILE CURRENT       mean of -current * --vdd over --from .. --to, W\n"
     "  phase FILE REF DIV OSC   --cycles N --ratio N: wander, mean phase, frequency error, count errors\n"
+    "                           (--osc-count: OSC is the oscillator's phase in cycles, not its clock)\n"
     "  correction FILE REF DIV Q  --gain-sign S --min-error S: reference cycles checked, wrong-sign charge steps\n"
     "  cycles FILE I A B        --first T --period S --count N --open S --quiet S: per reference cycle the\n"
     "                           edge, the charge of I in fC and A - B in mV\n"
@@ -64,7 +65,7 @@ Options parse(int argc, char** argv)
     static const std::vector<std::string> valued = {"from", "to", "level", "vdd", "cycles", "ratio", "at", "target", "gain-sign",
                                                  "min-error", "first", "period", "count", "open", "quiet",
                                                  "up", "dn", "tolerance", "until", "slope", "share"};
-    static const std::vector<std::string> flags = {"falling", "from-falling", "to-falling"};
+    static const std::vector<std::string> flags = {"falling", "from-falling", "to-falling", "osc-count"};
     Options options;
     for (int i = 1; i < argc; ++i) {
         std::string word = argv[i];
@@ -263,10 +264,13 @@ int run(const Options& options)
     }
     if (command == "phase") {
         need(options, 5);
-        Phase result = phase(find_edges(wave, options.words[2], options, false),
-                             find_edges(wave, options.words[3], options, false),
-                             find_edges(wave, options.words[4], options, false),
-                             static_cast<int>(options.value("cycles")), static_cast<int>(options.value("ratio")));
+        auto ref = find_edges(wave, options.words[2], options, false);
+        auto div = find_edges(wave, options.words[3], options, false);
+        int cycles = static_cast<int>(options.value("cycles"));
+        int ratio = static_cast<int>(options.value("ratio"));
+        Phase result = options.flag("osc-count")
+                           ? phase_from_count(ref, div, wave.scale(), wave.column(options.words[4]), cycles, ratio)
+                           : phase(ref, div, find_edges(wave, options.words[4], options, false), cycles, ratio);
         print("phase_wander_ps", result.wander_ps);
         print("phase_mean_ps", result.mean_ps);
         print("frequency_error_ppm", result.frequency_error_ppm);

@@ -209,6 +209,10 @@ The integrator's share is the part that does not scale with the signal: its inpu
 | the settling run with free steps drifted the phase error by up to 1.3 ps over 200 ns and moved the model agreement from 7.87 to 4.89% | at the default `trtol` the filter capacitors' truncation error allows millivolts of wander on the control node | `.option trtol=1` in that deck (0.5 ps of drift, 7.81%) |
 | the search trial at 3 GHz, added beside the 6 GHz one, stopped with "timestep too small" at `xbias.mid` at ff and -40 C, 9.7 ns into the deck, at its 6.7 ps step (1/50 of a 3 GHz cycle), and again with `.option abstol=1e-10` | the bias block's start needs a finer step at that corner | a 5 ps step stopped at the same node 61 ns in, so a 3 GHz deck that stops that way runs again at the 6 GHz trial's 3.3 ps step; free steps before the release stopped at the same node at tt |
 | the two trials took 1000, 1104 and 1621 s at tt, ss and ff (the ff figure with the 3 GHz deck's rerun at the finer step) against about 750 aimed at | the 3 GHz deck runs the same 68 ns of bias start and hold before its trial as the 6 GHz one, and its step is held down by the divider's, latch's and bias's edges, not the ring's | not mended: starting the trials after 10 reference cycles instead of 16 left the control voltage 4.1 mV from VDD/2 in the first run's cycle at tt (against 2.0 mV), too close to the 5 mV row, and a 13 ps step stopped at `xbias.mid` |
+| the loop bench's settling run, with the truncation error setting the step between the edge windows over the 50 read cycles, settled its static phase error at -13.0 ps against -14.9 ps with the fine step throughout (tt), with one gap a cycle as with two | the gaps between the windows, not the oscillator's clock, set the figure | the read cycles keep the fine step; `trtol=0.3` moved the figure to -14.6 ps and `trtol=0.1` stopped the short first run with "timestep too small" at the release |
+| the short first settling run without the fine step over the last 51 cycles stopped with "timestep too small" at `xbias.mid` 3.3 ns after the release (tt) | the free step after the release window | the fine step runs to 12 ns after the release |
+| the whole deck with a free step before the release aborted at once after the first fine window (tt) | the kit's devices with a running ring | the lock run starts from its operating point and releases at 10 ns instead |
+| from its operating point, the whole deck with both filter nodes on ideal switches jumped 3 mV on vctrl as the switch opened, and then ran 900 ppm slow within 15 ns with vctrl held | the switch cut the ring's ripple current at one instant; the ring's bias mirror and the bias block's comparator loop start from the operating point of a stopped ring and an idle reference | vctrl through 500 Ohm, the C1 hold moved by the ring's dc current across the filter's resistor, and both slow blocks preset from their own settled runs |
 
 ## Whole transistor loop
 
