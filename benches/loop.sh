@@ -28,12 +28,11 @@ echo "ring load on vctrl: $varactor F" >&2
 # settling run: transistor pfd, pump, filter and bias around the fitted oscillator and divider
 curve=$(awk -v b="$band" '$1 == b && NR > 5 { printf "%s, %s, ", $2, $3 }' curve.txt | sed 's/, $//')
 # The run takes the oscillator's step around each reference edge, where the detector and pump switch,
-# over the release and over the cycles that the lock figures read; elsewhere the truncation error alone
-# sets the step. The figures take the oscillator's frequency from its phase node, so no oscillator cycle
-# needs a step of its own, but the read cycles keep the fine step throughout: with the truncation error
-# setting the step between the edges, the static phase error settled 1.9 ps away, at -13.0 ps against
-# -14.9 ps at tt. The short first run keeps the fine step over 12 ns from the release, without which
-# the kit's devices stopped it at 64 ns at tt.
+# over the release and over the 51 cycles that the figures read; elsewhere the truncation error alone
+# sets the step. The figures take the oscillator from its phase node, yet the read cycles keep the fine
+# step throughout: with free steps between the edges the static phase error settled at -13.0 ps
+# against -14.9 ps (tt). The short first run keeps the fine step to 12 ns after the release, since
+# with free steps from 2 ns after it the kit's devices stopped it at 64 ns (tt).
 settle_windows() {
     local ref_at=$1 stop=$2
     awk -v ref_at="$ref_at" -v stop="$stop" -v release="$RELEASE" -v cycles="$CYCLES" 'BEGIN {

@@ -453,10 +453,12 @@ wrdata $name.txt v(ref_source) v(ref) v(xdut.div) v(xdut.ck) v(charge) i(vdd) v(
 DECK
     } > "$name.sp"
 
-    # A failed operating point shows only in the log, so a copy that stops at 10 ps picks the solver
-    # set-up before the whole run.
-    sed -e '/^\.control$/,/^\.endc$/c\.control\ntran '"$step"' 10e-12 0 '"$step"'\n.endc' "$name.sp" > "${name}_op.sp"
-    spice_op "${name}_op.sp"
+    # A failed operating point shows only in the log, so a copy that stops at 100 ps picks the solver
+    # set-up before the whole run. Dynamic gmin stepping alone gave the only clean operating point at
+    # tt; spice_op's set-ups follow it.
+    sed -e '/^\.control$/,/^\.endc$/c\.control\ntran '"$step"' 100e-12 0 '"$step"'\n.endc' \
+        -e 's/^\.option .*gminsteps=.*$/.option noopiter gminsteps=1/' "$name.sp" > "${name}_op.sp"
+    (spice "${name}_op.sp") 2> "${name}_op.first.log" || spice_op "${name}_op.sp"
     sed -i "s/^\.option .*gminsteps=.*$/$(grep -E '^\.option .*gminsteps=' "${name}_op.sp")/" "$name.sp"
     spice "$name.sp"
     read -r fixture_current c1_preset < <(awk '$1 == "fixture" && NF == 3 { print $2, $3 }' "$name.log")
