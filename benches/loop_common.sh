@@ -282,8 +282,10 @@ DECK
 }
 
 # the whole transistor deck, from the supply ramp, with the filter preset to the given voltage
+# With a sixth argument, a phase error, the run places its own reference (placed_control), ends the
+# given stop's time after the first compared edge, and sets first_ref and placed_stop.
 lock_deck() {
-    local ref_at=$1 enable_at=$2 stop=$3 name=$4 preset=$5
+    local ref_at=$1 enable_at=$2 stop=$3 name=$4 preset=$5 placed=${6:-}
     {
         echo "whole transistor loop at $FOUT Hz, band $band"
         common
@@ -294,7 +296,7 @@ $(whole_deck "$ref_at" "$enable_at" "$RELEASE")
 + v(xdut.xvco.ring0)=0 v(xdut.xvco.ring1)={vdd} v(xdut.xvco.ring2)=0
 $(charge_probe)
 .control
-tran $step $stop 0 $step uic
+$(if [ -n "$placed" ]; then placed_control "$placed" "$stop"; else echo "tran $step $stop 0 $step uic"; fi)
 set wr_singlescale
 set wr_vecnames
 wrdata $name.txt v(ref_source) v(ref) v(xdut.div) v(xdut.ck) v(charge) i(vdd) v(xdut.xfilter.c1_node)
@@ -303,7 +305,62 @@ wrdata $name.txt v(ref_source) v(ref) v(xdut.div) v(xdut.ck) v(charge) i(vdd) v(
 DECK
     } > "$name.sp"
     spice "$name.sp"
+    if [ -n "$placed" ]; then
+        read -r first_ref placed_stop < <(awk '$1 == "placed" && NF == 3 { print $2, $3 }' "$name.log")
+        [ -n "${placed_stop:-}" ] || { echo "error: $name.sp placed no reference, see $SIGNOFF_DIR/$name.log" >&2; exit 1; }
+        awk -v f="$first_ref" -v h="$(add "$RELEASE" 7.1e-9)" 'BEGIN { exit !(f > h + 1e-9 && f < h + 5e-9) }' ||
+            { echo "error: $name.sp placed its first compared edge at $first_ref s, not 1 to 5 ns after its stop" >&2; exit 1; }
+        stop=$placed_stop
+    fi
     "$VMEAS" until "$name.txt" "$stop"
+}
+
+
+# The reference from 2 ns is low from 68 to 70 ns. The run stops there, after the second divider edge
+# from the release, and measures the first two edges and the reference driver's delay. The reference's
+# next edge is moved to lead the third divider edge, extrapolated from the first two, by the given
+# error, the pfd is enabled 1 ns before that edge, and the run ends the given time after it. This
+# replaces a separate run that found the first divider edge, whose reference ran at the placed phase
+# from the start.
+placed_control() {
+    local error=$1 after=$2
+    local hold=$(add "$RELEASE" 7.1e-9) from=$(add "$RELEASE" -4e-9)
+    cat <<CONTROL
+stop when time > $hold
+tran $step $(add "$hold" "$(add "$after" 8e-9)") 0 $step uic
+delete all
+meas tran driver trig v(ref_source) val=$half rise=1 td=$from targ v(ref) val=$half rise=1 td=$from
+meas tran first_div when v(xdut.div)=$half rise=1 td=$RELEASE
+meas tran second_div when v(xdut.div)=$half rise=2 td=$RELEASE
+let compared = 2 * second_div - first_div - $error
+let ref_delay = compared - driver - 7.5e-12
+let enable_delay = compared - 1e-9
+let end = compared + $after
+alter @vref_source[pulse] = [ 0 $vdd \$&ref_delay 15p 15p 1.985n 4n ]
+alter @vpfd_enable_source[pulse] = [ 0 $vdd \$&enable_delay 15p 15p 1 2 ]
+echo placed \$&compared \$&end
+stop when time > \$&end
+resume
+CONTROL
+}
+
+# The ring's varactors take their charge from the control node as the ring starts, which pulls the
+# filter a few millivolts below its preset before the release. The short run shows by how much, and
+# the preset of the next run is raised by as much.
+compensated_preset() {
+    local file=$1
+    "$VMEAS" average "$file" 'v(xdut.xfilter.c1_node)' --from "$(add "$RELEASE" -2e-9)" --to "$(add "$RELEASE" -0.5e-9)" |
+        awk -v want="$vstart" '{ printf "%.9g", 2 * want - $3 }'
+}
+
+# the short run for the preset, then one run that places its reference itself and runs the given
+# cycles from the first compared edge; sets preset, first_ref and stop
+placed_lock() {
+    local name=$1 error=$2 cycles=$3
+    lock_deck 2e-9 1 "$(add "$RELEASE" -0.4e-9)" "${name}_start" "$vstart"
+    preset=$(compensated_preset "${name}_start.txt")
+    lock_deck 2e-9 1 "$(awk -v n="$cycles" 'BEGIN { printf "%.9g", n * 4e-9 + 0.5e-9 }')" "$name" "$preset" "$error"
+    stop=$placed_stop
 }
 
 # the bias block's comparator loop, clocked by the reference until it has settled: its four slow nodes
@@ -386,7 +443,8 @@ DECK
 # first two edges and the reference driver's delay. The reference's next edge is moved to lead the
 # third divider edge, extrapolated from the first two, by the given error, the pfd is enabled 1 ns
 # before that edge, and the run ends the given cycles after it. Sets preset, c1_preset,
-# fixture_current, first_ref and stop.
+# fixture_current, first_ref and stop. Where the deck has no operating point (ff), the run falls back to
+# the preset run and the placed run from the supply ramp (placed_lock).
 held_lock() {
     local name=$1 error=$2 cycles=$3
     local measure_at=5e-9 open_at=$(add "$LOCK_RELEASE" -1e-9)
@@ -458,7 +516,13 @@ DECK
     # tt; spice_op's set-ups follow it.
     sed -e '/^\.control$/,/^\.endc$/c\.control\ntran '"$step"' 100e-12 0 '"$step"'\n.endc' \
         -e 's/^\.option .*gminsteps=.*$/.option noopiter gminsteps=1/' "$name.sp" > "${name}_op.sp"
-    (spice "${name}_op.sp") 2> "${name}_op.first.log" || spice_op "${name}_op.sp"
+    if ! (spice "${name}_op.sp") 2> "${name}_op.first.log" && ! (spice_op "${name}_op.sp") 2>> "${name}_op.first.log"; then
+        echo "$name: no operating point for the whole deck (see ${name}_op.first.log), so it starts from the supply ramp" >&2
+        placed_lock "$name" "$error" "$cycles"
+        c1_preset=$preset
+        fixture_current=none
+        return
+    fi
     sed -i "s/^\.option .*gminsteps=.*$/$(grep -E '^\.option .*gminsteps=' "${name}_op.sp")/" "$name.sp"
     spice "$name.sp"
     read -r fixture_current c1_preset < <(awk '$1 == "fixture" && NF == 3 { print $2, $3 }' "$name.log")

@@ -212,7 +212,9 @@ The integrator's share is the part that does not scale with the signal: its inpu
 | the loop bench's settling run, with the truncation error setting the step between the edge windows over the 50 read cycles, settled its static phase error at -13.0 ps against -14.9 ps with the fine step throughout (tt), with one gap a cycle as with two | the gaps between the windows, not the oscillator's clock, set the figure | the read cycles keep the fine step; `trtol=0.3` moved the figure to -14.6 ps and `trtol=0.1` stopped the short first run with "timestep too small" at the release |
 | the short first settling run without the fine step over the last 51 cycles stopped with "timestep too small" at `xbias.mid` 3.3 ns after the release (tt) | the free step after the release window | the fine step runs to 12 ns after the release |
 | the whole deck with a free step before the release aborted at once after the first fine window (tt) | the kit's devices with a running ring | the lock run starts from its operating point and releases at 10 ns instead |
-| from its operating point, the whole deck with both filter nodes on ideal switches jumped 3 mV on vctrl as the switch opened, and then ran 900 ppm slow within 15 ns with vctrl held | the switch cut the ring's ripple current at one instant; the ring's bias mirror and the bias block's comparator loop start from the operating point of a stopped ring and an idle reference | vctrl through 500 Ohm, the C1 hold moved by the ring's dc current across the filter's resistor, and both slow blocks preset from their own settled runs |
+| from its operating point, the whole deck with both filter nodes on ideal switches jumped 3 mV on vctrl as the switch opened, and ran 900 ppm slower within 15 ns with vctrl held (tt) | the switch cut the ring's ripple current at one instant; the ring's bias mirror, the bias block's comparator loop and the corrector's averaging nodes start from the operating point of a stopped ring and an idle reference | vctrl through 500 Ohm, the C1 hold moved by the ring's dc current across the filter's resistor, and the comparator loop and ring mirror preset from their own settled runs; the ring still slowed by about 800 ppm over the first 16 ns (tt), which is open |
+| the lock run's operating point with the comparator loop and ring mirror preset met "singular matrix" at the varactors' inner nodes under ngspice's default set-up, and failed under each of spice_op's set-ups at tt (source stepping, spice3 gmin stepping) | the first Newton pass and the stepping schemes meet the varactors' nearly floating inner nodes | dynamic gmin stepping without the first Newton pass (`noopiter gminsteps=1`), tried first on a copy of the deck that stops at 100 ps |
+| at ff the whole deck with the comparator loop and ring mirror preset found no operating point under any set-up (dynamic, true and spice3 gmin stepping, source stepping, KLU) | not found | the lock run falls back to the preset run and the placed run from the supply ramp at that corner |
 
 ## Whole transistor loop
 
