@@ -122,3 +122,28 @@ spice_op() {
     cat "${deck%.sp}.attempt.log" >&2
     exit 1
 }
+
+# control lines of a run to the given stop at the given maximum step inside the windows read as "from to"
+# lines, and at the step that the truncation error allows between them
+# ngspice takes the tran step as the maximum while nostepsizelimit is unset and a fiftieth of the run
+# while it is set, and reads it again at each resume, so the run stops at every window's edges.
+stepped_run() {
+    sort -g | awk -v step="$1" -v stop="$2" '
+        function segment(fine, until) {
+            print (fine ? "unset" : "set") " nostepsizelimit"
+            if (until < stop) print "stop when time > " until
+            print (started ? "resume" : "tran " step " " stop " uic")
+            print "delete all"
+            started = 1
+        }
+        function flush() {
+            if (from >= stop) return
+            if (from > now) segment(0, from)
+            segment(1, to)
+            now = to
+        }
+        NR == 1 { from = $1; to = $2; next }
+        $1 <= to { if ($2 > to) to = $2; next }
+        { flush(); from = $1; to = $2 }
+        END { if (NR) flush(); if (now < stop) segment(0, stop) }'
+}

@@ -21,31 +21,6 @@ half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 # seconds as a number for awk
 add() { awk -v a="$1" -v b="$2" 'BEGIN { printf "%.9g", a + b }'; }
 
-# control lines of a run to the given stop at the given maximum step inside the windows read as "from to"
-# lines, and at the step that the truncation error allows between them
-# ngspice takes the tran step as the maximum while nostepsizelimit is unset and a fiftieth of the run
-# while it is set, and reads it again at each resume, so the run stops at every window's edges.
-stepped_run() {
-    sort -g | awk -v step="$1" -v stop="$2" '
-        function segment(fine, until) {
-            print (fine ? "unset" : "set") " nostepsizelimit"
-            if (until < stop) print "stop when time > " until
-            print (started ? "resume" : "tran " step " " stop " uic")
-            print "delete all"
-            started = 1
-        }
-        function flush() {
-            if (from >= stop) return
-            if (from > now) segment(0, from)
-            segment(1, to)
-            now = to
-        }
-        NR == 1 { from = $1; to = $2; next }
-        $1 <= to { if ($2 > to) to = $2; next }
-        { flush(); from = $1; to = $2 }
-        END { if (NR) flush(); if (now < stop) segment(0, stop) }'
-}
-
 bits() {
     local value=$1 width=$2 prefix=$3 out="" bit
     for ((bit = width - 1; bit >= 0; bit--)); do
@@ -107,13 +82,11 @@ DECK
         { echo "error: no ring current from ring_current.log" >&2; exit 1; }
 }
 
-# the ring alone on that current, its next stages' inputs and the given control source
-ring_deck() {
-    local code=$1 control=$2 name=$3 saved=$4
-    {
-        echo "oscillator at code $code"
-        common
-        cat <<DECK
+# the ring on the bias block's current at the given code and control source, with its next stages'
+# inputs, kicked from a stopped state
+ring_netlist() {
+    local code=$1 control=$2
+    cat <<DECK
 vdd vdd 0 {vdd}
 vctrl vctrl 0 $control
 ibias vdd ibias $ring_bias
@@ -123,6 +96,17 @@ $(bits "$code" 5 band)
 * spice_op picks the operating point's solver set-up
 .option noopiter gminsteps=20
 .ic v(xvco.ring0)=0 v(xvco.ring1)={vdd} v(xvco.ring2)=0
+DECK
+}
+
+# the ring alone on that current, its next stages' inputs and the given control source
+ring_deck() {
+    local code=$1 control=$2 name=$3 saved=$4
+    {
+        echo "oscillator at code $code"
+        common
+        cat <<DECK
+$(ring_netlist "$code" "$control")
 .tran $step 4n 0 $step
 .control
 run
@@ -281,6 +265,17 @@ Bcharge charge 0 v = 1e12 * ({$(filter_value C1)*cap_scale} * v(xdut.xfilter.c1_
 DECK
 }
 
+# the whole deck's written vectors and the end of its control block
+lock_write() {
+    cat <<DECK
+set wr_singlescale
+set wr_vecnames
+wrdata $1.txt v(ref_source) v(ref) v(xdut.div) v(xdut.ck) v(charge) i(vdd) v(xdut.xfilter.c1_node)
+.endc
+.end
+DECK
+}
+
 # the whole transistor deck, from the supply ramp, with the filter preset to the given voltage
 # With a sixth argument, a phase error, the run places its own reference (placed_control), ends the
 # given stop's time after the first compared edge, and sets first_ref and placed_stop.
@@ -297,11 +292,7 @@ $(whole_deck "$ref_at" "$enable_at" "$RELEASE")
 $(charge_probe)
 .control
 $(if [ -n "$placed" ]; then placed_control "$placed" "$stop"; else echo "tran $step $stop 0 $step uic"; fi)
-set wr_singlescale
-set wr_vecnames
-wrdata $name.txt v(ref_source) v(ref) v(xdut.div) v(xdut.ck) v(charge) i(vdd) v(xdut.xfilter.c1_node)
-.endc
-.end
+$(lock_write "$name")
 DECK
     } > "$name.sp"
     spice "$name.sp"
@@ -316,6 +307,27 @@ DECK
 }
 
 
+# the reference's delay, the first two divider edges from the release, and the reference and the
+# detector's enable moved so that the next reference edge leads the third divider edge by the error;
+# the run then resumes to the given time after that edge
+placed_resume() {
+    local from=$1 release=$2 error=$3 after=$4
+    cat <<CONTROL
+meas tran driver trig v(ref_source) val=$half rise=1 td=$from targ v(ref) val=$half rise=1 td=$from
+meas tran first_div when v(xdut.div)=$half rise=1 td=$release
+meas tran second_div when v(xdut.div)=$half rise=2 td=$release
+let compared = 2 * second_div - first_div - $error
+let ref_delay = compared - driver - 7.5e-12
+let enable_delay = compared - 1e-9
+let end = compared + $after
+alter @vref_source[pulse] = [ 0 $vdd \$&ref_delay 15p 15p 1.985n 4n ]
+alter @vpfd_enable_source[pulse] = [ 0 $vdd \$&enable_delay 15p 15p 1 2 ]
+echo placed \$&compared \$&end
+stop when time > \$&end
+resume
+CONTROL
+}
+
 # The reference from 2 ns is low from 68 to 70 ns. The run stops there, after the second divider edge
 # from the release, and measures the first two edges and the reference driver's delay. The reference's
 # next edge is moved to lead the third divider edge, extrapolated from the first two, by the given
@@ -329,18 +341,7 @@ placed_control() {
 stop when time > $hold
 tran $step $(add "$hold" "$(add "$after" 8e-9)") 0 $step uic
 delete all
-meas tran driver trig v(ref_source) val=$half rise=1 td=$from targ v(ref) val=$half rise=1 td=$from
-meas tran first_div when v(xdut.div)=$half rise=1 td=$RELEASE
-meas tran second_div when v(xdut.div)=$half rise=2 td=$RELEASE
-let compared = 2 * second_div - first_div - $error
-let ref_delay = compared - driver - 7.5e-12
-let enable_delay = compared - 1e-9
-let end = compared + $after
-alter @vref_source[pulse] = [ 0 $vdd \$&ref_delay 15p 15p 1.985n 4n ]
-alter @vpfd_enable_source[pulse] = [ 0 $vdd \$&enable_delay 15p 15p 1 2 ]
-echo placed \$&compared \$&end
-stop when time > \$&end
-resume
+$(placed_resume "$from" "$RELEASE" "$error" "$after")
 CONTROL
 }
 
@@ -409,15 +410,7 @@ vco_settle() {
         echo "oscillator bias at code $band"
         common
         cat <<DECK
-vdd vdd 0 {vdd}
-vctrl vctrl 0 $vstart
-ibias vdd ibias $ring_bias
-xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias vdd 0 vco
-$(ring_load)
-$(bits "$band" 5 band)
-* spice_op picks the operating point's solver set-up
-.option noopiter gminsteps=20
-.ic v(xvco.ring0)=0 v(xvco.ring1)={vdd} v(xvco.ring2)=0
+$(ring_netlist "$band" "$vstart")
 .save v(ibias) v(xvco.pbias)
 .tran $step 30n 0 $step
 .control
@@ -491,23 +484,8 @@ echo fixture_left \$&fixture_left
 stop when time > $hold
 resume
 delete all
-meas tran driver trig v(ref_source) val=$half rise=1 td=$from targ v(ref) val=$half rise=1 td=$from
-meas tran first_div when v(xdut.div)=$half rise=1 td=$LOCK_RELEASE
-meas tran second_div when v(xdut.div)=$half rise=2 td=$LOCK_RELEASE
-let compared = 2 * second_div - first_div - $error
-let ref_delay = compared - driver - 7.5e-12
-let enable_delay = compared - 1e-9
-let end = compared + $after
-alter @vref_source[pulse] = [ 0 $vdd \$&ref_delay 15p 15p 1.985n 4n ]
-alter @vpfd_enable_source[pulse] = [ 0 $vdd \$&enable_delay 15p 15p 1 2 ]
-echo placed \$&compared \$&end
-stop when time > \$&end
-resume
-set wr_singlescale
-set wr_vecnames
-wrdata $name.txt v(ref_source) v(ref) v(xdut.div) v(xdut.ck) v(charge) i(vdd) v(xdut.xfilter.c1_node)
-.endc
-.end
+$(placed_resume "$from" "$LOCK_RELEASE" "$error" "$after")
+$(lock_write "$name")
 DECK
     } > "$name.sp"
 

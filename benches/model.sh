@@ -44,31 +44,6 @@ logged() {
         { echo "error: no $name in $SIGNOFF_DIR/$log" >&2; exit 1; }
 }
 
-# the control lines of a run to STOP, at most STEP a step inside each "from to" window read from the
-# input and on the truncation error alone between the windows
-# While nostepsizelimit is set ngspice allows a fiftieth of the run as its largest step, and otherwise
-# the tran step; it reads the setting afresh at every resume.
-windowed_run() {
-    sort -g | awk -v step="$1" -v stop="$2" '
-        function segment(fine, until) {
-            print (fine ? "unset" : "set") " nostepsizelimit"
-            if (until < stop) print "stop when time > " until
-            print (started ? "resume" : "tran " step " " stop " uic")
-            print "delete all"
-            started = 1
-        }
-        function close_window() {
-            if (from >= stop) return
-            if (from > now) segment(0, from)
-            segment(1, to)
-            now = to
-        }
-        NR == 1 { from = $1; to = $2; next }
-        $1 <= to { if ($2 > to) to = $2; next }
-        { close_window(); from = $1; to = $2 }
-        END { if (NR) close_window(); if (now < stop) segment(0, stop) }'
-}
-
 bits_of() {
     awk -v code="$1" -v width="$2" -v v="$vdd" 'BEGIN {
         for (k = width - 1; k >= 0; k--) printf "%s ", (int(code / 2 ^ k) % 2) * v
@@ -276,7 +251,7 @@ Vmeter vctrl force 0
 * bench.
 .option trtol=1
 .control
-$(zero_windows "$fine_until" | windowed_run 1p "$zero_stop")
+$(zero_windows "$fine_until" | stepped_run 1p "$zero_stop")
 set wr_singlescale
 set wr_vecnames
 wrdata zero.txt i(Vmeter) v(up) v(dn)

@@ -1,7 +1,6 @@
 BENCH=pfd
 CELLS="pfd cp"
 source "$(dirname "$0")/lib.sh"
-source "$ROOT/benches/loop_common.sh"
 
 period=4e-9
 first_edge=4e-9
