@@ -25,26 +25,32 @@ Every figure below comes from the transistor schematics in ngspice 45, with ever
 (no layout exists), or from the model where the row says so. On this kit no analog block is drawn, so
 `make wireload X=2`, which reruns every bench with corners at doubled wire loads into `doc/wireload.md`,
 stands in for layout. Limits are the specification's. The sign-off
-figures come from `signoff run signoff/vesband.toml` in `.ci/run` on a clean clone of commit e9822ca with an
-empty HOME, which ended SIGNOFF FAIL on one item: `lock_typical_frequency` read 0.056 ppm at tt, which the
-command took for a figure without its unit's prefix. The figure is right (the settling run ends within a
-tenth of a ppm), and the `loop` bench now names it as printed. Every other item of 58 was met, and both
-planted faults were caught. The bands, pump, detector and pfd rows equal those of the earlier CI runs to the
-last digit.
+figures come from `signoff run signoff/vesband.toml` in `.ci/run` on a clean clone of commit 18cdff1 with an
+empty HOME, which ended SIGNOFF PASS: every item of 58 was met and both planted faults were caught. The
+band, pump, detector, divider and duty rows equal those of the run of commit e9822ca to the digits shown and
+the comparator's differ by one step of the last digit at most, although their decks now run shorter idle
+stretches or steps set by window; the rows that moved are the loop's and the search trial's, whose runs now
+start differently (below).
 
 The `loop` bench runs the two runs that the specification allows in place of the whole transistor loop
-in CI. Both ramp the supply over 1 ns with the detector disabled and the filter preset, release the
-divider at 61 ns and enable the detector 1 ns before the first compared reference edge.
+in CI. Each enables the detector 1 ns before the first compared reference edge.
 
 - The settling run has the transistor pfd, cp, loop_filter and bias around an oscillator and a divider
   fitted at the corner: the chosen band's frequency against control voltage, measured on the ring with
   the bias block's current, the ring's load on the control node, and the divider's first edge after a
-  restart. It starts 30 ps from lock and runs 150 reference cycles. Its lock figures are taken over the
-  last 50. The model, fitted at the same corner by the model bench's measurements, runs the same step from
+  restart. It ramps the supply over 1 ns with the detector disabled and the filter preset, releases the
+  divider at 61 ns, starts 30 ps from lock and runs 150 reference cycles. Its lock figures are taken over
+  the last 50, with the oscillator's frequency and phase read from its phase node, so the run never draws
+  the 6 GHz clock. The model, fitted at the same corner by the model bench's measurements, runs the same step from
   the filter offsets that the run shows at its first compared edge, and the largest difference over the
   first 200 ns is the model's agreement.
-- The locked run is ten reference cycles of the whole transistor deck, started 20 ps from lock. The deck
-  stops after the divider's first two edges, extrapolates the third, moves the reference so that its next
+- The locked run is ten reference cycles of the whole transistor deck, started 20 ps from lock. It starts
+  from the deck's operating point, with the bias block's comparator loop and the ring's bias mirror preset
+  from two short runs of their own and the filter held at its preset by a bench fixture (a switch on C1,
+  a switch and 500 Ohm on the control node) that opens 1 ns before the divider's release at 10 ns. At ff
+  the whole deck has no operating point, and the run there falls back to a ramp of the supply, a short run
+  that measures how far the ring's start pulls the filter below its preset, and a release at 61 ns. The
+  deck stops after the divider's first two edges, extrapolates the third, moves the reference so that its next
   edge leads that one by 20 ps and resumes, so the placement and the ten cycles are one run. It counts
   oscillator cycles per divider period, checks that the filter's charge moves with the phase error in
   every cycle with 2 ps or more (less the drift that the deck shows in the cycle before the detector is
@@ -52,11 +58,11 @@ divider at 61 ns and enable the detector 1 ns before the first compared referenc
 
 | row | figure | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|---|
-| lock_typical_frequency | oscillator against 24 x reference, last 50 cycles | at most 100 ppm | 0.056 ppm | | | schematic, settling run |
-| lock_typical_wander | reference-to-divider phase, peak to peak, last 50 cycles | at most 10 ps | 0.35 ps | | | schematic, settling run |
-| lock_frequency | as lock_typical_frequency | at most 100 ppm | 0.056 | 16.3 | 0.37 | schematic, settling run |
-| lock_wander | as lock_typical_wander | at most 10 ps | 0.35 | 2.90 | 0.07 | schematic, settling run |
-| model_agreement | largest model-to-transistor difference over 200 ns, share of the 30 ps step | at most 20% | 4.89 | 5.10 | 4.76 | model and schematic, settling run |
+| lock_typical_frequency | oscillator against 24 x reference, last 50 cycles | at most 100 ppm | 0.11 ppm | | | schematic, settling run |
+| lock_typical_wander | reference-to-divider phase, peak to peak, last 50 cycles | at most 10 ps | 0.32 ps | | | schematic, settling run |
+| lock_frequency | as lock_typical_frequency | at most 100 ppm | 0.11 | 14.7 | 0.09 | schematic, settling run |
+| lock_wander | as lock_typical_wander | at most 10 ps | 0.32 | 2.90 | 0.07 | schematic, settling run |
+| model_agreement | largest model-to-transistor difference over 200 ns, share of the 30 ps step | at most 20% | 4.95 | 5.23 | 5.09 | model and schematic, settling run |
 | power | every analog block, locked at 6 GHz | at most 16 mW | 3.03 mW | (2.04) | (4.67) | schematic, locked run |
 | loop_count | oscillator cycles per divider period other than 24 | 0 | 0 | 0 | 0 | schematic, locked run |
 | loop_correction_sign | cycles whose charge moved against the error | 0 | 0 | 0 | 0 | schematic, locked run |
@@ -75,16 +81,16 @@ divider at 61 ns and enable the detector 1 ns before the first compared referenc
 | phase_margin | least phase margin, with the sampling delay | at least 55 deg | 61.4 | 62.0 | 58.9 | model |
 | jitter | integrated 1 to 125 MHz at 6 GHz, an estimate from simulated sensitivities and device noise | at most 4.5 ps rms | 3.20 | 2.60 | 3.41 | model, `model` |
 | search_trial_wrong | wrong decisions of the last trial at N = 12 (3 GHz band) and N = 24 (6 GHz band) | 0 | 0 | 0 | 0 | schematic, `search_trial` |
-| search_trial_vctrl_mv | control voltage from VDD/2, cycle averages, over the worse trial's two runs | at most 5 mV | 1.99 | 2.71 | 0.68 | schematic, `search_trial` |
-| search_trial_lead_n12 | lead of the halved divider output near a ratio of 1, N = 12 | 45 to 90 deg | 77.7 | 81.6 | 79.4 | schematic, `search_trial` |
-| search_trial_lead_n24 | as search_trial_lead_n12, N = 24 | 45 to 90 deg | 67.9 | 61.5 | 63.5 | schematic, `search_trial` |
+| search_trial_vctrl_mv | control voltage from VDD/2, cycle averages, over the worse trial's two runs | at most 5 mV | 1.40 | 1.08 | 0.68 | schematic, `search_trial` |
+| search_trial_lead_n12 | lead of the halved divider output near a ratio of 1, N = 12 | 45 to 90 deg | 74.0 | 74.2 | 79.4 | schematic, `search_trial` |
+| search_trial_lead_n24 | as search_trial_lead_n12, N = 24 | 45 to 90 deg | 63.5 | 61.0 | 63.5 | schematic, `search_trial` |
 | comparator_sign | wrong decisions at 0.99 and 1.01, 20 seeds of 15 mV threshold mismatch, 85 degree lead | 0 | 0 | 0 | 0 | schematic, `comparator` |
-| comparator_margin | latch input's mean over its seed-to-seed sigma, the worse ratio | at least 4 | 6.50 | 7.09 | 4.90 | schematic, `comparator` |
+| comparator_margin | latch input's mean over its seed-to-seed sigma, the worse ratio | at least 4 | 6.50 | 7.08 | 4.90 | schematic, `comparator` |
 | comparator_mismatch_sigma | threshold sigma drawn on every instance | at least 15 mV | 15 | 15 | 15 | schematic, `comparator` |
 | comparator_seeds | fixed seeds | at least 20 | 20 | 20 | 20 | schematic, `comparator` |
 | comparator_nominal_sign | nominal wrong decisions: leads 50 and 85 degrees, ratios 0.99, 1.01, 0.4 and 2.5 | 0 | 0 | 0 | 0 | schematic, `comparator` |
-| comparator_bias | nominal decision bias at a ratio of 1.00, leads 50 and 85 degrees | at most 10 ps | 0.95 | 7.91 | 4.98 | schematic, `comparator` |
-| comparator_cold_sign, _nominal_sign, _bias, _margin | as above, ss models at 0.665 V and -40 C | 0, 0, 10 ps, 4 | | 0, 0, 7.58, 7.25 | | schematic, `comparator` |
+| comparator_bias | nominal decision bias at a ratio of 1.00, leads 50 and 85 degrees | at most 10 ps | 0.96 | 7.91 | 4.98 | schematic, `comparator` |
+| comparator_cold_sign, _nominal_sign, _bias, _margin | as above, ss models at 0.665 V and -40 C | 0, 0, 10 ps, 4 | | 0, 0, 7.58, 7.24 | | schematic, `comparator` |
 | duty_error | spine duty from 50% at 6 GHz, input 40 to 60%, 10 seeds | at most 2% | 0.90 | 0.99 | 0.89 | schematic, `duty` |
 | duty_mismatch_sigma | threshold sigma drawn on every instance | at least 15 mV | 15 | 15 | 15 | schematic, `duty` |
 | duty_seeds | fixed seeds | at least 10 | 10 | 10 | 10 | schematic, `duty` |
@@ -112,11 +118,15 @@ divider at 61 ns and enable the detector 1 ns before the first compared referenc
 
 Power is a row at typical; the ss and ff figures in parentheses are printed by the same run. The settling
 run settles with a static phase error of -15.0, -25.6 and -6.7 ps (divider early) at tt, ss and ff. The
-search trial starts after 16 reference cycles of bias start and hold, where the logic waits 38, which saves
-40% of its CPU; in the runs that chose 16, on an earlier comparator, the control-voltage figure moved by
-under 0.1 mV at tt and ss against a start at 38 cycles, with the same decisions. Its trials run at period
-ratios of 0.957 to 0.988, where the lead reads 68.5 to 95.9 degrees; the lead rows are taken near a ratio of
-1 from the same edges. The stretch row static_phase_error misses at ss (16.6 ps against 15, code 0). The
+search trial starts from the deck's operating point, with the bias block's comparator reservoir held at
+VDD/2 through it (left free, the operating point takes that source with its current off), and releases the
+restart after 5 reference cycles, where the logic waits 38. Held for 7 cycles instead, the control-voltage
+figure moved from 1.40 to 1.43 mV at tt; at ss the 5-cycle run reads it about 0.18 mV low against a 9-cycle
+one, with the same decisions. At ff and -40 C the whole deck has no operating point, and the trial there ramps
+the supply and holds for 16 cycles as before. The lead near a ratio of 1 depends on the ring's phase at the
+release, which the start sets: over every phase it stays within 68.8 to 83.8 degrees at N = 12 and 61.3 to
+68.8 at N = 24 at tt. The trials run at period ratios of 0.957 to 0.988, where the lead reads 68.4 to 88.7
+degrees; the lead rows are taken near a ratio of 1 from the same edges. The stretch row static_phase_error misses at ss (16.6 ps against 15, code 0). The
 comparator decides every case right at every corner and in the cold set, with the latch input's mean at
 least 4.9 times its seed-to-seed sigma (`doc/design_failures.md`, period comparator, for the group table
 and the five attempts). The model's search sees leads of 50.2 to 84.6 degrees over the grid. The
@@ -195,33 +205,47 @@ run.
 ### CPU time
 
 Each bench prints `cpu_s`, its wall seconds, which equal its CPU seconds with one thread a run. The figures
-below are those of the clean-clone CI run of commit e9822ca, with eight benches at a time on eight cores. Its
-spec step took 3021 s and its faults 251 s. This machine runs the same decks about 1.4 to 1.6 times slower
-than the one of the earlier CI runs: the `pfd` bench, unchanged since, took 228 s at tt here against 206 s in
-the run of commit e5bba6b and 146 s in that of commit 813300f.
+below are those of the clean-clone CI run of commit 18cdff1, with eight benches at a time on eight cores. Its
+spec step took 2091 s and its faults 223 s, and CI took 2345 s in all. The column before the time-out gives
+the run of commit e9822ca, on the same machine, for comparison; the `duty` bench, unchanged between the two,
+took 483 s at tt here against 595 s there, so about a fifth of each difference is the machine's load.
 
-| bench | tt | ss | ff | architecture's figure a corner | time-out |
+| bench | tt | ss | ff | commit e9822ca, tt, ss, ff | time-out |
 |---|---|---|---|---|---|
-| `loop` (with the model's fit for the step) | 1835 | 1824 | 1894 | 18 min | 160 min |
-| `search_trial` (trials at N = 12 and 24) | 1289 | 1106 | 1491 | (not in the table) | 140 min |
-| `comparator` (at ss with the cold set) | 956 | 1916 | 1004 | 12 min | 160 min |
-| `duty` | 595 | 577 | 723 | 8 min | 65 min |
-| `model` (with the jitter estimate) | 815 | 863 | 816 | 7 min | 75 min |
-| `pfdcp` (with the spur runs) | 303 | 302 | 353 | 4 min | 30 min |
-| `divider` (with the preset checks) | 442 | 351 | 488 | 5 min with `pfd` and `cp` | 45 min |
-| `bands` | 208 | 200 | 230 | 4 min | 30 min |
-| `pfd` | 228 | 228 | 228 | | 20 min |
-| `cp` | 11 | 11 | 11 | | 20 min |
-| `logic` | 15 | | | 10 min with the flow | 10 min |
-| `flow` | 313 | | | | 30 min |
-| faults `route_cut_short` and `search_sense` | 251 in all | | | | |
+| `loop` (with the model's fit for the step) | 730 | 747 | 1381 | 1835, 1824, 1894 | 160 min |
+| `search_trial` (trials at N = 12 and 24) | 589 | 530 | 1111 | 1289, 1106, 1491 | 140 min |
+| `comparator` (at ss with the cold set) | 637 | 1264 | 761 | 956, 1916, 1004 | 145 min |
+| `duty` | 483 | 480 | 589 | 595, 577, 723 | 65 min |
+| `model` (with the jitter estimate) | 358 | 347 | 368 | 815, 863, 816 | 45 min |
+| `pfdcp` (with the spur runs) | 200 | 200 | 249 | 303, 302, 353 | 35 min |
+| `divider` (with the preset checks) | 295 | 226 | 346 | 442, 351, 488 | 45 min |
+| `bands` | 183 | 168 | 200 | 208, 200, 230 | 30 min |
+| `pfd` | 53 | 53 | 54 | 228, 228, 228 | 10 min |
+| `cp` | 10 | 10 | 13 | 11, 11, 11 | 20 min |
+| `logic` | 11 | | | 15 | 10 min |
+| `flow` | 230 | | | 313 | 30 min |
+| faults `route_cut_short` and `search_sense` | 223 in all | | | 251 | |
 
-Every time-out is at least five times the bench's slowest corner in this run, because a shared machine can
-slow the decks three to four times (design review, DR-36). The benches and the two
-faults add up to 21877 CPU-seconds, about 365 CPU-minutes, against the 200 that lets CI finish on two cores.
-The two trials of `search_trial`, the comparator's cold set and its larger circuit, the model's comparator
-fit at two leads and the divider's preset checks added about 7000 CPU-seconds to the run of commit
-e5bba6b. The two circuit faults, whose reruns will also count, are not built yet (`bench_cpu`).
+Every time-out is at least five times the bench's slowest corner in the runs that set it, because a shared
+machine can slow the decks three to four times (design review, DR-36). The benches and the two faults add up
+to 13099 CPU-seconds, about 218 CPU-minutes, against the 200 that lets CI finish on two cores (`bench_cpu`).
+The savings since commit e9822ca:
+
+- `loop`: the locked run starts from the whole deck's operating point with the filter held by a fixture and
+  releases at 10 ns, so the preset run from the supply ramp is gone, and the settling run reads the
+  oscillator from its phase node and no longer draws its 6 GHz clock.
+- `search_trial`: each trial starts from the deck's operating point and releases after 5 cycles, not 16.
+- `model`: the zero-error pump deck steps at 1 ps only around its edges, the comparator decks run on the
+  comparator bench's steps, and the divider restarts and the jitter's kick runs are shorter.
+- `comparator`: a first attempt at a 100 ps maximum step at tt and ss, and each run ends 1 ns after its
+  last strobe.
+- `pfd`, `pfdcp` and `divider`: steps set by window, narrower windows and an earlier release.
+
+At ff and -40 C neither the search trial's deck nor the whole loop deck has an operating point (every
+solver set-up stops at the bias block's `mid` node), so both fall back there to their runs from the supply
+ramp, which leaves ff at nearly twice the other corners. The `duty` and `bands` benches kept their decks:
+every shorter step or shared run tried moved a figure beyond its resolution (Design failures, bench run
+time).
 
 ## Blocks
 
@@ -393,11 +417,12 @@ through yet.
 ## Crossings
 
 `make crossings` runs each block's shortest bench, outside sign-off, at the crossings that the supply,
-temperature and passive ranges allow. Figures are from runs by hand (schematic). The divider and dcc rows
-are from runs on this commit's circuits, the comparator's on its circuit of commit e326eef, before its
-fifth attempt (a repeated reference diode and tail, larger latch pairs), at leads of 60 and 75 degrees,
-before its bench moved to the leads of the divider's preset table. The other rows are from runs of earlier
-commits whose circuits have not changed since.
+temperature and passive ranges allow. Figures are from runs by hand (schematic). The comparator and dcc rows
+are from runs on the circuits of commit e35b9f4 (`make crossings BENCHES="comparator dcc_tt"`), the
+comparator at the leads of 50 and 85 degrees that its bench now uses. The pfd rows at every crossing, and
+the divider's at the slow and cold and at the fast crossing with high passives, were rerun on this
+commit's faster benches and equal the earlier runs. The other rows are from runs of earlier commits whose
+circuits have not changed since.
 
 | block, bench | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C | ss with res and cap 0.8 | ff with res and cap 1.2 |
 |---|---|---|---|---|
@@ -405,7 +430,7 @@ commits whose circuits have not changed since.
 | divider, `divider` | 0 errors, 0 preset errors, 18 GHz | 0, 0, 24 GHz | 0, 0, 16 GHz | 0, 0, 28 GHz |
 | bias, `bias` | ring 2.37 uA, pump 7.83 uA, comparator 10.62 uA, start-up 64.5 ns | ring 18.65 uA, pump 12.11 uA, comparator 8.24 uA | ring 11.28 uA, pump 11.67 uA, comparator 7.91 uA | ring 10.62 uA, pump 8.87 uA, comparator 12.57 uA |
 | dcc, `dcc_tt` | spine 50.78%, 0 polarity errors | 50.31%, 0 | 49.83%, 0 | 51.30%, 0 |
-| period_comparator, `comparator` | 1 of 40 mismatch decisions wrong, 0 nominal, bias 5.86 ps, margin 5.94 sigma | 3, 0, 21.05 ps, 0.47 | 0, 0, 13.30 ps, 6.26 | 0, 0, 1.51 ps, 3.62 |
+| period_comparator, `comparator` | 0 of 40 mismatch decisions wrong, 0 nominal, bias 7.58 ps, margin 7.25 sigma | 2, 0, 27.76 ps, 0.39 | 0, 0, 17.60 ps, 6.01 | 0, 0, 0.21 ps, 4.85 |
 | pfd, `pfd` | 0 wide in the window, 0 missed, window 65 ps, pulse 64.6 ps | 0, 0, 60 ps, 55.6 ps | 0, 0, 55 ps, 75.6 ps | 0, 0, 80 ps, 43.4 ps |
 | cp, `cp` | flatness 2.44%, hold 68.4 ns | 3.36%, 29.7 ns | 3.80%, 33.5 ns | 3.08%, 61.8 ns |
 
@@ -415,13 +440,15 @@ ideal 10 uA, on the oscillator of commit bcf6bac (schematic), keeps every band r
 1.76 GHz and the least overlap 57.4%; at ff, 0.665 V, 125 C with 18.65 uA, 9.25 GHz, 2.17 GHz and 65.7%,
 with f(0, VDD) at 10.36 GHz. The slow and cold figure has 12% of margin left over the 6.06 GHz row.
 
-The period comparator's sink now passes the 0.30 V summing nodes at the slow and cold crossing, where it
-decided 13 of 40 mismatch and 3 nominal cases wrong before (bias 50.4 ps). On the circuit of commit e326eef
-one seed was still wrong there (seed 1218 read +14.2 mV at the latch input for a ratio of 0.99 as slower,
-the latch's own offset in the cold), which the fifth attempt's larger latch pairs mend at 75 degrees. The
-same set runs in the `comparator` bench at its slow corner, with rows of its own. At ff, 0.665 V and
-125 C three seeds are wrong (1209, 1215 and 1216, also wrong on the earlier circuit) and the nominal bias is
-21 ps; at ss with res and cap at 0.8 the bias is 13.3 ps against 10. Neither cause is found, and both are
+The period comparator's sink passes the 0.30 V summing nodes at the slow and cold crossing, which the
+comparator bench also runs at its slow corner, with rows of its own. At ff, 0.665 V and 125 C two seeds are
+wrong and the latch input's sigma at 0.99 is 131 mV: each window's precharge node floats high through the
+clock's high phase and its pull-down stack leaks it away there, so a halved output toggles in mid-phase on
+seeds with a low threshold in that stack. A weak keeper on each precharge node mends it, but on the offsets
+that the keeper's own draw shifts for every later device, the cold set at ss loses one decision and the ff
+margin falls to 3.67 sigma, so the keeper waits for a larger cold margin (Design failures, period
+comparator). The nominal bias at 125 C, 27.8 ps at ff and 0.665 V and 17.6 ps at ss with the low
+passives, comes mostly from the integrator's loads and input pair, whose gain falls when hot. Both are
 listed as `crossings`.
 
 ## Tools
