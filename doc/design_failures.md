@@ -226,6 +226,7 @@ The integrator's share is the part that does not scale with the signal: its inpu
 | from its operating point the 3 GHz deck stopped at `xbias.mid` 31 ns in at its 6.7 ps step at tt, with the restart released after 2 cycles | not found; with 5 or 7 cycles of hold the same deck ran through | the rerun at 3.3 ps stays |
 | releasing the restart 2 cycles after the operating point read `vctrl_n12_mv` as 0.48 mV at tt, against 0.63 mV after 7 cycles | the ring's start lifts the control voltage by about 4 mV through its varactors, and the filter's zero brings it down to its running level within about 30 ns at tt and 45 ns at ss, so the first run's cycles carried the start | 5 cycles of hold, settled at tt (1.402 mV against 1.431 after 7 cycles). At ss the control voltage and the comparator's bias (1.4 mV on `ibias_cmp`) still trail in the first run, and `vctrl_mv` reads 1.083 mV against 1.261 after 9 cycles of hold |
 | at ff and -40 C the whole trial deck has no operating point: dynamic and true gmin stepping, source stepping and the transient operating point all fail ("trouble with node xbias.mid"), also with `xbias.mid` held at VDD/2 and with source stepping alone, 20 gmin steps or KLU | not found; ngspice names the first unconverged node in netlist order | a deck whose operating point fails starts from the cold supply ramp with `uic` and 16 cycles of hold, so ff keeps the old bench's run time |
+| the same at ff and -40 C by blocks, the trial deck's `op` alone (no kick, schematic): bias, filter and ring alone converge with dynamic gmin stepping, but adding either the detector and pump or the divider and comparator to them fails with every node at NaN, and the full deck fails with a singular matrix at the ring's bank and varactor instances first | not found; no one block is the cause | open: at ff the loop and the trial still start from the supply ramp, which costs about 1200 CPU-s over their other corners |
 | the bench took 706 and 737 CPU-s at tt and ss from the operating point (724 and 775 s printed) and 1274 at ff from the cold ramp, against about 600 aimed at | each deck's 13 cycles from the release to its stop, at a fiftieth of the oscillator's period, are two thirds of its time points, and fewer cycles of hold leave the first run on the ring's start | not mended |
 | the model bench's oscillator runs, stepped on the truncation error alone up to 40% of each run and at their fixed step from there, stopped with "timestep too small" at the ring's input node at codes 2 and 8 at tt, and at code 31 with free steps up to 44% | the ideal current into the input diode leaves a high-impedance node, as at the bias nodes above | dropped; those runs keep their fixed step from the start |
 | oscillator runs of six periods of the slowest and at least 1.5 ns, against eight and 2.5 ns, moved the model's bandwidth at 3 GHz from 3.589 to 3.569 MHz, the control voltage at 3.75 GHz from 0.3776 to 0.3781 V and the largest search lead from 84.6 to 83.4 degrees at tt (model on the shorter runs' curves with every other fitted value of the clean-clone CI run of e9822ca) | the ring's input node takes a kick as the ring starts and drifts for more than 10 ns after it, so a frequency moves by up to 0.03% with where its window falls, and the gain at 3 GHz is the small difference of two levels' frequencies | dropped; the runs keep the bands bench's lengths |
