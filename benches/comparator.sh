@@ -14,8 +14,14 @@ lead_small=50
 lead_large=85
 
 # maximum step and charge tolerance, the first that runs to the end
+# With chgtol at 1e-16 one deck in about twenty still stopped at a clock edge, and a different step
+# sequence passed the same edge. Each deck therefore runs with the attempts in order until one reaches its
+# end. The 50 ps attempt matched a 2 ps run within 0.1 mV of the latch input (seed 1203 at tt). The
+# 100 ps one before it takes a sixth fewer steps and left every deck's latch inputs within 0.035 mV of
+# the 50 ps runs at tt and ss, cold included; the others are finer. A first attempt at 1e-16 takes a quarter fewer steps but stopped in one deck in four at tt
+# and in every nominal deck at ff, which costs more than it saves.
 # At ff 10 of the 25 decks stopped at 100 ps and ran again at 50 ps, so that corner starts at 50 ps.
-attempts="100p:1e-17 50p:1e-17 20p:1e-18 5p:1e-18"
+attempts=$comparator_attempts
 [ "$SIGNOFF_CORNER" != ff ] || attempts=${attempts#100p:1e-17 }
 sigma=0.015
 seeds=${SEEDS:-"1201 1202 1203 1204 1205 1206 1207 1208 1209 1210 1211 1212 1213 1214 1215 1216 1217 1218 1219 1220"}
@@ -136,27 +142,6 @@ print$(inputs_pair)
 DECK
 }
 
-# With chgtol at 1e-16 one deck in about twenty still stopped at a clock edge, and a different step
-# sequence passed the same edge. Each deck therefore runs with the attempts in order until one reaches its
-# end. The 50 ps attempt matched a 2 ps run within 0.1 mV of the latch input (seed 1203 at tt). The
-# 100 ps one before it takes a sixth fewer steps and left every deck's latch inputs within 0.035 mV of
-# the 50 ps runs at tt and ss, cold included; the others are finer. A first attempt at 1e-16 takes a quarter fewer steps but stopped in one deck in four at tt
-# and in every nominal deck at ff, which costs more than it saves.
-attempt() {
-    local deck=$1 setting max chg
-    : > "${deck%.sp}.attempt.log"
-    for setting in $attempts; do
-        max=${setting%:*}; chg=${setting#*:}
-        sed -i -E "s/chgtol=[^ ]+$/chgtol=$chg/; s/^(\.tran 1p [^ ]+ 0) [^ ]+ uic$/\1 $max uic/" "$deck"
-        if (spice "$deck") 2>> "${deck%.sp}.attempt.log"; then
-            echo "$deck: ran with a maximum step of $max and chgtol $chg" >&2
-            return 0
-        fi
-        echo "$deck: stopped with a maximum step of $max and chgtol $chg" >&2
-    done
-    cat "${deck%.sp}.attempt.log" >&2
-    exit 1
-}
 
 # the number from a vmeas line "name = value"
 measure() {
@@ -171,7 +156,7 @@ run_deck() {
     local kind=$1 name=$2 seed=$3 mm=$4 plan=$5 header=$6 deck=$2.sp wave=$2.txt
     local ratio lead shift cycles from to read_from read_to stop plus minus faster vdd count
     write_deck "$deck" "$seed" "$mm" "$plan" "$header"
-    attempt "$deck"
+    run_attempts "$deck" "$attempts"
     stop=$(grep -m 1 '^\.tran' "$deck" | awk '{ print $3 }')
     "$VMEAS" until "$wave" "$stop" > /dev/null
     while read -r ratio lead shift cycles from to read_from read_to; do

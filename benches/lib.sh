@@ -147,3 +147,24 @@ stepped_run() {
         { flush(); from = $1; to = $2 }
         END { if (NR) flush(); if (now < stop) segment(0, stop) }'
 }
+
+# maximum step and charge tolerance of the period comparator's decks, coarsest first
+comparator_attempts="100p:1e-17 50p:1e-17 20p:1e-18 5p:1e-18"
+
+# a deck ending in ".tran 1p STOP 0 MAX uic" with a chgtol option at the end of its line, run with each
+# "max:chgtol" setting in turn until one reaches its end
+run_attempts() {
+    local deck=$1 settings=$2 setting max chg
+    : > "${deck%.sp}.attempt.log"
+    for setting in $settings; do
+        max=${setting%:*}; chg=${setting#*:}
+        sed -i -E "s/chgtol=[^ ]+$/chgtol=$chg/; s/^(\.tran 1p [^ ]+ 0) [^ ]+ uic$/\1 $max uic/" "$deck"
+        if (spice "$deck") 2>> "${deck%.sp}.attempt.log"; then
+            echo "$deck: ran with a maximum step of $max and chgtol $chg" >&2
+            return 0
+        fi
+        echo "$deck: stopped with a maximum step of $max and chgtol $chg" >&2
+    done
+    cat "${deck%.sp}.attempt.log" >&2
+    exit 1
+}

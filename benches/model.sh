@@ -519,7 +519,6 @@ cmp_period=4e-9
 cmp_first=1e-9
 cmp_step=0.1e-9
 cmp_edge=15e-12
-cmp_attempts="100p:1e-17 50p:1e-17 20p:1e-18 5p:1e-18"
 at_edge() { awk -v t0=$cmp_first -v p=$cmp_period -v s=$cmp_step -v k="$1" 'BEGIN { printf "%.5e", t0 + k * p + s }'; }
 reset_end=$(at_edge 2)
 run1_end=$(at_edge 7)
@@ -546,7 +545,7 @@ for lead in $cmp_leads; do
 * As in the comparator bench: the supply ramps and the run starts with uic because the window latches
 * have no operating point, and chgtol lies below one wire load's charge so that no step crosses an edge
 * of the comparator's femtofarad nodes.
-.option method=trap chgtol=$2
+.option method=trap chgtol=1e-17
 Vsupply vdd 0 pwl(0 0 0.5n {vdd})
 Vref ref_source 0 pulse(0 {vdd} $(awk -v t=$cmp_first -v e=$cmp_edge 'BEGIN { printf "%.5e", t - e / 2 }') $cmp_edge $cmp_edge $(awk -v p=$cmp_period -v e=$cmp_edge 'BEGIN { printf "%.5e", p / 2 - e }') $cmp_period)
 Vdiv div_source 0 pulse(0 {vdd} $div_delay $cmp_edge $cmp_edge $(awk -v p="$div_period" -v e=$cmp_edge 'BEGIN { printf "%.5e", p / 2 - e }') $div_period)
@@ -565,7 +564,7 @@ Vhalf half_source 0 {vdd/2}
 Rhalf half_source vref 1k
 xcomparator ref div swap run reset strobe faster ibias vref vdd 0 period_comparator
 xsync faster faster_load vdrv bench_inv fins=1
-.tran 1p $cmp_stop 0 $1 uic
+.tran 1p $cmp_stop 0 100p uic
 .control
 run
 set wr_singlescale
@@ -576,15 +575,8 @@ wrdata ${deck%.sp}.txt v(faster) v(xcomparator.latchp) v(xcomparator.latchm)
 DECK
         }
         # the comparator bench's maximum steps and charge tolerances, the first that runs to the end
-        : > "${deck%.sp}.attempt.log"
-        for setting in $cmp_attempts; do
-            comparator_deck "${setting%:*}" "${setting#*:}" > "$deck"
-            if (spice "$deck") 2>> "${deck%.sp}.attempt.log"; then
-                break
-            fi
-            echo "$deck: stopped with a maximum step and chgtol of $setting" >&2
-            [ "$setting" != "${cmp_attempts##* }" ] || { cat "${deck%.sp}.attempt.log" >&2; exit 1; }
-        done
+        comparator_deck > "$deck"
+        run_attempts "$deck" "$comparator_attempts"
         wave=${deck%.sp}.txt
         "$VMEAS" until "$wave" "$cmp_stop" > /dev/null
         from=$(awk -v t="$strobe_time" 'BEGIN { printf "%.5e", t - 0.3e-9 }')
