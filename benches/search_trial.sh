@@ -122,17 +122,16 @@ trial() {
     # through, so such a deck runs again at that step.
     : > trial.attempt.log
     fine=$(awk -v r="$FREF" 'BEGIN { printf "%.4g", 1 / (50 * 24 * r) }')
+    start=op
     if ! trial_run "$FIRST" "$step" op; then
-        start=again
         if grep -qE "initial timepoint|op failed" trial.log; then
             echo "N = $ratio: no operating point, the trial starts from a cold supply ramp" >&2
-            trial_run "$COLD_FIRST" "$step" cold && start=cold || start=cold_again
+            start=cold
         fi
-        if [ "$start" != cold ]; then
+        if [ "$start" = op ] || ! trial_run "$COLD_FIRST" "$step" cold; then
             [ "$fine" != "$step" ] || { cat trial.attempt.log >&2; exit 1; }
             echo "N = $ratio: no clean run at a $step s step, again at $fine s" >&2
-            trial_run "$first" "$fine" "$([ "$start" = again ] && echo op || echo cold)" ||
-                { cat trial.attempt.log >&2; exit 1; }
+            trial_run "$first" "$fine" "$start" || { cat trial.attempt.log >&2; exit 1; }
         fi
     fi
     "$VMEAS" until trial.txt "$stop"
