@@ -120,12 +120,12 @@ Power is a row at typical; the ss and ff figures in parentheses are printed by t
 run settles with a static phase error of -15.0, -25.6 and -6.7 ps (divider early) at tt, ss and ff. The
 search trial starts from the deck's operating point, with the bias block's comparator reservoir held at
 VDD/2 through it (left free, the operating point takes that source with its current off), and releases the
-restart after 5 reference cycles, where the logic waits 38. Held for 7 cycles instead, the control-voltage
-figure moved from 1.40 to 1.43 mV at tt; at ss the 5-cycle run reads it about 0.18 mV low against a 9-cycle
-one, with the same decisions. At ff and -40 C the whole deck has no operating point, and the trial there ramps
+restart after 5 reference cycles, where the logic waits 38. In runs by hand of the bench while it changed
+(schematic), a hold of 7 cycles moved the control-voltage figure from 1.40 to 1.43 mV at tt, and at ss the
+5-cycle run read it about 0.18 mV low against a 9-cycle one, with the same decisions. At ff and -40 C the whole deck has no operating point, and the trial there ramps
 the supply and holds for 16 cycles as before. The lead near a ratio of 1 depends on the ring's phase at the
 release, which the start sets: over every phase it stays within 68.8 to 83.8 degrees at N = 12 and 61.3 to
-68.8 at N = 24 at tt. The trials run at period ratios of 0.957 to 0.988, where the lead reads 68.4 to 88.7
+68.8 at N = 24 at tt, from the restart latency that the same runs measured (schematic). The trials run at period ratios of 0.957 to 0.988, where the lead reads 68.4 to 88.7
 degrees; the lead rows are taken near a ratio of 1 from the same edges. The stretch row static_phase_error misses at ss (16.6 ps against 15, code 0). The
 comparator decides every case right at every corner and in the cold set, with the latch input's mean at
 least 4.9 times its seed-to-seed sigma (`doc/design_failures.md`, period comparator, for the group table
