@@ -383,6 +383,33 @@ void test_slopes()
     throws([] { slopes({{0, 0}, {10, 1}, {20, 2}}, 0, 10); }, "slopes: a zero current fails");
 }
 
+void test_side_gains()
+{
+    // 10 uA up and 20 uA down with 0.5 fC at zero and some noise: 1 fC per 100 ps is 10 uA
+    std::vector<std::pair<double, double>> points = {
+        {-40, 0.5 - 0.8}, {-20, 0.5 - 0.4}, {0, 0.5}, {20, 0.5 + 0.2}, {40, 0.5 + 0.4}};
+    SideGains g = side_gains(points);
+    near(g.up_a, 10e-6, 1e-12, "gains: up side 10 uA");
+    near(g.dn_a, 20e-6, 1e-12, "gains: down side 20 uA");
+
+    std::vector<std::pair<double, double>> swapped = {
+        {40, 0.5 + 0.8}, {20, 0.5 + 0.4}, {0, 0.5}, {-20, 0.5 - 0.2}, {-40, 0.5 - 0.4}};
+    SideGains w = side_gains(swapped);
+    near(w.up_a, 20e-6, 1e-12, "gains: the larger slope on the up side, unsorted");
+    near(w.dn_a, 10e-6, 1e-12, "gains: the smaller on the down side");
+
+    // a bent up side: the fit through 0, 20 and 40 ps, not the last step alone
+    SideGains b = side_gains({{-40, -0.8}, {-20, -0.4}, {0, 0}, {20, 0.2}, {40, 0.6}});
+    near(b.up_a, 15e-6, 1e-12, "gains: least squares over the side");
+    std::vector<std::pair<double, double>> inverted = {{-20, 0.2}, {-10, 0.1}, {0, 0}, {10, 0.1}, {20, 0.2}};
+    check(side_gains(inverted).dn_a < 0, "gains: a down side of the wrong sign stays negative");
+
+    throws([] { side_gains({{-20, -0.2}, {-10, -0.1}, {10, 0.1}, {20, 0.2}}); }, "gains: no zero point fails");
+    throws([] { side_gains({{-20, -0.2}, {-10, -0.1}, {0, 0}, {10, 0.1}}); }, "gains: one point on a side fails");
+    throws([] { side_gains({{0, 0}, {0, 0.1}, {0, 0.2}, {10, 0.1}, {20, 0.2}}); },
+           "gains: a side of zero-error points alone fails");
+}
+
 void test_settle_and_largest()
 {
     check(settled_from({5, 3, 1.05, 0.98, 1.0}, 0.1) == 2, "settle: from the third value");
@@ -490,6 +517,7 @@ int main()
     test_cycle_charges();
     test_ramp_capacitance();
     test_slopes();
+    test_side_gains();
     test_settle_and_largest();
     test_bands();
     return summary();

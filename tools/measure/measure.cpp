@@ -389,6 +389,34 @@ Slopes slopes(std::vector<std::pair<double, double>> points, double up_ua, doubl
     return result;
 }
 
+SideGains side_gains(const std::vector<std::pair<double, double>>& points)
+{
+    bool zero = false;
+    for (const auto& [error, charge] : points)
+        zero = zero || error == 0;
+    if (!zero)
+        throw MeasureError("gains: no point at zero error");
+    auto fit = [&](int sign) {
+        double n = 0, sx = 0, sy = 0, sxx = 0, sxy = 0;
+        for (const auto& [error, charge] : points) {
+            if (error * sign < 0)
+                continue;
+            n += 1;
+            sx += error;
+            sy += charge;
+            sxx += error * error;
+            sxy += error * charge;
+        }
+        if (n < 3)
+            throw MeasureError("gains: fewer than two points on one side of zero");
+        double spread = n * sxx - sx * sx;
+        if (spread <= 0)
+            throw MeasureError("gains: the points of one side share one error");
+        return (n * sxy - sx * sy) / spread * 1e-3;
+    };
+    return {fit(1), fit(-1)};
+}
+
 size_t settled_from(const std::vector<double>& values, double tolerance)
 {
     if (values.empty())

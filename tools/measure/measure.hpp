@@ -76,6 +76,15 @@ std::vector<CycleCharge> cycle_charges(const std::vector<double>& time, const st
                                        double first_edge, double period, int count, double open_before,
                                        double quiet_before);
 
+struct SideGains {
+    double up_a;
+    double dn_a;
+};
+
+// least-squares slope of charge per cycle (fC) against phase error (ps) on each side, the zero-error
+// point in both fits, as amperes; each side needs two points besides zero
+SideGains side_gains(const std::vector<std::pair<double, double>>& points);
+
 struct Slopes {
     double min_ratio;
     double max_ratio;

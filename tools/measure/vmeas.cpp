@@ -30,6 +30,7 @@ const char* usage =
     "                           edge, the charge of I in fC and A - B in mV\n"
     "  capacitance FILE I CK    --from A --to B --at C --until D --slope V/S: ramp load, still A..B, moving C..D\n"
     "  slopes TABLE             --up UA --dn UA: slope figures from 'error_ps charge_fc' lines\n"
+    "  gains TABLE              each side's least-squares slope in A from 'error_ps charge_fc' lines\n"
     "  settle TABLE             --tolerance X: first time from which 'time value' lines stay at the last value\n"
     "  largest TABLE            largest magnitude of one-number lines\n"
     "  flat FILE SIG            largest |y / y(--at) - 1| in % over the scale from --from to --to\n"
@@ -156,7 +157,7 @@ int run(const Options& options)
         return 0;
     }
 
-    if (command == "slopes" || command == "settle" || command == "largest") {
+    if (command == "slopes" || command == "gains" || command == "settle" || command == "largest") {
         need(options, 2);
         std::string text = read_text(options.words[1]);
         if (command == "slopes") {
@@ -168,6 +169,13 @@ int run(const Options& options)
             print("slope_max_ratio", result.max_ratio);
             print("nonmonotonic_steps", result.nonmonotonic_steps);
             print("static_phase_error_ps", result.static_phase_error_ps);
+        } else if (command == "gains") {
+            std::vector<std::pair<double, double>> points;
+            for (const auto& row : parse_table(text, options.words[1], 2))
+                points.emplace_back(row[0], row[1]);
+            SideGains result = side_gains(points);
+            print("gain_up_a", result.up_a);
+            print("gain_dn_a", result.dn_a);
         } else if (command == "settle") {
             auto rows = parse_table(text, options.words[1], 2);
             std::vector<double> values;
