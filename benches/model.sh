@@ -203,23 +203,66 @@ zero_enable=24e-9
 zero_first=26e-9
 zero_from=$(awk -v t="$zero_first" 'BEGIN { printf "%.6g", t + 3 * 4e-9 - 1e-9 }')
 zero_to=$(awk -v t="$zero_from" 'BEGIN { printf "%.6g", t + 3 * 4e-9 }')
-zero_stop=$(awk -v t="$zero_to" 'BEGIN { printf "%.6g", t + 0.5e-9 }')
 
-# 1 ps steps on the supply ramp, the enable and every clock edge, as in the pfdcp bench
+# The same deck goes on to the pump's gain: the slope of charge per cycle against phase error on each
+# side, at the zero code and then at each gain code after three zero-error cycles for the pump to settle
+# on its new code. The model takes the loop's gain from these slopes, not from the dc currents.
+gain_errors="-40 -20 20 40"
+gain_codes=$(echo "$zero_code ${GAIN_CODES:-0 31}" | tr ' ' '\n' | awk '!seen[$1]++' | tr '\n' ' ')
+gain_schedule=$(
+    for code in $gain_codes; do
+        zeros=3
+        [ "$code" = "$zero_code" ] && zeros=6
+        for k in $(seq $zeros); do echo "$code 0"; done
+        for error in $gain_errors; do echo "$code $error"; done
+    done
+)
+gain_count=$(echo "$gain_schedule" | wc -l)
+zero_stop=$(awk -v t="$zero_first" -v n="$gain_count" 'BEGIN { printf "%.6g", t + (n - 1) * 4e-9 + 1.6e-9 }')
+
+# code bits as levels that change 2.5 ns before the first edge of each code
+gain_bit() {
+    echo "$gain_schedule" | awk -v bit="$1" -v v="$vdd" -v t0="$zero_first" '
+        function level(code) { return (int(code / 2 ^ bit) % 2) * v }
+        { if ($1 != last) { start[++n] = NR; name[n] = $1; last = $1 } }
+        END {
+            printf "pwl(0 %s", level(name[1])
+            for (i = 2; i <= n; i++) {
+                t = t0 + (start[i] - 1) * 4e-9 - 2.5e-9 - 7.5e-12
+                printf " %.9e %s %.9e %s", t, level(name[i - 1]), t + 15e-12, level(name[i])
+            }
+            printf ")"
+        }'
+}
+
+# the divider's edges, each cycle's error after the reference edge; its high time is 330 ps
+gain_divider() {
+    echo "$gain_schedule" | awk -v t0="$zero_first" '
+        BEGIN { printf "pwl(0 0" }
+        {
+            t = t0 + (NR - 1) * 4e-9 + $2 * 1e-12
+            printf " %.9e 0 %.9e {vdd} %.9e {vdd} %.9e 0", t - 7.5e-12, t + 7.5e-12, t + 322.5e-12, t + 337.5e-12
+        }
+        END { printf ")" }'
+}
+
+# 1 ps steps on the supply ramp, the enable, the code changes and every clock edge, as in the pfdcp bench
 zero_windows() {
     echo "0 $1"
     awk -v t="$zero_enable" 'BEGIN { print t - 100e-12, t + 500e-12 }'
-    awk -v t0="$zero_first" -v stop="$zero_stop" 'BEGIN {
-        for (t = t0; t < stop; t += 4e-9) {
-            print t - 100e-12, t + 500e-12
+    echo "$gain_schedule" | awk -v t0="$zero_first" '
+        { t = t0 + (NR - 1) * 4e-9; error = $2 * 1e-12 }
+        NR > 1 && $1 != last { c = t - 2.5e-9; print c - 100e-12, c + 600e-12 }
+        {
+            print t + (error < 0 ? error : 0) - 100e-12, t + (error > 0 ? error : 0) + 500e-12
             print t + 2e-9 - 100e-12, t + 2e-9 + 250e-12
-        }
-    }'
+            last = $1
+        }'
 }
 
 zero_deck() {
     local fine_until=$1
-    echo "pump charge at zero phase error"
+    echo "pump charge at zero phase error and the pump's gain"
     deck_head
     cat <<DECK
 .option method=trap
@@ -230,14 +273,14 @@ Nring_in ibias_vco ibias_vco 0 0 nmos_lvt l=40n nfin=1 asej={1*fin_area} adej={1
 Ncmp_in ibias_cmp ibias_cmp 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
 Ndcc_in ibias_dcc ibias_dcc 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
 
-* reference and divider from the same edges, each through the bench driver; the divider's high time is 330 ps
+* reference and divider through the bench driver
 vref_source ref_source 0 pulse(0 {vdd} $(awk -v t="$zero_first" 'BEGIN { printf "%.6g", t - 7.5e-12 }') 15p 15p 1.985n 4n)
-vdiv_source div_source 0 pulse(0 {vdd} $(awk -v t="$zero_first" 'BEGIN { printf "%.6g", t - 7.5e-12 }') 15p 15p 315p 4n)
+vdiv_source div_source 0 $(gain_divider)
 xref ref_source ref vdrv bench_driver
 xdiv div_source div vdrv bench_driver
 venable enable_source 0 pwl(0 0 $zero_enable 0 $(awk -v t="$zero_enable" 'BEGIN { print t + 15e-12 }') {vdd})
 Renable enable_source enable 1k
-$(for bit in 4 3 2 1 0; do echo "Ricp$bit icp$bit $(( (zero_code >> bit) & 1 ))level 1k"; done)
+$(for bit in 4 3 2 1 0; do echo "Vicp$bit icp${bit}_source 0 $(gain_bit $bit)"; echo "Ricp$bit icp${bit}_source icp$bit 1k"; done)
 Rgear gear 0level 1k
 
 xpfd ref div enable up upb dn dnb wide vdd 0 pfd
@@ -273,8 +316,30 @@ done
 "$VMEAS" until zero.txt "$zero_stop" > /dev/null
 zero_current=$("$VMEAS" average zero.txt 'i(Vmeter)' --from "$zero_from" --to "$zero_to" | awk '$1 == "average" { print $3 }')
 [ -n "$zero_current" ] || { echo "error: no zero-error pump current" >&2; exit 1; }
-code_current=$(awk -v c=$zero_code -v a="$(pump up_0_0)" -v b="$(pump up_31_0)" -v d="$(pump down_0_0)" -v e="$(pump down_31_0)" \
-    'BEGIN { print 0.5 * (a + (b - a) * c / 31 + d + (e - d) * c / 31) }')
+
+# each side's slope at every gain code, the zero point the code's last zero-error cycle, or at the
+# zero code the mean of the three cycles that give the static error
+"$VMEAS" cycles zero.txt 'i(Vmeter)' 'v(up)' 'v(dn)' --first "$zero_first" --period 4e-9 --count "$gain_count" \
+    --open 2.5e-9 --quiet 0.5e-9 | paste -d ' ' <(echo "$gain_schedule") - > gain_cycles.txt
+[ "$(wc -l < gain_cycles.txt)" -eq "$gain_count" ] && ! awk 'NF != 5 { bad = 1 } END { exit !bad }' gain_cycles.txt ||
+    { echo "error: gain_cycles.txt does not hold one charge for each of $gain_count cycles" >&2; exit 1; }
+pump_slope=""
+for code in $(echo $gain_codes | tr ' ' '\n' | sort -n); do
+    awk -v c="$code" -v z="$zero_code" -v q="$zero_current" '
+        $1 != c { next }
+        $2 == 0 { last = $4 }
+        $2 != 0 { print $2, $4 }
+        END { print 0, (c == z) ? q * 4e-9 * 1e15 : last }' gain_cycles.txt > gain_points_$code.txt
+    read -r gain_up gain_dn < <("$VMEAS" gains gain_points_$code.txt |
+        awk '$1 == "gain_up_a" { u = $3 } $1 == "gain_dn_a" { d = $3 } END { if (u > 0 && d > 0) print u, d }')
+    [ -n "${gain_dn:-}" ] || { echo "error: no positive pump gain on both sides at code $code" >&2; exit 1; }
+    pump_slope+="${pump_slope:+ }$code $gain_up $gain_dn"
+    echo "pump gain at code $code: up $(awk -v g="$gain_up" 'BEGIN { printf "%.3f", g * 1e6 }') uA, down $(awk -v g="$gain_dn" 'BEGIN { printf "%.3f", g * 1e6 }') uA" >&2
+    unset gain_up gain_dn
+done
+
+# the static error is the zero-error charge over the gain at the zero code, as the model applies it
+code_current=$(echo "$pump_slope" | awk -v c="$zero_code" '{ for (k = 1; k <= NF; k += 3) if ($k == c) print 0.5 * ($(k + 1) + $(k + 2)) }')
 static_error=$(awk -v i="$zero_current" -v l="$leakage" -v p="$code_current" 'BEGIN { printf "%.6g", (i - l) * 4e-9 / p }')
 echo "pump at zero error: $(awk -v i="$zero_current" 'BEGIN { printf "%.3f", i * 4e-9 * 1e15 }') fC a cycle, static error $(awk -v s="$static_error" 'BEGIN { printf "%.2f", s * 1e12 }') ps" >&2
 
@@ -626,6 +691,7 @@ done
     echo "pump_down $(pump down_0_0) $(pump down_31_0)"
     echo "pump_up_gear $(pump up_0_1) $(pump up_31_1)"
     echo "pump_down_gear $(pump down_0_1) $(pump down_31_1)"
+    echo "pump_slope $pump_slope"
     echo "window $window"
     echo "reset_width $reset_width"
     echo "divider_delay $divider_delay"

@@ -58,10 +58,26 @@ double Fit::gain(int band, double vctrl) const
     return (frequency(band, vctrl + half_span) - frequency(band, vctrl - half_span)) / (2 * half_span);
 }
 
-double Fit::pump_current(int code, bool gear, bool up) const
+double Fit::pump_dc(int code, bool gear, bool up) const
 {
     const auto& ends = up ? (gear ? pump_up_gear : pump_up) : (gear ? pump_down_gear : pump_down);
     return ends[0] + (ends[1] - ends[0]) * std::clamp(code, 0, 31) / 31.0;
+}
+
+// The loop's gain is the slope that the pfd drives, not the dc current, which differs from it by up to
+// 11%. The slope is taken between the measured codes and held at the end codes' ratio to the dc current
+// beyond them. In gear the dc current stands, since no slope is measured there.
+double Fit::pump_current(int code, bool gear, bool up) const
+{
+    if (gear || slope_codes.empty())
+        return pump_dc(code, gear, up);
+    const auto& slope = up ? slope_up : slope_down;
+    double at = std::clamp(code, 0, 31);
+    if (slope_codes.size() == 1 || at <= slope_codes.front())
+        return slope.front() / pump_dc(static_cast<int>(slope_codes.front()), false, up) * pump_dc(code, false, up);
+    if (at >= slope_codes.back())
+        return slope.back() / pump_dc(static_cast<int>(slope_codes.back()), false, up) * pump_dc(code, false, up);
+    return interpolate(slope_codes, slope, at);
 }
 
 double Fit::restart_latency(int ratio) const
@@ -103,6 +119,20 @@ void check_fit(const Fit& fit, const std::string& where)
     for (const auto* ends : {&fit.pump_up, &fit.pump_down, &fit.pump_up_gear, &fit.pump_down_gear})
         require((*ends)[0] > 0 && (*ends)[1] > 0 && (*ends)[0] < 1e-3 && (*ends)[1] < 1e-3, where,
                 "pump currents must lie between 0 and 1 mA");
+    require(fit.slope_codes.size() == fit.slope_up.size() && fit.slope_codes.size() == fit.slope_down.size(), where,
+            "pump_slope needs code, up and down triples");
+    for (size_t k = 0; k < fit.slope_codes.size(); k++) {
+        double code = fit.slope_codes[k];
+        require(code >= 0 && code <= 31 && code == std::floor(code), where, "pump_slope code must be 0 to 31");
+        require(k == 0 || code > fit.slope_codes[k - 1], where, "pump_slope codes must rise");
+    }
+    for (size_t k = 0; k < fit.slope_codes.size(); k++) {
+        double code = fit.slope_codes[k];
+        for (bool up : {true, false}) {
+            double ratio = (up ? fit.slope_up[k] : fit.slope_down[k]) / fit.pump_dc(static_cast<int>(code), false, up);
+            require(ratio > 0.5 && ratio < 2.0, where, "pump_slope more than a factor of 2 from the dc current");
+        }
+    }
     require(fit.window > 0 && fit.window < 1e-9, where, "window out of range");
     require(fit.reset_width >= 0 && fit.reset_width < 1e-9, where, "reset_width out of range");
     require(fit.divider_delay >= 0 && fit.divider_delay < 1e-9, where, "divider_delay out of range");
@@ -223,6 +253,13 @@ Fit read_fit(const std::string& path)
             require(!values.empty(), where, "restart_preset takes the cycles of each preset from 0");
             for (const auto& word : values)
                 fit.restart_preset.push_back(parse_number(word, where));
+        } else if (key == "pump_slope") {
+            require(!values.empty() && values.size() % 3 == 0, where, "pump_slope takes code, up and down triples");
+            for (size_t k = 0; k < values.size(); k += 3) {
+                fit.slope_codes.push_back(parse_number(values[k], where));
+                fit.slope_up.push_back(parse_number(values[k + 1], where));
+                fit.slope_down.push_back(parse_number(values[k + 2], where));
+            }
         } else if (key == "comparator") {
             require(!values.empty() && values.size() % 2 == 0, where, "comparator takes lead and offset pairs");
             for (size_t k = 0; k < values.size(); k += 2) {
@@ -248,7 +285,7 @@ Fit read_fit(const std::string& path)
     for (const auto& entry : pairs)
         if (!seen.count(entry.first))
             missing.push_back(entry.first);
-    for (const char* key : {"corner", "duty_centre", "levels", "restart", "restart_preset", "comparator"})
+    for (const char* key : {"corner", "duty_centre", "levels", "restart", "restart_preset", "comparator", "pump_slope"})
         if (!seen.count(key))
             missing.push_back(key);
     for (int band = 0; band < band_count; band++)
@@ -282,6 +319,12 @@ void write_fit(const Fit& fit, const std::string& path)
     out << "pump_down " << fit.pump_down[0] << " " << fit.pump_down[1] << "\n";
     out << "pump_up_gear " << fit.pump_up_gear[0] << " " << fit.pump_up_gear[1] << "\n";
     out << "pump_down_gear " << fit.pump_down_gear[0] << " " << fit.pump_down_gear[1] << "\n";
+    if (!fit.slope_codes.empty()) {
+        out << "pump_slope";
+        for (size_t k = 0; k < fit.slope_codes.size(); k++)
+            out << " " << fit.slope_codes[k] << " " << fit.slope_up[k] << " " << fit.slope_down[k];
+        out << "\n";
+    }
     out << "window " << fit.window << "\nreset_width " << fit.reset_width << "\n";
     out << "divider_delay " << fit.divider_delay << "\nrestart";
     for (size_t k = 0; k < fit.restart_ratios.size(); k++)

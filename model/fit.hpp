@@ -34,6 +34,12 @@ struct Fit {
     std::array<double, 2> pump_up_gear = {40e-6, 200e-6};
     std::array<double, 2> pump_down_gear = {40e-6, 200e-6};
 
+    // pfd-driven slope of charge per cycle against phase error on each side, in amperes, at the
+    // measured codes in normal gear; empty in the built-in fits, which take the dc currents
+    std::vector<double> slope_codes;
+    std::vector<double> slope_up;
+    std::vector<double> slope_down;
+
     // phase detector
     double window = 60e-12;
     double reset_width = 50e-12;
@@ -62,6 +68,7 @@ struct Fit {
     double frequency(int band, double vctrl) const;
     double gain(int band, double vctrl) const;
     double pump_current(int code, bool gear, bool up) const;
+    double pump_dc(int code, bool gear, bool up) const;
     double restart_latency(int ratio) const;
     double preset_cycles(int preset) const;
     double comparator_offset(double lead) const;

@@ -18,7 +18,7 @@ double closed_loop_magnitude(const LoopPoint& point, double hz)
 
 }
 
-LoopPoint loop_point(const Fit& fit, int band, int pump_code, int ratio, double vctrl)
+LoopPoint loop_point(const Fit& fit, int band, int pump_code, double ratio, double vctrl)
 {
     LoopPoint point;
     point.pump = 0.5 * (fit.pump_current(pump_code, false, true) + fit.pump_current(pump_code, false, false));
@@ -42,7 +42,7 @@ std::complex<double> filter_impedance(const LoopPoint& point, double hz)
 std::complex<double> open_loop(const LoopPoint& point, double hz)
 {
     std::complex<double> s(0.0, 2 * pi * hz);
-    auto gain = point.pump * point.gain * filter_impedance(point, hz) / (static_cast<double>(point.ratio) * s);
+    auto gain = point.pump * point.gain * filter_impedance(point, hz) / (point.ratio * s);
     if (point.sampling)
         gain *= std::exp(-s * 0.5 / point.reference_hz);
     return gain;
@@ -62,7 +62,7 @@ double open_loop_phase_deg(const LoopPoint& point, double hz)
 LoopFigures loop_figures(const LoopPoint& point)
 {
     if (point.pump <= 0 || point.resistance <= 0 || point.c1 <= 0 || point.c2 <= 0 || point.gain <= 0 ||
-        point.ratio < 1)
+        point.ratio < 1.0)
         throw std::runtime_error("linear loop: pump, filter, gain and ratio must be positive");
 
     // the open-loop magnitude falls monotonically

@@ -14,7 +14,7 @@ struct LoopPoint {
     double c1 = 0.0;
     double c2 = 0.0;
     double gain = 0.0;
-    int ratio = 24;
+    double ratio = 24;
     double reference_hz = 250e6;
     bool sampling = true;
 };
@@ -25,7 +25,7 @@ struct LoopFigures {
     double phase_margin_deg = 0.0;
 };
 
-LoopPoint loop_point(const Fit& fit, int band, int pump_code, int ratio, double vctrl);
+LoopPoint loop_point(const Fit& fit, int band, int pump_code, double ratio, double vctrl);
 
 // Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2))), in Ohm
 std::complex<double> filter_impedance(const LoopPoint& point, double hz);

@@ -167,9 +167,12 @@ void Plant::update_pump()
     if (controls_.pfd_enable && controls_.bias_enable) {
         double up = fit_.pump_current(controls_.icp_code, controls_.gear, true);
         double down = fit_.pump_current(controls_.icp_code, controls_.gear, false);
-        if (up_)
+
+        // While both pulses overlap in reset the pump's net charge is part of the measured charge at
+        // zero error, so it is not added again from the two sides' gains.
+        if (up_ && !down_)
             current += up;
-        if (down_)
+        if (down_ && !up_)
             current -= down;
 
         // the pump's charge at zero error, spread over the reference cycle
