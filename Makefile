@@ -74,10 +74,13 @@ preset-table: tools
 	CORNER=tt bash benches/divider.sh > /dev/null
 	awk -f tools/preset_table.awk $(BUILD)/runs/divider/tt/first_edge.txt > benches/preset_table.txt
 
-# the per-band pump table comes from the typical bands run
-pump-table: tools
-	CORNER=tt bash benches/bands.sh > /dev/null
-	awk -v vdd=0.7 -f tools/pump_table.awk $(BUILD)/runs/bands/tt/bands.txt > benches/pump_table.txt
+# the per-band pump table comes from the model bench's fits at every corner, each code the best over
+# the target sweep of its band
+pump-table: tools $(BUILD)/bin/vesband_model
+	printf '%s\n' tt ss ff | xargs -P 3 -I{} sh -c 'CORNER={} FIT_ONLY=1 bash benches/model.sh > /dev/null'
+	$(BUILD)/bin/vesband_model table $(foreach corner,tt ss ff,--fit $(model_runs)/model/$(corner)/fit.txt) \
+		> benches/pump_table.txt.new
+	mv benches/pump_table.txt.new benches/pump_table.txt
 
 loop-behavioural:
 	mkdir -p $(BUILD)/runs/loop_behavioural
@@ -126,7 +129,7 @@ flow-png: flow
 	$(or $(PYTHON_EXE),python3) tools/plot_layout.py $(flow_results)/6_final.gds doc/logic_routed.png 480
 
 # event-driven model around the Verilated logic
-model_core := model/fit.cpp model/plant.cpp model/linear.cpp model/step.cpp model/noise.cpp
+model_core := model/fit.cpp model/plant.cpp model/linear.cpp model/step.cpp model/noise.cpp model/sweep.cpp
 model_headers := $(wildcard model/*.hpp)
 
 .PHONY: model grid step noise noise-check

@@ -2,10 +2,10 @@
 
 * filter
 Rzero vctrl c1_node {10k*res_scale} ; 10 kOhm: zero at a fifth of the 3.8 MHz crossover with C1
-C1 c1_node vss {21p*cap_scale} ; 21 pF: 24 times C2 with the varactor junctions
-* The varactors' drain and source junctions in the vco sit on vctrl, 3 x 2120 fins x 2 sides x 0.0172 fF
-* or 0.219 pF at zero bias, and do not follow cap_scale. C2 is drawn short by that much.
-C2 vctrl vss {0.656p*cap_scale} ; 0.656 pF: 0.875 pF with the junctions, pole at five times the crossover
+C1 c1_node vss {21p*cap_scale} ; 21 pF: zero at a fifth of the crossover with R
+* The ring loads vctrl with 0.43 to 0.58 pF of its own (varactor gates and junctions, model bench at ss
+* and ff), which does not follow cap_scale, so C2 is drawn small enough that C1/C2 stays above 24 at ff.
+C2 vctrl vss {0.12p*cap_scale} ; 0.12 pF: 0.67 pF with the ring's load at ff, C1/C2 of 25
 
 * acquisition gear halves R
 Rgear vctrl gear_node {10k*res_scale} ; 10 kOhm: equal to Rzero

@@ -3,7 +3,9 @@
 #include "linear.hpp"
 #include "plant.hpp"
 #include "step.hpp"
+#include "sweep.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <functional>
@@ -177,10 +179,9 @@ double cycle_charge(double error)
 
 void test_detector()
 {
-    // up for the error, both for the reset width
-    double overlap = (52e-6 - 48e-6) * typical_fit().reset_width;
-    near(cycle_charge(20e-12), 52e-6 * 20e-12 + overlap, 1e-19, "charge, divider late");
-    near(cycle_charge(-20e-12), -48e-6 * 20e-12 + overlap, 1e-19, "charge, divider early");
+    // up for the error alone: the overlap in reset belongs to the measured charge at zero error
+    near(cycle_charge(20e-12), 52e-6 * 20e-12, 1e-19, "charge, divider late");
+    near(cycle_charge(-20e-12), -48e-6 * 20e-12, 1e-19, "charge, divider early");
 
     for (double error : {30e-12, -30e-12, 100e-12, -100e-12}) {
         Fit fit = flat_fit();
@@ -417,6 +418,132 @@ void test_step()
          "leakage out of vctrl, divider late");
 }
 
+// The pfd-driven slope replaces the dc current as the loop's gain, between the measured codes and
+// beyond them at the end codes' ratio; gear keeps the dc current.
+void test_pump_gain()
+{
+    Fit fit = typical_fit();
+    double dc_up = fit.pump_current(8, false, true);
+    near(dc_up, fit.pump_dc(8, false, true), 0, "no slopes, the dc current");
+    fit.slope_codes = {0, 16};
+    fit.slope_up = {1.8 * fit.pump_dc(0, false, true), 1.1 * fit.pump_dc(16, false, true)};
+    fit.slope_down = {0.9 * fit.pump_dc(0, false, false), 0.8 * fit.pump_dc(16, false, false)};
+    check_fit(fit, "pump gain test");
+    near(fit.pump_current(0, false, true), 1.8 * fit.pump_dc(0, false, true), 1e-15, "slope at a measured code");
+    near(fit.pump_current(8, false, true), 0.5 * (fit.slope_up[0] + fit.slope_up[1]), 1e-15,
+         "slope halfway between the codes");
+    near(fit.pump_current(31, false, false), 0.8 * fit.pump_dc(31, false, false), 1e-15,
+         "the end code's ratio beyond it");
+    near(fit.pump_current(16, false, false), 0.8 * fit.pump_dc(16, false, false), 1e-15, "down side its own");
+    near(fit.pump_current(16, true, true), fit.pump_dc(16, true, true), 0, "gear takes the dc current");
+
+    // the linear loop takes the slope: twice the gain on both sides moves the bandwidth a long way
+    Fit doubled = typical_fit();
+    doubled.slope_codes = {0, 31};
+    doubled.slope_up = {2 * doubled.pump_dc(0, false, true), 2 * doubled.pump_dc(31, false, true)};
+    doubled.slope_down = {2 * doubled.pump_dc(0, false, false), 2 * doubled.pump_dc(31, false, false)};
+    auto plain = loop_figures(loop_point(typical_fit(), 5, 1, 24, 0.3));
+    auto strong = loop_figures(loop_point(doubled, 5, 1, 24, 0.3));
+    check(strong.bandwidth_hz > 1.5 * plain.bandwidth_hz, "twice the slope, bandwidth");
+
+    fit.slope_up[0] = 3 * fit.pump_dc(0, false, true);
+    throws([&] { check_fit(fit, "test"); }, "factor of 2", "a slope far from the dc current fails");
+    fit.slope_up[0] = fit.pump_dc(0, false, true);
+    fit.slope_codes = {16, 0};
+    throws([&] { check_fit(fit, "test"); }, "must rise", "falling slope codes fail");
+    fit.slope_codes = {0};
+    throws([&] { check_fit(fit, "test"); }, "triples", "unequal slope lists fail");
+}
+
+// Search outcomes: a target far from every trial has one, a target within the resolution of a trial's
+// frequency has that trial decided both ways.
+void test_search_outcomes()
+{
+    Fit fit = typical_fit();
+    double half = fit.vdd / 2;
+    int ideal = search_band(fit, 4.5e9);
+    auto far = search_outcomes(fit, 4.5e9, 0.0);
+    check(far.size() == 1 && far[0] == ideal, "no resolution, the ideal code alone");
+
+    // band 8 at VDD/2 is a trial of the search for targets just below it
+    double band8 = fit.frequency(8, half);
+    auto above = search_outcomes(fit, band8 * 1.005, 0.01);
+    auto below = search_outcomes(fit, band8 * 0.995, 0.01);
+    check(above.size() == 2 && below.size() == 2, "a trial within 1% gives two outcomes");
+    check(search_band(fit, band8 * 1.005) == 7 && search_band(fit, band8 * 0.995) == 8, "ideal codes either side");
+    check(above == below && above[0] == 7 && above[1] == 8, "both codes either side of the trial");
+    auto outside = search_outcomes(fit, band8 * 0.985, 0.01);
+    check(outside.size() == 1 && outside[0] == 8, "1.5% away, the ideal code alone");
+    throws([&] { search_outcomes(fit, 0, 0.01); }, "positive", "a zero target fails");
+}
+
+// sweep figures take the least and greatest over every locked point, whichever comes first
+void test_sweep_figures()
+{
+    SweepPoint a, b, c;
+    a.locked = b.locked = true;
+    a.figures = {1e6, 4e6, 61.0};
+    a.vctrl = 0.25;
+    b.figures = {2e6, 7e6, 57.0};
+    b.vctrl = 0.41;
+    c.locked = false;
+    auto forward = sweep_figures({a, b, c});
+    auto backward = sweep_figures({c, b, a});
+    for (const auto& f : {forward, backward}) {
+        near(f.bandwidth_min_hz, 4e6, 0, "sweep least bandwidth");
+        near(f.bandwidth_max_hz, 7e6, 0, "sweep greatest bandwidth");
+        near(f.phase_margin_min_deg, 57.0, 0, "sweep least margin");
+        near(f.vctrl_min, 0.25, 0, "sweep lowest vctrl");
+        near(f.vctrl_max, 0.41, 0, "sweep highest vctrl");
+        check(f.points == 3 && f.unlocked == 1, "sweep counts");
+    }
+    throws([&] { sweep_figures({c}); }, "no target", "a sweep without lock fails");
+
+    // on the typical fit every target locks, within the control range the bands allow
+    auto table = std::vector<int>(band_count, 4);
+    auto swept = sweep_figures(target_sweep(typical_fit(), table, 3.0e9, 6.0e9, 50e6));
+    check(swept.unlocked == 0 && swept.points >= 61, "typical sweep locks at every target");
+    check(swept.vctrl_min > 0.1 && swept.vctrl_max < 0.5, "typical sweep's control range");
+    throws([&] { target_sweep(typical_fit(), {1, 2}, 3.0e9, 6.0e9, 50e6); }, "every band", "a short table fails");
+}
+
+// The table's code at a band is the best of its neighbours, and a stronger pump asks for lower codes.
+void test_pump_table()
+{
+    Fit fit = typical_fit();
+    TableAim aim;
+    aim.step_hz = 50e6;
+    auto choice = pump_table_from({fit}, aim);
+    check(choice.used[5] && choice.used[20] && !choice.used[0], "bands the sweep reaches");
+    // each band's code is its best, so no shifted table has a larger least margin, above or below
+    auto least = [](const TableChoice& c) {
+        double worst = 1e300;
+        for (int band = 0; band < band_count; band++)
+            if (c.used[band])
+                worst = std::min(worst, c.margin[band]);
+        return worst;
+    };
+    near(least(table_margins({fit}, aim, choice.codes)), least(choice), 1e-12, "margins of the chosen table");
+    for (int shift : {-2, -1, 1, 2}) {
+        auto shifted = choice.codes;
+        for (auto& code : shifted)
+            code = std::clamp(code + shift, 0, 31);
+        check(least(table_margins({fit}, aim, shifted)) < least(choice), "a table shifted by " + std::to_string(shift));
+    }
+
+    Fit strong = fit;
+    strong.slope_codes = {0, 31};
+    strong.slope_up = {1.9 * fit.pump_dc(0, false, true), 1.9 * fit.pump_dc(31, false, true)};
+    strong.slope_down = {1.9 * fit.pump_dc(0, false, false), 1.9 * fit.pump_dc(31, false, false)};
+    auto weaker = pump_table_from({strong}, aim);
+    check(weaker.codes[20] < choice.codes[20], "a stronger pump takes a lower code");
+
+    // a table good for one fit is judged on both when two are given
+    auto both = pump_table_from({fit, strong}, aim);
+    check(both.margin[20] <= choice.margin[20] && both.margin[20] <= weaker.margin[20], "two fits, the worse margin");
+    throws([] { pump_table_from({}, TableAim{}); }, "at least one fit", "no fit fails");
+}
+
 void test_fit_files()
 {
     Fit fit = read_fit("tests/cases/model_fit.txt");
@@ -434,6 +561,8 @@ void test_fit_files()
     throws([] { read_fit("tests/cases/model_fit_band.txt"); }, "one frequency per level",
            "band with a missing level");
     throws([] { read_fit("tests/cases/garbled.txt"); }, "unknown key", "a waveform is not a fit");
+    near(fit.pump_current(8, false, true), 1.95e-5, 1e-15, "fit file pump gain at a measured code");
+    near(fit.pump_current(4, false, false), 0.5 * (0.98e-5 + 1.9e-5), 1e-15, "fit file pump gain between codes");
     throws([] { read_pump_table("tests/cases/garbled.txt"); }, "not a 'band code' line", "garbled pump table");
 }
 
@@ -450,6 +579,10 @@ int main()
     test_duty();
     test_linear();
     test_step();
+    test_pump_gain();
+    test_search_outcomes();
+    test_sweep_figures();
+    test_pump_table();
     test_fit_files();
     return summary();
 }
