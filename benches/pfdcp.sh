@@ -13,11 +13,11 @@ long_error=1800
 ramp_end=2e-9
 change_window=600e-12
 
-# One deck runs every case in turn after a single power-up: code 1 (the pump table's code for the
+# One deck runs every case in turn after a single power-up: code 4 (the pump table's code for the
 # typical 6 GHz band) first, then 0, 31 and 31 in gear. Each case starts with zero-error cycles, the first with a
 # longer stretch for the settling figure, then the errors, then a long up and a long dn pulse whose
 # middles give the dc currents. The code changes in the quiet part after the long dn pulse.
-cases="1_0 0_0 31_0 31_1"
+cases="4_0 0_0 31_0 31_1"
 first_zeros=6
 later_zeros=3
 sweep=$(for magnitude in 5 10 20 30 40 50 60 70 80 90 100; do printf -- '-%s %s ' $magnitude $magnitude; done)

@@ -295,6 +295,17 @@ taken and the test or run that covers it. A finding whose part is not built yet 
        and -40 C at its slow corner.
      - ``comparator_cold_sign``, ``comparator_cold_nominal_sign``, ``comparator_cold_bias`` and
        ``comparator_cold_margin`` at ss; ``make crossings``.
+   * - DR-35
+     - The bandwidth sat at the bottom of its window: the table came from the typical bands alone, and
+       at tt 3.0 GHz the search kept band 21, which locks at 0.372 V where the gain is 0.77 GHz/V, for
+       3.59 MHz against 3.5. With doubled wire loads ss gave 3.47 MHz.
+     - serious
+     - The pump table is chosen by ``vesband_model table`` from the model bench's fits at tt, ss and ff
+       over every band's whole lock range, with 3.85 to 8.2 MHz asked at the 3.0 and 6.0 GHz targets.
+       The rows at 3 and 6 GHz take the comparator's offset as fitted and at either edge of its
+       resolution.
+     - ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` at every corner, with the project's
+       ``bandwidth_margin_low`` and ``bandwidth_margin_high`` (3.85 and 8.2 MHz); ``make wireload X=2``.
    * - DR-36
      - A clean-clone CI run with one other simulation beside it ended SIGNOFF FAIL: every deck ran three
        to four times slower than in the project's own run, so the model bench passed its 15-minute
@@ -323,3 +334,23 @@ taken and the test or run that covers it. A finding whose part is not built yet 
        conductance, which the integrator's exchange cancels (DR-33). I/C stays at 0.8e8 V/s. The
        latch's cross-coupled pairs grew from 8 to 16 instances a device, for the cold crossing.
      - ``comparator_margin`` at every corner, at the larger lead.
+   * - DR-40
+     - Sweeping the target from 3.0 to 6.0 GHz on each corner's fit, with every outcome that a 1%
+       comparator allows, gave 3.12 to 8.64 MHz and a phase margin down to 54.4 degrees, although the
+       rows at 3 and 6 GHz were met. At ff C1/C2 was about 16 with the ring's load on vctrl counted.
+     - serious
+     - The model bench runs that sweep in 10 MHz steps on its corner's fit, and the table is chosen on
+       the sweeps of all three corners. C2 is drawn at 0.12 pF, so that C1/C2 with the ring's load is
+       25 at ff and 34 at tt. One table holds the sweep, with little to spare at ss and ff, so the
+       ring's gain was not flattened.
+     - ``sweep_bandwidth_low``, ``sweep_bandwidth_high``, ``sweep_phase_margin`` and
+       ``sweep_unlocked`` at every corner.
+   * - DR-47
+     - The model's loop gain took the pump's dc current, not the slope of charge against phase error
+       that the pfd drives.
+     - serious
+     - The model bench's zero-error deck goes on to errors of 20 and 40 ps either side at codes 0, 2
+       and 31, and the model takes each side's least-squares slope, interpolated by code, in the linear
+       loop and in its pulses. The slopes sit 0.5 to 4.9% below the dc current.
+     - The model's bandwidth, phase-margin and sweep rows at every corner; ``vmeas gains`` and the
+       model's pump-gain tests in ``make test``; ``pfdcp`` slopes at the 6 GHz band's code.
