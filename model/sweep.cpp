@@ -126,50 +126,8 @@ double band_margin(const std::vector<Demand>& demands, int band, int code, const
     return worst;
 }
 
-}
-
-TableChoice pump_table_from(const std::vector<Fit>& fits, const TableAim& aim)
+TableChoice scored(const std::vector<std::vector<Demand>>& demands, const std::vector<int>& table, const TableAim& aim)
 {
-    auto demands = demands_of(fits, aim);
-    TableChoice choice;
-    choice.codes.assign(band_count, -1);
-    choice.used.assign(band_count, false);
-    choice.margin.assign(band_count, 0.0);
-    for (int band = 0; band < band_count; band++) {
-        if (demands[band].empty())
-            continue;
-        choice.used[band] = true;
-        double best = -1e300;
-        for (int code = 0; code <= 31; code++) {
-            double worst = band_margin(demands[band], band, code, aim);
-            if (worst > best) {
-                best = worst;
-                choice.codes[band] = code;
-            }
-        }
-        choice.margin[band] = best;
-    }
-
-    // unused bands: the nearest used band's code, the faster one on a tie
-    for (int band = 0; band < band_count; band++) {
-        if (choice.used[band])
-            continue;
-        for (int distance = 1; distance < band_count && choice.codes[band] < 0; distance++) {
-            for (int other : {band - distance, band + distance})
-                if (other >= 0 && other < band_count && choice.used[other] && choice.codes[band] < 0)
-                    choice.codes[band] = choice.codes[other];
-        }
-        if (choice.codes[band] < 0)
-            throw std::runtime_error("no band is reached by the sweep");
-    }
-    return choice;
-}
-
-TableChoice table_margins(const std::vector<Fit>& fits, const TableAim& aim, const std::vector<int>& table)
-{
-    if (table.size() != static_cast<size_t>(band_count))
-        throw std::runtime_error("the table needs a pump code for every band");
-    auto demands = demands_of(fits, aim);
     TableChoice choice;
     choice.codes = table;
     choice.used.assign(band_count, false);
@@ -181,6 +139,47 @@ TableChoice table_margins(const std::vector<Fit>& fits, const TableAim& aim, con
         choice.margin[band] = band_margin(demands[band], band, table[band], aim);
     }
     return choice;
+}
+
+}
+
+TableChoice pump_table_from(const std::vector<Fit>& fits, const TableAim& aim)
+{
+    auto demands = demands_of(fits, aim);
+    std::vector<int> codes(band_count, -1);
+    for (int band = 0; band < band_count; band++) {
+        if (demands[band].empty())
+            continue;
+        double best = -1e300;
+        for (int code = 0; code <= 31; code++) {
+            double worst = band_margin(demands[band], band, code, aim);
+            if (worst > best) {
+                best = worst;
+                codes[band] = code;
+            }
+        }
+    }
+
+    // unused bands: the nearest used band's code, the faster one on a tie
+    for (int band = 0; band < band_count; band++) {
+        if (!demands[band].empty())
+            continue;
+        for (int distance = 1; distance < band_count && codes[band] < 0; distance++) {
+            for (int other : {band - distance, band + distance})
+                if (other >= 0 && other < band_count && !demands[other].empty() && codes[band] < 0)
+                    codes[band] = codes[other];
+        }
+        if (codes[band] < 0)
+            throw std::runtime_error("no band is reached by the sweep");
+    }
+    return scored(demands, codes, aim);
+}
+
+TableChoice table_margins(const std::vector<Fit>& fits, const TableAim& aim, const std::vector<int>& table)
+{
+    if (table.size() != static_cast<size_t>(band_count))
+        throw std::runtime_error("the table needs a pump code for every band");
+    return scored(demands_of(fits, aim), table, aim);
 }
 
 }
