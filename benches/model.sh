@@ -224,7 +224,7 @@ zero_stop=$(awk -v t="$zero_first" -v n="$gain_count" 'BEGIN { printf "%.6g", t 
 gain_bit() {
     echo "$gain_schedule" | awk -v bit="$1" -v v="$vdd" -v t0="$zero_first" '
         function level(code) { return (int(code / 2 ^ bit) % 2) * v }
-        { if ($1 != last) { start[++n] = NR; name[n] = $1; last = $1 } }
+        { if (NR == 1 || $1 != last) { start[++n] = NR; name[n] = $1; last = $1 } }
         END {
             printf "pwl(0 %s", level(name[1])
             for (i = 2; i <= n; i++) {

@@ -44,7 +44,7 @@ bit_source() {
             if (bit == "gear") return gear * v
             return (int(code / 2 ^ bit) % 2) * v
         }
-        { k = NR; if ($1 != last) { start[++n] = k; name[n] = $1; last = $1 } }
+        { k = NR; if (NR == 1 || $1 != last) { start[++n] = k; name[n] = $1; last = $1 } }
         END {
             printf "pwl(0 %s", level(name[1])
             for (i = 2; i <= n; i++) {

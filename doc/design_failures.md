@@ -195,6 +195,7 @@ The integrator's share is the part that does not scale with the signal: its inpu
 | the target sweep over every search outcome that a 1% comparator allows gave 3.12 to 6.87 MHz at ss and a phase margin down to 55.2 degrees at ff with the typical-bands table (`vesband_model bench` on the model bench's fits at commit 7368231) | one code a band chosen from the typical bands at the lower half of each band: between the corners the bands move against the grid, and a target within 1% above a band's VDD/2 frequency locks that band at 0.37 to 0.41 V, where its gain is half or less | `vesband_model table` chooses each band's code on the sweeps of all three corners' fits: 3.52 to 8.98 MHz and at least 58.5 degrees over the sweep, 4.07 to 7.55 MHz at 3 and 6 GHz |
 | at ff C1/C2 was 15.2 with the ring's load on vctrl counted, so the phase margin could not rise much above 58 degrees | the ring loads vctrl with 0.58 pF at ff, which does not follow cap_scale, beside C2's 0.525 pF | C2 drawn at 0.12 pF: C1/C2 of 25 at ff and 34 at tt |
 | the model took the pump's dc current as the loop's gain | the dc current is measured with the switches held on, not with the pfd driving them | the pfd-driven slope at codes 0, 2 and 31, 0.5 to 4.9% below the dc current |
+| the loop bench at ss stopped with its fit's slope more than a factor of 2 from the dc current (clean-clone CI run of commit 75d77d9) | the settling run's pump code there is 0, and the model bench's code schedule compared the first code with an unset previous one, which awk takes as equal to 0, so the deck ran every cycle at code 31 and read code 31's slope and zero-error charge as code 0's; the pfdcp bench's schedule had the same test | each schedule starts a new code on its first line |
 | the model disagreed with the settling run by 25.5% of the step at tt and 43.9% at ss | the supply ramp and the bias start pull both filter nodes below their preset before the first compared edge (0.05 mV at tt, 0.72 mV at ss, about 600 ppm), so the run is a frequency step on top of the phase step; and the model's static error was fitted at code 2 and VDD/2, where the run sits at its own code and control voltage | the model starts from the filter offsets measured in the run, and the loop bench's fit measures the zero-error charge at the run's code and control voltage: 7.87, 5.13 and 3.34% |
 | the pump deck's operating point at ff and -40 C failed under every one of the oscillator decks' solver set-ups | a different deck meets a different singular pivot | the model bench's bias, pump and filter decks try ngspice's own set-up first, then the oscillator decks' |
 
