@@ -40,7 +40,9 @@ iring vdd ibias 10u
 $(for bit in 4 3 2 1 0; do echo "vband$bit band${bit}_source 0 0"; done)
 $(for bit in 4 3 2 1 0; do echo "Rband$bit band${bit}_source band$bit 1k"; done)
 
-xdut vctrl band4 band3 band2 band1 band0 ck ckb ibias vdd 0 vco
+* hold high, as in the band search: the starving filters are bypassed
+Rhold hold 1level 1k
+xdut vctrl band4 band3 band2 band1 band0 ck ckb ibias hold vdd 0 vco
 
 * divider first cell (5 gate fins) and dcc input (4) on ck as 6 and 4 gate fins, one inverter on ckb
 * Each load output carries 2 fF for the gates behind it. A bare output is far faster than the

@@ -84,13 +84,16 @@ DECK
 
 # the ring on the bias block's current at the given code and control source, with its next stages'
 # inputs, kicked from a stopped state
+# ring_hold is 1 for the search's trials, which the logic runs with the starving filters bypassed, and
+# 0 for the ring that the loop runs locked.
 ring_netlist() {
     local code=$1 control=$2
     cat <<DECK
 vdd vdd 0 {vdd}
 vctrl vctrl 0 $control
 ibias vdd ibias $ring_bias
-xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias vdd 0 vco
+Rhold hold ${ring_hold:-0}level 1k
+xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias hold vdd 0 vco
 $(ring_load)
 $(bits "$code" 5 band)
 * spice_op picks the operating point's solver set-up
@@ -130,7 +133,7 @@ oscillator() {
 
 # band search as the logic runs it, at VDD/2; code_half is the chosen code's frequency there
 search_code() {
-    local bit trial f
+    local bit trial f ring_hold=1
     ring_bias=$(ring_current)
     echo "ring current from the bias block: $ring_bias A" >&2
     code=0
@@ -401,29 +404,36 @@ DECK
     done
 }
 
-# the ring alone on the bias block's current at the preset, until its bias mirror has settled: its two
-# mirror nodes as ".ic" lines for the whole deck
+# the ring alone on the bias block's current at the preset, until its bias mirror has settled: its
+# mirror nodes and filtered gates as ".ic" lines for the whole deck
 # Each mirror diode drives the gates of 4950 fins, whose gate current changes once the ring runs,
-# so the nodes drift for about 20 ns from the operating point of a stopped ring.
+# so the nodes drift for about 20 ns from the operating point of a stopped ring. The run bypasses the
+# starving filters, as the search does before the loop closes, since through them the gates would take
+# hundreds of nanoseconds.
 vco_settle() {
+    local ring_hold=1
     {
         echo "oscillator bias at code $band"
         common
         cat <<DECK
 $(ring_netlist "$band" "$vstart")
-.save v(ibias) v(xvco.pbias)
+.save v(ibias) v(xvco.pbias) v(xvco.ibias_filtered) v(xvco.pbias_filtered)
 .tran $step 30n 0 $step
 .control
 run
 meas tran ibias_vco avg v(ibias) from=26n to=30n
 meas tran pbias avg v(xvco.pbias) from=26n to=30n
+meas tran ibias_filtered avg v(xvco.ibias_filtered) from=26n to=30n
+meas tran pbias_filtered avg v(xvco.pbias_filtered) from=26n to=30n
 .endc
 .end
 DECK
     } > vco_settle.sp
     spice_op vco_settle.sp
-    awk '$2 == "=" && $1 == "ibias_vco" { i = $3 } $2 == "=" && $1 == "pbias" { p = $3 }
-        END { if (i == "" || p == "") exit 1; printf "+ v(xdut.ibias_vco)=%s v(xdut.xvco.pbias)=%s\n", i, p }' vco_settle.log ||
+    awk '$2 == "=" { v[$1] = $3 }
+        END { if (!("ibias_vco" in v) || !("pbias" in v) || !("ibias_filtered" in v) || !("pbias_filtered" in v)) exit 1
+            printf "+ v(xdut.ibias_vco)=%s v(xdut.xvco.pbias)=%s\n", v["ibias_vco"], v["pbias"]
+            printf "+ v(xdut.xvco.ibias_filtered)=%s v(xdut.xvco.pbias_filtered)=%s\n", v["ibias_filtered"], v["pbias_filtered"] }' vco_settle.log ||
         { echo "error: no bias nodes in vco_settle.log" >&2; exit 1; }
 }
 

@@ -375,7 +375,9 @@ vdd vdd 0 {vdd}
 vctrl vctrl 0 {vdd/2}
 iring vdd ibias $ring_current
 $(band_bits "$ring_code")
-xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias vdd 0 vco
+* hold high: the search compares these frequencies with the starving filters bypassed
+Rhold hold 1level 1k
+xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias hold vdd 0 vco
 
 * divider first cell, corrector input and an inverter on ckb, each with 2 fF behind it
 $(ring_load)
@@ -462,7 +464,9 @@ vdd vdd 0 {vdd}
 vctrl vctrl 0 pwl(0 0.3 12n 0.3 14n 0.35)
 iring vdd ibias $ring_current
 $(band_bits 8)
-xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias vdd 0 vco
+* hold low: the locked loop sees this load with the starving filters in
+Rhold hold 0level 1k
+xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias hold vdd 0 vco
 $(ring_load)
 .ic v(xvco.ring0)=0 v(xvco.ring1)={vdd} v(xvco.ring2)=0
 .tran 2p 14n 0 2p

@@ -34,14 +34,16 @@ kick_source() {
         { c = $1; a = on * $3; printf " %.6e 0 %.6e %g %.6e %g %.6e 0", c - 2e-12, c - 1e-12, a, c + 1e-12, a, c + 2e-12 } END { print ")" }'
 }
 
-# the ring at the 6 GHz band and control voltage, loaded as in the loop
+# the ring at the 6 GHz band and control voltage, loaded as in the loop, with hold low as the locked
+# loop runs it, so the starving filters are in
 noise_ring() {
     cat <<DECK
 vdd vdd 0 {vdd}
 vctrl vctrl 0 $noise_vctrl
 iring vdd ibias $ring_current
 $(band_bits "$noise_band")
-xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias vdd 0 vco
+Rhold hold 0level 1k
+xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias hold vdd 0 vco
 $(ring_load)
 DECK
 }
@@ -62,7 +64,7 @@ kick_deck() {
 run
 set wr_singlescale
 set wr_vecnames
-wrdata $name.txt v(ck) v(xvco.ring0) v(xvco.ring1) v(xvco.ring2) v(xvco.pbias) v(ibias)
+wrdata $name.txt v(ck) v(xvco.ring0) v(xvco.ring1) v(xvco.ring2) v(xvco.pbias) v(ibias) v(xvco.ibias_filtered) v(xvco.pbias_filtered)
 .endc
 .end
 DECK
@@ -105,12 +107,18 @@ held_points=$(awk -v t0="$held_from" -v f="$noise_hz" 'NR > 1 {
     { echo "error: the reference run does not cover a whole cycle after $held_from s" >&2; exit 1; }
 ibias_level=$("$VMEAS" average kick_reference.txt 'v(ibias)' --from "$held_from" --to "$kick_stop" | awk '{ print $3 }')
 pbias_level=$("$VMEAS" average kick_reference.txt 'v(xvco.pbias)' --from "$held_from" --to "$kick_stop" | awk '{ print $3 }')
+ibias_filtered_level=$("$VMEAS" average kick_reference.txt 'v(xvco.ibias_filtered)' --from "$held_from" --to "$kick_stop" | awk '{ print $3 }')
+pbias_filtered_level=$("$VMEAS" average kick_reference.txt 'v(xvco.pbias_filtered)' --from "$held_from" --to "$kick_stop" | awk '{ print $3 }')
+[ -n "$ibias_filtered_level" ] && [ -n "$pbias_filtered_level" ] ||
+    { echo "error: no filtered gate levels from kick_reference.txt" >&2; exit 1; }
 
 read -r first_phase first_ring0 first_ring1 first_ring2 first_rest <<< "$(echo "$held_points" | head -n 1)"
 
-# Each ring node, the ring's input and its pmos mirror node are held by a source at their value at the
-# phase, so the mirror's noise, which every stage shares, is read at its own nodes. The current noise
-# into a held node is read through a current-controlled source of 1 Ohm.
+# Each ring node, the ring's input, its pmos mirror node and both filtered gates are held by a source at
+# their value at the phase, so the mirror's noise, which every stage shares, is read at its own nodes.
+# The current noise into a held node is read through a current-controlled source of 1 Ohm. A filter
+# resistor between two held nodes puts its own noise current into the mirror node's source, and that
+# part is taken off there, since the resistor acts at the gates (filter rows).
 noise_frequencies="dec 2 1e5 1e10"
 held_deck() {
     echo "ring held at twelve phases"
@@ -121,6 +129,8 @@ $(noise_ring | sed 's/^iring .*/vibias ibias_hold 0 '"$ibias_level"'/')
 Vmeter_ibias ibias_hold ibias 0
 vpbias pbias_hold 0 $pbias_level
 Vmeter_pbias pbias_hold xvco.pbias 0
+vibias_filtered xvco.ibias_filtered 0 $ibias_filtered_level
+vpbias_filtered xvco.pbias_filtered 0 $pbias_filtered_level
 vhold0 hold0 0 $first_ring0
 vhold1 hold1 0 $first_ring1
 vhold2 hold2 0 $first_ring2
@@ -134,11 +144,11 @@ set wr_singlescale
 set wr_vecnames
 noise v(sense_ibias) vnoise_in $noise_frequencies 1
 setplot noise1
-wrdata held_ibias.txt onoise_spectrum
+wrdata held_ibias.txt onoise_spectrum onoise_r.xvco.rfilter_n
 destroy all
 noise v(sense_pbias) vnoise_in $noise_frequencies 1
 setplot noise1
-wrdata held_pbias.txt onoise_spectrum
+wrdata held_pbias.txt onoise_spectrum onoise_r.xvco.rfilter_p
 destroy all
 DECK
     echo "$held_points" | while read -r m v0 v1 v2 rest; do
@@ -161,7 +171,10 @@ spice_op held.sp
 if grep -q "Using KLU" held.log; then echo "error: held.sp ran on KLU, so its noise is not usable" >&2; exit 1; fi
 
 # The starving currents move the ring through the gates of its head and foot devices, so a current at
-# an offset reaches them through the impedance of the mirror node, which falls past its pole.
+# an offset reaches them through the mirror node and its filter. A current into the ring's input
+# reaches both filtered gates, the heads through the pmos mirror, and the two paths add with their
+# phases (shape_rows, after the sensitivities).
+filter_frequencies="dec 2 1e4 1e10"
 starving_deck() {
     echo "ring mirror nodes against frequency"
     deck_head
@@ -172,25 +185,54 @@ ipbias 0 xvco.pbias dc 0 ac 0
 vhold0 xvco.ring0 0 $first_ring0
 vhold1 xvco.ring1 0 $first_ring1
 vhold2 xvco.ring2 0 $first_ring2
+vnoise_in noise_in 0 0 ac 1
+Rnoise_in noise_in 0 1k
 .control
 set wr_singlescale
 set wr_vecnames
-ac $noise_frequencies
-wrdata starving_ibias.txt mag(v(ibias))
+ac $filter_frequencies
+wrdata starving_ibias.txt real(v(xvco.ibias_filtered)) imag(v(xvco.ibias_filtered)) real(v(xvco.pbias_filtered)) imag(v(xvco.pbias_filtered))
 destroy all
 alter @iring[acmag]=0
 alter @ipbias[acmag]=1
-ac $noise_frequencies
-wrdata starving_pbias.txt mag(v(xvco.pbias))
+ac $filter_frequencies
+wrdata starving_pbias.txt real(v(xvco.pbias_filtered)) imag(v(xvco.pbias_filtered))
+destroy all
+* each filter resistor's noise at its gates, the input fed by an ideal current
+alter @ipbias[acmag]=0
+noise v(xvco.ibias_filtered) vnoise_in $filter_frequencies 1
+setplot noise1
+wrdata filter_ibias.txt onoise_r.xvco.rfilter_n
+destroy all
+noise v(xvco.pbias_filtered) vnoise_in $filter_frequencies 1
+setplot noise1
+wrdata filter_pbias.txt onoise_r.xvco.rfilter_p
 .endc
 .end
 DECK
 }
 starving_deck ".option noopiter gminsteps=20" > starving.sp
 spice_op starving.sp
+if grep -q "Using KLU" starving.log; then echo "error: starving.sp ran on KLU, so its noise is not usable" >&2; exit 1; fi
+
+# The frequency follows the foot gates with ibias_gate_gain and the head gates with pbias_gate_gain (Hz/V).
+# A current into the head mirror node moves only the head gates, which gives the second, and the
+# ring's input current moves both, which with the first gives the other, both from the lowest
+# frequency of the ac runs.
+read -r transfer_nn transfer_np < <(awk 'NR == 2 { print $2, $4 }' starving_ibias.txt)
+read -r transfer_pp < <(awk 'NR == 2 { print $2 }' starving_pbias.txt)
 shape_rows() {
-    awk -v head="$1" 'NR == 2 { low = $2 } NR > 1 { if (low <= 0) exit 1; printf "%s %.6e %.6e\n", head, $1, ($2 / low) ^ 2; n++ }
-        END { if (n < 2) exit 1 }' "$2" || { echo "error: no mirror impedance in $SIGNOFF_DIR/$2" >&2; exit 1; }
+    awk -v head="$1" -v kn="$2" -v kp="$3" 'NR > 1 {
+            re = kn * $2 + kp * $4; im = kn * $3 + kp * $5; z = re * re + im * im
+            if (NR == 2) low = z
+            if (low <= 0) exit 1
+            printf "%s %.6e %.6e\n", head, $1, z / low; n++
+        }
+        END { if (n < 2) exit 1 }' "$4" || { echo "error: no mirror impedance in $SIGNOFF_DIR/$4" >&2; exit 1; }
+}
+filter_rows() {
+    awk -v head="$1" 'NR > 1 { printf "%s %.6e %.6e\n", head, $1, $2 ^ 2; n++ } END { if (n < 2) exit 1 }' "$2" ||
+        { echo "error: no filter resistor noise in $SIGNOFF_DIR/$2" >&2; exit 1; }
 }
 
 # spectra in A^2/Hz from the densities in A/sqrt(Hz): total, pull-up (nup, nhead), pull-down (ndown, nfoot)
@@ -199,8 +241,8 @@ spectrum_rows() {
         END { if (n < 2) exit 1 }' "$2" || { echo "error: no noise spectrum in $SIGNOFF_DIR/$2" >&2; exit 1; }
 }
 mirror_rows() {
-    awk -v head="$1" 'NR > 1 { printf "%s %.6e %.6e\n", head, $1, $2 ^ 2; n++ } END { if (n < 2) exit 1 }' "$2" ||
-        { echo "error: no noise spectrum in $SIGNOFF_DIR/$2" >&2; exit 1; }
+    awk -v head="$1" 'NR > 1 { s = $2 ^ 2 - (NF > 2 ? $3 ^ 2 : 0); if (s < 0) s = 0; printf "%s %.6e %.6e\n", head, $1, s; n++ }
+        END { if (n < 2) exit 1 }' "$2" || { echo "error: no noise spectrum in $SIGNOFF_DIR/$2" >&2; exit 1; }
 }
 
 # the ring's frequency against its input current and against a current into its pmos mirror node
@@ -243,6 +285,10 @@ pbias_gain=$(awk -v a="$(sensitivity_hz pbias_up)" -v b="$(sensitivity_hz pbias_
     'BEGIN { if (a == "" || b == "") exit 1; printf "%.6e", (a - b) / 2e-6 }') ||
     { echo "error: no frequency from the pbias runs" >&2; exit 1; }
 echo "ring: $ibias_gain Hz/A from its input current, $pbias_gain Hz/A from its pmos mirror node" >&2
+read -r ibias_gate_gain pbias_gate_gain < <(awk -v gi="$ibias_gain" -v gp="$pbias_gain" -v nn="$transfer_nn" -v np="$transfer_np" \
+    -v pp="$transfer_pp" 'BEGIN { if (nn == 0 || pp == 0) exit 1; kp = gp / pp; printf "%.6e %.6e\n", (gi - kp * np) / nn, kp }') ||
+    { echo "error: no gate transfer from the ac runs" >&2; exit 1; }
+echo "ring: $ibias_gate_gain Hz/V from its foot gates, $pbias_gate_gain Hz/V from its head gates" >&2
 
 # Pump and bias block: up and dn both on at the 6 GHz pump code, vctrl held at its locked value, the
 # ring's input held at its level, which gives the bias block's ring current noise too. The second deck feeds the pump from an ideal source, so the bias
@@ -403,10 +449,14 @@ echo "edge jitter: reference buffer $(awk -v s="$reference_sigma" 'BEGIN { print
     done
     mirror_rows "mirror ibias" held_ibias.txt
     mirror_rows "mirror pbias" held_pbias.txt
-    shape_rows "starving_shape ibias" starving_ibias.txt
-    shape_rows "starving_shape pbias" starving_pbias.txt
+    shape_rows "starving_shape ibias" "$ibias_gate_gain" "$pbias_gate_gain" starving_ibias.txt
+    shape_rows "starving_shape pbias" 0 1 <(awk '{ print $1, 0, 0, $2, $3 }' starving_pbias.txt)
     echo "ibias_gain $ibias_gain"
     echo "pbias_gain $pbias_gain"
+    filter_rows "filter ibias" filter_ibias.txt
+    filter_rows "filter pbias" filter_pbias.txt
+    echo "ibias_gate_gain $ibias_gate_gain"
+    echo "pbias_gate_gain $pbias_gate_gain"
     mirror_rows bias_ring ring_bias.txt
     paste <(mirror_rows pump pump_bias.txt) <(mirror_rows x pump_ideal.txt) |
         awk '{ printf "pump %s %s %s\n", $2, $3, $6 }'

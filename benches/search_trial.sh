@@ -64,7 +64,8 @@ trial_run() {
         cat <<DECK
 vdd vdd 0 $supply
 $(loop_blocks)
-xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias_vco vdd 0 vco
+* hold is high through the trial, as in the search, which bypasses the ring's starving filters
+xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias_vco hold vdd 0 vco
 xdivider ck n4 n3 n2 n1 n0 restart preset2 preset1 preset0 div divb vdd 0 divider
 xcomparator ref div swap run cmp_reset strobe faster ibias_cmp vref vdd 0 period_comparator
 

@@ -1,4 +1,4 @@
-.subckt vco vctrl band4 band3 band2 band1 band0 ck ckb ibias vdd vss
+.subckt vco vctrl band4 band3 band2 band1 band0 ck ckb ibias hold vdd vss
 
 * bias mirror
 Nbias ibias ibias vss vss nmos_lvt l=40n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; one fin at 10 uA is the mirror unit
@@ -6,11 +6,30 @@ Nmirror pbias ibias vss vss nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_
 Npbias pbias pbias vdd vdd pmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 10 uA a fin, as on the nmos side
 Cw_pbias pbias vss {0.15f*wire_scale}
 
+* starving filters
+* The mirror gates leak up to 14 nA once the ring runs, and that current flows through the filter
+* resistors, so they are kept small enough that the ring moves by 0.05% or less when the bypass
+* opens. The capacitors are kept small as well, since with the bypass closed the 10 uA diode charges
+* them at every start.
+Rfilter_n ibias ibias_filtered {70k*res_scale} ; 0.5 to 0.8 mV of leakage drop, the larger share of the shift
+Cfilter_n ibias_filtered vss {0.7p*cap_scale} ; with the foot gates a corner near 1.9 MHz
+Rfilter_p pbias pbias_filtered {50k*res_scale} ; the head gates leak up to 12 nA at ff
+Cfilter_p pbias_filtered vdd {1.2p*cap_scale} ; to vdd, which the head gates see; twice the n side, as the 20 uA mirror charges it
+Nbypass_nn ibias hold ibias_filtered vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge} pdej={8*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 8 fins: well under the diode's 12 kOhm
+Nbypass_np ibias hold_bar ibias_filtered vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge} pdej={8*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; carries the bypass near 0.45 V at ss
+Nbypass_pn pbias hold pbias_filtered vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge} pdej={8*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; carries the bypass near 0.2 V
+Nbypass_pp pbias hold_bar pbias_filtered vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge} pdej={8*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; as the nmos, and cancels its gate charge
+Nhold_bar_n hold_bar hold vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; drives the two pmos bypass gates
+Nhold_bar_p hold_bar hold vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; as the nmos
+Cw_ibias_filtered ibias_filtered vss {0.15f*wire_scale}
+Cw_pbias_filtered pbias_filtered vss {0.15f*wire_scale}
+Cw_hold_bar hold_bar vss {0.15f*wire_scale}
+
 * stage 0
 Nup0 ring0 ring2 head0 vdd pmos_lvt l=40n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_edge} pdej={220*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 220 fins: 2.3 mW at typical with every junction counted, 40n for flicker noise
 Ndown0 ring0 ring2 foot0 vss nmos_lvt l=40n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_edge} pdej={220*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; same fins as the pmos
-Nhead0 head0 pbias vdd vdd pmos_lvt l=40n nfin=1650 asej={1650*fin_area} adej={1650*fin_area} psej={1650*fin_edge} pdej={1650*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 825:1 from the 20 uA diode, 7.5 times the drive
-Nfoot0 foot0 ibias vss vss nmos_lvt l=40n nfin=1650 asej={1650*fin_area} adej={1650*fin_area} psej={1650*fin_edge} pdej={1650*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1650:1 mirror, 7.5 times the drive
+Nhead0 head0 pbias_filtered vdd vdd pmos_lvt l=40n nfin=1650 asej={1650*fin_area} adej={1650*fin_area} psej={1650*fin_edge} pdej={1650*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 825:1 from the 20 uA diode, 7.5 times the drive
+Nfoot0 foot0 ibias_filtered vss vss nmos_lvt l=40n nfin=1650 asej={1650*fin_area} adej={1650*fin_area} psej={1650*fin_edge} pdej={1650*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1650:1 mirror, 7.5 times the drive
 Nvar0 vctrl ring0 vctrl vss nmos_slvt l=40n nfin=2120 asej={2120*fin_area} adej={2120*fin_area} psej={2120*fin_edge} pdej={2120*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1.6 bank units or more over 133 mV below VDD/2, every code at ss
 * Each unit's diffusion is on ground and its gate sits behind a pass gate, so an open unit leaves
 * only the pass gate's junctions on the ring. The clamp grounds the open unit's gate, so no node
@@ -47,8 +66,8 @@ Cw_bank0_0 bank0_0 vss {0.15f*wire_scale}
 * stage 1
 Nup1 ring1 ring0 head1 vdd pmos_lvt l=40n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_edge} pdej={220*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 220 fins: 2.3 mW at typical with every junction counted, 40n for flicker noise
 Ndown1 ring1 ring0 foot1 vss nmos_lvt l=40n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_edge} pdej={220*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; same fins as the pmos
-Nhead1 head1 pbias vdd vdd pmos_lvt l=40n nfin=1650 asej={1650*fin_area} adej={1650*fin_area} psej={1650*fin_edge} pdej={1650*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 825:1 from the 20 uA diode, 7.5 times the drive
-Nfoot1 foot1 ibias vss vss nmos_lvt l=40n nfin=1650 asej={1650*fin_area} adej={1650*fin_area} psej={1650*fin_edge} pdej={1650*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1650:1 mirror, 7.5 times the drive
+Nhead1 head1 pbias_filtered vdd vdd pmos_lvt l=40n nfin=1650 asej={1650*fin_area} adej={1650*fin_area} psej={1650*fin_edge} pdej={1650*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 825:1 from the 20 uA diode, 7.5 times the drive
+Nfoot1 foot1 ibias_filtered vss vss nmos_lvt l=40n nfin=1650 asej={1650*fin_area} adej={1650*fin_area} psej={1650*fin_edge} pdej={1650*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1650:1 mirror, 7.5 times the drive
 Nvar1 vctrl ring1 vctrl vss nmos_slvt l=40n nfin=2120 asej={2120*fin_area} adej={2120*fin_area} psej={2120*fin_edge} pdej={2120*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1.6 bank units or more over 133 mV below VDD/2, every code at ss
 Npass_n1_4 ring1 band_on4 bank1_4 vss nmos_slvt l=20n nfin=496 asej={496*fin_area} adej={496*fin_area} psej={496*fin_edge} pdej={496*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 16 x 31 fins: 3.5 ps with its unit at ss mid-rail
 Npass_p1_4 ring1 band_bar4 bank1_4 vdd pmos_slvt l=20n nfin=496 asej={496*fin_area} adej={496*fin_area} psej={496*fin_edge} pdej={496*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; as the nmos, passes the top of the swing
@@ -82,8 +101,8 @@ Cw_bank1_0 bank1_0 vss {0.15f*wire_scale}
 * stage 2
 Nup2 ring2 ring1 head2 vdd pmos_lvt l=40n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_edge} pdej={220*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 220 fins: 2.3 mW at typical with every junction counted, 40n for flicker noise
 Ndown2 ring2 ring1 foot2 vss nmos_lvt l=40n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_edge} pdej={220*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; same fins as the pmos
-Nhead2 head2 pbias vdd vdd pmos_lvt l=40n nfin=1650 asej={1650*fin_area} adej={1650*fin_area} psej={1650*fin_edge} pdej={1650*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 825:1 from the 20 uA diode, 7.5 times the drive
-Nfoot2 foot2 ibias vss vss nmos_lvt l=40n nfin=1650 asej={1650*fin_area} adej={1650*fin_area} psej={1650*fin_edge} pdej={1650*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1650:1 mirror, 7.5 times the drive
+Nhead2 head2 pbias_filtered vdd vdd pmos_lvt l=40n nfin=1650 asej={1650*fin_area} adej={1650*fin_area} psej={1650*fin_edge} pdej={1650*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 825:1 from the 20 uA diode, 7.5 times the drive
+Nfoot2 foot2 ibias_filtered vss vss nmos_lvt l=40n nfin=1650 asej={1650*fin_area} adej={1650*fin_area} psej={1650*fin_edge} pdej={1650*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1650:1 mirror, 7.5 times the drive
 Nvar2 vctrl ring2 vctrl vss nmos_slvt l=40n nfin=2120 asej={2120*fin_area} adej={2120*fin_area} psej={2120*fin_edge} pdej={2120*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 1.6 bank units or more over 133 mV below VDD/2, every code at ss
 Npass_n2_4 ring2 band_on4 bank2_4 vss nmos_slvt l=20n nfin=496 asej={496*fin_area} adej={496*fin_area} psej={496*fin_edge} pdej={496*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; 16 x 31 fins: 3.5 ps with its unit at ss mid-rail
 Npass_p2_4 ring2 band_bar4 bank2_4 vdd pmos_slvt l=20n nfin=496 asej={496*fin_area} adej={496*fin_area} psej={496*fin_edge} pdej={496*fin_edge} delvtrand={agauss(0, mm_sigma, 1)} ; as the nmos, passes the top of the swing

@@ -107,6 +107,7 @@ NoiseTable read_noise(const std::string& path)
     std::map<std::string, double*> scalars = {
         {"oscillator_hz", &table.oscillator_hz}, {"vctrl", &table.vctrl},
         {"ibias_gain", &table.ibias_gain},       {"pbias_gain", &table.pbias_gain},
+        {"ibias_gate_gain", &table.ibias_gate_gain}, {"pbias_gate_gain", &table.pbias_gate_gain},
         {"pump_duty", &table.pump_duty},         {"resistor_noise", &table.resistor_noise},
         {"reference_sigma", &table.reference_sigma}, {"divider_sigma", &table.divider_sigma}};
     std::map<std::string, bool> seen;
@@ -174,6 +175,12 @@ NoiseTable read_noise(const std::string& path)
                 throw std::runtime_error(where + ": starving_shape node must be ibias or pbias");
             add_point(w[1] == "ibias" ? table.shape_ibias : table.shape_pbias, number(w[2], where),
                       number(w[3], where), where);
+        } else if (key == "filter") {
+            need(4);
+            if (w[1] != "ibias" && w[1] != "pbias")
+                throw std::runtime_error(where + ": filter node must be ibias or pbias");
+            add_point(w[1] == "ibias" ? table.filter_ibias : table.filter_pbias, number(w[2], where),
+                      number(w[3], where), where);
         } else if (key == "bias_ring") {
             need(3);
             add_point(table.bias_ring, number(w[1], where), number(w[2], where), where);
@@ -189,7 +196,8 @@ NoiseTable read_noise(const std::string& path)
 
     std::string where = "noise table " + path;
     for (const char* key : {"corner", "oscillator_hz", "band", "pump_code", "vctrl", "ibias_gain", "pbias_gain",
-                            "pump_duty", "resistor_noise", "reference_sigma", "divider_sigma"})
+                            "ibias_gate_gain", "pbias_gate_gain", "pump_duty", "resistor_noise", "reference_sigma",
+                            "divider_sigma"})
         if (!seen[key])
             throw std::runtime_error(where + " lacks " + key);
     if (table.oscillator_hz <= 0)
@@ -217,6 +225,8 @@ NoiseTable read_noise(const std::string& path)
     check_spectrum(table.bias_ring, "bias_ring", where);
     check_spectrum(table.shape_ibias, "starving_shape ibias", where);
     check_spectrum(table.shape_pbias, "starving_shape pbias", where);
+    check_spectrum(table.filter_ibias, "filter ibias", where);
+    check_spectrum(table.filter_pbias, "filter pbias", where);
     check_spectrum(table.pump_total, "pump", where);
     return table;
 }
@@ -396,8 +406,17 @@ double starving_phase_noise(const NoiseTable& table, double hz)
     return (table.ibias_gain * table.ibias_gain * ibias + table.pbias_gain * table.pbias_gain * pbias) / (hz * hz);
 }
 
-const std::vector<std::string> noise_sources = {"ring", "starving", "pump", "bias_pump", "resistor", "reference",
-                                                "divider"};
+// The filter resistors' noise is a voltage at the filtered gates, past the corner that the mirror
+// currents see, so it is converted there and not at the ring's input.
+double starving_filter_phase_noise(const NoiseTable& table, double hz)
+{
+    double ibias = table.ibias_gate_gain * table.ibias_gate_gain * table.filter_ibias.at(hz);
+    double pbias = table.pbias_gate_gain * table.pbias_gate_gain * table.filter_pbias.at(hz);
+    return (ibias + pbias) / (hz * hz);
+}
+
+const std::vector<std::string> noise_sources = {"ring", "starving", "starving_filter", "pump", "bias_pump",
+                                                "resistor", "reference", "divider"};
 
 // The oscillator's own noise leaves through 1 / (1 + G). The pump's current and the resistor's voltage
 // reach the oscillator through the filter, and the reference and divider edges through G / (1 + G),
@@ -433,6 +452,7 @@ PhaseNoise phase_noise(const NoiseTable& table, const LoopPoint& loop, const std
         std::vector<double> s = {
             ring_phase_noise(table, carrier, f) * high_pass,
             starving_phase_noise(table, f) * high_pass,
+            starving_filter_phase_noise(table, f) * high_pass,
             d * alone * impedance * to_phase,
             d * bias * impedance * to_phase,
             table.resistor_noise * resistor_share * to_phase,

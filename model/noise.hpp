@@ -58,6 +58,13 @@ struct NoiseTable {
     double ibias_gain = 0.0;
     double pbias_gain = 0.0;
 
+    // the starving filters' resistor noise at the filtered foot and head gates, and the frequency per
+    // gate voltage there
+    Spectrum filter_ibias;
+    Spectrum filter_pbias;
+    double ibias_gate_gain = 0.0;
+    double pbias_gate_gain = 0.0;
+
     // pump with both switches on, fed by the bias block and from an ideal source; on-time share
     Spectrum pump_total;
     Spectrum pump_alone;
@@ -101,6 +108,9 @@ double ring_phase_noise(const NoiseTable& table, double carrier_hz, double hz);
 
 // the free-running oscillator's S_phi from its starving currents
 double starving_phase_noise(const NoiseTable& table, double hz);
+
+// the free-running oscillator's S_phi from the starving filters' resistors
+double starving_filter_phase_noise(const NoiseTable& table, double hz);
 
 extern const std::vector<std::string> noise_sources;
 

@@ -154,6 +154,8 @@ void test_transfers()
     table.bias_ring = flat_spectrum(0.0);
     table.shape_ibias = flat_spectrum(1.0);
     table.shape_pbias = flat_spectrum(1.0);
+    table.filter_ibias = flat_spectrum(0.0);
+    table.filter_pbias = flat_spectrum(0.0);
     table.pump_alone = flat_spectrum(1e-22);
     table.pump_total = flat_spectrum(1e-22);
     table.pump_duty = 0.015;
@@ -165,16 +167,16 @@ void test_transfers()
     // well inside the loop the pump's current reaches the output as (2 pi N / Icp)^2 d S
     auto noise = phase_noise(table, loop, {1e3, 1e9});
     double want = std::pow(2 * pi * 24 / 10e-6, 2) * 0.015 * 1e-22;
-    near(noise.sources[2][0] / want, 1.0, 0.01, "pump inside the loop");
+    near(noise.sources[3][0] / want, 1.0, 0.01, "pump inside the loop");
 
     // and the resistor's voltage as (2 pi N C1 2 pi f / Icp)^2 S_v
     want = std::pow(2 * pi * 24 * 21e-12 * 2 * pi * 1e3 / 10e-6, 2) * 1.6e-16;
-    near(noise.sources[4][0] / want, 1.0, 0.01, "resistor inside the loop");
+    near(noise.sources[5][0] / want, 1.0, 0.01, "resistor inside the loop");
 
     // the reference edges as (2 pi f0)^2 2 sigma^2 / fref, and nothing of them far outside
     want = std::pow(2 * pi * carrier, 2) * 2 * 100e-15 * 100e-15 / 250e6;
-    near(noise.sources[5][0] / want, 1.0, 0.01, "reference inside the loop");
-    check(noise.sources[5][1] < 1e-3 * want, "reference filtered far outside the loop");
+    near(noise.sources[6][0] / want, 1.0, 0.01, "reference inside the loop");
+    check(noise.sources[6][1] < 1e-3 * want, "reference filtered far outside the loop");
 
     // the oscillator passes unchanged far outside the loop and is held down inside it
     auto ring = sine_table(250.0, 0.0, 4e-22);
@@ -183,6 +185,8 @@ void test_transfers()
     ring.bias_ring = flat_spectrum(0.0);
     ring.shape_ibias = flat_spectrum(1.0);
     ring.shape_pbias = flat_spectrum(1.0);
+    ring.filter_ibias = flat_spectrum(0.0);
+    ring.filter_pbias = flat_spectrum(0.0);
     ring.pump_alone = flat_spectrum(0.0);
     ring.pump_total = flat_spectrum(0.0);
     ring.pump_duty = 0.015;
@@ -200,6 +204,21 @@ void test_transfers()
     ring.shape_ibias.value = {1.0, 1e-4};
     near(starving_phase_noise(ring, 1e7) / (4e28 * 1e-24 / 1e14), std::pow(10.0, -1.6), 1e-9,
          "starving current past the pole");
+
+    // filter resistors: S_phi = (Kn^2 Sn + Kp^2 Sp) / f^2, with the gate gains' sign squared away; no
+    // shape applies, and the source leaves through the same high-pass as the ring
+    ring.filter_ibias = flat_spectrum(2e-18);
+    ring.ibias_gate_gain = 3e9;
+    near(starving_filter_phase_noise(ring, 1e7) / (9e18 * 2e-18 / 1e14), 1.0, 1e-9, "foot gate filter, closed form");
+    ring.filter_pbias = flat_spectrum(1e-18);
+    ring.pbias_gate_gain = -2e9;
+    near(starving_filter_phase_noise(ring, 1e7) / ((9e18 * 2e-18 + 4e18 * 1e-18) / 1e14), 1.0, 1e-9,
+         "head gate filter adds in power");
+    auto filtered = phase_noise(ring, loop, {1e3, 1e9});
+    near(filtered.sources[2][1] / starving_filter_phase_noise(ring, 1e9), 1.0, 0.01, "filter far outside the loop");
+    check(filtered.sources[2][0] < 1e-3 * starving_filter_phase_noise(ring, 1e3), "filter held inside the loop");
+    check(filtered.sources[1][1] == starving_phase_noise(ring, 1e9) * std::norm(1.0 / (1.0 + open_loop(loop, 1e9))),
+          "filter kept out of the starving source");
 }
 
 // edges of a ring at period T with h(x) = H sin(2 pi x), and the bench's kick schedule
@@ -294,6 +313,8 @@ std::string whole_table()
     text += "starving_shape ibias 1e6 1\nstarving_shape ibias 1e10 0.01\n";
     text += "starving_shape pbias 1e6 1\nstarving_shape pbias 1e10 0.01\n";
     text += "ibias_gain 2e14\npbias_gain 1e14\nbias_ring 1e6 1e-24\nbias_ring 1e10 1e-26\n";
+    text += "filter ibias 1e4 4e-16\nfilter ibias 1e10 1e-28\nfilter pbias 1e4 1e-16\nfilter pbias 1e10 1e-28\n";
+    text += "ibias_gate_gain 4e9\npbias_gate_gain -3e9\n";
     text += "pump 1e6 2e-22 1e-22\npump 1e10 2e-23 1e-23\npump_duty 0.015\nresistor_noise 1.6e-16\n";
     text += "reference_sigma 5e-14\ndivider_sigma 1e-13\n";
     return text;
@@ -317,6 +338,16 @@ void test_table()
            "table without the pump's duty stops");
     throws([&] { read_noise(write("vesband_noise_b.txt", text + "resistor_noise 1.6e-16x\n")); }, "not a number",
            "garbled number stops");
+    check(table.ibias_gate_gain == 4e9 && table.pbias_gate_gain == -3e9, "table gate gains");
+    near(table.filter_ibias.at(1e4), 4e-16, 1e-30, "table filter spectrum");
+    throws([&] { read_noise(write("vesband_noise_f.txt", cut("filter pbias 1e4 1e-16\nfilter pbias 1e10 1e-28\n"))); },
+           "lacks the filter pbias", "table without the head gate filter stops");
+    throws([&] { read_noise(write("vesband_noise_g.txt", cut("ibias_gate_gain 4e9\n"))); }, "lacks ibias_gate_gain",
+           "table without the foot gate gain stops");
+    throws([&] { read_noise(write("vesband_noise_h.txt", text + "filter nbias 1e5 1e-16\n")); }, "ibias or pbias",
+           "filter on an unknown node stops");
+    throws([&] { read_noise(write("vesband_noise_i.txt", text + "filter ibias 1e3 1e-16\n")); }, "must rise",
+           "filter frequencies out of order stop");
     throws([&] { read_noise(write("vesband_noise_c.txt", text + "jitter 3\n")); }, "unknown entry",
            "unknown entry stops");
     throws([&] { read_noise(write("vesband_noise_d.txt", text + "ring 0 0.9 1e6 1e-22\n")); }, "needs 6 values",

@@ -132,6 +132,8 @@ least 4.9 times its seed-to-seed sigma (`doc/design_failures.md`, period compara
 and the five attempts). The model's search sees leads of 50.2 to 84.6 degrees over the grid. The
 jitter's shares (model estimate, same CI run) at tt are 2.83 ps from the starving current, 1.07 ps from the loop resistor, 0.81 ps from
 the pump and 0.65 ps from the ring's devices; the starving current also leads at ff (3.24 of 3.41 ps). The
+ring's starving mirrors now have their gates filtered, and the model bench run by hand on those circuits
+estimates 2.13, 2.11 and 2.22 ps at tt, ss and ff (`doc/design_failures.md`, jitter estimate). The
 flow rows sit in the tt column because the `flow` bench times its own slow and fast corners (Control logic,
 Flow). Rows that are not met, and parts
 of the specification that are not built yet, are listed in `signoff/pending`, which CI prints.
@@ -254,7 +256,7 @@ time).
 | `pfd` | `circuits/pfd.sp` | 102 | tristate TSPC phase-frequency detector with `enable`, tapered drivers for the pump's steering gates and the `wide` lock-window flag |
 | `cp` | `circuits/cp.sp` | 81 | current-steering pump, 10 to 50 uA in 32 steps, four times in the acquisition gear, replica node held at vctrl, gate-charge cancelling capacitors |
 | `loop_filter` | `circuits/loop_filter.sp` | 8 | 10 kOhm, 21 pF and 0.12 pF (0.58 to 0.68 pF at the corners with the ring's own load on vctrl), hold switch to VDD/2 and gear switch |
-| `vco` | `circuits/vco.sp` | 106 | three-stage starved ring, varactors, 5-bit bank of MOS units behind slvt transmission gates, ck and ckb buffers |
+| `vco` | `circuits/vco.sp` | 112 | three-stage starved ring, RC filters on the starving mirrors' gates bypassed while `hold` is high, varactors, 5-bit bank of MOS units behind slvt transmission gates, ck and ckb buffers |
 | `divider` | `circuits/divider.sp` | 142 | four 2/3 cells with range extension (8 to 31), TSPC first cell, synchronous restart from a 3-bit preset |
 | `period_comparator` | `circuits/period_comparator.sp` | 396 | halving flip-flops, gated windows, steered pump with its sink set against the source in reset, differential integrator whose sides are exchanged for the first run, StrongARM latch |
 | `bias` | `circuits/bias.sp` | 30 | pump current from VDD over a filter-kind resistor, switched-capacitor comparator current, VDD/2 |
