@@ -26,12 +26,12 @@ function automatic logic [4:0] pump_code_of(input logic [4:0] band_code);
         5'd22: pump_code_of = 5'd13;
         5'd23: pump_code_of = 5'd14;
         5'd24: pump_code_of = 5'd15;
-        5'd25: pump_code_of = 5'd15;
+        5'd25: pump_code_of = 5'd16;
         5'd26: pump_code_of = 5'd16;
-        5'd27: pump_code_of = 5'd20;
-        5'd28: pump_code_of = 5'd20;
-        5'd29: pump_code_of = 5'd20;
-        5'd30: pump_code_of = 5'd20;
-        5'd31: pump_code_of = 5'd20;
+        5'd27: pump_code_of = 5'd21;
+        5'd28: pump_code_of = 5'd21;
+        5'd29: pump_code_of = 5'd21;
+        5'd30: pump_code_of = 5'd21;
+        5'd31: pump_code_of = 5'd21;
     endcase
 endfunction
