@@ -284,6 +284,11 @@ DECK
 # given stop's time after the first compared edge, and sets first_ref and placed_stop.
 lock_deck() {
     local ref_at=$1 enable_at=$2 stop=$3 name=$4 preset=$5 placed=${6:-}
+    # The ring's filtered starving gates start at their settled values: from zero through their
+    # filters they would take hundreds of nanoseconds, where the chip has charged them through the
+    # bypass while hold was high in the search.
+    [ -n "${ring_filter_ic:-}" ] || ring_filter_ic=$(vco_settle | grep 'filtered')
+    [ -n "$ring_filter_ic" ] || { echo "error: no settled filtered gates for $name.sp" >&2; exit 1; }
     {
         echo "whole transistor loop at $FOUT Hz, band $band"
         common
@@ -292,6 +297,7 @@ vdd vdd 0 pwl(0 0 $RAMP {vdd})
 $(whole_deck "$ref_at" "$enable_at" "$RELEASE")
 .ic v(xdut.vctrl)=$preset v(xdut.xfilter.c1_node)=$preset
 + v(xdut.xvco.ring0)=0 v(xdut.xvco.ring1)={vdd} v(xdut.xvco.ring2)=0
+$ring_filter_ic
 $(charge_probe)
 .control
 $(if [ -n "$placed" ]; then placed_control "$placed" "$stop"; else echo "tran $step $stop 0 $step uic"; fi)
