@@ -286,8 +286,14 @@ lock_deck() {
     local ref_at=$1 enable_at=$2 stop=$3 name=$4 preset=$5 placed=${6:-}
     # The ring's filtered starving gates start at their settled values: from zero through their
     # filters they would take hundreds of nanoseconds, where the chip has charged them through the
-    # bypass while hold was high in the search.
-    [ -n "${ring_filter_ic:-}" ] || ring_filter_ic=$(vco_settle | grep 'filtered')
+    # bypass while hold was high in the search. The head gates' capacitor hangs from vdd, which is
+    # at zero when the run starts, so their node starts at its settled value less vdd and reaches
+    # that value as the supply ramps.
+    [ -n "${ring_filter_ic:-}" ] || ring_filter_ic=$(vco_settle | awk -v vdd="$vdd" '
+        /filtered/ { for (i = 2; i <= NF; i++) { split($i, kv, "=")
+                         if (kv[1] == "v(xdut.xvco.pbias_filtered)") $i = sprintf("%s=%.6e", kv[1], kv[2] - vdd) }
+                     print; found = 1 }
+        END { if (!found) exit 1 }')
     [ -n "$ring_filter_ic" ] || { echo "error: no settled filtered gates for $name.sp" >&2; exit 1; }
     {
         echo "whole transistor loop at $FOUT Hz, band $band"
