@@ -255,6 +255,7 @@ The integrator's share is the part that does not scale with the signal: its inpu
 | the whole deck's phase error grew from 30 to 90 ps (tt) and 133 ps (ff) in 60 ns before decaying | the preset aimed at the filter capacitor's node, not the ring's frequency: the ring deck reads its curve before the foot mirrors settle (0.1% fast), vctrl sits 1 to 1.8 mV below the capacitor node through the varactors' leakage (0.1 to 0.18 uA, 0.12%), and the 11.7 mV of ripple on vctrl through the varactors slows the ring by 0.075% | `make loop` measures the whole deck's own frequency with the detector off and corrects the preset by the error over the band's gain (within 170 ppm at tt and ff); the curve's early read in the shared ring deck and the varactors' leakage are open |
 | the first corrected preset gave ngspice an empty deck | a `local step` shadowed the global transient step through bash's dynamic scope | the variable renamed |
 | at ff the ring slowed by 0.04% in one step at about 268 ns while the filter, the charge and the supply current stayed smooth | not found | open |
+| with the starving filters merged, the locked run at ff, which starts from the supply ramp for want of an operating point, found no second divider edge before its stop, and CI's deck was reverted (commits 7fe1681 and b5db9f5) | the filtered gates started from zero and charge through 49 and 60 ns filters; given their settled values as `.ic`, the head gates' node, whose capacitor hangs from vdd, rose with the supply to about 1.0 V and starved the ring | the supply-ramp deck starts the foot gates at their settled value and the head gates at it less vdd; the ring then runs at 5.903 GHz from 30 to 40 ns and 5.909 GHz from 50 to 60 ns at ff (the preset run's deck by hand, schematic) |
 
 ## Doubled wire loads
 
