@@ -417,11 +417,13 @@ DECK
 }
 
 # the ring alone on the bias block's current at the preset, until its bias mirror has settled: its
-# mirror nodes and filtered gates as ".ic" lines for the whole deck
-# Each mirror diode drives the gates of 4950 fins, whose gate current changes once the ring runs,
-# so the nodes drift for about 20 ns from the operating point of a stopped ring. The run bypasses the
-# starving filters, as the search does before the loop closes, since through them the gates would take
-# hundreds of nanoseconds.
+# filtered starving gates as an ".ic" line for the whole deck
+# Each mirror diode drives the gates of 4950 fins through its filter, whose gate current changes once the
+# ring runs, so the gates drift for about 20 ns from the operating point of a stopped ring. The run
+# bypasses the starving filters, as the search does before the loop closes, since through them the gates
+# would take hundreds of nanoseconds. The diode nodes are left to the whole deck's operating point: held
+# beside the gates, the operating point at tt found no solution under any set-up (the clean-clone CI run
+# of commit a3f5a19), and alone they are set by the bias block's currents.
 vco_settle() {
     local ring_hold=1
     {
@@ -429,12 +431,10 @@ vco_settle() {
         common
         cat <<DECK
 $(ring_netlist "$band" "$vstart")
-.save v(ibias) v(xvco.pbias) v(xvco.ibias_filtered) v(xvco.pbias_filtered)
+.save v(xvco.ibias_filtered) v(xvco.pbias_filtered)
 .tran $step 30n 0 $step
 .control
 run
-meas tran ibias_vco avg v(ibias) from=26n to=30n
-meas tran pbias avg v(xvco.pbias) from=26n to=30n
 meas tran ibias_filtered avg v(xvco.ibias_filtered) from=26n to=30n
 meas tran pbias_filtered avg v(xvco.pbias_filtered) from=26n to=30n
 .endc
@@ -443,14 +443,13 @@ DECK
     } > vco_settle.sp
     spice_op vco_settle.sp
     awk '$2 == "=" { v[$1] = $3 }
-        END { if (!("ibias_vco" in v) || !("pbias" in v) || !("ibias_filtered" in v) || !("pbias_filtered" in v)) exit 1
-            printf "+ v(xdut.ibias_vco)=%s v(xdut.xvco.pbias)=%s\n", v["ibias_vco"], v["pbias"]
+        END { if (!("ibias_filtered" in v) || !("pbias_filtered" in v)) exit 1
             printf "+ v(xdut.xvco.ibias_filtered)=%s v(xdut.xvco.pbias_filtered)=%s\n", v["ibias_filtered"], v["pbias_filtered"] }' vco_settle.log ||
-        { echo "error: no bias nodes in vco_settle.log" >&2; exit 1; }
+        { echo "error: no filtered gates in vco_settle.log" >&2; exit 1; }
 }
 
 # The lock run starts from the whole deck's operating point, with the bias block's comparator loop and
-# the ring's bias mirror preset from their own settled runs. A bench fixture holds C1 through a switch
+# the ring's filtered starving gates preset from their own settled runs. A bench fixture holds C1 through a switch
 # and vctrl through 500 Ohm, which leaves the ring's ripple on vctrl, so the varactors' start-up charge
 # comes from the fixture. At 5 ns the C1 hold moves up by the ring's dc current through the fixture
 # times the filter's resistor, so that vctrl stays at its preset once the fixture opens, 1 ns before

@@ -132,10 +132,10 @@ The integrator's share is the part that does not scale with the signal: its inpu
 | an open unit's gate drifted for about 2 ns after each band change | the gate floated behind the open pass gate | a 1-fin lvt clamp grounds the gate of every open unit |
 | about half the decks with the new bank stopped on "singular matrix" warnings, in the operating point and in the transient, at the starving foot node or a unit's internal drain node, moving with device order and names; KLU did not cure it at ss | those nodes have no conductance to ground in some states of the bank | every bench deck carries `.option rshunt=1e12`, 1 TOhm from every node to ground |
 | the oscillator's short decks in the loop benches stopped on "singular matrix" at a bank unit's internal node at tt even with the 1 TOhm shunt, in gmin stepping | the units' 1 mOhm internal resistances, most likely; which deck fails moves with the code and corner | spice_op tries source stepping first, then gmin stepping, the Newton pass and KLU; source stepping alone solved each of 46 such decks |
-| averaged over 6 to 12 ns after the ring's start, the foot gates seemed to draw 43 to 117 nA and the head gates up to 79 nA, which would have left room for a starving filter resistor of a few kOhm only | the gates' charge was still moving while the ring's bias settled. Over 60 to 150 ns the steady gate current is 7.3, 1.3 and 13.6 nA on the foot gates and 0.5, 6.3 and 11.5 nA on the head gates at tt, ss and ff, against under 2 nA on a stopped ring (schematic, `/work/runs/jitter/scratch/leak`, `leaklong`) | the filters are sized on the steady current, read over whole cycles from 60 ns on |
-| a first starving filter of 60 kOhm and 1.5 pF on the foot gates and 30 kOhm and 1.5 pF on the head gates gave 2.00 ps at tt, but with the bypass closed the ring started 80 ns after the supply ramp and came within 0.1% of its final frequency only at 170 ns, against 30 ns without the filter (model estimate `/work/runs/jitter/after1`, schematic start with an ideal 10 uA `/work/runs/jitter/checks/filter_start_first`) | the bypass takes out the resistor but not the capacitor, and the 10 uA diode charges the added 1.5 pF along with the gates | 0.6 to 0.7 pF on the foot gates |
-| with 100 kOhm and 0.6 pF on the foot gates and 50 kOhm and 0.6 pF on the head gates the ring ran 0.068% faster at ff once the bypass opened (0.020% at tt, -0.005% at ss), and the estimate rose to 2.19 ps at tt (schematic `/work/runs/jitter/checks/filter_shift_100k`, model estimate `/work/runs/jitter/after2`) | the foot gates' 13.6 nA through 80 kOhm at ff, where the ring moves by about 0.05% a millivolt on those gates. The head filter's corner at 2.8 MHz let through the noise that reaches the heads from the ring's input by the pmos mirror | 70 kOhm and 0.7 pF on the foot gates, and 1.2 pF on the head gates, which the 20 uA mirror charges about as fast as the 10 uA diode charges the foot side. With 1.2 pF and 100 kOhm the estimate was 2.08 ps at tt (`/work/runs/jitter/after3`) |
-| with the bypass closed the ring's bias still settles slower than before the filters: from a supply ramp with an ideal 10 uA the ring comes within 0.1% of its final frequency after about 115 ns at tt and 145 ns at ss, against 30 ns without them (schematic, `/work/runs/jitter/checks/filter_start_final`, `filter_start`) | the diode's 10 uA charges the 0.7 pF with the foot gates, and only then does the mirror's 20 uA charge the 1.2 pF on the head side | open: the ring settles within the sequencer's 152 ns bias start and has the 100 ns hold wait before the first comparison. Smaller capacitors cost jitter (0.6 pF on both sides settled in 90 ns at tt and gave 2.19 ps, `/work/runs/jitter/checks/filter_start_06p`) |
+| averaged over 6 to 12 ns after the ring's start, the foot gates seemed to draw 43 to 117 nA and the head gates up to 79 nA, which would have left room for a starving filter resistor of a few kOhm only | the gates' charge was still moving while the ring's bias settled. Over 60 to 150 ns the steady gate current is 7.3, 1.3 and 13.6 nA on the foot gates and 0.5, 6.3 and 11.5 nA on the head gates at tt, ss and ff, against under 2 nA on a stopped ring (schematic, runs by hand while the filter was drawn, before commit 7c6c090) | the filters are sized on the steady current, read over whole cycles from 60 ns on |
+| a first starving filter of 60 kOhm and 1.5 pF on the foot gates and 30 kOhm and 1.5 pF on the head gates gave 2.00 ps at tt, but with the bypass closed the ring started 80 ns after the supply ramp and came within 0.1% of its final frequency only at 170 ns, against 30 ns without the filter (model estimate and schematic start with an ideal 10 uA, runs by hand before commit 7c6c090) | the bypass takes out the resistor but not the capacitor, and the 10 uA diode charges the added 1.5 pF along with the gates | 0.6 to 0.7 pF on the foot gates |
+| with 100 kOhm and 0.6 pF on the foot gates and 50 kOhm and 0.6 pF on the head gates the ring ran 0.068% faster at ff once the bypass opened (0.020% at tt, -0.005% at ss), and the estimate rose to 2.19 ps at tt (schematic and model estimate, runs by hand before commit 7c6c090) | the foot gates' 13.6 nA through 80 kOhm at ff, where the ring moves by about 0.05% a millivolt on those gates. The head filter's corner at 2.8 MHz let through the noise that reaches the heads from the ring's input by the pmos mirror | 70 kOhm and 0.7 pF on the foot gates, and 1.2 pF on the head gates, which the 20 uA mirror charges about as fast as the 10 uA diode charges the foot side. With 1.2 pF and 100 kOhm the estimate was 2.08 ps at tt (model estimate by hand before commit 7c6c090) |
+| with the bypass closed the ring's bias still settles slower than before the filters: from a supply ramp with an ideal 10 uA the ring comes within 0.1% of its final frequency after about 115 ns at tt and 145 ns at ss, against 30 ns without them (schematic, runs by hand on commit 7c6c090) | the diode's 10 uA charges the 0.7 pF with the foot gates, and only then does the mirror's 20 uA charge the 1.2 pF on the head side | open: the ring settles within the sequencer's 152 ns bias start and has the 100 ns hold wait before the first comparison. Smaller capacitors cost jitter (0.6 pF on both sides settled in 90 ns at tt and gave 2.19 ps, by hand before commit 7c6c090) |
 
 ## Closed loop
 
@@ -211,7 +211,7 @@ The integrator's share is the part that does not scale with the signal: its inpu
 | the random-current check predicted three times the measured variance | ngspice's `trrandom` of type 1 draws uniformly, not from a Gaussian | type 2, the Gaussian |
 | edge shifts after a kick drifted by 2.7 ps over 20 ns | the ring is still settling after start-up | every shift is taken against a twin run without the kick, never against a fixed period |
 | ring and starving current together exceed the architecture's 3.0 ps oscillator budget at ff (3.27 ps) | the ring's bias mirrors copy the bias block's and their own current noise onto the starving gates, filtered only by the bias node's pole near 30 MHz | the starving filters, next row |
-| the starving current gave 2.83 of 3.20 ps at tt, 1.71 of 2.60 at ss and 3.24 of 3.41 at ff (model estimates from simulated sensitivities and device noise, the model bench on commit 7368231, `/work/runs/jitter/before`) | as above | an RC between each mirror diode and its big gates, 70 kOhm and 0.7 pF on the foot gates and 50 kOhm and 1.2 pF on the head gates, with a pass gate across each resistor while `hold` is high. The estimate is 2.13, 2.11 and 2.22 ps at tt, ss and ff, of which the starving current gives 1.27, 0.66 and 1.60 ps and the filter resistors 0.83, 0.47 and 1.12 ps (model estimates, `/work/runs/jitter/after`). The 2 ps aimed at is missed at every corner: the leakage through the resistors and the start through the bypass bound the resistor and the capacitor (oscillator rows), and at ss the ring, pump and loop resistor alone give 1.95 ps. With the bypass open the ring runs 0.013%, -0.006% and 0.050% off its bypassed frequency at tt, ss and ff, and the filtered gates move by less than 0.03 mV as hold falls (schematic, `/work/runs/jitter/checks/filter_shift`, `filter_hold_fall`) |
+| the starving current gave 2.83 of 3.20 ps at tt, 1.71 of 2.60 at ss and 3.24 of 3.41 at ff (model estimates from simulated sensitivities and device noise, the model bench by hand on commit 7368231) | as above | an RC between each mirror diode and its big gates, 70 kOhm and 0.7 pF on the foot gates and 50 kOhm and 1.2 pF on the head gates, with a pass gate across each resistor while `hold` is high. The estimate is 2.13, 2.11 and 2.22 ps at tt, ss and ff, of which the starving current gives 1.27, 0.66 and 1.60 ps and the filter resistors 0.83, 0.47 and 1.12 ps (model estimates, the model bench by hand on commit 7c6c090 with the table of commit 7368231). The 2 ps aimed at is missed at every corner: the leakage through the resistors and the start through the bypass bound the resistor and the capacitor (oscillator rows), and at ss the ring, pump and loop resistor alone give 1.95 ps. With the bypass open the ring runs 0.013%, -0.006% and 0.050% off its bypassed frequency at tt, ss and ff, and the filtered gates move by less than 0.03 mV as hold falls (schematic, runs by hand on commit 7c6c090) |
 
 ## Bench run time
 
