@@ -305,7 +305,9 @@ taken and the test or run that covers it. A finding whose part is not built yet 
        The rows at 3 and 6 GHz take the comparator's offset as fitted and at either edge of its
        resolution.
      - ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` at every corner, with the project's
-       ``bandwidth_margin_low`` and ``bandwidth_margin_high`` (3.85 and 8.2 MHz); ``make wireload X=2``.
+       ``bandwidth_margin_low`` and ``bandwidth_margin_high`` (3.85 and 8.2 MHz): 4.07 to 7.35 MHz and at
+       least 63.8 degrees in the clean-clone CI run of commit a3f5a19 (model); ``make wireload X=2`` of
+       the same circuits (``doc/wireload.md``).
    * - DR-36
      - A clean-clone CI run with one other simulation beside it ended SIGNOFF FAIL: every deck ran three
        to four times slower than in the project's own run, so the model bench passed its 15-minute
@@ -344,7 +346,8 @@ taken and the test or run that covers it. A finding whose part is not built yet 
        25 at ff and 34 at tt. One table holds the sweep, with little to spare at ss and ff, so the
        ring's gain was not flattened.
      - ``sweep_bandwidth_low``, ``sweep_bandwidth_high``, ``sweep_phase_margin`` and
-       ``sweep_unlocked`` at every corner.
+       ``sweep_unlocked`` at every corner: 3.53 to 8.98 MHz, at least 58.6 degrees and no outcome
+       without lock in the clean-clone CI run of commit a3f5a19 (model).
    * - DR-47
      - The model's loop gain took the pump's dc current, not the slope of charge against phase error
        that the pfd drives.
@@ -352,5 +355,6 @@ taken and the test or run that covers it. A finding whose part is not built yet 
      - The model bench's zero-error deck goes on to errors of 20 and 40 ps either side at codes 0, 2
        and 31, and the model takes each side's least-squares slope, interpolated by code, in the linear
        loop and in its pulses. The slopes sit 0.5 to 4.9% below the dc current.
-     - The model's bandwidth, phase-margin and sweep rows at every corner; ``vmeas gains`` and the
-       model's pump-gain tests in ``make test``; ``pfdcp`` slopes at the 6 GHz band's code.
+     - The model's bandwidth, phase-margin and sweep rows at every corner in the clean-clone CI run of
+       commit a3f5a19; ``vmeas gains`` and the model's pump-gain tests in ``make test``; ``pfdcp``
+       slopes at the 6 GHz band's code (0.907 to 1.111 in the same run).

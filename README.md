@@ -25,12 +25,12 @@ Every figure below comes from the transistor schematics in ngspice 45, with ever
 (no layout exists), or from the model where the row says so. On this kit no analog block is drawn, so
 `make wireload X=2`, which reruns every bench with corners at doubled wire loads into `doc/wireload.md`,
 stands in for layout. Limits are the specification's. The sign-off
-figures come from `signoff run signoff/vesband.toml` in `.ci/run` on a clean clone of commit 18cdff1 with an
-empty HOME, which ended SIGNOFF PASS: every item of 58 was met and both planted faults were caught. The
-band, pump, detector, divider and duty rows equal those of the run of commit e9822ca to the digits shown and
-the comparator's differ by one step of the last digit at most, although their decks now run shorter idle
-stretches or steps set by window; the rows that moved are the loop's and the search trial's, whose runs now
-start differently (below).
+figures come from `signoff run signoff/vesband.toml` in `.ci/run` on a clean clone of commit a3f5a19 with an
+empty HOME, which ended SIGNOFF PASS: every item of 64 was met and both planted faults were caught. That
+commit has the ring's filtered starving gates and the pump table from the three corners' fits of that ring.
+In that run the locked run at tt, as at ff, found no operating point and fell back to its start from the
+supply ramp (below); the commit after it presets only the filtered gates, and the locked run at tt starts
+from its operating point again.
 
 The `loop` bench runs the two runs that the specification allows in place of the whole transistor loop
 in CI. Each enables the detector 1 ns before the first compared reference edge.
@@ -45,11 +45,13 @@ in CI. Each enables the detector 1 ns before the first compared reference edge.
   the filter offsets that the run shows at its first compared edge, and the largest difference over the
   first 200 ns is the model's agreement.
 - The locked run is ten reference cycles of the whole transistor deck, started 20 ps from lock. It starts
-  from the deck's operating point, with the bias block's comparator loop and the ring's bias mirror preset
+  from the deck's operating point, with the bias block's comparator loop and the ring's filtered starving gates preset
   from two short runs of their own and the filter held at its preset by a bench fixture (a switch on C1,
   a switch and 500 Ohm on the control node) that opens 1 ns before the divider's release at 10 ns. At ff
   the whole deck has no operating point, and the run there falls back to a ramp of the supply, a short run
-  that measures how far the ring's start pulls the filter below its preset, and a release at 61 ns. The
+  that measures how far the ring's start pulls the filter below its preset, and a release at 61 ns; that
+  start sets the filtered gates from the same short run, the head gates' node less the supply, since its
+  capacitor hangs from vdd, which starts at zero. The
   deck stops after the divider's first two edges, extrapolates the third, moves the reference so that its next
   edge leads that one by 20 ps and resumes, so the placement and the ten cycles are one run. It counts
   oscillator cycles per divider period, checks that the filter's charge moves with the phase error in
@@ -58,32 +60,32 @@ in CI. Each enables the detector 1 ns before the first compared reference edge.
 
 | row | figure | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|---|
-| lock_typical_frequency | oscillator against 24 x reference, last 50 cycles | at most 100 ppm | 0.11 ppm | | | schematic, settling run |
-| lock_typical_wander | reference-to-divider phase, peak to peak, last 50 cycles | at most 10 ps | 0.32 ps | | | schematic, settling run |
-| lock_frequency | as lock_typical_frequency | at most 100 ppm | 0.11 | 14.7 | 0.09 | schematic, settling run |
-| lock_wander | as lock_typical_wander | at most 10 ps | 0.32 | 2.90 | 0.07 | schematic, settling run |
-| model_agreement | largest model-to-transistor difference over 200 ns, share of the 30 ps step | at most 20% | 4.95 | 5.23 | 5.09 | model and schematic, settling run |
-| power | every analog block, locked at 6 GHz | at most 16 mW | 3.03 mW | (2.04) | (4.67) | schematic, locked run |
+| lock_typical_frequency | oscillator against 24 x reference, last 50 cycles | at most 100 ppm | 0.82 ppm | | | schematic, settling run |
+| lock_typical_wander | reference-to-divider phase, peak to peak, last 50 cycles | at most 10 ps | 0.41 ps | | | schematic, settling run |
+| lock_frequency | as lock_typical_frequency | at most 100 ppm | 0.82 | 17.2 | 11.06 | schematic, settling run |
+| lock_wander | as lock_typical_wander | at most 10 ps | 0.41 | 3.37 | 2.14 | schematic, settling run |
+| model_agreement | largest model-to-transistor difference over 200 ns, share of the 30 ps step | at most 20% | 8.05 | 8.49 | 5.93 | model and schematic, settling run |
+| power | every analog block, locked at 6 GHz | at most 16 mW | 3.03 mW | (2.04) | (4.66) | schematic, locked run |
 | loop_count | oscillator cycles per divider period other than 24 | 0 | 0 | 0 | 0 | schematic, locked run |
 | loop_correction_sign | cycles whose charge moved against the error | 0 | 0 | 0 | 0 | schematic, locked run |
 | loop_correction_cycles | cycles judged | at least 5 | 10 | 10 | 10 | schematic, locked run |
-| band_low_edge | lowest frequency of the contiguous bands | at most 3.0 GHz | 2.144 | 1.698 | 2.564 | schematic, `bands` |
-| band_high_edge | highest frequency of the contiguous bands | at least 6.0 GHz | 9.858 | 7.142 | 13.386 | schematic, `bands` |
-| band_overlap | least overlap of adjacent bands in 3 to 6 GHz | at least 30% | 64.9 | 61.9 | 69.1 | schematic, `bands` |
-| band_code0_half_supply | code 0 at VDD/2 | at least 6.06 GHz | 9.090 | 6.617 | 12.226 | schematic, `bands` |
-| band_code31_half_supply | code 31 at VDD/2 | at most 2.97 GHz | 2.250 | 1.766 | 2.722 | schematic, `bands` |
+| band_low_edge | lowest frequency of the contiguous bands | at most 3.0 GHz | 2.142 | 1.697 | 2.560 | schematic, `bands` |
+| band_high_edge | highest frequency of the contiguous bands | at least 6.0 GHz | 9.851 | 7.140 | 13.366 | schematic, `bands` |
+| band_overlap | least overlap of adjacent bands in 3 to 6 GHz | at least 30% | 64.8 | 61.8 | 68.9 | schematic, `bands` |
+| band_code0_half_supply | code 0 at VDD/2 | at least 6.06 GHz | 9.083 | 6.615 | 12.204 | schematic, `bands` |
+| band_code31_half_supply | code 31 at VDD/2 | at most 2.97 GHz | 2.248 | 1.765 | 2.716 | schematic, `bands` |
 | band_order | codes out of order | 0 | 0 | 0 | 0 | schematic, `bands` |
-| control_window_low | lowest locked control voltage over the grid | at least 0.20 V | 0.281 | 0.267 | 0.302 | model |
-| control_window_high | highest locked control voltage over the grid | at most 0.50 V | 0.378 | 0.360 | 0.398 | model |
-| lock_time | reset release to lock, worst grid frequency | at most 1.5 us | 1.12 | 1.32 | 1.12 | model |
-| bandwidth_low | least closed-loop bandwidth at 3 and 6 GHz | at least 3.5 MHz | 3.59 | 3.82 | 6.75 | model |
-| bandwidth_high | greatest closed-loop bandwidth at 3 and 6 GHz | at most 9 MHz | 5.68 | 5.60 | 7.13 | model |
-| phase_margin | least phase margin, with the sampling delay | at least 55 deg | 61.4 | 62.0 | 58.9 | model |
-| jitter | integrated 1 to 125 MHz at 6 GHz, an estimate from simulated sensitivities and device noise | at most 4.5 ps rms | 3.20 | 2.60 | 3.41 | model, `model` |
+| control_window_low | lowest locked control voltage over the grid | at least 0.20 V | 0.282 | 0.267 | 0.305 | model |
+| control_window_high | highest locked control voltage over the grid | at most 0.50 V | 0.376 | 0.361 | 0.407 | model |
+| lock_time | reset release to lock, worst grid frequency | at most 1.5 us | 1.12 | 1.28 | 1.12 | model |
+| bandwidth_low | least closed-loop bandwidth at 3 and 6 GHz | at least 3.5 MHz | 4.07 | 4.16 | 7.34 | model |
+| bandwidth_high | greatest closed-loop bandwidth at 3 and 6 GHz | at most 9 MHz | 7.09 | 6.71 | 7.35 | model |
+| phase_margin | least phase margin, with the sampling delay | at least 55 deg | 67.1 | 69.1 | 63.8 | model |
+| jitter | integrated 1 to 125 MHz at 6 GHz, an estimate from simulated sensitivities and device noise | at most 4.5 ps rms | 1.77 | 2.08 | 1.92 | model, `model` |
 | search_trial_wrong | wrong decisions of the last trial at N = 12 (3 GHz band) and N = 24 (6 GHz band) | 0 | 0 | 0 | 0 | schematic, `search_trial` |
-| search_trial_vctrl_mv | control voltage from VDD/2, cycle averages, over the worse trial's two runs | at most 5 mV | 1.40 | 1.08 | 0.68 | schematic, `search_trial` |
-| search_trial_lead_n12 | lead of the halved divider output near a ratio of 1, N = 12 | 45 to 90 deg | 74.0 | 74.2 | 79.4 | schematic, `search_trial` |
-| search_trial_lead_n24 | as search_trial_lead_n12, N = 24 | 45 to 90 deg | 63.5 | 61.0 | 63.5 | schematic, `search_trial` |
+| search_trial_vctrl_mv | control voltage from VDD/2, cycle averages, over the worse trial's two runs | at most 5 mV | 1.67 | 1.53 | 0.65 | schematic, `search_trial` |
+| search_trial_lead_n12 | lead of the halved divider output near a ratio of 1, N = 12 | 45 to 90 deg | 73.1 | 73.8 | 68.6 | schematic, `search_trial` |
+| search_trial_lead_n24 | as search_trial_lead_n12, N = 24 | 45 to 90 deg | 61.9 | 67.8 | 67.7 | schematic, `search_trial` |
 | comparator_sign | wrong decisions at 0.99 and 1.01, 20 seeds of 15 mV threshold mismatch, 85 degree lead | 0 | 0 | 0 | 0 | schematic, `comparator` |
 | comparator_margin | latch input's mean over its seed-to-seed sigma, the worse ratio | at least 4 | 6.50 | 7.08 | 4.90 | schematic, `comparator` |
 | comparator_mismatch_sigma | threshold sigma drawn on every instance | at least 15 mV | 15 | 15 | 15 | schematic, `comparator` |
@@ -95,15 +97,15 @@ in CI. Each enables the detector 1 ns before the first compared reference edge.
 | duty_mismatch_sigma | threshold sigma drawn on every instance | at least 15 mV | 15 | 15 | 15 | schematic, `duty` |
 | duty_seeds | fixed seeds | at least 10 | 10 | 10 | 10 | schematic, `duty` |
 | pump_flatness | pump current over 0.2 to 0.5 V | at most 5% | 2.96 | 3.80 | 3.08 | schematic, `cp` |
-| hold_settling | R-C1 node within 5 mV of VDD/2 from a rail | at most 100 ns | 46.1 | 68.1 | 29.0 | schematic, `cp` |
+| hold_settling | R-C1 node within 5 mV of VDD/2 from a rail | at most 100 ns | 44.1 | 65.2 | 27.7 | schematic, `cp` |
 | pfd_wide_in_window | wide set within 40 ps of zero error, pump as load | 0 | 0 | 0 | 0 | schematic, `pfd` |
 | pfd_wide_missed | wide clear 80 ps or more from zero error | 0 | 0 | 0 | 0 | schematic, `pfd` |
-| pfdcp_slope_low | least slope of charge against error over the pump current | at least 0.85 | 0.935 | 0.939 | 0.907 | schematic, `pfdcp` |
+| pfdcp_slope_low | least slope of charge against error over the pump current | at least 0.85 | 0.935 | 0.935 | 0.907 | schematic, `pfdcp` |
 | pfdcp_slope_high | greatest slope over the pump current | at most 1.15 | 1.086 | 1.092 | 1.111 | schematic, `pfdcp` |
 | pfdcp_monotonic | non-monotonic steps | 0 | 0 | 0 | 0 | schematic, `pfdcp` |
 | pfdcp_settling | zero-error charge settled after the enable | at most 20 ns | 0 | 0 | 0 | schematic, `pfdcp` |
-| static_phase_error (stretch) | zero-error charge over the pump current | at most 15 ps | 10.4 | 16.6 | 10.1 | schematic, `pfdcp` |
-| reference_spur (stretch) | zero-error ripple through the filter, with the gain at the 6 GHz band | at most -35 dBc | -72.2 | -67.0 | -72.1 | schematic, `pfdcp` |
+| static_phase_error (stretch) | zero-error charge over the pump current | at most 15 ps | 10.3 | 16.5 | 10.1 | schematic, `pfdcp` |
+| reference_spur (stretch) | zero-error ripple through the filter, with the gain at the 6 GHz band | at most -35 dBc | -67.5 | -60.9 | -69.0 | schematic, `pfdcp` |
 | divider_count | wrong counts, N = 12 to 24 | 0 | 0 | 0 | 0 | schematic, `divider` |
 | divider_ratios | ratios counted | at least 13 | 13 | 13 | 13 | schematic, `divider` |
 | divider_speed | highest input at which ratios 12, 23 and 24 count right | at least 12.8 GHz | 22 | 16 | 28 | schematic, `divider` |
@@ -111,13 +113,13 @@ in CI. Each enables the detector 1 ns before the first compared reference edge.
 | logic_failures | failed checks of the logic bench | 0 | 0 | | | model and logic, `logic` |
 | logic_cases | cases of the logic bench | at least 6 | 20 | | | model and logic, `logic` |
 | logic_reset_unknowns | output bits unknown after reset | 0 | 0 | | | logic, `logic` |
-| flow_setup_slack | worst setup slack at 250 MHz, slow corner, 5% derate, routed | at least 0 ns | 2.714 | | | extracted layout of the logic, `flow` |
+| flow_setup_slack | worst setup slack at 250 MHz, slow corner, 5% derate, routed | at least 0 ns | 2.672 | | | extracted layout of the logic, `flow` |
 | flow_hold_slack | worst hold slack, fast corner, 5% derate, routed | at least 0 ns | 0.008 | | | extracted layout of the logic, `flow` |
 | flow_route_violations | detailed-route violations of the logic | 0 | 0 | | | layout of the logic, `flow` |
 | flow_derate | timing derate applied, early and late | at least 5% | 5.0 | | | extracted layout of the logic, `flow` |
 
 Power is a row at typical; the ss and ff figures in parentheses are printed by the same run. The settling
-run settles with a static phase error of -15.0, -25.6 and -6.7 ps (divider early) at tt, ss and ff. The
+run settles with a static phase error of -9.5, -24.9 and -4.8 ps (divider early) at tt, ss and ff. The
 search trial starts from the deck's operating point, with the bias block's comparator reservoir held at
 VDD/2 through it (left free, the operating point takes that source with its current off), and releases the
 restart after 5 reference cycles, where the logic waits 38. In runs by hand of the bench while it changed
@@ -125,15 +127,20 @@ restart after 5 reference cycles, where the logic waits 38. In runs by hand of t
 5-cycle run read it about 0.18 mV low against a 9-cycle one, with the same decisions. At ff and -40 C the whole deck has no operating point, and the trial there ramps
 the supply and holds for 16 cycles as before. The lead near a ratio of 1 depends on the ring's phase at the
 release, which the start sets: over every phase it stays within 68.8 to 83.8 degrees at N = 12 and 61.3 to
-68.8 at N = 24 at tt, from the restart latency that the same runs measured (schematic). The trials run at period ratios of 0.957 to 0.988, where the lead reads 68.4 to 88.7
-degrees; the lead rows are taken near a ratio of 1 from the same edges. The stretch row static_phase_error misses at ss (16.6 ps against 15, code 0). The
+68.8 at N = 24 at tt, from the restart latency that the same runs measured (schematic). The trials run at period ratios of 0.959 to 0.989, where the lead reads 71.4 to 88.1
+degrees; the lead rows are taken near a ratio of 1 from the same edges. The stretch row static_phase_error misses at ss (16.5 ps against 15, at the first case's code 4). The
 comparator decides every case right at every corner and in the cold set, with the latch input's mean at
 least 4.9 times its seed-to-seed sigma (`doc/design_failures.md`, period comparator, for the group table
-and the five attempts). The model's search sees leads of 50.2 to 84.6 degrees over the grid. The
-jitter's shares (model estimate, same CI run) at tt are 2.83 ps from the starving current, 1.07 ps from the loop resistor, 0.81 ps from
-the pump and 0.65 ps from the ring's devices; the starving current also leads at ff (3.24 of 3.41 ps). The
-ring's starving mirrors now have their gates filtered, and the model bench run by hand on those circuits
-estimates 2.13, 2.11 and 2.22 ps at tt, ss and ff (`doc/design_failures.md`, jitter estimate). The
+and the five attempts). The model's search sees leads of 52.4 to 85.2 degrees over the grid. The
+jitter estimate is 1.77, 2.08 and 1.92 ps at tt, ss and ff (model, same CI run), with the ring's starving
+mirrors' gates filtered (70 kOhm and 0.7 pF on the foot gates, 50 kOhm and 1.2 pF on the head gates,
+bypassed while `hold` is high). Before the filter it was 3.20, 2.60 and 3.41 ps on the earlier pump table
+(the clean-clone CI run of commit 18cdff1), where the starving current gave 2.83 ps at tt and 3.24 at ff,
+and 2.68, 2.49 and 3.02 ps on the table from the three corners' fits of the unfiltered ring (model bench by
+hand on commit db85d0d). With the filter the shares at ss, the worst corner, are 1.43 ps from the loop
+resistor, 1.03 from the pump, 0.82 from the ring's devices, 0.62 from the starving current and 0.44 from the
+filter resistors; at ff the starving current still leads (1.33 of 1.92 ps). The aim of 2 ps at the
+worst corner is missed at ss by 0.08 ps, where the starving current is no longer the largest share. The
 flow rows sit in the tt column because the `flow` bench times its own slow and fast corners (Control logic,
 Flow). Rows that are not met, and parts
 of the specification that are not built yet, are listed in `signoff/pending`, which CI prints.
@@ -207,47 +214,45 @@ run.
 ### CPU time
 
 Each bench prints `cpu_s`, its wall seconds, which equal its CPU seconds with one thread a run. The figures
-below are those of the clean-clone CI run of commit 18cdff1, with eight benches at a time on eight cores. Its
-spec step took 2091 s and its faults 223 s, and CI took 2345 s in all. The column before the time-out gives
-the run of commit e9822ca, on the same machine, for comparison; the `duty` bench, unchanged between the two,
-took 483 s at tt here against 595 s there, so about a fifth of each difference is the machine's load.
+below are those of the clean-clone CI run of commit a3f5a19, with eight benches at a time on eight cores.
+Its spec step took 2678 s and its faults 280 s, and CI took 3003 s in all. The column before the time-out
+gives the run of commit 18cdff1, on the same machine, for comparison; the `duty` and `comparator` benches,
+unchanged between the two, took 624 and 795 s at tt here against 483 and 637 s there, so the machine ran
+about a quarter slower in this run.
 
-| bench | tt | ss | ff | commit e9822ca, tt, ss, ff | time-out |
+| bench | tt | ss | ff | commit 18cdff1, tt, ss, ff | time-out |
 |---|---|---|---|---|---|
-| `loop` (with the model's fit for the step) | 730 | 747 | 1381 | 1835, 1824, 1894 | 160 min |
-| `search_trial` (trials at N = 12 and 24) | 589 | 530 | 1111 | 1289, 1106, 1491 | 140 min |
-| `comparator` (at ss with the cold set) | 637 | 1264 | 761 | 956, 1916, 1004 | 145 min |
-| `duty` | 483 | 480 | 589 | 595, 577, 723 | 65 min |
-| `model` (with the jitter estimate) | 358 | 347 | 368 | 815, 863, 816 | 45 min |
-| `pfdcp` (with the spur runs) | 200 | 200 | 249 | 303, 302, 353 | 35 min |
-| `divider` (with the preset checks) | 295 | 226 | 346 | 442, 351, 488 | 45 min |
-| `bands` | 183 | 168 | 200 | 208, 200, 230 | 30 min |
-| `pfd` | 53 | 53 | 54 | 228, 228, 228 | 10 min |
-| `cp` | 10 | 10 | 13 | 11, 11, 11 | 20 min |
-| `logic` | 11 | | | 15 | 10 min |
-| `flow` | 230 | | | 313 | 30 min |
-| faults `route_cut_short` and `search_sense` | 223 in all | | | 251 | |
+| `loop` (with the model's fit for the step) | 1825 | 985 | 1882 | 730, 747, 1381 | 160 min |
+| `search_trial` (trials at N = 12 and 24) | 786 | 695 | 1393 | 589, 530, 1111 | 140 min |
+| `comparator` (at ss with the cold set) | 795 | 1578 | 934 | 637, 1264, 761 | 145 min |
+| `duty` | 624 | 617 | 738 | 483, 480, 589 | 65 min |
+| `model` (with the jitter estimate and the target sweep) | 516 | 492 | 592 | 358, 347, 368 | 45 min |
+| `pfdcp` (with the spur runs) | 242 | 244 | 233 | 200, 200, 249 | 35 min |
+| `divider` (with the preset checks) | 366 | 289 | 437 | 295, 226, 346 | 45 min |
+| `bands` | 213 | 198 | 236 | 183, 168, 200 | 30 min |
+| `pfd` | 80 | 83 | 68 | 53, 53, 54 | 10 min |
+| `cp` | 11 | 11 | 12 | 10, 10, 13 | 20 min |
+| `logic` | 18 | | | 11 | 10 min |
+| `flow` | 280 | | | 230 | 30 min |
+| faults `route_cut_short` and `search_sense` | 280 in all | | | 223 | |
 
 Every time-out is at least five times the bench's slowest corner in the runs that set it, because a shared
 machine can slow the decks three to four times (design review, DR-36). The benches and the two faults add up
-to 13099 CPU-seconds, about 218 CPU-minutes, against the 200 that lets CI finish on two cores (`bench_cpu`).
-The savings since commit e9822ca:
+to 17753 CPU-seconds, about 296 CPU-minutes, against the 200 that lets CI finish on two cores (`bench_cpu`).
+What grew since commit 18cdff1, besides the machine's load:
 
-- `loop`: the locked run starts from the whole deck's operating point with the filter held by a fixture and
-  releases at 10 ns, so the preset run from the supply ramp is gone, and the settling run reads the
-  oscillator from its phase node and no longer draws its 6 GHz clock.
-- `search_trial`: each trial starts from the deck's operating point and releases after 5 cycles, not 16.
-- `model`: the zero-error pump deck steps at 1 ps only around its edges, the comparator decks run on the
-  comparator bench's steps, and the divider restarts and the jitter's kick runs are shorter.
-- `comparator`: a first attempt at a 100 ps maximum step at tt and ss, and each run ends 1 ns after its
-  last strobe.
-- `pfd`, `pfdcp` and `divider`: steps set by window, narrower windows and an earlier release.
+- `loop`: at tt the locked run found no operating point once the ring's filtered starving gates were
+  preset beside its mirror diodes, and fell back to its start from the supply ramp, as at ff (1825 s against
+  730). The next commit presets the filtered gates alone, and the tt run starts from its operating point
+  again.
+- `model`: the zero-error deck goes on to the pump's slope at three codes, and the target sweep runs 400 to
+  460 search outcomes a corner.
 
 At ff and -40 C neither the search trial's deck nor the whole loop deck has an operating point (every
 solver set-up stops at the bias block's `mid` node), so both fall back there to their runs from the supply
-ramp, which leaves ff at nearly twice the other corners. The `duty` and `bands` benches kept their decks:
-every shorter step or shared run tried moved a figure beyond its resolution (Design failures, bench run
-time).
+ramp, which leaves ff at nearly twice the other corners; the search trial's first N = 12 run at ff stops
+short at a 6.7 ps step and runs again at 3.3 ps. The `duty` and `bands` benches kept their decks: every
+shorter step or shared run tried moved a figure beyond its resolution (Design failures, bench run time).
 
 ## Blocks
 
@@ -442,19 +447,20 @@ code of the nearest band that one does. The table is the same at every corner.
 
 | figure (model) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| sweep, least bandwidth | 3.77 MHz | 3.52 | 3.75 | at least 3.5 |
-| sweep, greatest bandwidth | 8.05 MHz | 7.94 | 8.98 | at most 9 |
-| sweep, least phase margin | 66.6 deg | 68.0 | 58.5 | at least 55 |
-| sweep, control voltage | 0.246 to 0.385 V | 0.233 to 0.358 | 0.263 to 0.407 | |
-| 3 and 6 GHz, bandwidth, all three offsets | 4.07 to 7.17 MHz | 4.25 to 6.73 | 7.19 to 7.55 | 3.85 to 8.2 |
+| sweep, least bandwidth | 3.79 MHz | 3.53 | 3.79 | at least 3.5 |
+| sweep, greatest bandwidth | 8.09 MHz | 7.94 | 8.98 | at most 9 |
+| sweep, least phase margin | 66.6 deg | 67.9 | 58.6 | at least 55 |
+| sweep, control voltage | 0.245 to 0.383 V | 0.233 to 0.359 | 0.264 to 0.407 | |
+| 3 and 6 GHz, bandwidth, all three offsets | 4.07 to 7.09 MHz | 4.16 to 6.71 | 7.34 to 7.35 | 3.85 to 8.2 |
 | 3 and 6 GHz, least phase margin | 67.1 deg | 69.1 | 63.8 | at least 55 |
 
-These figures come from `vesband_model bench` on the fits of `FIT_ONLY=1` model bench runs at the commit that
-drew C2 at 0.12 pF, with its table. With the table before, from the typical bands alone and the dc pump
-currents, the same sweep on that commit's parent's fits gave 3.12 to 6.87 MHz at ss and a phase margin down to
-55.2 degrees at ff. The sweep's bandwidth is within 1% of its window at ss and ff: the bands whose gain falls
-most over the lock range (9, 11 and 12) have a ratio of greatest to least bandwidth over the three corners of
-nearly 9 to 3.5, so one code a band holds them with little to spare.
+These figures come from the model bench in the clean-clone CI run of commit a3f5a19, whose table
+`make pump-table` chose from `FIT_ONLY=1` model bench runs of the ring with its filtered starving gates (the
+filter moves the locked ring by 0.05% at most). With the table before, from the typical bands alone and the
+dc pump currents, the same sweep on the fits of the commit before C2 was drawn at 0.12 pF gave 3.12 to 6.87
+MHz at ss and a phase margin down to 55.2 degrees at ff. The sweep's bandwidth is within 1% of its window at
+ss and ff: the bands whose gain falls most over the lock range (9, 11 and 12) have a ratio of greatest to
+least bandwidth over the three corners of nearly 9 to 3.5, so one code a band holds them with little to spare.
 
 `make grid` runs the model bench at every corner and prints one table of frequency, corner, band, pump code,
 locked control voltage and lock time. `make step CORNER=tt FOUT=4.75e9` runs the whole transistor loop and

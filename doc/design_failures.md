@@ -211,7 +211,7 @@ The integrator's share is the part that does not scale with the signal: its inpu
 | the random-current check predicted three times the measured variance | ngspice's `trrandom` of type 1 draws uniformly, not from a Gaussian | type 2, the Gaussian |
 | edge shifts after a kick drifted by 2.7 ps over 20 ns | the ring is still settling after start-up | every shift is taken against a twin run without the kick, never against a fixed period |
 | ring and starving current together exceed the architecture's 3.0 ps oscillator budget at ff (3.27 ps) | the ring's bias mirrors copy the bias block's and their own current noise onto the starving gates, filtered only by the bias node's pole near 30 MHz | the starving filters, next row |
-| the starving current gave 2.83 of 3.20 ps at tt, 1.71 of 2.60 at ss and 3.24 of 3.41 at ff (model estimates from simulated sensitivities and device noise, the model bench by hand on commit 7368231) | as above | an RC between each mirror diode and its big gates, 70 kOhm and 0.7 pF on the foot gates and 50 kOhm and 1.2 pF on the head gates, with a pass gate across each resistor while `hold` is high. The estimate is 2.13, 2.11 and 2.22 ps at tt, ss and ff, of which the starving current gives 1.27, 0.66 and 1.60 ps and the filter resistors 0.83, 0.47 and 1.12 ps (model estimates, the model bench by hand on commit 7c6c090 with the table of commit 7368231). The 2 ps aimed at is missed at every corner: the leakage through the resistors and the start through the bypass bound the resistor and the capacitor (oscillator rows), and at ss the ring, pump and loop resistor alone give 1.95 ps. With the bypass open the ring runs 0.013%, -0.006% and 0.050% off its bypassed frequency at tt, ss and ff, and the filtered gates move by less than 0.03 mV as hold falls (schematic, runs by hand on commit 7c6c090) |
+| the starving current gave 2.83 of 3.20 ps at tt, 1.71 of 2.60 at ss and 3.24 of 3.41 at ff (model estimates from simulated sensitivities and device noise, the model bench by hand on commit 7368231) | as above | an RC between each mirror diode and its big gates, 70 kOhm and 0.7 pF on the foot gates and 50 kOhm and 1.2 pF on the head gates, with a pass gate across each resistor while `hold` is high. The estimate is 2.13, 2.11 and 2.22 ps at tt, ss and ff, of which the starving current gives 1.27, 0.66 and 1.60 ps and the filter resistors 0.83, 0.47 and 1.12 ps (model estimates, the model bench by hand on commit 7c6c090 with the table of commit 7368231). The 2 ps aimed at is missed at every corner: the leakage through the resistors and the start through the bypass bound the resistor and the capacitor (oscillator rows), and at ss the ring, pump and loop resistor alone give 1.95 ps. With the bypass open the ring runs 0.013%, -0.006% and 0.050% off its bypassed frequency at tt, ss and ff, and the filtered gates move by less than 0.03 mV as hold falls (schematic, runs by hand on commit 7c6c090). On the pump table from the three corners' fits of the filtered ring the estimate is 1.77, 2.08 and 1.92 ps (model, the clean-clone CI run of commit a3f5a19), missing the 2 ps aim at ss alone, where the loop resistor (1.43 ps) and the pump (1.03 ps) lead |
 
 ## Bench run time
 
@@ -247,6 +247,7 @@ The integrator's share is the part that does not scale with the signal: its inpu
 | from its operating point, the whole deck with both filter nodes on ideal switches jumped 3 mV on vctrl as the switch opened, and ran 900 ppm slower within 15 ns with vctrl held (tt) | the switch cut the ring's ripple current at one instant; the ring's bias mirror, the bias block's comparator loop and the corrector's averaging nodes start from the operating point of a stopped ring and an idle reference | vctrl through 500 Ohm, the C1 hold moved by the ring's dc current across the filter's resistor, and the comparator loop and ring mirror preset from their own settled runs; the ring still slowed by about 800 ppm over the first 16 ns (tt), which is open |
 | the lock run's operating point with the comparator loop and ring mirror preset met "singular matrix" at the varactors' inner nodes under ngspice's default set-up, and failed under each of spice_op's set-ups at tt (source stepping, spice3 gmin stepping) | the first Newton pass and the stepping schemes meet the varactors' nearly floating inner nodes | dynamic gmin stepping without the first Newton pass (`noopiter gminsteps=1`), tried first on a copy of the deck that stops at 100 ps |
 | at ff the whole deck with the comparator loop and ring mirror preset found no operating point under any set-up (dynamic, true and spice3 gmin stepping, source stepping, KLU) | not found | the lock run falls back to the preset run and the placed run from the supply ramp at that corner |
+| with the starving filters in, the lock run at tt found no operating point under any set-up either, and fell back to its start from the supply ramp (1825 s against 730; the clean-clone CI run of commit a3f5a19) | the `.ic` held the mirror diodes and, through the filters' resistors, their filtered gates at once | only the filtered gates are preset; the diode nodes are left to the operating point, which then solves at tt and ss at once (the decks of that run by hand) |
 
 ## Whole transistor loop
 
