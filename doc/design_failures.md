@@ -247,7 +247,7 @@ The integrator's share is the part that does not scale with the signal: its inpu
 | from its operating point, the whole deck with both filter nodes on ideal switches jumped 3 mV on vctrl as the switch opened, and ran 900 ppm slower within 15 ns with vctrl held (tt) | the switch cut the ring's ripple current at one instant; the ring's bias mirror, the bias block's comparator loop and the corrector's averaging nodes start from the operating point of a stopped ring and an idle reference | vctrl through 500 Ohm, the C1 hold moved by the ring's dc current across the filter's resistor, and the comparator loop and ring mirror preset from their own settled runs; the ring still slowed by about 800 ppm over the first 16 ns (tt), which is open |
 | the lock run's operating point with the comparator loop and ring mirror preset met "singular matrix" at the varactors' inner nodes under ngspice's default set-up, and failed under each of spice_op's set-ups at tt (source stepping, spice3 gmin stepping) | the first Newton pass and the stepping schemes meet the varactors' nearly floating inner nodes | dynamic gmin stepping without the first Newton pass (`noopiter gminsteps=1`), tried first on a copy of the deck that stops at 100 ps |
 | at ff the whole deck with the comparator loop and ring mirror preset found no operating point under any set-up (dynamic, true and spice3 gmin stepping, source stepping, KLU) | not found | the lock run falls back to the preset run and the placed run from the supply ramp at that corner |
-| with the starving filters in, the lock run at tt found no operating point under any set-up either, and fell back to its start from the supply ramp (1825 s against 730; the clean-clone CI run of commit a3f5a19) | the `.ic` held the mirror diodes and, through the filters' resistors, their filtered gates at once | only the filtered gates are preset; the diode nodes are left to the operating point, which then solves at tt and ss at once (the decks of that run by hand) |
+| with the starving filters in, the lock run at tt found no operating point under any set-up either, and fell back to its start from the supply ramp (1825 s against 730; the clean-clone CI run of commit a3f5a19) | the `.ic` held the mirror diodes and, through the filters' resistors, their filtered gates at once | only the filtered gates are preset; the diode nodes are left to the operating point, which then solves at tt and ss (the operating-point decks of that run, by hand) |
 
 ## Whole transistor loop
 
