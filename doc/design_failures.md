@@ -262,6 +262,7 @@ The integrator's share is the part that does not scale with the signal: its inpu
 
 | failure | cause | fix |
 |---|---|---|
-| `bandwidth_low` at ss fell to 3.47 MHz against 3.5 (3.82 at the estimate) | the 3.0 GHz band, 14, locks at 0.340 V where its gain is 0.948 GHz/V (1.040 at the estimate), and the pump table, one code per band from the typical bands at the estimate, does not allow for it | open (pending `wireload_bandwidth_ss`) |
+| `bandwidth_low` at ss fell to 3.47 MHz against 3.5 (3.82 at the estimate) | the 3.0 GHz band, 14, locks at 0.340 V where its gain is 0.948 GHz/V (1.040 at the estimate), and the pump table, one code per band from the typical bands at the estimate, does not allow for it | the pump table from the three corners' fits over every band's lock range: 3.78 MHz at ss with doubled loads (`make wireload X=2` at commit bf30481) |
+| with doubled loads at ss, `divider_speed` fell to 12 GHz against 12.8 and the locked run counted one cycle's charge against the error (`make wireload X=2` at commit bf30481) | not found; for the second, the error passes 2.2 ps in that run, inside the 16.5 ps static phase error at ss, which was not checked as the cause | open (pending `wireload_ss`) |
 | `duty_error` at ss rose to 2.17% against 2 (1.24 at the estimate) | the bench's first read in each seed came before the detector had settled from the open-loop start code, 13 codes from the null at ss with doubled loads (see the duty-cycle corrector's table) | seeds start at the nominal 50% code, and the complement inverter is split into 1-fin instances. The row reads 1.08% at ss with doubled loads (schematic, `X=2 CORNER=ss bash benches/duty.sh`) |
 | the first `make wireload` table listed the comparator and duty rows as having no figure | `signoff sim` exits non-zero when a row is missed, and the tool took that for a failed run | the figures file decides; the table was rebuilt from the same runs |

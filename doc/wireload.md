@@ -7,20 +7,20 @@ stand in for layout. Every figure is from the schematic. Margin is the distance 
 passing side, negative where the row is missed, and moved is the figure at the scaled load less the
 figure at the estimate.
 
-Runs: figures at 1 from the clean-clone CI run of commit 813300f (signoff run, its values.csv), figures at 2 from this run; make wireload at commit 7f76d1b, 2026-12-21, every bench with corners by signoff sim at every corner.
+Runs: figures at 1 from the clean-clone CI run of commit a3f5a19 (signoff run, its values.csv), figures at 2 from this run; make wireload at commit bf30481, 2026-12-22, every bench with corners by signoff sim at every corner.
 
 | row | corner | figure at 1 | figure at 2 | unit | limit | margin at 1 | margin at 2 | moved |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| band_low_edge | tt | 2.144 | 2.141 | GHz | at most 3 | 0.856 | 0.8586 | -0.002641 |
-| band_low_edge | ss | 1.698 | 1.695 | GHz | at most 3 | 1.302 | 1.305 | -0.00271 |
-| band_low_edge | ff | 2.564 | 2.563 | GHz | at most 3 | 0.4356 | 0.4375 | -0.001858 |
-| band_high_edge | tt | 9.858 | 9.849 | GHz | at least 6 | 3.858 | 3.849 | -0.00922 |
-| band_high_edge | ss | 7.142 | 7.135 | GHz | at least 6 | 1.142 | 1.135 | -0.007138 |
-| band_high_edge | ff | 13.39 | 13.38 | GHz | at least 6 | 7.386 | 7.376 | -0.01036 |
-| band_overlap | tt | 64.94 | 64.69 | % | at least 30 | 34.94 | 34.69 | -0.2513 |
-| band_overlap | ss | 61.87 | 61.39 | % | at least 30 | 31.87 | 31.39 | -0.4745 |
-| band_overlap | ff | 69.11 | 68.79 | % | at least 30 | 39.11 | 38.79 | -0.3192 |
-| comparator_sign | tt | 1 | 1 |  | at most 0 | -1 | -1 | 0 |
+| band_low_edge | tt | 2.142 | 2.139 | GHz | at most 3 | 0.858 | 0.8607 | -0.00272 |
+| band_low_edge | ss | 1.697 | 1.694 | GHz | at most 3 | 1.303 | 1.306 | -0.002594 |
+| band_low_edge | ff | 2.56 | 2.557 | GHz | at most 3 | 0.4396 | 0.4427 | -0.003134 |
+| band_high_edge | tt | 9.851 | 9.842 | GHz | at least 6 | 3.851 | 3.842 | -0.00923 |
+| band_high_edge | ss | 7.14 | 7.133 | GHz | at least 6 | 1.14 | 1.133 | -0.007137 |
+| band_high_edge | ff | 13.37 | 13.36 | GHz | at least 6 | 7.366 | 7.356 | -0.01084 |
+| band_overlap | tt | 64.81 | 64.4 | % | at least 30 | 34.81 | 34.4 | -0.4055 |
+| band_overlap | ss | 61.78 | 61.4 | % | at least 30 | 31.78 | 31.4 | -0.3826 |
+| band_overlap | ff | 68.92 | 68.95 | % | at least 30 | 38.92 | 38.95 | 0.03826 |
+| comparator_sign | tt | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
 | comparator_sign | ss | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
 | comparator_sign | ff | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
 | comparator_mismatch_sigma | tt | 15 | 15 | mV | at least 15 | 0 | 0 | 0 |
@@ -29,75 +29,106 @@ Runs: figures at 1 from the clean-clone CI run of commit 813300f (signoff run, i
 | comparator_seeds | tt | 20 | 20 |  | at least 20 | 0 | 0 | 0 |
 | comparator_seeds | ss | 20 | 20 |  | at least 20 | 0 | 0 | 0 |
 | comparator_seeds | ff | 20 | 20 |  | at least 20 | 0 | 0 | 0 |
-| control_window_low | tt | 0.2811 | 0.2835 | V | at least 0.2 | 0.0811 | 0.0835 | 0.0024 |
-| control_window_low | ss | 0.2659 | 0.2681 | V | at least 0.2 | 0.0659 | 0.0681 | 0.0022 |
-| control_window_low | ff | 0.3023 | 0.3038 | V | at least 0.2 | 0.1023 | 0.1038 | 0.0015 |
-| control_window_high | tt | 0.3716 | 0.3765 | V | at most 0.5 | 0.1284 | 0.1235 | 0.0049 |
-| control_window_high | ss | 0.3453 | 0.3479 | V | at most 0.5 | 0.1547 | 0.1521 | 0.0026 |
-| control_window_high | ff | 0.3984 | 0.4022 | V | at most 0.5 | 0.1016 | 0.0978 | 0.0038 |
+| control_window_low | tt | 0.2824 | 0.2851 | V | at least 0.2 | 0.0824 | 0.0851 | 0.0027 |
+| control_window_low | ss | 0.2669 | 0.2685 | V | at least 0.2 | 0.0669 | 0.0685 | 0.0016 |
+| control_window_low | ff | 0.3048 | 0.3064 | V | at least 0.2 | 0.1048 | 0.1064 | 0.0016 |
+| control_window_high | tt | 0.3761 | 0.3802 | V | at most 0.5 | 0.1239 | 0.1198 | 0.0041 |
+| control_window_high | ss | 0.3609 | 0.3484 | V | at most 0.5 | 0.1391 | 0.1516 | -0.0125 |
+| control_window_high | ff | 0.4069 | 0.3639 | V | at most 0.5 | 0.0931 | 0.1361 | -0.043 |
 | lock_time | tt | 1.12 | 1.12 | us | at most 1.5 | 0.38 | 0.38 | 0 |
-| lock_time | ss | 1.32 | 1.316 | us | at most 1.5 | 0.18 | 0.184 | -0.004 |
+| lock_time | ss | 1.284 | 1.276 | us | at most 1.5 | 0.216 | 0.224 | -0.008 |
 | lock_time | ff | 1.12 | 1.12 | us | at most 1.5 | 0.38 | 0.38 | 0 |
-| bandwidth_low | tt | 3.589 | 3.54 | MHz | at least 3.5 | 0.0891 | 0.0402 | -0.0489 |
-| bandwidth_low | ss | 3.821 | 3.468 | MHz | at least 3.5 | 0.3214 | -0.0317 | -0.3531 |
-| bandwidth_low | ff | 6.75 | 6.649 | MHz | at least 3.5 | 3.25 | 3.149 | -0.1016 |
-| bandwidth_high | tt | 5.68 | 5.574 | MHz | at most 9 | 3.32 | 3.426 | -0.1066 |
-| bandwidth_high | ss | 5.6 | 5.52 | MHz | at most 9 | 3.4 | 3.48 | -0.0804 |
-| bandwidth_high | ff | 7.128 | 7.094 | MHz | at most 9 | 1.872 | 1.906 | -0.0348 |
-| phase_margin | tt | 61.37 | 61.27 | deg | at least 55 | 6.365 | 6.267 | -0.098 |
-| phase_margin | ss | 61.95 | 62.04 | deg | at least 55 | 6.955 | 7.039 | 0.084 |
-| phase_margin | ff | 58.87 | 58.81 | deg | at least 55 | 3.87 | 3.811 | -0.059 |
-| jitter | tt | 3.197 | 3.242 | ps rms | at most 4.5 | 1.303 | 1.258 | 0.0453 |
-| jitter | ss | 2.595 | 2.639 | ps rms | at most 4.5 | 1.905 | 1.861 | 0.0431 |
-| jitter | ff | 3.412 | 3.411 | ps rms | at most 4.5 | 1.088 | 1.089 | -0.0005 |
-| duty_error | tt | 1.066 | 1.065 | % | at most 2 | 0.934 | 0.935 | -0.001 |
-| duty_error | ss | 1.244 | 2.171 | % | at most 2 | 0.756 | -0.171 | 0.927 |
-| duty_error | ff | 0.975 | 1.24 | % | at most 2 | 1.025 | 0.76 | 0.265 |
+| bandwidth_low | tt | 4.067 | 4.04 | MHz | at least 3.5 | 0.5671 | 0.5401 | -0.027 |
+| bandwidth_low | ss | 4.162 | 3.778 | MHz | at least 3.5 | 0.6619 | 0.2781 | -0.3838 |
+| bandwidth_low | ff | 7.34 | 7.239 | MHz | at least 3.5 | 3.84 | 3.739 | -0.101 |
+| bandwidth_high | tt | 7.094 | 6.943 | MHz | at most 9 | 1.906 | 2.057 | -0.1512 |
+| bandwidth_high | ss | 6.71 | 6.546 | MHz | at most 9 | 2.29 | 2.454 | -0.1646 |
+| bandwidth_high | ff | 7.352 | 8.048 | MHz | at most 9 | 1.648 | 0.9521 | 0.6956 |
+| phase_margin | tt | 67.06 | 66.99 | deg | at least 55 | 12.06 | 11.99 | -0.063 |
+| phase_margin | ss | 69.11 | 69.25 | deg | at least 55 | 14.11 | 14.25 | 0.138 |
+| phase_margin | ff | 63.81 | 63.73 | deg | at least 55 | 8.813 | 8.734 | -0.079 |
+| jitter | tt | 1.773 | 1.809 | ps rms | at most 4.5 | 2.727 | 2.691 | 0.0362 |
+| jitter | ss | 2.081 | 2.125 | ps rms | at most 4.5 | 2.419 | 2.375 | 0.0439 |
+| jitter | ff | 1.924 | 1.958 | ps rms | at most 4.5 | 2.576 | 2.542 | 0.0344 |
+| duty_error | tt | 0.9 | 0.933 | % | at most 2 | 1.1 | 1.067 | 0.033 |
+| duty_error | ss | 0.993 | 1.08 | % | at most 2 | 1.007 | 0.92 | 0.087 |
+| duty_error | ff | 0.886 | 1.011 | % | at most 2 | 1.114 | 0.989 | 0.125 |
 | duty_mismatch_sigma | tt | 15 | 15 | mV | at least 15 | 0 | 0 | 0 |
 | duty_mismatch_sigma | ss | 15 | 15 | mV | at least 15 | 0 | 0 | 0 |
 | duty_mismatch_sigma | ff | 15 | 15 | mV | at least 15 | 0 | 0 | 0 |
 | duty_seeds | tt | 10 | 10 |  | at least 10 | 0 | 0 | 0 |
 | duty_seeds | ss | 10 | 10 |  | at least 10 | 0 | 0 | 0 |
 | duty_seeds | ff | 10 | 10 |  | at least 10 | 0 | 0 | 0 |
-| power | tt | 3.029 | 3.046 | mW | at most 16 | 12.97 | 12.95 | 0.0164 |
-| lock_typical_frequency | tt | 6.327 | 2.591 | ppm | at most 100 | 93.67 | 97.41 | -3.736 |
-| lock_typical_wander | tt | 0.6118 | 0.9522 | ps | at most 10 | 9.388 | 9.048 | 0.3404 |
-| lock_frequency | tt | 6.327 | 2.591 | ppm | at most 100 | 93.67 | 97.41 | -3.736 |
-| lock_frequency | ss | 16.29 | 16.36 | ppm | at most 100 | 83.71 | 83.64 | 0.06945 |
-| lock_frequency | ff | 0.1984 | 0.165 | ppm | at most 100 | 99.8 | 99.83 | -0.0334 |
-| lock_wander | tt | 0.6118 | 0.9522 | ps | at most 10 | 9.388 | 9.048 | 0.3404 |
-| lock_wander | ss | 2.908 | 3.264 | ps | at most 10 | 7.092 | 6.736 | 0.3564 |
-| lock_wander | ff | 0.06808 | 0.2325 | ps | at most 10 | 9.932 | 9.768 | 0.1644 |
-| model_agreement | tt | 7.81 | 5.19 | % | at most 20 | 12.19 | 14.81 | -2.62 |
-| model_agreement | ss | 5.44 | 6.28 | % | at most 20 | 14.56 | 13.72 | 0.84 |
-| model_agreement | ff | 4.8 | 3.42 | % | at most 20 | 15.2 | 16.58 | -1.38 |
-| reference_spur (stretch) | tt | -72.17 | -72.11 | dBc | at most -35 | 37.17 | 37.11 | 0.06 |
-| reference_spur (stretch) | ss | -66.99 | -66.91 | dBc | at most -35 | 31.99 | 31.91 | 0.08 |
-| reference_spur (stretch) | ff | -72.06 | -72.42 | dBc | at most -35 | 37.06 | 37.42 | -0.36 |
-| static_phase_error (stretch) | tt | 10.36 | 10.68 | ps | at most 15 | 4.638 | 4.321 | 0.317 |
-| static_phase_error (stretch) | ss | 16.59 | 16.88 | ps | at most 15 | -1.587 | -1.879 | 0.2914 |
-| static_phase_error (stretch) | ff | 10.1 | 10.47 | ps | at most 15 | 4.901 | 4.526 | 0.3754 |
+| power | tt | 3.034 | 3.053 | mW | at most 16 | 12.97 | 12.95 | 0.0195 |
+| lock_typical_frequency | tt | 0.8248 | 6.501 | ppm | at most 100 | 99.18 | 93.5 | 5.676 |
+| lock_typical_wander | tt | 0.4074 | 1.34 | ps | at most 10 | 9.593 | 8.66 | 0.9328 |
+| lock_frequency | tt | 0.8248 | 6.501 | ppm | at most 100 | 99.18 | 93.5 | 5.676 |
+| lock_frequency | ss | 17.2 | 19.84 | ppm | at most 100 | 82.8 | 80.16 | 2.64 |
+| lock_frequency | ff | 11.06 | 5.288 | ppm | at most 100 | 88.94 | 94.71 | -5.768 |
+| lock_wander | tt | 0.4074 | 1.34 | ps | at most 10 | 9.593 | 8.66 | 0.9328 |
+| lock_wander | ss | 3.371 | 3.883 | ps | at most 10 | 6.629 | 6.117 | 0.512 |
+| lock_wander | ff | 2.137 | 1.008 | ps | at most 10 | 7.863 | 8.992 | -1.13 |
+| model_agreement | tt | 8.05 | 4.51 | % | at most 20 | 11.95 | 15.49 | -3.54 |
+| model_agreement | ss | 8.49 | 11.28 | % | at most 20 | 11.51 | 8.72 | 2.79 |
+| model_agreement | ff | 5.93 | 4.89 | % | at most 20 | 14.07 | 15.11 | -1.04 |
+| reference_spur (stretch) | tt | -67.45 | -67.32 | dBc | at most -35 | 32.45 | 32.32 | 0.13 |
+| reference_spur (stretch) | ss | -60.93 | -61.14 | dBc | at most -35 | 25.93 | 26.14 | -0.21 |
+| reference_spur (stretch) | ff | -68.98 | -68.3 | dBc | at most -35 | 33.98 | 33.3 | 0.68 |
+| static_phase_error (stretch) | tt | 10.34 | 10.66 | ps | at most 15 | 4.656 | 4.342 | 0.3144 |
+| static_phase_error (stretch) | ss | 16.51 | 16.79 | ps | at most 15 | -1.505 | -1.788 | 0.2829 |
+| static_phase_error (stretch) | ff | 10.1 | 10.47 | ps | at most 15 | 4.901 | 4.526 | 0.3753 |
 | search_trial_wrong | tt | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
 | search_trial_wrong | ss | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
 | search_trial_wrong | ff | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
-| search_trial_vctrl_mv | tt | 2.047 | 2.026 | mV | at most 5 | 2.953 | 2.974 | -0.021 |
-| search_trial_vctrl_mv | ss | 2.693 | 2.619 | mV | at most 5 | 2.307 | 2.381 | -0.074 |
-| search_trial_vctrl_mv | ff | 0.716 | 0.702 | mV | at most 5 | 4.284 | 4.298 | -0.014 |
+| search_trial_vctrl_mv | tt | 1.673 | 1.808 | mV | at most 5 | 3.327 | 3.192 | 0.135 |
+| search_trial_vctrl_mv | ss | 1.53 | 1.391 | mV | at most 5 | 3.47 | 3.609 | -0.139 |
+| search_trial_vctrl_mv | ff | 0.651 | 0.707 | mV | at most 5 | 4.349 | 4.293 | 0.056 |
+| search_trial_lead_n12 | tt | 73.1 | 71.6 | deg | at least 45, at most 90 | 16.9 | 18.4 | -1.5 |
+| search_trial_lead_n12 | ss | 73.8 | 71.1 | deg | at least 45, at most 90 | 16.2 | 18.9 | -2.7 |
+| search_trial_lead_n12 | ff | 68.6 | 68.3 | deg | at least 45, at most 90 | 21.4 | 21.7 | -0.3 |
+| search_trial_lead_n24 | tt | 61.9 | 67 | deg | at least 45, at most 90 | 16.9 | 22 | 5.1 |
+| search_trial_lead_n24 | ss | 67.8 | 65.5 | deg | at least 45, at most 90 | 22.2 | 20.5 | -2.3 |
+| search_trial_lead_n24 | ff | 67.7 | 67.2 | deg | at least 45, at most 90 | 22.3 | 22.2 | -0.5 |
+| sweep_bandwidth_low | tt | 3.786 | 3.749 | MHz | at least 3.5 | 0.2859 | 0.2488 | -0.0371 |
+| sweep_bandwidth_low | ss | 3.525 | 3.511 | MHz | at least 3.5 | 0.025 | 0.0112 | -0.0138 |
+| sweep_bandwidth_low | ff | 3.789 | 3.626 | MHz | at least 3.5 | 0.2887 | 0.126 | -0.1627 |
+| sweep_bandwidth_high | tt | 8.094 | 8.011 | MHz | at most 9 | 0.9061 | 0.9885 | -0.0824 |
+| sweep_bandwidth_high | ss | 7.936 | 7.92 | MHz | at most 9 | 1.064 | 1.08 | -0.0162 |
+| sweep_bandwidth_high | ff | 8.982 | 8.971 | MHz | at most 9 | 0.0178 | 0.0289 | -0.0111 |
+| sweep_phase_margin | tt | 66.59 | 66.5 | deg | at least 55 | 11.59 | 11.5 | -0.095 |
+| sweep_phase_margin | ss | 67.93 | 67.94 | deg | at least 55 | 12.93 | 12.94 | 0.006 |
+| sweep_phase_margin | ff | 58.64 | 57.9 | deg | at least 55 | 3.637 | 2.899 | -0.738 |
+| sweep_unlocked | tt | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
+| sweep_unlocked | ss | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
+| sweep_unlocked | ff | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
+| bandwidth_margin_low | tt | 4.067 | 4.04 | MHz | at least 3.85 | 0.2171 | 0.1901 | -0.027 |
+| bandwidth_margin_low | ss | 4.162 | 3.778 | MHz | at least 3.85 | 0.3119 | -0.0719 | -0.3838 |
+| bandwidth_margin_low | ff | 7.34 | 7.239 | MHz | at least 3.85 | 3.49 | 3.389 | -0.101 |
+| bandwidth_margin_high | tt | 7.094 | 6.943 | MHz | at most 8.2 | 1.106 | 1.257 | -0.1512 |
+| bandwidth_margin_high | ss | 6.71 | 6.546 | MHz | at most 8.2 | 1.49 | 1.654 | -0.1646 |
+| bandwidth_margin_high | ff | 7.352 | 8.048 | MHz | at most 8.2 | 0.8477 | 0.1521 | 0.6956 |
 | comparator_nominal_sign | tt | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
 | comparator_nominal_sign | ss | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
 | comparator_nominal_sign | ff | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
-| comparator_bias | tt | 6.13 | 6.23 | ps | at most 10 | 3.87 | 3.77 | 0.1 |
-| comparator_bias | ss | 4 | 2.8 | ps | at most 10 | 6 | 7.2 | -1.2 |
-| comparator_bias | ff | 3.06 | 3.01 | ps | at most 10 | 6.94 | 6.99 | -0.05 |
+| comparator_bias | tt | 0.96 | 0.91 | ps | at most 10 | 9.04 | 9.09 | -0.05 |
+| comparator_bias | ss | 7.91 | 7.81 | ps | at most 10 | 2.09 | 2.19 | -0.1 |
+| comparator_bias | ff | 4.98 | 5.07 | ps | at most 10 | 5.02 | 4.93 | 0.09 |
+| comparator_margin | tt | 6.5 | 6.17 |  | at least 4 | 2.5 | 2.17 | -0.33 |
+| comparator_margin | ss | 7.08 | 6.55 |  | at least 4 | 3.08 | 2.55 | -0.53 |
+| comparator_margin | ff | 4.9 | 4.69 |  | at least 4 | 0.9 | 0.69 | -0.21 |
+| comparator_cold_sign | ss | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
+| comparator_cold_nominal_sign | ss | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
+| comparator_cold_bias | ss | 7.58 | 7.66 | ps | at most 10 | 2.42 | 2.34 | 0.08 |
+| comparator_cold_margin | ss | 7.24 | 6.49 |  | at least 4 | 3.24 | 2.49 | -0.75 |
 | band_order | tt | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
 | band_order | ss | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
 | band_order | ff | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
-| band_code0_half_supply | tt | 9.09 | 9.082 | GHz | at least 6.06 | 3.03 | 3.022 | -0.008112 |
-| band_code0_half_supply | ss | 6.617 | 6.611 | GHz | at least 6.06 | 0.5572 | 0.551 | -0.006165 |
-| band_code0_half_supply | ff | 12.23 | 12.22 | GHz | at least 6.06 | 6.166 | 6.157 | -0.009702 |
-| band_code31_half_supply | tt | 2.25 | 2.247 | GHz | at most 2.97 | 0.7204 | 0.7233 | -0.002869 |
-| band_code31_half_supply | ss | 1.766 | 1.763 | GHz | at most 2.97 | 1.204 | 1.207 | -0.002567 |
-| band_code31_half_supply | ff | 2.722 | 2.718 | GHz | at most 2.97 | 0.2482 | 0.2517 | -0.003517 |
+| band_code0_half_supply | tt | 9.083 | 9.075 | GHz | at least 6.06 | 3.023 | 3.015 | -0.007969 |
+| band_code0_half_supply | ss | 6.615 | 6.608 | GHz | at least 6.06 | 0.5546 | 0.5485 | -0.006145 |
+| band_code0_half_supply | ff | 12.2 | 12.2 | GHz | at least 6.06 | 6.144 | 6.135 | -0.009144 |
+| band_code31_half_supply | tt | 2.248 | 2.244 | GHz | at most 2.97 | 0.7224 | 0.7255 | -0.003126 |
+| band_code31_half_supply | ss | 1.765 | 1.762 | GHz | at most 2.97 | 1.205 | 1.208 | -0.002926 |
+| band_code31_half_supply | ff | 2.716 | 2.714 | GHz | at most 2.97 | 0.2536 | 0.2561 | -0.002555 |
 | pfd_wide_in_window | tt | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
 | pfd_wide_in_window | ss | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
 | pfd_wide_in_window | ff | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
@@ -107,15 +138,15 @@ Runs: figures at 1 from the clean-clone CI run of commit 813300f (signoff run, i
 | pump_flatness | tt | 2.961 | 2.961 | % | at most 5 | 2.039 | 2.039 | 0 |
 | pump_flatness | ss | 3.797 | 3.797 | % | at most 5 | 1.203 | 1.203 | 0 |
 | pump_flatness | ff | 3.075 | 3.075 | % | at most 5 | 1.925 | 1.925 | 0 |
-| hold_settling | tt | 46.09 | 46.09 | ns | at most 100 | 53.91 | 53.91 | 0 |
-| hold_settling | ss | 68.08 | 68.08 | ns | at most 100 | 31.92 | 31.92 | 0 |
-| hold_settling | ff | 28.96 | 28.96 | ns | at most 100 | 71.04 | 71.04 | 0 |
-| pfdcp_slope_low | tt | 0.9347 | 0.9286 |  | at least 0.85 | 0.08466 | 0.07858 | -0.00608 |
-| pfdcp_slope_low | ss | 0.939 | 0.9344 |  | at least 0.85 | 0.08901 | 0.08441 | -0.0046 |
-| pfdcp_slope_low | ff | 0.9075 | 0.9101 |  | at least 0.85 | 0.05747 | 0.06012 | 0.002646 |
-| pfdcp_slope_high | tt | 1.086 | 1.084 |  | at most 1.15 | 0.06368 | 0.06627 | -0.002585 |
-| pfdcp_slope_high | ss | 1.092 | 1.082 |  | at most 1.15 | 0.05847 | 0.06783 | -0.009357 |
-| pfdcp_slope_high | ff | 1.111 | 1.097 |  | at most 1.15 | 0.039 | 0.05338 | -0.01439 |
+| hold_settling | tt | 44.07 | 44.07 | ns | at most 100 | 55.93 | 55.93 | 0 |
+| hold_settling | ss | 65.18 | 65.18 | ns | at most 100 | 34.82 | 34.82 | 0 |
+| hold_settling | ff | 27.66 | 27.66 | ns | at most 100 | 72.34 | 72.34 | 0 |
+| pfdcp_slope_low | tt | 0.9346 | 0.9283 |  | at least 0.85 | 0.08464 | 0.07829 | -0.006352 |
+| pfdcp_slope_low | ss | 0.9353 | 0.9343 |  | at least 0.85 | 0.0853 | 0.08429 | -0.001016 |
+| pfdcp_slope_low | ff | 0.9075 | 0.9101 |  | at least 0.85 | 0.05747 | 0.06012 | 0.002649 |
+| pfdcp_slope_high | tt | 1.086 | 1.084 |  | at most 1.15 | 0.06369 | 0.06627 | -0.002581 |
+| pfdcp_slope_high | ss | 1.092 | 1.082 |  | at most 1.15 | 0.05849 | 0.06784 | -0.009343 |
+| pfdcp_slope_high | ff | 1.111 | 1.097 |  | at most 1.15 | 0.03898 | 0.05334 | -0.01437 |
 | pfdcp_monotonic | tt | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
 | pfdcp_monotonic | ss | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
 | pfdcp_monotonic | ff | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
@@ -129,17 +160,20 @@ Runs: figures at 1 from the clean-clone CI run of commit 813300f (signoff run, i
 | divider_ratios | ss | 13 | 13 |  | at least 13 | 0 | 0 | 0 |
 | divider_ratios | ff | 13 | 13 |  | at least 13 | 0 | 0 | 0 |
 | divider_speed | tt | 22 | 16 | GHz | at least 12.8 | 9.2 | 3.2 | -6 |
-| divider_speed | ss | 16 | 12.8 | GHz | at least 12.8 | 3.2 | 0 | -3.2 |
+| divider_speed | ss | 16 | 12 | GHz | at least 12.8 | 3.2 | -0.8 | -4 |
 | divider_speed | ff | 28 | 22 | GHz | at least 12.8 | 15.2 | 9.2 | -6 |
+| divider_preset | tt | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
+| divider_preset | ss | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
+| divider_preset | ff | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
 | loop_count | tt | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
 | loop_count | ss | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
 | loop_count | ff | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
 | loop_correction_sign | tt | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
-| loop_correction_sign | ss | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
+| loop_correction_sign | ss | 0 | 1 |  | at most 0 | 0 | -1 | 1 |
 | loop_correction_sign | ff | 0 | 0 |  | at most 0 | 0 | 0 | 0 |
 | loop_correction_cycles | tt | 10 | 10 |  | at least 5 | 5 | 5 | 0 |
-| loop_correction_cycles | ss | 10 | 10 |  | at least 5 | 5 | 5 | 0 |
+| loop_correction_cycles | ss | 10 | 9 |  | at least 5 | 5 | 4 | -1 |
 | loop_correction_cycles | ff | 10 | 10 |  | at least 5 | 5 | 5 | 0 |
 
-Rows held at 2 times the wire load: 125. Binding rows missed: comparator_sign at tt, bandwidth_low at ss, duty_error at ss. Rows with no figure in one of the runs: 0.
-Not rerun, because they run no circuit at the corners: logic.
+Rows held at 2 times the wire load: 159. Binding rows missed: bandwidth_margin_low at ss, divider_speed at ss, loop_correction_sign at ss. Rows with no figure in one of the runs: 0.
+Not rerun, because they run no circuit at the corners: logic, flow.
