@@ -156,7 +156,7 @@ run of commit 7f76d1b). The stretch row `static_phase_error` misses at ss at bot
 doubled loads), and three more rows miss, all at ss:
 
 - `divider_speed`: the divider's highest counting input falls from 16 to 12 GHz against 12.8 (12.8 in the
-  run of commit 7f76d1b, on the same divider; the bench steps the input by 0.8 GHz).
+  run of commit 7f76d1b, before the divider's restart presets were added).
 - `loop_correction_sign`: one of the locked run's 9 checked cycles moved the filter's charge against the
   phase error. The error falls through 2.2 ps in that run, within the 16.5 ps of static phase error that
   the pump's zero-error charge gives at ss, which may carry a cycle's charge on its own; that cause was not
