@@ -25,12 +25,12 @@ Every figure below comes from the transistor schematics in ngspice 45, with ever
 (no layout exists), or from the model where the row says so. On this kit no analog block is drawn, so
 `make wireload X=2`, which reruns every bench with corners at doubled wire loads into `doc/wireload.md`,
 stands in for layout. Limits are the specification's. The sign-off
-figures come from `signoff run signoff/vesband.toml` in `.ci/run` on a clean clone of commit a3f5a19 with an
+figures come from `signoff run signoff/vesband.toml` in `.ci/run` on a clean clone of commit 89c852d with an
 empty HOME, which ended SIGNOFF PASS: every item of 64 was met and both planted faults were caught. That
 commit has the ring's filtered starving gates and the pump table from the three corners' fits of that ring.
-In that run the locked run at tt, as at ff, found no operating point and fell back to its start from the
-supply ramp (below); the commit after it presets only the filtered gates, and the locked run at tt starts
-from its operating point again.
+Its figures equal those of the clean-clone CI run of commit a3f5a19 to the digit, except the locked power at
+tt (3.0371 against 3.0338 mW): in that run the locked run at tt found no operating point and fell back to its
+start from the supply ramp (below), and since then only the filtered gates are preset.
 
 The `loop` bench runs the two runs that the specification allows in place of the whole transistor loop
 in CI. Each enables the detector 1 ns before the first compared reference edge.
@@ -65,7 +65,7 @@ in CI. Each enables the detector 1 ns before the first compared reference edge.
 | lock_frequency | as lock_typical_frequency | at most 100 ppm | 0.82 | 17.2 | 11.06 | schematic, settling run |
 | lock_wander | as lock_typical_wander | at most 10 ps | 0.41 | 3.37 | 2.14 | schematic, settling run |
 | model_agreement | largest model-to-transistor difference over 200 ns, share of the 30 ps step | at most 20% | 8.05 | 8.49 | 5.93 | model and schematic, settling run |
-| power | every analog block, locked at 6 GHz | at most 16 mW | 3.03 mW | (2.04) | (4.66) | schematic, locked run |
+| power | every analog block, locked at 6 GHz | at most 16 mW | 3.04 mW | (2.04) | (4.66) | schematic, locked run |
 | loop_count | oscillator cycles per divider period other than 24 | 0 | 0 | 0 | 0 | schematic, locked run |
 | loop_correction_sign | cycles whose charge moved against the error | 0 | 0 | 0 | 0 | schematic, locked run |
 | loop_correction_cycles | cycles judged | at least 5 | 10 | 10 | 10 | schematic, locked run |
@@ -222,39 +222,36 @@ run.
 ### CPU time
 
 Each bench prints `cpu_s`, its wall seconds, which equal its CPU seconds with one thread a run. The figures
-below are those of the clean-clone CI run of commit a3f5a19, with eight benches at a time on eight cores.
-Its spec step took 2678 s and its faults 280 s, and CI took 3003 s in all. The column before the time-out
+below are those of the clean-clone CI run of commit 89c852d, with eight benches at a time on eight cores.
+Its spec step took 2654 s and its faults 259 s, and CI took 2964 s in all. The column before the time-out
 gives the run of commit 18cdff1, on the same machine, for comparison; the `duty` and `comparator` benches,
-unchanged between the two, took 624 and 795 s at tt here against 483 and 637 s there, so the machine ran
-about a quarter slower in this run.
+unchanged between the two, took 631 and 845 s at tt here against 483 and 637 s there, so the machine ran
+about a quarter to a third slower in this run.
 
 | bench | tt | ss | ff | commit 18cdff1, tt, ss, ff | time-out |
 |---|---|---|---|---|---|
-| `loop` (with the model's fit for the step) | 1825 | 985 | 1882 | 730, 747, 1381 | 160 min |
-| `search_trial` (trials at N = 12 and 24) | 786 | 695 | 1393 | 589, 530, 1111 | 140 min |
-| `comparator` (at ss with the cold set) | 795 | 1578 | 934 | 637, 1264, 761 | 145 min |
-| `duty` | 624 | 617 | 738 | 483, 480, 589 | 65 min |
-| `model` (with the jitter estimate and the target sweep) | 516 | 492 | 592 | 358, 347, 368 | 45 min |
-| `pfdcp` (with the spur runs) | 242 | 244 | 233 | 200, 200, 249 | 35 min |
-| `divider` (with the preset checks) | 366 | 289 | 437 | 295, 226, 346 | 45 min |
-| `bands` | 213 | 198 | 236 | 183, 168, 200 | 30 min |
-| `pfd` | 80 | 83 | 68 | 53, 53, 54 | 10 min |
-| `cp` | 11 | 11 | 12 | 10, 10, 13 | 20 min |
-| `logic` | 18 | | | 11 | 10 min |
-| `flow` | 280 | | | 230 | 30 min |
-| faults `route_cut_short` and `search_sense` | 280 in all | | | 223 | |
+| `loop` (with the model's fit for the step) | 987 | 908 | 1807 | 730, 747, 1381 | 160 min |
+| `search_trial` (trials at N = 12 and 24) | 710 | 622 | 1333 | 589, 530, 1111 | 140 min |
+| `comparator` (at ss with the cold set) | 845 | 1573 | 979 | 637, 1264, 761 | 145 min |
+| `duty` | 631 | 613 | 726 | 483, 480, 589 | 65 min |
+| `model` (with the jitter estimate and the target sweep) | 559 | 539 | 599 | 358, 347, 368 | 45 min |
+| `pfdcp` (with the spur runs) | 242 | 252 | 240 | 200, 200, 249 | 35 min |
+| `divider` (with the preset checks) | 350 | 262 | 410 | 295, 226, 346 | 45 min |
+| `bands` | 245 | 223 | 257 | 183, 168, 200 | 30 min |
+| `pfd` | 60 | 63 | 61 | 53, 53, 54 | 10 min |
+| `cp` | 12 | 12 | 14 | 10, 10, 13 | 20 min |
+| `logic` | 14 | | | 11 | 10 min |
+| `flow` | 274 | | | 230 | 30 min |
+| faults `route_cut_short` and `search_sense` | 259 in all | | | 223 | |
 
 Every time-out is at least five times the bench's slowest corner in the runs that set it, because a shared
 machine can slow the decks three to four times (design review, DR-36). The benches and the two faults add up
-to 17753 CPU-seconds, about 296 CPU-minutes, against the 200 that lets CI finish on two cores (`bench_cpu`).
-What grew since commit 18cdff1, besides the machine's load:
-
-- `loop`: at tt the locked run found no operating point once the ring's filtered starving gates were
-  preset beside its mirror diodes, and fell back to its start from the supply ramp, as at ff (1825 s against
-  730). The next commit presets the filtered gates alone, and the tt run starts from its operating point
-  again.
-- `model`: the zero-error deck goes on to the pump's slope at three codes, and the target sweep runs 400 to
-  460 search outcomes a corner.
+to 16681 CPU-seconds, about 278 CPU-minutes, against the 200 that lets CI finish on two cores (`bench_cpu`).
+Besides the machine's load, the `model` bench grew since commit 18cdff1: its zero-error deck goes on to the
+pump's slope at three codes, and the target sweep runs 400 to 460 search outcomes a corner. In the CI run
+of commit a3f5a19 the locked run at tt found no operating point with the ring's mirror diodes preset beside
+their filtered gates, and fell back to its start from the supply ramp (1825 s); only the gates are preset
+since.
 
 At ff and -40 C neither the search trial's deck nor the whole loop deck has an operating point (every
 solver set-up stops at the bias block's `mid` node), so both fall back there to their runs from the supply
