@@ -289,12 +289,9 @@ lock_deck() {
     # bypass while hold was high in the search. The head gates' capacitor hangs from vdd, which is
     # at zero when the run starts, so their node starts at its settled value less vdd and reaches
     # that value as the supply ramps.
-    [ -n "${ring_filter_ic:-}" ] || ring_filter_ic=$(vco_settle | awk -v vdd="$vdd" '
-        /filtered/ { for (i = 2; i <= NF; i++) { split($i, kv, "=")
-                         if (kv[1] == "v(xdut.xvco.pbias_filtered)") $i = sprintf("%s=%.6e", kv[1], kv[2] - vdd) }
-                     print; found = 1 }
-        END { if (!found) exit 1 }')
-    [ -n "$ring_filter_ic" ] || { echo "error: no settled filtered gates for $name.sp" >&2; exit 1; }
+    ring_gates
+    local head_start
+    head_start=$(awk -v p="$ring_gate_pbias" -v vdd="$vdd" 'BEGIN { printf "%.6e", p - vdd }')
     {
         echo "whole transistor loop at $FOUT Hz, band $band"
         common
@@ -303,7 +300,7 @@ vdd vdd 0 pwl(0 0 $RAMP {vdd})
 $(whole_deck "$ref_at" "$enable_at" "$RELEASE")
 .ic v(xdut.vctrl)=$preset v(xdut.xfilter.c1_node)=$preset
 + v(xdut.xvco.ring0)=0 v(xdut.xvco.ring1)={vdd} v(xdut.xvco.ring2)=0
-$ring_filter_ic
++ v(xdut.xvco.ibias_filtered)=$ring_gate_ibias v(xdut.xvco.pbias_filtered)=$head_start
 $(charge_probe)
 .control
 $(if [ -n "$placed" ]; then placed_control "$placed" "$stop"; else echo "tran $step $stop 0 $step uic"; fi)
@@ -417,7 +414,7 @@ DECK
 }
 
 # the ring alone on the bias block's current at the preset, until its bias mirror has settled: its
-# filtered starving gates as an ".ic" line for the whole deck
+# filtered foot and head gates' voltages
 # Each mirror diode drives the gates of 4950 fins through its filter, whose gate current changes once the
 # ring runs, so the gates drift for about 20 ns from the operating point of a stopped ring. The run
 # bypasses the starving filters, as the search does before the loop closes, since through them the gates
@@ -444,8 +441,17 @@ DECK
     spice_op vco_settle.sp
     awk '$2 == "=" { v[$1] = $3 }
         END { if (!("ibias_filtered" in v) || !("pbias_filtered" in v)) exit 1
-            printf "+ v(xdut.xvco.ibias_filtered)=%s v(xdut.xvco.pbias_filtered)=%s\n", v["ibias_filtered"], v["pbias_filtered"] }' vco_settle.log ||
+            print v["ibias_filtered"], v["pbias_filtered"] }' vco_settle.log ||
         { echo "error: no filtered gates in vco_settle.log" >&2; exit 1; }
+}
+
+# the ring's settled filtered gates, run once a bench: sets ring_gate_ibias and ring_gate_pbias
+ring_gates() {
+    [ -z "${ring_gate_pbias:-}" ] || return 0
+    local gates
+    gates=$(vco_settle) || exit 1
+    read -r ring_gate_ibias ring_gate_pbias <<< "$gates"
+    [ -n "${ring_gate_pbias:-}" ] || { echo "error: no settled filtered gates from vco_settle" >&2; exit 1; }
 }
 
 # The lock run starts from the whole deck's operating point, with the bias block's comparator loop and
@@ -466,7 +472,8 @@ held_lock() {
     local after=$(awk -v n="$cycles" 'BEGIN { printf "%.9g", n * 4e-9 + 0.5e-9 }')
     local settled
     settled=$(bias_settle)
-    settled+=$'\n'$(vco_settle)
+    ring_gates
+    settled+=$'\n'"+ v(xdut.xvco.ibias_filtered)=$ring_gate_ibias v(xdut.xvco.pbias_filtered)=$ring_gate_pbias"
     {
         echo "whole transistor loop at $FOUT Hz, band $band, from its operating point"
         common
