@@ -7,9 +7,10 @@ RAMP=1e-9
 # The whole deck settles within 0.01% only about 60 ns after a cold power-up (the varactors take their
 # charge from the control node as the ring starts, through the filter's own pole), so the runs from the
 # supply ramp release the divider at 61 ns. The lock run starts from its operating point with the filter
-# held by a fixture (held_lock) and releases at 10 ns.
+# held by a fixture (held_lock) and releases at 14 ns.
 RELEASE=61e-9
-LOCK_RELEASE=10e-9
+LOCK_RELEASE=14e-9
+LOCK_RAMP_RELEASE=20e-9
 DUTY_CODE=64
 
 ratio=$(awk -v f="$FOUT" -v r="$FREF" 'BEGIN { n = f / r; if (n != int(n) || n < 12 || n > 24) exit 1; print n }') ||
@@ -357,31 +358,14 @@ $(placed_resume "$from" "$RELEASE" "$error" "$after")
 CONTROL
 }
 
-# The ring's varactors take their charge from the control node as the ring starts, which pulls the
-# filter a few millivolts below its preset before the release. The short run shows by how much, and
-# the preset of the next run is raised by as much.
-compensated_preset() {
-    local file=$1
-    "$VMEAS" average "$file" 'v(xdut.xfilter.c1_node)' --from "$(add "$RELEASE" -2e-9)" --to "$(add "$RELEASE" -0.5e-9)" |
-        awk -v want="$vstart" '{ printf "%.9g", 2 * want - $3 }'
-}
-
-# the short run for the preset, then one run that places its reference itself and runs the given
-# cycles from the first compared edge; sets preset, first_ref and stop
-placed_lock() {
-    local name=$1 error=$2 cycles=$3
-    lock_deck 2e-9 1 "$(add "$RELEASE" -0.4e-9)" "${name}_start" "$vstart"
-    preset=$(compensated_preset "${name}_start.txt")
-    lock_deck 2e-9 1 "$(awk -v n="$cycles" 'BEGIN { printf "%.9g", n * 4e-9 + 0.5e-9 }')" "$name" "$preset" "$error"
-    stop=$placed_stop
-}
-
-# the bias block's comparator loop, clocked by the reference until it has settled: its four slow nodes
-# as ".ic" lines for the whole deck
+# the bias block's comparator loop, clocked by the reference until it has settled: its slow nodes as
+# ".ic" lines for the whole deck, from its operating point (op) or from the supply ramp (ramp)
 # The switched-capacitor loop has no dc operating point of its own and takes about 40 ns to settle from
-# one, which would move the supply current through the first lock cycles.
+# one, which would move the supply current through the first lock cycles. From the ramp, the nodes
+# whose capacitors hang from vdd start at their settled value less vdd, and the pump bias's dominant
+# pole, which would slew for up to 20 ns, starts settled too.
 bias_settle() {
-    local node
+    local start=$1 prefix=${2-xdut.} node
     {
         echo "bias block settling"
         common
@@ -395,11 +379,11 @@ Ncp_in ibias_cp ibias_cp 0 0 nmos_lvt l=40n nfin=35 asej={35*fin_area} adej={35*
 Nvco_in ibias_vco ibias_vco 0 0 nmos_lvt l=40n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge}
 Ncmp_in ibias_cmp ibias_cmp 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
 Ndcc_in ibias_dcc ibias_dcc 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
-.save v(xbias.cmp_node) v(xbias.cmp_gate) v(xbias.cmp_filter1) v(xbias.cmp_filtered)
+.save v(xbias.cmp_node) v(xbias.cmp_gate) v(xbias.cmp_filter1) v(xbias.cmp_filtered) v(xbias.cp_gate)
 .tran 10p 160n 0 10p
 .control
 run
-$(for node in cmp_node cmp_gate cmp_filter1 cmp_filtered; do
+$(for node in cmp_node cmp_gate cmp_filter1 cmp_filtered cp_gate; do
     echo "meas tran $node avg v(xbias.$node) from=152n to=160n"
 done)
 .endc
@@ -407,9 +391,14 @@ done)
 DECK
     } > bias_settle.sp
     spice bias_settle.sp
-    for node in cmp_node cmp_gate cmp_filter1 cmp_filtered; do
-        awk -v n="$node" '$1 == n && $2 == "=" { v = $3 } END { if (v == "") exit 1; printf "+ v(xdut.xbias.%s)=%s\n", n, v }' \
-            bias_settle.log || { echo "error: no $node in bias_settle.log" >&2; exit 1; }
+    for node in cmp_node cmp_gate cmp_filter1 cmp_filtered cp_gate; do
+        awk -v n="$node" -v start="$start" -v vdd="$vdd" -v prefix="$prefix" '$1 == n && $2 == "=" { v = $3 }
+            END {
+                if (v == "") exit 1
+                if (start == "op" && n == "cp_gate" || start == "ramp" && n == "cmp_gate") exit
+                if (start == "ramp" && n != "cmp_node") v -= vdd
+                printf "+ v(%sxbias.%s)=%s\n", prefix, n, v
+            }' bias_settle.log || { echo "error: no $node in bias_settle.log" >&2; exit 1; }
     done
 }
 
@@ -455,31 +444,38 @@ ring_gates() {
 }
 
 # The lock run starts from the whole deck's operating point, with the bias block's comparator loop and
-# the ring's filtered starving gates preset from their own settled runs. A bench fixture holds C1 through a switch
-# and vctrl through 500 Ohm, which leaves the ring's ripple on vctrl, so the varactors' start-up charge
-# comes from the fixture. At 5 ns the C1 hold moves up by the ring's dc current through the fixture
-# times the filter's resistor, so that vctrl stays at its preset once the fixture opens, 1 ns before
-# the release. An ideal switch on vctrl moved it by 3 mV as it opened, by the ripple at that instant. The run stops after the second divider edge from the release and measures the
+# the ring's filtered starving gates preset from their own settled runs. A bench fixture holds C1 through
+# a switch and vctrl through 500 Ohm, which leaves the ring's ripple on vctrl, so the varactors' start-up
+# charge comes from the fixture. Five nanoseconds before the release the C1 hold moves up by the ring's
+# dc current through the fixture times the filter's resistor, so that vctrl stays at its preset once the
+# fixture opens, 1 ns before the release. An ideal switch on vctrl moved it by 3 mV as it opened, by the
+# ripple at that instant. The run stops after the second divider edge from the release and measures the
 # first two edges and the reference driver's delay. The reference's next edge is moved to lead the
 # third divider edge, extrapolated from the first two, by the given error, the pfd is enabled 1 ns
-# before that edge, and the run ends the given cycles after it. Sets preset, c1_preset,
-# fixture_current, first_ref and stop. Where the deck has no operating point (ff), the run falls back to
-# the preset run and the placed run from the supply ramp (placed_lock).
-held_lock() {
-    local name=$1 error=$2 cycles=$3
-    local measure_at=5e-9 open_at=$(add "$LOCK_RELEASE" -1e-9)
-    local hold=$(add "$LOCK_RELEASE" 7.1e-9) from=$(add "$LOCK_RELEASE" -4e-9)
+# before that edge, and the run ends the given cycles after it.
+# Where the deck has no operating point (ff), the same deck starts from the supply ramp with every
+# preset as its initial state and releases at LOCK_RAMP_RELEASE. The fixture's current is averaged over
+# two reference cycles, since the bias block's switched capacitors move it by 200 nA from one cycle to
+# the next (ff).
+held_deck() {
+    local name=$1 error=$2 cycles=$3 start=$4
+    local release=$LOCK_RELEASE supply="{vdd}" uic="" pbias=$ring_gate_pbias filter=""
+    if [ "$start" = ramp ]; then
+        release=$LOCK_RAMP_RELEASE supply="pwl(0 0 $RAMP {vdd})" uic=uic
+        pbias=$(awk -v p="$ring_gate_pbias" -v vdd="$vdd" 'BEGIN { printf "%.6e", p - vdd }')
+        filter=" v(xdut.vctrl)=$vstart v(xdut.xfilter.c1_node)=$vstart"
+    fi
+    local measure_at=$(add "$release" -5e-9) open_at=$(add "$release" -1e-9)
+    local hold=$(add "$release" 7.1e-9) from=$(add "$release" -4e-9)
     local after=$(awk -v n="$cycles" 'BEGIN { printf "%.9g", n * 4e-9 + 0.5e-9 }')
     local settled
-    settled=$(bias_settle)
-    ring_gates
-    settled+=$'\n'"+ v(xdut.xvco.ibias_filtered)=$ring_gate_ibias v(xdut.xvco.pbias_filtered)=$ring_gate_pbias"
+    settled=$(bias_settle "$start") || exit 1
     {
-        echo "whole transistor loop at $FOUT Hz, band $band, from its operating point"
+        echo "whole transistor loop at $FOUT Hz, band $band, from its $([ "$start" = op ] && echo "operating point" || echo "supply ramp")"
         common
         cat <<DECK
-vdd vdd 0 {vdd}
-$(whole_deck 2e-9 1 "$LOCK_RELEASE")
+vdd vdd 0 $supply
+$(whole_deck 2e-9 1 "$release")
 
 * filter preset fixture
 vc1_hold c1_hold 0 $vstart
@@ -492,15 +488,15 @@ Rvctrl_hold vctrl_fixture vctrl_hold 500
 
 .ic v(xdut.xvco.ring0)=0 v(xdut.xvco.ring1)={vdd} v(xdut.xvco.ring2)=0
 $settled
++ v(xdut.xvco.ibias_filtered)=$ring_gate_ibias v(xdut.xvco.pbias_filtered)=$pbias$filter
 $(charge_probe)
-* spice_op picks the operating point's solver set-up
-.option noopiter gminsteps=20
+$([ "$start" = op ] && printf '%s\n%s' "* spice_op picks the operating point's solver set-up" ".option noopiter gminsteps=20")
 .save v(ref_source) v(ref) v(xdut.div) v(xdut.ck) v(charge) i(vdd) v(xdut.xfilter.c1_node) i(vvctrl_hold)
 .control
 stop when time > $measure_at
-tran $step $(add "$hold" "$(add "$after" 8e-9)") 0 $step
+tran $step $(add "$hold" "$(add "$after" 8e-9)") 0 $step $uic
 delete all
-meas tran fixture avg i(vvctrl_hold) from=$(add "$measure_at" -1e-9) to=$measure_at
+meas tran fixture avg i(vvctrl_hold) from=$(add "$measure_at" -8e-9) to=$measure_at
 let c1_hold = $vstart - (@r.xdut.xfilter.rzero[resistance] + 500) * fixture
 alter @vc1_hold[dc] = \$&c1_hold
 echo fixture \$&fixture \$&c1_hold
@@ -512,10 +508,18 @@ echo fixture_left \$&fixture_left
 stop when time > $hold
 resume
 delete all
-$(placed_resume "$from" "$LOCK_RELEASE" "$error" "$after")
+$(placed_resume "$from" "$release" "$error" "$after")
 $(lock_write "$name")
 DECK
     } > "$name.sp"
+    held_hold=$hold
+}
+
+# the locked run; sets preset, c1_preset, fixture_current, first_ref and stop
+held_lock() {
+    local name=$1 error=$2 cycles=$3
+    ring_gates
+    held_deck "$name" "$error" "$cycles" op
 
     # A failed operating point shows only in the log, so a copy that stops at 100 ps picks the solver
     # set-up before the whole run. Dynamic gmin stepping alone gave the only clean operating point at
@@ -524,19 +528,17 @@ DECK
         -e 's/^\.option .*gminsteps=.*$/.option noopiter gminsteps=1/' "$name.sp" > "${name}_op.sp"
     if ! (spice "${name}_op.sp") 2> "${name}_op.first.log" && ! (spice_op "${name}_op.sp") 2>> "${name}_op.first.log"; then
         echo "$name: no operating point for the whole deck (see ${name}_op.first.log), so it starts from the supply ramp" >&2
-        placed_lock "$name" "$error" "$cycles"
-        c1_preset=$preset
-        fixture_current=none
-        return
+        held_deck "$name" "$error" "$cycles" ramp
+    else
+        sed -i "s/^\.option .*gminsteps=.*$/$(grep -E '^\.option .*gminsteps=' "${name}_op.sp")/" "$name.sp"
     fi
-    sed -i "s/^\.option .*gminsteps=.*$/$(grep -E '^\.option .*gminsteps=' "${name}_op.sp")/" "$name.sp"
     spice "$name.sp"
     read -r fixture_current c1_preset < <(awk '$1 == "fixture" && NF == 3 { print $2, $3 }' "$name.log")
     [ -n "${c1_preset:-}" ] || { echo "error: $name.sp moved no C1 hold, see $SIGNOFF_DIR/$name.log" >&2; exit 1; }
     preset=$vstart
     read -r first_ref stop < <(awk '$1 == "placed" && NF == 3 { print $2, $3 }' "$name.log")
     [ -n "${stop:-}" ] || { echo "error: $name.sp placed no reference, see $SIGNOFF_DIR/$name.log" >&2; exit 1; }
-    awk -v f="$first_ref" -v h="$hold" 'BEGIN { exit !(f > h + 1e-9 && f < h + 5e-9) }' ||
+    awk -v f="$first_ref" -v h="$held_hold" 'BEGIN { exit !(f > h + 1e-9 && f < h + 5e-9) }' ||
         { echo "error: $name.sp placed its first compared edge at $first_ref s, not 1 to 5 ns after its stop" >&2; exit 1; }
     "$VMEAS" until "$name.txt" "$stop"
 }

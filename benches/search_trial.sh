@@ -11,10 +11,11 @@ source "$ROOT/benches/loop_common.sh"
 # varactors, and the filter's zero brings it back to its level with the ring running, within 0.1 mV
 # by the first run at tt, and the ring's frequency to within 0.02% by the release.
 # At ff and -40 C neither gmin nor source stepping finds the whole deck's operating point, so a deck
-# without one starts from a cold supply ramp with uic and releases after COLD_FIRST cycles instead.
+# without one starts from a cold supply ramp with uic, the bias block's slow nodes and the ring's
+# starving gates preset from their own settled runs, and releases after COLD_FIRST cycles instead.
 PERIOD=4e-9
 FIRST=5
-COLD_FIRST=16
+COLD_FIRST=6
 TRIAL_RATIOS="12 24"
 started=$(date +%s)
 
@@ -37,7 +38,7 @@ levels() {
 # the trial deck released after the given cycles, from the operating point (op) or a cold ramp (cold),
 # at the given step; sets the trial's times
 trial_run() {
-    local start=$3 supply ic tran
+    local start=$3 supply ic tran hold_level=1level
     first=$1
     release=$(at_edge $((first + 1)))
     reset_end=$(at_edge $((first + 2)))
@@ -53,8 +54,11 @@ trial_run() {
         ic="v(vctrl)={vdd/2} v(xfilter.c1_node)={vdd/2} v(xbias.cmp_node)={vdd/2}"
         tran=".tran $2 $stop 0 $2"
     else
+        # hold follows the ramping supply, since at the full level it would drain C1's preset into vref
+        # while vref is still near zero
         supply="pwl(0 0 $RAMP {vdd})"
-        ic="v(vctrl)={vdd/2} v(xfilter.c1_node)={vdd/2}"
+        hold_level=vdd
+        ic="v(vctrl)={vdd/2} v(xfilter.c1_node)={vdd/2}"$'\n'"$bias_ramp"
         tran=".tran $2 $stop 0 $2 uic"
     fi
 
@@ -87,7 +91,7 @@ $(bits "$preset" 3 preset)
 $(bits "$pump" 5 icp)
 Rpfd_enable pfd_enable 0level 1k
 Rgear gear 0level 1k
-Rhold hold 1level 1k
+Rhold hold $hold_level 1k
 Rbias_enable bias_enable 1level 1k
 .ic $ic
 + v(xvco.ring0)=0 v(xvco.ring1)={vdd} v(xvco.ring2)=0
@@ -128,6 +132,12 @@ trial() {
         if grep -qE "initial timepoint|op failed" trial.log; then
             echo "N = $ratio: no operating point, the trial starts from a cold supply ramp" >&2
             start=cold
+        fi
+        if [ "$start" = cold ]; then
+            vstart=$half
+            ring_gates
+            bias_ramp=$(bias_settle ramp "") || exit 1
+            bias_ramp+=$'\n'"+ v(xvco.ibias_filtered)=$ring_gate_ibias v(xvco.pbias_filtered)=$(add "$ring_gate_pbias" "-$vdd")"
         fi
         if [ "$start" = op ] || ! trial_run "$COLD_FIRST" "$step" cold; then
             [ "$fine" != "$step" ] || { cat trial.attempt.log >&2; exit 1; }

@@ -47,11 +47,11 @@ in CI. Each enables the detector 1 ns before the first compared reference edge.
 - The locked run is ten reference cycles of the whole transistor deck, started 20 ps from lock. It starts
   from the deck's operating point, with the bias block's comparator loop and the ring's filtered starving gates preset
   from two short runs of their own and the filter held at its preset by a bench fixture (a switch on C1,
-  a switch and 500 Ohm on the control node) that opens 1 ns before the divider's release at 10 ns. At ff
-  the whole deck has no operating point, and the run there falls back to a ramp of the supply, a short run
-  that measures how far the ring's start pulls the filter below its preset, and a release at 61 ns; that
-  start sets the filtered gates from the same short run, the head gates' node less the supply, since its
-  capacitor hangs from vdd, which starts at zero. The
+  a switch and 500 Ohm on the control node) that opens 1 ns before the divider's release at 14 ns. The ring's
+  current through the fixture is averaged over two reference cycles, and the C1 hold then moves by that current
+  times the filter's resistor. At ff the whole deck has no operating point, and the same deck starts there from
+  a ramp of the supply with every preset as its initial state (the nodes whose capacitors hang from vdd at
+  their settled value less the supply, and the pump bias's slow gate as well) and releases at 20 ns. The
   deck stops after the divider's first two edges, extrapolates the third, moves the reference so that its next
   edge leads that one by 20 ps and resumes, so the placement and the ten cycles are one run. It counts
   oscillator cycles per divider period, checks that the filter's charge moves with the phase error in

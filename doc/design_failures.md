@@ -248,6 +248,9 @@ The integrator's share is the part that does not scale with the signal: its inpu
 | the lock run's operating point with the comparator loop and ring mirror preset met "singular matrix" at the varactors' inner nodes under ngspice's default set-up, and failed under each of spice_op's set-ups at tt (source stepping, spice3 gmin stepping) | the first Newton pass and the stepping schemes meet the varactors' nearly floating inner nodes | dynamic gmin stepping without the first Newton pass (`noopiter gminsteps=1`), tried first on a copy of the deck that stops at 100 ps |
 | at ff the whole deck with the comparator loop and ring mirror preset found no operating point under any set-up (dynamic, true and spice3 gmin stepping, source stepping, KLU) | not found | the lock run falls back to the preset run and the placed run from the supply ramp at that corner |
 | with the starving filters in, the lock run at tt found no operating point under any set-up either, and fell back to its start from the supply ramp (1825 s against 730; the clean-clone CI run of commit a3f5a19) | the `.ic` held the mirror diodes and, through the filters' resistors, their filtered gates at once | only the filtered gates are preset; the diode nodes are left to the operating point, which then solves at tt and ss (the operating-point decks of that run, by hand) |
+| at ff the locked run's fallback, a preset run and a placed run both from the supply ramp with the divider released at 61 ns, took about 1170 CPU-s against 390 from the operating point at tt (clean-clone CI run of commit 89c852d) | the bias block's comparator loop and the filter's start were waited out twice from zero | the locked run's own deck starts from the supply ramp with the comparator loop, the pump bias and the ring's filtered gates preset (those on capacitors to vdd less vdd) and the fixture holding the filter, and releases at 20 ns: 0 count errors, 0 of 10 wrong signs, 18.98 ps at the first edge and 4.6585 mW against 19.38 ps and 4.6644 mW, about 600 CPU-s with the failed operating point (by hand at ff, band 9, pump code 5) |
+| that deck's fixture current, read over 1 ns before the C1 hold moves, read -192 nA at ff where the ring's settled current is about -60 nA | the bias block's switched capacitors move the fixture's current by about 200 nA between alternate reference cycles | from the supply ramp the current is averaged over two reference cycles (-85 nA) |
+| the search trial from the cold ramp needed 16 cycles of hold at ff, and with 8 cycles and the bias block preset read 20.9 mV on `vctrl_n12_mv` and a wrong decision | the ring did not run for its first 40 ns, its bypassed starving gates charging from the bias block's 10 uA, and hold at the full level from the first instant drained C1 into vref while vref was still near zero | from the cold ramp the ring's filtered gates are preset as in the locked run and hold follows the supply, and the trials release after 6 cycles: 0 wrong, `vctrl_mv` 1.602 against 0.651, leads 72.0 and 62.4 degrees against 68.6 and 67.7 (tt from its operating point 73.1 and 61.9), 1096 CPU-s against 1333 on a busier machine (by hand at ff) |
 
 ## Whole transistor loop
 
