@@ -500,8 +500,8 @@ restart_runs=$(for ratio in $restart_ratios; do echo "$ratio 0"; done
     { echo "error: no trial preset in benches/preset_table.txt" >&2; exit 1; }
 period=$(awk -v f=$divider_hz 'BEGIN { printf "%.6g", 1 / f }')
 release=$(awk -v f=$divider_hz 'BEGIN { printf "%.6g", 3.3 / f }')
-# each run ends 11 cycles after the first output edge that its preset should give
-divider_stop_of() { awk -v f=$divider_hz -v p="$1" 'BEGIN { printf "%.6g", (21.3 + 2 * p) / f }'; }
+# each run ends 3 cycles after the first output edge that its preset should give, the last edge read
+divider_stop_of() { awk -v f=$divider_hz -v p="$1" 'BEGIN { printf "%.6g", (13.3 + 2 * p) / f }'; }
 {
     echo "divider restart"
     deck_head
