@@ -252,6 +252,8 @@ The integrator's share is the part that does not scale with the signal: its inpu
 | that deck's fixture current, read over 1 ns before the C1 hold moves, read -192 nA at ff where the ring's settled current is about -60 nA | the bias block's switched capacitors move the fixture's current by about 200 nA between alternate reference cycles | from the supply ramp the current is averaged over two reference cycles (-85 nA) |
 | the search trial from the cold ramp needed 16 cycles of hold at ff, and with 8 cycles and the bias block preset read 20.9 mV on `vctrl_n12_mv` and a wrong decision | the ring did not run for its first 40 ns, its bypassed starving gates charging from the bias block's 10 uA, and hold at the full level from the first instant drained C1 into vref while vref was still near zero | from the cold ramp the ring's filtered gates are preset as in the locked run and hold follows the supply, and the trials release after 6 cycles: 0 wrong, `vctrl_mv` 1.602 against 0.651, leads 72.0 and 62.4 degrees against 68.6 and 67.7 (tt from its operating point 73.1 and 61.9), 1096 CPU-s against 1333 on a busier machine (by hand at ff) |
 | the duty search with each seed's window moved by the mean distance of its earlier flips from its spine-average estimate, and its later input duties started at its own flip so far, simulated 563 ns at tt against 747 but found another code pair in 2 of 30 cases at tt and 3 at ss, where `error_max_pct` read 0.984 against 0.993 (by hand) | a code within about a tenth of a code of the detector's flip reads with the lag of whatever came before it. Seed 101 at 60% read code 52 as 0 at 9.3 ns, when the averages' difference was still 0.36 mV short of its settled value (a code moves it 4.7 mV), and reads 1 from 13.3 ns on. The reference read code 44 of seed 67 at 60% as 1 only 7.8 ns after a 7-code step, and a 29 ns hold of it reads 0 | dropped. The search keeps its path. Taking only a read that closes the pair one cycle early saved 6.7% of the simulated time at tt and moved a spine duty by 0.029%, and was not kept either |
+| the model bench's kick decks with the first kick at 1 ns in place of 2 ns stopped the impulse sensitivity with "fewer than 2 edges before the first kick" (tt, the noise decks alone on the fit of run model-a) | the kicked runs' edge lists start at 1 ns, so the window before the first kick held no edge | dropped; the 2 ns before the first kick are 12% of each kick deck |
+| with the model bench's oscillator curves scaled by 1 + 1e-5, the model alone read `search_lead_min_deg` as 49.7 against 54.9, and with the pump slopes scaled by 1 + 1e-4, `bandwidth_max_mhz` as 7.0947 against 7.0939 (tt, fit of the clean-clone CI run of 89c852d) | not traced for the lead | the ring and zero-error decks keep their steps and lengths, since a shortcut there has to leave the curves and slopes unchanged in their sixth digit |
 
 ## Whole transistor loop
 
