@@ -7,16 +7,20 @@ first_edge=4e-9
 div_high=330e-12
 edge=15e-12
 
-# windows at the fine step: the first nanosecond, each cycle's clock edges with the pulses and divider
-# fall behind them, and the reference fall
+# windows at the fine step: the first nanosecond, each cycle's clock edges with the pulses behind them,
+# the divider fall and the reference fall
 # At ff a free step from the start stopped the deck on a too-small step at the reference driver 0.24 ns in.
+# After a source corner ngspice restarts from a tenth of the step before it, so a window that opens 15 ps
+# before an edge's ramp steps through the edge as a longer one does. The pulses and the sample of wide
+# are over 150 ps after the later edge, and windows after a clock fall run 100 ps, as in the pfdcp bench.
 fine_windows() {
     echo "0 1e-9"
-    echo "$1" | awk -v t0=$first_edge -v p=$period '{
+    echo "$1" | awk -v t0=$first_edge -v p=$period -v hi=$div_high '{
         for (k = 1; k <= NF; k++) {
             t = t0 + (k - 1) * p; error = $k * 1e-12
-            print t + (error < 0 ? error : 0) - 100e-12, t + (error > 0 ? error : 0) + 500e-12
-            print t + p / 2 - 100e-12, t + p / 2 + 250e-12
+            print t + (error < 0 ? error : 0) - 15e-12, t + (error > 0 ? error : 0) + 150e-12
+            print t + error + hi - 20e-12, t + error + hi + 100e-12
+            print t + p / 2 - 20e-12, t + p / 2 + 100e-12
         }
     }'
 }

@@ -57,15 +57,30 @@ bit_source() {
 
 # windows at the fine step: the start up to the given time, the enable, the code changes, each cycle's
 # clock edges with the pulses and divider fall behind them, and the reference fall
+# After a source corner ngspice restarts from a tenth of the step before it, so a window that opens 15 ps
+# before an edge's ramp steps through the edge as a longer one does. The trapezoidal rule rings on the meter current from the end of a pulse until
+# the divider fall, and a window edge in that stretch moved single charges by up to 0.0013 fC, so the
+# window holds to 90 ps past the divider fall. Windows after a clock fall run 100 ps, since at 60 ps the
+# deck stopped with "timestep too small" at ibias 85 ps after a reference fall (tt).
+# A long pulse steps freely from the end of its current's read to its closing edge.
 fine_windows() {
     echo "0 $1"
     awk -v t="$enable_time" -v w="$change_window" 'BEGIN { print t - 100e-12, t + w }'
-    echo "$schedule" | awk -v t0=$first_edge -v p=$period -v e=$edge -v w="$change_window" '
+    echo "$schedule" | awk -v t0=$first_edge -v p=$period -v e=$edge -v w="$change_window" -v hi=$div_high '
         { t = t0 + (NR - 1) * p; error = $2 * 1e-12 }
         NR > 1 && $1 != last { c = t - 2.5e-9 - e / 2; print c - 100e-12, c + w }
         {
-            print t + (error < 0 ? error : 0) - 40e-12, t + (error > 0 ? error : 0) + 420e-12
-            print t + p / 2 - 50e-12, t + p / 2 + 150e-12
+            end = t + (error > 0 ? error : 0) + 420e-12
+            if (error < 0 && error > -hi) end = t + error + 420e-12
+            if (error > hi) {
+                print t - 15e-12, t + 1.5e-9
+                print t + error - 15e-12, end
+            } else if (error < -hi) {
+                print t + error - 15e-12, t - 0.5e-9
+                print t - 15e-12, end
+            } else
+                print t + (error < 0 ? error : 0) - 15e-12, end
+            print t + p / 2 - 20e-12, t + p / 2 + 100e-12
             last = $1
         }'
 }
