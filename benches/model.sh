@@ -246,7 +246,7 @@ gain_divider() {
         END { printf ")" }'
 }
 
-# 1 ps steps on the supply ramp, the enable, the code changes and every clock edge, as in the pfdcp bench
+# 1 ps steps on the supply ramp, the enable, the code changes and every clock edge, from 100 ps before each to at least 250 ps after it
 zero_windows() {
     echo "0 $1"
     awk -v t="$zero_enable" 'BEGIN { print t - 100e-12, t + 500e-12 }'
