@@ -7,24 +7,26 @@ vdd=$SIGNOFF_VDD
 half=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
 levels="0.2 $half 0.5 $vdd"
 
-# The step is 1/50 of the fastest period expected at each code (code 0 at VDD, fast corner) and
-# the run holds eight periods of the slowest. Runs last at least 2.5 ns because the floating
-# unit nodes behind open switches take about 2 ns to settle and code 0 runs up to 1% fast until
-# they do; the frequency is taken from the last 55% of each run.
+# The step is 1/50 of the fastest period expected at each code (code 0 at VDD, fast corner). The
+# ring's first cycle runs about 2% slow and the later ones are steady, so each run reads from two
+# periods of the slowest expected at its code (0.2 V, slow corner) to its end at five. The end codes,
+# which give the band edges and the end-code rows, keep runs of eight such periods and at least
+# 2.5 ns, read over their last 55%, and so does the power run.
 fast_ghz=12
 fast_share=0.085
 slow_ghz=5.2
 slow_share=0.07
 step_of() { awk -v c="$1" -v f="$fast_ghz" -v u="$fast_share" 'BEGIN { printf "%.4g", (1 + u * c) / (50 * f * 1e9) }'; }
-stop_of() {
-    awk -v c="$1" -v f="$slow_ghz" -v u="$slow_share" 'BEGIN { t = 8 * (1 + u * c) / (f * 1e9); if (t < 2.5e-9) t = 2.5e-9; printf "%.4g", t }'
-}
-settle_of() { awk -v s="$(stop_of "$1")" 'BEGIN { printf "%.4g", 0.45 * s }'; }
+slow_periods() { awk -v c="$1" -v n="$2" -v f="$slow_ghz" -v u="$slow_share" 'BEGIN { printf "%.4g", n * (1 + u * c) / (f * 1e9) }'; }
+long_stop_of() { awk -v t="$(slow_periods "$1" 8)" 'BEGIN { if (t < 2.5e-9) t = 2.5e-9; printf "%.4g", t }'; }
+long_settle_of() { awk -v s="$(long_stop_of "$1")" 'BEGIN { printf "%.4g", 0.45 * s }'; }
+stop_of() { if [ "$1" -eq 0 ] || [ "$1" -eq 31 ]; then long_stop_of "$1"; else slow_periods "$1" 5; fi; }
+settle_of() { if [ "$1" -eq 0 ] || [ "$1" -eq 31 ]; then long_settle_of "$1"; else slow_periods "$1" 2; fi; }
 
-# one deck, every code and control voltage
-{
+# netlist and control head of a deck, with its title
+deck_top() {
     cat <<DECK
-vco bands at every code and control voltage
+$1
 $(deck_head)
 .option method=trap
 * spice_op picks the operating point's solver set-up
@@ -61,19 +63,30 @@ Cckb_load ckb_load 0 2f
 set wr_singlescale
 set wr_vecnames
 DECK
+}
+
+# control lines of one point: band bits, control voltage, run and its wave
+point() {
+    local code=$1 level=$2 wave=$3 stop=$4 bit bit_level
+    for bit in 4 3 2 1 0; do
+        bit_level=0
+        [ $(( (code >> bit) & 1 )) -eq 1 ] && bit_level=$vdd
+        echo "alter vband$bit dc=$bit_level"
+    done
+    echo "alter vctrl dc=$level"
+    echo "tran $(step_of "$code") $stop 0 $(step_of "$code")"
+    echo "wrdata $wave v(ck) i(vdd)"
+    echo "destroy all"
+}
+
+# one deck, every code and control voltage
+{
+    deck_top "vco bands at every code and control voltage"
     for code in $(seq 0 31); do
         echo "* code $code"
-        for bit in 4 3 2 1 0; do
-            bit_level=0
-            [ $(( (code >> bit) & 1 )) -eq 1 ] && bit_level=$vdd
-            echo "alter vband$bit dc=$bit_level"
-        done
         index=0
         for level in $levels; do
-            echo "alter vctrl dc=$level"
-            echo "tran $(step_of "$code") $(stop_of "$code") 0 $(step_of "$code")"
-            echo "wrdata wave_${code}_$index.txt v(ck) i(vdd)"
-            echo "destroy all"
+            point "$code" "$level" "wave_${code}_$index.txt" "$(stop_of "$code")"
             index=$((index + 1))
         done
     done
@@ -104,9 +117,17 @@ done
 
 "$VMEAS" bands bands.txt --vdd "$vdd"
 
-# supply power in the band nearest 6 GHz at VDD/2
+# supply power in the band nearest 6 GHz at VDD/2, from a run of its own at the full length
 near=$(awk -v h="$half" '$2 == h { d = $3 - 6e9; if (d < 0) d = -d; if (best == "" || d < best) { best = d; code = $1 } } END { print code }' bands.txt)
-stop=$(stop_of "$near")
-"$VMEAS" power "wave_${near}_1.txt" 'i(vdd)' --vdd "$vdd" --from "$(settle_of "$near")" --to "$stop" |
+stop=$(long_stop_of "$near")
+{
+    deck_top "vco supply power at code $near and VDD/2"
+    point "$near" "$half" power_wave.txt "$stop"
+    echo ".endc"
+    echo ".end"
+} > power.sp
+spice_op power.sp
+"$VMEAS" until power_wave.txt "$stop"
+"$VMEAS" power power_wave.txt 'i(vdd)' --vdd "$vdd" --from "$(long_settle_of "$near")" --to "$stop" |
     awk '{ printf "power_6ghz_mw = %.4g\n", $3 * 1e3 }'
 echo "cpu_s = $(( $(date +%s) - started ))"

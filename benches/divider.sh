@@ -5,18 +5,18 @@ source "$(dirname "$0")/lib.sh"
 
 FCK=6e9
 SWEEP_GHZ="12 12.8 14 16 18 20 22 24 26 28"
-SWEEP_RATIOS="12 23 24"
+SWEEP_RATIOS="23 24 12"
 vdd=$SIGNOFF_VDD
 
-# restart released 3.3 clock periods in with the given preset, to about two clock periods after the third
+# restart released 1.3 clock periods in with the given preset, to about two clock periods after the third
 # output edge
 run_ratio() {
     local freq=$1 ratio=$2 name=$3 preset=$4
     local period high release stop step
     period=$(awk -v f="$freq" 'BEGIN { printf "%.6g", 1 / f }')
     high=$(awk -v f="$freq" 'BEGIN { printf "%.6g", 0.5 / f - 10e-12 }')
-    release=$(awk -v f="$freq" 'BEGIN { printf "%.6g", 3.3 / f }')
-    stop=$(awk -v f="$freq" -v n="$ratio" -v p="$preset" 'BEGIN { printf "%.6g", (12.3 + 2 * p + 2 * n) / f }')
+    release=$(awk -v f="$freq" 'BEGIN { printf "%.6g", 1.3 / f }')
+    stop=$(awk -v f="$freq" -v n="$ratio" -v p="$preset" 'BEGIN { printf "%.6g", (10.3 + 2 * p + 2 * n) / f }')
     step=$(awk -v f="$freq" 'BEGIN { s = 1 / (50 * f); if (s > 2e-12) s = 2e-12; printf "%.4g", s }')
     cat > "$name.sp" <<DECK
 divider at $freq Hz, ratio $ratio
@@ -126,7 +126,8 @@ power=$("$VMEAS" power ratio24.txt 'i(vdiv)' --vdd "$vdd" --from "$from" --to "$
 
 # highest clock at which the end ratios and an odd one still count and start where their presets put
 # them, upwards through the points
-# 12 and 24 leave the first cell's swallow idle, so 23 is counted as well.
+# 12 and 24 leave the first cell's swallow idle, so 23 is counted as well. It runs first because it is
+# the first to miscount at the corners that find a miscount.
 max_ghz=0
 miscount=0
 for ghz in $SWEEP_GHZ; do
