@@ -10,8 +10,10 @@ vdd=$SIGNOFF_VDD
 
 # restart released 1.3 clock periods in with the given preset, to about two clock periods after the third
 # output edge
+# The sweep only counts, so its clock is a B source, which sets no breakpoints at the clock's corners and
+# takes about a fifth fewer steps. The 6 GHz runs read the output delay and power and keep the pulse.
 run_ratio() {
-    local freq=$1 ratio=$2 name=$3 preset=$4
+    local freq=$1 ratio=$2 name=$3 preset=$4 clock=$5
     local period high release stop step
     period=$(awk -v f="$freq" 'BEGIN { printf "%.6g", 1 / f }')
     high=$(awk -v f="$freq" 'BEGIN { printf "%.6g", 0.5 / f - 10e-12 }')
@@ -27,7 +29,12 @@ vdd vdd 0 {vdd}
 vdiv vdiv 0 {vdd}
 
 * oscillator buffer
-vck ck_source 0 pulse(0 {vdd} 0 10p 10p $high $period)
+$(if [ "$clock" = pulse ]; then
+    echo "vck ck_source 0 pulse(0 {vdd} 0 10p 10p $high $period)"
+else
+    phase="(time - floor(time / $period) * $period)"
+    echo "bck ck_source 0 v = {vdd} * max(0, min(1, min($phase / 10p, (20p + $high - $phase) / 10p)))"
+fi)
 xck ck_source ck vdrv bench_driver
 
 * restart from the logic, released between clock edges
@@ -100,7 +107,7 @@ ratios=0
 runs="$(for ratio in $(seq 12 24); do echo "$ratio $(trial_preset "$ratio") ratio$ratio"; done)
 24 0 park24"
 while read -r ratio preset name; do
-    run_ratio "$FCK" "$ratio" "$name" "$preset"
+    run_ratio "$FCK" "$ratio" "$name" "$preset" pulse
     bad=$(count_errors "$name" "$ratio")
     [ "$bad" -eq 0 ] || echo "ratio $ratio, preset $preset: $bad wrong periods" >&2
     errors=$((errors + bad))
@@ -135,7 +142,7 @@ for ghz in $SWEEP_GHZ; do
     for ratio in $SWEEP_RATIOS; do
         name=speed${ghz}_$ratio
         preset=$(trial_preset "$ratio")
-        run_ratio "${ghz}e9" "$ratio" "$name" "$preset"
+        run_ratio "${ghz}e9" "$ratio" "$name" "$preset" breakpoint_free
         bad=$((bad + $(count_errors "$name" "$ratio")))
         edge=$(first_edge "$name") || edge=0
         [ "${edge%% *}" -eq $((latency_high + 2 * preset)) ] || bad=$((bad + 1))

@@ -257,6 +257,7 @@ The integrator's share is the part that does not scale with the signal: its inpu
 | pfdcp with a free step from 160 ps after each cycle's later edge to 40 ps before the divider fall read the least slope at tt as 0.922 against 0.935 and the static phase error as 10.375 against 10.344 ps, with single charges moved by up to 0.0013 fC (run /work/runs/pfdcp-e2, which also had the reference fall's window at -20 to +100 ps) | the trapezoidal rule rings on the meter current by about 2.7 uA from step to step from the end of a pulse until the divider fall's corner resets it, and a window edge inside that stretch ends the ringing at another sample | the cycle's window holds to 90 ps past the divider fall |
 | pfdcp with the window after the reference fall cut to 60 ps stopped with "timestep too small" at `ibias` 50.0855 ns in, 85 ps after a reference fall (tt, the first 60 ns of the deck, run /work/runs/prof) | the free step grew from 60 ps after the fall into the detector's settling | the window runs 100 ps past the fall, which ran through at tt, ss and ff |
 | the divider's ratio 12 deck under KLU took 12.5 CPU-s against 10.6 s under the default solver, back to back at tt (run folder divbands-d1) | the matrix is small (425 equations) and the devices' load takes 92% of the run (ngspice's `rusage`, run folder divbands-d2) | dropped; the decks keep the default solver |
+| the divider's 6 GHz decks with the clock from a B source took 13% fewer steps, but ratio 24 at tt read its output delay 0.026 ps later and its power 0.03% lower (16.9122 against 16.9173 uW, run folder divbands-d2) | the pulse source's breakpoints put a time point on each corner of the clock ramp, which the B source does not | the 6 GHz decks keep the pulse source; the sweep, which reads only counts, takes the B source and counted as before at 22 and 24 GHz (tt) and 16 and 18 GHz (ss) |
 
 ## Whole transistor loop
 
