@@ -254,10 +254,10 @@ The integrator's share is the part that does not scale with the signal: its inpu
 | the duty search with each seed's window moved by the mean distance of its earlier flips from its spine-average estimate, and its later input duties started at its own flip so far, simulated 563 ns at tt against 747 but found another code pair in 2 of 30 cases at tt and 3 at ss, where `error_max_pct` read 0.984 against 0.993 (by hand) | a code within about a tenth of a code of the detector's flip reads with the lag of whatever came before it. Seed 101 at 60% read code 52 as 0 at 9.3 ns, when the averages' difference was still 0.36 mV short of its settled value (a code moves it 4.7 mV), and reads 1 from 13.3 ns on. The reference read code 44 of seed 67 at 60% as 1 only 7.8 ns after a 7-code step, and a 29 ns hold of it reads 0 | dropped. The search keeps its path. Taking only a read that closes the pair one cycle early saved 6.7% of the simulated time at tt and moved a spine duty by 0.029%, and was not kept either |
 | the model bench's kick decks with the first kick at 1 ns in place of 2 ns stopped the impulse sensitivity with "fewer than 2 edges before the first kick" (tt, the noise decks alone on the fit of run model-a) | the kicked runs' edge lists start at 1 ns, so the window before the first kick held no edge | dropped; the 2 ns before the first kick are 12% of each kick deck |
 | with the model bench's oscillator curves scaled by 1 + 1e-5, the model alone read `search_lead_min_deg` as 49.7 against 54.9, and with the pump slopes scaled by 1 + 1e-4, `bandwidth_max_mhz` as 7.0947 against 7.0939 (tt, fit of the clean-clone CI run of 89c852d) | not traced for the lead | the ring and zero-error decks keep their steps and lengths, since a shortcut there has to leave the curves and slopes unchanged in their sixth digit |
-| pfdcp with a free step from 160 ps after each cycle's later edge to 40 ps before the divider fall read the least slope at tt as 0.922 against 0.935 and the static phase error as 10.375 against 10.344 ps, with single charges moved by up to 0.0013 fC (run /work/runs/pfdcp-e2, which also had the reference fall's window at -20 to +100 ps) | the trapezoidal rule rings on the meter current by about 2.7 uA from step to step from the end of a pulse until the divider fall's corner resets it, and a window edge inside that stretch ends the ringing at another sample | the cycle's window holds to 90 ps past the divider fall |
-| pfdcp with the window after the reference fall cut to 60 ps stopped with "timestep too small" at `ibias` 50.0855 ns in, 85 ps after a reference fall (tt, the first 60 ns of the deck, run /work/runs/prof) | the free step grew from 60 ps after the fall into the detector's settling | the window runs 100 ps past the fall, which ran through at tt, ss and ff |
-| the divider's ratio 12 deck under KLU took 12.5 CPU-s against 10.6 s under the default solver, back to back at tt (run folder divbands-d1) | the matrix is small (425 equations) and the devices' load takes 92% of the run (ngspice's `rusage`, run folder divbands-d2) | dropped; the decks keep the default solver |
-| the divider's 6 GHz decks with the clock from a B source took 13% fewer steps, but ratio 24 at tt read its output delay 0.026 ps later and its power 0.03% lower (16.9122 against 16.9173 uW, run folder divbands-d2) | the pulse source's breakpoints put a time point on each corner of the clock ramp, which the B source does not | the 6 GHz decks keep the pulse source; the sweep, which reads only counts, takes the B source and counted as before at 22 and 24 GHz (tt) and 16 and 18 GHz (ss) |
+| pfdcp with a free step from 160 ps after each cycle's later edge to 40 ps before the divider fall read the least slope at tt as 0.922 against 0.935 and the static phase error as 10.375 against 10.344 ps, with single charges moved by up to 0.0013 fC (by hand, a run which also had the reference fall's window at -20 to +100 ps) | the trapezoidal rule rings on the meter current by about 2.7 uA from step to step from the end of a pulse until the divider fall's corner resets it, and a window edge inside that stretch ends the ringing at another sample | the cycle's window holds to 90 ps past the divider fall |
+| pfdcp with the window after the reference fall cut to 60 ps stopped with "timestep too small" at `ibias` 50.0855 ns in, 85 ps after a reference fall (tt, the first 60 ns of the deck, by hand) | the free step grew from 60 ps after the fall into the detector's settling | the window runs 100 ps past the fall, which ran through at tt, ss and ff |
+| the divider's ratio 12 deck under KLU took 12.5 CPU-s against 10.6 s under the default solver, back to back at tt (by hand) | the matrix is small (425 equations) and the devices' load takes 92% of the run (ngspice's `rusage`) | dropped; the decks keep the default solver |
+| the divider's 6 GHz decks with the clock from a B source took 13% fewer steps, but ratio 24 at tt read its output delay 0.026 ps later and its power 0.03% lower (16.9122 against 16.9173 uW, by hand) | the pulse source's breakpoints put a time point on each corner of the clock ramp, which the B source does not | the 6 GHz decks keep the pulse source; the sweep, which reads only counts, takes the B source and counted as before at 22 and 24 GHz (tt) and 16 and 18 GHz (ss) |
 
 ## Whole transistor loop
 
