@@ -316,8 +316,8 @@ taken and the test or run that covers it. A finding whose part is not built yet 
      - Every bench's time-out is at least five times its time at its slowest corner in the project's
        clean-clone CI run.
      - ``.ci/run`` on a clean clone; the README's CPU table gives each bench's ``cpu_s`` beside its
-       time-out. The CPU of the benches is still over 200 CPU-minutes on the slower machine
-       (``bench_cpu``).
+       time-out. The benches and faults took 245 CPU-minutes in the clean-clone CI run of commit
+       a060a71, still over 200 (``bench_cpu``).
    * - DR-38
      - No single restart timing gives 45 to 90 degrees over N = 12 to 24: a first divider edge m
        oscillator cycles after the release leads by 180 (1 - m/N) degrees, and the seven-cycle latency

@@ -25,12 +25,14 @@ Every figure below comes from the transistor schematics in ngspice 45, with ever
 (no layout exists), or from the model where the row says so. On this kit no analog block is drawn, so
 `make wireload X=2`, which reruns every bench with corners at doubled wire loads into `doc/wireload.md`,
 stands in for layout. Limits are the specification's. The sign-off
-figures come from `signoff run signoff/vesband.toml` in `.ci/run` on a clean clone of commit 89c852d with an
+figures come from `signoff run signoff/vesband.toml` in `.ci/run` on a clean clone of commit a060a71 with an
 empty HOME, which ended SIGNOFF PASS: every item of 64 was met and both planted faults were caught. That
 commit has the ring's filtered starving gates and the pump table from the three corners' fits of that ring.
-Its figures equal those of the clean-clone CI run of commit a3f5a19 to the digit, except the locked power at
-tt (3.0371 against 3.0338 mW): in that run the locked run at tt found no operating point and fell back to its
-start from the supply ramp (below), and since then only the filtered gates are preset.
+Its figures equal those of the clean-clone CI run of commit 89c852d except where the benches were cut for
+run time: the band overlap (64.9, 61.7 and 68.9% against 64.8, 61.8 and 68.9), the search trial at ff (leads
+72.0 and 62.4 degrees against 68.6 and 67.7, control voltage 1.60 mV against 0.65, from its new start), the
+pump slopes and static phase error in their fifth digit, the sweep's greatest bandwidth at ff (8.9821 against
+8.9822 MHz) and the locked power at tt (3.0372 against 3.0371 mW).
 
 The `loop` bench runs the two runs that the specification allows in place of the whole transistor loop
 in CI. Each enables the detector 1 ns before the first compared reference edge.
@@ -71,7 +73,7 @@ in CI. Each enables the detector 1 ns before the first compared reference edge.
 | loop_correction_cycles | cycles judged | at least 5 | 10 | 10 | 10 | schematic, locked run |
 | band_low_edge | lowest frequency of the contiguous bands | at most 3.0 GHz | 2.142 | 1.697 | 2.560 | schematic, `bands` |
 | band_high_edge | highest frequency of the contiguous bands | at least 6.0 GHz | 9.851 | 7.140 | 13.366 | schematic, `bands` |
-| band_overlap | least overlap of adjacent bands in 3 to 6 GHz | at least 30% | 64.8 | 61.8 | 68.9 | schematic, `bands` |
+| band_overlap | least overlap of adjacent bands in 3 to 6 GHz | at least 30% | 64.9 | 61.7 | 68.9 | schematic, `bands` |
 | band_code0_half_supply | code 0 at VDD/2 | at least 6.06 GHz | 9.083 | 6.615 | 12.204 | schematic, `bands` |
 | band_code31_half_supply | code 31 at VDD/2 | at most 2.97 GHz | 2.248 | 1.765 | 2.716 | schematic, `bands` |
 | band_order | codes out of order | 0 | 0 | 0 | 0 | schematic, `bands` |
@@ -83,9 +85,9 @@ in CI. Each enables the detector 1 ns before the first compared reference edge.
 | phase_margin | least phase margin, with the sampling delay | at least 55 deg | 67.1 | 69.1 | 63.8 | model |
 | jitter | integrated 1 to 125 MHz at 6 GHz, an estimate from simulated sensitivities and device noise | at most 4.5 ps rms | 1.77 | 2.08 | 1.92 | model, `model` |
 | search_trial_wrong | wrong decisions of the last trial at N = 12 (3 GHz band) and N = 24 (6 GHz band) | 0 | 0 | 0 | 0 | schematic, `search_trial` |
-| search_trial_vctrl_mv | control voltage from VDD/2, cycle averages, over the worse trial's two runs | at most 5 mV | 1.67 | 1.53 | 0.65 | schematic, `search_trial` |
-| search_trial_lead_n12 | lead of the halved divider output near a ratio of 1, N = 12 | 45 to 90 deg | 73.1 | 73.8 | 68.6 | schematic, `search_trial` |
-| search_trial_lead_n24 | as search_trial_lead_n12, N = 24 | 45 to 90 deg | 61.9 | 67.8 | 67.7 | schematic, `search_trial` |
+| search_trial_vctrl_mv | control voltage from VDD/2, cycle averages, over the worse trial's two runs | at most 5 mV | 1.67 | 1.53 | 1.60 | schematic, `search_trial` |
+| search_trial_lead_n12 | lead of the halved divider output near a ratio of 1, N = 12 | 45 to 90 deg | 73.1 | 73.8 | 72.0 | schematic, `search_trial` |
+| search_trial_lead_n24 | as search_trial_lead_n12, N = 24 | 45 to 90 deg | 61.9 | 67.8 | 62.4 | schematic, `search_trial` |
 | comparator_sign | wrong decisions at 0.99 and 1.01, 20 seeds of 15 mV threshold mismatch, 85 degree lead | 0 | 0 | 0 | 0 | schematic, `comparator` |
 | comparator_margin | latch input's mean over its seed-to-seed sigma, the worse ratio | at least 4 | 6.50 | 7.08 | 4.90 | schematic, `comparator` |
 | comparator_mismatch_sigma | threshold sigma drawn on every instance | at least 15 mV | 15 | 15 | 15 | schematic, `comparator` |
@@ -125,9 +127,10 @@ VDD/2 through it (left free, the operating point takes that source with its curr
 restart after 5 reference cycles, where the logic waits 38. In runs by hand of the bench while it changed
 (schematic), a hold of 7 cycles moved the control-voltage figure from 1.40 to 1.43 mV at tt, and at ss the
 5-cycle run read it about 0.18 mV low against a 9-cycle one, with the same decisions. At ff and -40 C the whole deck has no operating point, and the trial there ramps
-the supply and holds for 16 cycles as before. The lead near a ratio of 1 depends on the ring's phase at the
+the supply with the bias block's slow nodes and the ring's starving gates preset, hold following the supply, and
+releases after 6 cycles. The lead near a ratio of 1 depends on the ring's phase at the
 release, which the start sets: over every phase it stays within 68.8 to 83.8 degrees at N = 12 and 61.3 to
-68.8 at N = 24 at tt, from the restart latency that the same runs measured (schematic). The trials run at period ratios of 0.959 to 0.989, where the lead reads 71.4 to 88.1
+68.8 at N = 24 at tt, from the restart latency that the same runs measured (schematic). The trials run at period ratios of 0.959 to 0.989, where the lead reads 74.3 to 88.1
 degrees; the lead rows are taken near a ratio of 1 from the same edges. The stretch row static_phase_error misses at ss (16.5 ps against 15, at the first case's code 4). The
 comparator decides every case right at every corner and in the cold set, with the latch input's mean at
 least 4.9 times its seed-to-seed sigma (`doc/design_failures.md`, period comparator, for the group table
@@ -222,42 +225,44 @@ run.
 ### CPU time
 
 Each bench prints `cpu_s`, its wall seconds, which equal its CPU seconds with one thread a run. The figures
-below are those of the clean-clone CI run of commit 89c852d, with eight benches at a time on eight cores.
-Its spec step took 2654 s and its faults 259 s, and CI took 2964 s in all. The column before the time-out
-gives the run of commit 18cdff1, on the same machine, for comparison; the `duty` and `comparator` benches,
-unchanged between the two, took 631 and 845 s at tt here against 483 and 637 s there, so the machine ran
-about a quarter to a third slower in this run.
+below are those of the clean-clone CI run of commit a060a71, with eight benches at a time on eight cores.
+Its spec step took 2206 s and its faults 238 s, and CI took 2493 s in all. The next column gives the run of
+commit 89c852d, before the cuts, on the same machine. The `duty` and `comparator` benches, unchanged between
+the two, took 587 and 785 s at tt against 631 and 845 s there, so the machine ran about 7% faster this time.
 
-| bench | tt | ss | ff | commit 18cdff1, tt, ss, ff | time-out |
+| bench | tt | ss | ff | commit 89c852d, tt, ss, ff | time-out |
 |---|---|---|---|---|---|
-| `loop` (with the model's fit for the step) | 987 | 908 | 1807 | 730, 747, 1381 | 160 min |
-| `search_trial` (trials at N = 12 and 24) | 710 | 622 | 1333 | 589, 530, 1111 | 140 min |
-| `comparator` (at ss with the cold set) | 845 | 1573 | 979 | 637, 1264, 761 | 145 min |
-| `duty` | 631 | 613 | 726 | 483, 480, 589 | 65 min |
-| `model` (with the jitter estimate and the target sweep) | 559 | 539 | 599 | 358, 347, 368 | 45 min |
-| `pfdcp` (with the spur runs) | 242 | 252 | 240 | 200, 200, 249 | 35 min |
-| `divider` (with the preset checks) | 350 | 262 | 410 | 295, 226, 346 | 45 min |
-| `bands` | 245 | 223 | 257 | 183, 168, 200 | 30 min |
-| `pfd` | 60 | 63 | 61 | 53, 53, 54 | 10 min |
-| `cp` | 12 | 12 | 14 | 10, 10, 13 | 20 min |
-| `logic` | 14 | | | 11 | 10 min |
-| `flow` | 274 | | | 230 | 30 min |
-| faults `route_cut_short` and `search_sense` | 259 in all | | | 223 | |
+| `loop` (with the model's fit for the step) | 992 | 909 | 1103 | 987, 908, 1807 | 160 min |
+| `search_trial` (trials at N = 12 and 24) | 701 | 621 | 1000 | 710, 622, 1333 | 140 min |
+| `comparator` (at ss with the cold set) | 785 | 1546 | 934 | 845, 1573, 979 | 145 min |
+| `duty` | 587 | 586 | 710 | 631, 613, 726 | 65 min |
+| `model` (with the jitter estimate and the target sweep) | 519 | 492 | 532 | 559, 539, 599 | 45 min |
+| `pfdcp` (with the spur runs) | 229 | 213 | 204 | 242, 252, 240 | 35 min |
+| `divider` (with the preset checks) | 301 | 239 | 364 | 350, 262, 410 | 45 min |
+| `bands` | 147 | 136 | 162 | 245, 223, 257 | 30 min |
+| `pfd` | 36 | 39 | 39 | 60, 63, 61 | 10 min |
+| `cp` | 13 | 15 | 13 | 12, 12, 14 | 20 min |
+| `logic` | 14 | | | 14 | 10 min |
+| `flow` | 298 | | | 274 | 30 min |
+| faults `route_cut_short` and `search_sense` | 238 in all | | | 259 | |
 
 Every time-out is at least five times the bench's slowest corner in the runs that set it, because a shared
-machine can slow the decks three to four times (design review, DR-36). The benches and the two faults add up
-to 16681 CPU-seconds, about 278 CPU-minutes, against the 200 that lets CI finish on two cores (`bench_cpu`).
-Besides the machine's load, the `model` bench grew since commit 18cdff1: its zero-error deck goes on to the
-pump's slope at three codes, and the target sweep runs 400 to 460 search outcomes a corner. In the CI run
-of commit a3f5a19 the locked run at tt found no operating point with the ring's mirror diodes preset beside
-their filtered gates, and fell back to its start from the supply ramp (1825 s); only the gates are preset
-since.
+machine can slow the decks three to four times (design review, DR-36). The benches add up to 14479
+CPU-seconds and, with the two faults, to 14717, about 245 CPU-minutes, against the 200 that lets CI finish on
+two cores and the 170 aimed at for the benches alone (`bench_cpu`).
 
 At ff and -40 C neither the search trial's deck nor the whole loop deck has an operating point (every
-solver set-up stops at the bias block's `mid` node), so both fall back there to their runs from the supply
-ramp, which leaves ff at nearly twice the other corners; the search trial's first N = 12 run at ff stops
-short at a 6.7 ps step and runs again at 3.3 ps. The `duty` and `bands` benches kept their decks: every
-shorter step or shared run tried moved a figure beyond its resolution (Design failures, bench run time).
+solver set-up stops at the bias block's `mid` node). The locked run there starts its own deck from the supply
+ramp with every preset as its initial state and releases at 20 ns, in place of a preset run and a placed run
+that released at 61 ns. The search trial's cold start presets the bias block's slow nodes and the ring's
+starving gates, and its hold now follows the supply: at the full level from the first instant it drained C1
+into vref while vref was still near zero, and the bypassed ring did not run for 40 ns, so the trials had
+waited 16 cycles and now wait 6. Its first N = 12 run at ff still stops short at a 6.7 ps step and runs
+again at 3.3 ps. The `bands` runs of the middle codes are shorter, the divider's sweep clock is a B source
+without breakpoints, the `pfd` and `pfdcp` fine-step windows are narrower, and the model bench's restart runs
+end at the first output edge. The `duty` and `comparator` benches kept their decks: every shorter step,
+looser tolerance or changed search path tried moved a figure or stopped a deck (Design failures, bench run
+time). What remains is device evaluation in the kit's transistor model: 92 to 93% of the run time in the comparator, divider and model decks profiled with ngspice's `rusage`.
 
 ## Blocks
 
