@@ -101,7 +101,8 @@ settle_deck "$ref_at" "$(add "$first_ref" -1e-9)" "$stop" settle
 window_from=$(awk -v s="$stop" -v n="$CYCLES" 'BEGIN { printf "%.9g", s - n * 4e-9 - 1e-9 }')
 "$VMEAS" phase settle.txt 'v(ref)' 'v(div)' 'v(count)' --osc-count --cycles "$CYCLES" --ratio "$ratio" > settle_phase.txt
 awk '$1 == "frequency_error_ppm" { v = $3; print "frequency_offset_ppm = " v; if (v < 0) v = -v; print "frequency_error_ppm = " v }
-     $1 == "phase_wander_ps" || $1 == "phase_mean_ps" { print }' settle_phase.txt
+     $1 == "phase_wander_ps" { print }
+     $1 == "phase_mean_ps" { print; v = $3; if (v < 0) v = -v; print "phase_mean_abs_ps = " v }' settle_phase.txt
 paste <("$VMEAS" edges settle.txt 'v(ref)' --from "$(add "$first_ref" -1e-10)") \
       <("$VMEAS" edges settle.txt 'v(div)' --from "$(add "$first_ref" -2e-9)") |
     awk 'NF == 2 { printf "%.4f %.3f\n", $1 * 1e9, ($2 - $1) * 1e12 }' > settle_error.txt

@@ -66,6 +66,7 @@ in CI. Each enables the detector 1 ns before the first compared reference edge.
 | lock_typical_wander | reference-to-divider phase, peak to peak, last 50 cycles | at most 10 ps | 0.41 ps | | | schematic, settling run |
 | lock_frequency | as lock_typical_frequency | at most 100 ppm | 0.82 | 17.2 | 11.06 | schematic, settling run |
 | lock_wander | as lock_typical_wander | at most 10 ps | 0.41 | 3.37 | 2.14 | schematic, settling run |
+| settled_phase_error (the project's) | mean reference-to-divider phase error, either sign, last 50 cycles | at most 30 ps | 9.53 | 24.9 | 4.81 | schematic, settling run |
 | model_agreement | largest model-to-transistor difference over 200 ns, share of the 30 ps step | at most 20% | 8.05 | 8.49 | 5.93 | model and schematic, settling run |
 | power | every analog block, locked at 6 GHz | at most 16 mW | 3.04 mW | (2.04) | (4.66) | schematic, locked run |
 | loop_count | oscillator cycles per divider period other than 24 | 0 | 0 | 0 | 0 | schematic, locked run |
