@@ -32,7 +32,9 @@ Its figures equal those of the clean-clone CI run of commit 89c852d except where
 run time: the band overlap (64.9, 61.7 and 68.9% against 64.8, 61.8 and 68.9), the search trial at ff (leads
 72.0 and 62.4 degrees against 68.6 and 67.7, control voltage 1.60 mV against 0.65, from its new start), the
 pump slopes and static phase error in their fifth digit, the sweep's greatest bandwidth at ff (8.9821 against
-8.9822 MHz) and the locked power at tt (3.0372 against 3.0371 mW).
+8.9822 MHz) and the locked power at tt (3.0372 against 3.0371 mW). The clean-clone CI run of commit a7a514e,
+which added the row settled_phase_error, ended SIGNOFF PASS with 65 of 65 items and every figure equal to
+those of commit a060a71.
 
 The `loop` bench runs the two runs that the specification allows in place of the whole transistor loop
 in CI. Each enables the detector 1 ns before the first compared reference edge.
@@ -250,7 +252,9 @@ the two, took 587 and 785 s at tt against 631 and 845 s there, so the machine ra
 Every time-out is at least five times the bench's slowest corner in the runs that set it, because a shared
 machine can slow the decks three to four times (design review, DR-36). The benches add up to 14479
 CPU-seconds and, with the two faults, to 14717, about 245 CPU-minutes, against the 200 that lets CI finish on
-two cores and the 170 aimed at for the benches alone (`bench_cpu`).
+two cores and the 170 aimed at for the benches alone (`bench_cpu`). The clean-clone CI run of commit a7a514e,
+whose benches differ only by one printed figure, took 14939 CPU-seconds for the benches and 249 for the
+faults (253 CPU-minutes), and 2529 s in all, the same benches 3% slower on the machine of the day.
 
 At ff and -40 C neither the search trial's deck nor the whole loop deck has an operating point (every
 solver set-up stops at the bias block's `mid` node). The locked run there starts its own deck from the supply
