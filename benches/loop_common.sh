@@ -287,12 +287,8 @@ lock_deck() {
     local ref_at=$1 enable_at=$2 stop=$3 name=$4 preset=$5 placed=${6:-}
     # The ring's filtered starving gates start at their settled values: from zero through their
     # filters they would take hundreds of nanoseconds, where the chip has charged them through the
-    # bypass while hold was high in the search. The head gates' capacitor hangs from vdd, which is
-    # at zero when the run starts, so their node starts at its settled value less vdd and reaches
-    # that value as the supply ramps.
+    # bypass while hold was high in the search.
     ring_gates
-    local head_start
-    head_start=$(awk -v p="$ring_gate_pbias" -v vdd="$vdd" 'BEGIN { printf "%.6e", p - vdd }')
     {
         echo "whole transistor loop at $FOUT Hz, band $band"
         common
@@ -301,7 +297,7 @@ vdd vdd 0 pwl(0 0 $RAMP {vdd})
 $(whole_deck "$ref_at" "$enable_at" "$RELEASE")
 .ic v(xdut.vctrl)=$preset v(xdut.xfilter.c1_node)=$preset
 + v(xdut.xvco.ring0)=0 v(xdut.xvco.ring1)={vdd} v(xdut.xvco.ring2)=0
-+ v(xdut.xvco.ibias_filtered)=$ring_gate_ibias v(xdut.xvco.pbias_filtered)=$head_start
+$(ring_gate_ic ramp)
 $(charge_probe)
 .control
 $(if [ -n "$placed" ]; then placed_control "$placed" "$stop"; else echo "tran $step $stop 0 $step uic"; fi)
@@ -358,14 +354,13 @@ $(placed_resume "$from" "$RELEASE" "$error" "$after")
 CONTROL
 }
 
-# the bias block's comparator loop, clocked by the reference until it has settled: its slow nodes as
-# ".ic" lines for the whole deck, from its operating point (op) or from the supply ramp (ramp)
+# the bias block's comparator loop, clocked by the reference until it has settled, run once a bench:
+# sets bias_settled, a line of node and voltage for each of its slow nodes
 # The switched-capacitor loop has no dc operating point of its own and takes about 40 ns to settle from
-# one, which would move the supply current through the first lock cycles. From the ramp, the nodes
-# whose capacitors hang from vdd start at their settled value less vdd, and the pump bias's dominant
-# pole, which would slew for up to 20 ns, starts settled too.
+# one, which would move the supply current through the first lock cycles.
 bias_settle() {
-    local start=$1 prefix=${2-xdut.} node
+    [ -z "${bias_settled:-}" ] || return 0
+    local node
     {
         echo "bias block settling"
         common
@@ -391,15 +386,21 @@ done)
 DECK
     } > bias_settle.sp
     spice bias_settle.sp
-    for node in cmp_node cmp_gate cmp_filter1 cmp_filtered cp_gate; do
-        awk -v n="$node" -v start="$start" -v vdd="$vdd" -v prefix="$prefix" '$1 == n && $2 == "=" { v = $3 }
-            END {
-                if (v == "") exit 1
-                if (start == "op" && n == "cp_gate" || start == "ramp" && n == "cmp_gate") exit
-                if (start == "ramp" && n != "cmp_node") v -= vdd
-                printf "+ v(%sxbias.%s)=%s\n", prefix, n, v
-            }' bias_settle.log || { echo "error: no $node in bias_settle.log" >&2; exit 1; }
-    done
+    bias_settled=$(for node in cmp_node cmp_gate cmp_filter1 cmp_filtered cp_gate; do
+        awk -v n="$node" '$1 == n && $2 == "=" { v = $3 } END { if (v == "") exit 1; print n, v }' bias_settle.log ||
+            { echo "error: no $node in bias_settle.log" >&2; exit 1; }
+    done) || exit 1
+}
+
+# the bias block's settled nodes as ".ic" lines for a deck from its operating point (op) or from the
+# supply ramp (ramp), under the given instance prefix
+# From the ramp, the nodes whose capacitors hang from vdd start at their settled value less vdd, and the
+# pump bias's dominant pole, which would slew for up to 20 ns, starts settled too.
+bias_ic() {
+    local start=$1 prefix=${2-xdut.}
+    awk -v start="$start" -v vdd="$vdd" -v prefix="$prefix" '
+        start == "op" && $1 == "cp_gate" || start == "ramp" && $1 == "cmp_gate" { next }
+        { v = $2; if (start == "ramp" && $1 != "cmp_node") v -= vdd; printf "+ v(%sxbias.%s)=%s\n", prefix, $1, v }' <<< "$bias_settled"
 }
 
 # the ring alone on the bias block's current at the preset, until its bias mirror has settled: its
@@ -443,6 +444,16 @@ ring_gates() {
     [ -n "${ring_gate_pbias:-}" ] || { echo "error: no settled filtered gates from vco_settle" >&2; exit 1; }
 }
 
+# those gates as an ".ic" line for a deck from its operating point (op) or from the supply ramp (ramp),
+# under the given instance prefix
+# The head gates' capacitor hangs from vdd, which is at zero when a run from the ramp starts, so their
+# node starts at its settled value less vdd and reaches that value as the supply ramps.
+ring_gate_ic() {
+    local start=$1 prefix=${2-xdut.} pbias=$ring_gate_pbias
+    [ "$start" = op ] || pbias=$(awk -v p="$ring_gate_pbias" -v vdd="$vdd" 'BEGIN { printf "%.6e", p - vdd }')
+    echo "+ v(${prefix}xvco.ibias_filtered)=$ring_gate_ibias v(${prefix}xvco.pbias_filtered)=$pbias"
+}
+
 # The lock run starts from the whole deck's operating point, with the bias block's comparator loop and
 # the ring's filtered starving gates preset from their own settled runs. A bench fixture holds C1 through
 # a switch and vctrl through 500 Ohm, which leaves the ring's ripple on vctrl, so the varactors' start-up
@@ -459,17 +470,14 @@ ring_gates() {
 # the next (ff).
 held_deck() {
     local name=$1 error=$2 cycles=$3 start=$4
-    local release=$LOCK_RELEASE supply="{vdd}" uic="" pbias=$ring_gate_pbias filter=""
+    local release=$LOCK_RELEASE supply="{vdd}" uic="" filter=""
     if [ "$start" = ramp ]; then
         release=$LOCK_RAMP_RELEASE supply="pwl(0 0 $RAMP {vdd})" uic=uic
-        pbias=$(awk -v p="$ring_gate_pbias" -v vdd="$vdd" 'BEGIN { printf "%.6e", p - vdd }')
         filter=" v(xdut.vctrl)=$vstart v(xdut.xfilter.c1_node)=$vstart"
     fi
     local measure_at=$(add "$release" -5e-9) open_at=$(add "$release" -1e-9)
     local hold=$(add "$release" 7.1e-9) from=$(add "$release" -4e-9)
     local after=$(awk -v n="$cycles" 'BEGIN { printf "%.9g", n * 4e-9 + 0.5e-9 }')
-    local settled
-    settled=$(bias_settle "$start") || exit 1
     {
         echo "whole transistor loop at $FOUT Hz, band $band, from its $([ "$start" = op ] && echo "operating point" || echo "supply ramp")"
         common
@@ -487,8 +495,8 @@ Rvctrl_hold vctrl_fixture vctrl_hold 500
 .model fixture_switch sw vt={vdd/2} vh=0 ron=1 roff=1e12
 
 .ic v(xdut.xvco.ring0)=0 v(xdut.xvco.ring1)={vdd} v(xdut.xvco.ring2)=0
-$settled
-+ v(xdut.xvco.ibias_filtered)=$ring_gate_ibias v(xdut.xvco.pbias_filtered)=$pbias$filter
+$(bias_ic "$start")
+$(ring_gate_ic "$start")$filter
 $(charge_probe)
 $([ "$start" = op ] && printf '%s\n%s' "* spice_op picks the operating point's solver set-up" ".option noopiter gminsteps=20")
 .save v(ref_source) v(ref) v(xdut.div) v(xdut.ck) v(charge) i(vdd) v(xdut.xfilter.c1_node) i(vvctrl_hold)
@@ -518,6 +526,7 @@ DECK
 # the locked run; sets preset, c1_preset, fixture_current, first_ref and stop
 held_lock() {
     local name=$1 error=$2 cycles=$3
+    bias_settle
     ring_gates
     held_deck "$name" "$error" "$cycles" op
 

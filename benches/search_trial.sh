@@ -135,9 +135,9 @@ trial() {
         fi
         if [ "$start" = cold ]; then
             vstart=$half
+            bias_settle
             ring_gates
-            bias_ramp=$(bias_settle ramp "") || exit 1
-            bias_ramp+=$'\n'"+ v(xvco.ibias_filtered)=$ring_gate_ibias v(xvco.pbias_filtered)=$(add "$ring_gate_pbias" "-$vdd")"
+            bias_ramp=$(bias_ic ramp "")$'\n'"$(ring_gate_ic ramp "")"
         fi
         if [ "$start" = op ] || ! trial_run "$COLD_FIRST" "$step" cold; then
             [ "$fine" != "$step" ] || { cat trial.attempt.log >&2; exit 1; }
