@@ -274,7 +274,7 @@ lock_write() {
     cat <<DECK
 set wr_singlescale
 set wr_vecnames
-wrdata $1.txt v(ref_source) v(ref) v(xdut.div) v(xdut.ck) v(charge) i(vdd) v(xdut.xfilter.c1_node)
+wrdata $1.txt v(ref_source) v(ref) v(xdut.div) v(xdut.ck) v(charge) i(vdd) v(xdut.xfilter.c1_node) v(xdut.vctrl)
 .endc
 .end
 DECK
@@ -287,7 +287,10 @@ lock_deck() {
     local ref_at=$1 enable_at=$2 stop=$3 name=$4 preset=$5 placed=${6:-}
     # The ring's filtered starving gates start at their settled values: from zero through their
     # filters they would take hundreds of nanoseconds, where the chip has charged them through the
-    # bypass while hold was high in the search.
+    # bypass while hold was high in the search. The bias block's comparator loop and pump bias start
+    # settled too, as in the locked run, so that the ring runs at its settled frequency over the 20 ns
+    # before the release from which the model's start is measured.
+    bias_settle
     ring_gates
     {
         echo "whole transistor loop at $FOUT Hz, band $band"
@@ -298,6 +301,7 @@ $(whole_deck "$ref_at" "$enable_at" "$RELEASE")
 .ic v(xdut.vctrl)=$preset v(xdut.xfilter.c1_node)=$preset
 + v(xdut.xvco.ring0)=0 v(xdut.xvco.ring1)={vdd} v(xdut.xvco.ring2)=0
 $(ring_gate_ic ramp)
+$(bias_ic ramp)
 $(charge_probe)
 .control
 $(if [ -n "$placed" ]; then placed_control "$placed" "$stop"; else echo "tran $step $stop 0 $step uic"; fi)
@@ -499,7 +503,7 @@ $(bias_ic "$start")
 $(ring_gate_ic "$start")$filter
 $(charge_probe)
 $([ "$start" = op ] && printf '%s\n%s' "* spice_op picks the operating point's solver set-up" ".option noopiter gminsteps=20")
-.save v(ref_source) v(ref) v(xdut.div) v(xdut.ck) v(charge) i(vdd) v(xdut.xfilter.c1_node) i(vvctrl_hold)
+.save v(ref_source) v(ref) v(xdut.div) v(xdut.ck) v(charge) i(vdd) v(xdut.xfilter.c1_node) v(xdut.vctrl) i(vvctrl_hold)
 .control
 stop when time > $measure_at
 tran $step $(add "$hold" "$(add "$after" 8e-9)") 0 $step $uic

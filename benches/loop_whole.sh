@@ -49,6 +49,14 @@ start_on_frequency loop "$PHASE_ERROR"
 stop=$(awk -v f="$first_ref" -v n="$SETTLE_CYCLES" 'BEGIN { printf "%.9g", f + n * 4e-9 + 0.5e-9 }')
 lock_deck "$ref_at" "$(add "$first_ref" -1e-9)" "$stop" loop "$preset"
 
+# The model's start: the ring's frequency over the 20 ns before the release, after the biases have
+# settled (they start settled, and the ring has run from the supply ramp for 40 ns), with the pfd still
+# off and the filter free, and the control voltage and C1 over the same whole ring periods. The
+# uncertainty is the change of frequency from the window's first half to its second.
+"$VMEAS" start loop.txt 'v(xdut.ck)' 'v(xdut.vctrl)' 'v(xdut.xfilter.c1_node)' \
+    --from "$(add "$RELEASE" -20.5e-9)" --to "$(add "$RELEASE" -0.5e-9)" > start.txt
+cat start.txt
+
 window_from=$(awk -v s="$stop" -v n="$CYCLES" 'BEGIN { printf "%.9g", s - n * 4e-9 - 1e-9 }')
 window_to=$(add "$stop" -0.5e-9)
 "$VMEAS" phase loop.txt 'v(ref)' 'v(xdut.div)' 'v(xdut.ck)' --cycles "$CYCLES" --ratio "$ratio" > phase.txt

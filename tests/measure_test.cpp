@@ -504,6 +504,67 @@ void test_wave()
 
 }
 
+
+// a clock from its rising edges' times, high for half of each period, with a level beside it
+Signal clock_from(const std::vector<double>& starts)
+{
+    Signal s;
+    double edge = 10e-12;
+    s.time.push_back(0);
+    s.value.push_back(0);
+    for (size_t k = 0; k + 1 < starts.size(); ++k) {
+        double half = 0.5 * (starts[k + 1] - starts[k]);
+        for (auto [t, v] : {std::pair{starts[k], 0.0}, {starts[k] + edge, 0.7}, {starts[k] + half, 0.7},
+                            {starts[k] + half + edge, 0.0}}) {
+            s.time.push_back(t);
+            s.value.push_back(v);
+        }
+    }
+    s.time.push_back(starts.back() + 50e-12);
+    s.value.push_back(0);
+    return s;
+}
+
+// edges at a period that steps from the first to the second value after the given count
+std::vector<double> stepped_edges(double first, double second, int count_first, int count_second)
+{
+    std::vector<double> t{1e-9};
+    for (int k = 0; k < count_first + count_second; ++k)
+        t.push_back(t.back() + (k < count_first ? first : second));
+    return t;
+}
+
+void test_start_state()
+{
+    // 5 GHz, the control voltage 0.3 V with a ripple of whole clock periods, C1 at 0.31 V
+    Signal ck = clock_from(stepped_edges(200e-12, 200e-12, 50, 50));
+    std::vector<double> vctrl, c1;
+    for (double t : ck.time) {
+        vctrl.push_back(0.3 + 0.01 * std::sin(2 * M_PI * (t - 1e-9) / 200e-12));
+        c1.push_back(0.31);
+    }
+    StartState s = start_state(ck.time, ck.value, vctrl, c1, {0.5e-9, 21e-9});
+    near(s.frequency, 5e9, 5e3, "start: frequency");
+    near(s.first_half, 5e9, 5e3, "start: first half");
+    near(s.second_half, 5e9, 5e3, "start: second half");
+    near(s.vctrl, 0.3, 2e-4, "start: ripple of whole periods averages out");
+    near(s.c1, 0.31, 1e-9, "start: C1");
+    near(s.uncertainty_ppm, 0, 1, "start: a steady ring has no uncertainty");
+
+    // the second half 100 ppm slower, then 100 ppm faster: both read 100 ppm
+    Signal slower = clock_from(stepped_edges(200e-12, 200.02e-12, 50, 50));
+    Signal faster = clock_from(stepped_edges(200.02e-12, 200e-12, 50, 50));
+    std::vector<double> flat_slow(slower.time.size(), 0.3), flat_fast(faster.time.size(), 0.3);
+    StartState a = start_state(slower.time, slower.value, flat_slow, flat_slow, {0.5e-9, 21e-9});
+    StartState b = start_state(faster.time, faster.value, flat_fast, flat_fast, {0.5e-9, 21e-9});
+    near(a.uncertainty_ppm, 100, 5, "start: a slower second half reads its drift");
+    near(b.uncertainty_ppm, 100, 5, "start: a faster second half reads its drift");
+    check(a.second_half < a.first_half && b.second_half > b.first_half, "start: halves in time order");
+
+    throws([&] { start_state(ck.time, ck.value, vctrl, c1, {0.5e-9, 2e-9}); },
+           "start: a window of fewer than ten periods fails");
+}
+
 int main()
 {
     test_wave();
@@ -520,5 +581,6 @@ int main()
     test_side_gains();
     test_settle_and_largest();
     test_bands();
+    test_start_state();
     return summary();
 }

@@ -163,6 +163,23 @@ double average(const std::vector<double>& time, const std::vector<double>& value
     return area / (window.to - window.from);
 }
 
+StartState start_state(const std::vector<double>& time, const std::vector<double>& ck,
+                       const std::vector<double>& vctrl, const std::vector<double>& c1, Window window)
+{
+    auto rising = edges(time, ck, Edge::rising, std::nullopt, window);
+    if (rising.size() < 11)
+        throw MeasureError("start: fewer than ten whole periods in the window");
+    size_t middle = rising.size() / 2;
+    StartState s;
+    s.frequency = frequency(rising);
+    s.first_half = frequency(std::vector<double>(rising.begin(), rising.begin() + middle + 1));
+    s.second_half = frequency(std::vector<double>(rising.begin() + middle, rising.end()));
+    s.vctrl = average(time, vctrl, {rising.front(), rising.back()});
+    s.c1 = average(time, c1, {rising.front(), rising.back()});
+    s.uncertainty_ppm = std::fabs(s.second_half - s.first_half) / s.frequency * 1e6;
+    return s;
+}
+
 double harmonic_amplitude(const std::vector<double>& time, const std::vector<double>& value, double frequency,
                           Window window)
 {

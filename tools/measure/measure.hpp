@@ -25,6 +25,21 @@ std::vector<double> pulse_widths(const std::vector<double>& rising, const std::v
 double delay(const std::vector<double>& from_edges, const std::vector<double>& to_edges, double after);
 double average(const std::vector<double>& time, const std::vector<double>& value, Window window);
 double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at);
+
+// The loop's state before the detector's enable, from a window in which the ring runs free: its frequency
+// over the window's whole periods and over each half of them, the control voltage and C1 averaged over
+// the same whole periods, and the start's uncertainty, the change of frequency from the first half to
+// the second over the whole window's frequency, in ppm.
+struct StartState {
+    double frequency = 0;
+    double first_half = 0;
+    double second_half = 0;
+    double vctrl = 0;
+    double c1 = 0;
+    double uncertainty_ppm = 0;
+};
+StartState start_state(const std::vector<double>& time, const std::vector<double>& ck,
+                       const std::vector<double>& vctrl, const std::vector<double>& c1, Window window);
 // amplitude of the component at the given frequency over a window of whole periods
 double harmonic_amplitude(const std::vector<double>& time, const std::vector<double>& value, double frequency,
                           Window window);

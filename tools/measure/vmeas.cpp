@@ -20,6 +20,8 @@ const char* usage =
     "  pulse FILE SIG           high pulse widths in s, one a line\n"
     "  delay FILE A B           first A edge from --from to the next B edge, s (--from-falling, --to-falling)\n"
     "  average FILE SIG         time average over --from .. --to\n"
+    "  start FILE CK VCTRL C1   the ring's frequency over --from .. --to and its halves, VCTRL and C1\n"
+    "                           over the same whole periods, and the halves' difference in ppm\n"
     "  harmonic FILE SIG        amplitude at --at HZ over --from .. --to, whole periods\n"
     "  distance FILE A B        largest |A - --share * B| over --from .. --to\n"
     "  power FILE CURRENT       mean of -current * --vdd over --from .. --to, W\n"
@@ -201,6 +203,19 @@ int run(const Options& options)
         if (wave.scale().back() < stop * (1 - 1e-9))
             throw MeasureError("the run stopped at " + std::to_string(wave.scale().back()) + " s, short of " +
                                options.words[2]);
+        return 0;
+    }
+    if (command == "start") {
+        need(options, 5);
+        Window window{options.value("from"), options.value("to")};
+        StartState s = start_state(wave.scale(), wave.column(options.words[2]), wave.column(options.words[3]),
+                                   wave.column(options.words[4]), window);
+        print("start_frequency_hz", s.frequency);
+        print("start_first_half_hz", s.first_half);
+        print("start_second_half_hz", s.second_half);
+        print("start_vctrl_v", s.vctrl);
+        print("start_c1_v", s.c1);
+        print("start_uncertainty_ppm", s.uncertainty_ppm);
         return 0;
     }
     if (command == "freq") {
