@@ -162,7 +162,8 @@ grid: tools $(BUILD)/bin/vesband_model
 step: tools $(BUILD)/bin/vesband_model
 	CORNER=$(CORNER) FOUT=$(FOUT) X=$(X) bash benches/loop_whole.sh
 	CORNER=$(CORNER) bash benches/model.sh
-	bash model/step_compare.sh $(model_runs)/loop_whole/$(CORNER)/error.txt $(model_runs)/model/$(CORNER)/fit.txt $(FOUT)
+	bash model/step_compare.sh $(model_runs)/loop_whole/$(CORNER)/error.txt $(model_runs)/model/$(CORNER)/fit.txt $(FOUT) \
+		--start $(model_runs)/loop_whole/$(CORNER)/start.txt
 
 # the model bench at the corner, then its phase noise by source at 6 GHz as a PNG under doc/; matplotlib
 # goes into build/python where the system has none

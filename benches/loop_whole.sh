@@ -23,7 +23,7 @@ whole_frequency() {
 # two ring-deck runs 10 mV apart. The second run starts from the new preset and places the reference.
 start_on_frequency() {
     local name=$1 error=$2
-    local measured shift low high gain
+    local measured shift low high
 
     lock_deck 2e-9 1 "$(add "$RELEASE" 14e-9)" "${name}_start" "$vstart"
     measured=$(whole_frequency "${name}_start.txt" "$(add "$RELEASE" 1e-9)" "$(add "$RELEASE" 13.9e-9)")
@@ -51,11 +51,13 @@ lock_deck "$ref_at" "$(add "$first_ref" -1e-9)" "$stop" loop "$preset"
 
 # The model's start: the ring's frequency over the 20 ns before the release, after the biases have
 # settled (they start settled, and the ring has run from the supply ramp for 40 ns), with the pfd still
-# off and the filter free, and the control voltage and C1 over the same whole ring periods. The
-# uncertainty is the change of frequency from the window's first half to its second.
-"$VMEAS" start loop.txt 'v(xdut.ck)' 'v(xdut.vctrl)' 'v(xdut.xfilter.c1_node)' \
+# off and the filter free, and the control voltage and C1 over the last ring periods. The uncertainty is
+# the change of frequency from the window's first half to its second that the control voltage's own
+# change, at the band's gain, does not explain.
+"$VMEAS" start loop.txt 'v(xdut.ck)' 'v(xdut.vctrl)' 'v(xdut.xfilter.c1_node)' --gain "$gain" \
     --from "$(add "$RELEASE" -20.5e-9)" --to "$(add "$RELEASE" -0.5e-9)" > start.txt
 cat start.txt
+printf 'band_code = %s\npump_code = %s\n' "$band" "$pump" >> start.txt
 
 window_from=$(awk -v s="$stop" -v n="$CYCLES" 'BEGIN { printf "%.9g", s - n * 4e-9 - 1e-9 }')
 window_to=$(add "$stop" -0.5e-9)

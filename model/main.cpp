@@ -25,7 +25,9 @@ const char* usage =
     "           lock, at the band the search picks and its table pump code (--pump-table FILE);\n"
     "           --ring-leakage A replaces the ring's dc current into vctrl, 0 for a behavioural ring;\n"
     "           --band N and --pump-code N replace the search's band and the table's code;\n"
-    "           --vctrl-offset V and --c1-offset V start the filter's nodes off the locked voltage\n"
+    "           --vctrl-offset V and --c1-offset V start the filter's nodes off the locked voltage;\n"
+    "           --start-vctrl V --start-c1 V --start-frequency HZ --start-ring-vctrl V start it from a\n"
+    "           deck's measured state, the band's curve scaled to run at that frequency at the last voltage\n"
     "  linear   --frequency HZ: crossover, bandwidth and phase margin at the searched band's locked vctrl\n"
     "  grid     search and lock from reset at 3.0 to 6.0 GHz in 250 MHz steps, one table row each;\n"
     "           --fit may be given once per corner\n"
@@ -78,7 +80,8 @@ Options parse(int argc, char** argv)
             options.files[name] = text;
         } else if (name == "error" || name == "duration" || name == "frequency" || name == "ring-leakage" ||
                    name == "band" || name == "pump-code" || name == "vctrl-offset" ||
-                   name == "c1-offset" || name == "node") {
+                   name == "c1-offset" || name == "node" || name == "start-vctrl" || name == "start-c1" ||
+                   name == "start-frequency" || name == "start-ring-vctrl") {
             char* end = nullptr;
             double number = std::strtod(text.c_str(), &end);
             if (end == text.c_str() || *end != '\0' || !std::isfinite(number))
@@ -187,12 +190,20 @@ int run_step(const Options& options)
                            whole(options, "pump-code", setup.pump_code));
     setup.vctrl_offset = options.value("vctrl-offset", 0.0);
     setup.c1_offset = options.value("c1-offset", 0.0);
+    int measured = 0;
+    for (const char* name : {"start-vctrl", "start-c1", "start-frequency", "start-ring-vctrl"})
+        measured += static_cast<int>(options.values.count(name));
+    if (measured == 4)
+        measured_start(fit, setup, options.value("start-vctrl", 0.0), options.value("start-c1", 0.0),
+                       options.value("start-frequency", 0.0), options.value("start-ring-vctrl", 0.0));
+    else if (measured != 0)
+        throw std::runtime_error("--start-vctrl, --start-c1, --start-frequency and --start-ring-vctrl go together");
     int edges = static_cast<int>(std::floor(duration * fit.reference_hz)) + 1;
     auto errors = model_step(fit, setup, error, edges);
     std::printf("# model, corner %s, %.4g GHz, band %d, pump code %d, vctrl %.4f V, step %.2f ps, "
-                "filter offsets %.3f and %.3f mV\n",
+                "filter offsets %.3f and %.3f mV, ring %+.1f ppm from its curve\n",
                 fit.corner.c_str(), target * 1e-9, setup.band, setup.pump_code, setup.vctrl, error * 1e12,
-                setup.vctrl_offset * 1e3, setup.c1_offset * 1e3);
+                setup.vctrl_offset * 1e3, setup.c1_offset * 1e3, (setup.frequency_scale - 1) * 1e6);
     std::printf("# time_ns error_ps (divider minus reference, from the first compared edge)\n");
     for (int k = 0; k < edges; k++)
         std::printf("%.4f %.3f\n", k / fit.reference_hz * 1e9, errors[k] * 1e12);

@@ -65,10 +65,23 @@ StepSetup step_setup(const Fit& fit, double target_hz, int band, int pump_code)
     return setup;
 }
 
+void measured_start(const Fit& fit, StepSetup& setup, double vctrl, double c1, double ring_hz, double ring_vctrl)
+{
+    double curve_hz = fit.frequency(setup.band, ring_vctrl);
+    if (!(curve_hz > 0) || !(ring_hz > 0))
+        throw std::runtime_error("step: no ring frequency at the measured start");
+    setup.vctrl_offset = vctrl - setup.vctrl;
+    setup.c1_offset = c1 - setup.vctrl;
+    setup.frequency_scale = ring_hz / curve_hz;
+}
+
 std::vector<double> model_step(const Fit& fit, const StepSetup& setup, double error, int edges)
 {
     const double period = 1.0 / fit.reference_hz;
-    Plant plant(fit);
+    Fit scaled = fit;
+    for (double& f : scaled.bands.at(setup.band))
+        f *= setup.frequency_scale;
+    Plant plant(scaled);
     plant.preset(setup.vctrl + setup.vctrl_offset, setup.vctrl + setup.c1_offset);
 
     Controls closed;

@@ -16,6 +16,9 @@ struct StepSetup {
     // the filter's two nodes at the step, from the locked control voltage
     double vctrl_offset = 0.0;
     double c1_offset = 0.0;
+
+    // the band's curve scaled by this factor, so that the model's ring runs at a measured frequency
+    double frequency_scale = 1.0;
 };
 
 // the pump table file: one "band code" line per band, '#' comments
@@ -26,6 +29,10 @@ StepSetup step_setup(const Fit& fit, double target_hz, const std::vector<int>& p
 
 // a given band and pump code, as a transistor run chose them, with the locked control voltage
 StepSetup step_setup(const Fit& fit, double target_hz, int band, int pump_code);
+
+// a start measured on a transistor deck before the pfd's enable: the filter's two nodes at the step, and
+// the ring's frequency at a control voltage, which sets the band's frequency scale
+void measured_start(const Fit& fit, StepSetup& setup, double vctrl, double c1, double ring_hz, double ring_vctrl);
 
 // Phase error (divider minus reference) at each reference edge from the first compared one, which
 // carries the given error. The plant starts in lock with both filter nodes at the locked control

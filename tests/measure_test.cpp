@@ -543,26 +543,39 @@ void test_start_state()
         vctrl.push_back(0.3 + 0.01 * std::sin(2 * M_PI * (t - 1e-9) / 200e-12));
         c1.push_back(0.31);
     }
-    StartState s = start_state(ck.time, ck.value, vctrl, c1, {0.5e-9, 21e-9});
+    StartState s = start_state(ck.time, ck.value, vctrl, c1, {0.5e-9, 21e-9}, 5e9);
     near(s.frequency, 5e9, 5e3, "start: frequency");
     near(s.first_half, 5e9, 5e3, "start: first half");
     near(s.second_half, 5e9, 5e3, "start: second half");
-    near(s.vctrl, 0.3, 2e-4, "start: ripple of whole periods averages out");
+    near(s.ring_vctrl, 0.3, 2e-4, "start: ripple of whole periods averages out");
+    near(s.vctrl, 0.3, 2e-4, "start: control voltage at the step");
     near(s.c1, 0.31, 1e-9, "start: C1");
     near(s.uncertainty_ppm, 0, 1, "start: a steady ring has no uncertainty");
 
-    // the second half 100 ppm slower, then 100 ppm faster: both read 100 ppm
+    // the second half 100 ppm slower, then 100 ppm faster, with the control voltage still: both read 100 ppm
     Signal slower = clock_from(stepped_edges(200e-12, 200.02e-12, 50, 50));
     Signal faster = clock_from(stepped_edges(200.02e-12, 200e-12, 50, 50));
     std::vector<double> flat_slow(slower.time.size(), 0.3), flat_fast(faster.time.size(), 0.3);
-    StartState a = start_state(slower.time, slower.value, flat_slow, flat_slow, {0.5e-9, 21e-9});
-    StartState b = start_state(faster.time, faster.value, flat_fast, flat_fast, {0.5e-9, 21e-9});
+    StartState a = start_state(slower.time, slower.value, flat_slow, flat_slow, {0.5e-9, 21e-9}, 5e9);
+    StartState b = start_state(faster.time, faster.value, flat_fast, flat_fast, {0.5e-9, 21e-9}, 5e9);
     near(a.uncertainty_ppm, 100, 5, "start: a slower second half reads its drift");
     near(b.uncertainty_ppm, 100, 5, "start: a faster second half reads its drift");
     check(a.second_half < a.first_half && b.second_half > b.first_half, "start: halves in time order");
 
-    throws([&] { start_state(ck.time, ck.value, vctrl, c1, {0.5e-9, 2e-9}); },
-           "start: a window of fewer than ten periods fails");
+    // the same slowing with the control voltage 20 uV lower in the second half, at 25 GHz/V, is explained
+    // by it; at the opposite sign of gain it doubles
+    std::vector<double> stepping;
+    for (double t : slower.time)
+        stepping.push_back(t < 11e-9 ? 0.3 : 0.29998);
+    StartState explained = start_state(slower.time, slower.value, stepping, stepping, {0.5e-9, 21e-9}, 25e9);
+    StartState doubled = start_state(slower.time, slower.value, stepping, stepping, {0.5e-9, 21e-9}, -25e9);
+    near(explained.uncertainty_ppm, 0, 10, "start: a drift that the control voltage explains");
+    near(doubled.uncertainty_ppm, 200, 10, "start: a drift against the gain's sign");
+    near(explained.vctrl, 0.29998, 1e-9, "start: control voltage over the last periods");
+    near(explained.ring_vctrl, 0.29999, 1e-6, "start: control voltage over the window");
+
+    throws([&] { start_state(ck.time, ck.value, vctrl, c1, {0.5e-9, 4e-9}, 5e9); },
+           "start: a window of fewer than twenty periods fails");
 }
 
 int main()

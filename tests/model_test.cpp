@@ -418,6 +418,40 @@ void test_step()
          "leakage out of vctrl, divider late");
 }
 
+// a start measured on a transistor deck: a ring on its curve starts as from lock, and one 1000 ppm off
+// its curve moves the divider by that share of each reference period
+void test_measured_start()
+{
+    Fit fit = typical_fit();
+    fit.leakage = 0.0;
+    fit.static_error = 0.0;
+    auto setup = step_setup(fit, 6.0e9, std::vector<int>(band_count, 2));
+    double curve = fit.frequency(setup.band, setup.vctrl);
+
+    auto on_curve = setup;
+    measured_start(fit, on_curve, setup.vctrl, setup.vctrl - 1e-3, curve, setup.vctrl);
+    near(on_curve.frequency_scale, 1.0, 1e-12, "start on the curve keeps it");
+    near(on_curve.vctrl_offset, 0.0, 1e-12, "start at the locked voltage");
+    near(on_curve.c1_offset, -1e-3, 1e-12, "start C1 1 mV low");
+
+    auto elsewhere = setup;
+    double other = setup.vctrl + 0.02;
+    measured_start(fit, elsewhere, setup.vctrl, setup.vctrl, 1.001 * fit.frequency(setup.band, other), other);
+    near(elsewhere.frequency_scale, 1.001, 1e-9, "scale from the voltage the frequency was read at");
+
+    double slip = 1e-3 * 4e-9;
+    for (double share : {1.001, 0.999}) {
+        auto measured = setup;
+        measured_start(fit, measured, setup.vctrl, setup.vctrl, share * curve, setup.vctrl);
+        auto errors = model_step(fit, measured, 0.0, 3);
+        double want = share > 1 ? -slip : slip;
+        near(errors[1] - errors[0], want, 0.2 * slip,
+             share > 1 ? "ring 1000 ppm fast, divider early" : "ring 1000 ppm slow, divider late");
+    }
+    throws([&] { measured_start(fit, setup, setup.vctrl, setup.vctrl, 0.0, setup.vctrl); }, "no ring frequency",
+           "a start without a frequency fails");
+}
+
 // The pfd-driven slope replaces the dc current as the loop's gain, between the measured codes and
 // beyond them at the end codes' ratio; gear keeps the dc current.
 void test_pump_gain()
@@ -579,6 +613,7 @@ int main()
     test_duty();
     test_linear();
     test_step();
+    test_measured_start();
     test_pump_gain();
     test_search_outcomes();
     test_sweep_figures();

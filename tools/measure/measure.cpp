@@ -164,19 +164,24 @@ double average(const std::vector<double>& time, const std::vector<double>& value
 }
 
 StartState start_state(const std::vector<double>& time, const std::vector<double>& ck,
-                       const std::vector<double>& vctrl, const std::vector<double>& c1, Window window)
+                       const std::vector<double>& vctrl, const std::vector<double>& c1, Window window,
+                       double gain)
 {
     auto rising = edges(time, ck, Edge::rising, std::nullopt, window);
-    if (rising.size() < 11)
-        throw MeasureError("start: fewer than ten whole periods in the window");
-    size_t middle = rising.size() / 2;
+    if (rising.size() < 21)
+        throw MeasureError("start: fewer than twenty whole periods in the window");
+    size_t middle = rising.size() / 2, last = rising.size() - 1;
     StartState s;
     s.frequency = frequency(rising);
     s.first_half = frequency(std::vector<double>(rising.begin(), rising.begin() + middle + 1));
     s.second_half = frequency(std::vector<double>(rising.begin() + middle, rising.end()));
-    s.vctrl = average(time, vctrl, {rising.front(), rising.back()});
-    s.c1 = average(time, c1, {rising.front(), rising.back()});
-    s.uncertainty_ppm = std::fabs(s.second_half - s.first_half) / s.frequency * 1e6;
+    s.ring_vctrl = average(time, vctrl, {rising.front(), rising.back()});
+    s.first_vctrl = average(time, vctrl, {rising.front(), rising[middle]});
+    s.second_vctrl = average(time, vctrl, {rising[middle], rising.back()});
+    s.vctrl = average(time, vctrl, {rising[last - 10], rising.back()});
+    s.c1 = average(time, c1, {rising[last - 10], rising.back()});
+    double unexplained = (s.second_half - s.first_half) - gain * (s.second_vctrl - s.first_vctrl);
+    s.uncertainty_ppm = std::fabs(unexplained) / s.frequency * 1e6;
     return s;
 }
 

@@ -27,19 +27,25 @@ double average(const std::vector<double>& time, const std::vector<double>& value
 double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at);
 
 // The loop's state before the detector's enable, from a window in which the ring runs free: its frequency
-// over the window's whole periods and over each half of them, the control voltage and C1 averaged over
-// the same whole periods, and the start's uncertainty, the change of frequency from the first half to
-// the second over the whole window's frequency, in ppm.
+// over the window's whole periods and over each half of them, the control voltage over the same periods
+// (the voltage that frequency belongs to) and over each half, the control voltage and C1 over the last
+// ten periods (the state at the step), and the start's uncertainty in ppm, the change of frequency from
+// the first half to the second that the control voltage's own change, at the given gain, leaves
+// unexplained.
 struct StartState {
     double frequency = 0;
     double first_half = 0;
     double second_half = 0;
+    double ring_vctrl = 0;
+    double first_vctrl = 0;
+    double second_vctrl = 0;
     double vctrl = 0;
     double c1 = 0;
     double uncertainty_ppm = 0;
 };
 StartState start_state(const std::vector<double>& time, const std::vector<double>& ck,
-                       const std::vector<double>& vctrl, const std::vector<double>& c1, Window window);
+                       const std::vector<double>& vctrl, const std::vector<double>& c1, Window window,
+                       double gain);
 // amplitude of the component at the given frequency over a window of whole periods
 double harmonic_amplitude(const std::vector<double>& time, const std::vector<double>& value, double frequency,
                           Window window);

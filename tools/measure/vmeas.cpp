@@ -20,8 +20,9 @@ const char* usage =
     "  pulse FILE SIG           high pulse widths in s, one a line\n"
     "  delay FILE A B           first A edge from --from to the next B edge, s (--from-falling, --to-falling)\n"
     "  average FILE SIG         time average over --from .. --to\n"
-    "  start FILE CK VCTRL C1   the ring's frequency over --from .. --to and its halves, VCTRL and C1\n"
-    "                           over the same whole periods, and the halves' difference in ppm\n"
+    "  start FILE CK VCTRL C1   --gain HZ/V: the ring's frequency over --from .. --to and its halves, VCTRL\n"
+    "                           over the same periods, VCTRL and C1 over the last ten, and the halves'\n"
+    "                           change of frequency that VCTRL's change at the gain leaves, in ppm\n"
     "  harmonic FILE SIG        amplitude at --at HZ over --from .. --to, whole periods\n"
     "  distance FILE A B        largest |A - --share * B| over --from .. --to\n"
     "  power FILE CURRENT       mean of -current * --vdd over --from .. --to, W\n"
@@ -41,7 +42,7 @@ const char* usage =
     "  pick TABLE               --vdd V --target HZ: the code a search picks and the control voltage\n"
     "options: --from S --to S --level V --falling --vdd V --cycles N --ratio N --at X --target HZ\n"
     "         --gain-sign S --min-error S --first T --period S --count N --open S --quiet S --up UA --dn UA\n"
-    "         --tolerance X --until S --slope X --share X\n";
+    "         --tolerance X --until S --slope X --share X --gain X\n";
 
 struct Options {
     std::vector<std::string> words;
@@ -67,7 +68,7 @@ Options parse(int argc, char** argv)
 {
     static const std::vector<std::string> valued = {"from", "to", "level", "vdd", "cycles", "ratio", "at", "target", "gain-sign",
                                                  "min-error", "first", "period", "count", "open", "quiet",
-                                                 "up", "dn", "tolerance", "until", "slope", "share"};
+                                                 "up", "dn", "tolerance", "until", "slope", "share", "gain"};
     static const std::vector<std::string> flags = {"falling", "from-falling", "to-falling", "osc-count"};
     Options options;
     for (int i = 1; i < argc; ++i) {
@@ -209,10 +210,13 @@ int run(const Options& options)
         need(options, 5);
         Window window{options.value("from"), options.value("to")};
         StartState s = start_state(wave.scale(), wave.column(options.words[2]), wave.column(options.words[3]),
-                                   wave.column(options.words[4]), window);
+                                   wave.column(options.words[4]), window, options.value("gain"));
         print("start_frequency_hz", s.frequency);
         print("start_first_half_hz", s.first_half);
         print("start_second_half_hz", s.second_half);
+        print("start_ring_vctrl_v", s.ring_vctrl);
+        print("start_first_vctrl_v", s.first_vctrl);
+        print("start_second_vctrl_v", s.second_vctrl);
         print("start_vctrl_v", s.vctrl);
         print("start_c1_v", s.c1);
         print("start_uncertainty_ppm", s.uncertainty_ppm);
