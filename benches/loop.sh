@@ -141,8 +141,6 @@ echo "filter at the step: vctrl $vctrl_offset V, c1 $c1_offset V from the preset
 bash "$ROOT/model/step_compare.sh" settle_error.txt model/fit.txt "$FOUT" --ring-leakage 0 --band "$band" \
     --pump-code "$pump" --vctrl-offset "$vctrl_offset" --c1-offset "$c1_offset" > model_compare.txt ||
     { echo "error: the model's step did not run, see $SIGNOFF_DIR/model_compare.txt" >&2; exit 1; }
-grep -E '^model_error_pct = [0-9.]+$' model_compare.txt ||
-    { echo "error: no model_error_pct in $SIGNOFF_DIR/model_compare.txt" >&2; exit 1; }
 
 # ten reference cycles of the whole transistor deck, started in lock
 held_lock lock "$LOCK_ERROR" "$LOCK_CYCLES"
@@ -157,6 +155,31 @@ paste <("$VMEAS" edges lock.txt 'v(ref)' --from "$(add "$first_ref" -1e-10)") \
     awk 'NR == 1 && NF == 2 { printf "lock_initial_error_ps = %.2f\n", ($2 - $1) * 1e12 }'
 power=$("$VMEAS" power lock.txt 'i(vdd)' --vdd "$vdd" --from "$first_ref" --to "$(add "$stop" -0.5e-9)" | awk '{ print $3 }')
 awk -v p="$power" 'BEGIN { printf "power_mw = %.4f\n", p * 1e3 }'
+
+# the model against the same ten cycles, from the state the deck shows before the pfd's enable, 1 ns
+# before the first compared edge: the ring's frequency over the 20 ns before it, at the band's gain
+# from the curve
+paste <("$VMEAS" edges lock.txt 'v(ref)' --from "$(add "$first_ref" -1e-10)") \
+      <("$VMEAS" edges lock.txt 'v(xdut.div)' --from "$(add "$first_ref" -2e-9)") |
+    awk 'NF == 2 { printf "%.4f %.3f\n", $1 * 1e9, ($2 - $1) * 1e12 }' > lock_error.txt
+band_gain=$(awk -v b="$band" -v v="$vstart" 'NR > 5 && $1 == b { x[n] = $2; y[n] = $3; n++ }
+    END { for (i = 0; i < n - 1; i++) if (v >= x[i] && v < x[i + 1]) { printf "%.6g", (y[i + 1] - y[i]) / (x[i + 1] - x[i]); found = 1 }
+        if (!found) exit 1 }' curve.txt) ||
+    { echo "error: no gain of band $band at $vstart V in curve.txt" >&2; exit 1; }
+"$VMEAS" start lock.txt 'v(xdut.ck)' 'v(xdut.vctrl)' 'v(xdut.xfilter.c1_node)' --gain "$band_gain" \
+    --from "$(add "$first_ref" -21.5e-9)" --to "$(add "$first_ref" -1.5e-9)" > lock_start.txt
+printf 'band_code = %s\npump_code = %s\n' "$band" "$pump" >> lock_start.txt
+awk '$1 == "start_uncertainty_ppm" { printf "lock_start_uncertainty_ppm = %.1f\n", $3 }' lock_start.txt
+
+# A start above its uncertainty limit gives no lock comparison, so model_error_pct is not printed and
+# its row fails while the bench's other figures stand.
+if bash "$ROOT/model/step_compare.sh" lock_error.txt model/fit.txt "$FOUT" --start lock_start.txt --window 40 \
+    --output model/model_step_lock.txt > model_compare_lock.txt; then
+    bash "$ROOT/model/agreement.sh" model_compare.txt model_compare_lock.txt
+else
+    echo "error: no lock comparison (see $SIGNOFF_DIR/model_compare_lock.txt), so no model_error_pct" >&2
+    awk '$1 == "model_error_pct" { print "model_error_settle_pct = " $3 }' model_compare.txt
+fi
 
 echo "band_code = $band"
 echo "pump_code = $pump"
