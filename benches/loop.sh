@@ -112,14 +112,15 @@ echo "vctrl_locked_v = $vend"
 
 # the model on the same step, fitted by the model bench's measurements at this corner in a sub-folder
 # The sub-folder's decks include the corner's own header, the first include of this folder's bench
-# header, by its full path. The pump's zero-error charge is measured at the settling run's pump code
-# and control voltage, and FIT_STEP runs only the decks that the step reads, for the settling run's band.
+# header, by its full path. The pump's gain, its zero-error charge and the ring's current into vctrl are
+# measured at the settling run's band, pump code and control voltage, and FIT_STEP runs only the decks
+# that the step reads, for the settling run's band.
 mkdir -p model
 corner_header=$(awk '$1 == ".include" { print $2; exit }' bench_header.spice)
 corner_header=$(cd "$(dirname "$corner_header")" && pwd)/$(basename "$corner_header")
 [ -f "$corner_header" ] || { echo "error: no corner header $corner_header" >&2; exit 1; }
 SIGNOFF_DIR=$PWD/model SIGNOFF_HEADER=$corner_header FIT_ONLY=1 FIT_STEP=1 FIT_BAND=$band ZERO_CODE=$pump \
-    ZERO_VCTRL=$vstart bash "$ROOT/benches/model.sh" > model/fit_run.txt ||
+    ZERO_VCTRL=$vstart ZERO_POINTS=$pump:$vstart RING_POINTS=$band:$vstart bash "$ROOT/benches/model.sh" > model/fit_run.txt ||
     { echo "error: the model's fit failed, see $SIGNOFF_DIR/model" >&2; exit 1; }
 [ -s model/fit.txt ] || { echo "error: the model bench wrote no fit in $SIGNOFF_DIR/model" >&2; exit 1; }
 echo "model fit: $(awk '$1 == "cpu_s" { print $3 }' model/fit_run.txt) CPU-s" >&2

@@ -191,169 +191,6 @@ hold_error=$(awk -v h="$held" -v v="$half" 'BEGIN { printf "%.6g", h - v }')
 hold_resistance=$(awk -v h="$held" -v p="$pushed" 'BEGIN { printf "%.6g", (p - h) / 10e-6 }')
 echo "hold at $held V, $hold_resistance Ohm to the reference" >&2
 
-# the pump's charge per cycle at zero phase error, detector driving it at code 2 into VDD/2, and the
-# detector's pulse width there, which the model takes as its reset width
-# The pump settles within three cycles of the enable; a first edge at 14 ns stopped the deck on a
-# too-small step at tt and ss, where the bias block is still starting. The loop bench sets ZERO_CODE
-# and ZERO_VCTRL to its settling run's pump code and control voltage, since the charge at 0.30 V and
-# code 1 was twice that at VDD/2 and code 2 at tt.
-zero_code=${ZERO_CODE:-2}
-zero_vctrl=${ZERO_VCTRL:-$half}
-zero_enable=24e-9
-zero_first=26e-9
-zero_from=$(awk -v t="$zero_first" 'BEGIN { printf "%.6g", t + 3 * 4e-9 - 1e-9 }')
-zero_to=$(awk -v t="$zero_from" 'BEGIN { printf "%.6g", t + 3 * 4e-9 }')
-
-# The same deck goes on to the pump's gain: the slope of charge per cycle against phase error on each
-# side, at the zero code and then at each gain code after three zero-error cycles for the pump to settle
-# on its new code. The model takes the loop's gain from these slopes, not from the dc currents.
-gain_errors="-40 -20 20 40"
-gain_codes=$(echo "$zero_code ${GAIN_CODES:-0 31}" | tr ' ' '\n' | awk '!seen[$1]++' | tr '\n' ' ')
-gain_schedule=$(
-    for code in $gain_codes; do
-        zeros=3
-        [ "$code" = "$zero_code" ] && zeros=6
-        for k in $(seq $zeros); do echo "$code 0"; done
-        for error in $gain_errors; do echo "$code $error"; done
-    done
-)
-gain_count=$(echo "$gain_schedule" | wc -l)
-zero_stop=$(awk -v t="$zero_first" -v n="$gain_count" 'BEGIN { printf "%.6g", t + (n - 1) * 4e-9 + 1.6e-9 }')
-
-# code bits as levels that change 2.5 ns before the first edge of each code
-gain_bit() {
-    echo "$gain_schedule" | awk -v bit="$1" -v v="$vdd" -v t0="$zero_first" '
-        function level(code) { return (int(code / 2 ^ bit) % 2) * v }
-        { if (NR == 1 || $1 != last) { start[++n] = NR; name[n] = $1; last = $1 } }
-        END {
-            printf "pwl(0 %s", level(name[1])
-            for (i = 2; i <= n; i++) {
-                t = t0 + (start[i] - 1) * 4e-9 - 2.5e-9 - 7.5e-12
-                printf " %.9e %s %.9e %s", t, level(name[i - 1]), t + 15e-12, level(name[i])
-            }
-            printf ")"
-        }'
-}
-
-# the divider's edges, each cycle's error after the reference edge; its high time is 330 ps
-gain_divider() {
-    echo "$gain_schedule" | awk -v t0="$zero_first" '
-        BEGIN { printf "pwl(0 0" }
-        {
-            t = t0 + (NR - 1) * 4e-9 + $2 * 1e-12
-            printf " %.9e 0 %.9e {vdd} %.9e {vdd} %.9e 0", t - 7.5e-12, t + 7.5e-12, t + 322.5e-12, t + 337.5e-12
-        }
-        END { printf ")" }'
-}
-
-# 1 ps steps on the supply ramp, the enable, the code changes and every clock edge, from 100 ps before each to at least 250 ps after it
-zero_windows() {
-    echo "0 $1"
-    awk -v t="$zero_enable" 'BEGIN { print t - 100e-12, t + 500e-12 }'
-    echo "$gain_schedule" | awk -v t0="$zero_first" '
-        { t = t0 + (NR - 1) * 4e-9; error = $2 * 1e-12 }
-        NR > 1 && $1 != last { c = t - 2.5e-9; print c - 100e-12, c + 600e-12 }
-        {
-            print t + (error < 0 ? error : 0) - 100e-12, t + (error > 0 ? error : 0) + 500e-12
-            print t + 2e-9 - 100e-12, t + 2e-9 + 250e-12
-            last = $1
-        }'
-}
-
-zero_deck() {
-    local fine_until=$1
-    echo "pump charge at zero phase error and the pump's gain"
-    deck_head
-    cat <<DECK
-.option method=trap
-vdd vdd 0 pwl(0 0 1n {vdd})
-Rbias_enable bias_enable 1level 1k
-xbias bias_enable ref ibias_cp ibias_vco ibias_cmp ibias_dcc vref vdd 0 bias
-Nring_in ibias_vco ibias_vco 0 0 nmos_lvt l=40n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge}
-Ncmp_in ibias_cmp ibias_cmp 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
-Ndcc_in ibias_dcc ibias_dcc 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
-
-* reference and divider through the bench driver
-vref_source ref_source 0 pulse(0 {vdd} $(awk -v t="$zero_first" 'BEGIN { printf "%.6g", t - 7.5e-12 }') 15p 15p 1.985n 4n)
-vdiv_source div_source 0 $(gain_divider)
-xref ref_source ref vdrv bench_driver
-xdiv div_source div vdrv bench_driver
-venable enable_source 0 pwl(0 0 $zero_enable 0 $(awk -v t="$zero_enable" 'BEGIN { print t + 15e-12 }') {vdd})
-Renable enable_source enable 1k
-$(for bit in 4 3 2 1 0; do echo "Vicp$bit icp${bit}_source 0 $(gain_bit $bit)"; echo "Ricp$bit icp${bit}_source icp$bit 1k"; done)
-Rgear gear 0level 1k
-
-xpfd ref div enable up upb dn dnb wide vdd 0 pfd
-xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 gear vctrl ibias_cp vdd 0 cp
-xwide wide wide_load vdrv bench_inv fins=1
-Vforce force 0 pwl(0 0 1n $zero_vctrl)
-Vmeter vctrl force 0
-
-* The detector's dynamic nodes float at dc, so the deck starts from zero with uic and a supply ramp.
-* Between the windows the truncation error alone sets the step, at a tolerance of 1 as in the pfdcp
-* bench.
-.option trtol=1
-.control
-$(zero_windows "$fine_until" | stepped_run 1p "$zero_stop")
-set wr_singlescale
-set wr_vecnames
-wrdata zero.txt i(Vmeter) v(up) v(dn)
-.endc
-.end
-DECK
-}
-
-# A deck that stops short while the bias block starts runs again at 1 ps up to 12 ns, then up to the
-# first edge. At ff the first deck stops at 9.2 ns on bias_enable, and the second runs through in a
-# third less time than the last, with every charge read within 1e-6 fC of it.
-: > zero.attempt.log
-for fine_until in 1e-9 12e-9 "$zero_first"; do
-    zero_deck "$fine_until" > zero.sp
-    if (spice zero.sp) 2>> zero.attempt.log; then
-        break
-    fi
-    echo "zero.sp: stopped short with 1 ps steps up to $fine_until s" >&2
-    [ "$fine_until" != "$zero_first" ] || { cat zero.attempt.log >&2; exit 1; }
-done
-"$VMEAS" until zero.txt "$zero_stop" > /dev/null
-zero_current=$("$VMEAS" average zero.txt 'i(Vmeter)' --from "$zero_from" --to "$zero_to" | awk '$1 == "average" { print $3 }')
-[ -n "$zero_current" ] || { echo "error: no zero-error pump current" >&2; exit 1; }
-
-# each side's slope at every gain code, the zero point the code's last zero-error cycle, or at the
-# zero code the mean of the three cycles that give the static error
-"$VMEAS" cycles zero.txt 'i(Vmeter)' 'v(up)' 'v(dn)' --first "$zero_first" --period 4e-9 --count "$gain_count" \
-    --open 2.5e-9 --quiet 0.5e-9 | paste -d ' ' <(echo "$gain_schedule") - > gain_cycles.txt
-[ "$(wc -l < gain_cycles.txt)" -eq "$gain_count" ] && ! awk 'NF != 5 { bad = 1 } END { exit !bad }' gain_cycles.txt ||
-    { echo "error: gain_cycles.txt does not hold one charge for each of $gain_count cycles" >&2; exit 1; }
-pump_slope=""
-for code in $(echo $gain_codes | tr ' ' '\n' | sort -n); do
-    awk -v c="$code" -v z="$zero_code" -v q="$zero_current" '
-        $1 != c { next }
-        $2 == 0 { last = $4 }
-        $2 != 0 { print $2, $4 }
-        END { print 0, (c == z) ? q * 4e-9 * 1e15 : last }' gain_cycles.txt > gain_points_$code.txt
-    read -r gain_up gain_dn < <("$VMEAS" gains gain_points_$code.txt |
-        awk '$1 == "gain_up_a" { u = $3 } $1 == "gain_dn_a" { d = $3 } END { if (u > 0 && d > 0) print u, d }')
-    [ -n "${gain_dn:-}" ] || { echo "error: no positive pump gain on both sides at code $code" >&2; exit 1; }
-    pump_slope+="${pump_slope:+ }$code $gain_up $gain_dn"
-    echo "pump gain at code $code: up $(awk -v g="$gain_up" 'BEGIN { printf "%.3f", g * 1e6 }') uA, down $(awk -v g="$gain_dn" 'BEGIN { printf "%.3f", g * 1e6 }') uA" >&2
-    unset gain_up gain_dn
-done
-
-# the static error is the zero-error charge over the gain at the zero code, as the model applies it
-code_current=$(echo "$pump_slope" | awk -v c="$zero_code" '{ for (k = 1; k <= NF; k += 3) if ($k == c) print 0.5 * ($(k + 1) + $(k + 2)) }')
-static_error=$(awk -v i="$zero_current" -v l="$leakage" -v p="$code_current" 'BEGIN { printf "%.6g", (i - l) * 4e-9 / p }')
-echo "pump at zero error: $(awk -v i="$zero_current" 'BEGIN { printf "%.3f", i * 4e-9 * 1e15 }') fC a cycle, static error $(awk -v s="$static_error" 'BEGIN { printf "%.2f", s * 1e12 }') ps" >&2
-
-# reset width: the longer of the up and down pulses, averaged over the same cycles
-reset_width=$(for signal in 'v(up)' 'v(dn)'; do
-        "$VMEAS" pulse zero.txt "$signal" --from "$zero_from" --to "$zero_to" |
-            awk '$1 > 0 { sum += $1; n++ } END { if (n != 3) exit 1; printf "%.6g\n", sum / n }' ||
-            echo "error: no three $signal pulses in zero.txt" >&2
-    done | awk '{ if ($1 > width) width = $1; n++ } END { if (n != 2) exit 1; printf "%.6g", width }') ||
-    { echo "error: no detector pulse width from zero.txt" >&2; exit 1; }
-echo "detector pulse width at zero error: $(awk -v w="$reset_width" 'BEGIN { printf "%.1f", w * 1e12 }') ps" >&2
-
 # oscillator: the ring on the bias block's current, loaded by the divider's and corrector's inputs
 # The step and run length follow the bands bench: 1/50 of the fastest period expected at the code,
 # eight periods of the slowest and at least 2.5 ns, frequency over the last 55%.
@@ -453,47 +290,6 @@ band_lines=$(awk -v half="$half" -v levels="$levels" -v measured="$full_codes" -
         }
     }' curves.txt) || { echo "error: oscillator curves incomplete: $band_lines" >&2; exit 1; }
 
-# the ring's load on vctrl, from its current while the control ramps by 50 mV at code 8 from 0.3 V
-# The ring's dc current into vctrl is a thousandth of the varactors' charge swing a cycle, so it is
-# averaged over the whole cycles from 4 to 12 ns; shorter windows scattered by a factor of two at ff.
-{
-    echo "ring load on vctrl"
-    deck_head
-    cat <<DECK
-.option method=trap
-.option noopiter gminsteps=20
-vdd vdd 0 {vdd}
-vctrl vctrl 0 pwl(0 0.3 12n 0.3 14n 0.35)
-iring vdd ibias $ring_current
-$(band_bits 8)
-* hold low: the locked loop sees this load with the starving filters in
-Rhold hold 0level 1k
-xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias hold vdd 0 vco
-$(ring_load)
-.ic v(xvco.ring0)=0 v(xvco.ring1)={vdd} v(xvco.ring2)=0
-.tran 2p 14n 0 2p
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata varactor.txt i(vctrl) v(ck)
-.endc
-.end
-DECK
-} > varactor.sp
-spice_op varactor.sp
-"$VMEAS" until varactor.txt 14e-9 > /dev/null
-varactor=$("$VMEAS" capacitance varactor.txt 'i(vctrl)' 'v(ck)' --from 10.5e-9 --to 12e-9 --at 12.4e-9 --until 13.6e-9 \
-    --slope 2.5e7 | awk '$3 > 0 { printf "%.4g", $3 }')
-[ -n "$varactor" ] || { echo "error: no capacitance from the ring's control node" >&2; exit 1; }
-
-# the ring's own dc current into vctrl, over whole cycles while the control is still
-cycle_edges=$("$VMEAS" edges varactor.txt 'v(ck)' --from 4e-9 --to 12e-9)
-ring_leakage=$("$VMEAS" average varactor.txt 'i(vctrl)' --from "$(echo "$cycle_edges" | head -n 1)" \
-    --to "$(echo "$cycle_edges" | tail -n 1)" | awk '$1 == "average" { print $3 }')
-[ -n "$ring_leakage" ] || { echo "error: no ring current on vctrl" >&2; exit 1; }
-echo "ring load on vctrl: $varactor F and $ring_leakage A" >&2
-
 # divider: ck edges from the restart's release to the first output edge, and the last one's delay, from
 # preset 0 at three ratios and from each trial preset of the logic at the first ratio that uses it
 restart_runs=$(for ratio in $restart_ratios; do echo "$ratio 0"; done
@@ -579,6 +375,423 @@ restart_preset=$(awk '
         print line
     }' restart_counts.txt) || { echo "error: a trial preset below the largest was not measured" >&2; exit 1; }
 divider_delay=$(echo $delays | awk '{ s = 0; for (k = 1; k <= NF; k++) s += $k; printf "%.6g", s / NF }')
+
+# the fit file from the measured values; a caller sets the static tables, the slopes, the detector's
+# width and the comparator's pairs
+fit_file() {
+    echo "# model fit at $SIGNOFF_CORNER from the model bench"
+    [ -n "${1:-}" ] && echo "# $1"
+    echo "corner $SIGNOFF_CORNER"
+    echo "vdd $vdd"
+    echo "reference_hz 250e6"
+    echo "resistance $resistance"
+    echo "c1 $c1"
+    echo "c2 $c2"
+    echo "varactor $varactor"
+    echo "hold_resistance $hold_resistance"
+    echo "hold_error $hold_error"
+    echo "leakage $leakage"
+    echo "$zero_lines"
+    echo "$ring_lines"
+    echo "pump_up $(pump up_0_0) $(pump up_31_0)"
+    echo "pump_down $(pump down_0_0) $(pump down_31_0)"
+    echo "pump_up_gear $(pump up_0_1) $(pump up_31_1)"
+    echo "pump_down_gear $(pump down_0_1) $(pump down_31_1)"
+    echo "pump_slope $pump_slope"
+    echo "window $window"
+    echo "reset_width $reset_width"
+    echo "divider_delay $divider_delay"
+    echo "restart$restart_pairs"
+    echo "restart_preset $restart_preset"
+    echo "comparator$comparator_pairs"
+    echo "comparator_resolution 0.01"
+    echo "duty_step 0.003"
+    echo "duty_centre 64"
+    echo "duty_detector 2e-9"
+    echo "levels $levels"
+    echo "$band_lines"
+}
+
+# One point a code or band in "key:vctrl" words, keys rising, a later word replacing an earlier one at
+# the same key. A key must be a whole number from 0 to 31 and the voltage inside the supply.
+merge_points() {
+    local name=$1
+    shift
+    echo "$@" | tr ' ' '\n' | awk -F: -v vdd="$vdd" -v name="$name" '
+        NF == 0 { next }
+        NF != 2 || $1 !~ /^[0-9]+$/ || $1 > 31 || $2 !~ /^[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$/ || $2 <= 0 || $2 >= vdd {
+            print "error: " name " takes code:vctrl words inside the supply, not \"" $0 "\"" > "/dev/stderr"
+            bad = 1
+            exit 1
+        }
+        { at[$1 + 0] = $2 }
+        END {
+            if (bad) exit 1
+            for (k = 0; k < 32; k++) if (k in at) printf "%s%d:%s", (n++ ? " " : ""), k, at[k]
+        }'
+}
+
+# The pump's zero-error charge and the ring's dc current into vctrl are measured at the pump code and
+# locked control voltage of the band that the model's search picks for each target, asked of the model
+# on a first fit of the curves. That fit has no static terms, slopes, detector width or comparator yet,
+# which the search at VDD/2 with an ideal comparator and the locked voltage on the curve do not read.
+# ZERO_POINTS ("code:vctrl ...") and RING_POINTS ("band:vctrl ...") add points and replace a found one
+# at the same code or band; FIT_STEP=1 measures the given points alone.
+search_targets="3e9 6e9"
+found_zero=""
+found_ring=""
+if [ "${FIT_STEP:-0}" != 1 ]; then
+    (
+        varactor=0
+        zero_lines="zero_charge 0 $half 0"
+        ring_lines="ring_current 0 $half 0"
+        pump_slope="0 $(pump up_0_0) $(pump down_0_0)"
+        reset_width=0
+        comparator_pairs=" 90 0"
+        fit_file "first fit, for the band search alone: static terms, slopes, detector and comparator not measured"
+    ) > search_fit.txt
+    for target in $search_targets; do
+        read -r found_band found_code found_vctrl < <("$MODEL" linear --fit search_fit.txt --frequency "$target" \
+            --pump-table "$ROOT/benches/pump_table.txt" |
+            awk '$1 == "band" { b = $3 } $1 == "pump_code" { c = $3 } $1 == "vctrl_v" { v = $3 }
+                END { if (b != "" && c != "" && v != "") print b, c, v }') || true
+        [ -n "${found_vctrl:-}" ] || { echo "error: the model found no band for $target Hz on search_fit.txt" >&2; exit 1; }
+        echo "search at $target Hz: band $found_band, pump code $found_code, $found_vctrl V" >&2
+        found_zero+=" $found_code:$found_vctrl"
+        found_ring+=" $found_band:$found_vctrl"
+        unset found_band found_code found_vctrl
+    done
+fi
+zero_points=$(merge_points ZERO_POINTS $found_zero ${ZERO_POINTS:-})
+ring_points=$(merge_points RING_POINTS $found_ring ${RING_POINTS:-})
+[ -n "$zero_points" ] && [ -n "$ring_points" ] ||
+    { echo "error: no point for the zero-error charge or the ring's current (FIT_STEP=1 needs ZERO_POINTS and RING_POINTS)" >&2; exit 1; }
+
+# the pump's charge per cycle at zero phase error, detector driving it at code 2 into VDD/2, and the
+# detector's pulse width there, which the model takes as its reset width
+# The pump settles within three cycles of the enable; a first edge at 14 ns stopped the deck on a
+# too-small step at tt and ss, where the bias block is still starting. The loop bench sets ZERO_CODE
+# and ZERO_VCTRL to its settling run's pump code and control voltage.
+zero_code=${ZERO_CODE:-2}
+zero_vctrl=${ZERO_VCTRL:-$half}
+zero_enable=24e-9
+zero_first=26e-9
+zero_from=$(awk -v t="$zero_first" 'BEGIN { printf "%.6g", t + 3 * 4e-9 - 1e-9 }')
+zero_to=$(awk -v t="$zero_from" 'BEGIN { printf "%.6g", t + 3 * 4e-9 }')
+
+# The same deck goes on to the pump's gain: the slope of charge per cycle against phase error on each
+# side, at the zero code and then at each gain code after three zero-error cycles for the pump to settle
+# on its new code. The model takes the loop's gain from these slopes, not from the dc currents.
+gain_errors="-40 -20 20 40"
+gain_codes=$(echo "$zero_code ${GAIN_CODES:-0 31}" | tr ' ' '\n' | awk '!seen[$1]++' | tr '\n' ' ')
+gain_schedule=$(
+    for code in $gain_codes; do
+        zeros=3
+        [ "$code" = "$zero_code" ] && zeros=6
+        for k in $(seq $zeros); do echo "$code 0"; done
+        for error in $gain_errors; do echo "$code $error"; done
+    done
+)
+gain_count=$(echo "$gain_schedule" | wc -l)
+
+# Then each zero-error point: the code and the forced voltage step together, the pump settles for
+# ZERO_SETTLE cycles and the next three are averaged. A point at the zero code and voltage takes the
+# gain part's own three cycles.
+# Each step comes 2.5 ns before the first edge at its code, inside the cycle before, so a spacer cycle
+# at the code before takes it; without one the step moved the last gain cycle's charge by 8% at tt.
+zero_settle=${ZERO_SETTLE:-6}
+segment_points=""
+for point in $zero_points; do
+    if awk -v p="$point" -v c="$zero_code" -v v="$zero_vctrl" 'BEGIN { split(p, a, ":"); exit !(a[1] == c && a[2] == v) }'; then
+        continue
+    fi
+    segment_points+="${segment_points:+ }$point"
+done
+segment_schedule=$(
+    spacer="$(echo "$gain_schedule" | tail -n 1 | awk '{ print $1 }') 0 $zero_vctrl"
+    for point in $segment_points; do
+        echo "$spacer"
+        spacer="${point%%:*} 0 ${point#*:}"
+        for k in $(seq $((zero_settle + 3))); do echo "$spacer"; done
+    done
+)
+zero_schedule=$(echo "$gain_schedule" | awk -v v="$zero_vctrl" '{ print $1, $2, v }'
+    [ -z "$segment_schedule" ] || echo "$segment_schedule")
+zero_count=$(echo "$zero_schedule" | wc -l)
+# the last point's average ends 1 ns before the edge that would follow it
+zero_tail=1.6e-9
+[ -z "$segment_points" ] || zero_tail=3.1e-9
+zero_stop=$(awk -v t="$zero_first" -v n="$zero_count" -v e="$zero_tail" 'BEGIN { printf "%.6g", t + (n - 1) * 4e-9 + e }')
+
+# code bits as levels that change 2.5 ns before the first edge of each code
+gain_bit() {
+    echo "$zero_schedule" | awk -v bit="$1" -v v="$vdd" -v t0="$zero_first" '
+        function level(code) { return (int(code / 2 ^ bit) % 2) * v }
+        { if (NR == 1 || $1 != last) { start[++n] = NR; name[n] = $1; last = $1 } }
+        END {
+            printf "pwl(0 %s", level(name[1])
+            for (i = 2; i <= n; i++) {
+                t = t0 + (start[i] - 1) * 4e-9 - 2.5e-9 - 7.5e-12
+                printf " %.9e %s %.9e %s", t, level(name[i - 1]), t + 15e-12, level(name[i])
+            }
+            printf ")"
+        }'
+}
+
+# the forced control voltage, stepping with the code
+zero_force() {
+    echo "$zero_schedule" | awk -v t0="$zero_first" '
+        NR == 1 { printf "pwl(0 0 1n %s", $3; last = $3; next }
+        $3 != last {
+            t = t0 + (NR - 1) * 4e-9 - 2.5e-9 - 7.5e-12
+            printf " %.9e %s %.9e %s", t, last, t + 15e-12, $3
+            last = $3
+        }
+        END { printf ")" }'
+}
+
+# the divider's edges, each cycle's error after the reference edge; its high time is 330 ps
+gain_divider() {
+    echo "$zero_schedule" | awk -v t0="$zero_first" '
+        BEGIN { printf "pwl(0 0" }
+        {
+            t = t0 + (NR - 1) * 4e-9 + $2 * 1e-12
+            printf " %.9e 0 %.9e {vdd} %.9e {vdd} %.9e 0", t - 7.5e-12, t + 7.5e-12, t + 322.5e-12, t + 337.5e-12
+        }
+        END { printf ")" }'
+}
+
+# 1 ps steps on the supply ramp, the enable, the code and voltage changes and every clock edge, from
+# 100 ps before each to at least 250 ps after it
+zero_windows() {
+    echo "0 $1"
+    awk -v t="$zero_enable" 'BEGIN { print t - 100e-12, t + 500e-12 }'
+    echo "$zero_schedule" | awk -v t0="$zero_first" '
+        { t = t0 + (NR - 1) * 4e-9; error = $2 * 1e-12 }
+        NR > 1 && ($1 != last || $3 != level) { c = t - 2.5e-9; print c - 100e-12, c + 600e-12 }
+        {
+            print t + (error < 0 ? error : 0) - 100e-12, t + (error > 0 ? error : 0) + 500e-12
+            print t + 2e-9 - 100e-12, t + 2e-9 + 250e-12
+            last = $1
+            level = $3
+        }'
+}
+
+zero_deck() {
+    local fine_until=$1
+    echo "pump charge at zero phase error and the pump's gain"
+    deck_head
+    cat <<DECK
+.option method=trap
+vdd vdd 0 pwl(0 0 1n {vdd})
+Rbias_enable bias_enable 1level 1k
+xbias bias_enable ref ibias_cp ibias_vco ibias_cmp ibias_dcc vref vdd 0 bias
+Nring_in ibias_vco ibias_vco 0 0 nmos_lvt l=40n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge} pdej={1*fin_edge}
+Ncmp_in ibias_cmp ibias_cmp 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
+Ndcc_in ibias_dcc ibias_dcc 0 0 nmos_lvt l=40n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge} pdej={2*fin_edge}
+
+* reference and divider through the bench driver
+vref_source ref_source 0 pulse(0 {vdd} $(awk -v t="$zero_first" 'BEGIN { printf "%.6g", t - 7.5e-12 }') 15p 15p 1.985n 4n)
+vdiv_source div_source 0 $(gain_divider)
+xref ref_source ref vdrv bench_driver
+xdiv div_source div vdrv bench_driver
+venable enable_source 0 pwl(0 0 $zero_enable 0 $(awk -v t="$zero_enable" 'BEGIN { print t + 15e-12 }') {vdd})
+Renable enable_source enable 1k
+$(for bit in 4 3 2 1 0; do echo "Vicp$bit icp${bit}_source 0 $(gain_bit $bit)"; echo "Ricp$bit icp${bit}_source icp$bit 1k"; done)
+Rgear gear 0level 1k
+
+xpfd ref div enable up upb dn dnb wide vdd 0 pfd
+xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 gear vctrl ibias_cp vdd 0 cp
+xwide wide wide_load vdrv bench_inv fins=1
+Vforce force 0 $(zero_force)
+Vmeter vctrl force 0
+
+* The detector's dynamic nodes float at dc, so the deck starts from zero with uic and a supply ramp.
+* Between the windows the truncation error alone sets the step, at a tolerance of 1 as in the pfdcp
+* bench.
+.option trtol=1
+.control
+$(zero_windows "$fine_until" | stepped_run 1p "$zero_stop")
+set wr_singlescale
+set wr_vecnames
+wrdata zero.txt i(Vmeter) v(up) v(dn)
+.endc
+.end
+DECK
+}
+
+# A deck that stops short while the bias block starts runs again at 1 ps up to 12 ns, then up to the
+# first edge. At ff the first deck stops at 9.2 ns on bias_enable, and the second runs through in a
+# third less time than the last, with every charge read within 1e-6 fC of it.
+: > zero.attempt.log
+for fine_until in 1e-9 12e-9 "$zero_first"; do
+    zero_deck "$fine_until" > zero.sp
+    if (spice zero.sp) 2>> zero.attempt.log; then
+        break
+    fi
+    echo "zero.sp: stopped short with 1 ps steps up to $fine_until s" >&2
+    [ "$fine_until" != "$zero_first" ] || { cat zero.attempt.log >&2; exit 1; }
+done
+"$VMEAS" until zero.txt "$zero_stop" > /dev/null
+zero_current=$("$VMEAS" average zero.txt 'i(Vmeter)' --from "$zero_from" --to "$zero_to" | awk '$1 == "average" { print $3 }')
+[ -n "$zero_current" ] || { echo "error: no zero-error pump current" >&2; exit 1; }
+
+# each side's slope at every gain code, the zero point the code's last zero-error cycle, or at the
+# zero code the mean of the three cycles that give the static error
+"$VMEAS" cycles zero.txt 'i(Vmeter)' 'v(up)' 'v(dn)' --first "$zero_first" --period 4e-9 --count "$gain_count" \
+    --open 2.5e-9 --quiet 0.5e-9 | paste -d ' ' <(echo "$gain_schedule") - > gain_cycles.txt
+[ "$(wc -l < gain_cycles.txt)" -eq "$gain_count" ] && ! awk 'NF != 5 { bad = 1 } END { exit !bad }' gain_cycles.txt ||
+    { echo "error: gain_cycles.txt does not hold one charge for each of $gain_count cycles" >&2; exit 1; }
+pump_slope=""
+for code in $(echo $gain_codes | tr ' ' '\n' | sort -n); do
+    awk -v c="$code" -v z="$zero_code" -v q="$zero_current" '
+        $1 != c { next }
+        $2 == 0 { last = $4 }
+        $2 != 0 { print $2, $4 }
+        END { print 0, (c == z) ? q * 4e-9 * 1e15 : last }' gain_cycles.txt > gain_points_$code.txt
+    read -r gain_up gain_dn < <("$VMEAS" gains gain_points_$code.txt |
+        awk '$1 == "gain_up_a" { u = $3 } $1 == "gain_dn_a" { d = $3 } END { if (u > 0 && d > 0) print u, d }')
+    [ -n "${gain_dn:-}" ] || { echo "error: no positive pump gain on both sides at code $code" >&2; exit 1; }
+    pump_slope+="${pump_slope:+ }$code $gain_up $gain_dn"
+    echo "pump gain at code $code: up $(awk -v g="$gain_up" 'BEGIN { printf "%.3f", g * 1e6 }') uA, down $(awk -v g="$gain_dn" 'BEGIN { printf "%.3f", g * 1e6 }') uA" >&2
+    unset gain_up gain_dn
+done
+
+# Each point's charge per cycle, less the idle pump's current that the model adds apart, and its static
+# error, the charge over the code's dc current. The segments' cycles go to zero_cycles.txt, which shows
+# how the pump settles after each step.
+zero_gain_charge=$(awk -v i="$zero_current" 'BEGIN { printf "%.4f", i * 4e-9 * 1e15 }')
+echo "pump at zero error at code $zero_code and $zero_vctrl V, the gain codes' zero point: $zero_gain_charge fC a cycle" >&2
+if [ -n "$segment_points" ]; then
+    "$VMEAS" cycles zero.txt 'i(Vmeter)' 'v(up)' 'v(dn)' --period 4e-9 --count "$((zero_count - gain_count))" \
+        --first "$(awk -v t="$zero_first" -v n="$gain_count" 'BEGIN { printf "%.6g", t + n * 4e-9 }')" \
+        --open 2.5e-9 --quiet 0.5e-9 | paste -d ' ' <(echo "$segment_schedule") - > zero_cycles.txt
+fi
+dc_current() {
+    awk -v c="$1" -v u0="$(pump up_0_0)" -v u31="$(pump up_31_0)" -v d0="$(pump down_0_0)" -v d31="$(pump down_31_0)" \
+        'BEGIN { printf "%.6g", 0.5 * (u0 + d0 + (u31 - u0 + d31 - d0) * c / 31) }'
+}
+zero_lines=""
+segment=0
+for point in $zero_points; do
+    code=${point%%:*}
+    level=${point#*:}
+    from=$zero_from
+    case " $segment_points " in
+        *" $point "*)
+            from=$(awk -v t="$zero_first" -v n="$gain_count" -v s="$segment" -v k="$zero_settle" \
+                'BEGIN { printf "%.6g", t + (n + s * (k + 4) + 1 + k) * 4e-9 - 1e-9 }')
+            segment=$((segment + 1))
+            ;;
+    esac
+    to=$(awk -v t="$from" 'BEGIN { printf "%.6g", t + 3 * 4e-9 }')
+    current=$("$VMEAS" average zero.txt 'i(Vmeter)' --from "$from" --to "$to" | awk '$1 == "average" { print $3 }')
+    [ -n "$current" ] || { echo "error: no zero-error pump current at code $code and $level V" >&2; exit 1; }
+    charge=$(awk -v i="$current" -v l="$leakage" 'BEGIN { printf "%.6g", (i - l) * 4e-9 }')
+    zero_lines+="${zero_lines:+$'\n'}zero_charge $code $level $charge"
+    echo "pump at zero error at code $code and $level V: $(awk -v q="$charge" 'BEGIN { printf "%.4f", q * 1e15 }') fC a cycle, static error $(awk -v q="$charge" -v i="$(dc_current "$code")" 'BEGIN { printf "%.2f", q / i * 1e12 }') ps on $(awk -v i="$(dc_current "$code")" 'BEGIN { printf "%.3f", i * 1e6 }') uA" >&2
+done
+
+# reset width: the longer of the up and down pulses, averaged over the same cycles
+reset_width=$(for signal in 'v(up)' 'v(dn)'; do
+        "$VMEAS" pulse zero.txt "$signal" --from "$zero_from" --to "$zero_to" |
+            awk '$1 > 0 { sum += $1; n++ } END { if (n != 3) exit 1; printf "%.6g\n", sum / n }' ||
+            echo "error: no three $signal pulses in zero.txt" >&2
+    done | awk '{ if ($1 > width) width = $1; n++ } END { if (n != 2) exit 1; printf "%.6g", width }') ||
+    { echo "error: no detector pulse width from zero.txt" >&2; exit 1; }
+echo "detector pulse width at zero error: $(awk -v w="$reset_width" 'BEGIN { printf "%.1f", w * 1e12 }') ps" >&2
+
+# the ring's load on vctrl, from its current while the control ramps by 50 mV at code 8 from 0.3 V
+# The ring's dc current into vctrl is a thousandth of the varactors' charge swing a cycle, so it is
+# averaged over the whole cycles from 4 to 12 ns; shorter windows scattered by a factor of two at ff.
+{
+    echo "ring load on vctrl"
+    deck_head
+    cat <<DECK
+.option method=trap
+.option noopiter gminsteps=20
+vdd vdd 0 {vdd}
+vctrl vctrl 0 pwl(0 0.3 12n 0.3 14n 0.35)
+iring vdd ibias $ring_current
+$(band_bits 8)
+* hold low: the locked loop sees this load with the starving filters in
+Rhold hold 0level 1k
+xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias hold vdd 0 vco
+$(ring_load)
+.ic v(xvco.ring0)=0 v(xvco.ring1)={vdd} v(xvco.ring2)=0
+.tran 2p 14n 0 2p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata varactor.txt i(vctrl) v(ck)
+.endc
+.end
+DECK
+} > varactor.sp
+spice_op varactor.sp
+"$VMEAS" until varactor.txt 14e-9 > /dev/null
+varactor=$("$VMEAS" capacitance varactor.txt 'i(vctrl)' 'v(ck)' --from 10.5e-9 --to 12e-9 --at 12.4e-9 --until 13.6e-9 \
+    --slope 2.5e7 | awk '$3 > 0 { printf "%.4g", $3 }')
+[ -n "$varactor" ] || { echo "error: no capacitance from the ring's control node" >&2; exit 1; }
+
+# the ring's own dc current into vctrl, over whole cycles while the control is still
+ring_average() {
+    local wave=$1 edges
+    edges=$("$VMEAS" edges "$wave" 'v(ck)' --from 4e-9 --to 12e-9)
+    [ "$(echo "$edges" | grep -c .)" -ge 2 ] || { echo "error: no whole ring cycles in $wave" >&2; exit 1; }
+    "$VMEAS" average "$wave" 'i(vctrl)' --from "$(echo "$edges" | head -n 1)" --to "$(echo "$edges" | tail -n 1)" |
+        awk '$1 == "average" { print $3 }'
+}
+ring_varactor=$(ring_average varactor.txt)
+[ -n "$ring_varactor" ] || { echo "error: no ring current on vctrl" >&2; exit 1; }
+echo "ring load on vctrl: $varactor F, and $ring_varactor A at code 8 and 0.3 V" >&2
+
+# the same current at each band's locked control voltage, one run a point from the ring's start
+{
+    echo "ring current into vctrl at the locked points"
+    deck_head
+    cat <<DECK
+.option method=trap
+.option noopiter gminsteps=20
+vdd vdd 0 {vdd}
+vctrl vctrl 0 0.3
+iring vdd ibias $ring_current
+$(for bit in 4 3 2 1 0; do echo "Vband$bit band${bit}_source 0 0"; echo "Rband$bit band${bit}_source band$bit 1k"; done)
+* hold low: the locked loop sees this load with the starving filters in
+Rhold hold 0level 1k
+xvco vctrl band4 band3 band2 band1 band0 ck ckb ibias hold vdd 0 vco
+$(ring_load)
+.ic v(xvco.ring0)=0 v(xvco.ring1)={vdd} v(xvco.ring2)=0
+.control
+set wr_singlescale
+set wr_vecnames
+DECK
+    for point in $ring_points; do
+        read -r b4 b3 b2 b1 b0 <<< "$(bits_of "${point%%:*}" 5)"
+        for bit in 4 3 2 1 0; do eval "echo \"alter Vband$bit dc=\$b$bit\""; done
+        echo "alter vctrl dc=${point#*:}"
+        echo "tran 2p 12n 0 2p"
+        echo "wrdata ring_current_${point%%:*}.txt i(vctrl) v(ck)"
+        echo "destroy all"
+    done
+    echo ".endc"
+    echo ".end"
+} > ring_current.sp
+spice_op ring_current.sp
+ring_lines=""
+for point in $ring_points; do
+    band=${point%%:*}
+    "$VMEAS" until "ring_current_$band.txt" 12e-9 > /dev/null
+    amperes=$(ring_average "ring_current_$band.txt")
+    [ -n "$amperes" ] || { echo "error: no ring current on vctrl at band $band" >&2; exit 1; }
+    ring_lines+="${ring_lines:+$'\n'}ring_current $band ${point#*:} $amperes"
+    echo "ring current into vctrl at band $band and ${point#*:} V: $amperes A" >&2
+done
+case " $ring_points " in
+    *" 8:"*) ;;
+    *) ring_lines+=$'\n'"ring_current 8 0.3 $ring_varactor" ;;
+esac
 
 # comparator: latch input before the strobe at period ratios 0.99 and 1.01, at the smallest and largest
 # middle leads of the logic's trial presets
@@ -677,40 +890,10 @@ done
 [ -n "$cmp_ratios" ] || comparator_pairs=" $lead_small 0"
 
 # the fit; the comparator's resolution is the 1% that its sign row guarantees under mismatch
-{
-    echo "# model fit at $SIGNOFF_CORNER from the model bench"
-    [ "${FIT_STEP:-0}" = 1 ] &&
-        echo "# for the phase step at band $FIT_BAND alone: comparator not run, other bands interpolated at VDD/2"
-    echo "corner $SIGNOFF_CORNER"
-    echo "vdd $vdd"
-    echo "reference_hz 250e6"
-    echo "resistance $resistance"
-    echo "c1 $c1"
-    echo "c2 $c2"
-    echo "varactor $varactor"
-    echo "hold_resistance $hold_resistance"
-    echo "hold_error $hold_error"
-    echo "leakage $leakage"
-    echo "ring_leakage $ring_leakage"
-    echo "static_error $static_error"
-    echo "pump_up $(pump up_0_0) $(pump up_31_0)"
-    echo "pump_down $(pump down_0_0) $(pump down_31_0)"
-    echo "pump_up_gear $(pump up_0_1) $(pump up_31_1)"
-    echo "pump_down_gear $(pump down_0_1) $(pump down_31_1)"
-    echo "pump_slope $pump_slope"
-    echo "window $window"
-    echo "reset_width $reset_width"
-    echo "divider_delay $divider_delay"
-    echo "restart$restart_pairs"
-    echo "restart_preset $restart_preset"
-    echo "comparator$comparator_pairs"
-    echo "comparator_resolution 0.01"
-    echo "duty_step 0.003"
-    echo "duty_centre 64"
-    echo "duty_detector 2e-9"
-    echo "levels $levels"
-    echo "$band_lines"
-} > fit.txt
+note=""
+[ "${FIT_STEP:-0}" = 1 ] &&
+    note="for the phase step at band $FIT_BAND alone: comparator not run, other bands interpolated at VDD/2"
+fit_file "$note" > fit.txt
 
 # FIT_ONLY=1 stops here, for a bench that wants the fit alone
 if [ "${FIT_ONLY:-0}" = 1 ]; then

@@ -105,6 +105,50 @@ double Fit::comparator_offset(double lead) const
     return interpolate(comparator_leads, comparator_offsets, lead);
 }
 
+// Between the measured codes the charge is taken linearly in the code's dc current, since that sets
+// the pump's devices; beyond them the end code's charge stands. Gear takes the normal gear's charge at
+// the code, which is all that is measured.
+double Fit::zero_charge(int code) const
+{
+    if (zero_charges.empty())
+        throw std::runtime_error("fit: no zero-error charge");
+    auto current = [this](int at) { return 0.5 * (pump_dc(at, false, true) + pump_dc(at, false, false)); };
+    if (code <= zero_charges.front().code)
+        return zero_charges.front().coulombs;
+    if (code >= zero_charges.back().code)
+        return zero_charges.back().coulombs;
+    size_t upper = 1;
+    while (zero_charges[upper].code < code)
+        upper++;
+    const auto& low = zero_charges[upper - 1];
+    const auto& high = zero_charges[upper];
+    double share = (current(code) - current(low.code)) / (current(high.code) - current(low.code));
+    return low.coulombs + (high.coulombs - low.coulombs) * share;
+}
+
+// linear in the band between the measured bands, the end band's current beyond them
+double Fit::ring_current(int band) const
+{
+    if (ring_currents.empty())
+        throw std::runtime_error("fit: no ring current");
+    if (band <= ring_currents.front().band)
+        return ring_currents.front().amperes;
+    if (band >= ring_currents.back().band)
+        return ring_currents.back().amperes;
+    size_t upper = 1;
+    while (ring_currents[upper].band < band)
+        upper++;
+    const auto& low = ring_currents[upper - 1];
+    const auto& high = ring_currents[upper];
+    return low.amperes + (high.amperes - low.amperes) * (band - low.band) / (high.band - low.band);
+}
+
+void Fit::set_ring_current(double amperes)
+{
+    for (auto& point : ring_currents)
+        point.amperes = amperes;
+}
+
 void check_fit(const Fit& fit, const std::string& where)
 {
     require(fit.vdd > 0.3 && fit.vdd < 1.0, where, "vdd out of range");
@@ -114,8 +158,22 @@ void check_fit(const Fit& fit, const std::string& where)
     require(fit.hold_resistance > 0, where, "hold_resistance must be positive");
     require(std::fabs(fit.hold_error) < 0.1, where, "hold_error above 100 mV");
     require(std::fabs(fit.leakage) < 1e-6, where, "leakage above 1 uA");
-    require(std::fabs(fit.ring_leakage) < 1e-6, where, "ring_leakage above 1 uA");
-    require(std::fabs(fit.static_error) < 200e-12, where, "static_error above 200 ps");
+    require(!fit.zero_charges.empty(), where, "at least one zero_charge point is needed");
+    for (size_t k = 0; k < fit.zero_charges.size(); k++) {
+        const auto& point = fit.zero_charges[k];
+        require(point.code >= 0 && point.code <= 31, where, "zero_charge code must be 0 to 31");
+        require(k == 0 || point.code > fit.zero_charges[k - 1].code, where, "zero_charge codes must rise");
+        require(point.vctrl > 0 && point.vctrl < fit.vdd, where, "zero_charge control voltage outside the supply");
+        require(std::fabs(point.coulombs) < 10e-15, where, "zero_charge above 10 fC");
+    }
+    require(!fit.ring_currents.empty(), where, "at least one ring_current point is needed");
+    for (size_t k = 0; k < fit.ring_currents.size(); k++) {
+        const auto& point = fit.ring_currents[k];
+        require(point.band >= 0 && point.band < band_count, where, "ring_current band must be 0 to 31");
+        require(k == 0 || point.band > fit.ring_currents[k - 1].band, where, "ring_current bands must rise");
+        require(point.vctrl > 0 && point.vctrl < fit.vdd, where, "ring_current control voltage outside the supply");
+        require(std::fabs(point.amperes) < 1e-6, where, "ring_current above 1 uA");
+    }
     for (const auto* ends : {&fit.pump_up, &fit.pump_down, &fit.pump_up_gear, &fit.pump_down_gear})
         require((*ends)[0] > 0 && (*ends)[1] > 0 && (*ends)[0] < 1e-3 && (*ends)[1] < 1e-3, where,
                 "pump currents must lie between 0 and 1 mA");
@@ -181,6 +239,8 @@ Fit read_fit(const std::string& path)
     fit.restart_preset.clear();
     fit.comparator_leads.clear();
     fit.comparator_offsets.clear();
+    fit.zero_charges.clear();
+    fit.ring_currents.clear();
 
     const std::map<std::string, double*> scalars = {
         {"vdd", &fit.vdd},
@@ -192,8 +252,6 @@ Fit read_fit(const std::string& path)
         {"hold_resistance", &fit.hold_resistance},
         {"hold_error", &fit.hold_error},
         {"leakage", &fit.leakage},
-        {"ring_leakage", &fit.ring_leakage},
-        {"static_error", &fit.static_error},
         {"window", &fit.window},
         {"reset_width", &fit.reset_width},
         {"divider_delay", &fit.divider_delay},
@@ -234,6 +292,18 @@ Fit read_fit(const std::string& path)
             name = "band " + values[0];
             for (size_t k = 1; k < values.size(); k++)
                 fit.bands[band].push_back(parse_number(values[k], where));
+        } else if (key == "zero_charge" || key == "ring_current") {
+            require(values.size() == 3, where, key + " takes a code, a control voltage and a value");
+            double code = parse_number(values[0], where);
+            require(code >= 0 && code < band_count && std::to_string(static_cast<int>(code)) == values[0], where,
+                    key + " code must be 0 to 31");
+            name = key + " " + values[0];
+            double vctrl = parse_number(values[1], where);
+            double value = parse_number(values[2], where);
+            if (key == "zero_charge")
+                fit.zero_charges.push_back({static_cast<int>(code), vctrl, value});
+            else
+                fit.ring_currents.push_back({static_cast<int>(code), vctrl, value});
         } else if (key == "corner") {
             require(values.size() == 1, where, "corner takes one name");
             fit.corner = values[0];
@@ -291,6 +361,10 @@ Fit read_fit(const std::string& path)
     for (int band = 0; band < band_count; band++)
         if (!seen.count("band " + std::to_string(band)))
             missing.push_back("band " + std::to_string(band));
+    if (fit.zero_charges.empty())
+        missing.push_back("zero_charge");
+    if (fit.ring_currents.empty())
+        missing.push_back("ring_current");
     if (!missing.empty()) {
         std::string list;
         for (const auto& key : missing)
@@ -298,6 +372,10 @@ Fit read_fit(const std::string& path)
         throw std::runtime_error("fit file " + path + " lacks " + list);
     }
 
+    std::sort(fit.zero_charges.begin(), fit.zero_charges.end(),
+              [](const ZeroCharge& a, const ZeroCharge& b) { return a.code < b.code; });
+    std::sort(fit.ring_currents.begin(), fit.ring_currents.end(),
+              [](const RingCurrent& a, const RingCurrent& b) { return a.band < b.band; });
     check_fit(fit, "fit file " + path);
     return fit;
 }
@@ -313,8 +391,11 @@ void write_fit(const Fit& fit, const std::string& path)
     out << "resistance " << fit.resistance << "\nc1 " << fit.c1 << "\nc2 " << fit.c2 << "\n";
     out << "varactor " << fit.varactor << "\n";
     out << "hold_resistance " << fit.hold_resistance << "\nhold_error " << fit.hold_error << "\n";
-    out << "leakage " << fit.leakage << "\nring_leakage " << fit.ring_leakage << "\n";
-    out << "static_error " << fit.static_error << "\n";
+    out << "leakage " << fit.leakage << "\n";
+    for (const auto& point : fit.zero_charges)
+        out << "zero_charge " << point.code << " " << point.vctrl << " " << point.coulombs << "\n";
+    for (const auto& point : fit.ring_currents)
+        out << "ring_current " << point.band << " " << point.vctrl << " " << point.amperes << "\n";
     out << "pump_up " << fit.pump_up[0] << " " << fit.pump_up[1] << "\n";
     out << "pump_down " << fit.pump_down[0] << " " << fit.pump_down[1] << "\n";
     out << "pump_up_gear " << fit.pump_up_gear[0] << " " << fit.pump_up_gear[1] << "\n";
@@ -384,9 +465,10 @@ double locked_vctrl(const Fit& fit, int band, double target_hz)
 // Typical: bands from the typical bands run (control 0.2, VDD/2, 0.5 V and VDD, ideal 10 uA ring bias),
 // pump currents from the typical cp run, the ring's load on vctrl from the typical loop run, the divider's
 // restart (7 clock edges from preset 0 and 2 more for each step of a trial preset) from the typical
-// divider run, the detector's zero-error pulse from the settling run, the pump's zero-error charge (as a
-// time, divider early) from the typical pfdcp run and the comparator's bias from its nominal bench at a
-// 90 degree lead. The hold error is not measured there and is set to zero.
+// divider run, the detector's zero-error pulse from the settling run, the pump's zero-error charge and
+// the ring's dc current into vctrl from the typical model bench run that first measured them at the 3.0
+// and 6.0 GHz bands, and the comparator's bias from its nominal bench at a 90 degree lead. The hold error
+// is not measured there and is set to zero.
 Fit typical_fit()
 {
     Fit fit;
@@ -394,7 +476,8 @@ Fit typical_fit()
     fit.vdd = 0.7;
     fit.varactor = 2.031e-13;
     fit.leakage = -50e-9;
-    fit.static_error = 10.9e-12;
+    fit.zero_charges = {{4, 0.2997, 1.21129e-16}, {12, 0.2796, 8.25172e-17}};
+    fit.ring_currents = {{5, 0.2997, -7.2663e-8}, {8, 0.3, -5.8156e-8}, {20, 0.2796, -5.5334e-9}};
     fit.pump_up = {10.14e-6, 49.79e-6};
     fit.pump_down = {10.10e-6, 49.68e-6};
     fit.pump_up_gear = {40.46e-6, 197.9e-6};
@@ -443,7 +526,7 @@ Fit slow_fit()
     fit.c2 = 1.044e-12;
     fit.varactor = 4.123e-13;
     fit.leakage = -50e-9;
-    fit.static_error = 12.2e-12;
+    fit.zero_charges = {{2, 0.3325, 12.2e-12 * 12.65e-6}};
     const double bias = 0.665 / 0.7 / 1.2;
     fit.pump_up = {10.85e-6 * bias, 51.71e-6 * bias};
     fit.pump_down = {10.77e-6 * bias, 51.54e-6 * bias};

@@ -8,10 +8,24 @@ namespace vesband {
 
 constexpr int band_count = 32;
 
+// the pump's net charge into vctrl per reference cycle at zero phase error, the pfd driving it at a code
+// into a forced control voltage, less the idle pump's current
+struct ZeroCharge {
+    int code = 0;
+    double vctrl = 0.0;
+    double coulombs = 0.0;
+};
+
+// the ring's dc current into vctrl at a band and control voltage, over whole ring cycles
+struct RingCurrent {
+    int band = 0;
+    double vctrl = 0.0;
+    double amperes = 0.0;
+};
+
 // Block parameters of one corner, in volts, amperes, ohms, farads and seconds. Pump currents are
-// magnitudes; leakage is the current into vctrl with the pump idle, ring_leakage the ring's own dc
-// current into vctrl, and static_error the pump's charge at zero phase error over its current
-// (positive leaves the divider early).
+// magnitudes; leakage is the current into vctrl with the pump idle. Positive zero-error charge or ring
+// current flows into vctrl and leaves the divider early.
 struct Fit {
     std::string corner;
     double vdd = 0.7;
@@ -25,8 +39,10 @@ struct Fit {
     double hold_resistance = 120.0;
     double hold_error = 0.0;
     double leakage = 0.0;
-    double ring_leakage = 0.0;
-    double static_error = 0.0;
+
+    // static terms, measured where the loop runs them; codes and bands rise
+    std::vector<ZeroCharge> zero_charges = {{2, 0.35, 0.0}};
+    std::vector<RingCurrent> ring_currents = {{8, 0.3, 0.0}};
 
     // pump at VDD/2, codes 0 and 31, steps linear in between
     std::array<double, 2> pump_up = {10e-6, 50e-6};
@@ -72,6 +88,9 @@ struct Fit {
     double restart_latency(int ratio) const;
     double preset_cycles(int preset) const;
     double comparator_offset(double lead) const;
+    double zero_charge(int code) const;
+    double ring_current(int band) const;
+    void set_ring_current(double amperes);
     double filter_c2() const { return c2 + varactor; }
 };
 

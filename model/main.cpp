@@ -177,7 +177,8 @@ const char* grid_header = "# GHz   corner band pump   vctrl_V  lock_us  wander_p
 int run_step(const Options& options)
 {
     Fit fit = read_fit(options.fits.front());
-    fit.ring_leakage = options.value("ring-leakage", fit.ring_leakage);
+    if (options.values.count("ring-leakage"))
+        fit.set_ring_current(options.value("ring-leakage", 0.0));
     double error = options.value("error", 30e-12);
     double duration = options.value("duration", 200e-9);
     double target = options.value("frequency", 6.0e9);

@@ -163,7 +163,7 @@ void Plant::move_to(double t)
 
 void Plant::update_pump()
 {
-    double current = fit_.leakage + fit_.ring_leakage;
+    double current = fit_.leakage + fit_.ring_current(controls_.band);
     if (controls_.pfd_enable && controls_.bias_enable) {
         double up = fit_.pump_current(controls_.icp_code, controls_.gear, true);
         double down = fit_.pump_current(controls_.icp_code, controls_.gear, false);
@@ -176,7 +176,7 @@ void Plant::update_pump()
             current -= down;
 
         // the pump's charge at zero error, spread over the reference cycle
-        current += fit_.static_error * 0.5 * (up + down) * fit_.reference_hz;
+        current += fit_.zero_charge(controls_.icp_code) * fit_.reference_hz;
     }
     filter_.drive(current, controls_.hold, controls_.gear);
 }

@@ -8,9 +8,11 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <functional>
 #include <stdexcept>
 #include <string>
+#include <unistd.h>
 
 using namespace vesband;
 using namespace vesband_test;
@@ -38,7 +40,8 @@ Fit flat_fit()
 {
     Fit fit = typical_fit();
     fit.leakage = 0.0;
-    fit.static_error = 0.0;
+    fit.zero_charges = {{2, 0.35, 0.0}};
+    fit.ring_currents = {{8, 0.3, 0.0}};
     fit.hold_error = 0.0;
     fit.bands[5] = std::vector<double>(fit.levels.size(), 6e9);
     return fit;
@@ -360,7 +363,8 @@ void test_step()
 {
     Fit fit = typical_fit();
     fit.leakage = 0.0;
-    fit.static_error = 0.0;
+    fit.zero_charges = {{2, 0.35, 0.0}};
+    fit.ring_currents = {{8, 0.3, 0.0}};
     auto table = std::vector<int>(band_count, 2);
     auto setup = step_setup(fit, 6.0e9, table);
     check(setup.band == search_band(fit, 6.0e9), "step band from the search");
@@ -407,15 +411,74 @@ void test_step()
     throws([&] { step_difference(model, std::vector<double>(edges - 1, 0.0), error); }, "same length",
            "responses of unequal length");
 
-    // extra charge at zero error settles the loop with the divider early by as much
-    fit.static_error = 10e-12;
-    near(model_step(fit, setup, error, 500).back(), -10e-12, 0.5e-12, "static error, divider early");
-    fit.static_error = 0.0;
-    fit.leakage = -50e-9;
+    // Charge at zero error settles the loop with the divider early by the charge over the pump's gain,
+    // and twice the charge settles twice as far; the ring's current into vctrl acts as leakage does.
     double pump = 0.5 * (fit.pump_current(setup.pump_code, false, true) +
                          fit.pump_current(setup.pump_code, false, false));
+    fit.zero_charges = {{setup.pump_code, setup.vctrl, 10e-12 * pump}};
+    double once = model_step(fit, setup, error, 500).back();
+    near(once, -10e-12, 0.5e-12, "zero-error charge, divider early");
+    fit.zero_charges[0].coulombs *= 2;
+    double twice = model_step(fit, setup, error, 500).back();
+    near(twice, -20e-12, 0.5e-12, "twice the zero-error charge, divider early by twice as much");
+    near(twice / once, 2.0, 0.05, "settled error in proportion to the zero-error charge");
+    fit.zero_charges = {{setup.pump_code, setup.vctrl, 0.0}};
+    fit.ring_currents = {{setup.band, setup.vctrl, -50e-9}};
+    near(model_step(fit, setup, error, 500).back(), 50e-9 * 4e-9 / pump, 0.5e-12,
+         "ring current out of vctrl, divider late");
+    fit.ring_currents = {{setup.band + 1, setup.vctrl, 0.0}, {setup.band + 3, setup.vctrl, 0.0}};
+    fit.set_ring_current(-50e-9);
+    near(model_step(fit, setup, error, 500).back(), 50e-9 * 4e-9 / pump, 0.5e-12,
+         "a replaced ring current at every band");
+    fit.ring_currents = {{8, 0.3, 0.0}};
+    fit.leakage = -50e-9;
     near(model_step(fit, setup, error, 500).back(), 50e-9 * 4e-9 / pump, 0.5e-12,
          "leakage out of vctrl, divider late");
+}
+
+// The zero-error charge is taken at the pump's code, linear in its dc current between the measured
+// codes and the end code's outside them; the ring's current linear in the band, likewise.
+void test_static_terms()
+{
+    Fit fit = typical_fit();
+    fit.zero_charges = {{4, 0.30, 0.05e-15}, {14, 0.376, 0.17e-15}};
+    check_fit(fit, "static terms test");
+    near(fit.zero_charge(4), 0.05e-15, 1e-24, "zero-error charge at a measured code");
+    near(fit.zero_charge(14), 0.17e-15, 1e-24, "zero-error charge at the other code");
+    near(fit.zero_charge(9), 0.11e-15, 1e-24, "midpoint in current between two codes");
+    double share = (fit.pump_dc(6, false, true) + fit.pump_dc(6, false, false) - fit.pump_dc(4, false, true) -
+                    fit.pump_dc(4, false, false)) /
+                   (fit.pump_dc(14, false, true) + fit.pump_dc(14, false, false) - fit.pump_dc(4, false, true) -
+                    fit.pump_dc(4, false, false));
+    near(share, 0.2, 1e-12, "code 6 a fifth of the current from code 4 to 14");
+    near(fit.zero_charge(6), 0.05e-15 + 0.2 * 0.12e-15, 1e-24, "between two codes by the current");
+    near(fit.zero_charge(0), 0.05e-15, 0, "below the measured codes, the lowest");
+    near(fit.zero_charge(31), 0.17e-15, 0, "above the measured codes, the highest");
+    fit.zero_charges = {{4, 0.30, 0.17e-15}, {14, 0.376, 0.05e-15}};
+    near(fit.zero_charge(9), 0.11e-15, 1e-24, "falling charge, midpoint");
+    near(fit.zero_charge(2), 0.17e-15, 0, "falling charge, below the codes");
+    near(fit.zero_charge(20), 0.05e-15, 0, "falling charge, above the codes");
+
+    fit.ring_currents = {{5, 0.30, -60e-9}, {21, 0.376, -20e-9}};
+    near(fit.ring_current(13), -40e-9, 1e-18, "ring current midway between bands");
+    near(fit.ring_current(9), -50e-9, 1e-18, "ring current a quarter of the way");
+    near(fit.ring_current(0), -60e-9, 0, "ring current below the bands");
+    near(fit.ring_current(31), -20e-9, 0, "ring current above the bands");
+    fit.set_ring_current(0.0);
+    near(fit.ring_current(5), 0.0, 0, "replaced ring current at a band");
+    near(fit.ring_current(13), 0.0, 0, "replaced ring current between bands");
+
+    fit.zero_charges = {{14, 0.376, 0.0}, {4, 0.30, 0.0}};
+    throws([&] { check_fit(fit, "test"); }, "must rise", "falling zero_charge codes fail");
+    fit.zero_charges.clear();
+    throws([&] { check_fit(fit, "test"); }, "zero_charge point", "no zero_charge fails");
+    fit.zero_charges = {{4, 0.30, 20e-15}};
+    throws([&] { check_fit(fit, "test"); }, "above 10 fC", "a large zero_charge fails");
+    fit.zero_charges = {{4, 0.30, 0.0}};
+    fit.ring_currents.clear();
+    throws([&] { check_fit(fit, "test"); }, "ring_current point", "no ring_current fails");
+    fit.ring_currents = {{5, 0.9, 0.0}};
+    throws([&] { check_fit(fit, "test"); }, "outside the supply", "a ring_current above the supply fails");
 }
 
 // The pfd-driven slope replaces the dc current as the loop's gain, between the measured codes and
@@ -544,6 +607,17 @@ void test_pump_table()
     throws([] { pump_table_from({}, TableAim{}); }, "at least one fit", "no fit fails");
 }
 
+// a copy of the typical fit file with the lines holding a text replaced, in /tmp
+std::string fit_variant(const std::string& name, const std::string& holding, const std::string& replacement)
+{
+    std::ifstream in("tests/cases/model_fit.txt");
+    std::string path = "/tmp/model_test_" + std::to_string(getpid()) + "_" + name + ".txt";
+    std::ofstream out(path);
+    for (std::string line; std::getline(in, line);)
+        out << (line.find(holding) == std::string::npos ? line : replacement) << "\n";
+    return path;
+}
+
 void test_fit_files()
 {
     Fit fit = read_fit("tests/cases/model_fit.txt");
@@ -561,6 +635,29 @@ void test_fit_files()
     throws([] { read_fit("tests/cases/model_fit_band.txt"); }, "one frequency per level",
            "band with a missing level");
     throws([] { read_fit("tests/cases/garbled.txt"); }, "unknown key", "a waveform is not a fit");
+
+    // both static tables read in falling order, and each line garbled or missing fails
+    near(fit.zero_charge(9), 1.1e-16, 1e-25, "fit file zero-error charge between its codes");
+    near(fit.zero_charge(2), 5e-17, 0, "fit file zero-error charge below its codes");
+    near(fit.ring_current(13), -4e-8, 1e-17, "fit file ring current between its bands");
+    near(fit.ring_current(31), -2e-8, 0, "fit file ring current above its bands");
+    const struct {
+        std::string name, holding, replacement, message;
+    } variants[] = {
+        {"zero_short", "zero_charge 4", "zero_charge 4 0.3", "takes a code"},
+        {"zero_unit", "zero_charge 4", "zero_charge 4 0.3 5e-17C", "is not a number"},
+        {"zero_code", "zero_charge 4", "zero_charge 4.5 0.3 5e-17", "code must be"},
+        {"zero_twice", "zero_charge 4", "zero_charge 14 0.3 5e-17", "given twice"},
+        {"zero_missing", "zero_charge", "", "lacks zero_charge"},
+        {"ring_short", "ring_current 5", "ring_current 5 -6e-08", "takes a code"},
+        {"ring_band", "ring_current 5", "ring_current 32 0.3 -6e-08", "code must be"},
+        {"ring_missing", "ring_current", "", "lacks ring_current"},
+    };
+    for (const auto& variant : variants) {
+        std::string path = fit_variant(variant.name, variant.holding, variant.replacement);
+        throws([&] { read_fit(path); }, variant.message, "fit file, " + variant.name);
+        std::remove(path.c_str());
+    }
     near(fit.pump_current(8, false, true), 1.95e-5, 1e-15, "fit file pump gain at a measured code");
     near(fit.pump_current(4, false, false), 0.5 * (0.98e-5 + 1.9e-5), 1e-15, "fit file pump gain between codes");
     throws([] { read_pump_table("tests/cases/garbled.txt"); }, "not a 'band code' line", "garbled pump table");
@@ -579,6 +676,7 @@ int main()
     test_duty();
     test_linear();
     test_step();
+    test_static_terms();
     test_pump_gain();
     test_search_outcomes();
     test_sweep_figures();

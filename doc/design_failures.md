@@ -202,6 +202,7 @@ The integrator's share is the part that does not scale with the signal: its inpu
 | the loop bench at ss stopped with its fit's slope more than a factor of 2 from the dc current (clean-clone CI run of commit 75d77d9) | the settling run's pump code there is 0, and the model bench's code schedule compared the first code with an unset previous one, which awk takes as equal to 0, so the deck ran every cycle at code 31 and read code 31's slope and zero-error charge as code 0's; the pfdcp bench's schedule had the same test | each schedule starts a new code on its first line |
 | the model disagreed with the settling run by 25.5% of the step at tt and 43.9% at ss | the supply ramp and the bias start pull both filter nodes below their preset before the first compared edge (0.05 mV at tt, 0.72 mV at ss, about 600 ppm), so the run is a frequency step on top of the phase step; and the model's static error was fitted at code 2 and VDD/2, where the run sits at its own code and control voltage | the model starts from the filter offsets measured in the run, and the loop bench's fit measures the zero-error charge at the run's code and control voltage: 7.87, 5.13 and 3.34% |
 | the pump deck's operating point at ff and -40 C failed under every one of the oscillator decks' solver set-ups | a different deck meets a different singular pivot | the model bench's bias, pump and filter decks try ngspice's own set-up first, then the oscillator decks' |
+| in the model bench's zero deck, the first zero-error segment after the gain cycles read code 31's +40 ps charge as 2.046 fC against 1.892 fC without it, and each segment's last averaged cycle took the next segment's step (0.182 fC against 0.121 fC settled at code 4, tt) | the code and forced voltage change 2.5 ns before the first edge at the new code, inside the cycle before it | a spacer cycle at the code and voltage before each step, so no measured cycle holds a step |
 
 ## Jitter estimate
 
