@@ -511,8 +511,9 @@ Fit typical_fit()
 }
 
 // Slow: bands from the slow bands run, filter values at res_scale and cap_scale 1.2, the ring's load on
-// vctrl from the slow settling run, the detector's zero-error pulse from the same run and the pump's
-// zero-error charge from the slow pfdcp run. The slow cp run used an ideal 10 uA reference, and the bias
+// vctrl from the slow settling run, the detector's zero-error pulse from the same run, and the pump's
+// zero-error charge and the ring's dc current into vctrl from the slow model bench run that first
+// measured them at the 3.0 and 6.0 GHz bands. The slow cp run used an ideal 10 uA reference, and the bias
 // block supplies VDD over a filter-kind resistor, so its currents are scaled by 0.665 / 0.7 / 1.2. The
 // comparator's bias is the typical one, since no slow nominal comparator run exists, and the divider's
 // restart is the typical divider run's count, which the slow run repeats.
@@ -526,7 +527,8 @@ Fit slow_fit()
     fit.c2 = 1.044e-12;
     fit.varactor = 4.123e-13;
     fit.leakage = -50e-9;
-    fit.zero_charges = {{2, 0.3325, 12.2e-12 * 12.65e-6}};
+    fit.zero_charges = {{0, 0.3056, 2.37044e-16}, {8, 0.2484, 2.5073e-16}};
+    fit.ring_currents = {{1, 0.3056, -5.5527e-8}, {8, 0.3, -7.7492e-9}, {13, 0.2484, -3.1426e-9}};
     const double bias = 0.665 / 0.7 / 1.2;
     fit.pump_up = {10.85e-6 * bias, 51.71e-6 * bias};
     fit.pump_down = {10.77e-6 * bias, 51.54e-6 * bias};
