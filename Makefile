@@ -33,6 +33,7 @@ test: tools $(BUILD)/bin/model_test $(BUILD)/bin/noise_test
 	bash tests/duty_test.sh
 	bash tests/flow_test.sh
 	bash tests/preset_table_test.sh
+	bash tests/step_compare_test.sh
 
 bands pfd cp pfdcp divider bias: tools
 	CORNER=$(CORNER) FOUT=$(FOUT) X=$(X) bash benches/$@.sh
@@ -161,7 +162,10 @@ grid: tools $(BUILD)/bin/vesband_model
 # the whole transistor loop by hand, then the model's fit and step at the same corner, side by side
 step: tools $(BUILD)/bin/vesband_model
 	CORNER=$(CORNER) FOUT=$(FOUT) X=$(X) bash benches/loop_whole.sh
-	CORNER=$(CORNER) bash benches/model.sh
+	start=$(model_runs)/loop_whole/$(CORNER)/start.txt; \
+	point() { awk -v a="$$1" '$$1 == a { x = $$3 } $$1 == "start_vctrl_v" { v = $$3 } END { if (x == "" || v == "") exit 1; print x ":" v }' $$start; }; \
+	zero=$$(point pump_code) && ring=$$(point band_code) || { echo "error: no band, code or start in $$start" >&2; exit 1; }; \
+	CORNER=$(CORNER) ZERO_POINTS=$$zero RING_POINTS=$$ring bash benches/model.sh
 	bash model/step_compare.sh $(model_runs)/loop_whole/$(CORNER)/error.txt $(model_runs)/model/$(CORNER)/fit.txt $(FOUT) \
 		--start $(model_runs)/loop_whole/$(CORNER)/start.txt
 
