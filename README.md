@@ -225,6 +225,36 @@ of R and C1 (about 210 ns); at tt it falls from 89.9 ps to 12.8 ps by 580 ns. Th
 oscillator is fitted to the ring alone, does not show this growth. The previous cut locked at tt in a 760 ns
 run.
 
+### Phase step on the whole transistor loop (`make step`)
+
+`make step` ran by hand at tt and 4.75 GHz and at ss and ff at 6.0 GHz, each with `SETTLE_CYCLES=100` (400 ns
+after the step). The whole decks ran on commit 31d1cb8 and the model bench beside each on commit 15a1c09
+(`make step`'s own sequence, its static terms measured at the run's band, code and start). The start line
+was read again from the same deck by `vmeas start` at commit 638c19f, the drift that vctrl does not
+explain. Figures are the whole deck's (schematic) over its last 50 reference cycles.
+
+| figure | tt, 4.75 GHz | ss, 6.0 GHz | ff, 6.0 GHz |
+|---|---|---|---|
+| band, pump code | 9, 5 | 1, 0 | 9, 5 |
+| error at the first compared edge | 29.7 ps | 30.7 ps | 31.5 ps |
+| largest phase error | 63.6 ps | 49.1 ps | 53.5 ps |
+| frequency error | 109 ppm | 19 ppm | 380 ppm |
+| wander | 21.6 ps | 4.0 ps | 75.3 ps |
+| mean phase error (divider late) | -51.8 ps | -46.4 ps | -17.9 ps |
+| cycles per divider period other than N | 0 | 0 | 0 |
+| power | 2.98 mW | 2.04 mW | 4.67 mW |
+| start uncertainty, 20 ns before the release | 303 ppm | 174 ppm | 451 ppm |
+| model difference, start limit lifted by hand | 214% | 139% | 174% |
+| CPU, whole deck and model bench | 3280 + 633 s | 3691 + 609 s | 4219 + 663 s |
+
+Each comparison fails. The start's uncertainty is above its 40 ppm limit at every corner, so `make step`
+refuses the comparison. The ring speeds up through the window by more than vctrl explains, after vctrl
+dipped from its preset to 0.20 V as the varactors took their charge (Design failures, Whole transistor
+loop). With the limit lifted, the model stays within 3 ps of zero at tt and between -3 and -9 ps at ss from
+80 ns on, where the whole deck holds -40 to -63 ps from 120 ns on. At ss, with 19 ppm of frequency error left, that offset is
+static. At tt and ff the loop is still settling at 400 ns, and at ff it still wanders by 75 ps. None of the
+three stands for `make loop` yet (`whole_loop_corners`).
+
 ### CPU time
 
 Each bench prints `cpu_s`, its wall seconds, which equal its CPU seconds with one thread a run. The figures
@@ -479,8 +509,15 @@ least bandwidth over the three corners of nearly 9 to 3.5, so one code a band ho
 
 `make grid` runs the model bench at every corner and prints one table of frequency, corner, band, pump code,
 locked control voltage and lock time. `make step CORNER=tt FOUT=4.75e9` runs the whole transistor loop and
-the model's fit at the same corner and prints the two phase-step responses side by side; it has not been run
-through yet.
+the model's fit at the same corner and prints the two phase-step responses side by side (Results, phase step
+on the whole transistor loop).
+
+The model's two static terms are tables taken where the loop runs them. The pump's charge per cycle at zero
+phase error is measured with the pfd driving the pump at the pump code and locked control voltage of the 3.0
+and 6.0 GHz bands, and the model interpolates it in the code's dc current. The ring's dc current into vctrl
+is measured at those bands and voltages, and interpolated by band. The loop bench and `make step` add their
+own run's point by the same method. At tt the ring's current is -72.7 nA at the 6 GHz band and -5.5 nA at the
+3 GHz band, where one figure from band 8 (-58.2 nA) had stood for every band.
 
 ## Crossings
 
