@@ -318,6 +318,33 @@ taken and the test or run that covers it. A finding whose part is not built yet 
      - ``.ci/run`` on a clean clone; the README's CPU table gives each bench's ``cpu_s`` beside its
        time-out. The benches and faults took 245 CPU-minutes in the clean-clone CI run of commit
        a060a71, still over 200 (``bench_cpu``).
+   * - DR-37
+     - The model did not describe the whole transistor loop: at tt and 4.75 GHz ``make step`` differed by
+       50.5% of the step, while the settling run, whose oscillator shares the model's assumptions, agreed
+       within 7.8%.
+     - serious
+     - The model's static terms are measured where the loop runs them (DR-43), it starts from the deck's
+       measured state (DR-46), and the locked run's ten cycles give a second comparison (DR-41). Not yet
+       met.
+     - ``make step`` at tt 4.75 GHz and at ss and ff 6.0 GHz, by hand (README, phase step on the whole
+       transistor loop): every start refused (174 to 451 ppm against 40), 139 to 214% of the step with the
+       limit lifted; ``model_agreement`` and ``whole_loop_corners`` stay pending.
+   * - DR-41
+     - A ten-cycle comparison with the locked run measures its start unless the start is matched.
+     - serious
+     - The loop bench compares the model with the locked run's ten cycles from the deck's state before
+       the pfd's enable (vctrl and C1 over the last ring periods, the ring's frequency over the 20 ns
+       before it), and ``model_error_pct`` is the larger of that and the settling run's comparison, each
+       printed on its own line.
+     - ``model_agreement`` at every corner; ``model/agreement.sh`` in ``tests/step_compare_test.sh``, with
+       a failing comparison in either place. On the locked runs of the clean-clone CI run of commit
+       985e8c7 the start is refused at tt and ff and ss differs by 66.8% (pending).
+   * - DR-42
+     - The CPU budget had no room for the additions.
+     - serious
+     - The settling run draws no oscillator clock (the phase node gives frequency and phase), and the
+       benches were cut from 278 to 245 CPU-minutes with the faults.
+     - The README's CPU table from the clean-clone CI run; ``bench_cpu`` stays pending above 200.
    * - DR-38
      - No single restart timing gives 45 to 90 degrees over N = 12 to 24: a first divider edge m
        oscillator cycles after the release leads by 180 (1 - m/N) degrees, and the seven-cycle latency
@@ -348,6 +375,27 @@ taken and the test or run that covers it. A finding whose part is not built yet 
      - ``sweep_bandwidth_low``, ``sweep_bandwidth_high``, ``sweep_phase_margin`` and
        ``sweep_unlocked`` at every corner: 3.53 to 8.98 MHz, at least 58.6 degrees and no outcome
        without lock in the clean-clone CI run of commit a3f5a19 (model).
+   * - DR-43
+     - The model's static terms were measured apart from the loop: one zero-error charge, in seconds, at
+       code 2 and VDD/2, and one ring current at band 8, where the loop bench read 12.06 ps and the model
+       bench 5.47 ps at tt.
+     - serious
+     - The zero-error charge is a table by pump code and the ring's current a table by band, each measured
+       by the model bench at the 3.0 and 6.0 GHz bands' code and locked voltage, with the pfd driving the
+       pump, and by the loop bench and ``make step`` at their own run's point by the same deck. The model
+       interpolates the charge in the code's current and the ring's current by band.
+     - The model bench and loop bench at every corner; the model's static-term tests in ``make test``. At
+       tt the ring's current is -72.7 nA at the 6 GHz band and -5.5 nA at the 3 GHz band.
+   * - DR-46
+     - A start taken from the run being judged can absorb a wrong loop gain.
+     - serious
+     - The start is measured before the pfd's enable, never fitted: vctrl and C1 over the last ten ring
+       periods, the band's curve scaled to the ring's frequency over the 20 ns before it, and the
+       uncertainty, the change of frequency between the window's halves that vctrl's own change does not
+       explain. Above 40 ppm the comparison is refused.
+     - ``vmeas start`` tests in ``make test``; ``tests/step_compare_test.sh`` (a recorded settling run at
+       tt: 8.05% as fitted, 38.0% and 32.2% with the pump at twice and half its current, a 50 ppm start
+       refused).
    * - DR-47
      - The model's loop gain took the pump's dc current, not the slope of charge against phase error
        that the pfd drives.
