@@ -271,6 +271,7 @@ The integrator's share is the part that does not scale with the signal: its inpu
 | the whole deck of `make step` (commit 31d1cb8, by hand at tt 4.75 GHz, ss and ff 6.0 GHz) read its start over the 20 ns before the release with 303, 174 and 451 ppm of drift that vctrl's own change does not explain, against 40 | vctrl falls from its 0.307 V preset to 0.20 V within the first 5 ns as the varactors take their charge from it, C1 refills it through the filter's resistor over about 35 ns, and the ring keeps speeding up after vctrl is still, by about 30 ppm a nanosecond at tt. A ring alone with its starving filters in and its filtered gates at the bypassed run's values (probe, tt, band 9) lifts the foot gate by 1.3 mV as the ring starts and slows by 380 ppm over the next 180 ns as it decays, the opposite sign, so that is not the whole cause | open: the make step comparisons stay refused |
 | in those runs the whole loop at tt went from its 29.7 ps step to -63 ps at 160 ns and -39 ps at 400 ns (109 ppm, 21.6 ps of wander over the last 50 cycles), and at ff it still wandered by 75 ps (380 ppm), while the model from the same start settles near +5 ps at tt (231% of the step with the start's limit lifted, by hand) | the ring still drifts after the release, and the loop tracks that drift as a frequency ramp; not separated from a static offset | open |
 | the model against the locked run's ten cycles, from the deck's start before the pfd's enable (on the locked runs of the clean-clone CI run of commit 985e8c7, vctrl taken from the written charge and C1, by hand), read 42.6 ppm of start uncertainty at tt and 717 ppm at ff, and at ss, with 22.8 ppm, differed by 128% of the step with the loop bench's one static error and 66.8% with the static terms at the run's code and band (26.8% at tt with the start's limit lifted) | at tt vctrl falls 0.8 mV below C1 after the fixture opens, where the fixture read -26 nA and the ring's current settles near -58 nA, and at ff the ring speeds up by about 500 ppm over 10 ns from its ramp start. At ss the transistor error stays near 22 ps over the ten cycles while the model corrects to -8 ps: the filter's charge rises by about 0.02 fC a cycle where the pump's zero-error charge and slope at that code give about 0.44 fC (cause not found) | open: `model_agreement` has no figure while the start is refused, and the ss case stands as a miss |
+| the ring's dc current into vctrl in the whole deck, read as the fixture's current with vctrl held through 500 Ohm before the locked run's release (clean-clone CI run of commit 985e8c7), is -25.9, -21.7 and -84.9 nA at tt, ss and ff, where the model bench's ring deck with vctrl on an ideal source reads -72.7, -55.5 and -82.5 nA at the same 6 GHz bands (runs static-a to static-c) | not found; the fixture leaves the ring's ripple on vctrl, which the ideal source removes, and a shift of 47 nA at tt moves the static phase error by about 12 ps at the 6 GHz code | open (probe only): the model keeps the ideal-source tables |
 
 ## Doubled wire loads
 
