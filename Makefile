@@ -23,7 +23,7 @@ $(BUILD)/bin/measure_test: tests/measure_test.cpp tests/check.hpp $(measure_sour
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Itools/measure -o $@ tests/measure_test.cpp $(measure_sources)
 
-test: tools $(BUILD)/bin/model_test $(BUILD)/bin/noise_test
+test: tools $(BUILD)/bin/model_test $(BUILD)/bin/noise_test $(BUILD)/bin/vesband_model
 	$(BUILD)/bin/measure_test
 	$(BUILD)/bin/model_test
 	$(BUILD)/bin/noise_test
