@@ -60,7 +60,12 @@ in CI. Each enables the detector 1 ns before the first compared reference edge.
   edge leads that one by 20 ps and resumes, so the placement and the ten cycles are one run. It counts
   oscillator cycles per divider period, checks that the filter's charge moves with the phase error in
   every cycle with 2 ps or more (less the drift that the deck shows in the cycle before the detector is
-  enabled), and gives the power.
+  enabled), and gives the power. The model runs the same ten cycles from the state that the deck shows
+  before the detector's enable: vctrl and C1 over the last ten ring periods, and the band's curve scaled to
+  the ring's frequency over the 20 ns before the enable. That start's uncertainty, the change of frequency
+  between the window's halves that vctrl's own change does not explain, must be 40 ppm or less, or no
+  comparison is made. `model_error_pct` is the larger of the two comparisons, each printed on its own line
+  (`model_error_settle_pct` and `model_error_lock_pct`).
 
 | row | figure | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|---|
