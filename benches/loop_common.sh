@@ -7,10 +7,15 @@ RAMP=1e-9
 # The whole deck settles within 0.01% only about 60 ns after a cold power-up (the varactors take their
 # charge from the control node as the ring starts, through the filter's own pole), so the runs from the
 # supply ramp release the divider at 61 ns. The lock run starts from its operating point with the filter
-# held by a fixture (held_lock) and releases at 14 ns.
+# and the ring's gates held by fixtures (held_lock), opens them at LOCK_OPEN, and reads its divider's
+# edges from LOCK_COUNT. A ramp count must stay a whole number of reference cycles after its release.
 RELEASE=61e-9
-LOCK_RELEASE=14e-9
-LOCK_RAMP_RELEASE=20e-9
+LOCK_OPEN=3e-9
+LOCK_RELEASE=19.5e-9
+LOCK_COUNT=19.5e-9
+LOCK_RAMP_OPEN=6e-9
+LOCK_RAMP_RELEASE=6.5e-9
+LOCK_RAMP_COUNT=22.5e-9
 DUTY_CODE=64
 
 ratio=$(awk -v f="$FOUT" -v r="$FREF" 'BEGIN { n = f / r; if (n != int(n) || n < 12 || n > 24) exit 1; print n }') ||
@@ -458,30 +463,50 @@ ring_gate_ic() {
     echo "+ v(${prefix}xvco.ibias_filtered)=$ring_gate_ibias v(${prefix}xvco.pbias_filtered)=$pbias"
 }
 
+# a control block's average of the given vector over the ring's whole cycles between two times, as the
+# vector name; the run must have stopped at the later time
+cycle_average() {
+    local name=$1 vector=$2 from=$3
+    cat <<CONTROL
+meas tran ${name}_first when v(xdut.ck)=$half rise=1 td=$from
+meas tran ${name}_last when v(xdut.ck)=$half rise=last
+meas tran $name avg $vector from=\$&${name}_first to=\$&${name}_last
+CONTROL
+}
+
 # The lock run starts from the whole deck's operating point, with the bias block's comparator loop and
-# the ring's filtered starving gates preset from their own settled runs. A bench fixture holds C1 through
-# a switch and vctrl through 500 Ohm, which leaves the ring's ripple on vctrl, so the varactors' start-up
-# charge comes from the fixture. Five nanoseconds before the release the C1 hold moves up by the ring's
-# dc current through the fixture times the filter's resistor, so that vctrl stays at its preset once the
-# fixture opens, 1 ns before the release. An ideal switch on vctrl moved it by 3 mV as it opened, by the
-# ripple at that instant. The run stops after the second divider edge from the release and measures the
-# first two edges and the reference driver's delay. The reference's next edge is moved to lead the
-# third divider edge, extrapolated from the first two, by the given error, the pfd is enabled 1 ns
-# before that edge, and the run ends the given cycles after it.
+# the ring's filtered starving gates preset from their own settled runs. Bench fixtures hold C1 through a
+# switch, vctrl through 500 Ohm and the two filtered starving gates through 200 Ohm each, which leaves
+# the ring's ripple on those nodes, so that the ring's start kicks the fixtures and not the nodes.
+# Unheld, the gates took the start's kick (1.5 mV at tt, 11 mV on the head gates from the supply ramp at
+# ff) and drifted back through their 70 ns filters across the 20 ns from which the model's start is
+# read. Held through a switch, they lost their ripple and jumped by 0.7 mV once released.
+# The fixtures open at LOCK_OPEN, once the kick has passed, after C1 has moved up by the vctrl
+# fixture's current times the filter's resistor. The current is read over whole ring cycles, since
+# across a window's last partial cycle the ring's 20 uA of ripple through the fixture misread it by
+# 30 nA (tt). Once the fixture is open the ring draws about twice as much from vctrl, which falls by
+# 0.7 to 1.4 mV and settles before the model's start is read. Opened 1 ns before the release with no
+# current left in them, the fixtures let vctrl fall by 0.5 mV within that read (tt and ff).
+# The divider is released at LOCK_RELEASE. The run stops after the second divider edge from LOCK_COUNT
+# and measures those two edges and the reference driver's delay. The reference's next edge is moved to
+# lead the third divider edge, extrapolated from the first two, by the given error, the pfd is enabled
+# 1 ns before that edge, and the run ends the given cycles after it.
 # Where the deck has no operating point (ff), the same deck starts from the supply ramp with every
-# preset as its initial state and releases at LOCK_RAMP_RELEASE. The fixture's current is averaged over
-# two reference cycles, since the bias block's switched capacitors move it by 200 nA from one cycle to
-# the next (ff).
+# preset as its initial state and takes the LOCK_RAMP_ times. There the divider runs from just after
+# the fixtures open, four reference cycles before its edges are read, since its start moved the ring
+# by 560 ppm within the read, three times what vctrl's own rise explains (ff). The head gates' fixture
+# hangs from vdd, as their capacitor does, so it follows the ramp.
 held_deck() {
     local name=$1 error=$2 cycles=$3 start=$4
-    local release=$LOCK_RELEASE supply="{vdd}" uic="" filter=""
+    local release=$LOCK_RELEASE count_from=$LOCK_COUNT open_at=$LOCK_OPEN supply="{vdd}" uic="" filter=""
     if [ "$start" = ramp ]; then
-        release=$LOCK_RAMP_RELEASE supply="pwl(0 0 $RAMP {vdd})" uic=uic
+        release=$LOCK_RAMP_RELEASE count_from=$LOCK_RAMP_COUNT open_at=$LOCK_RAMP_OPEN supply="pwl(0 0 $RAMP {vdd})" uic=uic
         filter=" v(xdut.vctrl)=$vstart v(xdut.xfilter.c1_node)=$vstart"
     fi
-    local measure_at=$(add "$release" -5e-9) open_at=$(add "$release" -1e-9)
-    local hold=$(add "$release" 7.1e-9) from=$(add "$release" -4e-9)
+    local measure_from=$(add "$open_at" -1.5e-9) measure_at=$(add "$open_at" -0.1e-9)
+    local hold=$(add "$count_from" 7.1e-9) from=$(add "$count_from" -4e-9)
     local after=$(awk -v n="$cycles" 'BEGIN { printf "%.9g", n * 4e-9 + 0.5e-9 }')
+    local head_preset=$(awk -v p="$ring_gate_pbias" -v vdd="$vdd" 'BEGIN { printf "%.6e", p - vdd }')
     {
         echo "whole transistor loop at $FOUT Hz, band $band, from its $([ "$start" = op ] && echo "operating point" || echo "supply ramp")"
         common
@@ -489,13 +514,19 @@ held_deck() {
 vdd vdd 0 $supply
 $(whole_deck 2e-9 1 "$release")
 
-* filter preset fixture
+* preset fixtures
 vc1_hold c1_hold 0 $vstart
 vvctrl_hold vctrl_hold 0 $vstart
+vfoot_hold foot_hold 0 $ring_gate_ibias
+vhead_hold head_hold vdd $head_preset
 vfixture fixture_on 0 pwl(0 {vdd} $open_at {vdd} $(add "$open_at" 15e-12) 0)
 Sc1_hold xdut.xfilter.c1_node c1_hold fixture_on 0 fixture_switch
 Svctrl_hold xdut.vctrl vctrl_fixture fixture_on 0 fixture_switch
 Rvctrl_hold vctrl_fixture vctrl_hold 500
+Sfoot_hold xdut.xvco.ibias_filtered foot_fixture fixture_on 0 fixture_switch
+Rfoot_hold foot_fixture foot_hold 200
+Shead_hold xdut.xvco.pbias_filtered head_fixture fixture_on 0 fixture_switch
+Rhead_hold head_fixture head_hold 200
 .model fixture_switch sw vt={vdd/2} vh=0 ron=1 roff=1e12
 
 .ic v(xdut.xvco.ring0)=0 v(xdut.xvco.ring1)={vdd} v(xdut.xvco.ring2)=0
@@ -503,24 +534,20 @@ $(bias_ic "$start")
 $(ring_gate_ic "$start")$filter
 $(charge_probe)
 $([ "$start" = op ] && printf '%s\n%s' "* spice_op picks the operating point's solver set-up" ".option noopiter gminsteps=20")
-.save v(ref_source) v(ref) v(xdut.div) v(xdut.ck) v(charge) i(vdd) v(xdut.xfilter.c1_node) v(xdut.vctrl) i(vvctrl_hold)
+.save v(ref_source) v(ref) v(xdut.div) v(xdut.ck) v(charge) i(vdd) v(xdut.xfilter.c1_node) v(xdut.vctrl)
+.save i(vvctrl_hold)
 .control
 stop when time > $measure_at
 tran $step $(add "$hold" "$(add "$after" 8e-9)") 0 $step $uic
 delete all
-meas tran fixture avg i(vvctrl_hold) from=$(add "$measure_at" -8e-9) to=$measure_at
+$(cycle_average fixture 'i(vvctrl_hold)' "$measure_from")
 let c1_hold = $vstart - (@r.xdut.xfilter.rzero[resistance] + 500) * fixture
 alter @vc1_hold[dc] = \$&c1_hold
 echo fixture \$&fixture \$&c1_hold
-stop when time > $open_at
-resume
-delete all
-meas tran fixture_left avg i(vvctrl_hold) from=$(add "$open_at" -1e-9) to=$open_at
-echo fixture_left \$&fixture_left
 stop when time > $hold
 resume
 delete all
-$(placed_resume "$from" "$release" "$error" "$after")
+$(placed_resume "$from" "$count_from" "$error" "$after")
 $(lock_write "$name")
 DECK
     } > "$name.sp"

@@ -267,6 +267,13 @@ The integrator's share is the part that does not scale with the signal: its inpu
 | the first corrected preset gave ngspice an empty deck | a `local step` shadowed the global transient step through bash's dynamic scope | the variable renamed |
 | at ff the ring slowed by 0.04% in one step at about 268 ns while the filter, the charge and the supply current stayed smooth | not found | open |
 | with the starving filters merged, the locked run at ff, which starts from the supply ramp for want of an operating point, found no second divider edge before its stop, and CI's deck was reverted (commits 7fe1681 and b5db9f5) | the filtered gates started from zero and charge through 49 and 60 ns filters; given their settled values as `.ic`, the head gates' node, whose capacitor hangs from vdd, rose with the supply to about 1.0 V and starved the ring | the supply-ramp deck starts the foot gates at their settled value and the head gates at it less vdd; the ring then runs at 5.903 GHz from 30 to 40 ns and 5.909 GHz from 50 to 60 ns at ff (the preset run's deck by hand, schematic) |
+| the locked run's start, read over the 20 ns before the pfd's enable, moved 42.6, 22.8 and 717 ppm more than vctrl explains at tt, ss and ff (the clean-clone CI run's locked decks, vctrl from the charge and C1) | at ff the supply ramp lifted the head gates' filtered node 11 mV above its preset (292.4 against 281.4 mV) and the foot gates' 2 mV below it, and both relaxed through their 70 ns filters, so the ring sped up by 1500 ppm over 25 ns with vctrl held. At tt the fixture's current, read over 8 ns that end in a partial ring cycle, gave -26 nA where whole cycles give -58 nA, so the C1 hold was 0.33 mV low and vctrl fell by 0.6 mV within 8 ns of the fixture's opening (copies of the CI decks with those nodes written, run lockstart-b) | the gates are held through 200 Ohm with the filter, and the fixture's current is read over whole ring cycles |
+| the filtered gates held through ideal switches and moved to the level at which their fixtures carry no current: a read from 1 to 2.4 ns moved the foot gate by 5.7 mV, and once released both gates jumped by 0.3 to 0.7 mV (tt, runs lockstart-d and lockstart-e) | the fixtures carry the gates' 100 uA of ring ripple, whose average over whole cycles still moves by hundreds of nA with the window's end, and without their ripple the gates sit at another level | dropped. The gates are held through 200 Ohm, which leaves their ripple, at the ring's own preset |
+| hold raised over the start to bypass the starving filters: with hold high the operating point stopped with "timestep too small" at `xbias.mid` (tt), and from the supply ramp the gates left the bypass 15 mV off and the ring sped up by 1500 ppm across the read (ff, runs lockstart-f and lockstart-g) | with the bypass closed the ring's ripple currents reach the mirror diodes and pull them off their level (pbias at 299.6 mV against 284.3 mV once open) | dropped |
+| with every fixture carrying almost no current when opened 1 ns before the release, vctrl still fell by 0.5 mV within the read, 31.9 ppm at tt and 79 ppm at ff (runs lockstart-h and lockstart-i) | once free the ring draws about twice as much from vctrl as when held through 500 Ohm (30 to 45 nA held against about 85 nA free at tt, 60 to 77 against about 110 nA at ff), with the same ripple on vctrl; not traced further | the fixtures open at 3 ns (6 ns from the ramp) and vctrl settles before the read |
+| the vctrl fixture alone opened early, with C1 and the gates held to 1 ns before the release: vctrl fell another 0.35 mV once they opened, 29.5 ppm at tt and 44.4 ppm at ff (runs lockstart-j and lockstart-k) | as above, C1's and the gates' release also raised the ring's draw on vctrl | every fixture opens at the same time |
+| every fixture opened early, with the divider released where its edges are read, gave 58 ppm at ff against 9.3 ppm at tt (runs lockstart-n and lockstart-m) | at ff the divider's start raised vctrl by 0.4 mV and moved the ring by 560 ppm over 10 ns, three times what vctrl's rise explains | from the ramp the divider runs from 6.5 ns, four reference cycles before its edges are read: 12.2 ppm (run lockstart-q) |
+| the divider released early from the operating point as well read 40.2 ppm at tt (run lockstart-p) | with the divider running, vctrl settled more slowly after the fixtures opened and fell by 0.44 mV within the read | from the operating point the divider is released at its count |
 
 ## Doubled wire loads
 
