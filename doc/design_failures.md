@@ -274,6 +274,7 @@ The integrator's share is the part that does not scale with the signal: its inpu
 | the vctrl fixture alone opened early, with C1 and the gates held to 1 ns before the release: vctrl fell another 0.35 mV once they opened, 29.5 ppm at tt and 44.4 ppm at ff (runs lockstart-j and lockstart-k) | as above, C1's and the gates' release also raised the ring's draw on vctrl | every fixture opens at the same time |
 | every fixture opened early, with the divider released where its edges are read, gave 58 ppm at ff against 9.3 ppm at tt (runs lockstart-n and lockstart-m) | at ff the divider's start raised vctrl by 0.4 mV and moved the ring by 560 ppm over 10 ns, three times what vctrl's rise explains | from the ramp the divider runs from 6.5 ns, four reference cycles before its edges are read: 12.2 ppm (run lockstart-q) |
 | the divider released early from the operating point as well read 40.2 ppm at tt (run lockstart-p) | with the divider running, vctrl settled more slowly after the fixtures opened and fell by 0.44 mV within the read | from the operating point the divider is released at its count |
+| the locked run with these fixtures read 3.0413, 2.0425 and 4.6695 mW at tt, ss and ff against 3.0372, 2.0401 and 4.6585 mW in the clean-clone CI run, 0.12 to 0.24% more (runs lockstart-r, by hand with CI's band, pump code and control voltage) | not traced. At ff the CI deck's head gates sat about 8 mV above their preset through its power window, which starves the ring. At tt the supply current before the release was the same within 1.3 uA with the gates held or free (runs lockstart-h and lockstart-b), but fell by about 18 uA at the divider's release in the CI deck and by about 10 uA in this one | open |
 
 ## Doubled wire loads
 
