@@ -50,12 +50,15 @@ in CI. Each enables the detector 1 ns before the first compared reference edge.
   first 200 ns is the model's agreement.
 - The locked run is ten reference cycles of the whole transistor deck, started 20 ps from lock. It starts
   from the deck's operating point, with the bias block's comparator loop and the ring's filtered starving gates preset
-  from two short runs of their own and the filter held at its preset by a bench fixture (a switch on C1,
-  a switch and 500 Ohm on the control node) that opens 1 ns before the divider's release at 14 ns. The ring's
-  current through the fixture is averaged over two reference cycles, and the C1 hold then moves by that current
-  times the filter's resistor. At ff the whole deck has no operating point, and the same deck starts there from
-  a ramp of the supply with every preset as its initial state (the nodes whose capacitors hang from vdd at
-  their settled value less the supply, and the pump bias's slow gate as well) and releases at 20 ns. The
+  from two short runs of their own, and the filter and the ring's two filtered gates held at their presets by
+  bench fixtures (a switch on C1, 500 Ohm on the control node and 200 Ohm on each gate, which leave the ring's
+  ripple on those nodes) that open at 3 ns, once the ring's start has kicked them. The ring's current through
+  the control node's fixture is averaged over whole ring cycles, and the C1 hold then moves by that current
+  times the filter's resistor. The divider is released at 19.5 ns. At ff the whole deck has no operating
+  point, and the same deck starts there from a ramp of the supply with every preset as its initial state (the
+  nodes whose capacitors hang from vdd at their settled value less the supply, and the pump bias's slow gate
+  as well), opens its fixtures at 6 ns and releases the divider at 6.5 ns, four reference cycles before its
+  edges are read at 22.5 ns, since the divider's start moves the ring there. The
   deck stops after the divider's first two edges, extrapolates the third, moves the reference so that its next
   edge leads that one by 20 ps and resumes, so the placement and the ten cycles are one run. It counts
   oscillator cycles per divider period, checks that the filter's charge moves with the phase error in

@@ -270,8 +270,16 @@ The integrator's share is the part that does not scale with the signal: its inpu
 | with the starving filters merged, the locked run at ff, which starts from the supply ramp for want of an operating point, found no second divider edge before its stop, and CI's deck was reverted (commits 7fe1681 and b5db9f5) | the filtered gates started from zero and charge through 49 and 60 ns filters; given their settled values as `.ic`, the head gates' node, whose capacitor hangs from vdd, rose with the supply to about 1.0 V and starved the ring | the supply-ramp deck starts the foot gates at their settled value and the head gates at it less vdd; the ring then runs at 5.903 GHz from 30 to 40 ns and 5.909 GHz from 50 to 60 ns at ff (the preset run's deck by hand, schematic) |
 | the whole deck of `make step` (commit 31d1cb8, by hand at tt 4.75 GHz, ss and ff 6.0 GHz) read its start over the 20 ns before the release with 303, 174 and 451 ppm of drift that vctrl's own change does not explain, against 40 | vctrl falls from its 0.307 V preset to 0.20 V within the first 5 ns as the varactors take their charge from it, C1 refills it through the filter's resistor over about 35 ns, and the ring keeps speeding up after vctrl is still, by about 30 ppm a nanosecond at tt. A ring alone with its starving filters in and its filtered gates at the bypassed run's values (probe, tt, band 9) lifts the foot gate by 1.3 mV as the ring starts and slows by 380 ppm over the next 180 ns as it decays, the opposite sign, so that is not the whole cause | open: the make step comparisons stay refused |
 | in those runs the whole loop at tt went from its 29.7 ps step to -63 ps at 160 ns and -39 ps at 400 ns (109 ppm, 21.6 ps of wander over the last 50 cycles), and at ff it still wandered by 75 ps (380 ppm), while the model from the same start settles near +5 ps at tt (231% of the step with the start's limit lifted, by hand) | the ring still drifts after the release, and the loop tracks that drift as a frequency ramp; not separated from a static offset | open |
-| the model against the locked run's ten cycles, from the deck's start before the pfd's enable (on the locked runs of the clean-clone CI run of commit 985e8c7, vctrl taken from the written charge and C1, by hand), read 42.6 ppm of start uncertainty at tt and 717 ppm at ff, and at ss, with 22.8 ppm, differed by 128% of the step with the loop bench's one static error and 66.8% with the static terms at the run's code and band (26.8% at tt with the start's limit lifted) | at tt vctrl falls 0.8 mV below C1 after the fixture opens, where the fixture read -26 nA and the ring's current settles near -58 nA, and at ff the ring speeds up by about 500 ppm over 10 ns from its ramp start. At ss the transistor error stays near 22 ps over the ten cycles while the model corrects to -8 ps: the filter's charge rises by about 0.02 fC a cycle where the pump's zero-error charge and slope at that code give about 0.44 fC (cause not found) | open: `model_agreement` has no figure while the start is refused, and the ss case stands as a miss |
+| the model against the locked run's ten cycles, from the deck's start before the pfd's enable (on the locked runs of the clean-clone CI run of commit 985e8c7, vctrl taken from the written charge and C1, by hand), read 42.6 ppm of start uncertainty at tt and 717 ppm at ff, and at ss, with 22.8 ppm, differed by 128% of the step with the loop bench's one static error and 66.8% with the static terms at the run's code and band (26.8% at tt with the start's limit lifted) | at tt vctrl falls 0.8 mV below C1 after the fixture opens, where the fixture read -26 nA and the ring's current settles near -58 nA, and at ff the ring speeds up by about 500 ppm over 10 ns from its ramp start. At ss the transistor error stays near 22 ps over the ten cycles while the model corrects to -8 ps: the filter's charge rises by about 0.02 fC a cycle where the pump's zero-error charge and slope at that code give about 0.44 fC (cause not found) | the start: the locked run's fixtures now hold the ring's filtered gates as well and open at 3 ns (rows below); the ss difference is open |
 | the ring's dc current into vctrl in the whole deck, read as the fixture's current with vctrl held through 500 Ohm before the locked run's release (clean-clone CI run of commit 985e8c7), is -25.9, -21.7 and -84.9 nA at tt, ss and ff, where the model bench's ring deck with vctrl on an ideal source reads -72.7, -55.5 and -82.5 nA at the same 6 GHz bands (runs static-a to static-c) | not found; the fixture leaves the ring's ripple on vctrl, which the ideal source removes, and a shift of 47 nA at tt moves the static phase error by about 12 ps at the 6 GHz code | open (probe only): the model keeps the ideal-source tables |
+| the locked run's start, read over the 20 ns before the pfd's enable, moved 42.6, 22.8 and 717 ppm more than vctrl explains at tt, ss and ff (the clean-clone CI run's locked decks, vctrl from the charge and C1) | at ff the supply ramp lifted the head gates' filtered node 11 mV above its preset (292.4 against 281.4 mV) and the foot gates' 2 mV below it, and both relaxed through their 70 ns filters, so the ring sped up by 1500 ppm over 25 ns with vctrl held. At tt the fixture's current, read over 8 ns that end in a partial ring cycle, gave -26 nA where whole cycles give -58 nA, so the C1 hold was 0.33 mV low and vctrl fell by 0.6 mV within 8 ns of the fixture's opening (copies of the CI decks with those nodes written, run lockstart-b) | the gates are held through 200 Ohm with the filter, and the fixture's current is read over whole ring cycles |
+| the filtered gates held through ideal switches and moved to the level at which their fixtures carry no current: a read from 1 to 2.4 ns moved the foot gate by 5.7 mV, and once released both gates jumped by 0.3 to 0.7 mV (tt, runs lockstart-d and lockstart-e) | the fixtures carry the gates' 100 uA of ring ripple, whose average over whole cycles still moves by hundreds of nA with the window's end, and without their ripple the gates sit at another level | dropped. The gates are held through 200 Ohm, which leaves their ripple, at the ring's own preset |
+| hold raised over the start to bypass the starving filters: with hold high the operating point stopped with "timestep too small" at `xbias.mid` (tt), and from the supply ramp the gates left the bypass 15 mV off and the ring sped up by 1500 ppm across the read (ff, runs lockstart-f and lockstart-g) | with the bypass closed the ring's ripple currents reach the mirror diodes and pull them off their level (pbias at 299.6 mV against 284.3 mV once open) | dropped |
+| with every fixture carrying almost no current when opened 1 ns before the release, vctrl still fell by 0.5 mV within the read, 31.9 ppm at tt and 79 ppm at ff (runs lockstart-h and lockstart-i) | once free the ring draws about twice as much from vctrl as when held through 500 Ohm (30 to 45 nA held against about 85 nA free at tt, 60 to 77 against about 110 nA at ff), with the same ripple on vctrl; not traced further | the fixtures open at 3 ns (6 ns from the ramp) and vctrl settles before the read |
+| the vctrl fixture alone opened early, with C1 and the gates held to 1 ns before the release: vctrl fell another 0.35 mV once they opened, 29.5 ppm at tt and 44.4 ppm at ff (runs lockstart-j and lockstart-k) | as above, C1's and the gates' release also raised the ring's draw on vctrl | every fixture opens at the same time |
+| every fixture opened early, with the divider released where its edges are read, gave 58 ppm at ff against 9.3 ppm at tt (runs lockstart-n and lockstart-m) | at ff the divider's start raised vctrl by 0.4 mV and moved the ring by 560 ppm over 10 ns, three times what vctrl's rise explains | from the ramp the divider runs from 6.5 ns, four reference cycles before its edges are read: 12.2 ppm (run lockstart-q) |
+| the divider released early from the operating point as well read 40.2 ppm at tt (run lockstart-p) | with the divider running, vctrl settled more slowly after the fixtures opened and fell by 0.44 mV within the read | from the operating point the divider is released at its count |
+| the locked run with these fixtures read 3.0413, 2.0425 and 4.6695 mW at tt, ss and ff against 3.0372, 2.0401 and 4.6585 mW in the clean-clone CI run, 0.12 to 0.24% more (runs lockstart-r, by hand with CI's band, pump code and control voltage) | not traced. At ff the CI deck's head gates sat about 8 mV above their preset through its power window, which starves the ring. At tt the supply current before the release was the same within 1.3 uA with the gates held or free (runs lockstart-h and lockstart-b), but fell by about 18 uA at the divider's release in the CI deck and by about 10 uA in this one | open |
 
 ## Doubled wire loads
 
