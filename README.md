@@ -34,7 +34,14 @@ run time: the band overlap (64.9, 61.7 and 68.9% against 64.8, 61.8 and 68.9), t
 pump slopes and static phase error in their fifth digit, the sweep's greatest bandwidth at ff (8.9821 against
 8.9822 MHz) and the locked power at tt (3.0372 against 3.0371 mW). The clean-clone CI run of commit a7a514e,
 which added the row settled_phase_error, ended SIGNOFF PASS with 65 of 65 items and every figure equal to
-those of commit a060a71.
+those of commit a060a71. The clean-clone CI run of commit 532f9f9, whose model takes its static terms by code
+and band and whose `model_agreement` is the larger of two comparisons, ended SIGNOFF OPEN with 64 of 65 items
+met and both faults caught. `model_agreement` read 34.07, 72.53 and 113.33% and stays pending. Against commit
+a7a514e the bandwidths moved in their fourth digit (4.1597 MHz at ss for the low row; 7.0948, 6.7095 and
+7.3483 MHz for the high), the control window's top at tt rose from 0.3761 to 0.3801 V (3.75 GHz now locks
+band 15), the lock time at ss fell from 1.284 to 1.248 us, and the locked power at tt rose from 3.0372 to
+3.0413 mW with the locked run's new fixtures. The table below keeps the figures of commit a060a71 except
+those rows.
 
 The `loop` bench runs the two runs that the specification allows in place of the whole transistor loop
 in CI. Each enables the detector 1 ns before the first compared reference edge.
@@ -77,8 +84,8 @@ in CI. Each enables the detector 1 ns before the first compared reference edge.
 | lock_frequency | as lock_typical_frequency | at most 100 ppm | 0.82 | 17.2 | 11.06 | schematic, settling run |
 | lock_wander | as lock_typical_wander | at most 10 ps | 0.41 | 3.37 | 2.14 | schematic, settling run |
 | settled_phase_error (the project's) | mean reference-to-divider phase error, either sign, last 50 cycles | at most 30 ps | 9.53 | 24.9 | 4.81 | schematic, settling run |
-| model_agreement | largest model-to-transistor difference over 200 ns, share of the 30 ps step | at most 20% | 8.05 | 8.49 | 5.93 | model and schematic, settling run |
-| power | every analog block, locked at 6 GHz | at most 16 mW | 3.04 mW | (2.04) | (4.66) | schematic, locked run |
+| model_agreement | larger of the settling run's difference over 200 ns and the locked run's over ten cycles, share of the step | at most 20% | 34.07 | 72.53 | 113.33 | model and schematic, settling run (8.05, 8.49, 5.93) and locked run, commit 532f9f9; not met |
+| power | every analog block, locked at 6 GHz | at most 16 mW | 3.04 mW | (2.04) | (4.67) | schematic, locked run |
 | loop_count | oscillator cycles per divider period other than 24 | 0 | 0 | 0 | 0 | schematic, locked run |
 | loop_correction_sign | cycles whose charge moved against the error | 0 | 0 | 0 | 0 | schematic, locked run |
 | loop_correction_cycles | cycles judged | at least 5 | 10 | 10 | 10 | schematic, locked run |
@@ -89,8 +96,8 @@ in CI. Each enables the detector 1 ns before the first compared reference edge.
 | band_code31_half_supply | code 31 at VDD/2 | at most 2.97 GHz | 2.248 | 1.765 | 2.716 | schematic, `bands` |
 | band_order | codes out of order | 0 | 0 | 0 | 0 | schematic, `bands` |
 | control_window_low | lowest locked control voltage over the grid | at least 0.20 V | 0.282 | 0.267 | 0.305 | model |
-| control_window_high | highest locked control voltage over the grid | at most 0.50 V | 0.376 | 0.361 | 0.407 | model |
-| lock_time | reset release to lock, worst grid frequency | at most 1.5 us | 1.12 | 1.28 | 1.12 | model |
+| control_window_high | highest locked control voltage over the grid | at most 0.50 V | 0.380 | 0.361 | 0.407 | model |
+| lock_time | reset release to lock, worst grid frequency | at most 1.5 us | 1.12 | 1.25 | 1.12 | model |
 | bandwidth_low | least closed-loop bandwidth at 3 and 6 GHz | at least 3.5 MHz | 4.07 | 4.16 | 7.34 | model |
 | bandwidth_high | greatest closed-loop bandwidth at 3 and 6 GHz | at most 9 MHz | 7.09 | 6.71 | 7.35 | model |
 | phase_margin | least phase margin, with the sampling delay | at least 55 deg | 67.1 | 69.1 | 63.8 | model |
@@ -266,33 +273,34 @@ three stands for `make loop` yet (`whole_loop_corners`).
 ### CPU time
 
 Each bench prints `cpu_s`, its wall seconds, which equal its CPU seconds with one thread a run. The figures
-below are those of the clean-clone CI run of commit a060a71, with eight benches at a time on eight cores.
-Its spec step took 2206 s and its faults 238 s, and CI took 2493 s in all. The next column gives the run of
-commit 89c852d, before the cuts, on the same machine. The `duty` and `comparator` benches, unchanged between
-the two, took 587 and 785 s at tt against 631 and 845 s there, so the machine ran about 7% faster this time.
+below are those of the clean-clone CI run of commit 532f9f9, with eight benches at a time on eight cores. Its
+spec step took 2556 s and its faults 268 s, and CI took 2881 s in all. The next column gives the run of commit
+a060a71. The `duty`, `comparator` and `search_trial` benches, unchanged between the two, took 658, 924 and 879 s
+at tt against 587, 785 and 701 s there, so the machine ran 12 to 25% slower this time. The `model` bench now
+measures its static terms at the 3.0 and 6.0 GHz bands (about 60 to 100 s a corner), and the locked run holds
+its fixtures to 19.5 ns.
 
-| bench | tt | ss | ff | commit 89c852d, tt, ss, ff | time-out |
+| bench | tt | ss | ff | commit a060a71, tt, ss, ff | time-out |
 |---|---|---|---|---|---|
-| `loop` (with the model's fit for the step) | 992 | 909 | 1103 | 987, 908, 1807 | 160 min |
-| `search_trial` (trials at N = 12 and 24) | 701 | 621 | 1000 | 710, 622, 1333 | 140 min |
-| `comparator` (at ss with the cold set) | 785 | 1546 | 934 | 845, 1573, 979 | 145 min |
-| `duty` | 587 | 586 | 710 | 631, 613, 726 | 65 min |
-| `model` (with the jitter estimate and the target sweep) | 519 | 492 | 532 | 559, 539, 599 | 45 min |
-| `pfdcp` (with the spur runs) | 229 | 213 | 204 | 242, 252, 240 | 35 min |
-| `divider` (with the preset checks) | 301 | 239 | 364 | 350, 262, 410 | 45 min |
-| `bands` | 147 | 136 | 162 | 245, 223, 257 | 30 min |
-| `pfd` | 36 | 39 | 39 | 60, 63, 61 | 10 min |
-| `cp` | 13 | 15 | 13 | 12, 12, 14 | 20 min |
-| `logic` | 14 | | | 14 | 10 min |
-| `flow` | 298 | | | 274 | 30 min |
-| faults `route_cut_short` and `search_sense` | 238 in all | | | 259 | |
+| `loop` (with the model's fit for the step) | 1208 | 1158 | 1324 | 992, 909, 1103 | 160 min |
+| `search_trial` (trials at N = 12 and 24) | 879 | 736 | 1152 | 701, 621, 1000 | 140 min |
+| `comparator` (at ss with the cold set) | 924 | 1781 | 1086 | 785, 1546, 934 | 145 min |
+| `duty` | 658 | 657 | 811 | 587, 586, 710 | 65 min |
+| `model` (with the jitter estimate and the target sweep) | 640 | 613 | 672 | 519, 492, 532 | 45 min |
+| `pfdcp` (with the spur runs) | 229 | 249 | 248 | 229, 213, 204 | 35 min |
+| `divider` (with the preset checks) | 365 | 265 | 365 | 301, 239, 364 | 45 min |
+| `bands` | 165 | 147 | 179 | 147, 136, 162 | 30 min |
+| `pfd` | 42 | 46 | 46 | 36, 39, 39 | 10 min |
+| `cp` | 12 | 15 | 11 | 13, 15, 13 | 20 min |
+| `logic` | 17 | | | 14 | 10 min |
+| `flow` | 311 | | | 298 | 30 min |
+| faults `route_cut_short` and `search_sense` | 268 in all | | | 238 | |
 
 Every time-out is at least five times the bench's slowest corner in the runs that set it, because a shared
-machine can slow the decks three to four times (design review, DR-36). The benches add up to 14479
-CPU-seconds and, with the two faults, to 14717, about 245 CPU-minutes, against the 200 that lets CI finish on
-two cores and the 170 aimed at for the benches alone (`bench_cpu`). The clean-clone CI run of commit a7a514e,
-whose benches differ only by one printed figure, took 14939 CPU-seconds for the benches and 249 for the
-faults (253 CPU-minutes), and 2529 s in all, the same benches 3% slower on the machine of the day.
+machine can slow the decks three to four times (design review, DR-36). The benches add up to 17011
+CPU-seconds and, with the two faults, to 17279, about 288 CPU-minutes, against the 200 that lets CI finish on
+two cores and the 170 aimed at for the benches alone (`bench_cpu`). The same benches took 14479 CPU-seconds in
+the run of commit a060a71 on a faster day.
 
 At ff and -40 C neither the search trial's deck nor the whole loop deck has an operating point (every
 solver set-up stops at the bias block's `mid` node). The locked run there starts its own deck from the supply
