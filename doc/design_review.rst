@@ -337,8 +337,8 @@ taken and the test or run that covers it. A finding whose part is not built yet 
        before it), and ``model_error_pct`` is the larger of that and the settling run's comparison, each
        printed on its own line.
      - ``model_agreement`` at every corner; ``model/agreement.sh`` in ``tests/step_compare_test.sh``, with
-       a failing comparison in either place. On the locked runs of the clean-clone CI run of commit
-       985e8c7 the start is refused at tt and ff and ss differs by 66.8% (pending).
+       a failing comparison in either place. In the clean-clone CI run of commit 532f9f9 the start reads
+       7.1 to 12.6 ppm and the locked run differs by 34.07, 72.53 and 113.33% (pending).
    * - DR-42
      - The CPU budget had no room for the additions.
      - serious

@@ -280,6 +280,7 @@ The integrator's share is the part that does not scale with the signal: its inpu
 | every fixture opened early, with the divider released where its edges are read, gave 58 ppm at ff against 9.3 ppm at tt (runs lockstart-n and lockstart-m) | at ff the divider's start raised vctrl by 0.4 mV and moved the ring by 560 ppm over 10 ns, three times what vctrl's rise explains | from the ramp the divider runs from 6.5 ns, four reference cycles before its edges are read: 12.2 ppm (run lockstart-q) |
 | the divider released early from the operating point as well read 40.2 ppm at tt (run lockstart-p) | with the divider running, vctrl settled more slowly after the fixtures opened and fell by 0.44 mV within the read | from the operating point the divider is released at its count |
 | the locked run with these fixtures read 3.0413, 2.0425 and 4.6695 mW at tt, ss and ff against 3.0372, 2.0401 and 4.6585 mW in the clean-clone CI run, 0.12 to 0.24% more (runs lockstart-r, by hand with CI's band, pump code and control voltage) | not traced. At ff the CI deck's head gates sat about 8 mV above their preset through its power window, which starves the ring. At tt the supply current before the release was the same within 1.3 uA with the gates held or free (runs lockstart-h and lockstart-b), but fell by about 18 uA at the divider's release in the CI deck and by about 10 uA in this one | open |
+| with a steady start the model still differs from the locked run's ten cycles by 34.07, 72.53 and 113.33% of the step at tt, ss and ff (clean-clone CI run of commit 532f9f9) | the locked run starts where the ring deck's curve puts the target, and the whole deck runs 1900 ppm slow of it at tt, so its error grows from 20 to 41 ps over the ten cycles while the model's, started at the measured frequency, grows to 47 ps; at ss and ff the model corrects far more than the deck | open: a preset from the whole deck's own frequency, as `make loop` takes, would cost another whole-deck run |
 
 ## Doubled wire loads
 
