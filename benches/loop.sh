@@ -103,9 +103,7 @@ window_from=$(awk -v s="$stop" -v n="$CYCLES" 'BEGIN { printf "%.9g", s - n * 4e
 awk '$1 == "frequency_error_ppm" { v = $3; print "frequency_offset_ppm = " v; if (v < 0) v = -v; print "frequency_error_ppm = " v }
      $1 == "phase_wander_ps" { print }
      $1 == "phase_mean_ps" { print; v = $3; if (v < 0) v = -v; print "phase_mean_abs_ps = " v }' settle_phase.txt
-paste <("$VMEAS" edges settle.txt 'v(ref)' --from "$(add "$first_ref" -1e-10)") \
-      <("$VMEAS" edges settle.txt 'v(div)' --from "$(add "$first_ref" -2e-9)") |
-    awk 'NF == 2 { printf "%.4f %.3f\n", $1 * 1e9, ($2 - $1) * 1e12 }' > settle_error.txt
+edge_errors settle.txt 'v(div)' > settle_error.txt
 awk 'NR == 1 { printf "settle_initial_error_ps = %.2f\n", $2 }' settle_error.txt
 vend=$("$VMEAS" average settle.txt 'v(vctrl)' --from "$window_from" --to "$(add "$stop" -1e-9)" | awk '{ print $3 }')
 echo "vctrl_locked_v = $vend"
@@ -151,18 +149,14 @@ echo "filter fixture: C1 held at $c1_preset V for $fixture_current A through the
     awk '$1 == "count_errors" { print }'
 "$VMEAS" correction lock.txt 'v(ref)' 'v(xdut.div)' 'v(charge)' --gain-sign "$gain_sign" --min-error 2e-12 \
     --from "$(add "$first_ref" -1e-10)"
-paste <("$VMEAS" edges lock.txt 'v(ref)' --from "$(add "$first_ref" -1e-10)") \
-      <("$VMEAS" edges lock.txt 'v(xdut.div)' --from "$(add "$first_ref" -2e-9)") |
-    awk 'NR == 1 && NF == 2 { printf "lock_initial_error_ps = %.2f\n", ($2 - $1) * 1e12 }'
+edge_errors lock.txt 'v(xdut.div)' > lock_error.txt
+awk 'NR == 1 { printf "lock_initial_error_ps = %.2f\n", $2 }' lock_error.txt
 power=$("$VMEAS" power lock.txt 'i(vdd)' --vdd "$vdd" --from "$first_ref" --to "$(add "$stop" -0.5e-9)" | awk '{ print $3 }')
 awk -v p="$power" 'BEGIN { printf "power_mw = %.4f\n", p * 1e3 }'
 
 # the model against the same ten cycles, from the state the deck shows before the pfd's enable, 1 ns
 # before the first compared edge: the ring's frequency over the 20 ns before it, at the band's gain
 # from the curve
-paste <("$VMEAS" edges lock.txt 'v(ref)' --from "$(add "$first_ref" -1e-10)") \
-      <("$VMEAS" edges lock.txt 'v(xdut.div)' --from "$(add "$first_ref" -2e-9)") |
-    awk 'NF == 2 { printf "%.4f %.3f\n", $1 * 1e9, ($2 - $1) * 1e12 }' > lock_error.txt
 band_gain=$(awk -v b="$band" -v v="$vstart" 'NR > 5 && $1 == b { x[n] = $2; y[n] = $3; n++ }
     END { for (i = 0; i < n - 1; i++) if (v >= x[i] && v < x[i + 1]) { printf "%.6g", (y[i + 1] - y[i]) / (x[i + 1] - x[i]); found = 1 }
         if (!found) exit 1 }' curve.txt) ||

@@ -236,6 +236,14 @@ place_reference() {
         t = d - e - w - 7.5e-12; while (t > 4e-9) t -= 4e-9; printf "%.9g %.9g\n", t, d - e }'
 }
 
+# "time_ns error_ps" for each reference edge from first_ref on, the divider's edge less the reference's
+edge_errors() {
+    local file=$1 div=$2
+    paste <("$VMEAS" edges "$file" 'v(ref)' --from "$(add "$first_ref" -1e-10)") \
+          <("$VMEAS" edges "$file" "$div" --from "$(add "$first_ref" -2e-9)") |
+        awk 'NF == 2 { printf "%.4f %.3f\n", $1 * 1e9, ($2 - $1) * 1e12 }'
+}
+
 # the whole deck's instances and fixed inputs: the reference from ref_at, the detector enabled at
 # enable_at and the divider released at the given time
 whole_deck() {
@@ -444,13 +452,15 @@ DECK
         { echo "error: no filtered gates in vco_settle.log" >&2; exit 1; }
 }
 
-# the ring's settled filtered gates, run once a bench: sets ring_gate_ibias and ring_gate_pbias
+# the ring's settled filtered gates, run once a bench: sets ring_gate_ibias and ring_gate_pbias, and
+# ring_gate_pbias_ramp, the head gates' value less vdd for a start from the supply ramp
 ring_gates() {
     [ -z "${ring_gate_pbias:-}" ] || return 0
     local gates
     gates=$(vco_settle) || exit 1
     read -r ring_gate_ibias ring_gate_pbias <<< "$gates"
     [ -n "${ring_gate_pbias:-}" ] || { echo "error: no settled filtered gates from vco_settle" >&2; exit 1; }
+    ring_gate_pbias_ramp=$(awk -v p="$ring_gate_pbias" -v vdd="$vdd" 'BEGIN { printf "%.6e", p - vdd }')
 }
 
 # those gates as an ".ic" line for a deck from its operating point (op) or from the supply ramp (ramp),
@@ -459,7 +469,7 @@ ring_gates() {
 # node starts at its settled value less vdd and reaches that value as the supply ramps.
 ring_gate_ic() {
     local start=$1 prefix=${2-xdut.} pbias=$ring_gate_pbias
-    [ "$start" = op ] || pbias=$(awk -v p="$ring_gate_pbias" -v vdd="$vdd" 'BEGIN { printf "%.6e", p - vdd }')
+    [ "$start" = op ] || pbias=$ring_gate_pbias_ramp
     echo "+ v(${prefix}xvco.ibias_filtered)=$ring_gate_ibias v(${prefix}xvco.pbias_filtered)=$pbias"
 }
 
@@ -506,7 +516,6 @@ held_deck() {
     local measure_from=$(add "$open_at" -1.5e-9) measure_at=$(add "$open_at" -0.1e-9)
     local hold=$(add "$count_from" 7.1e-9) from=$(add "$count_from" -4e-9)
     local after=$(awk -v n="$cycles" 'BEGIN { printf "%.9g", n * 4e-9 + 0.5e-9 }')
-    local head_preset=$(awk -v p="$ring_gate_pbias" -v vdd="$vdd" 'BEGIN { printf "%.6e", p - vdd }')
     {
         echo "whole transistor loop at $FOUT Hz, band $band, from its $([ "$start" = op ] && echo "operating point" || echo "supply ramp")"
         common
@@ -518,7 +527,7 @@ $(whole_deck 2e-9 1 "$release")
 vc1_hold c1_hold 0 $vstart
 vvctrl_hold vctrl_hold 0 $vstart
 vfoot_hold foot_hold 0 $ring_gate_ibias
-vhead_hold head_hold vdd $head_preset
+vhead_hold head_hold vdd $ring_gate_pbias_ramp
 vfixture fixture_on 0 pwl(0 {vdd} $open_at {vdd} $(add "$open_at" 15e-12) 0)
 Sc1_hold xdut.xfilter.c1_node c1_hold fixture_on 0 fixture_switch
 Svctrl_hold xdut.vctrl vctrl_fixture fixture_on 0 fixture_switch
