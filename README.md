@@ -284,9 +284,9 @@ its fixtures to 19.5 ns.
 |---|---|---|---|---|---|
 | `loop` (with the model's fit for the step) | 1208 | 1158 | 1324 | 992, 909, 1103 | 160 min |
 | `search_trial` (trials at N = 12 and 24) | 879 | 736 | 1152 | 701, 621, 1000 | 140 min |
-| `comparator` (at ss with the cold set) | 924 | 1781 | 1086 | 785, 1546, 934 | 145 min |
-| `duty` | 658 | 657 | 811 | 587, 586, 710 | 65 min |
-| `model` (with the jitter estimate and the target sweep) | 640 | 613 | 672 | 519, 492, 532 | 45 min |
+| `comparator` (at ss with the cold set) | 924 | 1781 | 1086 | 785, 1546, 934 | 150 min |
+| `duty` | 658 | 657 | 811 | 587, 586, 710 | 70 min |
+| `model` (with the jitter estimate and the target sweep) | 640 | 613 | 672 | 519, 492, 532 | 60 min |
 | `pfdcp` (with the spur runs) | 229 | 249 | 248 | 229, 213, 204 | 35 min |
 | `divider` (with the preset checks) | 365 | 265 | 365 | 301, 239, 364 | 45 min |
 | `bands` | 165 | 147 | 179 | 147, 136, 162 | 30 min |
