@@ -9,7 +9,7 @@ JOBS ?= 4
 measure_sources := tools/measure/wave.cpp tools/measure/measure.cpp
 measure_headers := tools/measure/wave.hpp tools/measure/measure.hpp
 
-.PHONY: all tools test loop loop-runs bands pfd cp pfdcp divider bias dcc comparator comparator-groups pump-table preset-table loop-behavioural crossings wireload duty duty-loop clean
+.PHONY: all tools test loop loop-runs bands pfd cp pfdcp divider bias dcc comparator first-trial comparator-groups pump-table preset-table loop-behavioural crossings wireload duty duty-loop clean
 
 all: tools
 
@@ -50,6 +50,10 @@ dcc: tools
 
 comparator: tools
 	CORNER=$(CORNER) X=$(X) bash benches/comparator.sh
+
+# the band search's first trial after the bias start, which sign-off runs at ss and -40 C alone
+first-trial: tools
+	CORNER=$(CORNER) X=$(X) bash benches/first_trial.sh
 
 # the comparator's seeds with mismatch on one group of devices at a time, outside sign-off
 comparator-groups: tools

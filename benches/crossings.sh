@@ -7,10 +7,10 @@ OUT=${OUT:-$ROOT/build/crossings}
 BENCHES=${BENCHES:-"cp bias pfd divider dcc_tt comparator bands"}
 
 # name, process corner, supply, temperature, res and cap scales
-CROSSINGS="ss_cold:ss:0.665:-40:1.2:1.2
+CROSSINGS=${CROSSINGS:-"ss_cold:ss:0.665:-40:1.2:1.2
 ff_hot:ff:0.665:125:0.8:0.8
 ss_passives_low:ss:0.665:125:0.8:0.8
-ff_passives_high:ff:0.735:-40:1.2:1.2"
+ff_passives_high:ff:0.735:-40:1.2:1.2"}
 
 rm -rf "$OUT"
 mkdir -p "$OUT"

@@ -92,5 +92,31 @@ refuse "a latch input that rises with the period" "$work/slope.txt"
 grep -v '^decision nominal even' "$cases/comparator_table.txt" > "$work/uneven.txt"
 refuse "no decision at a ratio of 1.00" "$work/uneven.txt"
 
+# the first trial after the bias start: every wrong decision, nominal and seeded, and no bias
+first() {
+    FIRST_TRIAL_TABLE=$1 RUNS=$work/runs bash "$root/benches/first_trial.sh" 2> "$work/stderr"
+}
+first_table=$cases/first_trial_table.txt
+first_want="wrong_signs = 1 sigma_vth_mv = 15 seeds = 3 nominal_wrong = 1 latch_input_mv = -6.000 latch_mean_099_mv = 30.000 latch_sigma_099_mv = 10.000 latch_mean_101_mv = -8.000 latch_sigma_101_mv = 13.115 margin_sigma = 0.61 wrong = 2 "
+check_first() {
+    local name=$1 table=$2 want=$3 got
+    got=$(first "$table" | tr '\n' ' ')
+    if [ "$got" = "$want" ]; then passed=$((passed + 1)); else failed=$((failed + 1)); echo "FAIL $name: got '$got', want '$want'"; fi
+}
+refuse_first() {
+    if first "$2" > /dev/null; then failed=$((failed + 1)); echo "FAIL $1: accepted"; else passed=$((passed + 1)); fi
+}
+check_first "first trial figures of the hand-written table" "$first_table" "$first_want"
+tac "$first_table" > "$work/first_reversed.txt"
+check_first "the first trial table in reverse order" "$work/first_reversed.txt" "$first_want"
+sed 's/^decision nominal lead_small_101 1 1.01 50 0 4.0000 1$/decision nominal lead_small_101 1 1.01 50 0 -4.0000 0/' "$first_table" > "$work/first_nominal_right.txt"
+check_first "the first trial with the nominal case right" "$work/first_nominal_right.txt" \
+    "wrong_signs = 1 sigma_vth_mv = 15 seeds = 3 nominal_wrong = 0 latch_input_mv = -6.000 latch_mean_099_mv = 30.000 latch_sigma_099_mv = 10.000 latch_mean_101_mv = -8.000 latch_sigma_101_mv = 13.115 margin_sigma = 0.61 wrong = 1 "
+grep -v '^decision mismatch seed_32_101' "$first_table" > "$work/first_one.txt"
+refuse_first "a first trial seed with one decision" "$work/first_one.txt"
+sed 's/^decision mismatch seed_33_099 33 0.99 50 0 40.0000 1$/decision mismatch seed_33_099 33 0.99 50 0 4O.0000 1/' "$first_table" > "$work/first_letters.txt"
+refuse_first "a first trial latch input with letters in it" "$work/first_letters.txt"
+refuse_first "a missing first trial table" "$work/none.txt"
+
 echo "comparator figures: $passed passed, $failed failed"
 [ "$failed" = 0 ]
