@@ -14,7 +14,7 @@ keep_group() {
     awk -v group="$1" '
         function group_of(name) {
             if (cell == "period_comparator_window") return "windows"
-            if (name ~ /^N(swp|swn|runp|runn|m[1-4][np])$/) return "windows"
+            if (name ~ /^N(swp|swn|runp|runn|m[1-4][np]|clear_first|clear_other)$/) return "windows"
             if (name ~ /^N([sk][xyhl][ab]|xx|yy|xy|yx)$/) return "steering"
             if (name ~ /^N(bias[0-9]*|feed[0-9]+|pdiode[0-9]+|source[0-9]+|sink[0-9]+)$/) return "source_sink"
             if (name ~ /^N(tail[0-9]*|in[xy][0-9]+|ld[xy][0-9]+|boost[xy]|clr[xy]|chop[0-9]+|g[xy][xy]|o[xy][xy][np])$/) return "integrator"
