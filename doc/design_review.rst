@@ -406,3 +406,9 @@ taken and the test or run that covers it. A finding whose part is not built yet 
      - The model's bandwidth, phase-margin and sweep rows at every corner in the clean-clone CI run of
        commit a3f5a19; ``vmeas gains`` and the model's pump-gain tests in ``make test``; ``pfdcp``
        slopes at the 6 GHz band's code (0.907 to 1.111 in the same run).
+   * - DR-48
+     - Cold, the first trial after the bias start read 1.01 as faster on 4 of 20 seeds, because the
+       held divider's window output floated.
+     - moderate
+     - Reset holds both halved outputs low.
+     - ``comparator_first_trial_sign`` at ss.

@@ -41,7 +41,9 @@ a7a514e the bandwidths moved in their fourth digit (4.1597 MHz at ss for the low
 7.3483 MHz for the high), the control window's top at tt rose from 0.3761 to 0.3801 V (3.75 GHz now locks
 band 15), the lock time at ss fell from 1.284 to 1.248 us, and the locked power at tt rose from 3.0372 to
 3.0413 mW with the locked run's new fixtures. The table below keeps the figures of commit a060a71 except
-those rows.
+those rows. The rows marked with commit 08fb81f, whose comparator holds its halved outputs low in reset, come
+from the `comparator`, `first_trial` and `search_trial` benches run by hand on that commit at each corner.
+The search trial's decisions and leads there equal the earlier ones.
 
 The `loop` bench runs the two runs that the specification allows in place of the whole transistor loop
 in CI. Each enables the detector 1 ns before the first compared reference edge.
@@ -103,16 +105,18 @@ in CI. Each enables the detector 1 ns before the first compared reference edge.
 | phase_margin | least phase margin, with the sampling delay | at least 55 deg | 67.1 | 69.1 | 63.8 | model |
 | jitter | integrated 1 to 125 MHz at 6 GHz, an estimate from simulated sensitivities and device noise | at most 4.5 ps rms | 1.77 | 2.08 | 1.92 | model, `model` |
 | search_trial_wrong | wrong decisions of the last trial at N = 12 (3 GHz band) and N = 24 (6 GHz band) | 0 | 0 | 0 | 0 | schematic, `search_trial` |
-| search_trial_vctrl_mv | control voltage from VDD/2, cycle averages, over the worse trial's two runs | at most 5 mV | 1.67 | 1.53 | 1.60 | schematic, `search_trial` |
+| search_trial_vctrl_mv | control voltage from VDD/2, cycle averages, over the worse trial's two runs | at most 5 mV | 1.71 | 1.50 | 1.60 | schematic, `search_trial`, commit 08fb81f |
 | search_trial_lead_n12 | lead of the halved divider output near a ratio of 1, N = 12 | 45 to 90 deg | 73.1 | 73.8 | 72.0 | schematic, `search_trial` |
 | search_trial_lead_n24 | as search_trial_lead_n12, N = 24 | 45 to 90 deg | 61.9 | 67.8 | 62.4 | schematic, `search_trial` |
 | comparator_sign | wrong decisions at 0.99 and 1.01, 20 seeds of 15 mV threshold mismatch, 85 degree lead | 0 | 0 | 0 | 0 | schematic, `comparator` |
-| comparator_margin | latch input's mean over its seed-to-seed sigma, the worse ratio | at least 4 | 6.50 | 7.08 | 4.90 | schematic, `comparator` |
+| comparator_margin | latch input's mean over its seed-to-seed sigma, the worse ratio | at least 4 | 6.42 | 7.04 | 4.89 | schematic, `comparator`, commit 08fb81f |
 | comparator_mismatch_sigma | threshold sigma drawn on every instance | at least 15 mV | 15 | 15 | 15 | schematic, `comparator` |
 | comparator_seeds | fixed seeds | at least 20 | 20 | 20 | 20 | schematic, `comparator` |
 | comparator_nominal_sign | nominal wrong decisions: leads 50 and 85 degrees, ratios 0.99, 1.01, 0.4 and 2.5 | 0 | 0 | 0 | 0 | schematic, `comparator` |
-| comparator_bias | nominal decision bias at a ratio of 1.00, leads 50 and 85 degrees | at most 10 ps | 0.96 | 7.91 | 4.98 | schematic, `comparator` |
-| comparator_cold_sign, _nominal_sign, _bias, _margin | as above, ss models at 0.665 V and -40 C | 0, 0, 10 ps, 4 | | 0, 0, 7.58, 7.24 | | schematic, `comparator` |
+| comparator_bias | nominal decision bias at a ratio of 1.00, leads 50 and 85 degrees | at most 10 ps | 1.17 | 8.13 | 5.61 | schematic, `comparator`, commit 08fb81f |
+| comparator_cold_sign, _nominal_sign, _bias, _margin | as above, ss models at 0.665 V and -40 C | 0, 0, 10 ps, 4 | | 0, 0, 7.42, 6.42 | | schematic, `comparator`, commit 08fb81f |
+| comparator_first_trial_sign (the project's) | wrong decisions of the search's first trial after the bias start, the divider held in restart through it, ratios 0.99 and 1.01, nominal at 50 and 85 degrees and 20 seeds at 50, ss models at 0.665 V and -40 C | 0 | | 0 of 44 | | schematic, `first_trial`, commit 08fb81f |
+| first_trial_mismatch_sigma, first_trial_seeds (the project's) | as comparator_mismatch_sigma and comparator_seeds, in the first-trial run | at least 15 mV, 20 | | 15, 20 | | schematic, `first_trial`, commit 08fb81f |
 | duty_error | spine duty from 50% at 6 GHz, input 40 to 60%, 10 seeds | at most 2% | 0.90 | 0.99 | 0.89 | schematic, `duty` |
 | duty_mismatch_sigma | threshold sigma drawn on every instance | at least 15 mV | 15 | 15 | 15 | schematic, `duty` |
 | duty_seeds | fixed seeds | at least 10 | 10 | 10 | 10 | schematic, `duty` |
@@ -150,8 +154,8 @@ releases after 6 cycles. The lead near a ratio of 1 depends on the ring's phase 
 release, which the start sets: over every phase it stays within 68.8 to 83.8 degrees at N = 12 and 61.3 to
 68.8 at N = 24 at tt, from the restart latency that the same runs measured (schematic). The trials run at period ratios of 0.959 to 0.989, where the lead reads 74.3 to 88.1
 degrees; the lead rows are taken near a ratio of 1 from the same edges. The stretch row static_phase_error misses at ss (16.5 ps against 15, at the first case's code 4). The
-comparator decides every case right at every corner and in the cold set, with the latch input's mean at
-least 4.9 times its seed-to-seed sigma (`doc/design_failures.md`, period comparator, for the group table
+comparator decides every case right at every corner, in the cold set and in the first trial after the bias
+start, with the latch input's mean at least 4.89 times its seed-to-seed sigma (`doc/design_failures.md`, period comparator, for the group table
 and the five attempts). The model's search sees leads of 52.4 to 85.2 degrees over the grid. The
 jitter estimate is 1.77, 2.08 and 1.92 ps at tt, ss and ff (model, same CI run), with the ring's starving
 mirrors' gates filtered (70 kOhm and 0.7 pF on the foot gates, 50 kOhm and 1.2 pF on the head gates,
@@ -278,13 +282,15 @@ spec step took 2556 s and its faults 268 s, and CI took 2881 s in all. The next 
 a060a71. The `duty`, `comparator` and `search_trial` benches, unchanged between the two, took 658, 924 and 879 s
 at tt against 587, 785 and 701 s there, so the machine ran 12 to 25% slower this time. The `model` bench now
 measures its static terms at the 3.0 and 6.0 GHz bands (about 60 to 100 s a corner), and the locked run holds
-its fixtures to 19.5 ns.
+its fixtures to 19.5 ns. The `first_trial` figure is from its run by hand on commit 08fb81f with seven decks
+at a time on eight cores, 60 s a deck.
 
 | bench | tt | ss | ff | commit a060a71, tt, ss, ff | time-out |
 |---|---|---|---|---|---|
 | `loop` (with the model's fit for the step) | 1208 | 1158 | 1324 | 992, 909, 1103 | 160 min |
 | `search_trial` (trials at N = 12 and 24) | 879 | 736 | 1152 | 701, 621, 1000 | 140 min |
 | `comparator` (at ss with the cold set) | 924 | 1781 | 1086 | 785, 1546, 934 | 150 min |
+| `first_trial` (at ss alone, 44 decks) | | 2645 | | | 225 min |
 | `duty` | 658 | 657 | 811 | 587, 586, 710 | 70 min |
 | `model` (with the jitter estimate and the target sweep) | 640 | 613 | 672 | 519, 492, 532 | 60 min |
 | `pfdcp` (with the spur runs) | 229 | 249 | 248 | 229, 213, 204 | 35 min |
@@ -324,7 +330,7 @@ time). What remains is device evaluation in the kit's transistor model: 92 to 93
 | `loop_filter` | `circuits/loop_filter.sp` | 8 | 10 kOhm, 21 pF and 0.12 pF (0.58 to 0.68 pF at the corners with the ring's own load on vctrl), hold switch to VDD/2 and gear switch |
 | `vco` | `circuits/vco.sp` | 112 | three-stage starved ring, RC filters on the starving mirrors' gates bypassed while `hold` is high, varactors, 5-bit bank of MOS units behind slvt transmission gates, ck and ckb buffers |
 | `divider` | `circuits/divider.sp` | 142 | four 2/3 cells with range extension (8 to 31), TSPC first cell, synchronous restart from a 3-bit preset |
-| `period_comparator` | `circuits/period_comparator.sp` | 396 | halving flip-flops, gated windows, steered pump with its sink set against the source in reset, differential integrator whose sides are exchanged for the first run, StrongARM latch |
+| `period_comparator` | `circuits/period_comparator.sp` | 398 | halving flip-flops, gated windows whose outputs reset holds low, steered pump with its sink set against the source in reset, differential integrator whose sides are exchanged for the first run, StrongARM latch |
 | `bias` | `circuits/bias.sp` | 30 | pump current from VDD over a filter-kind resistor, switched-capacitor comparator current, VDD/2 |
 | `dcc` | `circuits/dcc.sp` | 129 | code-controlled edge adjuster, spine buffer, RC duty detector with latch, glitch-free gate |
 
@@ -339,7 +345,10 @@ integrator outputs' average during reset to set the sink equal to the source; a 
 sink's gates through both runs. The integrator's inputs and outputs are exchanged for the first run alone,
 so that its offset, acting through the pumps' output conductance for the length of each interval, changes
 sign between the runs with the swap. Every steering switch has 12 fins, so that the sink's pmos switches
-pass the 0.30 V summing nodes at ss, 0.665 V and -40 C and every path releases the same charge.
+pass the 0.30 V summing nodes at ss, 0.665 V and -40 C and every path releases the same charge. Reset holds
+both halved outputs low. The window on the divider gets no clock edge while the logic holds the divider in
+restart, through the bias start and each hold wait, and its output would otherwise keep the level that
+power-up left, which turns the steering switches partly on while the sink is calibrated.
 
 Every transistor instance carries its source and drain junctions, because the kit's model cards give no
 default geometry. One rule serves the whole project. A fin's source or drain is the diffusion between its
@@ -387,7 +396,11 @@ are 30 degrees at N = 12, so the 60 to 75 degrees aimed at are not reached at ev
 69 to 84 degrees. The `search_trial` bench runs the last trial at N = 12 and at N = 24 and prints the lead of
 each. The `comparator` bench decides its 20 mismatch seeds at 85 degrees, the table's largest lead rounded
 up, with each seed's second run led one oscillator period away from its first, and the nominal circuit at 50
-and 85 degrees, at ratios 0.4 and 2.5 and at 1.00 for its bias. The model restarts its divider from the same
+and 85 degrees, at ratios 0.4 and 2.5 and at 1.00 for its bias. The `first_trial` bench runs the search's
+first trial as the logic runs it after power-up: from a supply step, the divider held low and the comparator
+in reset for the 38 cycles of bias start and hold, then the divider released a cycle before two runs of 11
+cycles and running on through both. It runs at ss, 0.665 V and -40 C, the nominal circuit at 50 and 85
+degrees and the 20 seeds at 50, at ratios 0.99 and 1.01, a deck each. The model restarts its divider from the same
 presets and interpolates the comparator's offset, fitted at the table's smallest and largest middle leads, by
 each trial's lead.
 
@@ -570,7 +583,25 @@ that the keeper's own draw shifts for every later device, the cold set at ss los
 margin falls to 3.67 sigma, so the keeper waits for a larger cold margin (Design failures, period
 comparator). The nominal bias at 125 C, 27.8 ps at ff and 0.665 V and 17.6 ps at ss with the low
 passives, comes mostly from the integrator's loads and input pair, whose gain falls when hot. Both are
-listed as `crossings`.
+listed as `crossings`. On commit 08fb81f, whose comparator holds its halved outputs low in reset, the
+comparator bench at ff, 0.665 V and 125 C reads 2 of 40 wrong and a bias of 27.91 ps.
+
+The `first_trial` bench ran by hand on commit 08fb81f at the cold crossings of every process and supply
+and at the fast and hot one (`make crossings BENCHES=first_trial` with those crossings, schematic, each
+at its process's own passives, 44 decisions each).
+
+| crossing | wrong decisions | seeds at 0.99, mean and sigma | seeds at 1.01, mean and sigma | margin |
+|---|---|---|---|---|
+| tt, 0.665 V, -40 C | 0 | 19.80, 2.40 mV | -24.72, 4.36 mV | 5.67 sigma |
+| tt, 0.735 V, -40 C | 0 | 23.41, 2.40 mV | -23.49, 4.32 mV | 5.43 sigma |
+| ss, 0.665 V, -40 C (sign-off) | 0 | 15.50, 1.57 mV | -19.28, 2.98 mV | 6.47 sigma |
+| ss, 0.735 V, -40 C | 0 | 17.87, 1.84 mV | -19.94, 3.13 mV | 6.37 sigma |
+| ff, 0.665 V, -40 C | 0 | 27.19, 3.47 mV | -30.62, 6.57 mV | 4.66 sigma |
+| ff, 0.735 V, -40 C | 0 | 33.73, 3.13 mV | -26.20, 6.18 mV | 4.24 sigma |
+| ff, 0.665 V, 125 C | 3 | 19.74, 74.61 mV | -35.92, 66.86 mV | 0.26 sigma |
+
+At ff, 0.665 V and 125 C seeds 1209, 1215 and 1216 are wrong, the seeds whose window precharge node leaks
+away in the comparator bench there, and that case is listed with it as `crossings`.
 
 ## Tools
 
@@ -606,6 +637,7 @@ make cp CORNER=tt
 make divider CORNER=tt
 make bias CORNER=ff
 make comparator CORNER=ss            # 20 mismatch seeds and the nominal cases
+make first-trial CORNER=ss           # the first band-search trial after the bias start, ss at -40 C
 make duty CORNER=ff                  # 10 mismatch seeds at input duty 40, 50 and 60%
 make duty-loop CORNER=tt             # the closed duty loop, logic in Icarus, ten seeds (about 85 CPU-minutes)
 make crossings JOBS=4                # each block's shortest bench at the four crossings
