@@ -41,9 +41,13 @@ a7a514e the bandwidths moved in their fourth digit (4.1597 MHz at ss for the low
 7.3483 MHz for the high), the control window's top at tt rose from 0.3761 to 0.3801 V (3.75 GHz now locks
 band 15), the lock time at ss fell from 1.284 to 1.248 us, and the locked power at tt rose from 3.0372 to
 3.0413 mW with the locked run's new fixtures. The table below keeps the figures of commit a060a71 except
-those rows. The rows marked with commit 08fb81f, whose comparator holds its halved outputs low in reset, come
-from the `comparator`, `first_trial` and `search_trial` benches run by hand on that commit at each corner.
-The search trial's decisions and leads there equal the earlier ones.
+those rows. The clean-clone CI run of commit 8092baf, whose comparator holds its halved outputs low in reset
+and which adds the `first_trial` bench, ended SIGNOFF OPEN with 67 of 68 items met, both faults caught and
+`model_agreement` pending, in 4105 s. The rows marked with commit 08fb81f, the same circuits, come from the
+`comparator`, `first_trial` and `search_trial` benches run by hand on that commit at each corner, and the CI
+run gave the same figures. The search trial's decisions and leads equal the earlier ones. In the same CI run
+the locked run's comparison with the model moved to 32.95, 65.44 and 113.41% (from 34.07, 72.53 and 113.33)
+and the locked power at tt to 3.0355 mW (from 3.0413), a cause that was not run down.
 
 The `loop` bench runs the two runs that the specification allows in place of the whole transistor loop
 in CI. Each enables the detector 1 ns before the first compared reference edge.
@@ -86,7 +90,7 @@ in CI. Each enables the detector 1 ns before the first compared reference edge.
 | lock_frequency | as lock_typical_frequency | at most 100 ppm | 0.82 | 17.2 | 11.06 | schematic, settling run |
 | lock_wander | as lock_typical_wander | at most 10 ps | 0.41 | 3.37 | 2.14 | schematic, settling run |
 | settled_phase_error (the project's) | mean reference-to-divider phase error, either sign, last 50 cycles | at most 30 ps | 9.53 | 24.9 | 4.81 | schematic, settling run |
-| model_agreement | larger of the settling run's difference over 200 ns and the locked run's over ten cycles, share of the step | at most 20% | 34.07 | 72.53 | 113.33 | model and schematic, settling run (8.05, 8.49, 5.93) and locked run, commit 532f9f9; not met |
+| model_agreement | larger of the settling run's difference over 200 ns and the locked run's over ten cycles, share of the step | at most 20% | 32.95 | 65.44 | 113.41 | model and schematic, settling run (8.05, 8.49, 5.93) and locked run, commit 8092baf; not met |
 | power | every analog block, locked at 6 GHz | at most 16 mW | 3.04 mW | (2.04) | (4.67) | schematic, locked run |
 | loop_count | oscillator cycles per divider period other than 24 | 0 | 0 | 0 | 0 | schematic, locked run |
 | loop_correction_sign | cycles whose charge moved against the error | 0 | 0 | 0 | 0 | schematic, locked run |
@@ -282,15 +286,16 @@ spec step took 2556 s and its faults 268 s, and CI took 2881 s in all. The next 
 a060a71. The `duty`, `comparator` and `search_trial` benches, unchanged between the two, took 658, 924 and 879 s
 at tt against 587, 785 and 701 s there, so the machine ran 12 to 25% slower this time. The `model` bench now
 measures its static terms at the 3.0 and 6.0 GHz bands (about 60 to 100 s a corner), and the locked run holds
-its fixtures to 19.5 ns. The `first_trial` figure is from its run by hand on commit 08fb81f with seven decks
-at a time on eight cores, 60 s a deck.
+its fixtures to 19.5 ns. The `first_trial` figure is from the clean-clone CI run of commit 8092baf, in
+which the other benches added up to 17264 CPU-seconds and the spec step took 3756 s, the first-trial bench
+ending last. Its time-out is five times its 2645 s run by hand on commit 08fb81f, seven decks at a time.
 
 | bench | tt | ss | ff | commit a060a71, tt, ss, ff | time-out |
 |---|---|---|---|---|---|
 | `loop` (with the model's fit for the step) | 1208 | 1158 | 1324 | 992, 909, 1103 | 160 min |
 | `search_trial` (trials at N = 12 and 24) | 879 | 736 | 1152 | 701, 621, 1000 | 140 min |
 | `comparator` (at ss with the cold set) | 924 | 1781 | 1086 | 785, 1546, 934 | 150 min |
-| `first_trial` (at ss alone, 44 decks) | | 2645 | | | 225 min |
+| `first_trial` (at ss alone, 44 decks) | | 2302 | | | 225 min |
 | `duty` | 658 | 657 | 811 | 587, 586, 710 | 70 min |
 | `model` (with the jitter estimate and the target sweep) | 640 | 613 | 672 | 519, 492, 532 | 60 min |
 | `pfdcp` (with the spur runs) | 229 | 249 | 248 | 229, 213, 204 | 35 min |
@@ -303,9 +308,11 @@ at a time on eight cores, 60 s a deck.
 | faults `route_cut_short` and `search_sense` | 268 in all | | | 238 | |
 
 Every time-out is at least five times the bench's slowest corner in the runs that set it, because a shared
-machine can slow the decks three to four times (design review, DR-36). The benches add up to 17011
-CPU-seconds and, with the two faults, to 17279, about 288 CPU-minutes, against the 200 that lets CI finish on
-two cores and the 170 aimed at for the benches alone (`bench_cpu`). The same benches took 14479 CPU-seconds in
+machine can slow the decks three to four times (design review, DR-36). In the run of commit 532f9f9 the
+benches added up to 17011 CPU-seconds and, with the two faults, to 17279, about 288 CPU-minutes. In the run
+of commit 8092baf, with the first-trial bench, they add up to 19566 and with the faults to 19862, about 331
+CPU-minutes, against the 200 that lets CI finish on two cores and the 170 aimed at for the benches alone
+(`bench_cpu`). The same benches took 14479 CPU-seconds in
 the run of commit a060a71 on a faster day.
 
 At ff and -40 C neither the search trial's deck nor the whole loop deck has an operating point (every

@@ -105,7 +105,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 | the bench's CPU, with the cold set at ss, was to come down by about a third through a first attempt at chgtol 1e-16 | that setting took 28% fewer steps on seed 1203 at tt and matched a 2 ps run within 0.2 mV, but stopped with "timestep too small" in 7 of 25 decks at tt, about 40% of those at ss and every nominal deck at ff, so the retries cost what it saved; 3e-16, a 100 ps maximum step and reltol 2e-3 stopped on the first deck tried, 1 kOhm in place of 100 Ohm before the clock drivers did not help, and KLU ran no faster | dropped; the bench keeps 50 ps and 1e-17 first |
 | with the repeated reference diode and tail and the larger cross-coupled pairs (fifth attempt), the ss margin moved from 6.90 to 6.89 sigma | at 1.01 the sigma rose from 1.91 to 1.95 mV against a mean of -13.44 mV, well inside the spread of a twenty-seed estimate (bench runs at tt, ss and ff, schematic, seeds 1201 to 1220 at 75 degrees, commit fba0111) | kept: 0 of 40 wrong and no nominal deck wrong at each corner, and 0 of 40 wrong cold at ss (seed 1218 reads +12.7 mV at 0.99, now faster). The margin went from 5.32 to 6.28 sigma at tt (23.01 mV with a sigma of 2.08 at 0.99, -22.08 mV with 3.51 at 1.01) and from 3.55 to 4.61 at ff (32.80 with 4.12, -27.16 with 5.89), the cold margin from 5.94 to 7.36 (15.04 with 1.64, -20.69 with 2.81), and the bias to 0.86, 6.82 and 4.13 ps (6.47 ps cold, from 5.86). At ff the sigma of half the difference of a seed's two results fell from 7.7 to 3.4 mV, so the pump current now varies by about a ninth seed to seed |
 | the preset table puts the band search's largest lead at 84.6 degrees, not 75, and the margin at ff falls with the lead | by hand on the circuit before the fifth attempt (commit e326eef, schematic) at 50 and 85 degrees: 0 of 40 wrong at tt, ss and ff, margins of 5.50, 6.99 and 3.09 sigma (ff: 37.88 mV with a sigma of 12.27 at 0.99, -26.58 with 6.83 at 1.01), bias 1.78, 8.17 and 5.96 ps, and cold at ss 1 of 40 wrong (seed 1218) with a margin of 5.75 | the bench runs its seeds at 85 degrees and its nominal cases at 50 and 85 |
-| the band search's first trial after the bias start read a period ratio of 1.01 as faster on 4 of 20 seeds at ss, 0.665 V and -40 C (seeds 1206, 1211, 1215 and 1220 at +2.8 to +13.0 mV), and the nominal case read -4.2 mV against -20.0 mV with the divider running through a short reset (`first_trial` by hand on commit a613767, schematic, from a supply step, 4 of 44 decisions wrong) | the logic holds the divider low through the 38-cycle bias start, so the divider's window gets no clock edge and its halved output keeps the level that power-up left: 0.31 V after a supply step, 0.15 V after a 20 ns ramp, rising about 3 mV a microsecond. The steering switches it drives then split the source and sink currents off the idle paths, the sink's calibration settles for that split (held gate 0.389 V against 0.347 V), and the divider's first edge clears the output only 1.3 ns before the reset ends, leaving the held gate 22 mV high. The comparator bench clocks its divider through the reset and missed it. The nominal 1.01 deck read -10.6 mV after a 0.5 ns ramp and -21.3 mV after a 20 ns ramp and a 2 us hold. The weak keeper on each precharge node that waits for the hot crossing left it at -6.65 mV, since it does not drive the halved output | a one-fin nmos on each halved output, gated by reset, last in the netlist so that every other device keeps its draw (commit 08fb81f): 0 of 44 wrong, nominal 15.6 and -19.4 mV at 50 degrees, seeds 15.50 mV with a sigma of 1.57 at 0.99 and -19.28 with 2.98 at 1.01, 6.47 sigma (`first_trial` at ss by hand). The same first trial by hand at the other cold crossings reads 0 of 44 wrong with margins of 5.67 sigma at tt and 0.665 V, 5.43 at tt and 0.735 V, 6.37 at ss and 0.735 V, 4.66 at ff and 0.665 V and 4.24 at ff and 0.735 V (passives 1.0, 1.0, 1.2, 0.8 and 0.8); at ff, 0.665 V and 125 C it gets seeds 1209, 1215 and 1216 wrong, the seeds of the hot window fault above. The comparator bench at that crossing reads 2 of 40 wrong and 27.91 ps of bias against 27.76 before |
+| the band search's first trial after the bias start read a period ratio of 1.01 as faster on 4 of 20 seeds at ss, 0.665 V and -40 C (seeds 1206, 1211, 1215 and 1220 at +2.8 to +13.0 mV), and the nominal case read -4.2 mV against -20.0 mV with the divider running through a short reset (`first_trial` by hand on commit a613767, schematic, from a supply step, 4 of 44 decisions wrong) | the logic holds the divider low through the 38-cycle bias start, so the divider's window gets no clock edge and its halved output keeps the level that power-up left: 0.31 V after a supply step, 0.15 V after a 20 ns ramp, rising about 3 mV a microsecond. The steering switches it drives then split the source and sink currents off the idle paths, the sink's calibration settles for that split (held gate 0.389 V against 0.347 V), and the divider's first edge clears the output only 1.3 ns before the reset ends, leaving the held gate 22 mV high. The comparator bench clocks its divider through the reset and missed it. The nominal 1.01 deck read -10.6 mV after a 0.5 ns ramp and -21.3 mV after a 20 ns ramp and a 2 us hold. The weak keeper on each precharge node that waits for the hot crossing left it at -6.65 mV, since it does not drive the halved output | a one-fin nmos on each halved output, gated by reset, last in the netlist so that every other device keeps its draw (commit 08fb81f): 0 of 44 wrong, nominal 15.6 and -19.4 mV at 50 degrees, seeds 15.50 mV with a sigma of 1.57 at 0.99 and -19.28 with 2.98 at 1.01, 6.47 sigma (`first_trial` at ss by hand). The same first trial by hand reads 0 of 44 wrong at every other cold crossing (README, Crossings), and at ff, 0.665 V and 125 C gets seeds 1209, 1215 and 1216 wrong, the seeds of the hot window fault above. The comparator bench at that crossing reads 2 of 40 wrong and 27.91 ps of bias against 27.76 before |
 
 ### Mismatch by device group
 
