@@ -219,6 +219,7 @@ The integrator's share is the part that does not scale with the signal: its inpu
 
 | failure | cause | fix |
 |---|---|---|
+| the first-trial bench takes about 43 s a deck alone, 44 decks at ss, most of it through the 38-cycle hold (seed 1206 at ss, -40 C, by hand on commit a613767) | every reference edge and the 100 ps maximum step hold the step down through a hold in which only the reference window moves | a free step through the hold, with `nostepsizelimit` until 155 ns, stopped with "timestep too small" at the first reference edge (`ref_in`, 5 ns); dropped, the bench keeps the comparator's attempts |
 | decks with a free step after the supply ramp stopped with "timestep too small" at high-impedance bias nodes (`xbias.mid` in the search trial at tt, the bias diode in pfdcp at ff) | the step grew across the bias nodes' slow settling and then met a clock edge | decks with a running ring keep a fixed step; pfdcp retries with fine steps from the start |
 | the settling run with free steps drifted the phase error by up to 1.3 ps over 200 ns and moved the model agreement from 7.87 to 4.89% | at the default `trtol` the filter capacitors' truncation error allows millivolts of wander on the control node | `.option trtol=1` in that deck (0.5 ps of drift, 7.81%) |
 | the search trial at 3 GHz, added beside the 6 GHz one, stopped with "timestep too small" at `xbias.mid` at ff and -40 C, 9.7 ns into the deck, at its 6.7 ps step (1/50 of a 3 GHz cycle), and again with `.option abstol=1e-10` | the bias block's start needs a finer step at that corner | a 5 ps step stopped at the same node 61 ns in, so a 3 GHz deck that stops that way runs again at the 6 GHz trial's 3.3 ps step; free steps before the release stopped at the same node at tt |
