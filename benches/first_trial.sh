@@ -41,6 +41,7 @@ header=$SIGNOFF_HEADER
 if [ -z "${CROSSING:-}" ]; then
     if [ "$SIGNOFF_CORNER" != ss ]; then
         echo "first trial: run at the slow corner's cold crossing alone, nothing at $SIGNOFF_CORNER" >&2
+        echo "cpu_s = 0"
         exit 0
     fi
     cold_header
