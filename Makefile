@@ -9,7 +9,7 @@ JOBS ?= 4
 measure_sources := tools/measure/wave.cpp tools/measure/measure.cpp
 measure_headers := tools/measure/wave.hpp tools/measure/measure.hpp
 
-.PHONY: all tools test loop loop-runs bands pfd cp pfdcp divider bias dcc comparator first-trial comparator-groups pump-table preset-table loop-behavioural crossings wireload duty duty-loop clean
+.PHONY: all tools test loop loop-runs bands pfd cp pfdcp divider bias dcc comparator first-trial model-crossings comparator-groups pump-table preset-table loop-behavioural crossings wireload duty duty-loop clean
 
 all: tools
 
@@ -34,6 +34,7 @@ test: tools $(BUILD)/bin/model_test $(BUILD)/bin/noise_test $(BUILD)/bin/vesband
 	bash tests/flow_test.sh
 	bash tests/preset_table_test.sh
 	bash tests/step_compare_test.sh
+	bash tests/model_crossings_test.sh
 
 bands pfd cp pfdcp divider bias: tools
 	CORNER=$(CORNER) FOUT=$(FOUT) X=$(X) bash benches/$@.sh
@@ -50,6 +51,10 @@ dcc: tools
 
 comparator: tools
 	CORNER=$(CORNER) X=$(X) bash benches/comparator.sh
+
+# the model's loop at 3 and 6 GHz at the crossings of supply and temperature on the corner's process
+model-crossings: tools $(BUILD)/bin/vesband_model
+	CORNER=$(CORNER) bash benches/model_crossings.sh
 
 # the band search's first trial after the bias start, which sign-off runs at ss and -40 C alone
 first-trial: tools
@@ -80,10 +85,13 @@ preset-table: tools
 	awk -f tools/preset_table.awk $(BUILD)/runs/divider/tt/first_edge.txt > benches/preset_table.txt
 
 # the per-band pump table comes from the model bench's fits at every corner, each code the best over
-# the target sweep of its band
+# the target sweep of its band, and from its fits at the crossings of supply and temperature, where the
+# bands that the search picks at 3 and 6 GHz are held to the specification's bandwidth
 pump-table: tools $(BUILD)/bin/vesband_model
-	printf '%s\n' tt ss ff | xargs -P 3 -I{} sh -c 'CORNER={} FIT_ONLY=1 bash benches/model.sh > /dev/null'
+	printf '%s\n' model.sh:tt model.sh:ss model.sh:ff model_crossings.sh:tt model_crossings.sh:ss model_crossings.sh:ff | \
+		tr ':' ' ' | xargs -P $(JOBS) -L 1 sh -c 'CORNER=$$1 FIT_ONLY=1 bash benches/$$0 > /dev/null'
 	$(BUILD)/bin/vesband_model table $(foreach corner,tt ss ff,--fit $(model_runs)/model/$(corner)/fit.txt) \
+		$$(for fit in $(model_runs)/model_crossings/*/*/fit.txt; do printf -- '--crossing %s ' "$$fit"; done) \
 		> benches/pump_table.txt.new
 	mv benches/pump_table.txt.new benches/pump_table.txt
 

@@ -379,9 +379,9 @@ divider_delay=$(echo $delays | awk '{ s = 0; for (k = 1; k <= NF; k++) s += $k; 
 # the fit file from the measured values; a caller sets the static tables, the slopes, the detector's
 # width and the comparator's pairs
 fit_file() {
-    echo "# model fit at $SIGNOFF_CORNER from the model bench"
+    echo "# model fit at ${CROSSING:-$SIGNOFF_CORNER} from the model bench"
     [ -n "${1:-}" ] && echo "# $1"
-    echo "corner $SIGNOFF_CORNER"
+    echo "corner ${CROSSING:-$SIGNOFF_CORNER}"
     echo "vdd $vdd"
     echo "reference_hz 250e6"
     echo "resistance $resistance"
@@ -476,23 +476,29 @@ zero_code=${ZERO_CODE:-2}
 zero_vctrl=${ZERO_VCTRL:-$half}
 zero_enable=24e-9
 zero_first=26e-9
-zero_from=$(awk -v t="$zero_first" 'BEGIN { printf "%.6g", t + 3 * 4e-9 - 1e-9 }')
-zero_to=$(awk -v t="$zero_from" 'BEGIN { printf "%.6g", t + 3 * 4e-9 }')
 
 # The same deck goes on to the pump's gain: the slope of charge per cycle against phase error on each
 # side, at the zero code and then at each gain code after three zero-error cycles for the pump to settle
 # on its new code. The model takes the loop's gain from these slopes, not from the dc currents.
 gain_errors="-40 -20 20 40"
+# GAIN_ZEROS gives the zero-error cycles at the zero code and at each other gain code, 6 and 3 unless
+# set; the crossings bench waits longer where the pump settles slowly when cold.
 gain_codes=$(echo "$zero_code ${GAIN_CODES:-0 31}" | tr ' ' '\n' | awk '!seen[$1]++' | tr '\n' ' ')
+read -r zeros_first zeros_next <<< "${GAIN_ZEROS:-6 3}"
+[[ "$zeros_first" =~ ^[0-9]+$ && "${zeros_next:-}" =~ ^[0-9]+$ && $zeros_first -ge 3 && $zeros_next -ge 3 ]] ||
+    { echo "error: GAIN_ZEROS must be two whole numbers of at least 3" >&2; exit 1; }
 gain_schedule=$(
     for code in $gain_codes; do
-        zeros=3
-        [ "$code" = "$zero_code" ] && zeros=6
+        zeros=$zeros_next
+        [ "$code" = "$zero_code" ] && zeros=$zeros_first
         for k in $(seq $zeros); do echo "$code 0"; done
         for error in $gain_errors; do echo "$code $error"; done
     done
 )
 gain_count=$(echo "$gain_schedule" | wc -l)
+# the zero code's last three zero-error cycles
+zero_from=$(awk -v t="$zero_first" -v n="$zeros_first" 'BEGIN { printf "%.6g", t + (n - 3) * 4e-9 - 1e-9 }')
+zero_to=$(awk -v t="$zero_from" 'BEGIN { printf "%.6g", t + 3 * 4e-9 }')
 
 # Then each zero-error point: the code and the forced voltage step together, the pump settles for
 # ZERO_SETTLE cycles and the next three are averaged. A point at the zero code and voltage takes the

@@ -412,3 +412,9 @@ taken and the test or run that covers it. A finding whose part is not built yet 
      - moderate
      - Reset holds both halved outputs low.
      - ``comparator_first_trial_sign`` at ss.
+   * - DR-49
+     - Fast and hot, 6 GHz fell on bands 5 to 7; the model's bandwidth reached 9.60 MHz, the pump table
+       having seen three corners only.
+     - moderate
+     - The table also holds the crossings' 3 and 6 GHz bands.
+     - ``crossing_bandwidth_high``, ``model_crossings``.

@@ -1,10 +1,12 @@
 #include "sweep.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <functional>
 #include <set>
 #include <stdexcept>
+#include <utility>
 
 namespace vesband {
 
@@ -86,6 +88,7 @@ struct Demand {
     double vctrl;
     double bandwidth_low;
     double bandwidth_high;
+    bool end_outcome;
 };
 
 double point_margin(const Demand& demand, int band, int code, double margin_low_deg)
@@ -97,7 +100,17 @@ double point_margin(const Demand& demand, int band, int code, double margin_low_
                      (figures.phase_margin_deg - margin_low_deg) / 60.0});
 }
 
-std::vector<std::vector<Demand>> demands_of(const std::vector<Fit>& fits, const TableAim& aim)
+void add_demands(std::vector<std::vector<Demand>>& demands, const Fit& fit, double target, double low, double high)
+{
+    for (int band : search_outcomes(fit, target, fit.comparator_resolution)) {
+        double vctrl = locked_vctrl(fit, band, target);
+        if (std::isfinite(vctrl))
+            demands[band].push_back({&fit, target, vctrl, low, high, false});
+    }
+}
+
+std::vector<std::vector<Demand>> demands_of(const std::vector<Fit>& fits, const TableAim& aim,
+                                            const std::vector<EndOutcome>& ends)
 {
     if (fits.empty())
         throw std::runtime_error("the pump table needs at least one fit");
@@ -105,16 +118,18 @@ std::vector<std::vector<Demand>> demands_of(const std::vector<Fit>& fits, const 
     int steps = static_cast<int>(std::lround((aim.high_hz - aim.low_hz) / aim.step_hz));
     for (const auto& fit : fits)
         for (int k = 0; k <= steps; k++) {
-            double target = aim.low_hz + k * aim.step_hz;
             bool end = (k == 0 || k == steps);
-            for (int band : search_outcomes(fit, target, fit.comparator_resolution)) {
-                double vctrl = locked_vctrl(fit, band, target);
-                if (!std::isfinite(vctrl))
-                    continue;
-                demands[band].push_back({&fit, target, vctrl, end ? aim.end_bandwidth_low : aim.bandwidth_low,
-                                         end ? aim.end_bandwidth_high : aim.bandwidth_high});
-            }
+            add_demands(demands, fit, aim.low_hz + k * aim.step_hz, end ? aim.end_bandwidth_low : aim.bandwidth_low,
+                        end ? aim.end_bandwidth_high : aim.bandwidth_high);
         }
+    for (const auto& end : ends) {
+        if (end.band < 0 || end.band >= band_count)
+            throw std::runtime_error("an end outcome's band is out of range");
+        double vctrl = locked_vctrl(end.fit, end.band, end.target_hz);
+        if (!std::isfinite(vctrl))
+            throw std::runtime_error("an end outcome's band does not reach its target");
+        demands[end.band].push_back({&end.fit, end.target_hz, vctrl, aim.bandwidth_low, aim.bandwidth_high, true});
+    }
     return demands;
 }
 
@@ -124,6 +139,47 @@ double band_margin(const std::vector<Demand>& demands, int band, int code, const
     for (const auto& demand : demands)
         worst = std::min(worst, point_margin(demand, band, code, aim.margin_low_deg));
     return worst;
+}
+
+// the least margin of a code over the sweeps' demands and over the end outcomes' demands apart
+std::pair<double, double> split_margin(const std::vector<Demand>& demands, int band, int code, const TableAim& aim)
+{
+    double sweeps = 1e300, ends = 1e300;
+    for (const auto& demand : demands) {
+        double margin = point_margin(demand, band, code, aim.margin_low_deg);
+        if (demand.end_outcome)
+            ends = std::min(ends, margin);
+        else
+            sweeps = std::min(sweeps, margin);
+    }
+    return {sweeps, ends};
+}
+
+// A band's code: where some code holds both the sweeps and the end outcomes, the one of those with the
+// largest sweep margin (the end outcomes' on a tie), so that a band the end outcomes do not press keeps
+// the code that the sweeps alone give; else, where some code holds the sweeps, the one of those with the
+// largest least margin over both; else the code with the largest least margin over both.
+int band_code(const std::vector<Demand>& demands, int band, const TableAim& aim)
+{
+    std::array<std::pair<double, double>, 32> margins;
+    for (int code = 0; code <= 31; code++)
+        margins[code] = split_margin(demands, band, code, aim);
+    auto pick = [&](auto allowed, auto better) {
+        int chosen = -1;
+        for (int code = 0; code <= 31; code++)
+            if (allowed(margins[code]) && (chosen < 0 || better(margins[code], margins[chosen])))
+                chosen = code;
+        return chosen;
+    };
+    auto least = [](const std::pair<double, double>& m) { return std::min(m.first, m.second); };
+    int code = pick([](const auto& m) { return m.first >= 0 && m.second >= 0; },
+                    [](const auto& a, const auto& b) { return a.first > b.first || (a.first == b.first && a.second > b.second); });
+    if (code < 0)
+        code = pick([](const auto& m) { return m.first >= 0; },
+                    [&](const auto& a, const auto& b) { return least(a) > least(b) || (least(a) == least(b) && a.first > b.first); });
+    if (code < 0)
+        code = pick([](const auto&) { return true; }, [&](const auto& a, const auto& b) { return least(a) > least(b); });
+    return code;
 }
 
 TableChoice scored(const std::vector<std::vector<Demand>>& demands, const std::vector<int>& table, const TableAim& aim)
@@ -143,21 +199,14 @@ TableChoice scored(const std::vector<std::vector<Demand>>& demands, const std::v
 
 }
 
-TableChoice pump_table_from(const std::vector<Fit>& fits, const TableAim& aim)
+TableChoice pump_table_from(const std::vector<Fit>& fits, const TableAim& aim, const std::vector<EndOutcome>& ends)
 {
-    auto demands = demands_of(fits, aim);
+    auto demands = demands_of(fits, aim, ends);
     std::vector<int> codes(band_count, -1);
     for (int band = 0; band < band_count; band++) {
         if (demands[band].empty())
             continue;
-        double best = -1e300;
-        for (int code = 0; code <= 31; code++) {
-            double worst = band_margin(demands[band], band, code, aim);
-            if (worst > best) {
-                best = worst;
-                codes[band] = code;
-            }
-        }
+        codes[band] = band_code(demands[band], band, aim);
     }
 
     // unused bands: the nearest used band's code, the faster one on a tie
@@ -175,11 +224,12 @@ TableChoice pump_table_from(const std::vector<Fit>& fits, const TableAim& aim)
     return scored(demands, codes, aim);
 }
 
-TableChoice table_margins(const std::vector<Fit>& fits, const TableAim& aim, const std::vector<int>& table)
+TableChoice table_margins(const std::vector<Fit>& fits, const TableAim& aim, const std::vector<int>& table,
+                          const std::vector<EndOutcome>& ends)
 {
     if (table.size() != static_cast<size_t>(band_count))
         throw std::runtime_error("the table needs a pump code for every band");
-    return scored(demands_of(fits, aim), table, aim);
+    return scored(demands_of(fits, aim, ends), table, aim);
 }
 
 }

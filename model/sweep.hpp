@@ -57,11 +57,20 @@ struct TableChoice {
     std::vector<double> margin;
 };
 
-// one pump code per band, the one whose worst point over every fit's sweep has the largest margin;
-// a band that no sweep reaches takes the code of the nearest band that one does
-TableChoice pump_table_from(const std::vector<Fit>& fits, const TableAim& aim);
+// a band that a search picked at a target on a fit, held to the sweep's bandwidth window alone
+struct EndOutcome {
+    Fit fit;
+    double target_hz = 0.0;
+    int band = 0;
+};
+
+// One pump code per band, the one whose worst point has the largest margin: over every fit's sweep, and
+// at each end outcome in the sweep's bandwidth window. A band that no sweep reaches takes the code of the
+// nearest band that one does.
+TableChoice pump_table_from(const std::vector<Fit>& fits, const TableAim& aim, const std::vector<EndOutcome>& ends = {});
 
 // the same margins for a given table, with the same bands marked as used
-TableChoice table_margins(const std::vector<Fit>& fits, const TableAim& aim, const std::vector<int>& table);
+TableChoice table_margins(const std::vector<Fit>& fits, const TableAim& aim, const std::vector<int>& table,
+                          const std::vector<EndOutcome>& ends = {});
 
 }

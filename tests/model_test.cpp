@@ -640,6 +640,31 @@ void test_pump_table()
     auto both = pump_table_from({fit, strong}, aim);
     check(both.margin[20] <= choice.margin[20] && both.margin[20] <= weaker.margin[20], "two fits, the worse margin");
     throws([] { pump_table_from({}, TableAim{}); }, "at least one fit", "no fit fails");
+
+    // an end outcome on the stronger fit holds its band to the sweep's window there alone: band 20's code
+    // falls, no lower than the stronger fit's own sweep asks, and the other bands keep theirs
+    double target = fit.frequency(20, 0.3);
+    auto held = pump_table_from({fit}, aim, {{strong, target, 20}});
+    check(held.codes[20] < choice.codes[20] && held.codes[20] >= weaker.codes[20], "an end outcome lowers its band's code");
+    for (int band : {5, 12, 27})
+        check(held.codes[band] == choice.codes[band], "an end outcome leaves band " + std::to_string(band));
+    auto point = loop_figures(loop_point(strong, 20, held.codes[20], target / strong.reference_hz,
+                                         locked_vctrl(strong, 20, target)));
+    check(point.bandwidth_hz <= aim.bandwidth_high || held.margin[20] < 0, "the end outcome's margin says where it stands");
+    // an end outcome that the sweep's own code already holds leaves that code
+    auto same = pump_table_from({fit}, aim, {{fit, target, 20}});
+    check(same.codes == choice.codes, "an end outcome the table holds changes nothing");
+    // one that no code can hold with the sweep moves the code no further than the sweep allows
+    Fit stronger = fit;
+    stronger.slope_codes = {0, 31};
+    stronger.slope_up = {8 * fit.pump_dc(0, false, true), 8 * fit.pump_dc(31, false, true)};
+    stronger.slope_down = {8 * fit.pump_dc(0, false, false), 8 * fit.pump_dc(31, false, false)};
+    auto pressed = pump_table_from({fit}, aim, {{stronger, target, 20}});
+    check(pressed.codes[20] < choice.codes[20], "an end outcome out of reach still lowers its band's code");
+    check(table_margins({fit}, aim, pressed.codes).margin[20] >= 0 && pressed.margin[20] < 0,
+          "an end outcome out of reach keeps the sweep held and shows its miss");
+    throws([&] { pump_table_from({fit}, aim, {{strong, target, 32}}); }, "out of range", "an end outcome's band past 31 fails");
+    throws([&] { pump_table_from({fit}, aim, {{strong, 1e12, 20}}); }, "does not reach", "an unreachable end outcome fails");
 }
 
 // a copy of the typical fit file with the lines holding a text replaced, in /tmp
