@@ -501,8 +501,8 @@ CONTROL
 # and measures those two edges and the reference driver's delay. The reference's next edge is moved to
 # lead the third divider edge, extrapolated from the first two, by the given error, the pfd is enabled
 # 1 ns before that edge, and the run ends the given cycles after it.
-# Where the deck has no operating point (ff), the same deck starts from the supply ramp with every
-# preset as its initial state and takes the LOCK_RAMP_ times. There the divider runs from just after
+# Where the deck has no operating point (ff, and tt at pump code 3), the same deck starts from the
+# supply ramp with every preset as its initial state and takes the LOCK_RAMP_ times. There the divider runs from just after
 # the fixtures open, four reference cycles before its edges are read, since its start moved the ring
 # by 560 ppm within the read, three times what vctrl's own rise explains (ff). The head gates' fixture
 # hangs from vdd, as their capacitor does, so it follows the ramp.

@@ -47,7 +47,12 @@ and which adds the `first_trial` bench, ended SIGNOFF OPEN with 67 of 68 items m
 `comparator`, `first_trial` and `search_trial` benches run by hand on that commit at each corner, and the CI
 run gave the same figures. The search trial's decisions and leads equal the earlier ones. In the same CI run
 the locked run's comparison with the model moved to 32.95, 65.44 and 113.41% (from 34.07, 72.53 and 113.33)
-and the locked power at tt to 3.0355 mW (from 3.0413), a cause that was not run down.
+and the locked power at tt to 3.0355 mW (from 3.0413), a cause that was not run down. The clean-clone CI
+run of commit bb2da4b, which adds the `model_crossings` bench and the pump table held at its crossings,
+ended SIGNOFF OPEN with 69 of 71 items met, both faults caught, and `model_agreement` and
+`crossing_bandwidth_low` pending, in 4434 s. Its table gives the 6 GHz band at tt (band 5) code 3 for 4, so
+the rows marked with that commit moved at tt; at ss and ff the loop's bands keep their codes and every
+figure equals the run of commit 8092baf.
 
 The `loop` bench runs the two runs that the specification allows in place of the whole transistor loop
 in CI. Each enables the detector 1 ns before the first compared reference edge.
@@ -67,7 +72,8 @@ in CI. Each enables the detector 1 ns before the first compared reference edge.
   bench fixtures (a switch on C1, 500 Ohm on the control node and 200 Ohm on each gate, which leave the ring's
   ripple on those nodes) that open at 3 ns, once the ring's start has kicked them. The ring's current through
   the control node's fixture is averaged over whole ring cycles, and the C1 hold then moves by that current
-  times the filter's resistor. The divider is released at 19.5 ns. At ff the whole deck has no operating
+  times the filter's resistor. The divider is released at 19.5 ns. At ff, and at tt since its 6 GHz band
+  runs at pump code 3 (commit bb2da4b), the whole deck has no operating
   point, and the same deck starts there from a ramp of the supply with every preset as its initial state (the
   nodes whose capacitors hang from vdd at their settled value less the supply, and the pump bias's slow gate
   as well), opens its fixtures at 6 ns and releases the divider at 6.5 ns, four reference cycles before its
@@ -85,13 +91,13 @@ in CI. Each enables the detector 1 ns before the first compared reference edge.
 
 | row | figure | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|---|
-| lock_typical_frequency | oscillator against 24 x reference, last 50 cycles | at most 100 ppm | 0.82 ppm | | | schematic, settling run |
-| lock_typical_wander | reference-to-divider phase, peak to peak, last 50 cycles | at most 10 ps | 0.41 ps | | | schematic, settling run |
-| lock_frequency | as lock_typical_frequency | at most 100 ppm | 0.82 | 17.2 | 11.06 | schematic, settling run |
-| lock_wander | as lock_typical_wander | at most 10 ps | 0.41 | 3.37 | 2.14 | schematic, settling run |
-| settled_phase_error (the project's) | mean reference-to-divider phase error, either sign, last 50 cycles | at most 30 ps | 9.53 | 24.9 | 4.81 | schematic, settling run |
-| model_agreement | larger of the settling run's difference over 200 ns and the locked run's over ten cycles, share of the step | at most 20% | 32.95 | 65.44 | 113.41 | model and schematic, settling run (8.05, 8.49, 5.93) and locked run, commit 8092baf; not met |
-| power | every analog block, locked at 6 GHz | at most 16 mW | 3.04 mW | (2.04) | (4.67) | schematic, locked run |
+| lock_typical_frequency | oscillator against 24 x reference, last 50 cycles | at most 100 ppm | 1.93 ppm | | | schematic, settling run, commit bb2da4b |
+| lock_typical_wander | reference-to-divider phase, peak to peak, last 50 cycles | at most 10 ps | 0.67 ps | | | schematic, settling run, commit bb2da4b |
+| lock_frequency | as lock_typical_frequency | at most 100 ppm | 1.93 | 17.2 | 11.06 | schematic, settling run, tt at commit bb2da4b |
+| lock_wander | as lock_typical_wander | at most 10 ps | 0.67 | 3.37 | 2.14 | schematic, settling run, tt at commit bb2da4b |
+| settled_phase_error (the project's) | mean reference-to-divider phase error, either sign, last 50 cycles | at most 30 ps | 11.3 | 24.9 | 4.81 | schematic, settling run, tt at commit bb2da4b |
+| model_agreement | larger of the settling run's difference over 200 ns and the locked run's over ten cycles, share of the step | at most 20% | 30.22 | 65.44 | 113.41 | model and schematic, settling run (7.80, 8.49, 5.93) and locked run, commit bb2da4b; not met |
+| power | every analog block, locked at 6 GHz | at most 16 mW | 3.03 mW | (2.04) | (4.67) | schematic, locked run, commit bb2da4b |
 | loop_count | oscillator cycles per divider period other than 24 | 0 | 0 | 0 | 0 | schematic, locked run |
 | loop_correction_sign | cycles whose charge moved against the error | 0 | 0 | 0 | 0 | schematic, locked run |
 | loop_correction_cycles | cycles judged | at least 5 | 10 | 10 | 10 | schematic, locked run |
@@ -105,14 +111,14 @@ in CI. Each enables the detector 1 ns before the first compared reference edge.
 | control_window_high | highest locked control voltage over the grid | at most 0.50 V | 0.380 | 0.361 | 0.407 | model |
 | lock_time | reset release to lock, worst grid frequency | at most 1.5 us | 1.12 | 1.25 | 1.12 | model |
 | bandwidth_low | least closed-loop bandwidth at 3 and 6 GHz | at least 3.5 MHz | 4.07 | 4.16 | 7.34 | model |
-| bandwidth_high | greatest closed-loop bandwidth at 3 and 6 GHz | at most 9 MHz | 7.09 | 6.71 | 7.35 | model |
+| bandwidth_high | greatest closed-loop bandwidth at 3 and 6 GHz | at most 9 MHz | 6.49 | 6.71 | 7.35 | model, tt at commit bb2da4b |
 | phase_margin | least phase margin, with the sampling delay | at least 55 deg | 67.1 | 69.1 | 63.8 | model |
-| crossing_bandwidth_low (the project's) | as bandwidth_low, worst over the crossings of 0.665 and 0.735 V with -40 and 125 C on the corner's process and passives | at least 3.5 MHz | 3.11 | 3.93 | 5.63 | model, `model_crossings`; not met at tt |
-| crossing_bandwidth_high (the project's) | as bandwidth_high, over the same crossings | at most 9 MHz | 7.56 | 7.21 | 8.76 | model, `model_crossings` |
-| crossing_phase_margin (the project's) | as phase_margin, over the same crossings | at least 55 deg | 65.0 | 68.1 | 63.6 | model, `model_crossings` |
-| jitter | integrated 1 to 125 MHz at 6 GHz, an estimate from simulated sensitivities and device noise | at most 4.5 ps rms | 1.77 | 2.08 | 1.92 | model, `model` |
+| crossing_bandwidth_low (the project's) | as bandwidth_low, worst over the crossings of 0.665 and 0.735 V with -40 and 125 C on the corner's process and passives | at least 3.5 MHz | 3.11 | 3.93 | 5.63 | model, `model_crossings`, commit bb2da4b; not met at tt |
+| crossing_bandwidth_high (the project's) | as bandwidth_high, over the same crossings | at most 9 MHz | 7.56 | 7.21 | 8.76 | model, `model_crossings`, commit bb2da4b |
+| crossing_phase_margin (the project's) | as phase_margin, over the same crossings | at least 55 deg | 65.0 | 68.1 | 63.6 | model, `model_crossings`, commit bb2da4b |
+| jitter | integrated 1 to 125 MHz at 6 GHz, an estimate from simulated sensitivities and device noise | at most 4.5 ps rms | 1.85 | 2.08 | 1.92 | model, `model`, tt at commit bb2da4b |
 | search_trial_wrong | wrong decisions of the last trial at N = 12 (3 GHz band) and N = 24 (6 GHz band) | 0 | 0 | 0 | 0 | schematic, `search_trial` |
-| search_trial_vctrl_mv | control voltage from VDD/2, cycle averages, over the worse trial's two runs | at most 5 mV | 1.71 | 1.50 | 1.60 | schematic, `search_trial`, commit 08fb81f |
+| search_trial_vctrl_mv | control voltage from VDD/2, cycle averages, over the worse trial's two runs | at most 5 mV | 1.68 | 1.50 | 1.60 | schematic, `search_trial`, tt at commit bb2da4b, ss and ff at 08fb81f |
 | search_trial_lead_n12 | lead of the halved divider output near a ratio of 1, N = 12 | 45 to 90 deg | 73.1 | 73.8 | 72.0 | schematic, `search_trial` |
 | search_trial_lead_n24 | as search_trial_lead_n12, N = 24 | 45 to 90 deg | 61.9 | 67.8 | 62.4 | schematic, `search_trial` |
 | comparator_sign | wrong decisions at 0.99 and 1.01, 20 seeds of 15 mV threshold mismatch, 85 degree lead | 0 | 0 | 0 | 0 | schematic, `comparator` |
@@ -150,7 +156,7 @@ in CI. Each enables the detector 1 ns before the first compared reference edge.
 | flow_derate | timing derate applied, early and late | at least 5% | 5.0 | | | extracted layout of the logic, `flow` |
 
 Power is a row at typical; the ss and ff figures in parentheses are printed by the same run. The settling
-run settles with a static phase error of -9.5, -24.9 and -4.8 ps (divider early) at tt, ss and ff. The
+run settles with a static phase error of -11.3, -24.9 and -4.8 ps (divider early) at tt, ss and ff. The
 search trial starts from the deck's operating point, with the bias block's comparator reservoir held at
 VDD/2 through it (left free, the operating point takes that source with its current off), and releases the
 restart after 5 reference cycles, where the logic waits 38. In runs by hand of the bench while it changed
@@ -164,7 +170,7 @@ degrees; the lead rows are taken near a ratio of 1 from the same edges. The stre
 comparator decides every case right at every corner, in the cold set and in the first trial after the bias
 start, with the latch input's mean at least 4.89 times its seed-to-seed sigma (`doc/design_failures.md`, period comparator, for the group table
 and the five attempts). The model's search sees leads of 52.4 to 85.2 degrees over the grid. The
-jitter estimate is 1.77, 2.08 and 1.92 ps at tt, ss and ff (model, same CI run), with the ring's starving
+jitter estimate is 1.85, 2.08 and 1.92 ps at tt, ss and ff (model, clean-clone CI run of commit bb2da4b, where tt runs its 6 GHz band at pump code 3), with the ring's starving
 mirrors' gates filtered (70 kOhm and 0.7 pF on the foot gates, 50 kOhm and 1.2 pF on the head gates,
 bypassed while `hold` is high). Before the filter it was 3.20, 2.60 and 3.41 ps on the earlier pump table
 (the clean-clone CI run of commit 18cdff1), where the starving current gave 2.83 ps at tt and 3.24 at ff,
@@ -292,6 +298,8 @@ measures its static terms at the 3.0 and 6.0 GHz bands (about 60 to 100 s a corn
 its fixtures to 19.5 ns. The `first_trial` figure is from the clean-clone CI run of commit 8092baf, in
 which the other benches added up to 17264 CPU-seconds and the spec step took 3756 s, the first-trial bench
 ending last. Its time-out is five times its 2645 s run by hand on commit 08fb81f, seven decks at a time.
+The `model_crossings` figures are from the clean-clone CI run of commit bb2da4b (four crossings at tt,
+three at ss and two at ff, one after another).
 
 | bench | tt | ss | ff | commit a060a71, tt, ss, ff | time-out |
 |---|---|---|---|---|---|
@@ -301,6 +309,7 @@ ending last. Its time-out is five times its 2645 s run by hand on commit 08fb81f
 | `first_trial` (at ss alone, 44 decks) | | 2302 | | | 225 min |
 | `duty` | 658 | 657 | 811 | 587, 586, 710 | 70 min |
 | `model` (with the jitter estimate and the target sweep) | 640 | 613 | 672 | 519, 492, 532 | 60 min |
+| `model_crossings` (the model bench's fit at each crossing) | 2028 | 1507 | 1000 | | 200 min |
 | `pfdcp` (with the spur runs) | 229 | 249 | 248 | 229, 213, 204 | 35 min |
 | `divider` (with the preset checks) | 365 | 265 | 365 | 301, 239, 364 | 45 min |
 | `bands` | 165 | 147 | 179 | 147, 136, 162 | 30 min |
@@ -314,8 +323,9 @@ Every time-out is at least five times the bench's slowest corner in the runs tha
 machine can slow the decks three to four times (design review, DR-36). In the run of commit 532f9f9 the
 benches added up to 17011 CPU-seconds and, with the two faults, to 17279, about 288 CPU-minutes. In the run
 of commit 8092baf, with the first-trial bench, they add up to 19566 and with the faults to 19862, about 331
-CPU-minutes, against the 200 that lets CI finish on two cores and the 170 aimed at for the benches alone
-(`bench_cpu`). The same benches took 14479 CPU-seconds in
+CPU-minutes. In the run of commit bb2da4b, with the `model_crossings` bench (4535 s), they add up to 23267
+and with the faults to 23578, about 393 CPU-minutes, in 4434 s of CI, against the 200 that lets CI finish on
+two cores and the 170 aimed at for the benches alone (`bench_cpu`). The same benches took 14479 CPU-seconds in
 the run of commit a060a71 on a faster day.
 
 At ff and -40 C neither the search trial's deck nor the whole loop deck has an operating point (every
@@ -540,12 +550,14 @@ the code of the nearest band that one does. The table is the same at every corne
 | sweep, greatest bandwidth | 8.09 MHz | 7.94 | 8.98 | at most 9 |
 | sweep, least phase margin | 66.6 deg | 67.9 | 58.6 | at least 55 |
 | sweep, control voltage | 0.245 to 0.383 V | 0.233 to 0.359 | 0.264 to 0.407 | |
-| 3 and 6 GHz, bandwidth, all three offsets | 4.07 to 7.09 MHz | 4.16 to 6.71 | 7.34 to 7.35 | 3.85 to 8.2 |
+| 3 and 6 GHz, bandwidth, all three offsets | 4.07 to 6.49 MHz | 4.16 to 6.71 | 7.34 to 7.35 | 3.85 to 8.2 |
 | 3 and 6 GHz, least phase margin | 67.1 deg | 69.1 | 63.8 | at least 55 |
 
-These figures come from the model bench in the clean-clone CI run of commit a3f5a19, whose table
-`make pump-table` chose from `FIT_ONLY=1` model bench runs of the ring with its filtered starving gates (the
-filter moves the locked ring by 0.05% at most). With the table before, from the typical bands alone and the
+These figures come from the model bench in the clean-clone CI run of commit bb2da4b, whose table holds
+the crossings as well. The sweep's figures and those at ss and ff equal the run of commit a3f5a19, whose
+table `make pump-table` chose from the corners' `FIT_ONLY=1` model bench runs of the ring with its filtered
+starving gates (the filter moves the locked ring by 0.05% at most); at tt the 6 GHz band's code 3 for 4
+lowers the greatest bandwidth at 3 and 6 GHz from 7.09 MHz. With the table before that, from the typical bands alone and the
 dc pump currents, the same sweep on the fits of the commit before C2 was drawn at 0.12 pF gave 3.12 to 6.87
 MHz at ss and a phase margin down to 55.2 degrees at ff. The sweep's bandwidth is within 1% of its window at
 ss and ff: the bands whose gain falls most over the lock range (9, 11 and 12) have a ratio of greatest to
@@ -583,8 +595,9 @@ same band, past 9 MHz, so that miss stays listed.
 | ff, 0.735 V, 125 C | 7.43 to 8.75 | 8.53 | 63.8 | 7, 4 | 7.43, 9.28 |
 
 A range is over the comparator's offset as fitted and at either edge of its resolution. The figures come
-from the model bench's fits at these crossings by hand on commit df645f4, with the fit's wait as above
-(`vesband_model bench` on each, with the table before and after). The sweep over every target and search
+from the `model_crossings` bench in the clean-clone CI run of commit bb2da4b; the figures before, with the
+table of commit df645f4, come from `vesband_model bench` of that commit on the same fits, made by hand with
+the bench's wait. The sweep over every target and search
 outcome is not held at the crossings: it reaches 2.63 MHz at ss, 0.665 V, -40 C and 11.53 MHz at ff,
 0.735 V, 125 C, and it is printed in each crossing's `bench.log` and gates nothing.
 
@@ -654,6 +667,9 @@ at its process's own passives, 44 decisions each).
 
 At ff, 0.665 V and 125 C seeds 1209, 1215 and 1216 are wrong, the seeds whose window precharge node leaks
 away in the comparator bench there, and that case is listed with it as `crossings`.
+
+The loop's bandwidth and phase margin at the crossings of supply and temperature are a sign-off bench of
+their own, `model_crossings` (Model, crossings of supply and temperature).
 
 ## Tools
 

@@ -204,8 +204,8 @@ The integrator's share is the part that does not scale with the signal: its inpu
 | the model disagreed with the settling run by 25.5% of the step at tt and 43.9% at ss | the supply ramp and the bias start pull both filter nodes below their preset before the first compared edge (0.05 mV at tt, 0.72 mV at ss, about 600 ppm), so the run is a frequency step on top of the phase step; and the model's static error was fitted at code 2 and VDD/2, where the run sits at its own code and control voltage | the model starts from the filter offsets measured in the run, and the loop bench's fit measures the zero-error charge at the run's code and control voltage: 7.87, 5.13 and 3.34% |
 | the pump deck's operating point at ff and -40 C failed under every one of the oscillator decks' solver set-ups | a different deck meets a different singular pivot | the model bench's bias, pump and filter decks try ngspice's own set-up first, then the oscillator decks' |
 | in the model bench's zero deck, the first zero-error segment after the gain cycles read code 31's +40 ps charge as 2.046 fC against 1.892 fC without it, and each segment's last averaged cycle took the next segment's step (0.182 fC against 0.121 fC settled at code 4, tt) | the code and forced voltage change 2.5 ns before the first edge at the new code, inside the cycle before it | a spacer cycle at the code and voltage before each step, so no measured cycle holds a step |
-| at the fast process and 125 C the model's bandwidth at 6 GHz was 9.60 MHz at 0.665 V (band 5, pump code 4) and 9.28 MHz at 0.735 V (band 7, code 5), and 9.22 MHz at 3 GHz with the comparator at the high edge of its resolution (band 22, code 13), against at most 9 (model bench by hand at those crossings, commit df645f4) | the pump table was chosen on the fits at tt, ss and ff alone, ff at -40 C. Hot, the fast ring runs slower, so 6 GHz falls on bands 5 to 7, where its gain is 4.5 to 5.7 GHz/V, and the pump gives 20.9 and 25.8 uA at those codes against 15.3 uA at code 4 at tt | the `model_crossings` bench fits the model at every crossing of 0.665 and 0.735 V with -40 and 125 C, and `make pump-table` holds the bands that the search picks there at 3 and 6 GHz to 3.5 to 9 MHz, among the codes that still hold the corners' sweeps: bands 5, 7, 17 and 22 take codes 3, 4, 11 and 12 (from 4, 5, 10 and 13), and the two hot crossings read 8.76 and 8.75 MHz |
-| at tt, 0.665 V and -40 C the comparator at the low edge of its resolution keeps band 17 for 3.0 GHz, which locks at 0.372 V, where the ring's gain is 0.75 GHz/V: 2.96 MHz against at least 3.5 | band 17 runs about 1% slow at VDD/2 there, and a code high enough to lift it to 3.5 MHz takes the ff sweep at 4.06 GHz, on the same band at 2.34 GHz/V, past 9 MHz | open: the table over the crossings gives code 11 and 3.11 MHz; listed in `signoff/pending` |
+| at the fast process and 125 C the model's bandwidth at 6 GHz was 9.60 MHz at 0.665 V (band 5, pump code 4) and 9.28 MHz at 0.735 V (band 7, code 5), and 9.22 MHz at 3 GHz with the comparator at the high edge of its resolution (band 22, code 13), against at most 9 (model bench by hand at those crossings, commit df645f4) | the pump table was chosen on the fits at tt, ss and ff alone, ff at -40 C. Hot, the fast ring runs slower, so 6 GHz falls on bands 5 to 7, where its gain is 4.5 to 5.7 GHz/V, and the pump gives 20.9 and 25.8 uA at those codes against 15.3 uA at code 4 at tt | the `model_crossings` bench fits the model at every crossing of 0.665 and 0.735 V with -40 and 125 C, and `make pump-table` holds the bands that the search picks there at 3 and 6 GHz to 3.5 to 9 MHz, among the codes that still hold the corners' sweeps: bands 5, 7, 17 and 22 take codes 3, 4, 11 and 12 (from 4, 5, 10 and 13), and the two hot crossings read 8.76 and 8.75 MHz (clean-clone CI run of commit bb2da4b) |
+| at tt, 0.665 V and -40 C the comparator at the low edge of its resolution keeps band 17 for 3.0 GHz, which locks at 0.372 V, where the ring's gain is 0.75 GHz/V: 2.96 MHz against at least 3.5 | band 17 runs about 1% slow at VDD/2 there, and a code high enough to lift it to 3.5 MHz takes the ff sweep at 4.06 GHz, on the same band at 2.34 GHz/V, past 9 MHz | open: the table over the crossings gives code 11 and 3.11 MHz (clean-clone CI run of commit bb2da4b); listed in `signoff/pending` |
 | the model bench's pump gain at 0.665 V and -40 C, at tt and ss, stopped with no positive slope on both sides at code 2 | after the detector's enable the pump's zero-error charge at code 2 starts near -9.5 fC a cycle and settles only after 7 (tt) to 13 (ss) cycles, where the bench waited 6 | the crossings bench waits 24 zero-error cycles at the first code and 6 at each other (`GAIN_ZEROS`) |
 | the model bench's pump deck at ff, 0.665 V and -40 C found no operating point under any of its set-ups | not found; with gmin raised to 10 pS to 1 nS every operating point completes, but after a singular-matrix warning at the hold switch's drain node, and the values agree (ring current 3.83 uA, pump 11.65 uA at code 0) | open: that crossing is not run, listed in `signoff/pending` |
 
