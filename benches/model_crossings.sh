@@ -55,9 +55,9 @@ temperatures=$(range temp)
 corner_header=$(awk '$1 == ".include" { print $2; exit }' bench_header.spice)
 [ -f "$corner_header" ] || { echo "error: no corner header $corner_header" >&2; exit 1; }
 
-# At -40 C and 0.665 V the pump's charge a cycle still moves by tenths of a femtocoulomb 60 ns after
-# the detector's enable, about the size of the gain points at code 0, so every crossing waits 24
-# zero-error cycles at the first code and 6 at each other before its gain points.
+# At -40 C and 0.665 V the pump's zero-error charge at code 2 starts near -9.5 fC a cycle after the
+# detector's enable and settles only after 7 (tt) to 13 (ss) cycles, where the model bench waits 6, so
+# every crossing waits 24 zero-error cycles at the first code and 6 at each other before its gain points.
 gain_zeros="24 6"
 
 # At the fast process, 0.665 V and -40 C the model bench's pump deck finds no operating point without a
