@@ -64,9 +64,10 @@ struct EndOutcome {
     int band = 0;
 };
 
-// One pump code per band, the one whose worst point has the largest margin: over every fit's sweep, and
-// at each end outcome in the sweep's bandwidth window. A band that no sweep reaches takes the code of the
-// nearest band that one does.
+// One pump code per band. Among the codes that hold every fit's sweep and every end outcome (in the
+// sweep's bandwidth window), the one with the largest sweep margin; where none holds both, the one with
+// the largest least margin over both among the codes that hold the sweeps, else over all codes. A band
+// that no sweep reaches takes the code of the nearest band that one does.
 TableChoice pump_table_from(const std::vector<Fit>& fits, const TableAim& aim, const std::vector<EndOutcome>& ends = {});
 
 // the same margins for a given table, with the same bands marked as used
