@@ -418,3 +418,9 @@ taken and the test or run that covers it. A finding whose part is not built yet 
      - moderate
      - The table also holds the crossings' 3 and 6 GHz bands.
      - ``crossing_bandwidth_high``, ``model_crossings``.
+   * - DR-50
+     - The band is held after the search, so a fast part searched at -40 C loses lock warming to
+       125 C at every grid frequency.
+     - moderate
+     - Documented. The detector searches again, or software writes CTRL.relock.
+     - Schematic ring, by hand only.

@@ -73,6 +73,8 @@ Every control to the analog side comes straight from a flip-flop. `faster`, `wid
 
 From reset release to lock takes 280 cycles (1.12 us) when the loop has settled by the end of the acquisition gear. A loss of lock, a relock or a new ratio returns to a 25-cycle (100 ns) hold wait and then searches again. The lock timeout counts 500 cycles (2 us) from the closing.
 
+The band is held from the search until the next search and does not follow temperature. Within the band only the control voltage corrects a drift. A fast part whose band was searched at -40 C therefore loses lock as it warms towards 125 C, at every grid frequency from 3.0 to 6.0 GHz, which is a failing case (the schematic ring with the ff corner's process, supply and passives, run by hand on the bands that the search chose at -40 C). A slow part searched at 125 C and cooled to -40 C fails in the same way at 3.0 GHz. The lock detector then sees the loss and searches again. The spine is held low for the hold wait, the search, the closing cycle, the acquisition gear and the lock count, at least 263 cycles (1.05 us) after the loss is seen. Software that expects a large change of temperature can write CTRL.relock at a time of its choosing, which holds the spine low for the same time.
+
 Each trial restarts the divider and then runs the comparator for two runs of equal length with the swap set between them. Counted from the trial's first cycle, the comparator is in reset for cycles 0 and 1 and the divider restart is high in cycle 0. The runs occupy cycles 2 to 1 + L and 3 + L to 2 + 2L, the swap rises at 2 + L, and the strobe is high from 3 + 2L for three cycles. `faster` is sampled at the end of the strobe's second cycle, one edge before the strobe falls, because the latch's output falls with the strobe. A run must pass two pulses of the halved divider output, four divider periods, so the trials with the widest period ratios run longer.
 
 | trial | code bit | widest period ratio | run length L | cycles |
