@@ -188,6 +188,7 @@ The integrator's share is the part that does not scale with the signal: its inpu
 | Icarus refused a conditional between two enumeration values | the language asks for an explicit cast there | an if-else |
 | runs of five cycles missed the second halved divider pulse in the first trials | a run must pass two pulses of the halved divider output, four divider periods, and the first trials meet period ratios up to 2.5 at ss | runs of 11, 8, 6, 5 and 5 cycles for the five trials, 105 cycles for the search |
 | the OpenROAD flow stopped in clock-tree synthesis with "max buffer count reached" after 258 hold buffers | 50 ps of clock uncertainty on hold with a 20 ps hold margin asked for more buffers than the repair may add, and one bus path stayed 3 ps short | 20 ps of uncertainty and a 5 ps hold margin: no hold repair was needed and the routed hold slack at the fast corner is 8.8 ps |
+| a fast part whose band was searched at -40 C lost lock as it warmed towards 125 C, at every grid frequency (schematic ring with the ff corner's process, supply and passives, by hand) | the band is held from the search until the next one, and within a band only the control voltage follows temperature | no circuit change, since no requirement names a temperature change after the search. The register map's Sequence section states it, and the lock detector or a CTRL.relock write starts a new search |
 
 ## Model
 
